@@ -1,0 +1,10 @@
+//! azuslope: a sizing tool for the ramp generator of a column-parallel single-slope ADC on IHP SG13G2.
+
+pub mod bench;
+pub mod blocks;
+pub mod build;
+pub mod circuit;
+pub mod layout;
+pub mod sizing;
+pub mod spec;
+pub mod tech;

@@ -1,0 +1,3 @@
+//! Design equations, predicted figures and the area search.
+
+pub mod ota;
