@@ -1,0 +1,42 @@
+# Flow steps of azuslope. Run from the project's root.
+#   make build         size every block and write every view under build/
+#   make views         make build, then copy the generated netlists, benches and LEF to the committed views
+#   make test          cargo test (runs ngspice)
+#   make signoff       the machine's sign-off command on the ramp generator
+#   make characterise  device tables in data/ (runs ngspice)
+#   make clean         remove build/ and cargo's target folder
+
+SPEC := specs/rampgen.toml
+# cargo's target folder: CARGO_TARGET_DIR where it is set, else target/
+TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
+AZUSLOPE := $(TARGET_DIR)/release/azuslope
+
+.PHONY: all bin build views test signoff characterise clean
+
+all: build
+
+bin:
+	cargo build --release --locked
+
+build: bin
+	$(AZUSLOPE) build $(SPEC)
+
+# the committed views are generated: signoff's [[rebuilt]] holds them equal to the ones under build/
+views: build
+	mkdir -p cells benches lef
+	cp build/cells/*.spice cells/
+	cp build/benches/*.sp benches/
+	cp build/lef/*.lef lef/
+
+test:
+	cargo test --release --locked
+
+signoff:
+	signoff run signoff/rampgen.toml
+
+characterise: bin
+	$(AZUSLOPE) characterise
+
+clean:
+	rm -rf build
+	cargo clean
