@@ -1,0 +1,24 @@
+# Review table
+
+One row per finding of "Design review of the ramp generator plan" (R1 to R7), with the test or run
+of this project that covers it and its state. The finding is told in short; the review's table gives
+the failing case and the fix in the plan ("azuslope: architecture", Sections 3 and 7).
+
+States: **in progress**: the covering test or run is being written; **open**: nothing covers the
+finding yet, and the rows it touches stay on signoff/pending; **covered**: the named test or run
+exists and passes (no row has this state yet).
+
+| id | finding | test or run that covers it | state |
+|---|---|---|---|
+| R1 | The swing must be sized on the whole node capacitance Cn = C + CIN + Cpar at cap wcs, not on C alone. | not yet: issue of the charge pump | open (rampgen:spec:swing on signoff/pending) |
+| R2 | Full scale is the window's excursion of VRAMP, 0.9 g (I1 + I2) tedge / Cn; the offset string is sized on that. | not yet: issue of the charge pump | open (rampgen:spec:offset, rampgen:spec:offset_mc) |
+| R3 | VRAMP starts at Vtap after reset, at the start of a falling Vd edge, and rises to Vtap + g S; both ends and the OTA's input common mode must stay in range at every corner. | OTA part: the ota_ac bench biases the OTA at the middle of its input common-mode range, (ota.input_cm_min_v + ota.input_cm_max_v) / 2 from specs/rampgen.toml (`.param vcm` in benches/ota_ac.sp, written by `azuslope build specs/rampgen.toml`). The rest (reset edge, Vtap, top of VRAMP, the ramp bench's vramp_min_v, vramp_max_v, ota_cm_v): not yet: issue of the charge pump | OTA part in the bench; rest open (rampgen:spec:ramp_deviation, rampgen:spec:swing) |
+| R4 | The opened-cap_cmim fault must aim at ramp_deviation (both views), with a second, layout-only entry aimed at lvs; swing cannot catch it. | not yet: issue of the whole laid-out block | open (azuslope:fault:cmim_open) |
+| R5 | The shortened-output-device fault must shorten the OTA's output NMOS sink, which carries the gain; the design is not weakened to catch it. | `azuslope build specs/rampgen.toml` prints, per corner, the predicted gain of the design and of the design with its output sink at 0.45 um; tests/predicted.rs, test `fault_gain_printed_per_corner` (intended name); signoff's fault ota_output_short in `signoff run signoff/rampgen.toml` (fails = spec:ota_gain) | in progress |
+| R6 | Each rppd segment of the offset string carries its end resistance: R = Rsh l / (w + dW) + 2 Rc / w. | not yet: issue of the charge pump | open (rampgen:spec:offset, rampgen:spec:offset_mc) |
+| R7 | The built stage's finite-gain term is (1 + g) / (A + 1 + g) x Delta, half the paper's expression; both are printed. | tests/predicted.rs, test `finite_gain_term_hand_check` (intended name): the term 2/(A + 2) x Delta against the hand value 5.0 ppm FS at A = 66 dB, Delta = 0.5% FS; the ota_ac bench prints finite_gain_ppm (the specification's expression) and stage_gain_term_ppm | in progress |
+
+The charge pump, the offset string and the switched-capacitor stage are one later issue; the whole
+laid-out block is the one after it ("azuslope: architecture", Section 8). A second review of the plan
+added a case on IBIAS's tolerance: see "Design review notes", section "Second review of the plan",
+and "Charge pump", section "IBIAS: interface figure".
