@@ -1,8 +1,18 @@
 //! Typed specification from specs/*.toml. Every error names the file, the key and the value.
+//!
+//! A key is a dotted path: `ota.ibias_ua`, or `corner[2].vdd_v` for the third `[[corner]]`
+//! (indices count from 0 in file order). A value is shown as TOML writes it (`"nokit"`, `-5.0`).
 
 use serde::Deserialize;
 use std::fmt;
 use std::path::{Path, PathBuf};
+
+/// The only kit that azuslope sizes for.
+pub const SUPPORTED_KIT: &str = "ihp-sg13g2";
+/// Process corners of cornerMOShv.
+pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+/// Capacitor corners of cornerCAP.
+pub const CAPS: [&str; 3] = ["typ", "wcs", "bcs"];
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -65,17 +75,211 @@ impl fmt::Display for SpecError {
 
 impl std::error::Error for SpecError {}
 
+/// What a key must hold; a table carries the keys of its own.
+#[derive(Clone, Copy)]
+enum Kind {
+    Text,
+    Number,
+    Table(&'static [(&'static str, Kind)]),
+    Tables(&'static [(&'static str, Kind)]),
+}
+
+/// Key, value and reason of a fault; `load` adds the file.
+type Fault = (String, String, String);
+
+// The keys of each table; they must match the structs above (the good-file test loads every field).
+const CORNER_KEYS: &[(&str, Kind)] = &[
+    ("name", Kind::Text),
+    ("process", Kind::Text),
+    ("cap", Kind::Text),
+    ("vdd_v", Kind::Number),
+    ("temp_c", Kind::Number),
+];
+const OTA_KEYS: &[(&str, Kind)] = &[
+    ("gain_db_min", Kind::Number),
+    ("gain_margin_db", Kind::Number),
+    ("pm_deg_min", Kind::Number),
+    ("ibias_ua", Kind::Number),
+    ("input_cm_min_v", Kind::Number),
+    ("input_cm_max_v", Kind::Number),
+    ("cin_pf", Kind::Number),
+    ("cf_pf", Kind::Number),
+];
+const TOP_KEYS: &[(&str, Kind)] = &[
+    ("kit", Kind::Text),
+    ("vdd_v", Kind::Number),
+    ("cload_pf", Kind::Number),
+    ("tedge_us", Kind::Number),
+    ("corner", Kind::Tables(CORNER_KEYS)),
+    ("ota", Kind::Table(OTA_KEYS)),
+];
+
 impl Spec {
+    /// Load and check a specification; the kit is looked for under $PDK_ROOT.
     pub fn load(path: &Path) -> Result<Spec, SpecError> {
+        let pdk_root = std::env::var_os("PDK_ROOT").filter(|root| !root.is_empty()).map(PathBuf::from);
+        Spec::load_with_pdk_root(path, pdk_root.as_deref())
+    }
+
+    /// As `load`, with the kit folder looked for under `pdk_root` (None: PDK_ROOT is unset).
+    pub fn load_with_pdk_root(path: &Path, pdk_root: Option<&Path>) -> Result<Spec, SpecError> {
         let error = |key: &str, value: &str, reason: String| SpecError {
             file: path.to_path_buf(),
             key: key.into(),
             value: value.into(),
             reason,
         };
-        let text = std::fs::read_to_string(path).map_err(|e| error("(file)", "", format!("can't read: {e}")))?;
-        let mut spec: Spec = toml::from_str(&text).map_err(|e| error("(toml)", "", e.to_string()))?;
+        let text =
+            std::fs::read_to_string(path).map_err(|e| error("(file)", "(not read)", format!("can't read: {e}")))?;
+        let table: toml::Table = text.parse().map_err(|e: toml::de::Error| {
+            let (key, value) = toml_location(&text, e.span());
+            error(&key, &value, format!("not valid TOML: {}", e.message().trim()))
+        })?;
+        check_keys(&table, "", TOP_KEYS).map_err(|(key, value, reason)| error(&key, &value, reason))?;
+        let mut spec: Spec =
+            table.try_into().map_err(|e: toml::de::Error| error("(toml)", "", e.message().trim().to_string()))?;
         spec.path = path.to_path_buf();
+        spec.check_values(pdk_root).map_err(|(key, value, reason)| error(&key, &value, reason))?;
         Ok(spec)
     }
+
+    /// Every limit on a value, in file order, then the kit (the only check that reads the machine).
+    fn check_values(&self, pdk_root: Option<&Path>) -> Result<(), Fault> {
+        positive("vdd_v", self.vdd_v)?;
+        positive("cload_pf", self.cload_pf)?;
+        positive("tedge_us", self.tedge_us)?;
+        if self.corners.is_empty() {
+            return Err((
+                "corner".into(),
+                "[]".into(),
+                "no corners: the specification needs at least one [[corner]]".into(),
+            ));
+        }
+        for (index, corner) in self.corners.iter().enumerate() {
+            let key = |field: &str| format!("corner[{index}].{field}");
+            if let Some(first) = self.corners[..index].iter().position(|c| c.name == corner.name) {
+                return Err((key("name"), text(&corner.name), format!("same name as corner[{first}]")));
+            }
+            if !PROCESSES.contains(&corner.process.as_str()) {
+                return Err((
+                    key("process"),
+                    text(&corner.process),
+                    format!("process must be one of {}", PROCESSES.join(" ")),
+                ));
+            }
+            if !CAPS.contains(&corner.cap.as_str()) {
+                return Err((key("cap"), text(&corner.cap), format!("cap must be one of {}", CAPS.join(" "))));
+            }
+            positive(&key("vdd_v"), corner.vdd_v)?;
+        }
+        let ota = &self.ota;
+        positive("ota.gain_db_min", ota.gain_db_min)?;
+        if ota.gain_margin_db < 0.0 {
+            return Err(("ota.gain_margin_db".into(), number(ota.gain_margin_db), "must be >= 0".into()));
+        }
+        if !(0.0..90.0).contains(&ota.pm_deg_min) {
+            return Err(("ota.pm_deg_min".into(), number(ota.pm_deg_min), "must be >= 0 and < 90".into()));
+        }
+        positive("ota.ibias_ua", ota.ibias_ua)?;
+        if ota.input_cm_min_v >= ota.input_cm_max_v {
+            let reason = format!("must be below ota.input_cm_max_v = {}", number(ota.input_cm_max_v));
+            return Err(("ota.input_cm_min_v".into(), number(ota.input_cm_min_v), reason));
+        }
+        positive("ota.cin_pf", ota.cin_pf)?;
+        positive("ota.cf_pf", ota.cf_pf)?;
+        check_kit(&self.kit, pdk_root)
+    }
+}
+
+/// The kit must be a folder under PDK_ROOT, and the supported one.
+fn check_kit(kit: &str, pdk_root: Option<&Path>) -> Result<(), Fault> {
+    let fail = |reason: String| Err(("kit".to_string(), text(kit), reason));
+    let Some(root) = pdk_root else {
+        return fail("PDK_ROOT is not set; the kit must be a folder under $PDK_ROOT".into());
+    };
+    if kit.is_empty() || kit == "." || kit == ".." || kit.contains(['/', '\\']) {
+        return fail("must be the name of one folder under $PDK_ROOT".into());
+    }
+    if !root.join(kit).is_dir() {
+        return fail(format!("no folder {}: the kit is not on this machine", root.join(kit).display()));
+    }
+    if kit != SUPPORTED_KIT {
+        return fail(format!("kit is under {} but azuslope supports only {SUPPORTED_KIT}", root.display()));
+    }
+    Ok(())
+}
+
+fn positive(key: &str, value: f64) -> Result<(), Fault> {
+    if value > 0.0 { Ok(()) } else { Err((key.into(), number(value), "must be positive".into())) }
+}
+
+fn number(value: f64) -> String {
+    toml::Value::Float(value).to_string()
+}
+
+fn text(value: &str) -> String {
+    toml::Value::String(value.into()).to_string()
+}
+
+/// Unknown keys first (a misspelt key is also a missing one), then missing keys and types, depth first.
+fn check_keys(table: &toml::Table, path: &str, schema: &[(&str, Kind)]) -> Result<(), Fault> {
+    let dotted = |key: &str| if path.is_empty() { key.to_string() } else { format!("{path}.{key}") };
+    let place = if path.is_empty() { "the top level".to_string() } else { path.to_string() };
+    for (key, value) in table {
+        if !schema.iter().any(|(known, _)| known == key) {
+            let known: Vec<&str> = schema.iter().map(|(known, _)| *known).collect();
+            return Err((
+                dotted(key),
+                value.to_string(),
+                format!("unknown key in {place}; known keys: {}", known.join(" ")),
+            ));
+        }
+    }
+    for &(key, kind) in schema {
+        let Some(value) = table.get(key) else {
+            return Err((dotted(key), "(missing)".into(), format!("missing key in {place}")));
+        };
+        let wrong = |expected: &str| {
+            Err((dotted(key), value.to_string(), format!("expected {expected}, found {}", value.type_str())))
+        };
+        match (kind, value) {
+            (Kind::Text, toml::Value::String(_)) | (Kind::Number, toml::Value::Integer(_)) => {}
+            (Kind::Number, toml::Value::Float(x)) if x.is_finite() => {}
+            (Kind::Number, _) => return wrong("a finite number"),
+            (Kind::Table(keys), toml::Value::Table(inner)) => check_keys(inner, &dotted(key), keys)?,
+            (Kind::Tables(keys), toml::Value::Array(items)) => {
+                for (index, item) in items.iter().enumerate() {
+                    let item_path = format!("{}[{index}]", dotted(key));
+                    match item {
+                        toml::Value::Table(inner) => check_keys(inner, &item_path, keys)?,
+                        other => {
+                            return Err((
+                                item_path,
+                                other.to_string(),
+                                format!("expected a table, found {}", other.type_str()),
+                            ));
+                        }
+                    }
+                }
+            }
+            (Kind::Text, _) => return wrong("a string"),
+            (Kind::Table(_), _) => return wrong("a table"),
+            (Kind::Tables(_), _) => return wrong(&format!("an array of tables ([[{key}]])")),
+        }
+    }
+    Ok(())
+}
+
+/// Key and value for garbled TOML: `line L, column C` and the text of that line, or `(toml)` without a span.
+fn toml_location(text: &str, span: Option<std::ops::Range<usize>>) -> (String, String) {
+    let Some(span) = span else { return ("(toml)".into(), String::new()) };
+    let mut start = span.start.min(text.len());
+    while !text.is_char_boundary(start) {
+        start -= 1;
+    }
+    let line_start = text[..start].rfind('\n').map_or(0, |i| i + 1);
+    let line_end = text[start..].find('\n').map_or(text.len(), |i| start + i);
+    let line = text[..start].matches('\n').count() + 1;
+    let column = text[line_start..start].chars().count() + 1;
+    (format!("line {line}, column {column}"), text[line_start..line_end].trim().to_string())
 }

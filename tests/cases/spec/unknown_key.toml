@@ -1,0 +1,51 @@
+# Test input for tests/spec.rs: good.toml with ota.ibias_ua misspelt as ibias_ma.
+
+kit = "ihp-sg13g2"
+vdd_v = 3.3
+cload_pf = 5.5
+tedge_us = 20.5
+
+[[corner]]
+name = "tt"
+process = "tt"
+cap = "typ"
+vdd_v = 3.31
+temp_c = 27.0
+
+[[corner]]
+name = "ss_wcs_lo"
+process = "ss"
+cap = "wcs"
+vdd_v = 2.97
+temp_c = -40.0
+
+[[corner]]
+name = "ff_bcs_hi"
+process = "ff"
+cap = "bcs"
+vdd_v = 3.63
+temp_c = 125.0
+
+[[corner]]
+name = "sf_wcs_hi"
+process = "sf"
+cap = "wcs"
+vdd_v = 3.62
+temp_c = 85.0
+
+[[corner]]
+name = "fs_bcs_lo"
+process = "fs"
+cap = "bcs"
+vdd_v = 2.98
+temp_c = 0.0
+
+[ota]
+gain_db_min = 66.0
+gain_margin_db = 6.5
+pm_deg_min = 35.0
+ibias_ma = 5.0
+input_cm_min_v = 0.25
+input_cm_max_v = 1.55
+cin_pf = 1.0
+cf_pf = 1.25
