@@ -1,7 +1,171 @@
-//! Layout of the OTA.
-use super::Drawn;
-use crate::blocks::ota::OtaParams;
+//! Layout of the OTA: an NMOS row (VSS rail at the bottom), a routing channel of Metal4 tracks, a
+//! PMOS row mirrored above it in one NWell (VDD rail at the top), and the Miller cap_cmim beside them.
 
-pub fn draw(_p: &OtaParams) -> Result<Drawn, Box<dyn std::error::Error>> {
-    Ok(Drawn { name: "ota".into() })
+use super::primitives::{cmim, mos, tap, MosKind, WIRE_W};
+use super::route::{route, Access};
+use super::{Drawn, Pin, Rect};
+use crate::blocks::ota::{Mos, OtaParams};
+use crate::tech::sg13g2::{self as t, *};
+use std::collections::BTreeMap;
+use std::error::Error;
+
+/// Space between neighbouring devices in a row (Activ, poly, pSD and Metal1 all clear).
+const DEVICE_GAP: i64 = 700;
+/// Space kept around the routing channel's tracks.
+const CHANNEL_MARGIN: i64 = 500;
+/// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
+const TRACK_PITCH: i64 = 520;
+
+struct Placed {
+    name: &'static str,
+    kind: MosKind,
+    size: Mos,
+    drain: &'static str,
+    gate: &'static str,
+    source: &'static str,
+}
+
+struct Row {
+    drawn: Drawn,
+    accesses: Vec<Access>,
+    /// Highest point of the row's routing (towards the channel), in the row's own frame.
+    top: i64,
+    x_end: i64,
+}
+
+/// A row in its own frame: rail and tap at y = 0, devices above, gate straps facing +y.
+fn row(kind: MosKind, rail_net: &str, devices: &[Placed]) -> Row {
+    let mut d = Drawn::new("row");
+    let mut accesses = Vec::new();
+    let tap_h = CNT_A + 2 * CNT_C;
+    let bus_h = super::primitives::BUS_H;
+    // Rail over the tap; source bus one Metal1 space above it; Activ high enough that the
+    // drain bus (Metal2) clears the Metal2 pads on the source bus.
+    let rail_y = (tap_h / 2 - bus_h / 2, tap_h / 2 - bus_h / 2 + bus_h);
+    let source_y = (rail_y.1 + M1_B, rail_y.1 + M1_B + bus_h);
+    let pad_top = (source_y.0 + source_y.1) / 2 + super::primitives::M2_PAD / 2;
+    let wf_min = devices.iter().map(|p| t::nm(p.size.finger_w_um())).min().unwrap();
+    let wf_max = devices.iter().map(|p| t::nm(p.size.finger_w_um())).max().unwrap();
+    let ya = t::snap_up((source_y.1 + M1_B - 20).max(pad_top + MN_B + bus_h / 2 - wf_min / 2).max(source_y.1 + M1_B + M1_C1));
+    let mut x = 0;
+    let mut top = 0;
+    for p in devices {
+        let wf = t::nm(p.size.finger_w_um());
+        let m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y);
+        let mut dev = m.drawn.clone();
+        for (_, r) in dev.shapes.iter_mut() {
+            *r = r.shift(x, 0);
+        }
+        d.extend(&dev);
+        let span = (x + super::primitives::M2_PAD / 2, x + m.width - super::primitives::M2_PAD / 2);
+        accesses.push(Access { net: p.gate.into(), on_metal1: true, y: m.gate.cy(), span });
+        accesses.push(Access { net: p.drain.into(), on_metal1: false, y: m.drain.cy(), span });
+        if p.source == rail_net {
+            d.add(METAL1, Rect::new(x, rail_y.0, x + m.width, source_y.1));
+        } else {
+            accesses.push(Access { net: p.source.into(), on_metal1: true, y: m.source.cy(), span });
+        }
+        top = top.max(m.gate.y1 + (super::primitives::M2_PAD - bus_h) / 2);
+        x += m.width + DEVICE_GAP;
+        let _ = p.name;
+    }
+    let x_end = x - DEVICE_GAP;
+    let (tap_d, rail) = tap(kind, 0, x_end, 0);
+    d.extend(&tap_d);
+    let _ = rail;
+    if kind == MosKind::P {
+        let bar_top = ya + wf_max + super::primitives::BAR_GAP + super::primitives::BAR_H;
+        d.add(PSD, Rect::new(-PSD_C, ya - PSD_I1, x_end + PSD_C, (ya + wf_max + PSD_I1).max(bar_top + 100)));
+        d.add(NWELL, Rect::new(-NW_C1, -NW_E1, x_end + NW_C1, ya + wf_max + NW_C1));
+    }
+    d.pins.push(Pin { net: rail_net.into(), layer: METAL1, rect: Rect::new(0, rail_y.0, x_end, rail_y.1) });
+    Row { drawn: d, accesses, top, x_end }
+}
+
+/// Mirrors a row about y = 0 and lifts it by `dy`.
+fn flip_row(r: &mut Row, dy: i64) {
+    for (_, s) in r.drawn.shapes.iter_mut() {
+        *s = s.flip_y(0).shift(0, dy);
+    }
+    for p in r.drawn.pins.iter_mut() {
+        p.rect = p.rect.flip_y(0).shift(0, dy);
+    }
+    for a in r.accesses.iter_mut() {
+        a.y = dy - a.y;
+    }
+}
+
+pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
+    let n_devices = [
+        Placed { name: "M3", kind: MosKind::N, size: p.load, drain: "N1", gate: "N1", source: "VSS" },
+        Placed { name: "M4", kind: MosKind::N, size: p.load, drain: "X1", gate: "N1", source: "VSS" },
+        Placed { name: "M6", kind: MosKind::N, size: p.sink, drain: "OUT", gate: "X1", source: "VSS" },
+    ];
+    let p_devices = [
+        Placed { name: "MB", kind: MosKind::P, size: p.bias, drain: "IBIAS", gate: "IBIAS", source: "VDD" },
+        Placed { name: "MT", kind: MosKind::P, size: p.tail, drain: "TAIL", gate: "IBIAS", source: "VDD" },
+        Placed { name: "M1", kind: MosKind::P, size: p.input, drain: "N1", gate: "INM", source: "TAIL" },
+        Placed { name: "M2", kind: MosKind::P, size: p.input, drain: "X1", gate: "INP", source: "TAIL" },
+        Placed { name: "M7", kind: MosKind::P, size: p.driver, drain: "OUT", gate: "IBIAS", source: "VDD" },
+    ];
+    for dev in n_devices.iter().chain(p_devices.iter()) {
+        let wf = dev.size.finger_w_um();
+        if t::nm(wf) * dev.size.ng as i64 != t::nm(dev.size.w_um) || t::nm(wf) < 500 {
+            return Err(format!("{}: finger width {wf} um is off the 5 nm grid or under 0.5 um", dev.name).into());
+        }
+        let _ = dev.kind;
+    }
+    let mut nrow = row(MosKind::N, "VSS", &n_devices);
+    let mut prow = row(MosKind::P, "VDD", &p_devices);
+
+    // Tracks in the channel, one per net, ordered so the cap's nets sit in the middle.
+    let nets = ["IBIAS", "INM", "TAIL", "X1", "OUT", "N1", "INP"];
+    let mut tracks = BTreeMap::new();
+    let first = nrow.top + CHANNEL_MARGIN + WIRE_W / 2;
+    for (i, net) in nets.iter().enumerate() {
+        tracks.insert(net.to_string(), first + i as i64 * TRACK_PITCH);
+    }
+    let channel_top = first + (nets.len() as i64 - 1) * TRACK_PITCH + WIRE_W / 2 + CHANNEL_MARGIN;
+    let lift = channel_top + prow.top;
+    flip_row(&mut prow, lift);
+
+    let mut d = Drawn::new("ota");
+    d.extend(&nrow.drawn);
+    d.extend(&prow.drawn);
+    let rows_end = nrow.x_end.max(prow.x_end);
+
+    // Miller cap: X1 on the top plate through a TopMetal1 strap and a Metal5 island, OUT on the bottom plate.
+    let (cw, cl) = (t::nm(p.cc_w_um), t::nm(p.cc_l_um));
+    let y_x1 = tracks["X1"];
+    let y_out = tracks["OUT"];
+    let island_x0 = rows_end + 1500;
+    let island = Rect::new(island_x0, y_x1 - TM1_A / 2, island_x0 + TM1_A, y_x1 - TM1_A / 2 + TM1_A);
+    let mim_x0 = island.x1 + 1000 + MIM_C;
+    let mid = (y_x1 + y_out) / 2;
+    let (cap, bottom, top) = cmim(mim_x0, mid - cl / 2, cw, cl);
+    d.extend(&cap);
+    d.add(METAL5, island);
+    d.add(TOPMETAL1, island);
+    d.add(TOPVIA1, Rect::centred(island.cx(), island.cy(), TV1_A, TV1_A));
+    d.add(TOPMETAL1, Rect::new(island.x0, island.y0, top.x0 + TM1_A, island.y1));
+    d.add(VIA4, Rect::centred(island.cx(), y_x1, VIA_A, VIA_A));
+    let out_via_x = bottom.x0 + 600;
+    d.add(VIA4, Rect::centred(out_via_x, y_out, VIA_A, VIA_A));
+    let mut reach = BTreeMap::new();
+    reach.insert("X1".to_string(), vec![island.cx()]);
+    reach.insert("OUT".to_string(), vec![out_via_x]);
+
+    let mut accesses = nrow.accesses.clone();
+    accesses.extend(prow.accesses.iter().cloned());
+    let tracks = route(&mut d, &accesses, &tracks, &reach)?;
+
+    // Thick gate oxide over every transistor of both rows.
+    let fets = d.shapes.iter().filter(|(l, _)| *l == ACTIV || *l == GATPOLY).map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();
+    d.add(THICKGATEOX, fets.grow(TGO_C + 200));
+    for net in ["IBIAS", "INP", "INM", "OUT"] {
+        d.pins.push(Pin { net: net.into(), layer: METAL4, rect: tracks[net] });
+    }
+    let _ = (&mut nrow, &mut prow);
+    d.to_origin();
+    Ok(d)
 }

@@ -1,0 +1,182 @@
+//! Device primitives drawn by azuslope: hv MOS with fingers and a gate bar, substrate and well taps,
+//! via stacks and cap_cmim. Every size comes from src/tech/sg13g2.rs (the kit's layout rules).
+
+use super::{Drawn, Rect};
+use crate::tech::sg13g2::{self as t, *};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    N,
+    P,
+}
+
+/// Width of the end source/drain region: Activ enclosure, contact, contact-to-gate space.
+pub const END_SD: i64 = CNT_C + CNT_A + CNT_F;
+/// Width of an inner source/drain region between two gates.
+pub const INNER_SD: i64 = 2 * CNT_F + CNT_A;
+/// Width of a source/drain Metal1 strip: a Via1 with its endcap enclosure on both sides.
+pub const STRIP_W: i64 = VIA_A + 2 * VIA_C1;
+/// Height of the gate strap, the source bus and the drain bus.
+pub const BUS_H: i64 = VIA_A + 2 * VIA_C1;
+/// Gap from the top of Activ to the gate bar (poly), keeping its contacts Cnt.e from Activ.
+pub const BAR_GAP: i64 = 250;
+/// Height of the gate bar: a contact and its poly enclosure on both sides.
+pub const BAR_H: i64 = CNT_A + 2 * CNT_D;
+
+/// A drawn MOS device and the places where its terminals can be reached.
+#[derive(Clone, Debug)]
+pub struct Mos {
+    pub drawn: Drawn,
+    /// x extent of the device, from 0.
+    pub width: i64,
+    /// Metal1 gate strap over the gate bar.
+    pub gate: Rect,
+    /// Metal1 source bus below Activ.
+    pub source: Rect,
+    /// Metal2 drain bus across the device.
+    pub drain: Rect,
+    /// Activ of the device.
+    pub activ: Rect,
+}
+
+/// The x of the centre of source/drain column j (0..=ng).
+fn column_x(j: i64, ng: i64, l: i64) -> i64 {
+    if j == 0 {
+        CNT_C + CNT_A / 2
+    } else if j == ng {
+        END_SD + ng * l + (ng - 1) * INNER_SD + CNT_F + CNT_A / 2
+    } else {
+        END_SD + j * l + (j - 1) * INNER_SD + INNER_SD / 2
+    }
+}
+
+/// Evenly spread contact (or via) centres along [lo, hi] of size `a`, enclosure `enc`, space `space`.
+pub fn spread(lo: i64, hi: i64, a: i64, enc: i64, space: i64) -> Vec<i64> {
+    let room = hi - lo - 2 * enc;
+    if room < a {
+        return Vec::new();
+    }
+    let n = (room - a) / (a + space) + 1;
+    let used = n * a + (n - 1) * space;
+    let start = lo + enc + (room - used) / 2 / t::GRID * t::GRID;
+    (0..n).map(|i| start + i * (a + space) + a / 2).collect()
+}
+
+/// An hv MOS with `ng` fingers of width `wf`, gate length `l` (nm), Activ from y = `ya`.
+/// Source columns (even) reach down to the source bus at `source_y` (y0, y1); drain columns (odd)
+/// go up to Metal2 through a Via1 each; the gates join in a poly bar above Activ with a Metal1 strap.
+pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64)) -> Mos {
+    let mut d = Drawn::new("mos");
+    let width = 2 * END_SD + ng * l + (ng - 1) * INNER_SD;
+    let activ = Rect::new(0, ya, width, ya + wf);
+    d.add(ACTIV, activ);
+    let bar = Rect::new(END_SD, ya + wf + BAR_GAP, END_SD + ng * l + (ng - 1) * INNER_SD, ya + wf + BAR_GAP + BAR_H);
+    for i in 0..ng {
+        let gx = END_SD + i * (l + INNER_SD);
+        d.add(GATPOLY, Rect::new(gx, ya - GAT_C, gx + l, bar.y0));
+    }
+    d.add(GATPOLY, bar);
+    for x in spread(bar.x0, bar.x1, CNT_A, CNT_D, CNT_B) {
+        d.add(CONT, Rect::centred(x, bar.cy(), CNT_A, CNT_A));
+    }
+    let gate = Rect::new(0, bar.cy() - BUS_H / 2, width, bar.cy() - BUS_H / 2 + BUS_H);
+    d.add(METAL1, gate);
+    let contacts_y = spread(ya, ya + wf, CNT_A, CNT_C, CNT_B);
+    let (c_lo, c_hi) = (contacts_y[0] - CNT_A / 2, contacts_y[contacts_y.len() - 1] + CNT_A / 2);
+    let drain_y = ya + wf / 2;
+    let drain = Rect::new(0, drain_y - BUS_H / 2, width, drain_y - BUS_H / 2 + BUS_H);
+    let source = Rect::new(0, source_y.0, width, source_y.1);
+    d.add(METAL1, source);
+    d.add(METAL2, drain);
+    for j in 0..=ng {
+        let x = column_x(j, ng, l);
+        for y in &contacts_y {
+            d.add(CONT, Rect::centred(x, *y, CNT_A, CNT_A));
+        }
+        let top = (c_hi + M1_C1).max(drain_y + VIA_A / 2 + VIA_C1);
+        let bottom = (c_lo - M1_C1).min(drain_y - VIA_A / 2 - VIA_C1);
+        if j % 2 == 0 {
+            d.add(METAL1, Rect::new(x - STRIP_W / 2, source.y0, x + STRIP_W / 2, top));
+        } else {
+            d.add(METAL1, Rect::new(x - STRIP_W / 2, bottom, x + STRIP_W / 2, top));
+            d.add(VIA1, Rect::centred(x, drain_y, VIA_A, VIA_A));
+        }
+    }
+    // pSD of P devices is drawn once per row (pSD.b would forbid a gap between neighbours).
+    let _ = kind;
+    Mos { drawn: d, width, gate, source, drain, activ }
+}
+
+/// A tap strip (substrate tie for `N` rows, well tie for `P` rows) from x0 to x1 at y0, with its
+/// Metal1 rail; returns the drawing and the rail.
+pub fn tap(kind: MosKind, x0: i64, x1: i64, y0: i64) -> (Drawn, Rect) {
+    let mut d = Drawn::new("tap");
+    let h = CNT_A + 2 * CNT_C;
+    let activ = Rect::new(x0, y0, x1, y0 + h);
+    d.add(ACTIV, activ);
+    if kind == MosKind::N {
+        // A substrate tie is P+: pSD.c1 enclosure in PWell, at least pSD.a wide.
+        d.add(PSD, activ.grow(PSD_C1.max((PSD_A - h + 1) / 2)));
+    }
+    for x in spread(x0, x1, CNT_A, CNT_C, CNT_B) {
+        d.add(CONT, Rect::centred(x, activ.cy(), CNT_A, CNT_A));
+    }
+    let rail = Rect::new(x0, activ.cy() - BUS_H / 2, x1, activ.cy() - BUS_H / 2 + BUS_H);
+    d.add(METAL1, rail);
+    (d, rail)
+}
+
+/// Pad size of a Metal2 landing between a Via1 and a Via2 (Mn.d area).
+pub const M2_PAD: i64 = 390;
+/// Width of a routing wire on Metal3 and Metal4: a via with its endcap enclosure on both sides.
+pub const WIRE_W: i64 = VIA_A + 2 * VIA_C1;
+
+/// Via1 + Metal2 pad + Via2 at (x, y): from a Metal1 shape up to Metal3.
+pub fn stack_m1_m3(d: &mut Drawn, x: i64, y: i64) {
+    d.add(VIA1, Rect::centred(x, y, VIA_A, VIA_A));
+    d.add(METAL2, Rect::centred(x, y, M2_PAD, M2_PAD));
+    d.add(VIA2, Rect::centred(x, y, VIA_A, VIA_A));
+}
+
+/// A cap_cmim with a MIM plate of w x h at (x0, y0): Metal5 bottom plate (MIM.c), Vmim array,
+/// TopMetal1 top plate inside the MIM. Returns (drawing, bottom plate, top plate).
+pub fn cmim(x0: i64, y0: i64, w: i64, h: i64) -> (Drawn, Rect, Rect) {
+    let mut d = Drawn::new("cmim");
+    let mim = Rect::new(x0, y0, x0 + w, y0 + h);
+    d.add(MIM, mim);
+    let bottom = mim.grow(MIM_C);
+    d.add(METAL5, bottom);
+    // Vmim kept MIM.d + 120 nm inside the MIM so that the TopMetal1 plate (TV1.d around the vias) stays inside it.
+    let inset = MIM_D + 120;
+    let xs = spread(mim.x0 + inset, mim.x1 - inset, TV1_A, 0, TV1_B);
+    let ys = spread(mim.y0 + inset, mim.y1 - inset, TV1_A, 0, TV1_B);
+    for x in &xs {
+        for y in &ys {
+            d.add(VMIM, Rect::centred(*x, *y, TV1_A, TV1_A));
+        }
+    }
+    let top = Rect::new(xs[0] - TV1_A / 2 - TV1_D, ys[0] - TV1_A / 2 - TV1_D, xs[xs.len() - 1] + TV1_A / 2 + TV1_D, ys[ys.len() - 1] + TV1_A / 2 + TV1_D);
+    d.add(TOPMETAL1, top);
+    (d, bottom, top)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn spread_keeps_enclosure_and_space() {
+        let xs = spread(0, 1000, 160, 70, 180);
+        assert_eq!(xs.len(), 3);
+        assert!(xs[0] - 80 >= 70 && 1000 - (xs[2] + 80) >= 70);
+        assert!(xs[1] - xs[0] - 160 >= 180);
+        assert!(spread(0, 250, 160, 70, 180).is_empty());
+    }
+
+    #[test]
+    fn mos_width_counts_fingers() {
+        let m = mos(MosKind::N, 1000, 500, 2, 900, (460, 720));
+        assert_eq!(m.width, 2 * END_SD + 2 * 500 + INNER_SD);
+        assert_eq!(m.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
+    }
+}

@@ -1,0 +1,87 @@
+//! Two-layer routing: one Metal3 riser per terminal (each at its own x) up or down to its net's
+//! Metal4 track (each net at its own y). Devices use only Metal1 and Metal2, so risers may cross them.
+
+use super::primitives::{stack_m1_m3, M2_PAD, WIRE_W};
+use super::{Drawn, Rect};
+use crate::tech::sg13g2::*;
+use std::collections::BTreeMap;
+
+/// A place where a terminal can be reached: Metal1 (gate strap, source bus) or Metal2 (drain bus),
+/// at height `y`, anywhere with x in `span`.
+#[derive(Clone, Debug)]
+pub struct Access {
+    pub net: String,
+    pub on_metal1: bool,
+    pub y: i64,
+    pub span: (i64, i64),
+}
+
+struct Placed {
+    net: String,
+    riser: Rect,
+    pad: Option<Rect>,
+}
+
+/// Draws the risers, the via stacks and the tracks. `tracks` gives each net's track height;
+/// `reach` gives x positions that a net's track must also cover (a connection drawn by the caller).
+/// Returns each net's track.
+pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>, reach: &BTreeMap<String, Vec<i64>>) -> Result<BTreeMap<String, Rect>, String> {
+    let mut placed: Vec<Placed> = Vec::new();
+    let mut via_x: BTreeMap<String, Vec<i64>> = BTreeMap::new();
+    for a in accesses {
+        let ty = *tracks.get(&a.net).ok_or_else(|| format!("net {} has no track", a.net))?;
+        let (lo, hi) = a.span;
+        let centre = (lo + hi) / 2 / GRID * GRID;
+        let mut candidates: Vec<i64> = Vec::new();
+        let mut step = 0;
+        while centre - step >= lo || centre + step <= hi {
+            for x in [centre - step, centre + step] {
+                if x >= lo && x <= hi && !candidates.contains(&x) {
+                    candidates.push(x);
+                }
+            }
+            step += 50;
+        }
+        let fits = |x: i64| -> Option<Placed> {
+            let riser = Rect::new(x - WIRE_W / 2, a.y.min(ty) - WIRE_W / 2, x + WIRE_W / 2, a.y.max(ty) + WIRE_W / 2);
+            let pad = a.on_metal1.then(|| Rect::centred(x, a.y, M2_PAD, M2_PAD));
+            for p in placed.iter().filter(|p| p.net != a.net) {
+                if p.riser.near(&riser, MN_B) {
+                    return None;
+                }
+                if let (Some(q), Some(r)) = (&p.pad, &pad) {
+                    if q.near(r, MN_B) {
+                        return None;
+                    }
+                }
+            }
+            Some(Placed { net: a.net.clone(), riser, pad })
+        };
+        let found = candidates.iter().find_map(|x| fits(*x).map(|p| (*x, p)));
+        let (x, p) = found.ok_or_else(|| format!("no room for a riser of net {} at y = {} nm in x {}..{} nm", a.net, a.y, lo, hi))?;
+        if a.on_metal1 {
+            stack_m1_m3(d, x, a.y);
+        } else {
+            d.add(VIA2, Rect::centred(x, a.y, VIA_A, VIA_A));
+        }
+        d.add(METAL3, p.riser);
+        d.add(VIA3, Rect::centred(x, ty, VIA_A, VIA_A));
+        via_x.entry(a.net.clone()).or_default().push(x);
+        placed.push(p);
+    }
+    let mut drawn_tracks = BTreeMap::new();
+    for (net, ty) in tracks {
+        let mut xs = via_x.get(net).cloned().unwrap_or_default();
+        xs.extend(reach.get(net).cloned().unwrap_or_default());
+        if xs.is_empty() {
+            return Err(format!("net {net} has a track but nothing on it"));
+        }
+        let (x0, mut x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        // A track is at least 1 um long: Mn.d area, and room for its port text.
+        x1 = x1.max(x0 + 1000);
+        let track = Rect::new(x0 - WIRE_W / 2, ty - WIRE_W / 2, x1 + WIRE_W / 2, ty + WIRE_W / 2);
+        d.add(METAL4, track);
+        drawn_tracks.insert(net.clone(), track);
+    }
+    Ok(drawn_tracks)
+}
