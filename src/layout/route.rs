@@ -31,16 +31,10 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
     for a in accesses {
         let ty = *tracks.get(&a.net).ok_or_else(|| format!("net {} has no track", a.net))?;
         let (lo, hi) = a.span;
-        let centre = (lo + hi) / 2 / GRID * GRID;
-        let mut candidates: Vec<i64> = Vec::new();
-        let mut step = 0;
-        while centre - step >= lo || centre + step <= hi {
-            for x in [centre - step, centre + step] {
-                if x >= lo && x <= hi && !candidates.contains(&x) {
-                    candidates.push(x);
-                }
-            }
-            step += 50;
+        // First fit from the left end of the span, on a 50 nm step, and the right end last.
+        let mut candidates: Vec<i64> = (0..).map(|i| lo + 50 * i).take_while(|x| *x <= hi).collect();
+        if candidates.last() != Some(&hi) {
+            candidates.push(hi);
         }
         let fits = |x: i64| -> Option<Placed> {
             let riser = Rect::new(x - WIRE_W / 2, a.y.min(ty) - WIRE_W / 2, x + WIRE_W / 2, a.y.max(ty) + WIRE_W / 2);
