@@ -17,12 +17,25 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Sweep sg13_hv_nmos and sg13_hv_pmos at every process corner and write the gm/ID tables
+    Characterise {
+        #[arg(long, default_value = "data")]
+        out: PathBuf,
+        /// ngspice processes at a time (default: available cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Build { spec, out } => azuslope::build::build(&spec, &out).map(|report| print!("{report}")),
+        Command::Characterise { out, jobs } => {
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+            azuslope::device::characterise::characterise(&out, &azuslope::device::characterise::work_dir(), jobs)
+                .map(|report| print!("{report}"))
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
