@@ -1,19 +1,593 @@
-//! Sizing of the OTA. (First cut: a fixed design; the design equations replace it.)
+//! Sizing of the OTA by design equations on the gm/ID tables (data/, made by `azuslope characterise`).
+//!
+//! Currents: IBIAS into the PMOS diode MB; the tail MT and the driver M7 share MB's finger width
+//! and length, so the finger ratios (2 and 6) set the tail and second-stage currents.
+//! Gain: A = gm2/(gds2 + gds4) x gm6/(gds6 + gds7), each device at its own |Vds|: OUT at vdd/2
+//! (the bench's servo), X1 at the sink's Vgs, TAIL at the input common mode plus |Vgs2|.
+//! UGF: where |A| = 1, from gm2/(2 pi Cc) with p2 and z. PM = 90 - atan(UGF/p2) - atan(UGF/z),
+//! p2 = gm6 Cc/(2 pi (Cx Cout + Cc (Cx + Cout))) with Cout = cload + CF CIN/(CF + CIN) and Cx = cgg of
+//! the sink (gm6/(2 pi (Cout + Cx)) for Cc much larger than Cx), z = gm6/(2 pi Cc) (right half plane).
+//! Left out: the input pair's body effect (tables at Vsb = 0), drain junction and overlap capacitances,
+//! Cc's bottom-plate parasitic, the mirror pole at N1 and the gmb of every device.
+//! Search: lengths and inversion levels from small discrete sets (the plan's gain split: input pair
+//! and load short, output sink long), the smallest gate-plus-plate area whose worst predicted corner
+//! meets gain_db_min + gain_margin_db and pm_deg_min; Cc is the smallest square plate that meets the PM.
 
 use crate::blocks::ota::{Mos, OtaParams};
-use crate::spec::Spec;
+use crate::device::{self, DeviceError, Mos as Kind, Table, Tables};
+use crate::spec::{Corner, Spec, SpecError};
+use std::f64::consts::PI;
+use std::fmt::Write as _;
 
-/// The sized OTA.
-pub fn size(spec: &Spec) -> Result<OtaParams, String> {
-    Ok(OtaParams {
-        ibias_a: spec.ota.ibias_ua * 1e-6,
-        bias: Mos { w_um: 4.0, l_um: 1.0, ng: 2 },
-        tail: Mos { w_um: 8.0, l_um: 1.0, ng: 4 },
-        input: Mos { w_um: 8.0, l_um: 0.5, ng: 2 },
-        load: Mos { w_um: 1.0, l_um: 0.5, ng: 1 },
-        sink: Mos { w_um: 12.0, l_um: 2.0, ng: 2 },
-        driver: Mos { w_um: 24.0, l_um: 1.0, ng: 12 },
-        cc_w_um: 36.0,
-        cc_l_um: 36.0,
+/// cap_cmim area and perimeter capacitance (SG13G2 Process Specification, Section 2.12 MIM Capacitor).
+pub const CMIM_AREA_F_UM2: f64 = 1.5e-15;
+pub const CMIM_PERIMETER_F_UM: f64 = 40e-18;
+/// Plate side: at least MIM.a (1.14 um), at most 75 um so the plate stays under MIM.g, 5625 um2
+/// (SG13G2 Layout Rules, Section 6.11 MIM).
+pub const CC_SIDE_MIN_UM: f64 = 1.14;
+pub const CC_SIDE_MAX_UM: f64 = 75.0;
+/// Drawing grid and the finger widths the generators draw.
+pub const GRID_UM: f64 = 0.005;
+pub const FINGER_W_MIN_UM: f64 = 0.5;
+pub const FINGER_W_MAX_UM: f64 = 10.0;
+/// Narrowest finger that sizing takes: the tables are swept at 10 um fingers, and below about 2 um
+/// the hv devices' narrow-width effect moves gds/ID away from them (sg13_hv_nmos, L 0.5 um, Vgs = Vds
+/// = 0.75 V, tt, one op run: +2% at 2 um, +11% at 1 um, +31% at 0.5 um).
+pub const FINGER_W_SIZING_MIN_UM: f64 = 2.0;
+/// Finger ratios of the tail and the driver to the bias diode.
+pub const TAIL_RATIO: u32 = 2;
+pub const DRIVER_RATIO: u32 = 6;
+/// The kit's shortest sg13_hv_nmos: the output sink of the planted fault (review R5).
+pub const SINK_L_MIN_UM: f64 = 0.45;
+/// Offset Delta of the finite-gain checks, as a fraction of FS (plan Section 3, item 5).
+pub const DELTA_FS: f64 = 0.005;
+
+/// The sets the search picks from: lengths per the plan's gain split, inversion levels (gm/ID, 1/V).
+/// The first stage stays short and the gain sits in the output sink (plan Section 3, item 6); a
+/// longer sink or mirror is taken only when the shorter one misses the gain.
+pub const L_INPUT_UM: [f64; 1] = [0.5];
+pub const L_LOAD_UM: [f64; 1] = [0.5];
+pub const L_SINK_UM: [f64; 2] = [2.0, 4.0];
+pub const L_MIRROR_UM: [f64; 2] = [1.0, 2.0];
+pub const GM_ID_INPUT: [f64; 4] = [8.0, 10.0, 12.0, 14.0];
+pub const GM_ID_LOAD: [f64; 3] = [6.0, 8.0, 10.0];
+pub const GM_ID_SINK: [f64; 4] = [6.0, 8.0, 10.0, 12.0];
+pub const GM_ID_MIRROR: [f64; 2] = [6.0, 8.0];
+/// |Vds| at which widths are set from the tt table (each device's operating point is then predicted per corner).
+const VDS_SIZING_INPUT_V: f64 = 1.2;
+const VDS_SIZING_LOAD_V: f64 = 0.8;
+const VDS_SIZING_OUTPUT_V: f64 = 1.65;
+
+/// The spec's expression of the finite-gain term: 4/(A + 2) x Voffset with Voffset = delta/2, here
+/// written 4/(A + 2) x delta as the specification prints it (paper eq. 24), in ppm of FS.
+pub fn finite_gain_spec_ppm(gain_db: f64, delta_fs: f64) -> f64 {
+    let a = 10f64.powf(gain_db / 20.0);
+    4.0 / (a + 2.0) * delta_fs * 1e6
+}
+
+/// The built stage's term: (1 + g)/(A + 1 + g) x delta with g = CIN/CF (plan Section 3, item 5), in ppm of FS.
+pub fn stage_gain_term_ppm(gain_db: f64, g: f64, delta_fs: f64) -> f64 {
+    let a = 10f64.powf(gain_db / 20.0);
+    (1.0 + g) / (a + 1.0 + g) * delta_fs * 1e6
+}
+
+/// Area term of cap_cmim at a cap corner: the kit's corner library scales it by 0.9 (bcs) and 1.1 (wcs).
+pub fn cap_corner_factor(cap: &str) -> Option<f64> {
+    match cap {
+        "typ" => Some(1.0),
+        "bcs" => Some(0.9),
+        "wcs" => Some(1.1),
+        _ => None,
+    }
+}
+
+/// cap_cmim of a w x l plate at a cap corner, in F.
+pub fn cmim_f(w_um: f64, l_um: f64, cap: &str) -> Option<f64> {
+    Some(cap_corner_factor(cap)? * CMIM_AREA_F_UM2 * w_um * l_um + CMIM_PERIMETER_F_UM * 2.0 * (w_um + l_um))
+}
+
+/// A length on the 5 nm grid.
+pub fn on_grid(um: f64) -> f64 {
+    (um / GRID_UM).round() * GRID_UM
+}
+
+/// A device of total width `w_um`: as few fingers as keep each at most 10 um, each on the grid and at least 0.5 um.
+pub fn fingers(w_um: f64, l_um: f64) -> Mos {
+    let ng = (w_um / FINGER_W_MAX_UM - 1e-9).ceil().max(1.0) as u32;
+    let finger = on_grid(w_um / ng as f64).clamp(FINGER_W_MIN_UM, FINGER_W_MAX_UM);
+    Mos { w_um: finger * ng as f64, l_um, ng }
+}
+
+/// One pick from the discrete sets.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Choice {
+    pub l_input_um: f64,
+    pub gm_id_input: f64,
+    pub l_load_um: f64,
+    pub gm_id_load: f64,
+    pub l_sink_um: f64,
+    pub gm_id_sink: f64,
+    pub l_mirror_um: f64,
+    pub gm_id_mirror: f64,
+}
+
+/// The operating point of one corner that does not depend on Cc.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Operating {
+    pub gain_db: f64,
+    pub stage1_db: f64,
+    pub stage2_db: f64,
+    pub gm2_s: f64,
+    pub gds2_s: f64,
+    pub gds4_s: f64,
+    pub gm6_s: f64,
+    pub gds6_s: f64,
+    pub gds7_s: f64,
+    /// Output node: cload + CF CIN/(CF + CIN).
+    pub c_out_f: f64,
+    /// First-stage output X1: cgg of the sink.
+    pub cx_f: f64,
+    pub tail_a: f64,
+    pub stage2_a: f64,
+    pub vx1_v: f64,
+    pub vtail_v: f64,
+}
+
+/// Predicted figures of one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerPrediction {
+    pub corner: String,
+    pub gain_db: f64,
+    pub ugf_hz: f64,
+    pub pm_deg: f64,
+    /// The same OTA with its output sink at 0.45 um (the planted fault of review R5).
+    pub sink_min_gain_db: f64,
+    pub operating: Operating,
+}
+
+/// The sized OTA and its predicted figures at every corner of the specification.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OtaDesign {
+    pub params: OtaParams,
+    pub choice: Choice,
+    /// Gate area of every device plus the Cc plate (not the drawn cell).
+    pub area_um2: f64,
+    pub corners: Vec<CornerPrediction>,
+}
+
+/// UGF and phase margin with Miller capacitance `cc_f`; returns (ugf_hz, pm_deg).
+/// p2 = gm6 Cc/(Cx Cout + Cc (Cx + Cout)): gm6/(Cout + Cx) once Cc is much larger than Cx, but a
+/// plate of a few hundred fF is not, and the short form then puts p2 up to 50% high.
+/// The UGF is where |A| = 1 with p2 and z in: gm2/(2 pi Cc f) x sqrt(1 + (f/z)^2)/sqrt(1 + (f/p2)^2) = 1;
+/// gm2/(2 pi Cc), its low-frequency asymptote, reads up to 40% high when p2 sits near the crossing.
+pub fn ugf_pm(op: &Operating, cc_f: f64) -> (f64, f64) {
+    let f0 = op.gm2_s / (2.0 * PI * cc_f);
+    let p2 = op.gm6_s * cc_f / (2.0 * PI * (op.cx_f * op.c_out_f + cc_f * (op.cx_f + op.c_out_f)));
+    let z = op.gm6_s / (2.0 * PI * cc_f);
+    // |A| falls monotonically with f: bisection on ln f around f0
+    let magnitude = |f: f64| f0 / f * (1.0 + (f / z).powi(2)).sqrt() / (1.0 + (f / p2).powi(2)).sqrt();
+    let (mut lo, mut hi) = (f0.ln() - 12.0, f0.ln() + 12.0);
+    for _ in 0..60 {
+        let mid = 0.5 * (lo + hi);
+        if magnitude(mid.exp()) > 1.0 {
+            lo = mid;
+        } else {
+            hi = mid;
+        }
+    }
+    let ugf = (0.5 * (lo + hi)).exp();
+    (ugf, 90.0 - (ugf / p2).atan().to_degrees() - (ugf / z).atan().to_degrees())
+}
+
+fn lookup<T>(result: Result<T, DeviceError>, device: &str) -> Result<T, String> {
+    result.map_err(|e| format!("{device}: {}", e.reason))
+}
+
+/// The operating point of `p` at one corner, from the tables of that corner's process.
+pub fn operating(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<Operating, String> {
+    let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
+    let pm = tables.get(Kind::Pmos, &corner.process).map_err(|e| e.to_string())?;
+    if n.temp_c != corner.temp_c || pm.temp_c != corner.temp_c {
+        return Err(format!("tables are at {} C, corner {} at {} C", n.temp_c, corner.name, corner.temp_c));
+    }
+    let vdd = corner.vdd_v;
+    let vcm = spec.ota.input_cm_mid_v();
+    let vout = vdd / 2.0;
+    let ib = p.ibias_a;
+    let id_w = |i: f64, m: &Mos| i / m.w_um;
+    // MB is a diode: |Vds| = |Vgs|
+    let mut vgs_b = 1.0;
+    for _ in 0..6 {
+        vgs_b = lookup(pm.at_id_w(p.bias.l_um, id_w(ib, &p.bias), vgs_b), "MB")?.vgs_v;
+    }
+    let op7 = lookup(pm.at_vgs(p.driver.l_um, vgs_b, vdd - vout), "M7")?;
+    let i7 = op7.id_w_a_um * p.driver.w_um;
+    let op6 = lookup(n.at_id_w(p.sink.l_um, id_w(i7, &p.sink), vout), "M6")?;
+    let vx1 = op6.vgs_v;
+    let mut tail = ib * p.tail.ng as f64 / p.bias.ng as f64;
+    let mut vds2 = VDS_SIZING_INPUT_V;
+    let mut vtail = 0.0;
+    let mut vds_t = 0.0;
+    for _ in 0..4 {
+        let op2 = lookup(pm.at_id_w(p.input.l_um, id_w(tail / 2.0, &p.input), vds2), "M2")?;
+        vtail = vcm + op2.vgs_v;
+        vds2 = vtail - vx1;
+        vds_t = vdd - vtail;
+        tail = lookup(pm.at_vgs(p.tail.l_um, vgs_b, vds_t), "MT")?.id_w_a_um * p.tail.w_um;
+    }
+    let op2 = lookup(pm.at_id_w(p.input.l_um, id_w(tail / 2.0, &p.input), vds2), "M2")?;
+    let op4 = lookup(n.at_id_w(p.load.l_um, id_w(tail / 2.0, &p.load), vx1), "M4")?;
+    let op_t = lookup(pm.at_vgs(p.tail.l_um, vgs_b, vds_t), "MT")?;
+    // saturation: |Vds| at least 2/(gm/ID) (Vdsat in strong inversion, a few kT/q in weak)
+    for (name, vds, gm_id) in [("MT", vds_t, op_t.gm_id_v), ("M2", vds2, op2.gm_id_v), ("M4", vx1, op4.gm_id_v), ("M6", vout, op6.gm_id_v), ("M7", vdd - vout, op7.gm_id_v)] {
+        if vds < 2.0 / gm_id {
+            return Err(format!("{name} |Vds| {vds:.3} V below 2/(gm/ID) = {:.3} V", 2.0 / gm_id));
+        }
+    }
+    let half = tail / 2.0;
+    let (gm2, gds2, gds4) = (op2.gm_id_v * half, op2.gds_id_v * half, op4.gds_id_v * half);
+    let (gm6, gds6, gds7) = (op6.gm_id_v * i7, op6.gds_id_v * i7, op7.gds_id_v * i7);
+    let stage1 = gm2 / (gds2 + gds4);
+    let stage2 = gm6 / (gds6 + gds7);
+    let cx = op6.cgg_w_f_um * p.sink.w_um;
+    let (cf, cin) = (spec.ota.cf_pf * 1e-12, spec.ota.cin_pf * 1e-12);
+    let db = |x: f64| 20.0 * x.log10();
+    Ok(Operating {
+        gain_db: db(stage1 * stage2),
+        stage1_db: db(stage1),
+        stage2_db: db(stage2),
+        gm2_s: gm2,
+        gds2_s: gds2,
+        gds4_s: gds4,
+        gm6_s: gm6,
+        gds6_s: gds6,
+        gds7_s: gds7,
+        c_out_f: spec.cload_pf * 1e-12 + cf * cin / (cf + cin),
+        cx_f: cx,
+        tail_a: tail,
+        stage2_a: i7,
+        vx1_v: vx1,
+        vtail_v: vtail,
     })
+}
+
+/// Predicted figures of `p` at every corner of the specification.
+pub fn predict(p: &OtaParams, spec: &Spec, tables: &Tables) -> Result<Vec<CornerPrediction>, String> {
+    let mut fault = p.clone();
+    fault.sink.l_um = SINK_L_MIN_UM;
+    spec.corners
+        .iter()
+        .map(|corner| {
+            let op = operating(p, spec, corner, tables).map_err(|e| format!("corner {}: {e}", corner.name))?;
+            let cc = cmim_f(p.cc_w_um, p.cc_l_um, &corner.cap).ok_or_else(|| format!("corner {}: cap corner '{}'", corner.name, corner.cap))?;
+            let (ugf_hz, pm_deg) = ugf_pm(&op, cc);
+            let sink_min = operating(&fault, spec, corner, tables).map_err(|e| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name))?;
+            Ok(CornerPrediction { corner: corner.name.clone(), gain_db: op.gain_db, ugf_hz, pm_deg, sink_min_gain_db: sink_min.gain_db, operating: op })
+        })
+        .collect()
+}
+
+/// The corner with the least value of `figure` (the first of equal ones).
+pub fn worst<'a>(corners: &'a [CornerPrediction], figure: impl Fn(&CornerPrediction) -> f64) -> Option<&'a CornerPrediction> {
+    corners.iter().fold(None, |worst: Option<&CornerPrediction>, c| match worst {
+        Some(w) if figure(w) <= figure(c) => Some(w),
+        _ => Some(c),
+    })
+}
+
+/// The devices of a choice, sized from the tt table (or the first process of the specification).
+pub fn params_for(choice: &Choice, spec: &Spec, table_n: &Table, table_p: &Table) -> Result<OtaParams, String> {
+    let ib = spec.ota.ibias_ua * 1e-6;
+    let width = |t: &Table, l: f64, gm_id: f64, vds: f64, i: f64, name: &str| -> Result<f64, String> {
+        Ok(i / lookup(t.at(l, gm_id, vds), name)?.id_w_a_um)
+    };
+    let w_bias = width(table_p, choice.l_mirror_um, choice.gm_id_mirror, VDS_SIZING_OUTPUT_V, ib, "MB")?;
+    let bias = fingers(w_bias.max(FINGER_W_SIZING_MIN_UM), choice.l_mirror_um);
+    let mirror = |ratio: u32| Mos { w_um: bias.finger_w_um() * (bias.ng * ratio) as f64, l_um: bias.l_um, ng: bias.ng * ratio };
+    let tail_a = ib * TAIL_RATIO as f64;
+    let stage2_a = ib * DRIVER_RATIO as f64;
+    let input = width(table_p, choice.l_input_um, choice.gm_id_input, VDS_SIZING_INPUT_V, tail_a / 2.0, "M2")?;
+    let load = width(table_n, choice.l_load_um, choice.gm_id_load, VDS_SIZING_LOAD_V, tail_a / 2.0, "M4")?;
+    let sink = width(table_n, choice.l_sink_um, choice.gm_id_sink, VDS_SIZING_OUTPUT_V, stage2_a, "M6")?;
+    Ok(OtaParams {
+        ibias_a: ib,
+        bias,
+        tail: mirror(TAIL_RATIO),
+        input: fingers(input.max(FINGER_W_SIZING_MIN_UM), choice.l_input_um),
+        load: fingers(load.max(FINGER_W_SIZING_MIN_UM), choice.l_load_um),
+        sink: fingers(sink.max(FINGER_W_SIZING_MIN_UM), choice.l_sink_um),
+        driver: mirror(DRIVER_RATIO),
+        cc_w_um: CC_SIDE_MAX_UM,
+        cc_l_um: CC_SIDE_MAX_UM,
+    })
+}
+
+/// Gate area of every device plus the Cc plate.
+pub fn area_um2(p: &OtaParams) -> f64 {
+    let gate = |m: &Mos| m.w_um * m.l_um;
+    gate(&p.bias) + gate(&p.tail) + 2.0 * gate(&p.input) + 2.0 * gate(&p.load) + gate(&p.sink) + gate(&p.driver) + p.cc_w_um * p.cc_l_um
+}
+
+/// The smallest square plate on the grid whose worst corner meets `pm_min`, if any up to 75 um.
+pub fn smallest_cc(ops: &[(Operating, String)], pm_min: f64) -> Option<f64> {
+    let worst_pm = |side: f64| {
+        ops.iter()
+            .map(|(op, cap)| ugf_pm(op, cmim_f(side, side, cap).unwrap()).1)
+            .fold(f64::INFINITY, f64::min)
+    };
+    let (mut lo, mut hi) = ((CC_SIDE_MIN_UM / GRID_UM).round() as i64, (CC_SIDE_MAX_UM / GRID_UM).round() as i64);
+    if worst_pm(hi as f64 * GRID_UM) < pm_min {
+        return None;
+    }
+    if worst_pm(lo as f64 * GRID_UM) >= pm_min {
+        return Some(lo as f64 * GRID_UM);
+    }
+    // PM rises with Cc: UGF/p2 falls and UGF/z = gm2/gm6 stays
+    while hi - lo > 1 {
+        let mid = (lo + hi) / 2;
+        if worst_pm(mid as f64 * GRID_UM) >= pm_min {
+            hi = mid;
+        } else {
+            lo = mid;
+        }
+    }
+    Some(hi as f64 * GRID_UM)
+}
+
+fn choices() -> Vec<Choice> {
+    let mut all = Vec::new();
+    for &l_input_um in &L_INPUT_UM {
+        for &l_load_um in &L_LOAD_UM {
+            for &l_sink_um in &L_SINK_UM {
+                for &l_mirror_um in &L_MIRROR_UM {
+                    for &gm_id_input in &GM_ID_INPUT {
+                        for &gm_id_load in &GM_ID_LOAD {
+                            for &gm_id_sink in &GM_ID_SINK {
+                                for &gm_id_mirror in &GM_ID_MIRROR {
+                                    all.push(Choice { l_input_um, gm_id_input, l_load_um, gm_id_load, l_sink_um, gm_id_sink, l_mirror_um, gm_id_mirror });
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    all
+}
+
+/// Loads the committed tables for the specification's kit and processes.
+pub fn tables_for(spec: &Spec) -> Result<Tables, SpecError> {
+    let processes: Vec<&str> = spec.corners.iter().map(|c| c.process.as_str()).collect();
+    if spec.kit != device::KIT {
+        return Err(SpecError { file: spec.path.clone(), key: "kit".into(), value: spec.kit.clone(), reason: format!("no device tables for this kit (azuslope has {})", device::KIT) });
+    }
+    Tables::load_dir(&device::data_dir(), &spec.kit, &processes).map_err(|e| SpecError {
+        file: spec.path.clone(),
+        key: "kit".into(),
+        value: spec.kit.clone(),
+        reason: format!("device table can't be used: {e}"),
+    })
+}
+
+/// Sizes the OTA for the specification: the smallest area in the search set whose worst predicted
+/// corner meets gain_db_min + gain_margin_db and pm_deg_min.
+pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
+    let error = |key: &str, value: f64, reason: String| SpecError { file: spec.path.clone(), key: key.into(), value: format!("{value}"), reason };
+    let ota = &spec.ota;
+    if !(ota.ibias_ua.is_finite() && ota.ibias_ua > 0.0) {
+        return Err(error("ota.ibias_ua", ota.ibias_ua, "must be a positive current".into()));
+    }
+    if !(ota.cin_pf > 0.0 && ota.cf_pf > 0.0 && spec.cload_pf >= 0.0) {
+        return Err(error("ota.cf_pf", ota.cf_pf, "cin_pf and cf_pf must be positive, cload_pf not negative".into()));
+    }
+    let Some(sizing_corner) = spec.corners.iter().find(|c| c.process == "tt").or(spec.corners.first()) else {
+        return Err(SpecError { file: spec.path.clone(), key: "corner".into(), value: "[]".into(), reason: "no corners to size for".into() });
+    };
+    for corner in &spec.corners {
+        if cap_corner_factor(&corner.cap).is_none() {
+            return Err(SpecError { file: spec.path.clone(), key: "corner.cap".into(), value: corner.cap.clone(), reason: format!("corner {}: not one of typ, wcs, bcs", corner.name) });
+        }
+    }
+    let tables = tables_for(spec)?;
+    let table_n = tables.get(Kind::Nmos, &sizing_corner.process).map_err(|e| error("corner", 0.0, e.to_string()))?;
+    let table_p = tables.get(Kind::Pmos, &sizing_corner.process).map_err(|e| error("corner", 0.0, e.to_string()))?;
+    let gain_target = ota.gain_db_min + ota.gain_margin_db;
+
+    let mut best: Option<(f64, OtaParams, Choice)> = None;
+    let mut best_gain: Option<(f64, String, Choice)> = None;
+    let mut best_pm_at_max: Option<f64> = None;
+    let mut first_failure: Option<String> = None;
+    'choice: for choice in choices() {
+        let params = match params_for(&choice, spec, table_n, table_p) {
+            Ok(p) => p,
+            Err(e) => {
+                first_failure.get_or_insert(e);
+                continue;
+            }
+        };
+        let mut ops = Vec::new();
+        let mut worst_gain = (f64::INFINITY, String::new());
+        for corner in &spec.corners {
+            match operating(&params, spec, corner, &tables) {
+                Ok(op) => {
+                    if op.gain_db < worst_gain.0 {
+                        worst_gain = (op.gain_db, corner.name.clone());
+                    }
+                    ops.push((op, corner.cap.clone()));
+                }
+                Err(e) => {
+                    first_failure.get_or_insert(format!("corner {}: {e}", corner.name));
+                    continue 'choice;
+                }
+            }
+        }
+        if best_gain.as_ref().is_none_or(|b| worst_gain.0 > b.0) {
+            best_gain = Some((worst_gain.0, worst_gain.1.clone(), choice));
+        }
+        if worst_gain.0 < gain_target {
+            continue;
+        }
+        let Some(side) = smallest_cc(&ops, ota.pm_deg_min) else {
+            let pm = ops.iter().map(|(op, cap)| ugf_pm(op, cmim_f(CC_SIDE_MAX_UM, CC_SIDE_MAX_UM, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
+            best_pm_at_max = Some(best_pm_at_max.map_or(pm, |b: f64| b.max(pm)));
+            continue;
+        };
+        let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
+        let area = area_um2(&params);
+        if best.as_ref().is_none_or(|b| area < b.0) {
+            best = Some((area, params, choice));
+        }
+    }
+
+    let Some((area, params, choice)) = best else {
+        return Err(match (best_gain, best_pm_at_max) {
+            (None, _) => error(
+                "ota.ibias_ua",
+                ota.ibias_ua,
+                format!("no OTA of the search set has every device in the tables and in saturation at every corner; first: {}", first_failure.unwrap_or_default()),
+            ),
+            (Some((gain, corner, choice)), None) => error(
+                "ota.gain_db_min",
+                ota.gain_db_min,
+                format!(
+                    "binding constraint: open-loop gain. No OTA of the search set reaches gain_db_min + gain_margin_db = {gain_target:.1} dB at its worst corner; \
+                     the best reachable is {gain:.1} dB (worst corner {corner}; input L {} um, load L {} um, sink L {} um)",
+                    choice.l_input_um, choice.l_load_um, choice.l_sink_um
+                ),
+            ),
+            (Some((gain, _, _)), Some(pm)) => error(
+                "ota.pm_deg_min",
+                ota.pm_deg_min,
+                format!("binding constraint: phase margin. The OTAs that reach {gain_target:.1} dB (best {gain:.1} dB) reach at most {pm:.1} deg at their worst corner with the largest Cc plate ({CC_SIDE_MAX_UM} um)"),
+            ),
+        });
+    };
+    let corners = predict(&params, spec, &tables).map_err(|e| error("ota.ibias_ua", ota.ibias_ua, e))?;
+    Ok(OtaDesign { params, choice, area_um2: area, corners })
+}
+
+impl OtaDesign {
+    /// The sizing report: sizes, then the predicted figures at every corner (review R5, R7).
+    pub fn report(&self, spec: &Spec) -> String {
+        let p = &self.params;
+        let g = spec.ota.cin_pf / spec.ota.cf_pf;
+        let mut r = String::new();
+        let mos = |m: &Mos| format!("w {} um ({} x {}) l {} um", crate::circuit::um(m.w_um), m.ng, crate::circuit::um(m.finger_w_um()), crate::circuit::um(m.l_um));
+        writeln!(r, "ota: sized by design equations on the gm/ID tables (azuslope characterise); gate + plate area {:.0} um2", self.area_um2).unwrap();
+        for (name, m) in [("MB bias", &p.bias), ("MT tail", &p.tail), ("M1/M2 input", &p.input), ("M3/M4 load", &p.load), ("M6 sink", &p.sink), ("M7 driver", &p.driver)] {
+            writeln!(r, "ota:   {name:<12} {}", mos(m)).unwrap();
+        }
+        writeln!(r, "ota:   CC           cap_cmim {} x {} um", crate::circuit::um(p.cc_w_um), crate::circuit::um(p.cc_l_um)).unwrap();
+        writeln!(r, "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS)").unwrap();
+        writeln!(r, "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20}", "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm").unwrap();
+        for c in &self.corners {
+            writeln!(
+                r,
+                "ota:   {:<10} {:>8.1} {:>8.2} {:>7.1} {:>14.1} {:>16.2} {:>20.2}",
+                c.corner,
+                c.gain_db,
+                c.ugf_hz / 1e6,
+                c.pm_deg,
+                c.sink_min_gain_db,
+                finite_gain_spec_ppm(c.gain_db, DELTA_FS),
+                stage_gain_term_ppm(c.gain_db, g, DELTA_FS)
+            )
+            .unwrap();
+        }
+        r
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn stage_term_hand_check() {
+        // plan Section 3, item 5: (1+g)/(A+1+g) x Delta = 5.0 ppm at g = 1, A = 66 dB, Delta = 0.5% FS
+        assert!((stage_gain_term_ppm(66.0, 1.0, DELTA_FS) - 5.0).abs() < 0.05, "{}", stage_gain_term_ppm(66.0, 1.0, DELTA_FS));
+    }
+
+    #[test]
+    fn spec_expression_hand_check() {
+        // the specification's 4/(A+2) x 0.5% at 66.0 dB is 10.0 ppm
+        assert!((finite_gain_spec_ppm(66.0, DELTA_FS) - 10.0).abs() < 0.05, "{}", finite_gain_spec_ppm(66.0, DELTA_FS));
+        // the stretch row (<= 10 ppm) needs A >= 66.01 dB: just past each side of the limit
+        assert!(finite_gain_spec_ppm(66.01, DELTA_FS) > 10.0);
+        assert!(finite_gain_spec_ppm(66.02, DELTA_FS) < 10.0);
+        // the stage's term is half the specification's expression at g = 1
+        assert!((2.0 * stage_gain_term_ppm(80.0, 1.0, DELTA_FS) - finite_gain_spec_ppm(80.0, DELTA_FS)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn cmim_capacitance_of_a_plate() {
+        // 36 x 36 um: 1.5 fF/um2 x 1296 um2 + 40 aF/um x 144 um = 1944 fF + 5.76 fF
+        assert!((cmim_f(36.0, 36.0, "typ").unwrap() - 1949.76e-15).abs() < 1e-18);
+        assert!((cmim_f(36.0, 36.0, "wcs").unwrap() - (1.1 * 1944e-15 + 5.76e-15)).abs() < 1e-18);
+        assert!((cmim_f(36.0, 36.0, "bcs").unwrap() - (0.9 * 1944e-15 + 5.76e-15)).abs() < 1e-18);
+        assert!(cmim_f(36.0, 36.0, "nocap").is_none());
+    }
+
+    #[test]
+    fn fingers_stay_on_grid_and_in_limits() {
+        let m = fingers(10.0, 1.0);
+        assert_eq!((m.ng, m.finger_w_um()), (1, 10.0));
+        // just past 10 um: two fingers
+        let m = fingers(10.01, 1.0);
+        assert_eq!(m.ng, 2);
+        assert!((m.finger_w_um() - 5.005).abs() < 1e-9);
+        // below 0.5 um: one finger of 0.5 um
+        let m = fingers(0.3, 1.0);
+        assert_eq!((m.ng, m.w_um), (1, 0.5));
+        for w in [0.5, 0.737, 3.3333, 17.77, 41.0] {
+            let m = fingers(w, 1.0);
+            let f = m.finger_w_um();
+            assert!((f / GRID_UM - (f / GRID_UM).round()).abs() < 1e-6 && (FINGER_W_MIN_UM..=FINGER_W_MAX_UM).contains(&f), "{w}: {m:?}");
+        }
+    }
+
+    fn corner(name: &str, gain: f64) -> CornerPrediction {
+        let op = Operating { gain_db: gain, ..Default::default() };
+        CornerPrediction { corner: name.into(), gain_db: gain, ugf_hz: 0.0, pm_deg: 0.0, sink_min_gain_db: 0.0, operating: op }
+    }
+
+    #[test]
+    fn worst_corner_in_both_orders() {
+        let a = [corner("tt", 76.0), corner("ss", 74.0)];
+        let b = [corner("ss", 74.0), corner("tt", 76.0)];
+        assert_eq!(worst(&a, |c| c.gain_db).unwrap().corner, "ss");
+        assert_eq!(worst(&b, |c| c.gain_db).unwrap().corner, "ss");
+        assert!(worst(&[], |c| c.gain_db).is_none());
+    }
+
+    /// An operating point with Cx = 0, where p2 = gm6/(2 pi Cout).
+    fn op(gm2: f64, gm6: f64, c_out: f64) -> Operating {
+        Operating { gain_db: 80.0, gm2_s: gm2, gm6_s: gm6, c_out_f: c_out, ..Default::default() }
+    }
+
+    #[test]
+    fn phase_margin_by_hand() {
+        // gm2 = 50 uS, gm6 = 300 uS, Cc = 2 pF, Cout = 5.5 pF: gm2/(2 pi Cc) = 3.979 MHz, p2 = 8.681 MHz,
+        // z = 23.87 MHz; |A| = 1 at 3.7035 MHz; PM = 90 - atan(3.7035/8.681) - atan(3.7035/23.87) = 58.08 deg
+        let (ugf, pm) = ugf_pm(&op(50e-6, 300e-6, 5.5e-12), 2e-12);
+        assert!((ugf - 3.7035e6).abs() < 1e2, "{ugf}");
+        assert!((pm - 58.078).abs() < 0.01, "{pm}");
+        // a larger Cc: lower UGF, more margin
+        let (ugf2, pm2) = ugf_pm(&op(50e-6, 300e-6, 5.5e-12), 4e-12);
+        assert!(ugf2 < ugf && pm2 > pm);
+    }
+
+    #[test]
+    fn smallest_plate_meets_the_margin_and_one_step_less_does_not() {
+        let ops = vec![(op(50e-6, 300e-6, 5.5e-12), "wcs".to_string()), (op(60e-6, 280e-6, 5.5e-12), "bcs".to_string())];
+        let side = smallest_cc(&ops, 50.0).unwrap();
+        let pm = |s: f64| ops.iter().map(|(o, cap)| ugf_pm(o, cmim_f(s, s, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
+        assert!(pm(side) >= 50.0 && pm(side - GRID_UM) < 50.0, "{side}");
+        // the same corners in the other order give the same plate
+        let reversed: Vec<_> = ops.iter().rev().cloned().collect();
+        assert_eq!(smallest_cc(&reversed, 50.0), Some(side));
+        // a margin no plate reaches
+        assert_eq!(smallest_cc(&ops, 89.0), None);
+    }
 }
