@@ -196,12 +196,13 @@ pub fn run_log(folder: &Path, deck: &str) -> Result<String, NgspiceError> {
         .map_err(|e| NgspiceError::Missing(e.to_string()))?;
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     fs::write(folder.join("ngspice.log"), &log).map_err(folder_error)?;
+    // an error line names the cause better than the exit code, so it is looked for first
+    parse(folder, &log)?;
     if !output.status.success() {
         let lines: Vec<&str> = log.lines().collect();
         let tail = lines[lines.len().saturating_sub(10)..].join("\n");
         return Err(NgspiceError::Exit { folder: folder.into(), code: output.status.code(), tail });
     }
-    parse(folder, &log)?;
     Ok(log)
 }
 
@@ -288,5 +289,48 @@ pm_deg = 3.912345e+01
     #[test]
     fn title_stays_first() {
         assert_eq!(after_title("t\nR1 a 0 1\n", ".temp 27\n"), "t\n.temp 27\nR1 a 0 1\n");
+    }
+
+    fn corner(process: &str, cap: &str) -> Corner {
+        Corner { name: "c".into(), process: process.into(), cap: cap.into(), vdd_v: 2.97, temp_c: 27.0 }
+    }
+
+    fn spec() -> Spec {
+        Spec::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap()
+    }
+
+    #[test]
+    fn header_names_the_corner_libraries() {
+        let text = header(&corner("fs", "bcs"), &spec()).unwrap();
+        assert!(text.contains("cornerMOShv.lib mos_fs\n"), "{text}");
+        assert!(text.contains("cornerCAP.lib cap_bcs\n"), "{text}");
+        assert!(text.contains("cornerRES.lib res_typ\n"), "{text}");
+        assert!(text.contains(".temp 27\n") && text.contains(".param vdd=2.97 cload=5p tedge=20u\n"), "{text}");
+        assert!(header(&corner("nokit", "bcs"), &spec()).unwrap_err().to_string().contains("process 'nokit'"));
+        assert!(header(&corner("fs", "nocap"), &spec()).unwrap_err().to_string().contains("cap corner 'nocap'"));
+    }
+
+    fn folder_for(name: &str) -> PathBuf {
+        std::env::temp_dir().join(format!("azuslope-ngspice-test-{}-{name}", std::process::id()))
+    }
+
+    #[test]
+    fn real_run_reads_a_divider() {
+        let deck = "divider\nV1 a 0 3\nR1 a b 1k\nR2 b 0 2k\n.control\nop\nlet v_b = v(b)\nprint v_b\n.endc\n.end\n";
+        let folder = folder_for("divider");
+        let figures = run(&folder, deck).unwrap();
+        assert!((figures.get("v_b").unwrap() - 2.0).abs() < 1e-9);
+        assert!(figures.get("v_a").is_err());
+        let _ = fs::remove_dir_all(folder);
+    }
+
+    #[test]
+    fn real_run_with_an_unknown_model_fails() {
+        let deck = "bad\nV1 a 0 3\nX1 a 0 nosuchcell\n.control\nop\nprint v(a)\n.endc\n.end\n";
+        let folder = folder_for("bad");
+        let error = run(&folder, deck).unwrap_err();
+        assert!(matches!(error, NgspiceError::Failed { .. }), "{error}");
+        assert!(error.to_string().contains("unknown subckt"), "{error}");
+        let _ = fs::remove_dir_all(folder);
     }
 }

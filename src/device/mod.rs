@@ -499,6 +499,18 @@ mod tests {
     }
 
     #[test]
+    fn committed_table_point_comes_back_exactly() {
+        let path = data_dir().join("hv_nmos_tt.tsv");
+        let table = Table::load(&path, KIT, Mos::Nmos, "tt").unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        // a row inside a curve, at L 2 um and Vds 1.65 V
+        let row = text.lines().filter(|l| l.starts_with("2\t1.65\t")).nth(5).unwrap();
+        let v: Vec<f64> = row.split('\t').map(|c| c.parse().unwrap()).collect();
+        let p = table.at(v[0], v[4], v[1]).unwrap();
+        assert_eq!(p, Point { vgs_v: v[2], id_w_a_um: v[3], gm_id_v: v[4], gds_id_v: v[5], cgg_w_f_um: v[6] });
+    }
+
+    #[test]
     fn committed_tables_load() {
         let tables = Tables::load_dir(&data_dir(), KIT, &crate::ngspice::PROCESSES).unwrap();
         for mos in [Mos::Nmos, Mos::Pmos] {
