@@ -25,7 +25,7 @@ impl Rect {
     }
     /// A square or rectangle of size w x h centred on (cx, cy).
     pub fn centred(cx: i64, cy: i64, w: i64, h: i64) -> Rect {
-        Rect::new(cx - w / 2, cy - h / 2, cx - w / 2 + w, cy - h / 2 + h)
+        Rect::new(cx - t::half(w), cy - t::half(h), cx - t::half(w) + w, cy - t::half(h) + h)
     }
     pub fn width(&self) -> i64 {
         self.x1 - self.x0

@@ -15,6 +15,8 @@ const DEVICE_GAP: i64 = 700;
 const CHANNEL_MARGIN: i64 = 500;
 /// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
 const TRACK_PITCH: i64 = 520;
+/// Pitch of Metal3 risers of different nets: a wire and the Mn.b space, rounded up.
+const RISER_PITCH: i64 = 520;
 
 struct Placed {
     name: &'static str,
@@ -46,12 +48,15 @@ fn row(kind: MosKind, rail_net: &str, devices: &[Placed]) -> Row {
     let pad_top = (source_y.0 + source_y.1) / 2 + super::primitives::M2_PAD / 2;
     let wf_min = devices.iter().map(|p| t::nm(p.size.finger_w_um())).min().unwrap();
     let wf_max = devices.iter().map(|p| t::nm(p.size.finger_w_um())).max().unwrap();
-    let ya = t::snap_up((source_y.1 + M1_B - 20).max(pad_top + MN_B + bus_h / 2 - wf_min / 2).max(source_y.1 + M1_B + M1_C1));
+    let ya = t::snap_up((source_y.1 + M1_B - 20).max(pad_top + MN_B + bus_h / 2 - t::half(wf_min)).max(source_y.1 + M1_B + M1_C1));
     let mut x = 0;
     let mut top = 0;
     for p in devices {
         let wf = t::nm(p.size.finger_w_um());
-        let m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y);
+        // One riser per terminal: a Metal2 pad wide at each end, a riser pitch between them.
+        let risers = if p.source == rail_net { 2 } else { 3 };
+        let reach = super::primitives::M2_PAD + (risers - 1) * RISER_PITCH;
+        let m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y, reach);
         let mut dev = m.drawn.clone();
         for (_, r) in dev.shapes.iter_mut() {
             *r = r.shift(x, 0);
@@ -142,7 +147,7 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
     let island = Rect::new(island_x0, y_x1 - TM1_A / 2, island_x0 + TM1_A, y_x1 - TM1_A / 2 + TM1_A);
     let mim_x0 = island.x1 + 1000 + MIM_C;
     let mid = (y_x1 + y_out) / 2;
-    let (cap, bottom, top) = cmim(mim_x0, mid - cl / 2, cw, cl);
+    let (cap, bottom, top) = cmim(mim_x0, mid - t::half(cl), cw, cl);
     d.extend(&cap);
     d.add(METAL5, island);
     d.add(TOPMETAL1, island);

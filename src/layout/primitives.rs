@@ -27,7 +27,7 @@ pub const BAR_H: i64 = CNT_A + 2 * CNT_D;
 #[derive(Clone, Debug)]
 pub struct Mos {
     pub drawn: Drawn,
-    /// x extent of the device, from 0.
+    /// x extent of the device and its buses, from 0.
     pub width: i64,
     /// Metal1 gate strap over the gate bar.
     pub gate: Rect,
@@ -65,10 +65,13 @@ pub fn spread(lo: i64, hi: i64, a: i64, enc: i64, space: i64) -> Vec<i64> {
 /// An hv MOS with `ng` fingers of width `wf`, gate length `l` (nm), Activ from y = `ya`.
 /// Source columns (even) reach down to the source bus at `source_y` (y0, y1); drain columns (odd)
 /// go up to Metal2 through a Via1 each; the gates join in a poly bar above Activ with a Metal1 strap.
-pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64)) -> Mos {
+/// The gate strap and both buses run over at least `reach` nm, so that a narrow device still has
+/// room for one riser per terminal.
+pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64), reach: i64) -> Mos {
     let mut d = Drawn::new("mos");
-    let width = 2 * END_SD + ng * l + (ng - 1) * INNER_SD;
-    let activ = Rect::new(0, ya, width, ya + wf);
+    let device = 2 * END_SD + ng * l + (ng - 1) * INNER_SD;
+    let width = device.max(reach);
+    let activ = Rect::new(0, ya, device, ya + wf);
     d.add(ACTIV, activ);
     let bar = Rect::new(END_SD, ya + wf + BAR_GAP, END_SD + ng * l + (ng - 1) * INNER_SD, ya + wf + BAR_GAP + BAR_H);
     for i in 0..ng {
@@ -83,7 +86,7 @@ pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64
     d.add(METAL1, gate);
     let contacts_y = spread(ya, ya + wf, CNT_A, CNT_C, CNT_B);
     let (c_lo, c_hi) = (contacts_y[0] - CNT_A / 2, contacts_y[contacts_y.len() - 1] + CNT_A / 2);
-    let drain_y = ya + wf / 2;
+    let drain_y = ya + t::half(wf);
     let drain = Rect::new(0, drain_y - BUS_H / 2, width, drain_y - BUS_H / 2 + BUS_H);
     let source = Rect::new(0, source_y.0, width, source_y.1);
     d.add(METAL1, source);
@@ -175,7 +178,7 @@ mod tests {
 
     #[test]
     fn mos_width_counts_fingers() {
-        let m = mos(MosKind::N, 1000, 500, 2, 900, (460, 720));
+        let m = mos(MosKind::N, 1000, 500, 2, 900, (460, 720), 0);
         assert_eq!(m.width, 2 * END_SD + 2 * 500 + INNER_SD);
         assert_eq!(m.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
     }

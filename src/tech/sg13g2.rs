@@ -125,6 +125,11 @@ pub fn snap_up(nm: i64) -> i64 {
     (nm + GRID - 1).div_euclid(GRID) * GRID
 }
 
+/// Half of a length, rounded down to the grid, so that a centred shape stays on the grid.
+pub fn half(nm: i64) -> i64 {
+    (nm / 2).div_euclid(GRID) * GRID
+}
+
 /// Snap a length in um to the grid, in nm.
 pub fn nm(um: f64) -> i64 {
     ((um * 1000.0) / GRID as f64).round() as i64 * GRID
@@ -139,6 +144,7 @@ mod tests {
         assert_eq!(snap_up(451), 455);
         assert_eq!(snap_up(450), 450);
         assert_eq!(nm(0.5), 500);
+        assert_eq!(half(8825), 4410);
         assert_eq!(nm(12.3456), 12345);
     }
 }
