@@ -53,6 +53,8 @@ pub struct Spec {
     pub vdd_v: f64,
     pub cload_pf: f64,
     pub tedge_us: f64,
+    /// Tolerance of the reference current IBIAS from the chip's bias block (an interface figure).
+    pub ibias_tolerance_pct: f64,
     #[serde(rename = "corner")]
     pub corners: Vec<Corner>,
     pub ota: OtaSpec,
@@ -110,6 +112,7 @@ const TOP_KEYS: &[(&str, Kind)] = &[
     ("vdd_v", Kind::Number),
     ("cload_pf", Kind::Number),
     ("tedge_us", Kind::Number),
+    ("ibias_tolerance_pct", Kind::Number),
     ("corner", Kind::Tables(CORNER_KEYS)),
     ("ota", Kind::Table(OTA_KEYS)),
 ];
@@ -171,6 +174,9 @@ impl Spec {
                 return Err((key("cap"), text(&corner.cap), format!("cap must be one of {}", CAPS.join(" "))));
             }
             positive(&key("vdd_v"), corner.vdd_v)?;
+        }
+        if !(0.0..100.0).contains(&self.ibias_tolerance_pct) {
+            return Err(("ibias_tolerance_pct".into(), number(self.ibias_tolerance_pct), "must be >= 0 and < 100".into()));
         }
         let ota = &self.ota;
         positive("ota.gain_db_min", ota.gain_db_min)?;

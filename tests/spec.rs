@@ -40,6 +40,7 @@ fn good_file_loads_to_exactly_its_values() {
         vdd_v: 3.3,
         cload_pf: 5.5,
         tedge_us: 20.5,
+        ibias_tolerance_pct: 12.5,
         corners: vec![
             corner("tt", "tt", "typ", 3.31, 27.0),
             corner("ss_wcs_lo", "ss", "wcs", 2.97, -40.0),
@@ -91,7 +92,7 @@ fn wrong_type() {
 
 #[test]
 fn garbled_toml_names_line_and_text() {
-    assert_fails(&case("garbled.toml"), "line 43, column 5", "[ota", "not valid TOML");
+    assert_fails(&case("garbled.toml"), "line 44, column 5", "[ota", "not valid TOML");
 }
 
 #[test]
@@ -186,6 +187,10 @@ fn values_at_each_limit() {
         ("tedge_neg_tiny", "tedge_us = 20.5", "tedge_us = -1e-9", Some("tedge_us")),
         ("vdd_0", "vdd_v = 3.3\n", "vdd_v = 0.0\n", Some("vdd_v")),
         ("ibias_0", "ibias_ua = 5.0", "ibias_ua = 0.0", Some("ota.ibias_ua")),
+        ("ibias_tol_0", "ibias_tolerance_pct = 12.5", "ibias_tolerance_pct = 0.0", None),
+        ("ibias_tol_neg", "ibias_tolerance_pct = 12.5", "ibias_tolerance_pct = -0.01", Some("ibias_tolerance_pct")),
+        ("ibias_tol_99", "ibias_tolerance_pct = 12.5", "ibias_tolerance_pct = 99.99", None),
+        ("ibias_tol_100", "ibias_tolerance_pct = 12.5", "ibias_tolerance_pct = 100.0", Some("ibias_tolerance_pct")),
         ("cin_0", "cin_pf = 1.0", "cin_pf = 0.0", Some("ota.cin_pf")),
         ("cf_neg", "cf_pf = 1.25", "cf_pf = -1.25", Some("ota.cf_pf")),
         ("corner_vdd_0", "vdd_v = 3.31", "vdd_v = 0.0", Some("corner[0].vdd_v")),

@@ -5,6 +5,7 @@ kit = "ihp-sg13g2"
 vdd_v = 3.3
 cload_pf = 5.5
 tedge_us = 20.5
+ibias_tolerance_pct = 12.5
 
 [[corner]]
 name = "tt"
