@@ -29,8 +29,17 @@ What was run
    arithmetic: I1 = I2 of at least 0.377 uA (0.38 uA keeps 2.02 V at IBIAS -10%), and g at most
    0.837 to 0.825 for a nominal Vtap of 0.25 to 0.28 V, so g about 0.83.
 
+The OTA's part
+   The buffer's OTA also takes its bias from IBIAS, and it is built. specs/rampgen.toml now
+   states the tolerance (``ibias_tolerance_pct = 10.0``); the ota_ac bench runs its AC analysis
+   again at IBIAS -10% and +10% and prints ``gain_ibias_lo_db`` and ``gain_ibias_hi_db``; two rows
+   of the project's own sign-off configuration (``ota_gain_ibias_lo``, ``ota_gain_ibias_hi``, at
+   least 66 dB) hold them at every corner on the extracted netlist. ``signoff run
+   signoff/rampgen.toml`` at commit d8c1e9f: 73.7 to 74.3 dB at -10% and 73.3 to 74.0 dB at +10%,
+   worst at fs_bcs_lo in both (nominal 73.5 to 74.1 dB). The OTA holds.
+
 State
-   Not built yet. The rule is in the charge pump's description ("Charge pump", section "IBIAS:
+   Charge pump: not built yet. The rule is in the charge pump's description ("Charge pump", section "IBIAS:
    interface figure"): IBIAS nominal with a tolerance of +-10%; I1, I2, Vtap and g sized at the
    IBIAS limits; the ramp bench run at both IBIAS limits in the cap corners. The case is on
    signoff/pending under the rows rampgen:spec:swing and rampgen:spec:ramp_deviation.
