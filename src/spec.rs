@@ -35,6 +35,11 @@ pub struct OtaSpec {
     pub input_cm_max_v: f64,
     pub cin_pf: f64,
     pub cf_pf: f64,
+    /// Output range the buffer must drive: from output_min_v (Vtap) to vdd - output_headroom_v.
+    pub output_min_v: f64,
+    pub output_headroom_v: f64,
+    /// Slew rate at the output with cload and the feedback network (the reset step at each period start).
+    pub slew_v_per_us_min: f64,
 }
 
 impl OtaSpec {
@@ -106,6 +111,9 @@ const OTA_KEYS: &[(&str, Kind)] = &[
     ("input_cm_max_v", Kind::Number),
     ("cin_pf", Kind::Number),
     ("cf_pf", Kind::Number),
+    ("output_min_v", Kind::Number),
+    ("output_headroom_v", Kind::Number),
+    ("slew_v_per_us_min", Kind::Number),
 ];
 const TOP_KEYS: &[(&str, Kind)] = &[
     ("kit", Kind::Text),
@@ -193,6 +201,11 @@ impl Spec {
         }
         positive("ota.cin_pf", ota.cin_pf)?;
         positive("ota.cf_pf", ota.cf_pf)?;
+        if ota.output_min_v < 0.0 {
+            return Err(("ota.output_min_v".into(), number(ota.output_min_v), "must be >= 0".into()));
+        }
+        positive("ota.output_headroom_v", ota.output_headroom_v)?;
+        positive("ota.slew_v_per_us_min", ota.slew_v_per_us_min)?;
         check_kit(&self.kit, pdk_root)
     }
 }

@@ -57,6 +57,9 @@ fn good_file_loads_to_exactly_its_values() {
             input_cm_max_v: 1.55,
             cin_pf: 1.0,
             cf_pf: 1.25,
+            output_min_v: 0.3,
+            output_headroom_v: 0.15,
+            slew_v_per_us_min: 4.5,
         },
     };
     assert_eq!(spec, expected);
@@ -193,6 +196,10 @@ fn values_at_each_limit() {
         ("ibias_tol_100", "ibias_tolerance_pct = 12.5", "ibias_tolerance_pct = 100.0", Some("ibias_tolerance_pct")),
         ("cin_0", "cin_pf = 1.0", "cin_pf = 0.0", Some("ota.cin_pf")),
         ("cf_neg", "cf_pf = 1.25", "cf_pf = -1.25", Some("ota.cf_pf")),
+        ("out_min_0", "output_min_v = 0.3", "output_min_v = 0.0", None),
+        ("out_min_neg", "output_min_v = 0.3", "output_min_v = -0.01", Some("ota.output_min_v")),
+        ("headroom_0", "output_headroom_v = 0.15", "output_headroom_v = 0.0", Some("ota.output_headroom_v")),
+        ("slew_0", "slew_v_per_us_min = 4.5", "slew_v_per_us_min = 0.0", Some("ota.slew_v_per_us_min")),
         ("corner_vdd_0", "vdd_v = 3.31", "vdd_v = 0.0", Some("corner[0].vdd_v")),
         ("vdd_nan", "vdd_v = 3.3\n", "vdd_v = nan\n", Some("vdd_v")),
         ("temp_inf", "temp_c = 27.0", "temp_c = inf", Some("corner[0].temp_c")),

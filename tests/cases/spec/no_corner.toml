@@ -16,3 +16,6 @@ input_cm_min_v = 0.25
 input_cm_max_v = 1.55
 cin_pf = 1.0
 cf_pf = 1.25
+output_min_v = 0.3
+output_headroom_v = 0.15
+slew_v_per_us_min = 4.5
