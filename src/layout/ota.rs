@@ -15,6 +15,9 @@ const DEVICE_GAP: i64 = 700;
 const CHANNEL_MARGIN: i64 = 500;
 /// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
 const TRACK_PITCH: i64 = 520;
+/// Room kept between the plate's edge and the X1 strap or the OUT via: the TopMetal1 plate sits up
+/// to MIM.d + a Vmim pitch inside the MIM.
+const PLATE_SLACK: i64 = 1000;
 /// Pitch of Metal3 risers of different nets: a wire and the Mn.b space, rounded up.
 const RISER_PITCH: i64 = 520;
 
@@ -146,8 +149,14 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
     let island_x0 = rows_end + 1500;
     let island = Rect::new(island_x0, y_x1 - TM1_A / 2, island_x0 + TM1_A, y_x1 - TM1_A / 2 + TM1_A);
     let mim_x0 = island.x1 + 1000 + MIM_C;
-    let mid = (y_x1 + y_out) / 2;
-    let (cap, bottom, top) = cmim(mim_x0, mid - t::half(cl), cw, cl);
+    // The plate is centred on the rows where it can be, and always spans the X1 strap and the OUT via.
+    let rows = d.bbox();
+    let (need_lo, need_hi) = (y_out.min(y_x1 - TM1_A / 2) - PLATE_SLACK, y_out.max(y_x1 + TM1_A / 2) + PLATE_SLACK);
+    if need_hi - need_lo > cl {
+        return Err(format!("Miller plate {} um high can't span the X1 strap and the OUT via ({} um)", p.cc_l_um, (need_hi - need_lo) as f64 / 1000.0).into());
+    }
+    let mim_y0 = (rows.cy() - t::half(cl)).clamp(need_hi - cl, need_lo) / GRID * GRID;
+    let (cap, bottom, top) = cmim(mim_x0, mim_y0, cw, cl);
     d.extend(&cap);
     d.add(METAL5, island);
     d.add(TOPMETAL1, island);

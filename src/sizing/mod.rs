@@ -1,3 +1,4 @@
 //! Design equations, predicted figures and the area search.
 
+pub mod area;
 pub mod ota;

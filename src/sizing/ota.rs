@@ -153,6 +153,8 @@ pub struct OtaDesign {
     /// Gate area of every device plus the Cc plate (not the drawn cell).
     pub area_um2: f64,
     pub corners: Vec<CornerPrediction>,
+    /// The area search that chose the floorplan (sizing::area).
+    pub search: crate::sizing::area::Search,
 }
 
 /// UGF and phase margin with Miller capacitance `cc_f`; returns (ugf_hz, pm_deg).
@@ -373,6 +375,11 @@ pub fn tables_for(spec: &Spec) -> Result<Tables, SpecError> {
 /// Sizes the OTA for the specification: the smallest area in the search set whose worst predicted
 /// corner meets gain_db_min + gain_margin_db and pm_deg_min.
 pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
+    size_with_progress(spec, false)
+}
+
+/// As `size`, with a progress bar on the area search when `progress` is set.
+pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, SpecError> {
     let error = |key: &str, value: f64, reason: String| SpecError { file: spec.path.clone(), key: key.into(), value: format!("{value}"), reason };
     let ota = &spec.ota;
     if !(ota.ibias_ua.is_finite() && ota.ibias_ua > 0.0) {
@@ -394,7 +401,7 @@ pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
     let table_p = tables.get(Kind::Pmos, &sizing_corner.process).map_err(|e| error("corner", 0.0, e.to_string()))?;
     let gain_target = ota.gain_db_min + ota.gain_margin_db;
 
-    let mut best: Option<(f64, OtaParams, Choice)> = None;
+    let mut feasible: Vec<(f64, OtaParams, Choice)> = Vec::new();
     let mut best_gain: Option<(f64, String, Choice)> = None;
     let mut best_pm_at_max: Option<f64> = None;
     let mut first_failure: Option<String> = None;
@@ -434,13 +441,10 @@ pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
             continue;
         };
         let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
-        let area = area_um2(&params);
-        if best.as_ref().is_none_or(|b| area < b.0) {
-            best = Some((area, params, choice));
-        }
+        feasible.push((area_um2(&params), params, choice));
     }
 
-    let Some((area, params, choice)) = best else {
+    let Some(search) = crate::sizing::area::minimise(&feasible, progress) else {
         return Err(match (best_gain, best_pm_at_max) {
             (None, _) => error(
                 "ota.ibias_ua",
@@ -463,8 +467,24 @@ pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
             ),
         });
     };
+    let (params, choice) = (search.best.params.clone(), search.best.choice);
     let corners = predict(&params, spec, &tables).map_err(|e| error("ota.ibias_ua", ota.ibias_ua, e))?;
-    Ok(OtaDesign { params, choice, area_um2: area, corners })
+    Ok(OtaDesign { area_um2: area_um2(&params), params, choice, corners, search })
+}
+
+/// The constraint with the least relative margin over every corner: (name, corner, margin as text).
+pub fn binding(corners: &[CornerPrediction], spec: &Spec) -> (String, String, String) {
+    let gain_target = spec.ota.gain_db_min + spec.ota.gain_margin_db;
+    let mut least: Option<(f64, String, String, String)> = None;
+    for c in corners {
+        for (name, value, limit, unit) in [("gain >= gain_db_min + gain_margin_db", c.gain_db, gain_target, "dB"), ("pm >= pm_deg_min", c.pm_deg, spec.ota.pm_deg_min, "deg")] {
+            let relative = (value - limit) / limit.abs().max(1e-12);
+            if least.as_ref().is_none_or(|l| relative < l.0) {
+                least = Some((relative, name.to_string(), c.corner.clone(), format!("{:.2} {unit} ({:.1}%)", value - limit, 100.0 * relative)));
+            }
+        }
+    }
+    least.map(|(_, n, c, m)| (n, c, m)).unwrap_or_default()
 }
 
 impl OtaDesign {
@@ -479,6 +499,24 @@ impl OtaDesign {
             writeln!(r, "ota:   {name:<12} {}", mos(m)).unwrap();
         }
         writeln!(r, "ota:   CC           cap_cmim {} x {} um", crate::circuit::um(p.cc_w_um), crate::circuit::um(p.cc_l_um)).unwrap();
+        let s = &self.search;
+        let plan = |c: &crate::sizing::area::Candidate| {
+            format!(
+                "{:.0} um2 ({:.2} x {:.2} um; sink {} x {} um, plate {} x {} um; gm/ID input {}, load {}, sink {}, mirrors {}; sink L {} um, mirror L {} um)",
+                c.drawn_um2, c.width_um, c.height_um, c.params.sink.ng, crate::circuit::um(c.params.sink.finger_w_um()),
+                crate::circuit::um(c.params.cc_w_um), crate::circuit::um(c.params.cc_l_um),
+                c.choice.gm_id_input, c.choice.gm_id_load, c.choice.gm_id_sink, c.choice.gm_id_mirror, c.choice.l_sink_um, c.choice.l_mirror_um
+            )
+        };
+        writeln!(r, "ota: area search over {} feasible designs, {} floorplans drawn ({} could not be drawn)", s.designs, s.drawn, s.not_drawable).unwrap();
+        writeln!(r, "ota:   first cut (least gate + plate area, square plate): {}", plan(&s.first_cut)).unwrap();
+        writeln!(r, "ota:   minimum drawn area:                                {}", plan(&s.best)).unwrap();
+        match &s.runner_up {
+            Some(c) => writeln!(r, "ota:   runner-up (another design):                        {}", plan(c)).unwrap(),
+            None => writeln!(r, "ota:   runner-up: none (one feasible design)").unwrap(),
+        }
+        let (name, corner, margin) = binding(&self.corners, spec);
+        writeln!(r, "ota:   binding constraint: {name} at {corner}, margin {margin}").unwrap();
         writeln!(r, "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS)").unwrap();
         writeln!(r, "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20}", "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm").unwrap();
         for c in &self.corners {
