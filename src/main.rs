@@ -24,6 +24,9 @@ enum Command {
         /// ngspice processes at a time (default: available cores)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Rebuild the tables into build/characterise-check and compare them with --out (within 1%)
+        #[arg(long)]
+        check: bool,
     },
 }
 
@@ -31,10 +34,14 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Build { spec, out } => azuslope::build::build(&spec, &out).map(|report| print!("{report}")),
-        Command::Characterise { out, jobs } => {
+        Command::Characterise { out, jobs, check } => {
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-            azuslope::device::characterise::characterise(&out, &azuslope::device::characterise::work_dir(), jobs)
-                .map(|report| print!("{report}"))
+            if check {
+                azuslope::device::check::check(&out, jobs).map(|report| print!("{report}"))
+            } else {
+                azuslope::device::characterise::characterise(&out, &azuslope::device::characterise::work_dir(), jobs)
+                    .map(|report| print!("{report}"))
+            }
         }
     };
     match result {

@@ -5,6 +5,7 @@
 //! ID/W, gm/ID, gds/ID and cgg/W. Lookups interpolate in (L, gm/ID, Vds) and never extrapolate.
 
 pub mod characterise;
+pub mod check;
 
 use std::fmt;
 use std::path::{Path, PathBuf};
