@@ -7,6 +7,15 @@
 //! UGF: where |A| = 1, from gm2/(2 pi Cc) with p2 and z. PM = 90 - atan(UGF/p2) - atan(UGF/z),
 //! p2 = gm6 Cc/(2 pi (Cx Cout + Cc (Cx + Cout))) with Cout = cload + CF CIN/(CF + CIN) and Cx = cgg of
 //! the sink (gm6/(2 pi (Cout + Cx)) for Cc much larger than Cx), z = gm6/(2 pi Cc) (right half plane).
+//! ICMR: the input pair's drains sit at the load's Vgs (N1) and at X1, its source at vcm + |Vgs2|, so
+//! icmr_min = max(V(N1), V(X1)) + 2/(gm/ID)2 - |Vgs2| (M1/M2 leave saturation) and
+//! icmr_max = vdd - 2/(gm/ID)T - |Vgs2| (the tail leaves saturation), |Vgs2| at the middle's point.
+//! Swing: the ends where the output stage's gain (gm/ID)6/((gds/ID)6 + (gds/ID)7) at the stage's
+//! current is 6 dB below its value at vdd/2, each device at its own |Vds| on the tables: where the
+//! sink (low end) and the driver (high end) have left saturation by the measure of ota_swing.
+//! Slew: the first stage gives Cc at most the tail current; with X1 pulled low the driver charges
+//! Cout + Cc, with X1 pulled up the sink (its gate at TAIL at most) discharges it: rising =
+//! min(Itail/Cc, I7/(Cout + Cc)), falling = min(Itail/Cc, (I6max - I7)/(Cout + Cc)).
 //! Left out: the input pair's body effect (tables at Vsb = 0), drain junction and overlap capacitances,
 //! Cc's bottom-plate parasitic, the mirror pole at N1 and the gmb of every device.
 //! Search: lengths and inversion levels from small discrete sets (the plan's gain split: input pair
@@ -131,10 +140,18 @@ pub struct Operating {
     pub stage2_a: f64,
     pub vx1_v: f64,
     pub vtail_v: f64,
+    /// |Vgs| of the bias diode MB (the gate of the tail and the driver).
+    pub vgs_b_v: f64,
+    /// |Vgs| and gm/ID of the input pair, gm/ID of the tail, sink and driver (saturation limits).
+    pub vgs2_v: f64,
+    pub gm_id2: f64,
+    pub gm_id_t: f64,
+    pub gm_id6: f64,
+    pub gm_id7: f64,
 }
 
 /// Predicted figures of one corner.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct CornerPrediction {
     pub corner: String,
     pub gain_db: f64,
@@ -142,6 +159,17 @@ pub struct CornerPrediction {
     pub pm_deg: f64,
     /// The same OTA with its output sink at 0.45 um (the planted fault of review R5).
     pub sink_min_gain_db: f64,
+    /// Input common-mode range: where M1/M2 (low end) and the tail (high end) leave saturation.
+    pub icmr_min_v: f64,
+    pub icmr_max_v: f64,
+    /// Output swing: where the output stage's gain is 6 dB below its value at vdd/2.
+    pub out_min_v: f64,
+    pub out_max_v: f64,
+    /// Slew of each edge and the smaller of the two, with what limits it.
+    pub slew_rise_v_per_us: f64,
+    pub slew_fall_v_per_us: f64,
+    pub slew_v_per_us: f64,
+    pub slew_limit: &'static str,
     pub operating: Operating,
 }
 
@@ -250,23 +278,159 @@ pub fn operating(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -
         stage2_a: i7,
         vx1_v: vx1,
         vtail_v: vtail,
+        vgs_b_v: vgs_b,
+        vgs2_v: op2.vgs_v,
+        gm_id2: op2.gm_id_v,
+        gm_id_t: op_t.gm_id_v,
+        gm_id6: op6.gm_id_v,
+        gm_id7: op7.gm_id_v,
     })
+}
+
+/// Input common-mode range (icmr_min_v, icmr_max_v) of `p` at one corner, from its operating point.
+pub fn icmr(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating) -> Result<(f64, f64), String> {
+    let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
+    // N1 sits at the Vgs of the diode M3, which carries half the tail current
+    let mut vn1 = op.vx1_v;
+    for _ in 0..6 {
+        vn1 = lookup(n.at_id_w(p.load.l_um, op.tail_a / 2.0 / p.load.w_um, vn1), "M3")?.vgs_v;
+    }
+    // icmr_min = max(V(N1), V(X1)) + 2/(gm/ID)2 - |Vgs2|: M1/M2's |Vds| down to their saturation limit
+    let icmr_min = vn1.max(op.vx1_v) + 2.0 / op.gm_id2 - op.vgs2_v;
+    // icmr_max = vdd - 2/(gm/ID)T - |Vgs2|: the tail's |Vds| down to its saturation limit
+    let icmr_max = corner.vdd_v - 2.0 / op.gm_id_t - op.vgs2_v;
+    Ok((icmr_min, icmr_max))
+}
+
+/// Output-stage gain fall that marks an end of the output swing (the measure of ota_swing), dB.
+pub const SWING_GAIN_DROP_DB: f64 = 6.0;
+
+/// Output swing (out_min_v, out_max_v) of `p` at one corner: where the output stage's gain is
+/// SWING_GAIN_DROP_DB below its value at vdd/2. An end past the tables' lowest |Vds| is put at that
+/// |Vds| (0.3 V from the rail), which bounds it; a device beyond the tables' highest |Vds| is taken at
+/// that |Vds|, where its gds is at least as large as further up.
+pub fn swing(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating) -> Result<(f64, f64), String> {
+    let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
+    let pm = tables.get(Kind::Pmos, &corner.process).map_err(|e| e.to_string())?;
+    let vdd = corner.vdd_v;
+    let (n_lo, n_hi) = (n.vds_v[0], *n.vds_v.last().unwrap());
+    let (p_lo, p_hi) = (pm.vds_v[0], *pm.vds_v.last().unwrap());
+    // gain = (gm/ID)6/((gds/ID)6 + (gds/ID)7): both carry I7, the driver's current at its |Vds|
+    let stage2 = |vout: f64| -> Result<f64, String> {
+        let op7 = lookup(pm.at_vgs(p.driver.l_um, op.vgs_b_v, (vdd - vout).clamp(p_lo, p_hi)), "M7")?;
+        let i7 = op7.id_w_a_um * p.driver.w_um;
+        let op6 = lookup(n.at_id_w(p.sink.l_um, i7 / p.sink.w_um, vout.clamp(n_lo, n_hi)), "M6")?;
+        Ok(op6.gm_id_v / (op6.gds_id_v + op7.gds_id_v))
+    };
+    let target = stage2(vdd / 2.0)? * 10f64.powf(-SWING_GAIN_DROP_DB / 20.0);
+    // the gain falls monotonically from vdd/2 towards each rail: bisection between vdd/2 and the table's edge
+    let end = |edge: f64| -> Result<f64, String> {
+        if stage2(edge)? >= target {
+            return Ok(edge);
+        }
+        let (mut inside, mut outside) = (vdd / 2.0, edge);
+        for _ in 0..40 {
+            let mid = 0.5 * (inside + outside);
+            if stage2(mid)? >= target {
+                inside = mid;
+            } else {
+                outside = mid;
+            }
+        }
+        Ok(0.5 * (inside + outside))
+    };
+    Ok((end(n_lo)?, end(vdd - p_lo)?))
+}
+
+/// Predicted slew of each edge, the smaller of the two and what limits it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Slew {
+    pub rise_v_per_us: f64,
+    pub fall_v_per_us: f64,
+    pub v_per_us: f64,
+    pub limit: &'static str,
+}
+
+/// Slew of `p` at one corner with Miller capacitance `cc_f`, the OTA a follower loaded by Cout.
+pub fn slew(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, cc_f: f64) -> Result<Slew, String> {
+    let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
+    let vout = corner.vdd_v / 2.0;
+    let load = op.c_out_f + cc_f;
+    // the first stage gives Cc at most the tail current: Itail/Cc on both edges
+    let tail_cc = op.tail_a / cc_f;
+    // rising, X1 pulled low, the sink off: the driver charges Cout and Cc, I7/(Cout + Cc)
+    let driver = op.stage2_a / load;
+    // falling, X1 pulled up to TAIL at most: (I6max - I7)/(Cout + Cc), I6max at |Vgs| = V(TAIL), or at the
+    // table's highest |Vgs| when TAIL is above it (a lower bound of I6max)
+    let (gm_id_lo, _) = n.gm_id_range(p.sink.l_um, vout).map_err(|e| format!("M6: {}", e.reason))?;
+    let top = lookup(n.at(p.sink.l_um, gm_id_lo, vout), "M6")?;
+    let sink_point = if op.vtail_v >= top.vgs_v { top } else { lookup(n.at_vgs(p.sink.l_um, op.vtail_v, vout), "M6")? };
+    let sink = (sink_point.id_w_a_um * p.sink.w_um - op.stage2_a).max(0.0) / load;
+    let (rise, rise_limit) = if driver < tail_cc { (driver, "rising edge: driver current into Cout + Cc") } else { (tail_cc, "rising edge: tail current into Cc") };
+    let (fall, fall_limit) = if sink < tail_cc { (sink, "falling edge: sink current into Cout + Cc") } else { (tail_cc, "falling edge: tail current into Cc") };
+    let (v_per_us, limit) = if rise <= fall { (rise, rise_limit) } else { (fall, fall_limit) };
+    Ok(Slew { rise_v_per_us: rise * 1e-6, fall_v_per_us: fall * 1e-6, v_per_us: v_per_us * 1e-6, limit })
+}
+
+/// Predicted figures of `p` at one corner.
+pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<CornerPrediction, String> {
+    let at = |e: String| format!("corner {}: {e}", corner.name);
+    let op = operating(p, spec, corner, tables).map_err(at)?;
+    let cc = cmim_f(p.cc_w_um, p.cc_l_um, &corner.cap).ok_or_else(|| at(format!("cap corner '{}'", corner.cap)))?;
+    let (ugf_hz, pm_deg) = ugf_pm(&op, cc);
+    let mut fault = p.clone();
+    fault.sink.l_um = SINK_L_MIN_UM;
+    let sink_min = operating(&fault, spec, corner, tables).map_err(|e| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name))?;
+    let (icmr_min_v, icmr_max_v) = icmr(p, corner, tables, &op).map_err(at)?;
+    let (out_min_v, out_max_v) = swing(p, corner, tables, &op).map_err(at)?;
+    let s = slew(p, corner, tables, &op, cc).map_err(at)?;
+    Ok(CornerPrediction {
+        corner: corner.name.clone(),
+        gain_db: op.gain_db,
+        ugf_hz,
+        pm_deg,
+        sink_min_gain_db: sink_min.gain_db,
+        icmr_min_v,
+        icmr_max_v,
+        out_min_v,
+        out_max_v,
+        slew_rise_v_per_us: s.rise_v_per_us,
+        slew_fall_v_per_us: s.fall_v_per_us,
+        slew_v_per_us: s.v_per_us,
+        slew_limit: s.limit,
+        operating: op,
+    })
+}
+
+/// One constraint of the specification on a predicted figure; margin >= 0 when met, in the figure's unit.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Constraint {
+    pub name: &'static str,
+    pub value: f64,
+    pub limit: f64,
+    pub margin: f64,
+}
+
+/// The specification's constraints on the predicted figures of one corner (`corner` is the one of `pred`).
+pub fn constraints(pred: &CornerPrediction, spec: &Spec, corner: &Corner) -> Vec<Constraint> {
+    debug_assert_eq!(pred.corner, corner.name);
+    let ota = &spec.ota;
+    let at_least = |name, value: f64, limit: f64| Constraint { name, value, limit, margin: value - limit };
+    let at_most = |name, value: f64, limit: f64| Constraint { name, value, limit, margin: limit - value };
+    vec![
+        at_least("gain", pred.gain_db, ota.gain_db_min + ota.gain_margin_db),
+        at_least("pm", pred.pm_deg, ota.pm_deg_min),
+        at_most("icmr_min", pred.icmr_min_v, ota.input_cm_min_v),
+        at_least("icmr_max", pred.icmr_max_v, ota.input_cm_max_v),
+        at_most("out_min", pred.out_min_v, ota.output_min_v),
+        at_least("out_max", pred.out_max_v, corner.vdd_v - ota.output_headroom_v),
+        at_least("slew", pred.slew_v_per_us, ota.slew_v_per_us_min),
+    ]
 }
 
 /// Predicted figures of `p` at every corner of the specification.
 pub fn predict(p: &OtaParams, spec: &Spec, tables: &Tables) -> Result<Vec<CornerPrediction>, String> {
-    let mut fault = p.clone();
-    fault.sink.l_um = SINK_L_MIN_UM;
-    spec.corners
-        .iter()
-        .map(|corner| {
-            let op = operating(p, spec, corner, tables).map_err(|e| format!("corner {}: {e}", corner.name))?;
-            let cc = cmim_f(p.cc_w_um, p.cc_l_um, &corner.cap).ok_or_else(|| format!("corner {}: cap corner '{}'", corner.name, corner.cap))?;
-            let (ugf_hz, pm_deg) = ugf_pm(&op, cc);
-            let sink_min = operating(&fault, spec, corner, tables).map_err(|e| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name))?;
-            Ok(CornerPrediction { corner: corner.name.clone(), gain_db: op.gain_db, ugf_hz, pm_deg, sink_min_gain_db: sink_min.gain_db, operating: op })
-        })
-        .collect()
+    spec.corners.iter().map(|corner| predict_corner(p, spec, corner, tables)).collect()
 }
 
 /// The corner with the least value of `figure` (the first of equal ones).
@@ -587,7 +751,7 @@ mod tests {
 
     fn corner(name: &str, gain: f64) -> CornerPrediction {
         let op = Operating { gain_db: gain, ..Default::default() };
-        CornerPrediction { corner: name.into(), gain_db: gain, ugf_hz: 0.0, pm_deg: 0.0, sink_min_gain_db: 0.0, operating: op }
+        CornerPrediction { corner: name.into(), gain_db: gain, operating: op, ..Default::default() }
     }
 
     #[test]
@@ -627,5 +791,133 @@ mod tests {
         assert_eq!(smallest_cc(&reversed, 50.0), Some(side));
         // a margin no plate reaches
         assert_eq!(smallest_cc(&ops, 89.0), None);
+    }
+
+    fn spec() -> Spec {
+        Spec::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap()
+    }
+
+    /// A prediction with every figure 0.01 (in its unit) inside its limit at `corner`, or outside when `past`.
+    fn edge_prediction(spec: &Spec, corner: &Corner, past: bool) -> CornerPrediction {
+        let d = if past { -0.01 } else { 0.01 };
+        let ota = &spec.ota;
+        CornerPrediction {
+            corner: corner.name.clone(),
+            gain_db: ota.gain_db_min + ota.gain_margin_db + d,
+            pm_deg: ota.pm_deg_min + d,
+            icmr_min_v: ota.input_cm_min_v - d,
+            icmr_max_v: ota.input_cm_max_v + d,
+            out_min_v: ota.output_min_v - d,
+            out_max_v: corner.vdd_v - ota.output_headroom_v + d,
+            slew_v_per_us: ota.slew_v_per_us_min + d,
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn constraints_just_inside_and_just_past_each_limit() {
+        let spec = spec();
+        // the 2.97 V corner: out_max's limit is 2.77 V
+        let corner = spec.corners.iter().find(|c| c.name == "ss_wcs_lo").unwrap();
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        let limits = [72.0, 35.0, 0.25, 1.55, 0.25, 2.77, 5.0];
+        for past in [false, true] {
+            let list = constraints(&edge_prediction(&spec, corner, past), &spec, corner);
+            assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), names);
+            for (c, limit) in list.iter().zip(limits) {
+                assert!((c.limit - limit).abs() < 1e-12, "{c:?}");
+                let expected = if past { -0.01 } else { 0.01 };
+                assert!((c.margin - expected).abs() < 1e-9, "{c:?} past={past}");
+            }
+        }
+    }
+
+    #[test]
+    fn margin_sign_is_positive_when_good() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        let good = CornerPrediction {
+            corner: corner.name.clone(),
+            gain_db: 80.0,
+            pm_deg: 50.0,
+            icmr_min_v: 0.0,
+            icmr_max_v: 2.0,
+            out_min_v: 0.1,
+            out_max_v: 3.2,
+            slew_v_per_us: 10.0,
+            ..Default::default()
+        };
+        let margins: Vec<f64> = constraints(&good, &spec, corner).iter().map(|c| c.margin).collect();
+        // gain 80 - 72, pm 50 - 35, icmr_min 0.25 - 0, icmr_max 2 - 1.55, out_min 0.25 - 0.1, out_max 3.2 - 3.1, slew 10 - 5
+        let expected = [8.0, 15.0, 0.25, 0.45, 0.15, 0.1, 5.0];
+        for (m, e) in margins.iter().zip(expected) {
+            assert!((m - e).abs() < 1e-9, "{margins:?}");
+        }
+        // each figure moved to the bad side turns its margin negative
+        let bad = CornerPrediction { gain_db: 60.0, pm_deg: 20.0, icmr_min_v: 0.5, icmr_max_v: 1.0, out_min_v: 0.4, out_max_v: 3.0, slew_v_per_us: 2.0, ..good };
+        assert!(constraints(&bad, &spec, corner).iter().all(|c| c.margin < 0.0));
+    }
+
+    /// The committed design's devices (cells/ota.spice at the time of writing) and the tt tables.
+    fn tt_params() -> OtaParams {
+        let m = |w_um, l_um, ng| Mos { w_um, l_um, ng };
+        OtaParams {
+            ibias_a: 5e-6,
+            bias: m(3.34, 1.0, 1),
+            tail: m(6.68, 1.0, 2),
+            input: m(3.085, 0.5, 1),
+            load: m(2.0, 0.5, 1),
+            sink: m(24.48, 2.0, 6),
+            driver: m(20.04, 1.0, 6),
+            cc_w_um: 32.33,
+            cc_l_um: 15.0,
+        }
+    }
+
+    #[test]
+    fn icmr_ends_by_hand() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        let tables = tables_for(&spec).unwrap();
+        let op = Operating { vx1_v: 0.8, vgs2_v: 0.83, gm_id2: 8.0, gm_id_t: 6.0, tail_a: 10e-6, ..Default::default() };
+        let (lo, hi) = icmr(&tt_params(), corner, &tables, &op).unwrap();
+        // 3.3 - 2/6 - 0.83 = 2.1367
+        assert!((hi - (3.3 - 2.0 / 6.0 - 0.83)).abs() < 1e-12, "{hi}");
+        // N1 (M3 at 5 uA, 2 um / 0.5 um) sits below X1 = 0.8 V here: 0.8 + 0.25 - 0.83 = 0.22
+        assert!((lo - 0.22).abs() < 1e-12, "{lo}");
+        // X1 low: N1 sets the low end instead
+        let (lo2, _) = icmr(&tt_params(), corner, &tables, &Operating { vx1_v: 0.3, ..op }).unwrap();
+        assert!(lo2 > 0.3 + 0.25 - 0.83 && lo2 < lo, "{lo2}");
+    }
+
+    #[test]
+    fn slew_takes_the_smaller_edge_in_both_orders() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        let tables = tables_for(&spec).unwrap();
+        let p = tt_params();
+        // Itail/Cc = 10 uA/1 pF = 10 V/us; I7/(Cout + Cc) = 30 uA/6.5 pF = 4.615 V/us; the sink (gate at 2.1 V) is not the limit
+        let op = Operating { tail_a: 10e-6, stage2_a: 30e-6, c_out_f: 5.5e-12, vtail_v: 2.1, ..Default::default() };
+        let s = slew(&p, corner, &tables, &op, 1e-12).unwrap();
+        assert!((s.rise_v_per_us - 30.0 / 6.5).abs() < 1e-9 && (s.fall_v_per_us - 10.0).abs() < 1e-9, "{s:?}");
+        assert_eq!((s.v_per_us, s.limit), (s.rise_v_per_us, "rising edge: driver current into Cout + Cc"));
+        // a strong driver: the tail into Cc limits the rise
+        let strong = slew(&p, corner, &tables, &Operating { stage2_a: 100e-6, ..op }, 1e-12).unwrap();
+        assert!((strong.rise_v_per_us - 10.0).abs() < 1e-9 && strong.limit.starts_with("rising edge: tail"), "{strong:?}");
+        // the sink's gate can rise only to 0.6 V: the falling edge is the smaller one, sink-limited
+        let weak_sink = slew(&p, corner, &tables, &Operating { vtail_v: 0.6, ..op }, 1e-12).unwrap();
+        assert!(weak_sink.fall_v_per_us < weak_sink.rise_v_per_us, "{weak_sink:?}");
+        assert_eq!((weak_sink.v_per_us, weak_sink.limit), (weak_sink.fall_v_per_us, "falling edge: sink current into Cout + Cc"));
+    }
+
+    #[test]
+    fn swing_ends_lie_between_the_tables_edges_and_mid_supply() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        for corner in &spec.corners {
+            let op = operating(&tt_params(), &spec, corner, &tables).unwrap();
+            let (lo, hi) = swing(&tt_params(), corner, &tables, &op).unwrap();
+            assert!(lo >= 0.3 && lo < corner.vdd_v / 2.0 && hi > corner.vdd_v / 2.0 && hi <= corner.vdd_v - 0.3, "{}: {lo} {hi}", corner.name);
+        }
     }
 }
