@@ -1,7 +1,8 @@
 //! `azuslope characterise`: gate sweeps of sg13_hv_nmos and sg13_hv_pmos at every process corner,
-//! one ngspice process per device and corner, thinned to the gm/ID points that sizing uses.
+//! one ngspice process per device and corner, thinned to the gm/ID points that sizing uses; one table
+//! per |Vsb| of the device (Mos::vsb_v).
 
-use super::{table_path, Mos, Table, COLUMNS, GENERATED, KIT, VDS_V};
+use super::{table_path_at, Mos, Table, COLUMNS, GENERATED, KIT, VDS_V};
 use crate::ngspice::{self, PROCESSES};
 use std::error::Error;
 use std::fmt::Write as _;
@@ -21,12 +22,13 @@ pub const GM_ID_STEP: f64 = 0.75;
 /// Temperature of every corner of the specification.
 pub const TEMP_C: f64 = 27.0;
 
-fn instance(li: usize, vi: usize) -> String {
-    format!("xl{li}v{vi}")
+/// The instance at length li, Vds vi and Vsb bi (the |Vsb| = 0 devices keep the names they had alone).
+fn instance(li: usize, vi: usize, bi: usize) -> String {
+    if bi == 0 { format!("xl{li}v{vi}") } else { format!("xl{li}v{vi}b{bi}") }
 }
 
-fn vector(mos: Mos, li: usize, vi: usize, what: &str) -> String {
-    format!("@n.{}.n{}[{}]", instance(li, vi), mos.model(), what)
+fn vector(mos: Mos, li: usize, vi: usize, bi: usize, what: &str) -> String {
+    format!("@n.{}.n{}[{}]", instance(li, vi, bi), mos.model(), what)
 }
 
 const QUANTITIES: [&str; 4] = ["ids", "gm", "gds", "cgg"];
@@ -44,22 +46,35 @@ pub fn deck(mos: Mos, process: &str) -> Result<String, Box<dyn Error>> {
         Mos::Pmos => ("0", "g"),
     };
     writeln!(d, "VG {pos} {neg} 0")?;
-    for (li, l) in mos.lengths_um().iter().enumerate() {
-        for (vi, vds) in VDS_V.iter().enumerate() {
-            let node = format!("d{li}v{vi}");
-            let (p, n) = match mos {
-                Mos::Nmos => (node.as_str(), "0"),
-                Mos::Pmos => ("0", node.as_str()),
-            };
-            writeln!(d, "VD{li}V{vi} {p} {n} {vds}")?;
-            writeln!(d, "{} {node} g 0 0 {} w={W_UM}u l={l}u ng=1", instance(li, vi).to_uppercase(), mos.model())?;
+    for (bi, vsb) in mos.vsb_v().iter().enumerate() {
+        // the bulk |Vsb| beyond the source: above it for PMOS, below it for NMOS
+        let bulk = if bi == 0 { "0".to_string() } else { format!("b{bi}") };
+        if bi > 0 {
+            match mos {
+                Mos::Nmos => writeln!(d, "VB{bi} 0 {bulk} {vsb}")?,
+                Mos::Pmos => writeln!(d, "VB{bi} {bulk} 0 {vsb}")?,
+            }
+        }
+        for (li, l) in mos.lengths_um().iter().enumerate() {
+            for (vi, vds) in VDS_V.iter().enumerate() {
+                let node = if bi == 0 { format!("d{li}v{vi}") } else { format!("d{li}v{vi}b{bi}") };
+                let (p, n) = match mos {
+                    Mos::Nmos => (node.as_str(), "0"),
+                    Mos::Pmos => ("0", node.as_str()),
+                };
+                let source = if bi == 0 { format!("VD{li}V{vi}") } else { format!("VD{li}V{vi}B{bi}") };
+                writeln!(d, "{source} {p} {n} {vds}")?;
+                writeln!(d, "{} {node} g 0 {bulk} {} w={W_UM}u l={l}u ng=1", instance(li, vi, bi).to_uppercase(), mos.model())?;
+            }
         }
     }
     let mut vectors = Vec::new();
-    for li in 0..mos.lengths_um().len() {
-        for vi in 0..VDS_V.len() {
-            for q in QUANTITIES {
-                vectors.push(vector(mos, li, vi, q));
+    for bi in 0..mos.vsb_v().len() {
+        for li in 0..mos.lengths_um().len() {
+            for vi in 0..VDS_V.len() {
+                for q in QUANTITIES {
+                    vectors.push(vector(mos, li, vi, bi, q));
+                }
             }
         }
     }
@@ -76,22 +91,25 @@ pub fn deck(mos: Mos, process: &str) -> Result<String, Box<dyn Error>> {
 /// A raw sweep point after scaling: |Vgs|, ID/W, gm/ID, gds/ID, cgg/W.
 type Raw = [f64; 5];
 
-/// Reads sweep.txt: a header of vector names, then one row per gate voltage.
-fn read_sweep(path: &Path, mos: Mos) -> Result<Vec<Vec<Vec<Raw>>>, Box<dyn Error>> {
+/// Reads sweep.txt: a header of vector names, then one row per gate voltage; curves[vsb][l][vds].
+fn read_sweep(path: &Path, mos: Mos) -> Result<Vec<Vec<Vec<Vec<Raw>>>>, Box<dyn Error>> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let mut lines = text.lines();
     let header: Vec<&str> = lines.next().ok_or_else(|| format!("{}: empty", path.display()))?.split_whitespace().collect();
     let column = |name: &str| header.iter().position(|h| *h == name).ok_or_else(|| format!("{}: no column {name}", path.display()));
     let n_l = mos.lengths_um().len();
-    let mut index = vec![vec![[0usize; 4]; VDS_V.len()]; n_l];
-    for li in 0..n_l {
-        for vi in 0..VDS_V.len() {
-            for (k, q) in QUANTITIES.iter().enumerate() {
-                index[li][vi][k] = column(&vector(mos, li, vi, q))?;
+    let n_b = mos.vsb_v().len();
+    let mut index = vec![vec![vec![[0usize; 4]; VDS_V.len()]; n_l]; n_b];
+    for bi in 0..n_b {
+        for li in 0..n_l {
+            for vi in 0..VDS_V.len() {
+                for (k, q) in QUANTITIES.iter().enumerate() {
+                    index[bi][li][vi][k] = column(&vector(mos, li, vi, bi, q))?;
+                }
             }
         }
     }
-    let mut curves = vec![vec![Vec::new(); VDS_V.len()]; n_l];
+    let mut curves = vec![vec![vec![Vec::new(); VDS_V.len()]; n_l]; n_b];
     let mut rows = 0;
     for (n, line) in lines.enumerate() {
         let cells: Vec<f64> = line
@@ -104,12 +122,14 @@ fn read_sweep(path: &Path, mos: Mos) -> Result<Vec<Vec<Vec<Raw>>>, Box<dyn Error
         }
         rows += 1;
         let vgs = (cells[0] * 1000.0).round() / 1000.0;
-        for li in 0..n_l {
-            for vi in 0..VDS_V.len() {
-                let [i, gm, gds, cgg] = index[li][vi].map(|k| cells[k]);
-                // a point where leakage turns a sign (gm < 0 near Vgs = 0) is not a gm/ID point
-                if i > 0.0 && gm > 0.0 && gds > 0.0 && cgg > 0.0 {
-                    curves[li][vi].push([vgs, i / W_UM, gm / i, gds / i, cgg / W_UM]);
+        for bi in 0..n_b {
+            for li in 0..n_l {
+                for vi in 0..VDS_V.len() {
+                    let [i, gm, gds, cgg] = index[bi][li][vi].map(|k| cells[k]);
+                    // a point where leakage turns a sign (gm < 0 near Vgs = 0) is not a gm/ID point
+                    if i > 0.0 && gm > 0.0 && gds > 0.0 && cgg > 0.0 {
+                        curves[bi][li][vi].push([vgs, i / W_UM, gm / i, gds / i, cgg / W_UM]);
+                    }
                 }
             }
         }
@@ -143,17 +163,17 @@ pub fn thin(points: &[Raw]) -> Vec<Raw> {
     kept
 }
 
-/// The table text of one device and process.
-fn table_text(mos: Mos, process: &str, version: &str, curves: &[Vec<Vec<Raw>>]) -> Result<String, Box<dyn Error>> {
+/// The table text of one device, process and |Vsb|.
+fn table_text(mos: Mos, process: &str, vsb: f64, version: &str, curves: &[Vec<Vec<Raw>>]) -> Result<String, Box<dyn Error>> {
     let mut t = String::new();
     writeln!(t, "{GENERATED} ({version}, IHP SG13G2 models); do not edit")?;
-    writeln!(t, "# kit={KIT} device={} process={process} temp_c={TEMP_C} w_um={W_UM} ng=1 vsb_v=0", mos.model())?;
+    writeln!(t, "# kit={KIT} device={} process={process} temp_c={TEMP_C} w_um={W_UM} ng=1 vsb_v={vsb}", mos.model())?;
     writeln!(t, "{}", COLUMNS.join("\t"))?;
     for (li, l) in mos.lengths_um().iter().enumerate() {
         for (vi, vds) in VDS_V.iter().enumerate() {
             let kept = thin(&curves[li][vi]);
             if kept.len() < 10 {
-                return Err(format!("{} {process} l {l} vds {vds}: only {} gm/ID points", mos.model(), kept.len()).into());
+                return Err(format!("{} {process} vsb {vsb} l {l} vds {vds}: only {} gm/ID points", mos.model(), kept.len()).into());
             }
             for [vgs, id_w, gm_id, gds_id, cgg_w] in kept {
                 writeln!(t, "{l}\t{vds}\t{vgs:.3}\t{id_w:.5e}\t{gm_id:.4}\t{gds_id:.5e}\t{cgg_w:.5e}")?;
@@ -163,17 +183,21 @@ fn table_text(mos: Mos, process: &str, version: &str, curves: &[Vec<Vec<Raw>>]) 
     Ok(t)
 }
 
-/// One job: sweep, thin, write the table, then load it back through the table checks.
+/// One job: sweep, thin, write the tables (one per |Vsb|), then load each back through the table checks.
 fn job(mos: Mos, process: &str, out: &Path, work: &Path, version: &str) -> Result<String, Box<dyn Error>> {
     let folder = work.join(format!("{}_{process}", mos.stem()));
     ngspice::run_log(&folder, &deck(mos, process)?)?;
     let curves = read_sweep(&folder.join("sweep.txt"), mos)?;
-    let text = table_text(mos, process, version, &curves)?;
-    let path = table_path(out, mos, process);
-    std::fs::write(&path, &text).map_err(|e| format!("{}: {e}", path.display()))?;
-    let table = Table::load(&path, KIT, mos, process)?;
-    let rows = text.lines().count() - 3;
-    Ok(format!("{}: {} rows, L {:?} um, Vds {:?} V", path.display(), rows, table.lengths_um, table.vds_v))
+    let mut report = Vec::new();
+    for (bi, &vsb) in mos.vsb_v().iter().enumerate() {
+        let text = table_text(mos, process, vsb, version, &curves[bi])?;
+        let path = table_path_at(out, mos, process, vsb);
+        std::fs::write(&path, &text).map_err(|e| format!("{}: {e}", path.display()))?;
+        let table = Table::load_at(&path, KIT, mos, process, vsb)?;
+        let rows = text.lines().count() - 3;
+        report.push(format!("{}: {} rows, L {:?} um, Vds {:?} V, Vsb {vsb} V", path.display(), rows, table.lengths_um, table.vds_v));
+    }
+    Ok(report.join("\n"))
 }
 
 /// Runs every sweep, `jobs` ngspice processes at a time; returns one report line per table.

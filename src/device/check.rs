@@ -8,7 +8,7 @@
 //! step would otherwise count as a large relative change (at the floor one step is 1%); the other
 //! value columns are positive ratios printed to 5 significant digits and are compared purely relative.
 
-use super::{table_path, Mos, COLUMNS};
+use super::{table_path_at, Mos, COLUMNS};
 use crate::ngspice::PROCESSES;
 use std::error::Error;
 use std::fmt;
@@ -194,8 +194,8 @@ pub fn compare_dirs(reference: &Path, rebuilt: &Path) -> Result<Agreement, Check
     let mut all = Agreement { tables: 0, values: 0, largest: None };
     let mut failures = Vec::new();
     for mos in [Mos::Nmos, Mos::Pmos] {
-        for process in PROCESSES {
-            let (a, b) = (table_path(reference, mos, process), table_path(rebuilt, mos, process));
+        for (process, &vsb) in PROCESSES.iter().flat_map(|p| mos.vsb_v().iter().map(move |v| (p, v))) {
+            let (a, b) = (table_path_at(reference, mos, process, vsb), table_path_at(rebuilt, mos, process, vsb));
             let texts = std::fs::read_to_string(&a)
                 .map_err(|e| format!("{}: missing or unreadable: {e}", a.display()))
                 .and_then(|ta| std::fs::read_to_string(&b).map(|tb| (ta, tb)).map_err(|e| format!("{}: missing or unreadable: {e}", b.display())));
@@ -320,7 +320,7 @@ mod tests {
     #[test]
     fn committed_tables_agree_with_themselves() {
         let agreement = compare_dirs(&crate::device::data_dir(), &crate::device::data_dir()).unwrap();
-        assert_eq!(agreement.tables, 10);
+        assert_eq!(agreement.tables, 30);
         assert!(agreement.values > 30000 && agreement.largest.is_none(), "{agreement:?}");
     }
 

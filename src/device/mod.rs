@@ -3,6 +3,8 @@
 //! One table per device and process corner: for each gate length L and drain-source voltage |Vds|,
 //! the points of a gate sweep (source and bulk together, W = 10 um, one finger, 27 C) with |Vgs|,
 //! ID/W, gm/ID, gds/ID and cgg/W. Lookups interpolate in (L, gm/ID, Vds) and never extrapolate.
+//! sg13_hv_pmos has further tables with the bulk |Vsb| above the source (the OTA's input pair has its
+//! bulk at VDD); a lookup at a |Vsb| mixes the two tables around it linearly.
 
 pub mod characterise;
 pub mod check;
@@ -40,6 +42,15 @@ impl Mos {
         }
     }
 
+    /// Source-bulk voltages |Vsb| of the tables: 0 only for NMOS (every NMOS of the OTA has its
+    /// source on VSS), up to 3 V for PMOS (the input pair's source sits down to about 1 V under VDD).
+    pub fn vsb_v(self) -> &'static [f64] {
+        match self {
+            Mos::Nmos => &[0.0],
+            Mos::Pmos => &VSB_PMOS_V,
+        }
+    }
+
     /// Gate lengths of the sweep: the kit's minimum hv length, then 0.5, 1, 2, 4 um.
     pub fn lengths_um(self) -> [f64; 5] {
         match self {
@@ -51,6 +62,8 @@ impl Mos {
 
 /// |Vds| of the sweep: from a device near triode to the output at half of the highest supply.
 pub const VDS_V: [f64; 5] = [0.3, 0.8, 1.2, 1.65, 2.0];
+/// |Vsb| of the PMOS tables.
+pub const VSB_PMOS_V: [f64; 5] = [0.0, 0.75, 1.5, 2.25, 3.0];
 
 /// One operating point, per unit width and per unit current.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -166,6 +179,8 @@ pub struct Table {
     pub mos: Mos,
     pub process: String,
     pub temp_c: f64,
+    /// Source-bulk voltage |Vsb| of every sweep of the table.
+    pub vsb_v: f64,
     pub lengths_um: Vec<f64>,
     pub vds_v: Vec<f64>,
     /// curves[l][vds]
@@ -173,14 +188,19 @@ pub struct Table {
 }
 
 impl Table {
-    /// Reads and checks a table; `kit`, `mos` and `process` must match its header.
+    /// Reads and checks a table at |Vsb| = 0; `kit`, `mos` and `process` must match its header.
     pub fn load(path: &Path, kit: &str, mos: Mos, process: &str) -> Result<Table, DeviceError> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| DeviceError { file: path.into(), line: None, reason: format!("can't read: {e}") })?;
-        Table::parse(path, &text, kit, mos, process)
+        Table::load_at(path, kit, mos, process, 0.0)
     }
 
-    pub fn parse(path: &Path, text: &str, kit: &str, mos: Mos, process: &str) -> Result<Table, DeviceError> {
+    /// Reads and checks a table; `kit`, `mos`, `process` and `vsb_v` must match its header.
+    pub fn load_at(path: &Path, kit: &str, mos: Mos, process: &str, vsb_v: f64) -> Result<Table, DeviceError> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| DeviceError { file: path.into(), line: None, reason: format!("can't read: {e}") })?;
+        Table::parse(path, &text, kit, mos, process, vsb_v)
+    }
+
+    pub fn parse(path: &Path, text: &str, kit: &str, mos: Mos, process: &str, vsb_v: f64) -> Result<Table, DeviceError> {
         let error = |line: usize, reason: String| DeviceError { file: path.into(), line: Some(line), reason };
         let lines: Vec<&str> = text.lines().collect();
         if lines.len() < 3 {
@@ -205,6 +225,10 @@ impl Table {
             return Err(error(2, format!("table is for process '{}', not '{process}'", field("process")?)));
         }
         let temp_c: f64 = field("temp_c")?.parse().map_err(|_| error(2, format!("temp_c '{}' is not a number", field("temp_c").unwrap())))?;
+        let vsb: f64 = field("vsb_v")?.parse().map_err(|_| error(2, format!("vsb_v '{}' is not a number", field("vsb_v").unwrap())))?;
+        if vsb != vsb_v {
+            return Err(error(2, format!("table is at vsb_v {vsb}, not {vsb_v}")));
+        }
         let header: Vec<&str> = lines[2].split('\t').collect();
         if header != COLUMNS {
             return Err(error(3, format!("column header is not {}", COLUMNS.join(" "))));
@@ -283,7 +307,7 @@ impl Table {
                 }
             }
         }
-        Ok(Table { file: path.into(), mos, process: process.into(), temp_c, lengths_um, vds_v, curves })
+        Ok(Table { file: path.into(), mos, process: process.into(), temp_c, vsb_v, lengths_um, vds_v, curves })
     }
 
     fn out_of_range(&self, what: String) -> DeviceError {
@@ -359,28 +383,63 @@ pub struct Tables {
 }
 
 impl Tables {
-    /// Loads data/<stem>_<process>.tsv for both devices and every process in `processes`.
+    /// Loads every table of both devices (each |Vsb| of Mos::vsb_v) for every process in `processes`.
     pub fn load_dir(dir: &Path, kit: &str, processes: &[&str]) -> Result<Tables, DeviceError> {
         let mut tables = Vec::new();
         for mos in [Mos::Nmos, Mos::Pmos] {
             for process in processes {
-                tables.push(Table::load(&table_path(dir, mos, process), kit, mos, process)?);
+                for &vsb in mos.vsb_v() {
+                    tables.push(Table::load_at(&table_path_at(dir, mos, process, vsb), kit, mos, process, vsb)?);
+                }
             }
         }
         Ok(Tables { tables })
     }
 
+    /// The table of `mos` at `process` and |Vsb| = 0.
     pub fn get(&self, mos: Mos, process: &str) -> Result<&Table, DeviceError> {
-        self.tables.iter().find(|t| t.mos == mos && t.process == process).ok_or_else(|| DeviceError {
-            file: PathBuf::from(format!("{}_{process}.tsv", mos.stem())),
+        self.get_at(mos, process, 0.0)
+    }
+
+    /// The table of `mos` at `process` and exactly |Vsb| = `vsb_v`.
+    pub fn get_at(&self, mos: Mos, process: &str, vsb_v: f64) -> Result<&Table, DeviceError> {
+        self.tables.iter().find(|t| t.mos == mos && t.process == process && t.vsb_v == vsb_v).ok_or_else(|| DeviceError {
+            file: table_path_at(Path::new(""), mos, process, vsb_v),
             line: None,
-            reason: format!("no table loaded for {} at process {process}", mos.model()),
+            reason: format!("no table loaded for {} at process {process}, vsb_v {vsb_v}", mos.model()),
         })
+    }
+
+    /// The point that carries ID/W = `id_w_a_um` at (L, |Vds|) with the bulk |Vsb| above the source:
+    /// linear in Vsb between the two tables around it (geometric for ID/W and gds/ID), never outside them.
+    pub fn at_id_w_vsb(&self, mos: Mos, process: &str, l_um: f64, id_w_a_um: f64, vds_v: f64, vsb_v: f64) -> Result<Point, DeviceError> {
+        let grid = mos.vsb_v();
+        let (i0, i1, t) = bracket(grid, vsb_v).ok_or_else(|| DeviceError {
+            file: table_path_at(Path::new(""), mos, process, vsb_v),
+            line: None,
+            reason: format!("outside the tables: vsb_v {vsb_v} (grid {grid:?})"),
+        })?;
+        let a = self.get_at(mos, process, grid[i0])?.at_id_w(l_um, id_w_a_um, vds_v)?;
+        if i0 == i1 {
+            return Ok(a);
+        }
+        let b = self.get_at(mos, process, grid[i1])?.at_id_w(l_um, id_w_a_um, vds_v)?;
+        Ok(mix_points(&a, &b, t, lin(a.gm_id_v, b.gm_id_v, t)))
     }
 }
 
+/// The table file of `mos` at `process` and |Vsb| = 0.
 pub fn table_path(dir: &Path, mos: Mos, process: &str) -> PathBuf {
-    dir.join(format!("{}_{process}.tsv", mos.stem()))
+    table_path_at(dir, mos, process, 0.0)
+}
+
+/// The table file of `mos` at `process` and |Vsb|: <stem>_<process>.tsv at 0, <stem>_<process>_vsb<vsb>.tsv above.
+pub fn table_path_at(dir: &Path, mos: Mos, process: &str, vsb_v: f64) -> PathBuf {
+    if vsb_v == 0.0 {
+        dir.join(format!("{}_{process}.tsv", mos.stem()))
+    } else {
+        dir.join(format!("{}_{process}_vsb{vsb_v}.tsv", mos.stem()))
+    }
 }
 
 /// The committed tables of the crate (data/ beside Cargo.toml).
@@ -512,13 +571,42 @@ mod tests {
     }
 
     #[test]
+    fn table_at_another_vsb_fails() {
+        let error = Table::load_at(&case("small.tsv"), KIT, Mos::Nmos, "tt", 0.75).unwrap_err();
+        assert_eq!(error.line, Some(2));
+        assert!(error.to_string().contains("vsb_v 0, not 0.75"), "{error}");
+        let text = std::fs::read_to_string(case("small.tsv")).unwrap().replace(" vsb_v=0", "");
+        let error = Table::parse(&case("small.tsv"), &text, KIT, Mos::Nmos, "tt", 0.0).unwrap_err();
+        assert!(error.to_string().contains("header has no vsb_v="), "{error}");
+    }
+
+    #[test]
+    fn lookup_across_vsb_mixes_the_tables_around_it() {
+        let tables = Tables::load_dir(&data_dir(), KIT, &["tt"]).unwrap();
+        let vgs = |vsb: f64| tables.get_at(Mos::Pmos, "tt", vsb).unwrap().at_id_w(0.5, 1.6e-6, 1.2).unwrap().vgs_v;
+        // at a table's own Vsb the point comes back unchanged; a third of the way between two tables is linear
+        assert_eq!(tables.at_id_w_vsb(Mos::Pmos, "tt", 0.5, 1.6e-6, 1.2, 1.5).unwrap().vgs_v, vgs(1.5));
+        let mixed = tables.at_id_w_vsb(Mos::Pmos, "tt", 0.5, 1.6e-6, 1.2, 1.75).unwrap().vgs_v;
+        assert!((mixed - (vgs(1.5) + (vgs(2.25) - vgs(1.5)) / 3.0)).abs() < 1e-12, "{mixed}");
+        // the body effect raises |Vgs| at every step of Vsb
+        assert!(VSB_PMOS_V.windows(2).all(|w| vgs(w[1]) > vgs(w[0]) + 0.1));
+        // no extrapolation in Vsb, and NMOS has only the Vsb = 0 table
+        assert!(tables.at_id_w_vsb(Mos::Pmos, "tt", 0.5, 1.6e-6, 1.2, 3.01).unwrap_err().reason.contains("outside the tables: vsb_v 3.01"));
+        assert!(tables.at_id_w_vsb(Mos::Pmos, "tt", 0.5, 1.6e-6, 1.2, -0.01).is_err());
+        assert!(tables.at_id_w_vsb(Mos::Nmos, "tt", 0.5, 1.6e-6, 1.2, 0.5).is_err());
+    }
+
+    #[test]
     fn committed_tables_load() {
         let tables = Tables::load_dir(&data_dir(), KIT, &crate::ngspice::PROCESSES).unwrap();
         for mos in [Mos::Nmos, Mos::Pmos] {
             for process in crate::ngspice::PROCESSES {
-                let table = tables.get(mos, process).unwrap();
-                assert_eq!(table.lengths_um, mos.lengths_um().to_vec());
-                assert_eq!(table.vds_v, VDS_V.to_vec());
+                for &vsb in mos.vsb_v() {
+                    let table = tables.get_at(mos, process, vsb).unwrap();
+                    assert_eq!(table.lengths_um, mos.lengths_um().to_vec());
+                    assert_eq!(table.vds_v, VDS_V.to_vec());
+                    assert_eq!(table.vsb_v, vsb);
+                }
             }
         }
     }
