@@ -172,7 +172,6 @@ fn bands_catch_a_factor_of_2() {
 }
 
 #[test]
-#[ignore = "known miss: predicted icmr_min_v 0.6 to 0.8 V above the simulated end at every corner (tables at Vsb = 0 put the input pair's |Vgs| about 0.4 V low); docs/misses.md"]
 fn icmr_min_against_ngspice() {
     let mut misses = Vec::new();
     println!("corner       icmr_min_v pred/sim");
@@ -184,7 +183,7 @@ fn icmr_min_against_ngspice() {
 }
 
 #[test]
-#[ignore = "known miss: predicted icmr_max_v (the tail's saturation edge) 0.8 V below the simulated end at every corner (the 6 dB gain measure does not see the tail leave saturation); docs/misses.md"]
+#[ignore = "known miss: predicted icmr_max_v (the tail's saturation edge) 0.95 to 0.98 V below the simulated end at every corner (the 6 dB gain measure does not see the tail leave saturation); docs/misses.md"]
 fn icmr_max_against_ngspice() {
     let mut misses = Vec::new();
     println!("corner       icmr_max_v pred/sim");

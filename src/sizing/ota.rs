@@ -7,17 +7,19 @@
 //! UGF: where |A| = 1, from gm2/(2 pi Cc) with p2 and z. PM = 90 - atan(UGF/p2) - atan(UGF/z),
 //! p2 = gm6 Cc/(2 pi (Cx Cout + Cc (Cx + Cout))) with Cout = cload + CF CIN/(CF + CIN) and Cx = cgg of
 //! the sink (gm6/(2 pi (Cout + Cx)) for Cc much larger than Cx), z = gm6/(2 pi Cc) (right half plane).
+//! Body effect of the input pair: its bulk is at VDD, so |Vgs2| is taken from the PMOS tables at
+//! |Vsb| = vdd - V(TAIL) (about 0.4 V more than at Vsb = 0 at tt, ngspice op of the input pair).
 //! ICMR: the input pair's drains sit at the load's Vgs (N1) and at X1, its source at vcm + |Vgs2|, so
 //! icmr_min = max(V(N1), V(X1)) + 2/(gm/ID)2 - |Vgs2| (M1/M2 leave saturation) and
-//! icmr_max = vdd - 2/(gm/ID)T - |Vgs2| (the tail leaves saturation), |Vgs2| at the middle's point.
+//! icmr_max = vdd - 2/(gm/ID)T - |Vgs2| (the tail leaves saturation), |Vgs2| at each end's |Vsb|.
 //! Swing: the ends where the output stage's gain (gm/ID)6/((gds/ID)6 + (gds/ID)7) at the stage's
 //! current is 6 dB below its value at vdd/2, each device at its own |Vds| on the tables: where the
 //! sink (low end) and the driver (high end) have left saturation by the measure of ota_swing.
 //! Slew: the first stage gives Cc at most the tail current; with X1 pulled low the driver charges
 //! Cout + Cc, with X1 pulled up the sink (its gate at TAIL at most) discharges it: rising =
 //! min(Itail/Cc, I7/(Cout + Cc)), falling = min(Itail/Cc, (I6max - I7)/(Cout + Cc)).
-//! Left out: the input pair's body effect (tables at Vsb = 0), drain junction and overlap capacitances,
-//! Cc's bottom-plate parasitic, the mirror pole at N1 and the gmb of every device.
+//! Left out: drain junction and overlap capacitances, Cc's bottom-plate parasitic, the mirror pole at
+//! N1 and the gmb of every device.
 //! Search: lengths and inversion levels from small discrete sets (the plan's gain split: input pair
 //! and load short, output sink long), the smallest gate-plus-plate area whose worst predicted corner
 //! meets gain_db_min + gain_margin_db and pm_deg_min; Cc is the smallest square plate that meets the PM.
@@ -236,16 +238,19 @@ pub fn operating(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -
     let vx1 = op6.vgs_v;
     let mut tail = ib * p.tail.ng as f64 / p.bias.ng as f64;
     let mut vds2 = VDS_SIZING_INPUT_V;
-    let mut vtail = 0.0;
+    // the first pass at |Vsb| = 0
+    let mut vtail: f64 = vdd;
     let mut vds_t = 0.0;
-    for _ in 0..4 {
-        let op2 = lookup(pm.at_id_w(p.input.l_um, id_w(tail / 2.0, &p.input), vds2), "M2")?;
+    // the input pair's bulk is at VDD: |Vsb| = vdd - V(TAIL), which raises |Vgs2| (each pass cuts the error to about 0.4)
+    let input_at = |tail: f64, vds2: f64, vtail: f64| lookup(tables.at_id_w_vsb(Kind::Pmos, &corner.process, p.input.l_um, id_w(tail / 2.0, &p.input), vds2, (vdd - vtail).max(0.0)), "M2");
+    for _ in 0..12 {
+        let op2 = input_at(tail, vds2, vtail)?;
         vtail = vcm + op2.vgs_v;
         vds2 = vtail - vx1;
         vds_t = vdd - vtail;
         tail = lookup(pm.at_vgs(p.tail.l_um, vgs_b, vds_t), "MT")?.id_w_a_um * p.tail.w_um;
     }
-    let op2 = lookup(pm.at_id_w(p.input.l_um, id_w(tail / 2.0, &p.input), vds2), "M2")?;
+    let op2 = input_at(tail, vds2, vtail)?;
     let op4 = lookup(n.at_id_w(p.load.l_um, id_w(tail / 2.0, &p.load), vx1), "M4")?;
     let op_t = lookup(pm.at_vgs(p.tail.l_um, vgs_b, vds_t), "MT")?;
     // saturation: |Vds| at least 2/(gm/ID) (Vdsat in strong inversion, a few kT/q in weak)
@@ -288,17 +293,27 @@ pub fn operating(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -
 }
 
 /// Input common-mode range (icmr_min_v, icmr_max_v) of `p` at one corner, from its operating point.
+/// At each end V(TAIL) is fixed by the saturation limit, and |Vgs2| is taken at that end's |Vsb|
+/// (vdd - V(TAIL)) and |Vds| (the tables' lowest |Vds| where the limit lies below it).
 pub fn icmr(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating) -> Result<(f64, f64), String> {
     let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
+    let pm = tables.get(Kind::Pmos, &corner.process).map_err(|e| e.to_string())?;
+    let vdd = corner.vdd_v;
     // N1 sits at the Vgs of the diode M3, which carries half the tail current
     let mut vn1 = op.vx1_v;
     for _ in 0..6 {
         vn1 = lookup(n.at_id_w(p.load.l_um, op.tail_a / 2.0 / p.load.w_um, vn1), "M3")?.vgs_v;
     }
-    // icmr_min = max(V(N1), V(X1)) + 2/(gm/ID)2 - |Vgs2|: M1/M2's |Vds| down to their saturation limit
-    let icmr_min = vn1.max(op.vx1_v) + 2.0 / op.gm_id2 - op.vgs2_v;
-    // icmr_max = vdd - 2/(gm/ID)T - |Vgs2|: the tail's |Vds| down to its saturation limit
-    let icmr_max = corner.vdd_v - 2.0 / op.gm_id_t - op.vgs2_v;
+    let vgs2 = |vtail: f64, vds2: f64| -> Result<f64, String> {
+        let vds2 = vds2.clamp(pm.vds_v[0], *pm.vds_v.last().unwrap());
+        Ok(lookup(tables.at_id_w_vsb(Kind::Pmos, &corner.process, p.input.l_um, op.tail_a / 2.0 / p.input.w_um, vds2, vdd - vtail), "M2")?.vgs_v)
+    };
+    // icmr_min = V(TAIL) - |Vgs2| with V(TAIL) = max(V(N1), V(X1)) + 2/(gm/ID)2: M1/M2 at their saturation limit
+    let vtail_low = vn1.max(op.vx1_v) + 2.0 / op.gm_id2;
+    let icmr_min = vtail_low - vgs2(vtail_low, 2.0 / op.gm_id2)?;
+    // icmr_max = V(TAIL) - |Vgs2| with V(TAIL) = vdd - 2/(gm/ID)T: the tail at its saturation limit
+    let vtail_high = vdd - 2.0 / op.gm_id_t;
+    let icmr_max = vtail_high - vgs2(vtail_high, vtail_high - op.vx1_v)?;
     Ok((icmr_min, icmr_max))
 }
 
@@ -817,10 +832,11 @@ mod tests {
     #[test]
     fn constraints_just_inside_and_just_past_each_limit() {
         let spec = spec();
-        // the 2.97 V corner: out_max's limit is 2.77 V
+        // the 2.97 V corner: out_max's limit is 2.97 V - output_headroom_v
         let corner = spec.corners.iter().find(|c| c.name == "ss_wcs_lo").unwrap();
         let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
-        let limits = [72.0, 35.0, 0.25, 1.55, 0.25, 2.77, 5.0];
+        let o = &spec.ota;
+        let limits = [o.gain_db_min + o.gain_margin_db, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, 2.97 - o.output_headroom_v, o.slew_v_per_us_min];
         for past in [false, true] {
             let list = constraints(&edge_prediction(&spec, corner, past), &spec, corner);
             assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), names);
@@ -848,13 +864,22 @@ mod tests {
             ..Default::default()
         };
         let margins: Vec<f64> = constraints(&good, &spec, corner).iter().map(|c| c.margin).collect();
-        // gain 80 - 72, pm 50 - 35, icmr_min 0.25 - 0, icmr_max 2 - 1.55, out_min 0.25 - 0.1, out_max 3.2 - 3.1, slew 10 - 5
-        let expected = [8.0, 15.0, 0.25, 0.45, 0.15, 0.1, 5.0];
+        // each margin is value - limit for a lower limit and limit - value for an upper one
+        let o = &spec.ota;
+        let expected = [
+            80.0 - (o.gain_db_min + o.gain_margin_db),
+            50.0 - o.pm_deg_min,
+            o.input_cm_min_v - 0.0,
+            2.0 - o.input_cm_max_v,
+            o.output_min_v - 0.1,
+            3.2 - (corner.vdd_v - o.output_headroom_v),
+            10.0 - o.slew_v_per_us_min,
+        ];
         for (m, e) in margins.iter().zip(expected) {
             assert!((m - e).abs() < 1e-9, "{margins:?}");
         }
         // each figure moved to the bad side turns its margin negative
-        let bad = CornerPrediction { gain_db: 60.0, pm_deg: 20.0, icmr_min_v: 0.5, icmr_max_v: 1.0, out_min_v: 0.4, out_max_v: 3.0, slew_v_per_us: 2.0, ..good };
+        let bad = CornerPrediction { gain_db: 60.0, pm_deg: 20.0, icmr_min_v: 0.5, icmr_max_v: 1.0, out_min_v: 0.4, out_max_v: 3.0, slew_v_per_us: 1.0, ..good };
         assert!(constraints(&bad, &spec, corner).iter().all(|c| c.margin < 0.0));
     }
 
@@ -879,15 +904,23 @@ mod tests {
         let spec = spec();
         let corner = &spec.corners[0];
         let tables = tables_for(&spec).unwrap();
-        let op = Operating { vx1_v: 0.8, vgs2_v: 0.83, gm_id2: 8.0, gm_id_t: 6.0, tail_a: 10e-6, ..Default::default() };
+        let op = Operating { vx1_v: 0.8, gm_id2: 8.0, gm_id_t: 6.0, tail_a: 10e-6, ..Default::default() };
         let (lo, hi) = icmr(&tt_params(), corner, &tables, &op).unwrap();
-        // 3.3 - 2/6 - 0.83 = 2.1367
-        assert!((hi - (3.3 - 2.0 / 6.0 - 0.83)).abs() < 1e-12, "{hi}");
-        // N1 (M3 at 5 uA, 2 um / 0.5 um) sits below X1 = 0.8 V here: 0.8 + 0.25 - 0.83 = 0.22
-        assert!((lo - 0.22).abs() < 1e-12, "{lo}");
+        let id_w = 5e-6 / 3.085;
+        let vgs_at = |vsb: f64, vds: f64| tables.get_at(Kind::Pmos, "tt", vsb).unwrap().at_id_w(0.5, id_w, vds).unwrap().vgs_v;
+        // high end: V(TAIL) = 3.3 - 2/6 = 2.9667 V, |Vsb| = 1/3 V (4/9 of the way from the 0 V to the 0.75 V table),
+        // |Vds2| = 2.9667 - 0.8 V, taken at the tables' highest 2.0 V
+        let vtail = 3.3 - 2.0 / 6.0;
+        let vgs = vgs_at(0.0, 2.0) + (vgs_at(0.75, 2.0) - vgs_at(0.0, 2.0)) * (1.0 / 3.0) / 0.75;
+        assert!((hi - (vtail - vgs)).abs() < 1e-9, "{hi} {}", vtail - vgs);
+        // low end: N1 (M3 at 5 uA, 2 um / 0.5 um) sits below X1 = 0.8 V here; V(TAIL) = 0.8 + 2/8 = 1.05 V, |Vsb| = 2.25 V
+        // (a table of its own), |Vds2| = 0.25 V taken at the tables' lowest 0.3 V
+        assert!((lo - (1.05 - vgs_at(2.25, 0.3))).abs() < 1e-9, "{lo}");
+        // the body effect moves the low end down by more than 0.5 V against the Vsb = 0 table
+        assert!(lo < 1.05 - vgs_at(0.0, 0.3) - 0.5, "{lo}");
         // X1 low: N1 sets the low end instead
         let (lo2, _) = icmr(&tt_params(), corner, &tables, &Operating { vx1_v: 0.3, ..op }).unwrap();
-        assert!(lo2 > 0.3 + 0.25 - 0.83 && lo2 < lo, "{lo2}");
+        assert!(lo2 < lo, "{lo2}");
     }
 
     #[test]
