@@ -6,6 +6,7 @@ pub mod build;
 pub mod circuit;
 pub mod device;
 pub mod layout;
+pub mod measure;
 pub mod ngspice;
 pub mod sizing;
 pub mod spec;

@@ -28,6 +28,14 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
+    /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
+    Measure {
+        bench: String,
+        dir: PathBuf,
+        /// Supply voltage in V; digital inputs are read against vdd/2 (default: $SIGNOFF_VDD)
+        #[arg(long)]
+        vdd: Option<f64>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -42,6 +50,9 @@ fn main() -> ExitCode {
                 azuslope::device::characterise::characterise(&out, &azuslope::device::characterise::work_dir(), jobs)
                     .map(|report| print!("{report}"))
             }
+        }
+        Command::Measure { bench, dir, vdd } => {
+            azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
         }
     };
     match result {

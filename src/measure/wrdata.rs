@@ -1,0 +1,107 @@
+//! A file that ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`: one line of
+//! vector names (spelled as the deck asked for them, e.g. `time v(vop) i(vdd)`), then one row of
+//! numbers per time point. Lines starting with `#` before the names are comments (test cases say there
+//! what they hold); ngspice writes none.
+
+use super::MeasureError;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone)]
+pub struct Wrdata {
+    pub path: PathBuf,
+    names: Vec<String>,
+    columns: Vec<Vec<f64>>,
+}
+
+impl Wrdata {
+    /// Read the whole file. Fails, naming the file and line, on: no file, no names line, a name given
+    /// twice, a row with another number of fields than names, a field that is not a finite number,
+    /// a blank line before the last row, a last line without its line end (a file cut short), fewer
+    /// than two rows, no `time` column, or time that does not increase.
+    pub fn read(path: &Path) -> Result<Wrdata, MeasureError> {
+        let error = |line: Option<usize>, reason: String| MeasureError::file(path, line, reason);
+        let text = fs::read_to_string(path).map_err(|e| error(None, format!("can't be read: {e}")))?;
+        let lines: Vec<&str> = text.lines().collect();
+        if !text.is_empty() && !text.ends_with('\n') {
+            return Err(error(Some(lines.len()), "the last line has no line end: the file was cut short".into()));
+        }
+        let mut rows = lines.iter().enumerate().map(|(index, line)| (index + 1, *line));
+        let (header_no, header) = rows
+            .by_ref()
+            .find(|(_, line)| !line.trim_start().starts_with('#'))
+            .ok_or_else(|| error(None, "no line of vector names (empty file)".into()))?;
+        let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
+        if names.is_empty() {
+            return Err(error(Some(header_no), "blank where the line of vector names should be".into()));
+        }
+        for (index, name) in names.iter().enumerate() {
+            if names[..index].contains(name) {
+                return Err(error(Some(header_no), format!("column `{name}` is named twice")));
+            }
+            if name.parse::<f64>().is_ok() {
+                return Err(error(
+                    Some(header_no),
+                    format!("`{name}` is a number, not a vector name (written without wr_vecnames?)"),
+                ));
+            }
+        }
+        let mut columns: Vec<Vec<f64>> = vec![Vec::new(); names.len()];
+        let mut blank_at: Option<usize> = None;
+        for (line_no, line) in rows {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.is_empty() {
+                blank_at.get_or_insert(line_no);
+                continue;
+            }
+            if let Some(blank_no) = blank_at {
+                return Err(error(Some(blank_no), "blank line between rows (a second block of data?)".into()));
+            }
+            if fields.len() != names.len() {
+                let kind = if fields.len() < names.len() { "truncated row" } else { "row too long" };
+                return Err(error(Some(line_no), format!("{kind}: {} fields, {} names", fields.len(), names.len())));
+            }
+            for ((field, name), column) in fields.iter().zip(&names).zip(columns.iter_mut()) {
+                match field.parse::<f64>() {
+                    Ok(value) if value.is_finite() => column.push(value),
+                    _ => {
+                        return Err(error(
+                            Some(line_no),
+                            format!("`{field}` in column `{name}` is not a finite number"),
+                        ));
+                    }
+                }
+            }
+        }
+        let wrdata = Wrdata { path: path.to_path_buf(), names, columns };
+        let time = wrdata.column("time")?;
+        if time.len() < 2 {
+            return Err(error(None, format!("{} rows of data; at least two needed", time.len())));
+        }
+        // Rows follow the names line with no blank line between, so row k is line header_no + 1 + k.
+        let first_row = header_no + 1;
+        if let Some(k) = (1..time.len()).find(|&k| time[k] <= time[k - 1]) {
+            return Err(error(
+                Some(first_row + k),
+                format!("time {:e} s does not increase (previous row {:e} s)", time[k], time[k - 1]),
+            ));
+        }
+        Ok(wrdata)
+    }
+
+    /// The column named exactly `name` (as wrdata spelled it in the names line).
+    pub fn column(&self, name: &str) -> Result<&[f64], MeasureError> {
+        match self.names.iter().position(|found| found == name) {
+            Some(index) => Ok(&self.columns[index]),
+            None => Err(MeasureError::file(
+                &self.path,
+                None,
+                format!("no column `{name}` (columns: {})", self.names.join(" ")),
+            )),
+        }
+    }
+
+    pub fn names(&self) -> &[String] {
+        &self.names
+    }
+}
