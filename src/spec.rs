@@ -38,6 +38,8 @@ pub struct OtaSpec {
     /// Output range the buffer must drive: from output_min_v (Vtap) to vdd - output_headroom_v.
     pub output_min_v: f64,
     pub output_headroom_v: f64,
+    /// Open-loop gain the OTA keeps over that output range.
+    pub output_gain_db_min: f64,
     /// Slew rate at the output with cload and the feedback network (the reset step at each period start).
     pub slew_v_per_us_min: f64,
 }
@@ -113,6 +115,7 @@ const OTA_KEYS: &[(&str, Kind)] = &[
     ("cf_pf", Kind::Number),
     ("output_min_v", Kind::Number),
     ("output_headroom_v", Kind::Number),
+    ("output_gain_db_min", Kind::Number),
     ("slew_v_per_us_min", Kind::Number),
 ];
 const TOP_KEYS: &[(&str, Kind)] = &[
@@ -205,6 +208,7 @@ impl Spec {
             return Err(("ota.output_min_v".into(), number(ota.output_min_v), "must be >= 0".into()));
         }
         positive("ota.output_headroom_v", ota.output_headroom_v)?;
+        positive("ota.output_gain_db_min", ota.output_gain_db_min)?;
         positive("ota.slew_v_per_us_min", ota.slew_v_per_us_min)?;
         check_kit(&self.kit, pdk_root)
     }

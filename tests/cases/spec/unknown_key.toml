@@ -52,4 +52,5 @@ cin_pf = 1.0
 cf_pf = 1.25
 output_min_v = 0.3
 output_headroom_v = 0.15
+output_gain_db_min = 45.5
 slew_v_per_us_min = 4.5
