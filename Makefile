@@ -3,7 +3,8 @@
 #   make views         make build, then copy the generated netlists, benches and LEF to the committed views
 #   make test          cargo test (runs ngspice)
 #   make signoff       the machine's sign-off command on the ramp generator
-#   make characterise  device tables in data/ (runs ngspice)
+#   make characterise  device tables in data/ (runs ngspice); make check-tables rebuilds and compares them
+#   make report        docs/ota.md: sizes, predicted against simulated, and the last signoff run's extracted figures
 #   make clean         remove build/ and cargo's target folder
 
 SPEC := specs/rampgen.toml
@@ -11,7 +12,7 @@ SPEC := specs/rampgen.toml
 TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
 AZUSLOPE := $(TARGET_DIR)/release/azuslope
 
-.PHONY: all bin build views test signoff characterise clean
+.PHONY: all bin build views test signoff characterise check-tables report clean
 
 all: build
 
@@ -36,6 +37,13 @@ signoff:
 
 characterise: bin
 	$(AZUSLOPE) characterise
+
+check-tables: bin
+	$(AZUSLOPE) characterise --check
+
+# needs a signoff run of the committed views (make views; make signoff)
+report: bin
+	$(AZUSLOPE) report $(SPEC)
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ pub mod device;
 pub mod layout;
 pub mod measure;
 pub mod ngspice;
+pub mod report;
 pub mod sizing;
 pub mod spec;
 pub mod tech;

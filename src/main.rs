@@ -28,6 +28,15 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
+    /// Write the OTA's sizing report: sizes, area, predicted against simulated per corner, and the
+    /// extracted figures of the last signoff run (which must have judged the committed netlist)
+    Report {
+        spec: PathBuf,
+        #[arg(long, default_value = "docs/ota.md")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/signoff/rampgen")]
+        signoff: PathBuf,
+    },
     /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
     Measure {
         bench: String,
@@ -51,6 +60,7 @@ fn main() -> ExitCode {
                     .map(|report| print!("{report}"))
             }
         }
+        Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
         Command::Measure { bench, dir, vdd } => {
             azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
         }
