@@ -1,10 +1,11 @@
 //! Predicted against simulated (plan Section 7): the sized OTA's predicted gain, UGF, phase margin,
-//! input common-mode range, output swing and slew against ngspice runs of the same netlist
+//! input common-mode range, output range and slew against ngspice runs of the same netlist
 //! (bench::ota::simulate: ota_ac, ota_icmr, ota_swing, ota_slew, and ota_ac with the sink at 0.45 um),
 //! at every corner of the specification. Each corner has its own folder under the cargo target's
 //! temporary folder; its runs go one after another with one ngspice thread, the corners in parallel.
 
 use azuslope::bench::ota::SimulatedFigures;
+use azuslope::device::Mos;
 use azuslope::sizing::ota::{self as sizing, CornerPrediction, OtaDesign, DELTA_FS, SINK_L_MIN_UM};
 use azuslope::spec::Spec;
 use std::path::{Path, PathBuf};
@@ -14,7 +15,7 @@ use std::sync::OnceLock;
 const GAIN_BAND_DB: f64 = 6.0;
 const UGF_BAND_RATIO: f64 = 1.5;
 const PM_BAND_DEG: f64 = 15.0;
-/// Ends of the input common-mode range and of the output swing.
+/// Ends of the input common-mode range and of the output range.
 const END_BAND_V: f64 = 0.15;
 /// A shift of a simulated end that the end band must not hold.
 const END_SHIFT_V: f64 = 0.3;
@@ -194,12 +195,38 @@ fn icmr_max_against_ngspice() {
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
+/// The output range: the lowest and highest OUT where the open-loop gain is at least
+/// ota.output_gain_db_min, predicted (sizing::swing) and simulated (ota_swing). A predicted end at the
+/// tables' lowest |Vds| from its rail is a bound, marked `edge`: the predicted range reaches at least
+/// that far. Each end is also printed against the specification's limit (out_min_v <= output_min_v,
+/// out_max_v >= vdd - output_headroom_v).
 #[test]
 fn swing_against_ngspice() {
+    let (spec, _) = design();
+    let tables = sizing::tables_for(spec).unwrap();
     let mut misses = Vec::new();
-    println!("corner       out_min_v pred/sim    out_max_v pred/sim");
-    for (p, s) in pairs() {
-        println!("{:<10} {:>8.3} / {:<8.3} {:>8.3} / {:<8.3}", p.corner, p.out_min_v, s.out_min_v, p.out_max_v, s.out_max_v);
+    println!("output range at ota.output_gain_db_min = {} dB", spec.ota.output_gain_db_min);
+    println!("corner       out_min_v pred/sim (limit, met pred/sim)         out_max_v pred/sim (limit, met pred/sim)");
+    for ((p, s), corner) in pairs().into_iter().zip(&spec.corners) {
+        let n_lo = tables.get(Mos::Nmos, &corner.process).unwrap().vds_v[0];
+        let p_lo = tables.get(Mos::Pmos, &corner.process).unwrap().vds_v[0];
+        let edge = |at_edge: bool| if at_edge { " edge" } else { "" };
+        let (min_limit, max_limit) = (spec.ota.output_min_v, corner.vdd_v - spec.ota.output_headroom_v);
+        let yes = |met: bool| if met { "yes" } else { "no" };
+        println!(
+            "{:<10} {:>6.3}{} / {:<6.3} ({min_limit:.2}, {}/{})   {:>6.3}{} / {:<6.3} ({max_limit:.2}, {}/{})",
+            p.corner,
+            p.out_min_v,
+            edge((p.out_min_v - n_lo).abs() < 1e-9),
+            s.out_min_v,
+            yes(p.out_min_v <= min_limit),
+            yes(s.out_min_v <= min_limit),
+            p.out_max_v,
+            edge((p.out_max_v - (corner.vdd_v - p_lo)).abs() < 1e-9),
+            s.out_max_v,
+            yes(p.out_max_v >= max_limit),
+            yes(s.out_max_v >= max_limit),
+        );
         check_end(&mut misses, &p.corner, "out_min", p.out_min_v, s.out_min_v);
         check_end(&mut misses, &p.corner, "out_max", p.out_max_v, s.out_max_v);
     }

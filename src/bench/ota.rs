@@ -22,7 +22,7 @@ pub struct SimulatedFigures {
     /// ota_icmr: gain within 6 dB of its value at the middle of the input range
     pub icmr_min_v: f64,
     pub icmr_max_v: f64,
-    /// ota_swing: gain within 6 dB of its value with OUT at vdd/2
+    /// ota_swing: the lowest and highest OUT where the open-loop gain is at least ota.output_gain_db_min
     pub out_min_v: f64,
     pub out_max_v: f64,
     /// ota_slew: the largest dV/dt on each edge, and the smaller of the two

@@ -1,16 +1,19 @@
-//! ota_icmr and ota_swing: the OTA's input common-mode range and output swing, as the range over which
-//! the open-loop DC gain stays within 6 dB of its value at the middle.
+//! ota_icmr and ota_swing: the OTA's input common-mode range and output range, from the open-loop
+//! DC gain along a scan.
 //!
 //! Both use the ota_ac set-up (a DC servo of 1 GH and a level shift holds OUT, the AC input enters INM
 //! through 1 F, so at 1 Hz the loop is open) and step one source with `alter`, one ac point per step,
-//! outward from the middle until the gain has fallen 6 dB; the end is interpolated linearly in dB
-//! between the last step inside and the first outside. An end not reached within the scan prints a
-//! word in place of the number, so the runner refuses it.
+//! outward from the middle until the gain falls below a threshold; the end is interpolated linearly
+//! in dB between the last step at or above the threshold and the first below it. ota_icmr's threshold
+//! is 6 dB below its gain at the middle of the input range; ota_swing's is the specification's
+//! ota.output_gain_db_min (the output range is where the gain stays at or above it). An end not
+//! reached within the scan, or a gain below the threshold at the middle, prints a word in place of
+//! the number, so the runner refuses it.
 
 use crate::spec::Spec;
 use std::fmt::Write as _;
 
-/// Gain fall that marks an end of a range, dB.
+/// Gain fall below the middle's gain that marks an end of the input common-mode range, dB.
 pub const GAIN_DROP_DB: f64 = 6.0;
 /// Step of the scans, V.
 pub const STEP_V: f64 = 0.02;
@@ -51,10 +54,13 @@ RXF xf vss 1e12
 /// The control block of a scan. `set_point` holds the lines that put the circuit at the scan value `v`
 /// (the vectors vdd_v and vcm_mid may be used); `mid` is the expression of the middle; the scan runs
 /// down to `low` and up to `high` (expressions); `name_min`/`name_max` are the printed ends and
-/// `name_mid` the printed gain at the middle.
-fn scan(d: &mut String, set_point: &str, mid: &str, low: &str, high: &str, name_mid: &str, name_min: &str, name_max: &str) {
+/// `name_mid` the printed gain at the middle. `threshold` is the expression of the least gain inside
+/// the range (it may use `name_mid`), `threshold_text` says what it is in the deck's comments. With
+/// `at_out` the ends are read on OUT's DC level (an op at each step), not on the scan value `v`.
+#[allow(clippy::too_many_arguments)]
+fn scan(d: &mut String, set_point: &str, mid: &str, low: &str, high: &str, name_mid: &str, name_min: &str, name_max: &str, threshold: &str, threshold_text: &str, at_out: bool) {
     // every vector is made before the first analysis, so it lives in the const plot across analyses
-    let vectors = ["v", "g", "vp", "gp", "sh", "lim", "v_stop"];
+    let vectors = ["v", "x", "x_mid", "g", "xp", "gp", "sh", "lim", "v_stop"];
     writeln!(d, ".control").unwrap();
     writeln!(d, "let vdd_v = @vdd[dc]").unwrap();
     writeln!(d, "let vcm_mid = @vcm[dc]").unwrap();
@@ -64,6 +70,12 @@ fn scan(d: &mut String, set_point: &str, mid: &str, low: &str, high: &str, name_
     writeln!(d, "let {name_mid} = 0").unwrap();
     let point = |d: &mut String| {
         write!(d, "{set_point}").unwrap();
+        if at_out {
+            // OUT sits off v by the input difference that holds it there
+            writeln!(d, "op\nlet x = v(out)\ndestroy").unwrap();
+        } else {
+            writeln!(d, "let x = v").unwrap();
+        }
         writeln!(d, "ac lin 1 1 1").unwrap();
         writeln!(d, "let g = db(-v(out)/v(inm))").unwrap();
         writeln!(d, "destroy").unwrap();
@@ -73,45 +85,57 @@ fn scan(d: &mut String, set_point: &str, mid: &str, low: &str, high: &str, name_
     point(d);
     writeln!(d, "let {name_mid} = g").unwrap();
     writeln!(d, "print {name_mid}").unwrap();
-    writeln!(d, "let lim = {name_mid} - {GAIN_DROP_DB}").unwrap();
+    writeln!(d, "* the least gain inside the range: {threshold_text}").unwrap();
+    writeln!(d, "let lim = {threshold}").unwrap();
+    writeln!(d, "if {name_mid} lt lim").unwrap();
+    for name in [name_min, name_max] {
+        writeln!(d, "echo {name} = gain_below_the_threshold_at_the_middle").unwrap();
+    }
+    writeln!(d, "else").unwrap();
+    writeln!(d, "let x_mid = x").unwrap();
     for (name, sign, stop, compare) in [(name_min, "-", low, "gt"), (name_max, "+", high, "lt")] {
-        writeln!(d, "* {name}: step outward from the middle until the gain is {GAIN_DROP_DB} dB down").unwrap();
-        writeln!(d, "let v = {mid}\nlet g = {name_mid}\nlet v_stop = {stop}").unwrap();
+        writeln!(d, "* {name}: step outward from the middle until the gain is below the threshold").unwrap();
+        writeln!(d, "let v = {mid}\nlet x = x_mid\nlet g = {name_mid}\nlet v_stop = {stop}").unwrap();
         writeln!(d, "while (g ge lim) and (v {compare} v_stop)").unwrap();
-        writeln!(d, "let vp = v\nlet gp = g\nlet v = v {sign} {STEP_V}").unwrap();
+        writeln!(d, "let xp = x\nlet gp = g\nlet v = v {sign} {STEP_V}").unwrap();
         point(d);
         writeln!(d, "end").unwrap();
         writeln!(d, "if g lt lim").unwrap();
-        writeln!(d, "let {name} = v + (lim - g)/(gp - g)*(vp - v)").unwrap();
+        writeln!(d, "let {name} = x + (lim - g)/(gp - g)*(xp - x)").unwrap();
         writeln!(d, "print {name}").unwrap();
         writeln!(d, "else").unwrap();
         writeln!(d, "echo {name} = not_reached_within_the_scan").unwrap();
         writeln!(d, "end").unwrap();
     }
+    writeln!(d, "end").unwrap();
     writeln!(d, ".endc\n.end").unwrap();
 }
 
 /// The ota_icmr deck: vcm stepped (OUT held at vdd/2); prints gain_cm_mid_db (at the middle of the
-/// specification's input range), icmr_min_v and icmr_max_v.
+/// specification's input range), icmr_min_v and icmr_max_v, the ends where the gain is 6 dB below it.
 pub fn icmr_deck(spec: &Spec) -> String {
     let mut d = setup("ota_icmr: input common-mode range of the buffer's OTA, gain within 6 dB of the middle", spec);
     let set_point = "alter vcm dc = $&v\nlet sh = vdd_v/2 - v\nalter vshift dc = $&sh\n";
-    scan(&mut d, set_point, "vcm_mid", &format!("{VCM_SCAN_MIN_V}"), "vdd_v", "gain_cm_mid_db", "icmr_min_v", "icmr_max_v");
+    let threshold = format!("gain_cm_mid_db - {GAIN_DROP_DB}");
+    scan(&mut d, set_point, "vcm_mid", &format!("{VCM_SCAN_MIN_V}"), "vdd_v", "gain_cm_mid_db", "icmr_min_v", "icmr_max_v", &threshold, &format!("{GAIN_DROP_DB} dB below the middle"), false);
     d
 }
 
 /// The ota_swing deck: OUT stepped by the servo's level shift (vcm at the middle of the input range);
-/// prints gain_out_mid_db (OUT at vdd/2), out_min_v and out_max_v.
+/// prints gain_out_mid_db (OUT at vdd/2), out_min_v and out_max_v, the lowest and highest OUT where
+/// the gain is still at least ota.output_gain_db_min.
 pub fn swing_deck(spec: &Spec) -> String {
-    let mut d = setup("ota_swing: output swing of the buffer's OTA, gain within 6 dB of OUT at vdd/2", spec);
+    let gain_db_min = spec.ota.output_gain_db_min;
+    let mut d = setup(&format!("ota_swing: output range of the buffer's OTA, open-loop gain at least {gain_db_min} dB"), spec);
     let set_point = "let sh = v - vcm_mid\nalter vshift dc = $&sh\n";
-    scan(&mut d, set_point, "vdd_v/2", "0", "vdd_v", "gain_out_mid_db", "out_min_v", "out_max_v");
+    scan(&mut d, set_point, "vdd_v/2", "0", "vdd_v", "gain_out_mid_db", "out_min_v", "out_max_v", &format!("{gain_db_min}"), "ota.output_gain_db_min of the specification, dB", true);
     d
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::ngspice;
     use std::path::PathBuf;
 
     fn spec() -> Spec {
@@ -127,5 +151,82 @@ mod tests {
             }
             assert!(deck.trim_end().ends_with(".endc\n.end"));
         }
+    }
+
+    #[test]
+    fn thresholds_of_the_decks() {
+        let mut spec = spec();
+        assert!(icmr_deck(&spec).contains("let lim = gain_cm_mid_db - 6\n"));
+        assert!(swing_deck(&spec).contains("let lim = 46\n"));
+        // the swing threshold is the specification's, not a fall from the middle
+        spec.ota.output_gain_db_min = 40.5;
+        let deck = swing_deck(&spec);
+        assert!(deck.contains("let lim = 40.5\n") && !deck.contains("gain_out_mid_db - "), "{deck}");
+    }
+
+    /// Gain of the behavioural OTA at its centre, dB (GM/G0 = 1 mS/0.1 uS), and its K, 1/V.
+    const B_GAIN_DB: f64 = 80.0;
+    const B_K: f64 = 3.839;
+
+    /// A behavioural OTA for the deck's control flow: GM = 1 mS into OUT and an output conductance
+    /// G0 cosh(K (V(OUT) - centre)) with G0 = 0.1 uS, so the gain at OUT = v is
+    /// 80 dB - 20 log10(cosh(K (v - centre))) and an end at threshold T lies at centre -+ acosh(10^((80 - T)/20))/K.
+    fn swing_run(name: &str, centre: f64, gain_db_min: f64) -> ngspice::Figures {
+        let mut spec = spec();
+        spec.ota.output_gain_db_min = gain_db_min;
+        let ota = format!(
+            ".param vdd=3.3 cload=5p\n.subckt ota vdd vss ibias inp inm out\nRB ibias vss 1k\nG1 vss out inp inm 1m\nB1 out vss I = 1e-7/{B_K}*sinh({B_K}*(V(out)-{centre}))\n.ends\n"
+        );
+        let folder = std::env::temp_dir().join(format!("azuslope-ota-range-test-{}-{name}", std::process::id()));
+        ngspice::run(&folder, &ngspice::after_title(&swing_deck(&spec), &ota)).unwrap()
+    }
+
+    fn b_gain_db(v: f64, centre: f64) -> f64 {
+        B_GAIN_DB - 20.0 * (B_K * (v - centre)).cosh().log10()
+    }
+
+    fn b_offset_v(gain_db_min: f64) -> f64 {
+        10f64.powf((B_GAIN_DB - gain_db_min) / 20.0).acosh() / B_K
+    }
+
+    #[test]
+    fn swing_ends_where_the_gain_crosses_the_threshold() {
+        // centre 1.85 V: the ends are not mirrored about vdd/2 = 1.65 V
+        let f = swing_run("cross", 1.85, 46.0);
+        let x = b_offset_v(46.0);
+        assert!((f.get("gain_out_mid_db").unwrap() - b_gain_db(1.65, 1.85)).abs() < 0.01);
+        let (lo, hi) = (f.get("out_min_v").unwrap(), f.get("out_max_v").unwrap());
+        assert!((lo - (1.85 - x)).abs() < 0.001 && (hi - (1.85 + x)).abs() < 0.001, "{lo} {hi}, expected {} {}", 1.85 - x, 1.85 + x);
+    }
+
+    #[test]
+    fn swing_threshold_just_past_the_middle_gain() {
+        let mid = b_gain_db(1.65, 1.85);
+        // just above the middle's gain: no range, both ends refused
+        let f = swing_run("above", 1.85, mid + 0.01);
+        assert!(f.get("gain_out_mid_db").is_ok());
+        for name in ["out_min_v", "out_max_v"] {
+            let e = f.get(name).unwrap_err().to_string();
+            assert!(e.contains("gain_below_the_threshold_at_the_middle"), "{e}");
+        }
+        // just below: out_min just under vdd/2; out_max past the centre, where the gain is back at the middle's
+        let f = swing_run("below", 1.85, mid - 0.01);
+        let (lo, hi) = (f.get("out_min_v").unwrap(), f.get("out_max_v").unwrap());
+        assert!(lo < 1.65 && lo > 1.64, "{lo}");
+        assert!((hi - 2.05).abs() < 0.001, "{hi}");
+    }
+
+    #[test]
+    fn swing_end_not_reached_is_refused() {
+        // 30 dB: the low end at 1.85 - 1.68 V is inside the scan, the high end at 3.53 V beyond VDD
+        let f = swing_run("one_end", 1.85, 30.0);
+        let x = b_offset_v(30.0);
+        assert!((f.get("out_min_v").unwrap() - (1.85 - x)).abs() < 0.001);
+        let e = f.get("out_max_v").unwrap_err().to_string();
+        assert!(e.contains("not_reached_within_the_scan"), "{e}");
+        // the other side: centre 1.45 V puts the low end below 0 V
+        let f = swing_run("other_end", 1.45, 30.0);
+        assert!(f.get("out_min_v").unwrap_err().to_string().contains("not_reached_within_the_scan"));
+        assert!((f.get("out_max_v").unwrap() - (1.45 + x)).abs() < 0.001);
     }
 }

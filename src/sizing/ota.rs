@@ -12,9 +12,9 @@
 //! ICMR: the input pair's drains sit at the load's Vgs (N1) and at X1, its source at vcm + |Vgs2|, so
 //! icmr_min = max(V(N1), V(X1)) + 2/(gm/ID)2 - |Vgs2| (M1/M2 leave saturation) and
 //! icmr_max = vdd - 2/(gm/ID)T - |Vgs2| (the tail leaves saturation), |Vgs2| at each end's |Vsb|.
-//! Swing: the ends where the output stage's gain (gm/ID)6/((gds/ID)6 + (gds/ID)7) at the stage's
-//! current is 6 dB below its value at vdd/2, each device at its own |Vds| on the tables: where the
-//! sink (low end) and the driver (high end) have left saturation by the measure of ota_swing.
+//! Output range: the lowest and highest OUT where the open-loop gain, every device at its own |Vds|
+//! on the tables, is at least output_gain_db_min (the measure of ota_swing); an end past the tables'
+//! lowest |Vds| (0.3 V from a rail) is put at that |Vds|, a bound.
 //! Slew: the first stage gives Cc at most the tail current; with X1 pulled low the driver charges
 //! Cout + Cc, with X1 pulled up the sink (its gate at TAIL at most) discharges it: rising =
 //! min(Itail/Cc, I7/(Cout + Cc)), falling = min(Itail/Cc, (I6max - I7)/(Cout + Cc)).
@@ -164,7 +164,7 @@ pub struct CornerPrediction {
     /// Input common-mode range: where M1/M2 (low end) and the tail (high end) leave saturation.
     pub icmr_min_v: f64,
     pub icmr_max_v: f64,
-    /// Output swing: where the output stage's gain is 6 dB below its value at vdd/2.
+    /// Output range: the lowest and highest OUT where the open-loop gain is at least output_gain_db_min.
     pub out_min_v: f64,
     pub out_max_v: f64,
     /// Slew of each edge and the smaller of the two, with what limits it.
@@ -317,44 +317,80 @@ pub fn icmr(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating) -> 
     Ok((icmr_min, icmr_max))
 }
 
-/// Output-stage gain fall that marks an end of the output swing (the measure of ota_swing), dB.
-pub const SWING_GAIN_DROP_DB: f64 = 6.0;
+/// Step of the predicted output-range scan, V (the ota_swing deck steps 20 mV).
+pub const SWING_STEP_V: f64 = 0.01;
 
-/// Output swing (out_min_v, out_max_v) of `p` at one corner: where the output stage's gain is
-/// SWING_GAIN_DROP_DB below its value at vdd/2. An end past the tables' lowest |Vds| is put at that
-/// |Vds| (0.3 V from the rail), which bounds it; a device beyond the tables' highest |Vds| is taken at
-/// that |Vds|, where its gds is at least as large as further up.
-pub fn swing(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating) -> Result<(f64, f64), String> {
+/// Predicted open-loop DC gain of `p` with OUT at `vout_v` (input at the middle of the input range,
+/// as in ota_swing), dB: gm2/(gds2 + gds4) x gm6/(gds6 + gds7), each device at its own |Vds|. The
+/// driver carries what MB's |Vgs| gives at its |Vds|; the sink carries that current, which sets X1;
+/// the first stage keeps the tail current and V(TAIL) of `op` (OUT at vdd/2), with M2 at |Vds| =
+/// V(TAIL) - V(X1) and M4 at V(X1). A device above the tables' highest |Vds| is taken there, where
+/// its gds is at least as large as further up; below their lowest |Vds| the lookup fails.
+pub fn out_gain_db(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, vout_v: f64) -> Result<f64, String> {
     let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
     let pm = tables.get(Kind::Pmos, &corner.process).map_err(|e| e.to_string())?;
     let vdd = corner.vdd_v;
-    let (n_lo, n_hi) = (n.vds_v[0], *n.vds_v.last().unwrap());
-    let (p_lo, p_hi) = (pm.vds_v[0], *pm.vds_v.last().unwrap());
-    // gain = (gm/ID)6/((gds/ID)6 + (gds/ID)7): both carry I7, the driver's current at its |Vds|
-    let stage2 = |vout: f64| -> Result<f64, String> {
-        let op7 = lookup(pm.at_vgs(p.driver.l_um, op.vgs_b_v, (vdd - vout).clamp(p_lo, p_hi)), "M7")?;
-        let i7 = op7.id_w_a_um * p.driver.w_um;
-        let op6 = lookup(n.at_id_w(p.sink.l_um, i7 / p.sink.w_um, vout.clamp(n_lo, n_hi)), "M6")?;
-        Ok(op6.gm_id_v / (op6.gds_id_v + op7.gds_id_v))
+    // |Vds| in a table: at most its highest; up to 1 nV below its lowest (vdd - OUT's rounding) at the lowest
+    let within = |vds: f64, t: &Table| {
+        let (lo, hi) = (t.vds_v[0], *t.vds_v.last().unwrap());
+        if vds < lo && vds > lo - 1e-9 { lo } else { vds.min(hi) }
     };
-    let target = stage2(vdd / 2.0)? * 10f64.powf(-SWING_GAIN_DROP_DB / 20.0);
-    // the gain falls monotonically from vdd/2 towards each rail: bisection between vdd/2 and the table's edge
-    let end = |edge: f64| -> Result<f64, String> {
-        if stage2(edge)? >= target {
-            return Ok(edge);
+    let op7 = lookup(pm.at_vgs(p.driver.l_um, op.vgs_b_v, within(vdd - vout_v, pm)), "M7")?;
+    let i7 = op7.id_w_a_um * p.driver.w_um;
+    let op6 = lookup(n.at_id_w(p.sink.l_um, i7 / p.sink.w_um, within(vout_v, n)), "M6")?;
+    let vx1 = op6.vgs_v;
+    let half_w = |m: &Mos| op.tail_a / 2.0 / m.w_um;
+    let vds2 = within(op.vtail_v - vx1, pm);
+    let op2 = lookup(tables.at_id_w_vsb(Kind::Pmos, &corner.process, p.input.l_um, half_w(&p.input), vds2, (vdd - op.vtail_v).max(0.0)), "M2")?;
+    let op4 = lookup(n.at_id_w(p.load.l_um, half_w(&p.load), within(vx1, n)), "M4")?;
+    let stage1 = op2.gm_id_v / (op2.gds_id_v + op4.gds_id_v);
+    let stage2 = op6.gm_id_v / (op6.gds_id_v + op7.gds_id_v);
+    Ok(20.0 * (stage1 * stage2).log10())
+}
+
+/// Output range (out_min_v, out_max_v) of `p` at one corner: the lowest and highest OUT at which the
+/// predicted open-loop gain (out_gain_db) is at least `gain_db_min` (the specification's
+/// output_gain_db_min). The scan steps SWING_STEP_V outward from vdd/2 and interpolates linearly in
+/// dB between the last step at or above the threshold and the first below it. The tables end at
+/// |Vds| = 0.3 V: where the sink (low end) or the driver (high end) reaches that |Vds| with the gain
+/// still at or above the threshold, the end is put there, a bound (the range reaches at least that far).
+/// A gain below the threshold with OUT at vdd/2 leaves no range: an error.
+pub fn swing(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, gain_db_min: f64) -> Result<(f64, f64), String> {
+    let n = tables.get(Kind::Nmos, &corner.process).map_err(|e| e.to_string())?;
+    let pm = tables.get(Kind::Pmos, &corner.process).map_err(|e| e.to_string())?;
+    let vdd = corner.vdd_v;
+    let mid = vdd / 2.0;
+    let gain = |v: f64| -> Result<f64, String> {
+        let g = out_gain_db(p, corner, tables, op, v)?;
+        if g.is_finite() { Ok(g) } else { Err(format!("predicted gain with OUT at {v:.3} V is {g}")) }
+    };
+    let g_mid = gain(mid)?;
+    // a NaN threshold is never reached
+    if !(g_mid >= gain_db_min) {
+        return Err(format!("predicted gain {g_mid:.2} dB with OUT at vdd/2 = {mid} V is below output_gain_db_min = {gain_db_min} dB: no output range"));
+    }
+    // sign: -1 towards VSS, +1 towards VDD
+    let end = |edge: f64, sign: f64| -> Result<f64, String> {
+        if sign * (edge - mid) <= 0.0 {
+            return Err(format!("the tables' lowest |Vds| puts OUT's end {edge:.3} V on the other side of vdd/2 = {mid} V"));
         }
-        let (mut inside, mut outside) = (vdd / 2.0, edge);
-        for _ in 0..40 {
-            let mid = 0.5 * (inside + outside);
-            if stage2(mid)? >= target {
-                inside = mid;
-            } else {
-                outside = mid;
+        let (mut v_in, mut g_in) = (mid, g_mid);
+        for k in 1.. {
+            let v = mid + sign * k as f64 * SWING_STEP_V;
+            let v = if sign * (v - edge) >= 0.0 { edge } else { v };
+            let g = gain(v)?;
+            if g < gain_db_min {
+                return Ok(v_in + (g_in - gain_db_min) / (g_in - g) * (v - v_in));
             }
+            if v == edge {
+                return Ok(edge);
+            }
+            (v_in, g_in) = (v, g);
         }
-        Ok(0.5 * (inside + outside))
+        unreachable!()
     };
-    Ok((end(n_lo)?, end(vdd - p_lo)?))
+    // the sink (low end) and the driver (high end) at the tables' lowest |Vds|
+    Ok((end(n.vds_v[0], -1.0)?, end(vdd - pm.vds_v[0], 1.0)?))
 }
 
 /// Predicted slew of each edge, the smaller of the two and what limits it.
@@ -397,7 +433,7 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
     fault.sink.l_um = SINK_L_MIN_UM;
     let sink_min = operating(&fault, spec, corner, tables).map_err(|e| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name))?;
     let (icmr_min_v, icmr_max_v) = icmr(p, corner, tables, &op).map_err(at)?;
-    let (out_min_v, out_max_v) = swing(p, corner, tables, &op).map_err(at)?;
+    let (out_min_v, out_max_v) = swing(p, corner, tables, &op, spec.ota.output_gain_db_min).map_err(at)?;
     let s = slew(p, corner, tables, &op, cc).map_err(at)?;
     Ok(CornerPrediction {
         corner: corner.name.clone(),
@@ -651,19 +687,42 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
     Ok(OtaDesign { area_um2: area_um2(&params), params, choice, corners, search })
 }
 
-/// The constraint with the least relative margin over every corner: (name, corner, margin as text).
+/// The binding constraint: of constraints() at every corner, the one with the least margin relative
+/// to its limit's magnitude: (constraint, corner, margin as text). A margin that is not a number, a
+/// corner the specification does not hold or no corner at all is returned in its place, never skipped.
 pub fn binding(corners: &[CornerPrediction], spec: &Spec) -> (String, String, String) {
-    let gain_target = spec.ota.gain_db_min + spec.ota.gain_margin_db;
+    fn describe(name: &'static str) -> (&'static str, &'static str) {
+        match name {
+            "gain" => ("gain >= gain_db_min + gain_margin_db", "dB"),
+            "pm" => ("pm >= pm_deg_min", "deg"),
+            "icmr_min" => ("icmr_min <= input_cm_min_v", "V"),
+            "icmr_max" => ("icmr_max >= input_cm_max_v", "V"),
+            "out_min" => ("out_min <= output_min_v", "V"),
+            "out_max" => ("out_max >= vdd - output_headroom_v", "V"),
+            "slew" => ("slew >= slew_v_per_us_min", "V/us"),
+            _ => (name, ""),
+        }
+    }
     let mut least: Option<(f64, String, String, String)> = None;
     for c in corners {
-        for (name, value, limit, unit) in [("gain >= gain_db_min + gain_margin_db", c.gain_db, gain_target, "dB"), ("pm >= pm_deg_min", c.pm_deg, spec.ota.pm_deg_min, "deg")] {
-            let relative = (value - limit) / limit.abs().max(1e-12);
+        let Some(corner) = spec.corners.iter().find(|k| k.name == c.corner) else {
+            return (format!("none: corner {} is not in the specification", c.corner), c.corner.clone(), "unknown".into());
+        };
+        for k in constraints(c, spec, corner) {
+            let relative = k.margin / k.limit.abs().max(1e-12);
+            let (name, unit) = describe(k.name);
+            let (relative, text) = if relative.is_nan() {
+                (f64::NEG_INFINITY, format!("not a number ({} = {})", k.name, k.value))
+            } else {
+                let digits = if unit == "V" { 3 } else { 2 };
+                (relative, format!("{:.digits$} {unit} ({:.1}%)", k.margin, 100.0 * relative))
+            };
             if least.as_ref().is_none_or(|l| relative < l.0) {
-                least = Some((relative, name.to_string(), c.corner.clone(), format!("{:.2} {unit} ({:.1}%)", value - limit, 100.0 * relative)));
+                least = Some((relative, name.to_string(), c.corner.clone(), text));
             }
         }
     }
-    least.map(|(_, n, c, m)| (n, c, m)).unwrap_or_default()
+    least.map(|(_, n, c, m)| (n, c, m)).unwrap_or_else(|| ("none: no predicted corner".into(), String::new(), String::new()))
 }
 
 impl OtaDesign {
@@ -944,13 +1003,155 @@ mod tests {
     }
 
     #[test]
-    fn swing_ends_lie_between_the_tables_edges_and_mid_supply() {
+    fn out_gain_at_mid_supply_is_the_operating_gain() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
         for corner in &spec.corners {
             let op = operating(&tt_params(), &spec, corner, &tables).unwrap();
-            let (lo, hi) = swing(&tt_params(), corner, &tables, &op).unwrap();
-            assert!(lo >= 0.3 && lo < corner.vdd_v / 2.0 && hi > corner.vdd_v / 2.0 && hi <= corner.vdd_v - 0.3, "{}: {lo} {hi}", corner.name);
+            let g = out_gain_db(&tt_params(), corner, &tables, &op, corner.vdd_v / 2.0).unwrap();
+            assert!((g - op.gain_db).abs() < 1e-9, "{}: {g} {}", corner.name, op.gain_db);
         }
+    }
+
+    #[test]
+    fn swing_ends_where_the_gain_crosses_the_threshold() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        let p = tt_params();
+        let corner = &spec.corners[0];
+        let op = operating(&p, &spec, corner, &tables).unwrap();
+        let gain = |v: f64| out_gain_db(&p, corner, &tables, &op, v).unwrap();
+        // 68 dB is crossed inside the tables on both sides (about 0.6 V and 2.75 V at tt)
+        let (lo, hi) = swing(&p, corner, &tables, &op, 68.0).unwrap();
+        assert!(lo > 0.35 && lo < 1.0 && hi > 2.3 && hi < 3.0, "{lo} {hi}");
+        for (end, inward) in [(lo, 1.0), (hi, -1.0)] {
+            // linear in dB between 10 mV steps: within 0.05 dB of the threshold, a step inside above it, a step outside below
+            assert!((gain(end) - 68.0).abs() < 0.05, "{end}: {}", gain(end));
+            assert!(gain(end + inward * SWING_STEP_V) >= 68.0 && gain(end - inward * SWING_STEP_V) < 68.0, "{end}");
+        }
+    }
+
+    #[test]
+    fn swing_end_past_the_tables_is_their_edge() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        let p = tt_params();
+        for corner in &spec.corners {
+            let op = operating(&p, &spec, corner, &tables).unwrap();
+            let gain_db_min = spec.ota.output_gain_db_min;
+            // at 46 dB the committed devices keep the gain down to |Vds| = 0.3 V, the tables' lowest
+            let (lo, hi) = swing(&p, corner, &tables, &op, gain_db_min).unwrap();
+            assert!((lo - 0.3).abs() < 1e-12 && (hi - (corner.vdd_v - 0.3)).abs() < 1e-9, "{}: {lo} {hi}", corner.name);
+            for v in [lo, hi] {
+                assert!(out_gain_db(&p, corner, &tables, &op, v).unwrap() >= gain_db_min);
+            }
+            // a millivolt past the edge the tables hold nothing
+            assert!(out_gain_db(&p, corner, &tables, &op, lo - 1e-3).is_err());
+            assert!(out_gain_db(&p, corner, &tables, &op, hi + 1e-3).is_err());
+        }
+    }
+
+    #[test]
+    fn swing_threshold_just_past_the_middle_gain() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        let p = tt_params();
+        let corner = &spec.corners[0];
+        let op = operating(&p, &spec, corner, &tables).unwrap();
+        let mid = corner.vdd_v / 2.0;
+        let e = swing(&p, corner, &tables, &op, op.gain_db + 0.01).unwrap_err();
+        assert!(e.contains("below output_gain_db_min"), "{e}");
+        let (lo, hi) = swing(&p, corner, &tables, &op, op.gain_db - 0.01).unwrap();
+        assert!(lo < mid && lo > mid - SWING_STEP_V && hi > mid, "{lo} {hi}");
+    }
+
+    #[test]
+    fn swing_refuses_missing_and_garbled_inputs() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        let p = tt_params();
+        let corner = &spec.corners[0];
+        let op = operating(&p, &spec, corner, &tables).unwrap();
+        assert!(swing(&p, corner, &tables, &op, f64::NAN).is_err());
+        assert!(swing(&p, corner, &tables, &Operating { vgs_b_v: f64::NAN, ..op }, 46.0).is_err());
+        let nokit = Corner { process: "nokit".into(), ..corner.clone() };
+        assert!(swing(&p, &nokit, &tables, &op, 46.0).is_err());
+    }
+
+    /// Limits of constraints() in their order, and a prediction whose margin over each is
+    /// `relative` x |limit| (negative: past the limit).
+    fn at_relative(spec: &Spec, corner: &Corner, relative: [f64; 7]) -> CornerPrediction {
+        let o = &spec.ota;
+        let l = [o.gain_db_min + o.gain_margin_db, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, corner.vdd_v - o.output_headroom_v, o.slew_v_per_us_min];
+        let up = |k: usize| l[k] + relative[k] * l[k].abs();
+        let down = |k: usize| l[k] - relative[k] * l[k].abs();
+        CornerPrediction {
+            corner: corner.name.clone(),
+            gain_db: up(0),
+            pm_deg: up(1),
+            icmr_min_v: down(2),
+            icmr_max_v: up(3),
+            out_min_v: down(4),
+            out_max_v: up(5),
+            slew_v_per_us: up(6),
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn binding_is_each_constraint_when_it_is_the_least() {
+        let spec = spec();
+        let corner = &spec.corners[1];
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        for (k, name) in names.iter().enumerate() {
+            for (relative, percent) in [(0.1, "(10.0%)"), (-0.001, "(-0.1%)")] {
+                let mut r = [0.5; 7];
+                r[k] = relative;
+                let (binds, at, margin) = binding(&[at_relative(&spec, corner, r)], &spec);
+                assert!(binds.starts_with(&format!("{name} ")), "{k}: {binds}");
+                assert_eq!(at, corner.name);
+                assert!(margin.ends_with(percent), "{name}: {margin}");
+            }
+        }
+    }
+
+    #[test]
+    fn binding_takes_the_least_relative_margin_in_both_orders() {
+        let spec = spec();
+        let (a, b) = (&spec.corners[0], &spec.corners[1]);
+        // gain 2% over its limit at a, out_min 3% under its limit at b: gain binds, though its margin in dB is the larger number
+        let mut ra = [0.5; 7];
+        ra[0] = 0.02;
+        let mut rb = [0.5; 7];
+        rb[4] = 0.03;
+        let (pa, pb) = (at_relative(&spec, a, ra), at_relative(&spec, b, rb));
+        for list in [[pa.clone(), pb.clone()], [pb.clone(), pa.clone()]] {
+            let (name, corner, margin) = binding(&list, &spec);
+            assert_eq!((name.as_str(), corner.as_str()), ("gain >= gain_db_min + gain_margin_db", a.name.as_str()), "{margin}");
+            assert_eq!(margin, "1.44 dB (2.0%)");
+        }
+        // out_min 1% at b: now out_min binds, in either order
+        rb[4] = 0.01;
+        let pb = at_relative(&spec, b, rb);
+        for list in [[pa.clone(), pb.clone()], [pb.clone(), pa.clone()]] {
+            let (name, corner, margin) = binding(&list, &spec);
+            assert_eq!((name.as_str(), corner.as_str(), margin.as_str()), ("out_min <= output_min_v", b.name.as_str(), "0.003 V (1.0%)"));
+        }
+    }
+
+    #[test]
+    fn binding_names_what_it_cannot_judge() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        assert_eq!(binding(&[], &spec).0, "none: no predicted corner");
+        let mut stray = at_relative(&spec, corner, [0.5; 7]);
+        stray.corner = "nokit".into();
+        let (name, at, margin) = binding(&[at_relative(&spec, corner, [0.5; 7]), stray], &spec);
+        assert!(name.contains("nokit is not in the specification") && at == "nokit" && margin == "unknown", "{name}");
+        // a figure that is not a number binds, ahead of one past its limit
+        let mut garbled = at_relative(&spec, corner, [-0.2; 7]);
+        garbled.slew_v_per_us = f64::NAN;
+        let (name, _, margin) = binding(&[garbled], &spec);
+        assert!(name.starts_with("slew ") && margin.starts_with("not a number"), "{name} {margin}");
     }
 }
