@@ -40,6 +40,8 @@ pub struct OtaSpec {
     pub output_headroom_v: f64,
     /// Open-loop gain the OTA keeps over that output range.
     pub output_gain_db_min: f64,
+    /// Margin that sizing keeps on the predicted input and output range ends.
+    pub range_margin_v: f64,
     /// Slew rate at the output with cload and the feedback network (the reset step at each period start).
     pub slew_v_per_us_min: f64,
 }
@@ -116,6 +118,7 @@ const OTA_KEYS: &[(&str, Kind)] = &[
     ("output_min_v", Kind::Number),
     ("output_headroom_v", Kind::Number),
     ("output_gain_db_min", Kind::Number),
+    ("range_margin_v", Kind::Number),
     ("slew_v_per_us_min", Kind::Number),
 ];
 const TOP_KEYS: &[(&str, Kind)] = &[
@@ -209,6 +212,9 @@ impl Spec {
         }
         positive("ota.output_headroom_v", ota.output_headroom_v)?;
         positive("ota.output_gain_db_min", ota.output_gain_db_min)?;
+        if ota.range_margin_v < 0.0 {
+            return Err(("ota.range_margin_v".into(), number(ota.range_margin_v), "must be >= 0".into()));
+        }
         positive("ota.slew_v_per_us_min", ota.slew_v_per_us_min)?;
         check_kit(&self.kit, pdk_root)
     }

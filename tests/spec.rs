@@ -60,6 +60,7 @@ fn good_file_loads_to_exactly_its_values() {
             output_min_v: 0.3,
             output_headroom_v: 0.15,
             output_gain_db_min: 45.5,
+            range_margin_v: 0.04,
             slew_v_per_us_min: 4.5,
         },
     };
@@ -201,6 +202,8 @@ fn values_at_each_limit() {
         ("out_min_neg", "output_min_v = 0.3", "output_min_v = -0.01", Some("ota.output_min_v")),
         ("headroom_0", "output_headroom_v = 0.15", "output_headroom_v = 0.0", Some("ota.output_headroom_v")),
         ("out_gain_0", "output_gain_db_min = 45.5", "output_gain_db_min = 0.0", Some("ota.output_gain_db_min")),
+        ("range_margin_0", "range_margin_v = 0.04", "range_margin_v = 0.0", None),
+        ("range_margin_neg", "range_margin_v = 0.04", "range_margin_v = -0.01", Some("ota.range_margin_v")),
         ("slew_0", "slew_v_per_us_min = 4.5", "slew_v_per_us_min = 0.0", Some("ota.slew_v_per_us_min")),
         ("corner_vdd_0", "vdd_v = 3.31", "vdd_v = 0.0", Some("corner[0].vdd_v")),
         ("vdd_nan", "vdd_v = 3.3\n", "vdd_v = nan\n", Some("vdd_v")),

@@ -60,8 +60,8 @@ impl Mos {
     }
 }
 
-/// |Vds| of the sweep: from a device near triode to the output at half of the highest supply.
-pub const VDS_V: [f64; 5] = [0.3, 0.8, 1.2, 1.65, 2.0];
+/// |Vds| of the sweep: from a device in triode (the output range ends) to the output at half of the highest supply.
+pub const VDS_V: [f64; 8] = [0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.65, 2.0];
 /// |Vsb| of the PMOS tables.
 pub const VSB_PMOS_V: [f64; 5] = [0.0, 0.75, 1.5, 2.25, 3.0];
 

@@ -74,16 +74,26 @@ pub fn minimise(designs: &[(f64, OtaParams, Choice)], progress: bool) -> Option<
     let all: Vec<(OtaParams, Choice)> = order.iter().flat_map(|(_, p, c)| variants(p).into_iter().map(move |v| (v, *c))).collect();
     let bar = if progress { ProgressBar::new(all.len() as u64) } else { ProgressBar::hidden() };
     bar.set_style(ProgressStyle::with_template("ota area search {bar:40} {pos}/{len}").unwrap());
+    // drawn in parallel threads (thread k takes floorplans k, k + threads, ...), then taken in order
+    let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).clamp(1, all.len().max(1));
+    let drawings: Vec<Option<Candidate>> = std::thread::scope(|scope| {
+        let (all, bar) = (&all, &bar);
+        let handles: Vec<_> = (0..threads)
+            .map(|k| scope.spawn(move || all.iter().skip(k).step_by(threads).map(|(p, c)| { bar.inc(1); candidate(p.clone(), *c) }).collect::<Vec<_>>()))
+            .collect();
+        let mut parts: Vec<std::vec::IntoIter<Option<Candidate>>> = handles.into_iter().map(|h| h.join().expect("a drawing thread panicked").into_iter()).collect();
+        (0..all.len()).map(|i| parts[i % threads].next().expect("every floorplan drawn")).collect()
+    });
+    bar.finish_and_clear();
     // best per electrical design, in the order of `order`
     let mut best_of: Vec<Option<Candidate>> = vec![None; order.len()];
     let (mut drawn, mut not_drawable) = (0, 0);
     let index = |c: &Choice| order.iter().position(|(_, _, d)| d == c).unwrap();
-    for (params, choice) in all {
-        bar.inc(1);
-        match candidate(params, choice) {
+    for ((_, choice), drawing) in all.iter().zip(drawings) {
+        match drawing {
             Some(cand) => {
                 drawn += 1;
-                let slot = &mut best_of[index(&choice)];
+                let slot = &mut best_of[index(choice)];
                 if slot.as_ref().is_none_or(|b| cand.drawn_um2 < b.drawn_um2) {
                     *slot = Some(cand);
                 }
@@ -91,7 +101,6 @@ pub fn minimise(designs: &[(f64, OtaParams, Choice)], progress: bool) -> Option<
             None => not_drawable += 1,
         }
     }
-    bar.finish_and_clear();
     let mut ranked: Vec<Candidate> = best_of.into_iter().flatten().collect();
     // stable sort: of equal areas, the design with less gate + plate area ranks first
     ranked.sort_by(|a, b| a.drawn_um2.total_cmp(&b.drawn_um2));

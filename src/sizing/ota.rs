@@ -63,7 +63,7 @@ pub const L_MIRROR_UM: [f64; 2] = [1.0, 2.0];
 pub const GM_ID_INPUT: [f64; 4] = [8.0, 10.0, 12.0, 14.0];
 pub const GM_ID_LOAD: [f64; 3] = [6.0, 8.0, 10.0];
 pub const GM_ID_SINK: [f64; 4] = [6.0, 8.0, 10.0, 12.0];
-pub const GM_ID_MIRROR: [f64; 2] = [6.0, 8.0];
+pub const GM_ID_MIRROR: [f64; 4] = [6.0, 8.0, 10.0, 12.0];
 /// |Vds| at which widths are set from the tt table (each device's operating point is then predicted per corner).
 const VDS_SIZING_INPUT_V: f64 = 1.2;
 const VDS_SIZING_LOAD_V: f64 = 0.8;
@@ -587,6 +587,80 @@ pub fn tables_for(spec: &Spec) -> Result<Tables, SpecError> {
     })
 }
 
+/// What the search made of one choice of the search set.
+enum Judged {
+    /// Not sized or not predicted (a device out of the tables or out of saturation).
+    Failed(String),
+    /// Worst-corner gain (dB, corner) below gain_db_min + gain_margin_db.
+    Gain(f64, String),
+    /// Gain met; no plate up to 75 um reaches pm_deg_min (the worst PM with the largest plate).
+    PhaseMargin(f64, String, f64),
+    /// Gain and PM met; another constraint missed (its worst, relative to its limit, and the corner).
+    Other(f64, String, Constraint, String),
+    /// Every constraint met at every corner, with the smallest square plate.
+    Feasible(f64, String, OtaParams),
+}
+
+/// Sizes one choice, finds its smallest Miller plate and checks every constraint at every corner.
+fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, table_p: &Table, gain_target: f64) -> Judged {
+    let params = match params_for(choice, spec, table_n, table_p) {
+        Ok(p) => p,
+        Err(e) => return Judged::Failed(e),
+    };
+    let mut ops = Vec::new();
+    let mut worst_gain = (f64::INFINITY, String::new());
+    for corner in &spec.corners {
+        match operating(&params, spec, corner, tables) {
+            Ok(op) => {
+                if op.gain_db < worst_gain.0 {
+                    worst_gain = (op.gain_db, corner.name.clone());
+                }
+                ops.push((op, corner.cap.clone()));
+            }
+            Err(e) => return Judged::Failed(format!("corner {}: {e}", corner.name)),
+        }
+    }
+    let (gain, gain_corner) = worst_gain;
+    if gain < gain_target {
+        return Judged::Gain(gain, gain_corner);
+    }
+    let Some(side) = smallest_cc(&ops, spec.ota.pm_deg_min) else {
+        let pm = ops.iter().map(|(op, cap)| ugf_pm(op, cmim_f(CC_SIDE_MAX_UM, CC_SIDE_MAX_UM, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
+        return Judged::PhaseMargin(gain, gain_corner, pm);
+    };
+    let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
+    // every other constraint of the specification at every corner (input and output range, slew)
+    let predicted = match predict(&params, spec, tables) {
+        Ok(p) => p,
+        Err(e) => return Judged::Failed(e),
+    };
+    let worst = spec
+        .corners
+        .iter()
+        .zip(&predicted)
+        .flat_map(|(corner, pred)| constraints(pred, spec, corner).into_iter().map(move |c| (c, corner.name.clone())))
+        .map(|(c, corner)| (Constraint { margin: c.margin - sizing_margin(&c, spec), ..c }, corner))
+        // least margin relative to its limit, so that dB, V and V/us compare
+        .min_by(|a, b| relative(&a.0).total_cmp(&relative(&b.0)));
+    match worst {
+        Some((c, corner)) if c.margin < 0.0 => Judged::Other(gain, gain_corner, c, corner),
+        _ => Judged::Feasible(gain, gain_corner, params),
+    }
+}
+
+/// A constraint's margin relative to its limit's magnitude (a zero limit counts as 1 of its unit).
+fn relative(c: &Constraint) -> f64 {
+    c.margin / if c.limit.abs() > 0.0 { c.limit.abs() } else { 1.0 }
+}
+
+/// The margin that sizing keeps on a constraint beyond the specification's limit (gain's is in its limit).
+fn sizing_margin(c: &Constraint, spec: &Spec) -> f64 {
+    match c.name {
+        "icmr_min" | "icmr_max" | "out_min" | "out_max" => spec.ota.range_margin_v,
+        _ => 0.0,
+    }
+}
+
 /// Sizes the OTA for the specification: the smallest area in the search set whose worst predicted
 /// corner meets gain_db_min + gain_margin_db and pm_deg_min.
 pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
@@ -617,46 +691,75 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
     let gain_target = ota.gain_db_min + ota.gain_margin_db;
 
     let mut feasible: Vec<(f64, OtaParams, Choice)> = Vec::new();
+    let mut best_other: Option<(Constraint, String)> = None;
     let mut best_gain: Option<(f64, String, Choice)> = None;
     let mut best_pm_at_max: Option<f64> = None;
     let mut first_failure: Option<String> = None;
-    'choice: for choice in choices() {
-        let params = match params_for(&choice, spec, table_n, table_p) {
-            Ok(p) => p,
-            Err(e) => {
+    // Each choice is judged on its own, in parallel threads; the results are then taken in the
+    // search set's order, so the outcome does not depend on the thread count.
+    let all = choices();
+    let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).min(all.len().max(1));
+    let judge = |choice: &Choice| judge_choice(choice, spec, &tables, table_n, table_p, gain_target);
+    // thread k takes choices k, k + threads, ...: the costly (feasible) choices bunch together in the set
+    let judged: Vec<Judged> = std::thread::scope(|scope| {
+        let all = &all;
+        let handles: Vec<_> = (0..threads).map(|k| scope.spawn(move || all.iter().skip(k).step_by(threads).map(judge).collect::<Vec<_>>())).collect();
+        let mut parts: Vec<std::vec::IntoIter<Judged>> = handles.into_iter().map(|h| h.join().expect("a sizing thread panicked").into_iter()).collect();
+        (0..all.len()).map(|i| parts[i % threads].next().expect("every choice judged")).collect()
+    });
+    for (choice, judged) in all.iter().zip(judged) {
+        match judged {
+            Judged::Failed(e) => {
                 first_failure.get_or_insert(e);
-                continue;
             }
-        };
-        let mut ops = Vec::new();
-        let mut worst_gain = (f64::INFINITY, String::new());
-        for corner in &spec.corners {
-            match operating(&params, spec, corner, &tables) {
-                Ok(op) => {
-                    if op.gain_db < worst_gain.0 {
-                        worst_gain = (op.gain_db, corner.name.clone());
-                    }
-                    ops.push((op, corner.cap.clone()));
-                }
-                Err(e) => {
-                    first_failure.get_or_insert(format!("corner {}: {e}", corner.name));
-                    continue 'choice;
+            Judged::Gain(gain, corner) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, corner, *choice));
                 }
             }
+            Judged::PhaseMargin(gain, corner, pm) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, corner, *choice));
+                }
+                best_pm_at_max = Some(best_pm_at_max.map_or(pm, |b: f64| b.max(pm)));
+            }
+            Judged::Other(gain, gain_corner, c, corner) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, gain_corner, *choice));
+                }
+                if best_other.as_ref().is_none_or(|b: &(Constraint, String)| relative(&c) > relative(&b.0)) {
+                    best_other = Some((c, corner));
+                }
+            }
+            Judged::Feasible(gain, corner, params) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, corner, *choice));
+                }
+                feasible.push((area_um2(&params), params, *choice));
+            }
         }
-        if best_gain.as_ref().is_none_or(|b| worst_gain.0 > b.0) {
-            best_gain = Some((worst_gain.0, worst_gain.1.clone(), choice));
+    }
+    if feasible.is_empty() {
+        if let Some((c, corner)) = best_other {
+            let key = match c.name {
+                "icmr_min" => "ota.input_cm_min_v",
+                "icmr_max" => "ota.input_cm_max_v",
+                "out_min" => "ota.output_min_v",
+                "out_max" => "ota.output_headroom_v",
+                "slew" => "ota.slew_v_per_us_min",
+                "pm" => "ota.pm_deg_min",
+                _ => "ota.gain_db_min",
+            };
+            let value = match c.name {
+                "out_max" => ota.output_headroom_v,
+                _ => c.limit,
+            };
+            return Err(error(
+                key,
+                value,
+                format!("binding constraint: {}. The designs that meet gain and phase margin miss it; the best reaches {:.3} against {:.3} at {corner}", c.name, c.value, c.limit),
+            ));
         }
-        if worst_gain.0 < gain_target {
-            continue;
-        }
-        let Some(side) = smallest_cc(&ops, ota.pm_deg_min) else {
-            let pm = ops.iter().map(|(op, cap)| ugf_pm(op, cmim_f(CC_SIDE_MAX_UM, CC_SIDE_MAX_UM, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
-            best_pm_at_max = Some(best_pm_at_max.map_or(pm, |b: f64| b.max(pm)));
-            continue;
-        };
-        let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
-        feasible.push((area_um2(&params), params, choice));
     }
 
     let Some(search) = crate::sizing::area::minimise(&feasible, progress) else {
@@ -973,10 +1076,10 @@ mod tests {
         let vgs = vgs_at(0.0, 2.0) + (vgs_at(0.75, 2.0) - vgs_at(0.0, 2.0)) * (1.0 / 3.0) / 0.75;
         assert!((hi - (vtail - vgs)).abs() < 1e-9, "{hi} {}", vtail - vgs);
         // low end: N1 (M3 at 5 uA, 2 um / 0.5 um) sits below X1 = 0.8 V here; V(TAIL) = 0.8 + 2/8 = 1.05 V, |Vsb| = 2.25 V
-        // (a table of its own), |Vds2| = 0.25 V taken at the tables' lowest 0.3 V
-        assert!((lo - (1.05 - vgs_at(2.25, 0.3))).abs() < 1e-9, "{lo}");
+        // (a table of its own), |Vds2| = 0.25 V, between the tables' 0.2 V and 0.3 V
+        assert!((lo - (1.05 - vgs_at(2.25, 0.25))).abs() < 1e-9, "{lo}");
         // the body effect moves the low end down by more than 0.5 V against the Vsb = 0 table
-        assert!(lo < 1.05 - vgs_at(0.0, 0.3) - 0.5, "{lo}");
+        assert!(lo < 1.05 - vgs_at(0.0, 0.25) - 0.5, "{lo}");
         // X1 low: N1 sets the low end instead
         let (lo2, _) = icmr(&tt_params(), corner, &tables, &Operating { vx1_v: 0.3, ..op }).unwrap();
         assert!(lo2 < lo, "{lo2}");
@@ -1032,22 +1135,22 @@ mod tests {
     }
 
     #[test]
-    fn swing_end_past_the_tables_is_their_edge() {
+    fn swing_ends_of_the_committed_devices_lie_inside_the_tables() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
         let p = tt_params();
         for corner in &spec.corners {
             let op = operating(&p, &spec, corner, &tables).unwrap();
             let gain_db_min = spec.ota.output_gain_db_min;
-            // at 46 dB the committed devices keep the gain down to |Vds| = 0.3 V, the tables' lowest
+            // at 46 dB the ends are crossings between the tables' 0.1 V and 0.3 V, not their edge
             let (lo, hi) = swing(&p, corner, &tables, &op, gain_db_min).unwrap();
-            assert!((lo - 0.3).abs() < 1e-12 && (hi - (corner.vdd_v - 0.3)).abs() < 1e-9, "{}: {lo} {hi}", corner.name);
+            assert!(lo > 0.1 + 1e-6 && lo < 0.3 && hi < corner.vdd_v - 0.1 - 1e-6 && hi > corner.vdd_v - 0.3, "{}: {lo} {hi}", corner.name);
             for v in [lo, hi] {
-                assert!(out_gain_db(&p, corner, &tables, &op, v).unwrap() >= gain_db_min);
+                assert!((out_gain_db(&p, corner, &tables, &op, v).unwrap() - gain_db_min).abs() < 0.05, "{}: {v}", corner.name);
             }
-            // a millivolt past the edge the tables hold nothing
-            assert!(out_gain_db(&p, corner, &tables, &op, lo - 1e-3).is_err());
-            assert!(out_gain_db(&p, corner, &tables, &op, hi + 1e-3).is_err());
+            // a millivolt past the tables' lowest 0.1 V they hold nothing
+            assert!(out_gain_db(&p, corner, &tables, &op, 0.1 - 1e-3).is_err());
+            assert!(out_gain_db(&p, corner, &tables, &op, corner.vdd_v - 0.1 + 1e-3).is_err());
         }
     }
 

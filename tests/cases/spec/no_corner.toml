@@ -19,4 +19,5 @@ cf_pf = 1.25
 output_min_v = 0.3
 output_headroom_v = 0.15
 output_gain_db_min = 45.5
+range_margin_v = 0.04
 slew_v_per_us_min = 4.5
