@@ -35,8 +35,9 @@ The OTA's part
    again at IBIAS -10% and +10% and prints ``gain_ibias_lo_db`` and ``gain_ibias_hi_db``; two rows
    of the project's own sign-off configuration (``ota_gain_ibias_lo``, ``ota_gain_ibias_hi``, at
    least 66 dB) hold them at every corner on the extracted netlist. ``signoff run
-   signoff/rampgen.toml`` at commit d8c1e9f: 73.7 to 74.3 dB at -10% and 73.3 to 74.0 dB at +10%,
-   worst at fs_bcs_lo in both (nominal 73.5 to 74.1 dB). The OTA holds.
+   signoff/rampgen.toml`` on the area-minimised OTA: 73.1 to 73.6 dB at -10% and 72.7 to 73.3 dB at
+   +10%, worst at fs_bcs_lo in both (nominal 72.9 to 73.5 dB); docs/ota.md quotes the run per corner.
+   The OTA holds.
 
 State
    Charge pump: not built yet. The rule is in the charge pump's description ("Charge pump", section "IBIAS:

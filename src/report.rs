@@ -76,7 +76,7 @@ pub fn ota_markdown(spec: &Spec, design: &OtaDesign, simulated: &[SimulatedFigur
         writeln!(r, "| {name} | {} | {} x {} | {} |", um(m.w_um), m.ng, um(m.finger_w_um()), um(m.l_um))?;
     }
     writeln!(r, "| CC Miller cap_cmim | plate {} x {} | | |\n", um(p.cc_w_um), um(p.cc_l_um))?;
-    writeln!(r, "Bias current {} uA; tail {} uA, second stage {} uA (finger ratios of the PMOS mirror).\n", p.ibias_a * 1e6, p.tail_a() * 1e6, p.stage2_a() * 1e6)?;
+    writeln!(r, "Bias current {:.2} uA; tail {:.2} uA, second stage {:.2} uA (finger ratios of the PMOS mirror).\n", p.ibias_a * 1e6, p.tail_a() * 1e6, p.stage2_a() * 1e6)?;
     let s = &design.search;
     writeln!(r, "## Area\n\nThe minimiser draws every floorplan (output sink fingers, Miller plate aspect) of the {} designs", s.designs)?;
     writeln!(r, "that meet every constraint at every predicted corner, {} drawings in all.\n", s.drawn)?;
