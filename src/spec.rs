@@ -53,6 +53,31 @@ impl OtaSpec {
     }
 }
 
+/// The ramp generator's own targets and choices (plan Section 3).
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct RampgenSpec {
+    /// Nominal reference current into IBIAS (its tolerance is ibias_tolerance_pct).
+    pub ibias_ua: f64,
+    /// Each integrating cap_cmim, CP = CM.
+    pub c_int_pf: f64,
+    /// I1 = I2, the charge pump's source and sink.
+    pub icp_ua: f64,
+    /// Current of the rppd offset string.
+    pub is_ua: f64,
+    /// Tap voltage the reset gives VRAMP (0.2 to 0.3 V above VSS).
+    pub vtap_v: f64,
+    /// Offset between ramp 1 and ramp 2 that the string is sized for, % of FS.
+    pub offset_pct: f64,
+    /// Reset pulse at the start of each falling Vd edge.
+    pub t_rst_us: f64,
+    /// Length of the current mirrors' devices, and their inversion level.
+    pub mirror_l_um: f64,
+    pub mirror_gm_id: f64,
+    /// Width of the rppd segments.
+    pub rppd_w_um: f64,
+}
+
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Spec {
@@ -67,6 +92,7 @@ pub struct Spec {
     #[serde(rename = "corner")]
     pub corners: Vec<Corner>,
     pub ota: OtaSpec,
+    pub rampgen: RampgenSpec,
 }
 
 /// A specification that can't be used, with the file, key and value that make it so.
@@ -121,6 +147,18 @@ const OTA_KEYS: &[(&str, Kind)] = &[
     ("range_margin_v", Kind::Number),
     ("slew_v_per_us_min", Kind::Number),
 ];
+const RAMPGEN_KEYS: &[(&str, Kind)] = &[
+    ("ibias_ua", Kind::Number),
+    ("c_int_pf", Kind::Number),
+    ("icp_ua", Kind::Number),
+    ("is_ua", Kind::Number),
+    ("vtap_v", Kind::Number),
+    ("offset_pct", Kind::Number),
+    ("t_rst_us", Kind::Number),
+    ("mirror_l_um", Kind::Number),
+    ("mirror_gm_id", Kind::Number),
+    ("rppd_w_um", Kind::Number),
+];
 const TOP_KEYS: &[(&str, Kind)] = &[
     ("kit", Kind::Text),
     ("vdd_v", Kind::Number),
@@ -129,6 +167,7 @@ const TOP_KEYS: &[(&str, Kind)] = &[
     ("ibias_tolerance_pct", Kind::Number),
     ("corner", Kind::Tables(CORNER_KEYS)),
     ("ota", Kind::Table(OTA_KEYS)),
+    ("rampgen", Kind::Table(RAMPGEN_KEYS)),
 ];
 
 impl Spec {
@@ -216,6 +255,16 @@ impl Spec {
             return Err(("ota.range_margin_v".into(), number(ota.range_margin_v), "must be >= 0".into()));
         }
         positive("ota.slew_v_per_us_min", ota.slew_v_per_us_min)?;
+        let r = &self.rampgen;
+        for (key, value) in [("rampgen.ibias_ua", r.ibias_ua), ("rampgen.c_int_pf", r.c_int_pf), ("rampgen.icp_ua", r.icp_ua), ("rampgen.is_ua", r.is_ua),
+            ("rampgen.vtap_v", r.vtap_v), ("rampgen.offset_pct", r.offset_pct), ("rampgen.t_rst_us", r.t_rst_us), ("rampgen.mirror_l_um", r.mirror_l_um),
+            ("rampgen.mirror_gm_id", r.mirror_gm_id), ("rampgen.rppd_w_um", r.rppd_w_um)] {
+            positive(key, value)?;
+        }
+        if r.t_rst_us >= 0.05 * self.tedge_us {
+            let reason = format!("the reset must end before the window opens, 5% of tedge_us = {}", number(0.05 * self.tedge_us));
+            return Err(("rampgen.t_rst_us".into(), number(r.t_rst_us), reason));
+        }
         check_kit(&self.kit, pdk_root)
     }
 }

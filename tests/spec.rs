@@ -1,7 +1,7 @@
 //! The specification loader: a good file loads to exactly its values; each bad file fails with an
 //! error that names its file, key and value. Inputs are in tests/cases/spec/.
 
-use azuslope::spec::{Corner, OtaSpec, Spec, SpecError};
+use azuslope::spec::{Corner, OtaSpec, RampgenSpec, Spec, SpecError};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -62,6 +62,18 @@ fn good_file_loads_to_exactly_its_values() {
             output_gain_db_min: 45.5,
             range_margin_v: 0.04,
             slew_v_per_us_min: 4.5,
+        },
+        rampgen: RampgenSpec {
+            ibias_ua: 5.5,
+            c_int_pf: 5.25,
+            icp_ua: 0.45,
+            is_ua: 2.25,
+            vtap_v: 0.27,
+            offset_pct: 0.55,
+            t_rst_us: 0.6,
+            mirror_l_um: 3.5,
+            mirror_gm_id: 9.5,
+            rppd_w_um: 0.55,
         },
     };
     assert_eq!(spec, expected);
@@ -188,7 +200,7 @@ fn values_at_each_limit() {
         ("cm_equal", "input_cm_min_v = 0.25", "input_cm_min_v = 1.55", Some("ota.input_cm_min_v")),
         ("cm_just_below", "input_cm_min_v = 0.25", "input_cm_min_v = 1.54", None),
         ("gain_0", "gain_db_min = 66.0", "gain_db_min = 0.0", Some("ota.gain_db_min")),
-        ("tedge_tiny", "tedge_us = 20.5", "tedge_us = 1e-9", None),
+        ("tedge_tiny", "tedge_us = 20.5", "tedge_us = 1e-9", Some("rampgen.t_rst_us")),
         ("tedge_neg_tiny", "tedge_us = 20.5", "tedge_us = -1e-9", Some("tedge_us")),
         ("vdd_0", "vdd_v = 3.3\n", "vdd_v = 0.0\n", Some("vdd_v")),
         ("ibias_0", "ibias_ua = 5.0", "ibias_ua = 0.0", Some("ota.ibias_ua")),
@@ -204,6 +216,9 @@ fn values_at_each_limit() {
         ("out_gain_0", "output_gain_db_min = 45.5", "output_gain_db_min = 0.0", Some("ota.output_gain_db_min")),
         ("range_margin_0", "range_margin_v = 0.04", "range_margin_v = 0.0", None),
         ("range_margin_neg", "range_margin_v = 0.04", "range_margin_v = -0.01", Some("ota.range_margin_v")),
+        ("icp_0", "icp_ua = 0.45", "icp_ua = 0.0", Some("rampgen.icp_ua")),
+        ("rst_long", "t_rst_us = 0.6", "t_rst_us = 1.03", Some("rampgen.t_rst_us")),
+        ("rst_short", "t_rst_us = 0.6", "t_rst_us = 1.02", None),
         ("slew_0", "slew_v_per_us_min = 4.5", "slew_v_per_us_min = 0.0", Some("ota.slew_v_per_us_min")),
         ("corner_vdd_0", "vdd_v = 3.31", "vdd_v = 0.0", Some("corner[0].vdd_v")),
         ("vdd_nan", "vdd_v = 3.3\n", "vdd_v = nan\n", Some("vdd_v")),

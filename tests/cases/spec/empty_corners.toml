@@ -22,3 +22,15 @@ output_headroom_v = 0.15
 output_gain_db_min = 45.5
 range_margin_v = 0.04
 slew_v_per_us_min = 4.5
+
+[rampgen]
+ibias_ua = 5.5
+c_int_pf = 5.25
+icp_ua = 0.45
+is_ua = 2.25
+vtap_v = 0.27
+offset_pct = 0.55
+t_rst_us = 0.6
+mirror_l_um = 3.5
+mirror_gm_id = 9.5
+rppd_w_um = 0.55
