@@ -19,7 +19,14 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
     drawn.write_gds(&out.join("gds/ota.gds"))?;
     write(&out.join("lef/ota.lef"), &drawn.lef()?)?;
     let report = format!("ota: area {:.1} um2 ({:.2} x {:.2} um)\n", drawn.area_um2(), drawn.width_um(), drawn.height_um());
-    Ok(format!("{}{report}", design.report(&spec)))
+    let tables = sizing::ota::tables_for(&spec)?;
+    let ramp = sizing::rampgen::size(&spec, &tables)?;
+    write(&out.join("cells/rampgen.spice"), &format!("{note}{}", blocks::rampgen::circuit(&ramp.params).spice()))?;
+    write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec))?;
+    let tolerance = spec.ibias_tolerance_pct / 100.0;
+    write(&out.join("benches/ramp_ibias_lo.sp"), &bench::ramp::deck_at(&spec, 1.0 - tolerance, "ramp_ibias_lo"))?;
+    write(&out.join("benches/ramp_ibias_hi.sp"), &bench::ramp::deck_at(&spec, 1.0 + tolerance, "ramp_ibias_hi"))?;
+    Ok(format!("{}{report}{}", design.report(&spec), ramp.report()))
 }
 
 fn write(path: &Path, text: &str) -> Result<(), Box<dyn Error>> {

@@ -210,7 +210,7 @@ fn missing_file_fails() {
 
 #[test]
 fn missing_column_fails() {
-    assert_fails("missing_column", None, "no column `v(inm)`");
+    assert_fails("missing_column", None, "no column `v(xdut.inm)`");
 }
 
 #[test]
@@ -349,15 +349,16 @@ fn cli_on_a_missing_file_or_unknown_bench_fails() {
 #[test]
 fn ngspice_wrdata_file_reads_by_the_names_it_writes() {
     // A tiny ngspice-45 run with the ramp bench's wrdata options: the names line spells the vectors
-    // as the deck asks for them (`v(vop)`, `i(vdd)`), and the reader finds every column by that name.
+    // as the deck asks for them (`v(vop)`, `i(vdd)`, the OTA's inputs inside the instance xdut as
+    // `v(xdut.inp)`), and the reader finds every column by that name.
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("measure-wrdata");
     std::fs::create_dir_all(&folder).unwrap();
     let deck = "* wrdata names check for azuslope measure ramp\n\
         vdd vdd 0 3.3\nrload vdd 0 33k\n\
-        v1 vop 0 2.0\nv2 vom 0 1.0\nv3 vramp 0 0.5\nv4 inp 0 0.6\nv5 inm 0 0.7\n\
+        v1 vop 0 2.0\nv2 vom 0 1.0\nv3 vramp 0 0.5\nxdut probe\n.subckt probe\nv4 inp 0 0.6\nv5 inm 0 0.7\n.ends\n\
         v6 dir 0 pulse(0 3.3 1u 1n 1n 1u 2u)\nv7 sel 0 0\nv8 rst 0 3.3\n\
         .control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\ntran 0.1u 4u\n\
-        wrdata ramp.txt v(vop) v(vom) v(vramp) i(vdd) v(inp) v(inm) v(dir) v(sel) v(rst)\n.endc\n.end\n";
+        wrdata ramp.txt v(vop) v(vom) v(vramp) i(vdd) v(xdut.inp) v(xdut.inm) v(dir) v(sel) v(rst)\n.endc\n.end\n";
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
     let _ = std::fs::remove_file(folder.join("ramp.txt"));
     let output = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");

@@ -2,6 +2,7 @@
 //! signoff (or azuslope's own runner) supplies the models, `.param vdd`, the corner's parameters and the cells.
 
 pub mod ota_ac;
+pub mod ramp;
 pub mod ota;
 pub mod ota_range;
 pub mod ota_slew;

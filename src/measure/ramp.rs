@@ -20,7 +20,7 @@
 //!   end of the first one after the first RST pulse (DIR rising through vdd/2, one edge after the
 //!   period's RST, away from its switching); needs two such instants.
 //! - vramp_min_v, vramp_max_v: VRAMP over the file from the end of the first RST pulse.
-//! - ota_cm_v: the largest of (v(inp)+v(inm))/2 over the windows of ramp 1 and ramp 2.
+//! - ota_cm_v: the largest of (v(xdut.inp)+v(xdut.inm))/2 over the windows of ramp 1 and ramp 2.
 //!
 //! Least-squares lines and means are time integrals of the piecewise-linear trace (see trace.rs).
 
@@ -38,7 +38,7 @@ pub const MIN_WINDOW_SAMPLES: usize = 5;
 
 /// The columns that the ramp bench writes, as ngspice-45's wrdata spells them.
 pub const COLUMNS: [&str; 10] =
-    ["time", "v(vop)", "v(vom)", "v(vramp)", "i(vdd)", "v(inp)", "v(inm)", "v(dir)", "v(sel)", "v(rst)"];
+    ["time", "v(vop)", "v(vom)", "v(vramp)", "i(vdd)", "v(xdut.inp)", "v(xdut.inm)", "v(dir)", "v(sel)", "v(rst)"];
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct RampFigures {

@@ -13,7 +13,7 @@ The nominal bench (times in us, voltages in V):
   period p (tau from the edge's start) + single-sample bumps; tap = 0.25 V with SEL low, lower by
   delta with SEL high.
   (v(vop) + v(vom))/2 = 1.65 + cm_slope t; -i(vdd) = idd0 + idd_slope t (uA);
-  (v(inp) + v(inm))/2 = 0.25 + g (Vd(period start) - Vd(t))/2 + boost_p in period p's falling edge.
+  (v(xdut.inp) + v(xdut.inm))/2 = 0.25 + g (Vd(period start) - Vd(t))/2 + boost_p in period p's falling edge.
 Samples at 0, at 1, 3, 5, ... us (a 2 us grid that puts each window's ends, edge start + 1 us and
 edge end - 1 us, on samples) and at the end, plus each digital event at its instant (value vdd/2)
 and 1 ns either side. The case `triangle` is written in ngspice's own number format (`% .7e `,
@@ -121,7 +121,7 @@ def times(case):
     return sorted(p for p in points if 0.0 <= p <= case["t_end"])
 
 
-NAMES = ["time", "v(vramp)", "v(vop)", "v(vom)", "i(vdd)", "v(dir)", "v(sel)", "v(rst)", "v(inp)", "v(inm)"]
+NAMES = ["time", "v(vramp)", "v(vop)", "v(vom)", "i(vdd)", "v(dir)", "v(sel)", "v(rst)", "v(xdut.inp)", "v(xdut.inm)"]
 
 
 def rows(case):
@@ -222,7 +222,7 @@ def main():
 
     names = header[1].split()
     no_inm = [" " + "".join(f"{n:<15}" for n in names[:-1])] + [" ".join(row.split()[:-1]) for row in data]
-    broken("missing_column", "nominal bench without the v(inm) column", no_inm)
+    broken("missing_column", "nominal bench without the v(xdut.inm) column", no_inm)
     cut_row = data[:index_50] + [" ".join(data[index_50].split()[:6])] + data[index_50 + 1:]
     broken("truncated_row", f"nominal bench, the row at 49 us (line {index_50 + 3}) cut to 6 fields", [header[1]] + cut_row)
     broken("truncated_edges", "nominal bench cut after 89 us (ramp 2's edge incomplete)", [header[1]] + data[:index_90 + 1])

@@ -1,0 +1,86 @@
+//! The ramp generator's predicted figures against the ramp bench in ngspice (schematic, every corner):
+//! swing and offset within 5% (plan Section 7; review R1, R2, R6), the tap voltage, the top of
+//! VRAMP and the full scale within a factor-of-2 band; each band is shown to refuse a factor of 2.
+
+use azuslope::blocks::{ota, rampgen};
+use azuslope::measure::ramp::{measure, RampFigures};
+use azuslope::sizing::{ota as ota_sizing, rampgen as sizing};
+use azuslope::spec::{Corner, Spec};
+use azuslope::{bench, ngspice};
+use std::path::{Path, PathBuf};
+
+/// Swing and offset: within 5% (the offset window leaves about 9% once the cap corner is spent).
+const CLOSE: f64 = 0.05;
+
+fn close(predicted: f64, simulated: f64) -> bool {
+    (predicted / simulated - 1.0).abs() <= CLOSE
+}
+
+/// The factor-of-2 band: within x1.5 either way.
+fn factor_band(predicted: f64, simulated: f64) -> bool {
+    let ratio = predicted / simulated;
+    (1.0 / 1.5..=1.5).contains(&ratio)
+}
+
+fn run_corner(spec: &Spec, corner: &Corner, cells: &str, folder: &Path) -> RampFigures {
+    let deck = ngspice::after_title(&bench::ramp::deck(spec), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
+    let _ = std::fs::remove_file(folder.join(bench::ramp::WAVEFORMS));
+    ngspice::run_log(folder, &deck).unwrap_or_else(|e| panic!("{}: {e}", corner.name));
+    measure(folder, corner.vdd_v).unwrap_or_else(|e| panic!("{}: {e}", corner.name))
+}
+
+#[test]
+fn ramp_predicted_against_ngspice() {
+    let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+    let tables = ota_sizing::tables_for(&spec).unwrap();
+    let predicted = sizing::size(&spec, &tables).unwrap();
+    let design = ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}"));
+    let cells = format!("{}{}", ota::circuit(&design.params).spice(), rampgen::circuit(&predicted.params).spice());
+    let root = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("ramp_predicted");
+    let simulated: Vec<RampFigures> = std::thread::scope(|scope| {
+        let handles: Vec<_> = spec
+            .corners
+            .iter()
+            .map(|corner| {
+                let (spec, cells, folder) = (&spec, &cells, root.join(&corner.name));
+                std::fs::create_dir_all(&folder).unwrap();
+                scope.spawn(move || run_corner(spec, corner, cells, &folder))
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let mut misses = Vec::new();
+    println!("corner       swing_v pred/sim   offset_pct pred/sim   vramp_min_v pred/sim   vramp_max_v pred/sim   fs_v pred/sim");
+    for ((corner, p), s) in spec.corners.iter().zip(&predicted.corners).zip(&simulated) {
+        println!(
+            "{:<12} {:.3} / {:.3}      {:.3} / {:.3}         {:.3} / {:.3}                 {:.3} / {:.3}          {:.3} / {:.3}",
+            corner.name, p.swing_v, s.swing_v, p.offset_pct, s.offset_pct, p.vramp_min_v, s.vramp_min_v, p.vramp_max_v, s.vramp_max_v, p.fs_v, s.fs_v
+        );
+        for (name, ok) in [
+            ("swing_v", close(p.swing_v, s.swing_v)),
+            ("offset_pct", close(p.offset_pct, s.offset_pct)),
+            ("vramp_min_v", factor_band(p.vramp_min_v, s.vramp_min_v)),
+            ("vramp_max_v", factor_band(p.vramp_max_v, s.vramp_max_v)),
+            ("fs_v", factor_band(p.fs_v, s.fs_v)),
+        ] {
+            if !ok {
+                misses.push(format!("{}: {name} outside its band", corner.name));
+            }
+        }
+        // the bands refuse the simulated figure doubled or halved
+        for (value, band) in [(s.swing_v, close as fn(f64, f64) -> bool), (s.offset_pct, close), (s.vramp_max_v, factor_band), (s.fs_v, factor_band)] {
+            assert!(!band(2.0 * value, value) && !band(0.5 * value, value), "{}: a band takes a factor of 2", corner.name);
+        }
+        // a swapped offset sense (ramp 2 above ramp 1) is refused
+        assert!(!close(p.offset_pct, -s.offset_pct));
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn bands_at_their_edges() {
+    assert!(close(1.049, 1.0) && close(0.951, 1.0));
+    assert!(!close(1.051, 1.0) && !close(0.949, 1.0));
+    assert!(factor_band(1.49, 1.0) && factor_band(1.0 / 1.49, 1.0));
+    assert!(!factor_band(1.51, 1.0) && !factor_band(1.0 / 1.51, 1.0));
+}
