@@ -1,10 +1,39 @@
 # Charge pump
 
-State: not built yet. This is the charge pump's description as "azuslope: architecture" gives it
-(Section 3, items 1, 2 and 4), with the IBIAS interface figure of the second review of the plan
-(case 1). The rows it serves, rampgen:spec:swing, rampgen:spec:slope_mismatch,
-rampgen:spec:ramp_deviation, rampgen:spec:offset and rampgen:spec:offset_mc, are on signoff/pending.
-No figure below comes from a simulation: each is the plan's or arithmetic from the plan's figures.
+State: built on the schematic (cells/rampgen.spice, written by `azuslope build specs/rampgen.toml`
+from src/blocks/rampgen.rs and sized in src/sizing/rampgen.rs); not laid out yet. The rows it serves,
+rampgen:spec:swing, slope_mismatch, ramp_deviation, offset and offset_mc, stay on signoff/pending
+until the layout exists; signoff judges each on the schematic (items ROW/schematic). The section
+"As built" gives the figures and the runs that made them; the sections after it are the plan's
+description and the arithmetic of the second review, case 1, as written before the block was built.
+
+## As built
+
+Choices (specs/rampgen.toml, [rampgen]): IBIAS 5 uA nominal, +-10% (ibias_tolerance_pct);
+C = 5 pF; I1 = I2 = 0.4 uA; Is = 2 uA; CIN = 1 pF, CF = 1.25 pF (g = 0.8, case 1's rule 2);
+Vtap about 0.28 V (rule 3); t_rst = 0.5 us; mirrors L = 4 um at gm/ID 10 with cascodes at one
+current density; reset levels VH = VDD - |Vgs| and VL = Vgs of diodes at 1 uA; transmission-gate
+steering; 29 rppd segments of 0.5 x 9.07 um (4.8 kOhm by the equation above).
+
+Predicted against simulated (`cargo test --release --test ramp_predicted -- --nocapture`, ramp
+bench on the schematic, ngspice-45):
+
+| corner | swing_v pred / sim | offset_pct pred / sim | vramp_max_v pred / sim |
+|---|---|---|---|
+| tt | 2.667 / 2.631 | 0.500 / 0.511 | 2.358 / 2.333 |
+| ss_wcs_lo | 2.425 / 2.390 | 0.550 / 0.562 | 2.170 / 2.142 |
+| ff_bcs_hi | 2.962 / 2.928 | 0.450 / 0.459 | 2.589 / 2.567 |
+| sf_wcs_hi | 2.425 / 2.396 | 0.550 / 0.561 | 2.170 / 2.153 |
+| fs_bcs_lo | 2.962 / 2.920 | 0.450 / 0.460 | 2.589 / 2.554 |
+
+Signoff on the schematic (`signoff run signoff/rampgen.toml`, at the commit that built the block),
+worst corner of each row: slope_mismatch 0.174% (sf_wcs_hi), ramp_deviation 0.038% FS (ff_bcs_hi),
+offset 0.459 to 0.562% FS (worst ss_wcs_lo), offset_mc 0.497 to 0.529% FS over 40 samples at tt,
+swing 2.390 V (ss_wcs_lo), supply current 65.3 uA (ff_bcs_hi). At IBIAS -10%: swing 2.153 V
+(ss_wcs_lo), ramp_deviation 0.039% FS; at IBIAS +10%: ramp_deviation 0.037% FS (project rows
+swing_ibias_lo, ramp_deviation_ibias_lo and _hi, printed only until the layout exists). The offset
+row's margin is thin at the cap corners (0.562 against 0.6): the cap corner spends +-10% of the
++-20% window, as the plan says, and the mirrors add about +2% at every corner.
 
 ## Circuit (plan Section 3)
 

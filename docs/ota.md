@@ -16,22 +16,22 @@ on the layout of the netlist committed in cells/ota.spice.
 | M3, M4 load | 2 | 1 x 2 | 0.5 |
 | M6 output sink | 44.11 | 11 x 4.01 | 2 |
 | M7 output driver | 68.1 | 12 x 5.675 | 1 |
-| CC Miller cap_cmim | plate 24.65 x 17 | | |
+| CC Miller cap_cmim | plate 24.845 x 17 | | |
 
 Bias current 5.00 uA; tail 10.00 uA, second stage 30.00 uA (finger ratios of the PMOS mirror).
 
 ## Area
 
 The minimiser draws every floorplan (output sink fingers, Miller plate aspect) of the 72 designs
-that meet every constraint at every predicted corner, 34272 drawings in all.
+that meet every constraint at every predicted corner, 34230 drawings in all.
 
 | | drawn area (um2) | outline (um) |
 |---|---|---|
-| first cut: least gate + plate area, square plate | 1344.5 | 57.83 x 23.25 |
-| minimum (this design) | 1151.5 | 62.01 x 18.57 |
-| runner-up (another design) | 1151.5 | 62.01 x 18.57 |
+| first cut: least gate + plate area, square plate | 1346.4 | 57.91 x 23.25 |
+| minimum (this design) | 1155.1 | 62.20 x 18.57 |
+| runner-up (another design) | 1155.1 | 62.20 x 18.57 |
 
-Binding constraint: pm >= pm_deg_min at ff_bcs_hi, margin 0.00 deg (0.0%).
+Binding constraint: pm >= pm_deg_min at ff_bcs_hi, margin 0.01 deg (0.0%).
 
 ## Predicted and simulated, per corner (schematic)
 
@@ -41,11 +41,11 @@ misses are listed in docs/misses.md.
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | ICMR min (V) | ICMR max (V) | out min (V) | out max (V) | slew (V/us) | gain, sink 0.45 um (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 74.5 / 73.2 | 6.78 / 6.54 | 37.2 / 38.6 | -0.60 / -0.54 | 2.20 / 2.98 | 0.16 / 0.16 | 3.16 / 3.16 | 4.94 / 6.28 | 61.1 / 60.1 |
-| ss_wcs_lo | 74.3 / 73.0 | 6.30 / 6.07 | 39.3 / 40.6 | -0.50 / -0.46 | 1.79 / 2.58 | 0.16 / 0.16 | 2.83 / 2.83 | 4.88 / 6.34 | 61.5 / 60.4 |
-| ff_bcs_hi | 74.5 / 73.3 | 7.32 / 7.04 | 35.0 / 36.5 | -0.68 / -0.60 | 2.60 / 3.37 | 0.16 / 0.16 | 3.49 / 3.49 | 5.01 / 6.21 | 60.8 / 59.8 |
-| sf_wcs_hi | 74.7 / 73.5 | 6.46 / 6.23 | 38.9 / 40.2 | -0.60 / -0.55 | 2.56 / 3.33 | 0.16 / 0.17 | 3.49 / 3.49 | 4.90 / 6.37 | 61.2 / 60.2 |
-| fs_bcs_lo | 74.1 / 72.9 | 7.14 / 6.87 | 35.4 / 36.8 | -0.59 / -0.52 | 1.83 / 2.62 | 0.16 / 0.16 | 2.83 / 2.83 | 4.98 / 6.19 | 61.1 / 60.1 |
+| tt | 74.5 / 73.2 | 6.73 / 6.49 | 37.2 / 38.6 | -0.60 / -0.54 | 2.20 / 2.98 | 0.16 / 0.16 | 3.16 / 3.16 | 4.89 / 6.22 | 61.1 / 60.1 |
+| ss_wcs_lo | 74.3 / 73.0 | 6.25 / 6.03 | 39.3 / 40.6 | -0.50 / -0.46 | 1.79 / 2.58 | 0.16 / 0.16 | 2.83 / 2.83 | 4.83 / 6.27 | 61.5 / 60.4 |
+| ff_bcs_hi | 74.5 / 73.3 | 7.26 / 6.99 | 35.0 / 36.5 | -0.68 / -0.60 | 2.60 / 3.37 | 0.16 / 0.16 | 3.49 / 3.49 | 4.96 / 6.15 | 60.8 / 59.8 |
+| sf_wcs_hi | 74.7 / 73.5 | 6.41 / 6.18 | 38.9 / 40.2 | -0.60 / -0.55 | 2.56 / 3.33 | 0.16 / 0.17 | 3.49 / 3.49 | 4.85 / 6.31 | 61.2 / 60.2 |
+| fs_bcs_lo | 74.1 / 72.9 | 7.08 / 6.82 | 35.4 / 36.8 | -0.59 / -0.52 | 1.83 / 2.62 | 0.16 / 0.16 | 2.83 / 2.83 | 4.93 / 6.13 | 61.1 / 60.1 |
 
 ## Extracted (signoff)
 
