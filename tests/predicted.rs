@@ -184,7 +184,7 @@ fn icmr_min_against_ngspice() {
 }
 
 #[test]
-#[ignore = "known miss: predicted icmr_max_v (the tail's saturation edge) 0.95 to 0.98 V below the simulated end at every corner (the 6 dB gain measure does not see the tail leave saturation); docs/misses.md"]
+#[ignore = "known miss: predicted icmr_max_v (the tail's saturation edge) 0.77 to 0.79 V below the simulated end at every corner (the 6 dB gain measure does not see the tail leave saturation); docs/misses.md"]
 fn icmr_max_against_ngspice() {
     let mut misses = Vec::new();
     println!("corner       icmr_max_v pred/sim");
@@ -255,7 +255,6 @@ fn slew_against_ngspice() {
 }
 
 #[test]
-#[ignore = "known miss: the predicted slew (the slewing plateau, about 0.74 of the simulated largest dV/dt) lies within 1.5 of half the simulated slew at tt, ss_wcs_lo and sf_wcs_hi; docs/misses.md"]
 fn slew_band_with_the_prediction_catches_a_factor_of_2() {
     let mut misses = Vec::new();
     for (p, s) in pairs() {
