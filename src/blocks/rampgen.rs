@@ -7,6 +7,7 @@
 //! so VRAMP starts at the selected tap; SEL = 1 selects the tap one rppd segment lower.
 
 use crate::blocks::ota::Mos;
+use crate::blocks::{chargepump, offset_string};
 use crate::circuit::{Cell, Device, Instance};
 
 pub const PORTS: [&str; 9] = ["VDD", "VSS", "IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP"];
@@ -64,15 +65,15 @@ pub struct RampgenParams {
     pub segments: u32,
 }
 
-fn nmos(m: &Mos) -> Device {
+pub(crate) fn nmos(m: &Mos) -> Device {
     Device::HvNmos { w_um: m.w_um, l_um: m.l_um, ng: m.ng }
 }
 
-fn pmos(m: &Mos) -> Device {
+pub(crate) fn pmos(m: &Mos) -> Device {
     Device::HvPmos { w_um: m.w_um, l_um: m.l_um, ng: m.ng }
 }
 
-fn cap(p: &Plate) -> Device {
+pub(crate) fn cap(p: &Plate) -> Device {
     Device::CapCmim { w_um: p.w_um, l_um: p.l_um }
 }
 
@@ -84,46 +85,7 @@ pub fn circuit(p: &RampgenParams) -> Cell {
         c.device(&format!("MI{name}P"), pmos(&p.inverter_p), &[output, input, "VDD", "VDD"]);
         c.device(&format!("MI{name}N"), nmos(&p.inverter_n), &[output, input, "VSS", "VSS"]);
     }
-    // NMOS reference: low-voltage cascode, the mirror's gate on IBIAS
-    c.device("MNC0", nmos(&p.n_cascode_ref), &["IBIAS", "VCN", "N0", "VSS"]);
-    c.device("MN0", nmos(&p.n_ref), &["N0", "IBIAS", "VSS", "VSS"]);
-    c.device("MNV", nmos(&p.n_vcn_diode), &["VCN", "VCN", "VSS", "VSS"]);
-    // I2 (cascoded) into NS, the PMOS reference's feed (cascoded), the OTA's bias, VCP's and VH's feeds
-    c.device("MN2", nmos(&p.n_i2), &["N2", "IBIAS", "VSS", "VSS"]);
-    c.device("MNC2", nmos(&p.n_cascode_i2), &["NS", "VCN", "N2", "VSS"]);
-    c.device("MNP", nmos(&p.n_pref), &["N3", "IBIAS", "VSS", "VSS"]);
-    c.device("MNCP", nmos(&p.n_cascode_pref), &["PREF", "VCN", "N3", "VSS"]);
-    c.device("MNO", nmos(&p.n_ota), &["OTAB", "IBIAS", "VSS", "VSS"]);
-    c.device("MNQ", nmos(&p.n_vcp), &["VCP", "IBIAS", "VSS", "VSS"]);
-    c.device("MNH", nmos(&p.n_vh), &["VH", "IBIAS", "VSS", "VSS"]);
-    c.device("MNL", nmos(&p.n_vl_diode), &["VL", "VL", "VSS", "VSS"]);
-    // PMOS reference: low-voltage cascode, the mirror's gate on PREF
-    c.device("MPC0", pmos(&p.p_cascode_ref), &["PREF", "VCP", "P0", "VDD"]);
-    c.device("MP0", pmos(&p.p_ref), &["P0", "PREF", "VDD", "VDD"]);
-    c.device("MPV", pmos(&p.p_vcp_diode), &["VCP", "VCP", "VDD", "VDD"]);
-    c.device("MPH", pmos(&p.p_vh_diode), &["VH", "VH", "VDD", "VDD"]);
-    // I1 (cascoded) into PS, Is (cascoded) into the string's top tap, VCN's and VL's feeds
-    c.device("MP1", pmos(&p.p_i1), &["P1", "PREF", "VDD", "VDD"]);
-    c.device("MPC1", pmos(&p.p_cascode_i1), &["PS", "VCP", "P1", "VDD"]);
-    c.device("MPS", pmos(&p.p_is), &["P2", "PREF", "VDD", "VDD"]);
-    c.device("MPCS", pmos(&p.p_cascode_is), &["T0", "VCP", "P2", "VDD"]);
-    c.device("MPN", pmos(&p.p_vcn), &["VCN", "PREF", "VDD", "VDD"]);
-    c.device("MPL", pmos(&p.p_vl), &["VL", "PREF", "VDD", "VDD"]);
-    // steering: transmission gates; both sources always conduct
-    let tgate = |c: &mut Cell, name: &str, a: &str, b: &str, on: &str, off: &str| {
-        c.device(&format!("{name}N"), nmos(&p.switch_n), &[a, on, b, "VSS"]);
-        c.device(&format!("{name}P"), pmos(&p.switch_p), &[a, off, b, "VDD"]);
-    };
-    tgate(&mut c, "MS1", "VOP", "PS", "DIR", "DIRB");
-    tgate(&mut c, "MS2", "VOM", "PS", "DIRB", "DIR");
-    tgate(&mut c, "MS3", "VOM", "NS", "DIR", "DIRB");
-    tgate(&mut c, "MS4", "VOP", "NS", "DIRB", "DIR");
-    // reset of the integrating nodes to VH and VL
-    tgate(&mut c, "MR1", "VOP", "VH", "RST", "RSTB");
-    tgate(&mut c, "MR2", "VOM", "VL", "RST", "RSTB");
-    // integrating caps: top plate on the node, bottom plate (more substrate capacitance) on VSS
-    c.device("CP", cap(&p.c_int), &["VOP", "VSS"]);
-    c.device("CM", cap(&p.c_int), &["VOM", "VSS"]);
+    chargepump::add(&mut c, p);
     // SC difference stage: top plates on the OTA's inputs (the virtual grounds)
     c.device("CINA", cap(&p.c_in), &["INM", "VOP"]);
     c.device("CINB", cap(&p.c_in), &["INP", "VOM"]);
@@ -134,21 +96,7 @@ pub fn circuit(p: &RampgenParams) -> Cell {
     // tap select: T0 (SEL = 0) or T1, one segment lower (SEL = 1)
     c.device("MT0", nmos(&p.switch_n), &["TAP", "SELB", "T0", "VSS"]);
     c.device("MT1", nmos(&p.switch_n), &["TAP", "SEL", "T1", "VSS"]);
-    // offset string: Is from T0 down to VSS through `segments` equal rppd segments
-    let rppd = Device::Rppd { w_um: p.segment_w_um, l_um: p.segment_l_um };
-    for i in 0..p.segments {
-        let top = match i {
-            0 => "T0".to_string(),
-            1 => "T1".to_string(),
-            _ => format!("S{i}"),
-        };
-        let bottom = match i + 1 {
-            n if n == p.segments => "VSS".to_string(),
-            1 => "T1".to_string(),
-            n => format!("S{n}"),
-        };
-        c.device(&format!("R{}", i + 1), rppd.clone(), &[&top, &bottom, "VSS"]);
-    }
+    offset_string::add(&mut c, p);
     c.instances.push(Instance::Cell { name: "OTA".into(), cell: "ota".into(), nets: ["VDD", "VSS", "OTAB", "INP", "INM", "VRAMP"].map(String::from).to_vec() });
     c
 }

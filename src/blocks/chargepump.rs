@@ -1,0 +1,50 @@
+//! The charge pump of the ramp generator (plan Section 3, items 1 and 2): IBIAS's NMOS reference and
+//! the cascoded mirrors (I1, I2, Is, the OTA's bias), the DIR steering of I1 and I2 between VOP and
+//! VOM through transmission gates, the reset of both nodes to VH and VL, and the integrating caps.
+
+use crate::blocks::rampgen::{cap, nmos, pmos, RampgenParams};
+use crate::circuit::Cell;
+
+/// Adds the charge pump's devices to the ramp generator's cell.
+pub fn add(c: &mut Cell, p: &RampgenParams) {
+    // NMOS reference: low-voltage cascode, the mirror's gate on IBIAS
+    c.device("MNC0", nmos(&p.n_cascode_ref), &["IBIAS", "VCN", "N0", "VSS"]);
+    c.device("MN0", nmos(&p.n_ref), &["N0", "IBIAS", "VSS", "VSS"]);
+    c.device("MNV", nmos(&p.n_vcn_diode), &["VCN", "VCN", "VSS", "VSS"]);
+    // I2 (cascoded) into NS, the PMOS reference's feed (cascoded), the OTA's bias, VCP's and VH's feeds
+    c.device("MN2", nmos(&p.n_i2), &["N2", "IBIAS", "VSS", "VSS"]);
+    c.device("MNC2", nmos(&p.n_cascode_i2), &["NS", "VCN", "N2", "VSS"]);
+    c.device("MNP", nmos(&p.n_pref), &["N3", "IBIAS", "VSS", "VSS"]);
+    c.device("MNCP", nmos(&p.n_cascode_pref), &["PREF", "VCN", "N3", "VSS"]);
+    c.device("MNO", nmos(&p.n_ota), &["OTAB", "IBIAS", "VSS", "VSS"]);
+    c.device("MNQ", nmos(&p.n_vcp), &["VCP", "IBIAS", "VSS", "VSS"]);
+    c.device("MNH", nmos(&p.n_vh), &["VH", "IBIAS", "VSS", "VSS"]);
+    c.device("MNL", nmos(&p.n_vl_diode), &["VL", "VL", "VSS", "VSS"]);
+    // PMOS reference: low-voltage cascode, the mirror's gate on PREF
+    c.device("MPC0", pmos(&p.p_cascode_ref), &["PREF", "VCP", "P0", "VDD"]);
+    c.device("MP0", pmos(&p.p_ref), &["P0", "PREF", "VDD", "VDD"]);
+    c.device("MPV", pmos(&p.p_vcp_diode), &["VCP", "VCP", "VDD", "VDD"]);
+    c.device("MPH", pmos(&p.p_vh_diode), &["VH", "VH", "VDD", "VDD"]);
+    // I1 (cascoded) into PS, Is (cascoded) into the string's top tap, VCN's and VL's feeds
+    c.device("MP1", pmos(&p.p_i1), &["P1", "PREF", "VDD", "VDD"]);
+    c.device("MPC1", pmos(&p.p_cascode_i1), &["PS", "VCP", "P1", "VDD"]);
+    c.device("MPS", pmos(&p.p_is), &["P2", "PREF", "VDD", "VDD"]);
+    c.device("MPCS", pmos(&p.p_cascode_is), &["T0", "VCP", "P2", "VDD"]);
+    c.device("MPN", pmos(&p.p_vcn), &["VCN", "PREF", "VDD", "VDD"]);
+    c.device("MPL", pmos(&p.p_vl), &["VL", "PREF", "VDD", "VDD"]);
+    // steering: transmission gates; both sources always conduct
+    let tgate = |c: &mut Cell, name: &str, a: &str, b: &str, on: &str, off: &str| {
+        c.device(&format!("{name}N"), nmos(&p.switch_n), &[a, on, b, "VSS"]);
+        c.device(&format!("{name}P"), pmos(&p.switch_p), &[a, off, b, "VDD"]);
+    };
+    tgate(c, "MS1", "VOP", "PS", "DIR", "DIRB");
+    tgate(c, "MS2", "VOM", "PS", "DIRB", "DIR");
+    tgate(c, "MS3", "VOM", "NS", "DIR", "DIRB");
+    tgate(c, "MS4", "VOP", "NS", "DIRB", "DIR");
+    // reset of the integrating nodes to VH and VL
+    tgate(c, "MR1", "VOP", "VH", "RST", "RSTB");
+    tgate(c, "MR2", "VOM", "VL", "RST", "RSTB");
+    // integrating caps: top plate on the node, bottom plate (more substrate capacitance) on VSS
+    c.device("CP", cap(&p.c_int), &["VOP", "VSS"]);
+    c.device("CM", cap(&p.c_int), &["VOM", "VSS"]);
+}

@@ -64,7 +64,7 @@ its own. It passes with an empty HOME: cargo then keeps its crates in .cargo-hom
     src/tech/            SG13G2: layer numbers, design rules in nm, device limits, cap density, sheet R
     src/device/          gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (data/, made by `azuslope characterise`)
     src/circuit/         netlist IR (cells, ports, nets, device and cell instances) and its SPICE writer
-    src/blocks/          the blocks (ota, rampgen): parameters, circuit
+    src/blocks/          the blocks: ota, chargepump, offset_string, rampgen (with the SC stage): parameters, circuit
     src/sizing/          design equations, predicted figures, the choice of sizes
     src/layout/          geometry, primitives, placement, routing, GDS via gds21, LEF via lef21
     src/bench/           deck writers (ota_ac, ota_icmr, ota_swing, ota_slew, ramp) and the OTA's simulate()
