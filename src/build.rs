@@ -22,10 +22,7 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
     let ramp = sizing::rampgen::size(&spec, &tables)?;
     write(&out.join("cells/rampgen.spice"), &format!("{note}{}", blocks::rampgen::circuit(&ramp.params).spice()))?;
     write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec))?;
-    let tolerance = spec.ibias_tolerance_pct / 100.0;
-    write(&out.join("benches/ramp_ibias_lo.sp"), &bench::ramp::deck_at(&spec, 1.0 - tolerance, "ramp_ibias_lo"))?;
-    write(&out.join("benches/ramp_ibias_hi.sp"), &bench::ramp::deck_at(&spec, 1.0 + tolerance, "ramp_ibias_hi"))?;
-    Ok(format!("{}{report}{}", design.report(&spec), ramp.report()))
+    Ok(format!("{}{report}{}", design.report(&spec), ramp.report(&spec)))
 }
 
 /// The first line of every netlist `azuslope build` writes.

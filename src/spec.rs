@@ -65,12 +65,14 @@ pub struct RampgenSpec {
     pub icp_ua: f64,
     /// Current of the rppd offset string.
     pub is_ua: f64,
-    /// Tap voltage the reset gives VRAMP (0.2 to 0.3 V above VSS).
+    /// Tap voltage the reset gives VRAMP.
     pub vtap_v: f64,
     /// Offset between ramp 1 and ramp 2 that the string is sized for, % of FS.
     pub offset_pct: f64,
     /// Reset pulse at the start of each falling Vd edge.
     pub t_rst_us: f64,
+    /// Least peak-to-peak Vd over a period (the specification's swing row), at both IBIAS ends.
+    pub swing_v_min: f64,
     /// Length of the current mirrors' devices, and their inversion level.
     pub mirror_l_um: f64,
     pub mirror_gm_id: f64,
@@ -155,6 +157,7 @@ const RAMPGEN_KEYS: &[(&str, Kind)] = &[
     ("vtap_v", Kind::Number),
     ("offset_pct", Kind::Number),
     ("t_rst_us", Kind::Number),
+    ("swing_v_min", Kind::Number),
     ("mirror_l_um", Kind::Number),
     ("mirror_gm_id", Kind::Number),
     ("rppd_w_um", Kind::Number),
@@ -257,7 +260,8 @@ impl Spec {
         positive("ota.slew_v_per_us_min", ota.slew_v_per_us_min)?;
         let r = &self.rampgen;
         for (key, value) in [("rampgen.ibias_ua", r.ibias_ua), ("rampgen.c_int_pf", r.c_int_pf), ("rampgen.icp_ua", r.icp_ua), ("rampgen.is_ua", r.is_ua),
-            ("rampgen.vtap_v", r.vtap_v), ("rampgen.offset_pct", r.offset_pct), ("rampgen.t_rst_us", r.t_rst_us), ("rampgen.mirror_l_um", r.mirror_l_um),
+            ("rampgen.vtap_v", r.vtap_v), ("rampgen.offset_pct", r.offset_pct), ("rampgen.t_rst_us", r.t_rst_us), ("rampgen.swing_v_min", r.swing_v_min),
+            ("rampgen.mirror_l_um", r.mirror_l_um),
             ("rampgen.mirror_gm_id", r.mirror_gm_id), ("rampgen.rppd_w_um", r.rppd_w_um)] {
             positive(key, value)?;
         }

@@ -71,6 +71,7 @@ fn good_file_loads_to_exactly_its_values() {
             vtap_v: 0.27,
             offset_pct: 0.55,
             t_rst_us: 0.6,
+            swing_v_min: 2.1,
             mirror_l_um: 3.5,
             mirror_gm_id: 9.5,
             rppd_w_um: 0.55,
@@ -219,6 +220,7 @@ fn values_at_each_limit() {
         ("icp_0", "icp_ua = 0.45", "icp_ua = 0.0", Some("rampgen.icp_ua")),
         ("rst_long", "t_rst_us = 0.6", "t_rst_us = 1.03", Some("rampgen.t_rst_us")),
         ("rst_short", "t_rst_us = 0.6", "t_rst_us = 1.02", None),
+        ("swing_0", "swing_v_min = 2.1", "swing_v_min = 0.0", Some("rampgen.swing_v_min")),
         ("slew_0", "slew_v_per_us_min = 4.5", "slew_v_per_us_min = 0.0", Some("ota.slew_v_per_us_min")),
         ("corner_vdd_0", "vdd_v = 3.31", "vdd_v = 0.0", Some("corner[0].vdd_v")),
         ("vdd_nan", "vdd_v = 3.3\n", "vdd_v = nan\n", Some("vdd_v")),
@@ -323,4 +325,49 @@ fn cli_build_reports_bad_kit() {
     for part in [spec.display().to_string().as_str(), "kit", "\"nokit\""] {
         assert!(stderr.contains(part), "stderr lacks `{part}`: {stderr}");
     }
+}
+
+/// The project's own rows in signoff/rampgen.toml carry the limits of specs/rampgen.toml and of the
+/// locked rows they repeat, and run at the ends of IBIAS's tolerance.
+#[test]
+fn project_rows_carry_the_specification_limits() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let spec = Spec::load(&root.join("specs/rampgen.toml")).unwrap_or_else(|error| panic!("{error}"));
+    let read = |name: &str| -> toml::Table {
+        let path = root.join("signoff").join(name);
+        std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display())).parse().unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+    };
+    let (project, locked) = (read("rampgen.toml"), read("rampgen.limits.toml"));
+    let row = |table: &toml::Table, name: &str| -> toml::Table {
+        let rows = table["spec"].as_array().expect("spec must be an array of tables");
+        rows.iter().filter_map(|r| r.as_table()).find(|r| r.get("name").and_then(|n| n.as_str()) == Some(name)).unwrap_or_else(|| panic!("no row {name}")).clone()
+    };
+    let number = |r: &toml::Table, key: &str| r.get(key).and_then(|v| v.as_float().or(v.as_integer().map(|i| i as f64)));
+    let scales = |r: &toml::Table| -> Vec<f64> {
+        r.get("at").and_then(|a| a.get("ibias_scale")).and_then(|s| s.as_array()).map(|s| s.iter().filter_map(|v| v.as_float()).collect()).unwrap_or_default()
+    };
+    let (low, high) = (1.0 - spec.ibias_tolerance_pct / 100.0, 1.0 + spec.ibias_tolerance_pct / 100.0);
+    let o = &spec.ota;
+    let expected: [(&str, Option<f64>, Option<f64>, Vec<f64>); 9] = [
+        ("ota_gain_ibias_lo", number(&row(&locked, "ota_gain"), "min"), None, vec![]),
+        ("ota_gain_ibias_hi", number(&row(&locked, "ota_gain"), "min"), None, vec![]),
+        ("swing_ibias_lo", Some(spec.rampgen.swing_v_min), None, vec![low]),
+        ("ramp_deviation_ibias_lo", None, number(&row(&locked, "ramp_deviation"), "max"), vec![low]),
+        ("ramp_deviation_ibias_hi", None, number(&row(&locked, "ramp_deviation"), "max"), vec![high]),
+        ("vramp_headroom", Some(o.output_headroom_v), None, vec![low, high]),
+        ("vramp_floor", Some(o.output_min_v), None, vec![low, high]),
+        ("ota_input_cm", Some(o.input_cm_min_v), Some(o.input_cm_max_v), vec![low, high]),
+        ("swing", Some(spec.rampgen.swing_v_min), None, vec![]),
+    ];
+    let mut wrong = Vec::new();
+    for (name, min, max, at) in expected {
+        let r = if name == "swing" { row(&locked, name) } else { row(&project, name) };
+        if number(&r, "min") != min || number(&r, "max") != max {
+            wrong.push(format!("{name}: min {:?} max {:?}, expected {min:?} {max:?}", number(&r, "min"), number(&r, "max")));
+        }
+        if scales(&r).iter().zip(&at).any(|(a, b)| (a - b).abs() > 1e-9) || scales(&r).len() != at.len() {
+            wrong.push(format!("{name}: at ibias_scale {:?}, expected {at:?}", scales(&r)));
+        }
+    }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
 }

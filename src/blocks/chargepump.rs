@@ -2,11 +2,50 @@
 //! the cascoded mirrors (I1, I2, Is, the OTA's bias), the DIR steering of I1 and I2 between VOP and
 //! VOM through transmission gates, the reset of both nodes to VH and VL, and the integrating caps.
 
-use crate::blocks::rampgen::{cap, nmos, pmos, RampgenParams};
+use crate::blocks::ota::Mos;
+use crate::blocks::parts::{cap, nmos, pmos, Plate};
 use crate::circuit::Cell;
 
-/// Adds the charge pump's devices to the ramp generator's cell.
-pub fn add(c: &mut Cell, p: &RampgenParams) {
+/// Sizes of the bias mirrors, the steering and reset switches and the integrating caps.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ChargepumpParams {
+    /// NMOS reference (gate on IBIAS) and the NMOS mirror outputs, same length.
+    pub n_ref: Mos,
+    pub n_i2: Mos,
+    pub n_pref: Mos,
+    pub n_ota: Mos,
+    pub n_vcp: Mos,
+    pub n_vh: Mos,
+    /// NMOS cascodes (gate VCN) of the reference, I2 and the PMOS reference's feed, each at the
+    /// same current density, so the mirrors' lower devices share one |Vds|.
+    pub n_cascode_ref: Mos,
+    pub n_cascode_i2: Mos,
+    pub n_cascode_pref: Mos,
+    /// Diode that makes VCN, and the NMOS diode that makes VL.
+    pub n_vcn_diode: Mos,
+    pub n_vl_diode: Mos,
+    /// PMOS reference (gate PREF) and its mirror outputs.
+    pub p_ref: Mos,
+    pub p_i1: Mos,
+    pub p_is: Mos,
+    pub p_vcn: Mos,
+    pub p_vl: Mos,
+    /// PMOS cascodes (gate VCP) of the reference, I1 and Is, at one current density.
+    pub p_cascode_ref: Mos,
+    pub p_cascode_i1: Mos,
+    pub p_cascode_is: Mos,
+    /// Diode that makes VCP, and the PMOS diode that makes VH.
+    pub p_vcp_diode: Mos,
+    pub p_vh_diode: Mos,
+    /// Steering transmission gates and the reset switches.
+    pub switch_n: Mos,
+    pub switch_p: Mos,
+    /// Integrating caps CP = CM.
+    pub c_int: Plate,
+}
+
+/// Adds the charge pump's devices to a cell; DIRB and RSTB are the complements of DIR and RST.
+pub fn add(c: &mut Cell, p: &ChargepumpParams) {
     // NMOS reference: low-voltage cascode, the mirror's gate on IBIAS
     c.device("MNC0", nmos(&p.n_cascode_ref), &["IBIAS", "VCN", "N0", "VSS"]);
     c.device("MN0", nmos(&p.n_ref), &["N0", "IBIAS", "VSS", "VSS"]);
@@ -41,9 +80,10 @@ pub fn add(c: &mut Cell, p: &RampgenParams) {
     tgate(c, "MS2", "VOM", "PS", "DIRB", "DIR");
     tgate(c, "MS3", "VOM", "NS", "DIR", "DIRB");
     tgate(c, "MS4", "VOP", "NS", "DIRB", "DIR");
-    // reset of the integrating nodes to VH and VL
-    tgate(c, "MR1", "VOP", "VH", "RST", "RSTB");
-    tgate(c, "MR2", "VOM", "VL", "RST", "RSTB");
+    // Reset: VH sits a PMOS |Vgs| below VDD and VL an NMOS Vgs above VSS, where the other half of a
+    // transmission gate stays off (body effect), so each reset is a single device.
+    c.device("MR1", pmos(&p.switch_p), &["VOP", "RSTB", "VH", "VDD"]);
+    c.device("MR2", nmos(&p.switch_n), &["VOM", "RST", "VL", "VSS"]);
     // integrating caps: top plate on the node, bottom plate (more substrate capacitance) on VSS
     c.device("CP", cap(&p.c_int), &["VOP", "VSS"]);
     c.device("CM", cap(&p.c_int), &["VOM", "VSS"]);

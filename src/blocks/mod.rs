@@ -3,4 +3,5 @@
 pub mod chargepump;
 pub mod offset_string;
 pub mod ota;
+pub mod parts;
 pub mod rampgen;

@@ -1,12 +1,18 @@
 //! The rppd offset string (plan Section 3, item 4): Is flows from the top tap T0 down to VSS through
 //! equal segments; SEL moves the SC stage's reference from T0 to T1, one segment lower.
 
-use crate::blocks::rampgen::RampgenParams;
 use crate::circuit::{Cell, Device};
 
-/// Adds the string's segments to the ramp generator's cell (the tap switches are the SC stage's).
-pub fn add(c: &mut Cell, p: &RampgenParams) {
-    // offset string: Is from T0 down to VSS through `segments` equal rppd segments
+/// Equal rppd segments of w x l; the top tap T0 sits `segments` segments above VSS.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OffsetStringParams {
+    pub segment_w_um: f64,
+    pub segment_l_um: f64,
+    pub segments: u32,
+}
+
+/// Adds the string's segments to a cell (the tap switches belong to the SC stage).
+pub fn add(c: &mut Cell, p: &OffsetStringParams) {
     let rppd = Device::Rppd { w_um: p.segment_w_um, l_um: p.segment_l_um };
     for i in 0..p.segments {
         let top = match i {

@@ -4,10 +4,19 @@
 //! dVd/dt = (I1 + I2)/Cn, swing S = (I1 + I2) tedge / Cn (R1). Full scale over the window:
 //! FS = 0.9 g (I1 + I2) tedge / Cn with g = CIN/CF (R2). Offset Delta = Is R_u, each rppd segment
 //! R_u = Rsh l/(w + dW) + 2 Rc/w (R6), centred on offset_pct of FS at tt. VRAMP starts at the tap
-//! T0 = segments x Delta and tops at T0 + g (I1 + I2)(tedge - t_rst)/Cn (R3).
+//! T0 = segments x Delta, tops at T0 + g (I1 + I2)(tedge - t_rst)/Cn and ends the period at
+//! T0 - g (I1 + I2) t_rst/Cn (R3). The OTA's inputs follow VOM through the CIN/CF divider:
+//! INP = Vtap + g/(1 + g) (VOM - VL), and VOM carries C + CIN/(1 + g), since CINB ends on that
+//! divider rather than on a virtual ground.
+//! Every current and Vtap are mirrors of IBIAS, so each of these figures scales with IBIAS; they are
+//! predicted at both ends of its tolerance and judged there.
 
+use crate::blocks::chargepump::ChargepumpParams;
+use crate::blocks::offset_string::OffsetStringParams;
 use crate::blocks::ota::Mos;
-use crate::blocks::rampgen::{Plate, RampgenParams};
+use crate::blocks::parts::Plate;
+use crate::blocks::rampgen::RampgenParams;
+use crate::circuit::um;
 use crate::device::{Mos as Kind, Tables};
 use crate::sizing::ota::{cap_corner_factor, fingers, on_grid, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
 use crate::spec::{Corner, Spec, SpecError};
@@ -25,6 +34,9 @@ const VDS_MIRROR_V: f64 = 0.3;
 /// Cascodes: length and inversion level (weak inversion: a small |Vgs| leaves the lower device its |Vds|).
 pub const CASCODE_L_UM: f64 = 1.0;
 pub const CASCODE_GM_ID: f64 = 14.0;
+/// The measurement window: the central 90% of an edge.
+const WINDOW_START: f64 = 0.05;
+const WINDOW_END: f64 = 0.95;
 
 /// One rppd segment of w x l, Ohm.
 pub fn rppd_ohm(w_um: f64, l_um: f64) -> f64 {
@@ -49,10 +61,12 @@ pub fn plate_f(p: &Plate, cap: &str) -> f64 {
     cap_corner_factor(cap).unwrap_or(f64::NAN) * CMIM_AREA_F_UM2 * p.w_um * p.l_um + CMIM_PERIMETER_F_UM * 2.0 * (p.w_um + p.l_um)
 }
 
-/// Predicted figures of one corner.
+/// Predicted figures of one corner at one IBIAS.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct RampPrediction {
     pub corner: String,
+    /// IBIAS over its nominal value.
+    pub ibias_scale: f64,
     /// Node capacitance C + CIN, F.
     pub cn_f: f64,
     pub swing_v: f64,
@@ -63,6 +77,10 @@ pub struct RampPrediction {
     /// falling Vd edge integrates t_rst less than the rising one.
     pub vramp_min_v: f64,
     pub vramp_max_v: f64,
+    /// The OTA's input common mode over the windows of ramp 1 and ramp 2: least (ramp 2's window
+    /// start, TAP at T1) and greatest (ramp 1's window end).
+    pub ota_cm_min_v: f64,
+    pub ota_cm_max_v: f64,
     /// Reset levels of VOP and VOM (PMOS and NMOS diodes at 1 uA).
     pub vh_v: f64,
     pub vl_v: f64,
@@ -71,13 +89,30 @@ pub struct RampPrediction {
     pub vom_max_v: f64,
 }
 
+/// One design constraint on a predicted figure; margin >= 0 when met, in V.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RampConstraint {
+    pub name: &'static str,
+    /// The specification's key that sets the limit.
+    pub key: &'static str,
+    pub corner: String,
+    pub ibias_scale: f64,
+    pub value: f64,
+    pub limit: f64,
+    pub margin: f64,
+}
+
 /// The sized ramp generator and its predictions.
 #[derive(Clone, Debug, PartialEq)]
 pub struct RampgenDesign {
     pub params: RampgenParams,
     pub g: f64,
     pub segment_ohm: f64,
+    /// At IBIAS nominal, every corner.
     pub corners: Vec<RampPrediction>,
+    /// At the low and the high end of IBIAS's tolerance, every corner.
+    pub corners_low: Vec<RampPrediction>,
+    pub corners_high: Vec<RampPrediction>,
 }
 
 fn error(spec: &Spec, key: &str, value: f64, reason: String) -> SpecError {
@@ -109,53 +144,50 @@ fn diode_vgs(tables: &Tables, kind: Kind, process: &str, m: &Mos, i_a: f64) -> R
     Ok(vgs)
 }
 
-pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
+fn chargepump_params(spec: &Spec, tables: &Tables) -> Result<ChargepumpParams, SpecError> {
     let r = &spec.rampgen;
-    let tedge = spec.tedge_us * 1e-6;
     let (icp, is) = (r.icp_ua * 1e-6, r.is_ua * 1e-6);
     let dev = |kind, i, what: &str| mirror(tables, kind, spec, i).map_err(|e| error(spec, "rampgen.mirror_gm_id", r.mirror_gm_id, format!("{what}: {e}")));
     let casc = |kind, i, what: &str| cascode(tables, kind, i).map_err(|e| error(spec, "rampgen.icp_ua", r.icp_ua, format!("{what}: {e}")));
     let fixed = |w: f64, l: f64| Mos { w_um: w, l_um: l, ng: 1 };
-    let params_without_string = |segment_l_um: f64, segments: u32| -> Result<RampgenParams, SpecError> {
-        Ok(RampgenParams {
-            n_ref: dev(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference")?,
-            n_i2: dev(Kind::Nmos, icp, "I2")?,
-            n_pref: dev(Kind::Nmos, is, "PMOS reference feed")?,
-            n_ota: dev(Kind::Nmos, spec.ota.ibias_ua * 1e-6, "OTA bias")?,
-            n_vcp: dev(Kind::Nmos, AUX_A, "VCP feed")?,
-            n_vh: dev(Kind::Nmos, AUX_A, "VH feed")?,
-            n_cascode_ref: casc(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference cascode")?,
-            n_cascode_i2: casc(Kind::Nmos, icp, "I2 cascode")?,
-            n_cascode_pref: casc(Kind::Nmos, is, "PMOS reference feed cascode")?,
-            n_vcn_diode: fixed(1.0, 4.0),
-            n_vl_diode: fixed(1.0, 4.0),
-            p_ref: dev(Kind::Pmos, is, "PMOS reference")?,
-            p_i1: dev(Kind::Pmos, icp, "I1")?,
-            p_is: dev(Kind::Pmos, is, "Is")?,
-            p_vcn: dev(Kind::Pmos, AUX_A, "VCN feed")?,
-            p_vl: dev(Kind::Pmos, AUX_A, "VL feed")?,
-            p_cascode_ref: casc(Kind::Pmos, is, "PMOS reference cascode")?,
-            p_cascode_i1: casc(Kind::Pmos, icp, "I1 cascode")?,
-            p_cascode_is: casc(Kind::Pmos, is, "Is cascode")?,
-            p_vcp_diode: fixed(1.0, 4.0),
-            // wide and short: VH = VDD - |Vgs| high enough that VOP stays above the sink's compliance
-            p_vh_diode: fixed(4.0, 1.0),
-            switch_n: fixed(1.0, 0.5),
-            switch_p: fixed(2.0, 0.5),
-            inverter_n: fixed(1.0, 0.5),
-            inverter_p: fixed(2.0, 0.5),
-            c_int: plate_for(r.c_int_pf * 1e-12),
-            c_in: plate_for(spec.ota.cin_pf * 1e-12),
-            c_f: plate_for(spec.ota.cf_pf * 1e-12),
-            segment_w_um: r.rppd_w_um,
-            segment_l_um,
-            segments,
-        })
-    };
-    let first = params_without_string(1.0, 1)?;
-    let g = plate_f(&first.c_in, "typ") / plate_f(&first.c_f, "typ");
+    Ok(ChargepumpParams {
+        n_ref: dev(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference")?,
+        n_i2: dev(Kind::Nmos, icp, "I2")?,
+        n_pref: dev(Kind::Nmos, is, "PMOS reference feed")?,
+        n_ota: dev(Kind::Nmos, spec.ota.ibias_ua * 1e-6, "OTA bias")?,
+        n_vcp: dev(Kind::Nmos, AUX_A, "VCP feed")?,
+        n_vh: dev(Kind::Nmos, AUX_A, "VH feed")?,
+        n_cascode_ref: casc(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference cascode")?,
+        n_cascode_i2: casc(Kind::Nmos, icp, "I2 cascode")?,
+        n_cascode_pref: casc(Kind::Nmos, is, "PMOS reference feed cascode")?,
+        n_vcn_diode: fixed(1.0, 4.0),
+        n_vl_diode: fixed(1.0, 4.0),
+        p_ref: dev(Kind::Pmos, is, "PMOS reference")?,
+        p_i1: dev(Kind::Pmos, icp, "I1")?,
+        p_is: dev(Kind::Pmos, is, "Is")?,
+        p_vcn: dev(Kind::Pmos, AUX_A, "VCN feed")?,
+        p_vl: dev(Kind::Pmos, AUX_A, "VL feed")?,
+        p_cascode_ref: casc(Kind::Pmos, is, "PMOS reference cascode")?,
+        p_cascode_i1: casc(Kind::Pmos, icp, "I1 cascode")?,
+        p_cascode_is: casc(Kind::Pmos, is, "Is cascode")?,
+        p_vcp_diode: fixed(1.0, 4.0),
+        // wide and short: VH = VDD - |Vgs| high enough that VOP stays above the sink's compliance
+        p_vh_diode: fixed(4.0, 1.0),
+        switch_n: fixed(1.0, 0.5),
+        switch_p: fixed(2.0, 0.5),
+        c_int: plate_for(r.c_int_pf * 1e-12),
+    })
+}
+
+pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
+    let r = &spec.rampgen;
+    let tedge = spec.tedge_us * 1e-6;
+    let (icp, is) = (r.icp_ua * 1e-6, r.is_ua * 1e-6);
+    let chargepump = chargepump_params(spec, tables)?;
+    let (c_in, c_f) = (plate_for(spec.ota.cin_pf * 1e-12), plate_for(spec.ota.cf_pf * 1e-12));
+    let g = plate_f(&c_in, "typ") / plate_f(&c_f, "typ");
     let tt = spec.corners.iter().find(|c| c.process == "tt" && c.cap == "typ").ok_or_else(|| error(spec, "corner", 0.0, "no tt corner with cap typ to centre the offset on".into()))?;
-    let cn_tt = plate_f(&first.c_int, &tt.cap) + plate_f(&first.c_in, &tt.cap);
+    let cn_tt = plate_f(&chargepump.c_int, &tt.cap) + plate_f(&c_in, &tt.cap);
     let fs_tt = 0.9 * g * 2.0 * icp * tedge / cn_tt;
     let delta = r.offset_pct / 100.0 * fs_tt;
     let segment_l_um = rppd_length_um(r.rppd_w_um, delta / is);
@@ -164,31 +196,51 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
     }
     let segment_ohm = rppd_ohm(r.rppd_w_um, segment_l_um);
     let segments = (r.vtap_v / (is * segment_ohm)).round().max(2.0) as u32;
-    let params = params_without_string(segment_l_um, segments)?;
-    let corners = spec.corners.iter().map(|c| predict(&params, spec, tables, c, g, segment_ohm)).collect::<Result<Vec<_>, _>>()?;
-    Ok(RampgenDesign { params, g, segment_ohm, corners })
+    let fixed = |w: f64, l: f64| Mos { w_um: w, l_um: l, ng: 1 };
+    let params = RampgenParams {
+        chargepump,
+        string: OffsetStringParams { segment_w_um: r.rppd_w_um, segment_l_um, segments },
+        sc_switch: fixed(1.0, 0.5),
+        inverter_n: fixed(1.0, 0.5),
+        inverter_p: fixed(2.0, 0.5),
+        c_in,
+        c_f,
+    };
+    let tolerance = spec.ibias_tolerance_pct / 100.0;
+    let at_scale = |scale: f64| spec.corners.iter().map(|c| predict(&params, spec, tables, c, g, segment_ohm, scale)).collect::<Result<Vec<_>, _>>();
+    let design = RampgenDesign { corners: at_scale(1.0)?, corners_low: at_scale(1.0 - tolerance)?, corners_high: at_scale(1.0 + tolerance)?, params, g, segment_ohm };
+    judge(&design, spec)?;
+    Ok(design)
 }
 
-fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner, g: f64, segment_ohm: f64) -> Result<RampPrediction, SpecError> {
+/// Predicted figures of one corner with IBIAS at `scale` of its nominal value.
+pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner, g: f64, segment_ohm: f64, scale: f64) -> Result<RampPrediction, SpecError> {
     let r = &spec.rampgen;
     let tedge = spec.tedge_us * 1e-6;
-    let (icp, is) = (r.icp_ua * 1e-6, r.is_ua * 1e-6);
-    let cn = plate_f(&p.c_int, &corner.cap) + plate_f(&p.c_in, &corner.cap);
+    let t_rst = r.t_rst_us * 1e-6;
+    let (icp, is) = (scale * r.icp_ua * 1e-6, scale * r.is_ua * 1e-6);
+    let (c_int, c_in) = (plate_f(&p.chargepump.c_int, &corner.cap), plate_f(&p.c_in, &corner.cap));
+    let cn = c_int + c_in;
+    let c_vom = c_int + c_in / (1.0 + g);
     let delta = is * segment_ohm;
     let fs = 0.9 * g * 2.0 * icp * tedge / cn;
-    let vtap = p.segments as f64 * delta;
+    let vtap = p.string.segments as f64 * delta;
+    let divider = g / (1.0 + g);
     let at = |e: String| error(spec, "rampgen", 0.0, format!("corner {}: {e}", corner.name));
-    let vh = corner.vdd_v - diode_vgs(tables, Kind::Pmos, &corner.process, &p.p_vh_diode, AUX_A).map_err(at)?;
-    let vl = diode_vgs(tables, Kind::Nmos, &corner.process, &p.n_vl_diode, AUX_A).map_err(at)?;
+    let vh = corner.vdd_v - diode_vgs(tables, Kind::Pmos, &corner.process, &p.chargepump.p_vh_diode, AUX_A).map_err(at)?;
+    let vl = diode_vgs(tables, Kind::Nmos, &corner.process, &p.chargepump.n_vl_diode, AUX_A).map_err(at)?;
     Ok(RampPrediction {
         corner: corner.name.clone(),
+        ibias_scale: scale,
         cn_f: cn,
         swing_v: 2.0 * icp * tedge / cn,
         fs_v: fs,
         offset_pct: 100.0 * delta / fs,
         vtap_v: vtap,
-        vramp_min_v: vtap - g * 2.0 * icp * r.t_rst_us * 1e-6 / cn,
-        vramp_max_v: vtap + g * 2.0 * icp * (tedge - r.t_rst_us * 1e-6) / cn,
+        vramp_min_v: vtap - g * 2.0 * icp * t_rst / cn,
+        vramp_max_v: vtap + g * 2.0 * icp * (tedge - t_rst) / cn,
+        ota_cm_min_v: vtap - delta + divider * icp * (WINDOW_START * tedge - t_rst) / c_vom,
+        ota_cm_max_v: vtap + divider * icp * (WINDOW_END * tedge - t_rst) / c_vom,
         vh_v: vh,
         vl_v: vl,
         vop_min_v: vh - icp * tedge / cn,
@@ -196,20 +248,95 @@ fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner, g: 
     })
 }
 
+/// The constraints of one prediction: swing at least swing_v_min; the top of VRAMP at least
+/// output_headroom_v below VDD; its bottom at least output_min_v; the OTA's input common mode
+/// inside its input range. The range ends keep ota.range_margin_v beyond their limits.
+pub fn constraints(pred: &RampPrediction, spec: &Spec, corner: &Corner) -> Vec<RampConstraint> {
+    let (ota, margin) = (&spec.ota, spec.ota.range_margin_v);
+    let make = |name, key, value: f64, limit: f64, at_least: bool| RampConstraint {
+        name,
+        key,
+        corner: pred.corner.clone(),
+        ibias_scale: pred.ibias_scale,
+        value,
+        limit,
+        margin: if at_least { value - limit } else { limit - value },
+    };
+    vec![
+        make("swing", "rampgen.swing_v_min", pred.swing_v, spec.rampgen.swing_v_min, true),
+        make("vramp_headroom", "ota.output_headroom_v", corner.vdd_v - pred.vramp_max_v, ota.output_headroom_v + margin, true),
+        make("vramp_floor", "ota.output_min_v", pred.vramp_min_v, ota.output_min_v + margin, true),
+        make("ota_cm_min", "ota.input_cm_min_v", pred.ota_cm_min_v, ota.input_cm_min_v + margin, true),
+        make("ota_cm_max", "ota.input_cm_max_v", pred.ota_cm_max_v, ota.input_cm_max_v - margin, false),
+    ]
+}
+
+/// Every constraint at every corner and at both IBIAS ends and nominal; the least margin of each name.
+pub fn worst_constraints(design: &RampgenDesign, spec: &Spec) -> Result<Vec<RampConstraint>, SpecError> {
+    // a margin that is not a number ranks below every other
+    let rank = |c: &RampConstraint| if c.margin.is_nan() { f64::NEG_INFINITY } else { c.margin };
+    let mut worst: Vec<RampConstraint> = Vec::new();
+    for pred in design.corners.iter().chain(&design.corners_low).chain(&design.corners_high) {
+        let Some(corner) = spec.corners.iter().find(|c| c.name == pred.corner) else {
+            return Err(error(spec, "corner", 0.0, format!("predicted corner {} is not in the specification", pred.corner)));
+        };
+        for c in constraints(pred, spec, corner) {
+            match worst.iter_mut().find(|w| w.name == c.name) {
+                Some(w) if rank(&c) < rank(w) => *w = c,
+                Some(_) => {}
+                None => worst.push(c),
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// Fails on the first constraint whose least margin is negative or not a number.
+pub fn judge(design: &RampgenDesign, spec: &Spec) -> Result<(), SpecError> {
+    for c in worst_constraints(design, spec)? {
+        if !(c.margin >= 0.0) {
+            return Err(SpecError {
+                file: spec.path.clone(),
+                key: c.key.into(),
+                value: format!("{}", c.limit),
+                reason: format!(
+                    "ramp generator: {} predicted {:.3} V against {:.3} V at {}, IBIAS x {}: margin {:.3} V",
+                    c.name, c.value, c.limit, c.corner, c.ibias_scale, c.margin
+                ),
+            });
+        }
+    }
+    Ok(())
+}
+
 impl RampgenDesign {
-    pub fn report(&self) -> String {
+    pub fn report(&self, spec: &Spec) -> String {
         let mut r = String::new();
         let p = &self.params;
-        writeln!(r, "rampgen: g = CIN/CF = {:.3}; CP = CM plate {} um, CIN {} um, CF {} um", self.g, p.c_int.w_um, p.c_in.w_um, p.c_f.w_um).unwrap();
-        writeln!(r, "rampgen: offset string {} rppd segments of {} x {} um, {:.1} Ohm each", p.segments, p.segment_w_um, p.segment_l_um, self.segment_ohm).unwrap();
-        writeln!(r, "rampgen:   {:<10} {:>8} {:>8} {:>8} {:>10} {:>8} {:>12} {:>6} {:>6} {:>9} {:>9}", "corner", "Cn_pF", "swing_v", "fs_v", "offset_pct", "vtap_v", "vramp_max_v", "vh_v", "vl_v", "vop_min_v", "vom_max_v").unwrap();
-        for c in &self.corners {
+        writeln!(r, "rampgen: g = CIN/CF = {:.3}; CP = CM plate {} um, CIN {} um, CF {} um", self.g, p.chargepump.c_int.w_um, p.c_in.w_um, p.c_f.w_um).unwrap();
+        writeln!(r, "rampgen: offset string {} rppd segments of {} x {} um, {:.1} Ohm each", p.string.segments, um(p.string.segment_w_um), um(p.string.segment_l_um), self.segment_ohm).unwrap();
+        writeln!(
+            r,
+            "rampgen:   {:<10} {:>6} {:>7} {:>8} {:>7} {:>10} {:>7} {:>11} {:>11} {:>10} {:>10} {:>6} {:>6} {:>9} {:>9}",
+            "corner", "ibias", "Cn_pF", "swing_v", "fs_v", "offset_pct", "vtap_v", "vramp_min_v", "vramp_max_v", "ota_cm_min", "ota_cm_max", "vh_v", "vl_v", "vop_min_v", "vom_max_v"
+        )
+        .unwrap();
+        for c in self.corners.iter().chain(&self.corners_low).chain(&self.corners_high) {
             writeln!(
                 r,
-                "rampgen:   {:<10} {:>8.3} {:>8.3} {:>8.3} {:>10.3} {:>8.3} {:>12.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
-                c.corner, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_pct, c.vtap_v, c.vramp_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
+                "rampgen:   {:<10} {:>6.2} {:>7.3} {:>8.3} {:>7.3} {:>10.3} {:>7.3} {:>11.3} {:>11.3} {:>10.3} {:>10.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
+                c.corner, c.ibias_scale, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_pct, c.vtap_v, c.vramp_min_v, c.vramp_max_v, c.ota_cm_min_v, c.ota_cm_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
             )
             .unwrap();
+        }
+        writeln!(r, "rampgen: least margin of each constraint (range ends keep ota.range_margin_v = {} V)", spec.ota.range_margin_v).unwrap();
+        match worst_constraints(self, spec) {
+            Ok(list) => {
+                for c in list {
+                    writeln!(r, "rampgen:   {:<15} {:.3} V against {:.3} V at {}, IBIAS x {}: margin {:.3} V", c.name, c.value, c.limit, c.corner, c.ibias_scale, c.margin).unwrap();
+                }
+            }
+            Err(e) => writeln!(r, "rampgen:   {e}").unwrap(),
         }
         r
     }
@@ -227,6 +354,128 @@ mod tests {
         // the length for a resistance gives it back within one grid step
         let l = rppd_length_um(1.0, 4800.0);
         assert!((rppd_ohm(1.0, l) - 4800.0).abs() < RPPD_RSH_OHM * 0.005);
+    }
+
+    fn spec() -> Spec {
+        Spec::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap()
+    }
+
+    fn design(spec: &Spec) -> RampgenDesign {
+        let tables = crate::sizing::ota::tables_for(spec).unwrap();
+        size(spec, &tables).unwrap_or_else(|e| panic!("{e}"))
+    }
+
+    #[test]
+    fn ota_input_cm_by_hand() {
+        let spec = spec();
+        let d = design(&spec);
+        let tt = &d.corners[0];
+        assert_eq!((tt.corner.as_str(), tt.ibias_scale), ("tt", 1.0));
+        // INP follows VOM through CIN/(CIN + CF) = g/(1 + g); VOM carries C + CIN CF/(CIN + CF):
+        // 0.4 uA x (19 - 0.5) us / (C + CIN/(1 + g)) at the end of ramp 1's window
+        let (c, cin) = (plate_f(&d.params.chargepump.c_int, "typ"), plate_f(&d.params.c_in, "typ"));
+        let c_vom = c + cin / (1.0 + d.g);
+        let rise = d.g / (1.0 + d.g) * 0.4e-6 * 18.5e-6 / c_vom;
+        assert!((tt.ota_cm_max_v - (tt.vtap_v + rise)).abs() < 1e-12, "{}", tt.ota_cm_max_v);
+        // at g = 0.699 the rise is 0.41 of VOM's, not g S/2: (1 + g) times smaller than the plan's first equation
+        assert!(rise < 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 1.1 && rise > 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 0.9, "{rise}");
+        // least: ramp 2's window start, TAP one segment lower, 0.5 us after the reset
+        let delta = 2e-6 * d.segment_ohm;
+        let least = tt.vtap_v - delta + d.g / (1.0 + d.g) * 0.4e-6 * 0.5e-6 / c_vom;
+        assert!((tt.ota_cm_min_v - least).abs() < 1e-12, "{}", tt.ota_cm_min_v);
+        // every figure scales with IBIAS
+        let high = &d.corners_high[0];
+        assert!((high.ota_cm_max_v / tt.ota_cm_max_v - 1.1).abs() < 1e-9 && (high.vramp_max_v / tt.vramp_max_v - 1.1).abs() < 1e-9);
+    }
+
+    /// A prediction whose every constraint has `margin` (negative: past its limit) at `corner`.
+    fn at_margin(spec: &Spec, corner: &Corner, margin: f64) -> RampPrediction {
+        let (o, m) = (&spec.ota, spec.ota.range_margin_v);
+        RampPrediction {
+            corner: corner.name.clone(),
+            ibias_scale: 1.0,
+            swing_v: spec.rampgen.swing_v_min + margin,
+            vramp_max_v: corner.vdd_v - (o.output_headroom_v + m) - margin,
+            vramp_min_v: o.output_min_v + m + margin,
+            ota_cm_min_v: o.input_cm_min_v + m + margin,
+            ota_cm_max_v: o.input_cm_max_v - m - margin,
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn constraints_just_inside_and_just_past_each_limit() {
+        let spec = spec();
+        let corner = &spec.corners[1];
+        for margin in [0.001, -0.001] {
+            let list = constraints(&at_margin(&spec, corner, margin), &spec, corner);
+            assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), ["swing", "vramp_headroom", "vramp_floor", "ota_cm_min", "ota_cm_max"]);
+            for c in &list {
+                assert!((c.margin - margin).abs() < 1e-9, "{c:?}");
+            }
+        }
+    }
+
+    fn design_of(spec: &Spec, corners: Vec<RampPrediction>) -> RampgenDesign {
+        let mut d = design(spec);
+        d.corners = corners;
+        d.corners_low.clear();
+        d.corners_high.clear();
+        d
+    }
+
+    #[test]
+    fn least_margin_in_both_orders_and_a_nan_ranks_least() {
+        let spec = spec();
+        let (a, b) = (&spec.corners[0], &spec.corners[4]);
+        let (good, bad) = (at_margin(&spec, a, 0.02), at_margin(&spec, b, 0.01));
+        for list in [vec![good.clone(), bad.clone()], vec![bad.clone(), good.clone()]] {
+            let worst = worst_constraints(&design_of(&spec, list), &spec).unwrap();
+            assert!(worst.iter().all(|c| c.corner == b.name && (c.margin - 0.01).abs() < 1e-9), "{worst:?}");
+        }
+        let nan = RampPrediction { swing_v: f64::NAN, ..at_margin(&spec, b, 0.5) };
+        for list in [vec![good.clone(), nan.clone()], vec![nan.clone(), good.clone()]] {
+            let d = design_of(&spec, list);
+            let swing = worst_constraints(&d, &spec).unwrap().into_iter().find(|c| c.name == "swing").unwrap();
+            assert!(swing.margin.is_nan() && swing.corner == b.name, "{swing:?}");
+            let e = judge(&d, &spec).unwrap_err();
+            assert!(e.key == "rampgen.swing_v_min" && e.reason.contains(&b.name), "{e}");
+        }
+    }
+
+    #[test]
+    fn judge_names_key_and_corner_of_a_miss() {
+        let spec = spec();
+        let corner = &spec.corners[2];
+        assert!(judge(&design_of(&spec, vec![at_margin(&spec, corner, 0.0)]), &spec).is_ok());
+        for (k, key) in ["rampgen.swing_v_min", "ota.output_headroom_v", "ota.output_min_v", "ota.input_cm_min_v", "ota.input_cm_max_v"].iter().enumerate() {
+            let mut pred = at_margin(&spec, corner, 0.0);
+            // move the k-th figure 1 mV past its limit
+            match k {
+                0 => pred.swing_v -= 0.001,
+                1 => pred.vramp_max_v += 0.001,
+                2 => pred.vramp_min_v -= 0.001,
+                3 => pred.ota_cm_min_v -= 0.001,
+                _ => pred.ota_cm_max_v += 0.001,
+            }
+            let e = judge(&design_of(&spec, vec![pred]), &spec).unwrap_err();
+            assert!(e.key == *key && e.reason.contains(&corner.name), "{k}: {e}");
+        }
+        let stray = RampPrediction { corner: "nokit".into(), ..at_margin(&spec, corner, 0.1) };
+        assert!(judge(&design_of(&spec, vec![stray]), &spec).is_err());
+    }
+
+    #[test]
+    fn the_committed_design_keeps_every_margin() {
+        let spec = spec();
+        let d = design(&spec);
+        let worst = worst_constraints(&d, &spec).unwrap();
+        assert_eq!(worst.len(), 5);
+        assert!(worst.iter().all(|c| c.margin >= 0.0), "{worst:?}");
+        // the headroom binds at IBIAS +10 % in fs_bcs_lo (2.97 V, cap bcs), the floor at IBIAS -10 %
+        let find = |name: &str| worst.iter().find(|c| c.name == name).unwrap();
+        assert_eq!((find("vramp_headroom").corner.as_str(), find("vramp_headroom").ibias_scale), ("fs_bcs_lo", 1.1));
+        assert_eq!(find("vramp_floor").ibias_scale, 0.9);
     }
 
     #[test]

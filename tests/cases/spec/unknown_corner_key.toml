@@ -64,6 +64,7 @@ is_ua = 2.25
 vtap_v = 0.27
 offset_pct = 0.55
 t_rst_us = 0.6
+swing_v_min = 2.0
 mirror_l_um = 3.5
 mirror_gm_id = 9.5
 rppd_w_um = 0.55
