@@ -20,6 +20,12 @@ const OFFSET_MIN_PCT: f64 = 0.4;
 const OFFSET_MAX_PCT: f64 = 0.6;
 const SWING_MIN_V: f64 = 2.0;
 const IDD_MAX_UA: f64 = 150.0;
+// Limits of the project's range rows (specs/rampgen.toml: ota.output_headroom_v, ota.output_min_v,
+// ota.input_cm_min_v and ota.input_cm_max_v).
+const HEADROOM_MIN_V: f64 = 0.2;
+const FLOOR_MIN_V: f64 = 0.25;
+const OTA_CM_MIN_V: f64 = 0.25;
+const OTA_CM_MAX_V: f64 = 1.55;
 // The files hold 8 or 9 significant digits; these bands are far below the 1% steps around each limit.
 const PCT_BAND: f64 = 1e-5;
 const V_BAND: f64 = 1e-6;
@@ -84,8 +90,10 @@ fn triangle_hand_figures() {
     // Lowest: ramp 2's tap, 0.25 - 0.0108 V; highest: end of ramp 1, 0.25 + 0.12 x 20 V.
     assert_near("triangle", "vramp_min_v", f.vramp_min_v, 0.2392, V_BAND);
     assert_near("triangle", "vramp_max_v", f.vramp_max_v, 2.65, V_BAND);
-    // OTA input cm = 0.25 V + 0.12/2 V/us tau, at the window's end tau = 19 us.
-    assert_near("triangle", "ota_cm_v", f.ota_cm_v, 1.39, V_BAND);
+    assert_near("triangle", "vramp_headroom_v", f.vramp_headroom_v, 3.3 - 2.65, V_BAND);
+    // OTA input cm = 0.25 V + 0.12/2 V/us tau: least at a window's start (tau = 1 us), greatest at its end (19 us).
+    assert_near("triangle", "ota_cm_min_v", f.ota_cm_min_v, 0.31, V_BAND);
+    assert_near("triangle", "ota_cm_max_v", f.ota_cm_max_v, 1.39, V_BAND);
 }
 
 #[test]
@@ -187,8 +195,46 @@ fn supply_current_either_side_of_its_limit() {
 #[test]
 fn ota_cm_is_the_greater_of_the_two_windows_in_both_orders() {
     // 1.39 V plus the raise over one ramp's edge; the first edge's 0.5 V raise is no ramp window.
-    assert_near("ota_cm_ramp1_higher", "ota_cm_v", figures("ota_cm_ramp1_higher").ota_cm_v, 1.44, V_BAND);
-    assert_near("ota_cm_ramp2_higher", "ota_cm_v", figures("ota_cm_ramp2_higher").ota_cm_v, 1.46, V_BAND);
+    assert_near("ota_cm_ramp1_higher", "ota_cm_max_v", figures("ota_cm_ramp1_higher").ota_cm_max_v, 1.44, V_BAND);
+    assert_near("ota_cm_ramp2_higher", "ota_cm_max_v", figures("ota_cm_ramp2_higher").ota_cm_max_v, 1.46, V_BAND);
+}
+
+#[test]
+fn ota_cm_least_is_the_lower_of_the_two_windows_in_both_orders() {
+    // 0.31 V less the drop over one ramp's edge; the first edge's 0.2 V drop is no ramp window.
+    assert_near("ota_cm_ramp1_lower", "ota_cm_min_v", figures("ota_cm_ramp1_lower").ota_cm_min_v, 0.27, V_BAND);
+    assert_near("ota_cm_ramp2_lower", "ota_cm_min_v", figures("ota_cm_ramp2_lower").ota_cm_min_v, 0.25, V_BAND);
+}
+
+#[test]
+fn ota_cm_either_side_of_both_limits() {
+    let least = |name: &str| figures(name).ota_cm_min_v;
+    let greatest = |name: &str| figures(name).ota_cm_max_v;
+    assert_near("ota_cm_0p248", "ota_cm_min_v", least("ota_cm_0p248"), 0.248, V_BAND);
+    assert_near("ota_cm_0p252", "ota_cm_min_v", least("ota_cm_0p252"), 0.252, V_BAND);
+    assert!(least("ota_cm_0p248") < OTA_CM_MIN_V && least("ota_cm_0p252") > OTA_CM_MIN_V);
+    assert_near("ota_cm_1p548", "ota_cm_max_v", greatest("ota_cm_1p548"), 1.548, V_BAND);
+    assert_near("ota_cm_1p552", "ota_cm_max_v", greatest("ota_cm_1p552"), 1.552, V_BAND);
+    assert!(greatest("ota_cm_1p548") < OTA_CM_MAX_V && greatest("ota_cm_1p552") > OTA_CM_MAX_V);
+}
+
+#[test]
+fn vramp_headroom_and_floor_either_side_of_their_limits() {
+    // the top is tap + 2.4 V against the 3.3 V supply; the least is ramp 2's tap, tap - 0.0108 V
+    for (name, hand) in [("headroom_0p202", 0.202), ("headroom_0p198", 0.198)] {
+        assert_near(name, "vramp_headroom_v", figures(name).vramp_headroom_v, hand, V_BAND);
+    }
+    assert!(figures("headroom_0p202").vramp_headroom_v > HEADROOM_MIN_V && figures("headroom_0p198").vramp_headroom_v < HEADROOM_MIN_V);
+    for (name, hand) in [("floor_0p252", 0.252), ("floor_0p248", 0.248)] {
+        assert_near(name, "vramp_min_v", figures(name).vramp_min_v, hand, V_BAND);
+    }
+    assert!(figures("floor_0p252").vramp_min_v > FLOOR_MIN_V && figures("floor_0p248").vramp_min_v < FLOOR_MIN_V);
+}
+
+#[test]
+fn headroom_follows_the_supply() {
+    let f = measure(&case("triangle"), 2.97).unwrap();
+    assert_near("triangle at 2.97 V", "vramp_headroom_v", f.vramp_headroom_v, 2.97 - 2.65, V_BAND);
 }
 
 #[test]
@@ -303,6 +349,8 @@ fn cli_prints_the_figures() {
         ("cm_drift_v", 0.04),
         ("vramp_min_v", 0.2392),
         ("vramp_max_v", 2.65),
+        ("vramp_headroom_v", 0.65),
+        ("ota_cm_v", 0.31),
         ("ota_cm_v", 1.39),
     ];
     for (args, env) in [

@@ -20,7 +20,9 @@
 //!   end of the first one after the first RST pulse (DIR rising through vdd/2, one edge after the
 //!   period's RST, away from its switching); needs two such instants.
 //! - vramp_min_v, vramp_max_v: VRAMP over the file from the end of the first RST pulse.
-//! - ota_cm_v: the largest of (v(xdut.inp)+v(xdut.inm))/2 over the windows of ramp 1 and ramp 2.
+//! - vramp_headroom_v: the supply minus vramp_max_v.
+//! - ota_cm_v: (v(xdut.inp)+v(xdut.inm))/2 over the windows of ramp 1 and ramp 2, printed twice: the
+//!   least, then the greatest, so that a row with both limits judges both ends.
 //!
 //! Least-squares lines and means are time integrals of the piecewise-linear trace (see trace.rs).
 
@@ -50,7 +52,9 @@ pub struct RampFigures {
     pub cm_drift_v: f64,
     pub vramp_min_v: f64,
     pub vramp_max_v: f64,
-    pub ota_cm_v: f64,
+    pub vramp_headroom_v: f64,
+    pub ota_cm_min_v: f64,
+    pub ota_cm_max_v: f64,
     /// Not printed: which edges were used and the parts of the figures, for tests and errors.
     pub fs_v: f64,
     pub deviation1_pct: f64,
@@ -72,7 +76,9 @@ impl fmt::Display for RampFigures {
             ("cm_drift_v", self.cm_drift_v),
             ("vramp_min_v", self.vramp_min_v),
             ("vramp_max_v", self.vramp_max_v),
-            ("ota_cm_v", self.ota_cm_v),
+            ("vramp_headroom_v", self.vramp_headroom_v),
+            ("ota_cm_v", self.ota_cm_min_v),
+            ("ota_cm_v", self.ota_cm_max_v),
         ] {
             writeln!(f, "{name} = {}", figure_text(value))?;
         }
@@ -249,7 +255,8 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
     let cm_instants_s = (ends_of_falling[0], ends_of_falling[ends_of_falling.len() - 1]);
     let cm_drift_v = value_at(time, &vcm, cm_instants_s.1) - value_at(time, &vcm, cm_instants_s.0);
 
-    let ota_cm_v = piece(&ota_cm, ramp1.window()).max().max(piece(&ota_cm, ramp2.window()).max());
+    let (cm1, cm2) = (piece(&ota_cm, ramp1.window()), piece(&ota_cm, ramp2.window()));
+    let vramp_max_v = after_reset.max();
 
     Ok(RampFigures {
         slope_mismatch_pct,
@@ -259,8 +266,10 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
         idd_ua,
         cm_drift_v,
         vramp_min_v: after_reset.min(),
-        vramp_max_v: after_reset.max(),
-        ota_cm_v,
+        vramp_max_v,
+        vramp_headroom_v: vdd_v - vramp_max_v,
+        ota_cm_min_v: cm1.min().min(cm2.min()),
+        ota_cm_max_v: cm1.max().max(cm2.max()),
         fs_v,
         deviation1_pct,
         deviation2_pct,
