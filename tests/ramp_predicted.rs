@@ -1,6 +1,7 @@
 //! The ramp generator's predicted figures against the ramp bench in ngspice (schematic, every corner):
 //! swing and offset within 5% (plan Section 7; review R1, R2, R6), the tap voltage, the top of
-//! VRAMP and the full scale within a factor-of-2 band; each band is shown to refuse a factor of 2.
+//! VRAMP and the full scale within a factor-of-2 band; the OTA's input common mode within 10% of
+//! its excursion (second review of the schematic, C2); each band is shown to refuse its error.
 
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{measure, RampFigures};
@@ -20,6 +21,14 @@ fn close(predicted: f64, simulated: f64) -> bool {
 fn factor_band(predicted: f64, simulated: f64) -> bool {
     let ratio = predicted / simulated;
     (1.0 / 1.5..=1.5).contains(&ratio)
+}
+
+/// The OTA's input common mode: its excursion over the windows within 10%, so that a rise of
+/// g S/2 in place of g/(1 + g) S/2, (1 + g) = 1.7 times too large, falls outside.
+const CM_EXCURSION: f64 = 0.10;
+
+fn cm_band(predicted: f64, simulated: f64) -> bool {
+    (predicted / simulated - 1.0).abs() <= CM_EXCURSION
 }
 
 fn run_corner(spec: &Spec, corner: &Corner, cells: &str, folder: &Path) -> RampFigures {
@@ -50,18 +59,22 @@ fn ramp_predicted_against_ngspice() {
         handles.into_iter().map(|h| h.join().unwrap()).collect()
     });
     let mut misses = Vec::new();
-    println!("corner       swing_v pred/sim   offset_pct pred/sim   vramp_min_v pred/sim   vramp_max_v pred/sim   fs_v pred/sim");
+    println!("corner       swing_v pred/sim   offset_pct pred/sim   vramp_min_v pred/sim   vramp_max_v pred/sim   fs_v pred/sim   ota_cm_v least pred/sim   greatest pred/sim");
     for ((corner, p), s) in spec.corners.iter().zip(&predicted.corners).zip(&simulated) {
         println!(
-            "{:<12} {:.3} / {:.3}      {:.3} / {:.3}         {:.3} / {:.3}                 {:.3} / {:.3}          {:.3} / {:.3}",
-            corner.name, p.swing_v, s.swing_v, p.offset_pct, s.offset_pct, p.vramp_min_v, s.vramp_min_v, p.vramp_max_v, s.vramp_max_v, p.fs_v, s.fs_v
+            "{:<12} {:.3} / {:.3}      {:.3} / {:.3}         {:.3} / {:.3}                 {:.3} / {:.3}          {:.3} / {:.3}   {:.3} / {:.3}             {:.3} / {:.3}",
+            corner.name, p.swing_v, s.swing_v, p.offset_pct, s.offset_pct, p.vramp_min_v, s.vramp_min_v, p.vramp_max_v, s.vramp_max_v, p.fs_v, s.fs_v,
+            p.ota_cm_min_v, s.ota_cm_min_v, p.ota_cm_max_v, s.ota_cm_max_v
         );
+        let (cm_predicted, cm_simulated) = (p.ota_cm_max_v - p.ota_cm_min_v, s.ota_cm_max_v - s.ota_cm_min_v);
         for (name, ok) in [
             ("swing_v", close(p.swing_v, s.swing_v)),
             ("offset_pct", close(p.offset_pct, s.offset_pct)),
             ("vramp_min_v", factor_band(p.vramp_min_v, s.vramp_min_v)),
             ("vramp_max_v", factor_band(p.vramp_max_v, s.vramp_max_v)),
             ("fs_v", factor_band(p.fs_v, s.fs_v)),
+            ("ota_cm_v excursion", cm_band(cm_predicted, cm_simulated)),
+            ("ota_cm_v least", (p.ota_cm_min_v - s.ota_cm_min_v).abs() <= CM_EXCURSION * cm_simulated),
         ] {
             if !ok {
                 misses.push(format!("{}: {name} outside its band", corner.name));
@@ -73,6 +86,9 @@ fn ramp_predicted_against_ngspice() {
         }
         // a swapped offset sense (ramp 2 above ramp 1) is refused
         assert!(!close(p.offset_pct, -s.offset_pct));
+        // the excursion band refuses the factor 1 + g of the plan's first equation
+        let g = predicted.g;
+        assert!(!cm_band((1.0 + g) * cm_simulated, cm_simulated) && !cm_band(cm_simulated / (1.0 + g), cm_simulated), "{}", corner.name);
     }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
@@ -83,4 +99,6 @@ fn bands_at_their_edges() {
     assert!(!close(1.051, 1.0) && !close(0.949, 1.0));
     assert!(factor_band(1.49, 1.0) && factor_band(1.0 / 1.49, 1.0));
     assert!(!factor_band(1.51, 1.0) && !factor_band(1.0 / 1.51, 1.0));
+    assert!(cm_band(1.099, 1.0) && cm_band(0.901, 1.0));
+    assert!(!cm_band(1.101, 1.0) && !cm_band(0.899, 1.0));
 }
