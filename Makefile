@@ -8,9 +8,10 @@
 #   make clean         remove build/ and cargo's target folder
 
 SPEC := specs/rampgen.toml
-# cargo's target folder: CARGO_TARGET_DIR where it is set, else target/
-TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
-AZUSLOPE := $(TARGET_DIR)/release/azuslope
+# Always target/: signoff's post steps run target/release/azuslope, so a CARGO_TARGET_DIR set
+# elsewhere would leave them a stale binary.
+export CARGO_TARGET_DIR := target
+AZUSLOPE := target/release/azuslope
 
 .PHONY: all bin build views test signoff characterise check-tables report clean
 
