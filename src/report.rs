@@ -14,12 +14,31 @@ use std::path::Path;
 /// One signoff figure of the extracted netlist: (row, corner) -> value.
 pub type Extracted = BTreeMap<(String, String), f64>;
 
-/// What the report quotes from a signoff run: its version, verdict and per-corner values.
+/// What the report quotes from a signoff run: its version, verdict, per-corner values and the
+/// outcome of the OTA's planted fault.
 #[derive(Clone, Debug, PartialEq)]
 pub struct SignoffRun {
     pub version: String,
     pub verdict: String,
     pub values: Extracted,
+    pub fault: String,
+}
+
+/// The OTA's planted fault (review R5) and the row that must catch it.
+pub const OTA_FAULT: &str = "ota_output_short";
+pub const OTA_FAULT_ROW: &str = "spec:ota_gain";
+
+/// The text of a caught fault's item in report.json (checks.faults.items); a fault that is missing,
+/// not caught, or caught by another row fails.
+pub fn fault_text(json: &serde_json::Value, name: &str, row: &str) -> Result<String, String> {
+    let items = json.pointer("/checks/faults/items").and_then(|v| v.as_array()).ok_or("no checks.faults.items")?;
+    let item = items.iter().find(|i| i.get("name").and_then(|n| n.as_str()) == Some(name)).ok_or_else(|| format!("no fault named {name}"))?;
+    let status = item.get("status").and_then(|v| v.as_str()).ok_or_else(|| format!("fault {name} has no status"))?;
+    let text = item.get("text").and_then(|v| v.as_str()).ok_or_else(|| format!("fault {name} has no text"))?;
+    if status != "pass" || !text.starts_with(&format!("caught by {row}: ")) {
+        return Err(format!("fault {name} is not caught by {row}: status {status}, '{text}'"));
+    }
+    Ok(text.to_string())
 }
 
 fn sha256_hex(path: &Path) -> Result<String, Box<dyn Error>> {
@@ -46,6 +65,7 @@ pub fn read_signoff(run: &Path, root: &Path, netlist: &str) -> Result<SignoffRun
     if lines.next() != Some("row,where,value,unit,netlist") {
         return Err(format!("{}: line 1 is not the header row,where,value,unit,netlist", csv_path.display()).into());
     }
+    let fault = fault_text(&json, OTA_FAULT, OTA_FAULT_ROW).map_err(|e| format!("{}: {e}", report_path.display()))?;
     let mut values = Extracted::new();
     for (i, line) in lines.enumerate() {
         let fields: Vec<&str> = line.split(',').collect();
@@ -57,7 +77,7 @@ pub fn read_signoff(run: &Path, root: &Path, netlist: &str) -> Result<SignoffRun
             values.insert((fields[0].to_string(), fields[1].to_string()), value);
         }
     }
-    Ok(SignoffRun { version, verdict, values })
+    Ok(SignoffRun { version, verdict, values, fault })
 }
 
 /// The report's text.
@@ -107,6 +127,9 @@ pub fn ota_markdown(spec: &Spec, design: &OtaDesign, simulated: &[SimulatedFigur
         let gain = get("ota_gain")?;
         writeln!(r, "| {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |", c.name, gain, gain - spec.ota.gain_db_min, get("ota_gain_ibias_lo")?, get("ota_gain_ibias_hi")?, get("finite_gain_term")?)?;
     }
+    writeln!(r, "\n## Planted fault (signoff)\n")?;
+    writeln!(r, "The fault {OTA_FAULT} (tests/faults/{OTA_FAULT}.patch) puts the output sink at 0.45 um in both views, and the same")?;
+    writeln!(r, "signoff run rebuilds and judges it on the extracted netlist: {}.", run.fault)?;
     Ok(r)
 }
 
@@ -160,15 +183,38 @@ mod tests {
         dir
     }
 
+    const CAUGHT: &str = r#"{"name": "ota_output_short", "status": "pass", "text": "caught by spec:ota_gain: 59.76 dB (at least 66) at ff_bcs_hi"}"#;
+
+    fn report_json(hash: &str, fault_item: &str) -> String {
+        format!(r#"{{"version": "1.6c", "verdict": "OPEN", "inputs": {{"net.spice": "{hash}"}}, "checks": {{"faults": {{"items": [{fault_item}]}}}}}}"#)
+    }
+
+    #[test]
+    fn a_fault_missing_uncaught_or_caught_elsewhere_fails() {
+        let json = |item: &str| -> serde_json::Value { serde_json::from_str(&report_json("x", item)).unwrap() };
+        assert!(fault_text(&json(CAUGHT), OTA_FAULT, OTA_FAULT_ROW).is_ok());
+        let other = CAUGHT.replace("ota_output_short", "cmim_open");
+        assert!(fault_text(&json(&other), OTA_FAULT, OTA_FAULT_ROW).unwrap_err().contains("no fault named"));
+        let missed = CAUGHT.replace(r#""pass""#, r#""fail""#);
+        assert!(fault_text(&json(&missed), OTA_FAULT, OTA_FAULT_ROW).unwrap_err().contains("not caught"));
+        let elsewhere = CAUGHT.replace("spec:ota_gain", "spec:offset");
+        assert!(fault_text(&json(&elsewhere), OTA_FAULT, OTA_FAULT_ROW).unwrap_err().contains("not caught"));
+        let no_text = r#"{"name": "ota_output_short", "status": "pass"}"#;
+        assert!(fault_text(&json(no_text), OTA_FAULT, OTA_FAULT_ROW).unwrap_err().contains("no text"));
+        let no_section: serde_json::Value = serde_json::from_str(r#"{"checks": {}}"#).unwrap();
+        assert!(fault_text(&no_section, OTA_FAULT, OTA_FAULT_ROW).unwrap_err().contains("no checks.faults.items"));
+    }
+
     const X_SHA: &str = "f4c2a7a33c0f3f0b4d6fdc9fa25e4b2fd0f2b7b2d1e0f0cc3bb7f6e2b1f2a3b4";
 
     #[test]
     fn signoff_run_of_the_committed_netlist_is_read() {
         let dir = run_folder("ok", "{}", "row,where,value,unit,netlist\nota_gain,tt,72.5,dB,layout\nota_gain,tt,75.0,dB,schematic\n");
         let hash = sha256_hex(&dir.join("net.spice")).unwrap();
-        std::fs::write(dir.join("report.json"), format!(r#"{{"version": "1.6c", "verdict": "OPEN", "inputs": {{"net.spice": "{hash}"}}}}"#)).unwrap();
+        std::fs::write(dir.join("report.json"), report_json(&hash, CAUGHT)).unwrap();
         let run = read_signoff(&dir, &dir, "net.spice").unwrap();
         assert_eq!(run.verdict, "OPEN");
+        assert!(run.fault.starts_with("caught by spec:ota_gain: 59.76"), "{}", run.fault);
         // only the layout's value is quoted
         assert_eq!(run.values.get(&("ota_gain".into(), "tt".into())), Some(&72.5));
     }
@@ -176,7 +222,7 @@ mod tests {
     #[test]
     fn another_netlist_missing_files_and_garbled_values_fail() {
         let csv = "row,where,value,unit,netlist\nota_gain,tt,72.5,dB,layout\n";
-        let stale = run_folder("stale", &format!(r#"{{"version": "1.6c", "verdict": "OPEN", "inputs": {{"net.spice": "{X_SHA}"}}}}"#), csv);
+        let stale = run_folder("stale", &report_json(X_SHA, CAUGHT), csv);
         assert!(read_signoff(&stale, &stale, "net.spice").unwrap_err().to_string().contains("another net.spice"));
         let unnamed = run_folder("unnamed", r#"{"version": "1.6c", "verdict": "OPEN", "inputs": {}}"#, csv);
         assert!(read_signoff(&unnamed, &unnamed, "net.spice").unwrap_err().to_string().contains("names no input"));
@@ -184,8 +230,11 @@ mod tests {
         assert!(read_signoff(&garbled_json, &garbled_json, "net.spice").is_err());
         let dir = run_folder("garbled_csv", "{}", "row,where,value,unit,netlist\nota_gain,tt,seventy,dB,layout\n");
         let hash = sha256_hex(&dir.join("net.spice")).unwrap();
-        std::fs::write(dir.join("report.json"), format!(r#"{{"version": "1.6c", "verdict": "OPEN", "inputs": {{"net.spice": "{hash}"}}}}"#)).unwrap();
+        std::fs::write(dir.join("report.json"), report_json(&hash, CAUGHT)).unwrap();
         assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("not a number"));
+        std::fs::write(dir.join("report.json"), report_json(&hash, &CAUGHT.replace(r#""pass""#, r#""fail""#))).unwrap();
+        assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("not caught"));
+        std::fs::write(dir.join("report.json"), report_json(&hash, CAUGHT)).unwrap();
         std::fs::write(dir.join("spec/values.csv"), "row,where,value\n").unwrap();
         assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("header"));
         std::fs::remove_file(dir.join("spec/values.csv")).unwrap();
