@@ -14,7 +14,7 @@
 //! icmr_max = vdd - 2/(gm/ID)T - |Vgs2| (the tail leaves saturation), |Vgs2| at each end's |Vsb|.
 //! Output range: the lowest and highest OUT where the open-loop gain, every device at its own |Vds|
 //! on the tables, is at least output_gain_db_min (the measure of ota_swing); an end past the tables'
-//! lowest |Vds| (0.3 V from a rail) is put at that |Vds|, a bound.
+//! lowest |Vds| (0.1 V from a rail) is put at that |Vds|, a bound.
 //! Slew: the first stage gives Cc at most the tail current; with X1 pulled low the driver charges
 //! Cout + Cc, with X1 pulled up the sink (its gate at TAIL at most) discharges it: rising =
 //! min(Itail/Cc, I7/(Cout + Cc)), falling = min(Itail/Cc, (I6max - I7)/(Cout + Cc)).
@@ -352,7 +352,7 @@ pub fn out_gain_db(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operati
 /// predicted open-loop gain (out_gain_db) is at least `gain_db_min` (the specification's
 /// output_gain_db_min). The scan steps SWING_STEP_V outward from vdd/2 and interpolates linearly in
 /// dB between the last step at or above the threshold and the first below it. The tables end at
-/// |Vds| = 0.3 V: where the sink (low end) or the driver (high end) reaches that |Vds| with the gain
+/// |Vds| = 0.1 V: where the sink (low end) or the driver (high end) reaches that |Vds| with the gain
 /// still at or above the threshold, the end is put there, a bound (the range reaches at least that far).
 /// A gain below the threshold with OUT at vdd/2 leaves no range: an error.
 pub fn swing(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, gain_db_min: f64) -> Result<(f64, f64), String> {
@@ -1045,8 +1045,8 @@ mod tests {
         assert!(constraints(&bad, &spec, corner).iter().all(|c| c.margin < 0.0));
     }
 
-    /// The committed design's devices (cells/ota.spice at the time of writing) and the tt tables.
-    fn tt_params() -> OtaParams {
+    /// A fixed hand-picked OTA for the equation tests, not the committed design.
+    fn hand_picked_ota() -> OtaParams {
         let m = |w_um, l_um, ng| Mos { w_um, l_um, ng };
         OtaParams {
             ibias_a: 5e-6,
@@ -1067,7 +1067,7 @@ mod tests {
         let corner = &spec.corners[0];
         let tables = tables_for(&spec).unwrap();
         let op = Operating { vx1_v: 0.8, gm_id2: 8.0, gm_id_t: 6.0, tail_a: 10e-6, ..Default::default() };
-        let (lo, hi) = icmr(&tt_params(), corner, &tables, &op).unwrap();
+        let (lo, hi) = icmr(&hand_picked_ota(), corner, &tables, &op).unwrap();
         let id_w = 5e-6 / 3.085;
         let vgs_at = |vsb: f64, vds: f64| tables.get_at(Kind::Pmos, "tt", vsb).unwrap().at_id_w(0.5, id_w, vds).unwrap().vgs_v;
         // high end: V(TAIL) = 3.3 - 2/6 = 2.9667 V, |Vsb| = 1/3 V (4/9 of the way from the 0 V to the 0.75 V table),
@@ -1081,7 +1081,7 @@ mod tests {
         // the body effect moves the low end down by more than 0.5 V against the Vsb = 0 table
         assert!(lo < 1.05 - vgs_at(0.0, 0.25) - 0.5, "{lo}");
         // X1 low: N1 sets the low end instead
-        let (lo2, _) = icmr(&tt_params(), corner, &tables, &Operating { vx1_v: 0.3, ..op }).unwrap();
+        let (lo2, _) = icmr(&hand_picked_ota(), corner, &tables, &Operating { vx1_v: 0.3, ..op }).unwrap();
         assert!(lo2 < lo, "{lo2}");
     }
 
@@ -1090,7 +1090,7 @@ mod tests {
         let spec = spec();
         let corner = &spec.corners[0];
         let tables = tables_for(&spec).unwrap();
-        let p = tt_params();
+        let p = hand_picked_ota();
         // Itail/Cc = 10 uA/1 pF = 10 V/us; I7/(Cout + Cc) = 30 uA/6.5 pF = 4.615 V/us; the sink (gate at 2.1 V) is not the limit
         let op = Operating { tail_a: 10e-6, stage2_a: 30e-6, c_out_f: 5.5e-12, vtail_v: 2.1, ..Default::default() };
         let s = slew(&p, corner, &tables, &op, 1e-12).unwrap();
@@ -1110,8 +1110,8 @@ mod tests {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
         for corner in &spec.corners {
-            let op = operating(&tt_params(), &spec, corner, &tables).unwrap();
-            let g = out_gain_db(&tt_params(), corner, &tables, &op, corner.vdd_v / 2.0).unwrap();
+            let op = operating(&hand_picked_ota(), &spec, corner, &tables).unwrap();
+            let g = out_gain_db(&hand_picked_ota(), corner, &tables, &op, corner.vdd_v / 2.0).unwrap();
             assert!((g - op.gain_db).abs() < 1e-9, "{}: {g} {}", corner.name, op.gain_db);
         }
     }
@@ -1120,7 +1120,7 @@ mod tests {
     fn swing_ends_where_the_gain_crosses_the_threshold() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
-        let p = tt_params();
+        let p = hand_picked_ota();
         let corner = &spec.corners[0];
         let op = operating(&p, &spec, corner, &tables).unwrap();
         let gain = |v: f64| out_gain_db(&p, corner, &tables, &op, v).unwrap();
@@ -1135,10 +1135,10 @@ mod tests {
     }
 
     #[test]
-    fn swing_ends_of_the_committed_devices_lie_inside_the_tables() {
+    fn swing_ends_of_the_hand_picked_ota_lie_inside_the_tables() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
-        let p = tt_params();
+        let p = hand_picked_ota();
         for corner in &spec.corners {
             let op = operating(&p, &spec, corner, &tables).unwrap();
             let gain_db_min = spec.ota.output_gain_db_min;
@@ -1158,7 +1158,7 @@ mod tests {
     fn swing_threshold_just_past_the_middle_gain() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
-        let p = tt_params();
+        let p = hand_picked_ota();
         let corner = &spec.corners[0];
         let op = operating(&p, &spec, corner, &tables).unwrap();
         let mid = corner.vdd_v / 2.0;
@@ -1172,7 +1172,7 @@ mod tests {
     fn swing_refuses_missing_and_garbled_inputs() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
-        let p = tt_params();
+        let p = hand_picked_ota();
         let corner = &spec.corners[0];
         let op = operating(&p, &spec, corner, &tables).unwrap();
         assert!(swing(&p, corner, &tables, &op, f64::NAN).is_err());
