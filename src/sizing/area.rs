@@ -3,7 +3,8 @@
 //! own outline (layout::ota::draw), so the footprint model is the drawing itself.
 
 use crate::blocks::ota::{Mos, OtaParams};
-use crate::sizing::ota::{on_grid, Choice, CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, FINGER_W_SIZING_MIN_UM};
+use crate::sizing::choice::Choice;
+use crate::sizing::grid::{on_grid, CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, FINGER_W_SIZING_MIN_UM};
 use indicatif::{ProgressBar, ProgressStyle};
 
 /// Steps of the plate's height (um) tried for each design; the width keeps the plate's area.

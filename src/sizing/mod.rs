@@ -1,5 +1,7 @@
 //! Design equations, predicted figures and the area search.
 
 pub mod area;
+pub mod choice;
+pub mod grid;
 pub mod ota;
 pub mod rampgen;

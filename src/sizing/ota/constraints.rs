@@ -1,0 +1,236 @@
+use super::equations::CornerPrediction;
+use crate::spec::{Corner, Spec};
+
+/// One constraint of the specification on a predicted figure; margin >= 0 when met, in the figure's unit.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Constraint {
+    pub name: &'static str,
+    pub value: f64,
+    pub limit: f64,
+    pub margin: f64,
+}
+
+/// The specification's constraints on the predicted figures of one corner (`corner` is the one of `pred`).
+pub fn constraints(pred: &CornerPrediction, spec: &Spec, corner: &Corner) -> Vec<Constraint> {
+    debug_assert_eq!(pred.corner, corner.name);
+    let ota = &spec.ota;
+    let at_least = |name, value: f64, limit: f64| Constraint { name, value, limit, margin: value - limit };
+    let at_most = |name, value: f64, limit: f64| Constraint { name, value, limit, margin: limit - value };
+    vec![
+        at_least("gain", pred.gain_db, ota.gain_db_min + ota.gain_margin_db),
+        at_least("pm", pred.pm_deg, ota.pm_deg_min),
+        at_most("icmr_min", pred.icmr_min_v, ota.input_cm_min_v),
+        at_least("icmr_max", pred.icmr_max_v, ota.input_cm_max_v),
+        at_most("out_min", pred.out_min_v, ota.output_min_v),
+        at_least("out_max", pred.out_max_v, corner.vdd_v - ota.output_headroom_v),
+        at_least("slew", pred.slew_v_per_us, ota.slew_v_per_us_min),
+    ]
+}
+
+/// A constraint's margin relative to its limit's magnitude (a zero limit counts as 1 of its unit).
+pub(super) fn relative(c: &Constraint) -> f64 {
+    c.margin / if c.limit.abs() > 0.0 { c.limit.abs() } else { 1.0 }
+}
+
+/// The margin that sizing keeps on a constraint beyond the specification's limit (gain's is in its limit).
+pub(super) fn sizing_margin(c: &Constraint, spec: &Spec) -> f64 {
+    match c.name {
+        "icmr_min" | "icmr_max" | "out_min" | "out_max" => spec.ota.range_margin_v,
+        _ => 0.0,
+    }
+}
+
+/// The binding constraint: of constraints() at every corner, the one with the least margin relative
+/// to its limit's magnitude: (constraint, corner, margin as text). A margin that is not a number, a
+/// corner the specification does not hold or no corner at all is returned in its place, never skipped.
+pub fn binding(corners: &[CornerPrediction], spec: &Spec) -> (String, String, String) {
+    fn describe(name: &'static str) -> (&'static str, &'static str) {
+        match name {
+            "gain" => ("gain >= gain_db_min + gain_margin_db", "dB"),
+            "pm" => ("pm >= pm_deg_min", "deg"),
+            "icmr_min" => ("icmr_min <= input_cm_min_v", "V"),
+            "icmr_max" => ("icmr_max >= input_cm_max_v", "V"),
+            "out_min" => ("out_min <= output_min_v", "V"),
+            "out_max" => ("out_max >= vdd - output_headroom_v", "V"),
+            "slew" => ("slew >= slew_v_per_us_min", "V/us"),
+            _ => (name, ""),
+        }
+    }
+    let mut least: Option<(f64, String, String, String)> = None;
+    for c in corners {
+        let Some(corner) = spec.corners.iter().find(|k| k.name == c.corner) else {
+            return (format!("none: corner {} is not in the specification", c.corner), c.corner.clone(), "unknown".into());
+        };
+        for k in constraints(c, spec, corner) {
+            let relative = k.margin / k.limit.abs().max(1e-12);
+            let (name, unit) = describe(k.name);
+            let (relative, text) = if relative.is_nan() {
+                (f64::NEG_INFINITY, format!("not a number ({} = {})", k.name, k.value))
+            } else {
+                let digits = if unit == "V" { 3 } else { 2 };
+                (relative, format!("{:.digits$} {unit} ({:.1}%)", k.margin, 100.0 * relative))
+            };
+            if least.as_ref().is_none_or(|l| relative < l.0) {
+                least = Some((relative, name.to_string(), c.corner.clone(), text));
+            }
+        }
+    }
+    least.map(|(_, n, c, m)| (n, c, m)).unwrap_or_else(|| ("none: no predicted corner".into(), String::new(), String::new()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spec() -> Spec {
+        Spec::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap()
+    }
+
+    /// A prediction with every figure 0.01 (in its unit) inside its limit at `corner`, or outside when `past`.
+    fn edge_prediction(spec: &Spec, corner: &Corner, past: bool) -> CornerPrediction {
+        let d = if past { -0.01 } else { 0.01 };
+        let ota = &spec.ota;
+        CornerPrediction {
+            corner: corner.name.clone(),
+            gain_db: ota.gain_db_min + ota.gain_margin_db + d,
+            pm_deg: ota.pm_deg_min + d,
+            icmr_min_v: ota.input_cm_min_v - d,
+            icmr_max_v: ota.input_cm_max_v + d,
+            out_min_v: ota.output_min_v - d,
+            out_max_v: corner.vdd_v - ota.output_headroom_v + d,
+            slew_v_per_us: ota.slew_v_per_us_min + d,
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn constraints_just_inside_and_just_past_each_limit() {
+        let spec = spec();
+        // the 2.97 V corner: out_max's limit is 2.97 V - output_headroom_v
+        let corner = spec.corners.iter().find(|c| c.name == "ss_wcs_lo").unwrap();
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        let o = &spec.ota;
+        let limits = [o.gain_db_min + o.gain_margin_db, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, 2.97 - o.output_headroom_v, o.slew_v_per_us_min];
+        for past in [false, true] {
+            let list = constraints(&edge_prediction(&spec, corner, past), &spec, corner);
+            assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), names);
+            for (c, limit) in list.iter().zip(limits) {
+                assert!((c.limit - limit).abs() < 1e-12, "{c:?}");
+                let expected = if past { -0.01 } else { 0.01 };
+                assert!((c.margin - expected).abs() < 1e-9, "{c:?} past={past}");
+            }
+        }
+    }
+
+    #[test]
+    fn margin_sign_is_positive_when_good() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        let good = CornerPrediction {
+            corner: corner.name.clone(),
+            gain_db: 80.0,
+            pm_deg: 50.0,
+            icmr_min_v: 0.0,
+            icmr_max_v: 2.0,
+            out_min_v: 0.1,
+            out_max_v: 3.2,
+            slew_v_per_us: 10.0,
+            ..Default::default()
+        };
+        let margins: Vec<f64> = constraints(&good, &spec, corner).iter().map(|c| c.margin).collect();
+        // each margin is value - limit for a lower limit and limit - value for an upper one
+        let o = &spec.ota;
+        let expected = [
+            80.0 - (o.gain_db_min + o.gain_margin_db),
+            50.0 - o.pm_deg_min,
+            o.input_cm_min_v - 0.0,
+            2.0 - o.input_cm_max_v,
+            o.output_min_v - 0.1,
+            3.2 - (corner.vdd_v - o.output_headroom_v),
+            10.0 - o.slew_v_per_us_min,
+        ];
+        for (m, e) in margins.iter().zip(expected) {
+            assert!((m - e).abs() < 1e-9, "{margins:?}");
+        }
+        // each figure moved to the bad side turns its margin negative
+        let bad = CornerPrediction { gain_db: 60.0, pm_deg: 20.0, icmr_min_v: 0.5, icmr_max_v: 1.0, out_min_v: 0.4, out_max_v: 3.0, slew_v_per_us: 1.0, ..good };
+        assert!(constraints(&bad, &spec, corner).iter().all(|c| c.margin < 0.0));
+    }
+
+    /// Limits of constraints() in their order, and a prediction whose margin over each is
+    /// `relative` x |limit| (negative: past the limit).
+    fn at_relative(spec: &Spec, corner: &Corner, relative: [f64; 7]) -> CornerPrediction {
+        let o = &spec.ota;
+        let l = [o.gain_db_min + o.gain_margin_db, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, corner.vdd_v - o.output_headroom_v, o.slew_v_per_us_min];
+        let up = |k: usize| l[k] + relative[k] * l[k].abs();
+        let down = |k: usize| l[k] - relative[k] * l[k].abs();
+        CornerPrediction {
+            corner: corner.name.clone(),
+            gain_db: up(0),
+            pm_deg: up(1),
+            icmr_min_v: down(2),
+            icmr_max_v: up(3),
+            out_min_v: down(4),
+            out_max_v: up(5),
+            slew_v_per_us: up(6),
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn binding_is_each_constraint_when_it_is_the_least() {
+        let spec = spec();
+        let corner = &spec.corners[1];
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        for (k, name) in names.iter().enumerate() {
+            for (relative, percent) in [(0.1, "(10.0%)"), (-0.001, "(-0.1%)")] {
+                let mut r = [0.5; 7];
+                r[k] = relative;
+                let (binds, at, margin) = binding(&[at_relative(&spec, corner, r)], &spec);
+                assert!(binds.starts_with(&format!("{name} ")), "{k}: {binds}");
+                assert_eq!(at, corner.name);
+                assert!(margin.ends_with(percent), "{name}: {margin}");
+            }
+        }
+    }
+
+    #[test]
+    fn binding_takes_the_least_relative_margin_in_both_orders() {
+        let spec = spec();
+        let (a, b) = (&spec.corners[0], &spec.corners[1]);
+        // gain 2% over its limit at a, out_min 3% under its limit at b: gain binds, though its margin in dB is the larger number
+        let mut ra = [0.5; 7];
+        ra[0] = 0.02;
+        let mut rb = [0.5; 7];
+        rb[4] = 0.03;
+        let (pa, pb) = (at_relative(&spec, a, ra), at_relative(&spec, b, rb));
+        for list in [[pa.clone(), pb.clone()], [pb.clone(), pa.clone()]] {
+            let (name, corner, margin) = binding(&list, &spec);
+            assert_eq!((name.as_str(), corner.as_str()), ("gain >= gain_db_min + gain_margin_db", a.name.as_str()), "{margin}");
+            assert_eq!(margin, "1.44 dB (2.0%)");
+        }
+        // out_min 1% at b: now out_min binds, in either order
+        rb[4] = 0.01;
+        let pb = at_relative(&spec, b, rb);
+        for list in [[pa.clone(), pb.clone()], [pb.clone(), pa.clone()]] {
+            let (name, corner, margin) = binding(&list, &spec);
+            assert_eq!((name.as_str(), corner.as_str(), margin.as_str()), ("out_min <= output_min_v", b.name.as_str(), "0.003 V (1.0%)"));
+        }
+    }
+
+    #[test]
+    fn binding_names_what_it_cannot_judge() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        assert_eq!(binding(&[], &spec).0, "none: no predicted corner");
+        let mut stray = at_relative(&spec, corner, [0.5; 7]);
+        stray.corner = "nokit".into();
+        let (name, at, margin) = binding(&[at_relative(&spec, corner, [0.5; 7]), stray], &spec);
+        assert!(name.contains("nokit is not in the specification") && at == "nokit" && margin == "unknown", "{name}");
+        // a figure that is not a number binds, ahead of one past its limit
+        let mut garbled = at_relative(&spec, corner, [-0.2; 7]);
+        garbled.slew_v_per_us = f64::NAN;
+        let (name, _, margin) = binding(&[garbled], &spec);
+        assert!(name.starts_with("slew ") && margin.starts_with("not a number"), "{name} {margin}");
+    }
+}

@@ -1,0 +1,345 @@
+use super::constraints::{binding, constraints, relative, sizing_margin, Constraint};
+use super::equations::{
+    area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, stage_gain_term_ppm, tables_for, ugf_pm, CornerPrediction, Operating, DELTA_FS, SINK_L_MIN_UM,
+};
+use crate::blocks::ota::{Mos, OtaParams};
+use crate::device::{Mos as Kind, Table, Tables};
+use crate::sizing::choice::Choice;
+use crate::sizing::grid::{CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, GRID_UM};
+use crate::spec::{Spec, SpecError};
+use std::fmt::Write as _;
+
+/// The sets the search picks from: lengths per the plan's gain split, inversion levels (gm/ID, 1/V).
+/// The first stage stays short and the gain sits in the output sink (plan Section 3, item 6); a
+/// longer sink or mirror is taken only when the shorter one misses the gain.
+pub const L_INPUT_UM: [f64; 1] = [0.5];
+pub const L_LOAD_UM: [f64; 1] = [0.5];
+pub const L_SINK_UM: [f64; 2] = [2.0, 4.0];
+pub const L_MIRROR_UM: [f64; 2] = [1.0, 2.0];
+pub const GM_ID_INPUT: [f64; 4] = [8.0, 10.0, 12.0, 14.0];
+pub const GM_ID_LOAD: [f64; 3] = [6.0, 8.0, 10.0];
+pub const GM_ID_SINK: [f64; 4] = [6.0, 8.0, 10.0, 12.0];
+pub const GM_ID_MIRROR: [f64; 4] = [6.0, 8.0, 10.0, 12.0];
+
+/// The sized OTA and its predicted figures at every corner of the specification.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OtaDesign {
+    pub params: OtaParams,
+    pub choice: Choice,
+    /// Gate area of every device plus the Cc plate (not the drawn cell).
+    pub area_um2: f64,
+    pub corners: Vec<CornerPrediction>,
+    /// The area search that chose the floorplan (sizing::area).
+    pub search: crate::sizing::area::Search,
+}
+
+/// The smallest square plate on the grid whose worst corner meets `pm_min`, if any up to 75 um.
+pub fn smallest_cc(ops: &[(Operating, String)], pm_min: f64) -> Option<f64> {
+    let worst_pm = |side: f64| {
+        ops.iter()
+            .map(|(op, cap)| ugf_pm(op, cmim_f(side, side, cap).unwrap()).1)
+            .fold(f64::INFINITY, f64::min)
+    };
+    let (mut lo, mut hi) = ((CC_SIDE_MIN_UM / GRID_UM).round() as i64, (CC_SIDE_MAX_UM / GRID_UM).round() as i64);
+    if worst_pm(hi as f64 * GRID_UM) < pm_min {
+        return None;
+    }
+    if worst_pm(lo as f64 * GRID_UM) >= pm_min {
+        return Some(lo as f64 * GRID_UM);
+    }
+    // PM rises with Cc: UGF/p2 falls and UGF/z = gm2/gm6 stays
+    while hi - lo > 1 {
+        let mid = (lo + hi) / 2;
+        if worst_pm(mid as f64 * GRID_UM) >= pm_min {
+            hi = mid;
+        } else {
+            lo = mid;
+        }
+    }
+    Some(hi as f64 * GRID_UM)
+}
+
+fn choices() -> Vec<Choice> {
+    let mut all = Vec::new();
+    for &l_input_um in &L_INPUT_UM {
+        for &l_load_um in &L_LOAD_UM {
+            for &l_sink_um in &L_SINK_UM {
+                for &l_mirror_um in &L_MIRROR_UM {
+                    for &gm_id_input in &GM_ID_INPUT {
+                        for &gm_id_load in &GM_ID_LOAD {
+                            for &gm_id_sink in &GM_ID_SINK {
+                                for &gm_id_mirror in &GM_ID_MIRROR {
+                                    all.push(Choice { l_input_um, gm_id_input, l_load_um, gm_id_load, l_sink_um, gm_id_sink, l_mirror_um, gm_id_mirror });
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    all
+}
+
+/// What the search made of one choice of the search set.
+enum Judged {
+    /// Not sized or not predicted (a device out of the tables or out of saturation).
+    Failed(String),
+    /// Worst-corner gain (dB, corner) below gain_db_min + gain_margin_db.
+    Gain(f64, String),
+    /// Gain met; no plate up to 75 um reaches pm_deg_min (the worst PM with the largest plate).
+    PhaseMargin(f64, String, f64),
+    /// Gain and PM met; another constraint missed (its worst, relative to its limit, and the corner).
+    Other(f64, String, Constraint, String),
+    /// Every constraint met at every corner, with the smallest square plate.
+    Feasible(f64, String, OtaParams),
+}
+
+/// Sizes one choice, finds its smallest Miller plate and checks every constraint at every corner.
+fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, table_p: &Table, gain_target: f64) -> Judged {
+    let params = match params_for(choice, spec, table_n, table_p) {
+        Ok(p) => p,
+        Err(e) => return Judged::Failed(e),
+    };
+    let mut ops = Vec::new();
+    let mut worst_gain = (f64::INFINITY, String::new());
+    for corner in &spec.corners {
+        match operating(&params, spec, corner, tables) {
+            Ok(op) => {
+                if op.gain_db < worst_gain.0 {
+                    worst_gain = (op.gain_db, corner.name.clone());
+                }
+                ops.push((op, corner.cap.clone()));
+            }
+            Err(e) => return Judged::Failed(format!("corner {}: {e}", corner.name)),
+        }
+    }
+    let (gain, gain_corner) = worst_gain;
+    if gain < gain_target {
+        return Judged::Gain(gain, gain_corner);
+    }
+    let Some(side) = smallest_cc(&ops, spec.ota.pm_deg_min) else {
+        let pm = ops.iter().map(|(op, cap)| ugf_pm(op, cmim_f(CC_SIDE_MAX_UM, CC_SIDE_MAX_UM, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
+        return Judged::PhaseMargin(gain, gain_corner, pm);
+    };
+    let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
+    // every other constraint of the specification at every corner (input and output range, slew)
+    let predicted = match predict(&params, spec, tables) {
+        Ok(p) => p,
+        Err(e) => return Judged::Failed(e),
+    };
+    let worst = spec
+        .corners
+        .iter()
+        .zip(&predicted)
+        .flat_map(|(corner, pred)| constraints(pred, spec, corner).into_iter().map(move |c| (c, corner.name.clone())))
+        .map(|(c, corner)| (Constraint { margin: c.margin - sizing_margin(&c, spec), ..c }, corner))
+        // least margin relative to its limit, so that dB, V and V/us compare
+        .min_by(|a, b| relative(&a.0).total_cmp(&relative(&b.0)));
+    match worst {
+        Some((c, corner)) if c.margin < 0.0 => Judged::Other(gain, gain_corner, c, corner),
+        _ => Judged::Feasible(gain, gain_corner, params),
+    }
+}
+
+/// Sizes the OTA for the specification: the smallest area in the search set whose worst predicted
+/// corner meets gain_db_min + gain_margin_db and pm_deg_min.
+pub fn size(spec: &Spec) -> Result<OtaDesign, SpecError> {
+    size_with_progress(spec, false)
+}
+
+/// As `size`, with a progress bar on the area search when `progress` is set.
+pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, SpecError> {
+    let error = |key: &str, value: f64, reason: String| SpecError { file: spec.path.clone(), key: key.into(), value: format!("{value}"), reason };
+    let ota = &spec.ota;
+    if !(ota.ibias_ua.is_finite() && ota.ibias_ua > 0.0) {
+        return Err(error("ota.ibias_ua", ota.ibias_ua, "must be a positive current".into()));
+    }
+    if !(ota.cin_pf > 0.0 && ota.cf_pf > 0.0 && spec.cload_pf >= 0.0) {
+        return Err(error("ota.cf_pf", ota.cf_pf, "cin_pf and cf_pf must be positive, cload_pf not negative".into()));
+    }
+    let Some(sizing_corner) = spec.corners.iter().find(|c| c.process == "tt").or(spec.corners.first()) else {
+        return Err(SpecError { file: spec.path.clone(), key: "corner".into(), value: "[]".into(), reason: "no corners to size for".into() });
+    };
+    for corner in &spec.corners {
+        if cap_corner_factor(&corner.cap).is_none() {
+            return Err(SpecError { file: spec.path.clone(), key: "corner.cap".into(), value: corner.cap.clone(), reason: format!("corner {}: not one of typ, wcs, bcs", corner.name) });
+        }
+    }
+    let tables = tables_for(spec)?;
+    let table_n = tables.get(Kind::Nmos, &sizing_corner.process).map_err(|e| error("corner", 0.0, e.to_string()))?;
+    let table_p = tables.get(Kind::Pmos, &sizing_corner.process).map_err(|e| error("corner", 0.0, e.to_string()))?;
+    let gain_target = ota.gain_db_min + ota.gain_margin_db;
+
+    let mut feasible: Vec<(f64, OtaParams, Choice)> = Vec::new();
+    let mut best_other: Option<(Constraint, String)> = None;
+    let mut best_gain: Option<(f64, String, Choice)> = None;
+    let mut best_pm_at_max: Option<f64> = None;
+    let mut first_failure: Option<String> = None;
+    // Each choice is judged on its own, in parallel threads; the results are then taken in the
+    // search set's order, so the outcome does not depend on the thread count.
+    let all = choices();
+    let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).min(all.len().max(1));
+    let judge = |choice: &Choice| judge_choice(choice, spec, &tables, table_n, table_p, gain_target);
+    // thread k takes choices k, k + threads, ...: the costly (feasible) choices bunch together in the set
+    let judged: Vec<Judged> = std::thread::scope(|scope| {
+        let all = &all;
+        let handles: Vec<_> = (0..threads).map(|k| scope.spawn(move || all.iter().skip(k).step_by(threads).map(judge).collect::<Vec<_>>())).collect();
+        let mut parts: Vec<std::vec::IntoIter<Judged>> = handles.into_iter().map(|h| h.join().expect("a sizing thread panicked").into_iter()).collect();
+        (0..all.len()).map(|i| parts[i % threads].next().expect("every choice judged")).collect()
+    });
+    for (choice, judged) in all.iter().zip(judged) {
+        match judged {
+            Judged::Failed(e) => {
+                first_failure.get_or_insert(e);
+            }
+            Judged::Gain(gain, corner) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, corner, *choice));
+                }
+            }
+            Judged::PhaseMargin(gain, corner, pm) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, corner, *choice));
+                }
+                best_pm_at_max = Some(best_pm_at_max.map_or(pm, |b: f64| b.max(pm)));
+            }
+            Judged::Other(gain, gain_corner, c, corner) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, gain_corner, *choice));
+                }
+                if best_other.as_ref().is_none_or(|b: &(Constraint, String)| relative(&c) > relative(&b.0)) {
+                    best_other = Some((c, corner));
+                }
+            }
+            Judged::Feasible(gain, corner, params) => {
+                if best_gain.as_ref().is_none_or(|b| gain > b.0) {
+                    best_gain = Some((gain, corner, *choice));
+                }
+                feasible.push((area_um2(&params), params, *choice));
+            }
+        }
+    }
+    if feasible.is_empty() {
+        if let Some((c, corner)) = best_other {
+            let key = match c.name {
+                "icmr_min" => "ota.input_cm_min_v",
+                "icmr_max" => "ota.input_cm_max_v",
+                "out_min" => "ota.output_min_v",
+                "out_max" => "ota.output_headroom_v",
+                "slew" => "ota.slew_v_per_us_min",
+                "pm" => "ota.pm_deg_min",
+                _ => "ota.gain_db_min",
+            };
+            let value = match c.name {
+                "out_max" => ota.output_headroom_v,
+                _ => c.limit,
+            };
+            return Err(error(
+                key,
+                value,
+                format!("binding constraint: {}. The designs that meet gain and phase margin miss it; the best reaches {:.3} against {:.3} at {corner}", c.name, c.value, c.limit),
+            ));
+        }
+    }
+
+    let Some(search) = crate::sizing::area::minimise(&feasible, progress) else {
+        return Err(match (best_gain, best_pm_at_max) {
+            (None, _) => error(
+                "ota.ibias_ua",
+                ota.ibias_ua,
+                format!("no OTA of the search set has every device in the tables and in saturation at every corner; first: {}", first_failure.unwrap_or_default()),
+            ),
+            (Some((gain, corner, choice)), None) => error(
+                "ota.gain_db_min",
+                ota.gain_db_min,
+                format!(
+                    "binding constraint: open-loop gain. No OTA of the search set reaches gain_db_min + gain_margin_db = {gain_target:.1} dB at its worst corner; \
+                     the best reachable is {gain:.1} dB (worst corner {corner}; input L {} um, load L {} um, sink L {} um)",
+                    choice.l_input_um, choice.l_load_um, choice.l_sink_um
+                ),
+            ),
+            (Some((gain, _, _)), Some(pm)) => error(
+                "ota.pm_deg_min",
+                ota.pm_deg_min,
+                format!("binding constraint: phase margin. The OTAs that reach {gain_target:.1} dB (best {gain:.1} dB) reach at most {pm:.1} deg at their worst corner with the largest Cc plate ({CC_SIDE_MAX_UM} um)"),
+            ),
+        });
+    };
+    let (params, choice) = (search.best.params.clone(), search.best.choice);
+    let corners = predict(&params, spec, &tables).map_err(|e| error("ota.ibias_ua", ota.ibias_ua, e))?;
+    Ok(OtaDesign { area_um2: area_um2(&params), params, choice, corners, search })
+}
+
+impl OtaDesign {
+    /// The sizing report: sizes, then the predicted figures at every corner (review R5, R7).
+    pub fn report(&self, spec: &Spec) -> String {
+        let p = &self.params;
+        let g = spec.ota.cin_pf / spec.ota.cf_pf;
+        let mut r = String::new();
+        let mos = |m: &Mos| format!("w {} um ({} x {}) l {} um", crate::circuit::um(m.w_um), m.ng, crate::circuit::um(m.finger_w_um()), crate::circuit::um(m.l_um));
+        writeln!(r, "ota: sized by design equations on the gm/ID tables (azuslope characterise); gate + plate area {:.0} um2", self.area_um2).unwrap();
+        for (name, m) in [("MB bias", &p.bias), ("MT tail", &p.tail), ("M1/M2 input", &p.input), ("M3/M4 load", &p.load), ("M6 sink", &p.sink), ("M7 driver", &p.driver)] {
+            writeln!(r, "ota:   {name:<12} {}", mos(m)).unwrap();
+        }
+        writeln!(r, "ota:   CC           cap_cmim {} x {} um", crate::circuit::um(p.cc_w_um), crate::circuit::um(p.cc_l_um)).unwrap();
+        let s = &self.search;
+        let plan = |c: &crate::sizing::area::Candidate| {
+            format!(
+                "{:.0} um2 ({:.2} x {:.2} um; sink {} x {} um, plate {} x {} um; gm/ID input {}, load {}, sink {}, mirrors {}; sink L {} um, mirror L {} um)",
+                c.drawn_um2, c.width_um, c.height_um, c.params.sink.ng, crate::circuit::um(c.params.sink.finger_w_um()),
+                crate::circuit::um(c.params.cc_w_um), crate::circuit::um(c.params.cc_l_um),
+                c.choice.gm_id_input, c.choice.gm_id_load, c.choice.gm_id_sink, c.choice.gm_id_mirror, c.choice.l_sink_um, c.choice.l_mirror_um
+            )
+        };
+        writeln!(r, "ota: area search over {} feasible designs, {} floorplans drawn ({} could not be drawn)", s.designs, s.drawn, s.not_drawable).unwrap();
+        writeln!(r, "ota:   first cut (least gate + plate area, square plate): {}", plan(&s.first_cut)).unwrap();
+        writeln!(r, "ota:   minimum drawn area:                                {}", plan(&s.best)).unwrap();
+        match &s.runner_up {
+            Some(c) => writeln!(r, "ota:   runner-up (another design):                        {}", plan(c)).unwrap(),
+            None => writeln!(r, "ota:   runner-up: none (one feasible design)").unwrap(),
+        }
+        let (name, corner, margin) = binding(&self.corners, spec);
+        writeln!(r, "ota:   binding constraint: {name} at {corner}, margin {margin}").unwrap();
+        writeln!(r, "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS)").unwrap();
+        writeln!(r, "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20}", "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm").unwrap();
+        for c in &self.corners {
+            writeln!(
+                r,
+                "ota:   {:<10} {:>8.1} {:>8.2} {:>7.1} {:>14.1} {:>16.2} {:>20.2}",
+                c.corner,
+                c.gain_db,
+                c.ugf_hz / 1e6,
+                c.pm_deg,
+                c.sink_min_gain_db,
+                finite_gain_spec_ppm(c.gain_db, DELTA_FS),
+                stage_gain_term_ppm(c.gain_db, g, DELTA_FS)
+            )
+            .unwrap();
+        }
+        r
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// An operating point with Cx = 0, where p2 = gm6/(2 pi Cout).
+    fn op(gm2: f64, gm6: f64, c_out: f64) -> Operating {
+        Operating { gain_db: 80.0, gm2_s: gm2, gm6_s: gm6, c_out_f: c_out, ..Default::default() }
+    }
+
+    #[test]
+    fn smallest_plate_meets_the_margin_and_one_step_less_does_not() {
+        let ops = vec![(op(50e-6, 300e-6, 5.5e-12), "wcs".to_string()), (op(60e-6, 280e-6, 5.5e-12), "bcs".to_string())];
+        let side = smallest_cc(&ops, 50.0).unwrap();
+        let pm = |s: f64| ops.iter().map(|(o, cap)| ugf_pm(o, cmim_f(s, s, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
+        assert!(pm(side) >= 50.0 && pm(side - GRID_UM) < 50.0, "{side}");
+        // the same corners in the other order give the same plate
+        let reversed: Vec<_> = ops.iter().rev().cloned().collect();
+        assert_eq!(smallest_cc(&reversed, 50.0), Some(side));
+        // a margin no plate reaches
+        assert_eq!(smallest_cc(&ops, 89.0), None);
+    }
+}
