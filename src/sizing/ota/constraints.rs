@@ -1,4 +1,4 @@
-use super::equations::CornerPrediction;
+use super::equations::{CornerPrediction, Operating};
 use crate::spec::{Corner, Spec};
 
 /// One constraint of the specification on a predicted figure; margin >= 0 when met, in the figure's unit.
@@ -40,22 +40,101 @@ pub(super) fn sizing_margin(c: &Constraint, spec: &Spec) -> f64 {
     }
 }
 
+/// A constraint as its limit reads, and the unit of its figure.
+pub(super) fn describe(name: &'static str) -> (&'static str, &'static str) {
+    match name {
+        "gain" => ("gain >= gain_db_min + gain_margin_db", "dB"),
+        "pm" => ("pm >= pm_deg_min", "deg"),
+        "icmr_min" => ("icmr_min <= input_cm_min_v", "V"),
+        "icmr_max" => ("icmr_max >= input_cm_max_v", "V"),
+        "out_min" => ("out_min <= output_min_v", "V"),
+        "out_max" => ("out_max >= vdd - output_headroom_v", "V"),
+        "slew" => ("slew >= slew_v_per_us_min", "V/us"),
+        _ => (name, ""),
+    }
+}
+
+/// The specification's key that sets a constraint's limit, and its value there.
+pub(super) fn spec_key(name: &str, spec: &Spec) -> (&'static str, f64) {
+    let ota = &spec.ota;
+    match name {
+        "pm" => ("ota.pm_deg_min", ota.pm_deg_min),
+        "icmr_min" => ("ota.input_cm_min_v", ota.input_cm_min_v),
+        "icmr_max" => ("ota.input_cm_max_v", ota.input_cm_max_v),
+        "out_min" => ("ota.output_min_v", ota.output_min_v),
+        "out_max" => ("ota.output_headroom_v", ota.output_headroom_v),
+        "slew" => ("ota.slew_v_per_us_min", ota.slew_v_per_us_min),
+        _ => ("ota.gain_db_min", ota.gain_db_min),
+    }
+}
+
+fn all_finite(corner: &str, figures: &[(&str, f64)]) -> Result<(), String> {
+    match figures.iter().find(|(_, value)| !value.is_finite()) {
+        Some((name, value)) => Err(format!("corner {corner}: predicted {name} is {value}")),
+        None => Ok(()),
+    }
+}
+
+/// The operating point's gains at `corner`, each a finite number, or an error naming the corner.
+pub(super) fn finite_gains(op: &Operating, corner: &str) -> Result<(), String> {
+    all_finite(corner, &[("gain_db", op.gain_db), ("stage1_db", op.stage1_db), ("stage2_db", op.stage2_db)])
+}
+
+/// Every predicted figure of one corner a finite number, or an error naming the corner and the figure.
+pub fn finite_figures(pred: &CornerPrediction) -> Result<(), String> {
+    finite_gains(&pred.operating, &pred.corner)?;
+    all_finite(
+        &pred.corner,
+        &[
+            ("gain_db", pred.gain_db),
+            ("ugf_hz", pred.ugf_hz),
+            ("pm_deg", pred.pm_deg),
+            ("sink_min_gain_db", pred.sink_min_gain_db),
+            ("icmr_min_v", pred.icmr_min_v),
+            ("icmr_max_v", pred.icmr_max_v),
+            ("out_min_v", pred.out_min_v),
+            ("out_max_v", pred.out_max_v),
+            ("slew_rise_v_per_us", pred.slew_rise_v_per_us),
+            ("slew_fall_v_per_us", pred.slew_fall_v_per_us),
+            ("slew_v_per_us", pred.slew_v_per_us),
+        ],
+    )
+}
+
+/// Of constraints() at every corner of the specification, each less its sizing margin, the one with
+/// the least margin relative to its limit (the first of equal ones): (constraint, corner). A corner
+/// with no prediction or with two, a prediction of a corner the specification does not hold and a
+/// figure or margin that is not a finite number are errors naming the corner.
+pub fn least_margin(corners: &[CornerPrediction], spec: &Spec) -> Result<(Constraint, String), String> {
+    if let Some(stray) = corners.iter().find(|c| !spec.corners.iter().any(|k| k.name == c.corner)) {
+        return Err(format!("corner {}: not in the specification", stray.corner));
+    }
+    let mut least: Option<(Constraint, String)> = None;
+    for corner in &spec.corners {
+        let pred = match corners.iter().filter(|c| c.corner == corner.name).collect::<Vec<_>>()[..] {
+            [one] => one,
+            [] => return Err(format!("corner {}: no prediction", corner.name)),
+            ref more => return Err(format!("corner {}: {} predictions", corner.name, more.len())),
+        };
+        finite_figures(pred)?;
+        for c in constraints(pred, spec, corner) {
+            let c = Constraint { margin: c.margin - sizing_margin(&c, spec), ..c };
+            if !c.margin.is_finite() {
+                return Err(format!("corner {}: {} margin is {} (limit {})", corner.name, c.name, c.margin, c.limit));
+            }
+            // relative to the limit, so that dB, V and V/us compare
+            if least.as_ref().is_none_or(|l| relative(&c).total_cmp(&relative(&l.0)).is_lt()) {
+                least = Some((c, corner.name.clone()));
+            }
+        }
+    }
+    least.ok_or_else(|| "no corner to judge".to_string())
+}
+
 /// The binding constraint: of constraints() at every corner, the one with the least margin relative
 /// to its limit's magnitude: (constraint, corner, margin as text). A margin that is not a number, a
 /// corner the specification does not hold or no corner at all is returned in its place, never skipped.
 pub fn binding(corners: &[CornerPrediction], spec: &Spec) -> (String, String, String) {
-    fn describe(name: &'static str) -> (&'static str, &'static str) {
-        match name {
-            "gain" => ("gain >= gain_db_min + gain_margin_db", "dB"),
-            "pm" => ("pm >= pm_deg_min", "deg"),
-            "icmr_min" => ("icmr_min <= input_cm_min_v", "V"),
-            "icmr_max" => ("icmr_max >= input_cm_max_v", "V"),
-            "out_min" => ("out_min <= output_min_v", "V"),
-            "out_max" => ("out_max >= vdd - output_headroom_v", "V"),
-            "slew" => ("slew >= slew_v_per_us_min", "V/us"),
-            _ => (name, ""),
-        }
-    }
     let mut least: Option<(f64, String, String, String)> = None;
     for c in corners {
         let Some(corner) = spec.corners.iter().find(|k| k.name == c.corner) else {
@@ -232,5 +311,90 @@ mod tests {
         garbled.slew_v_per_us = f64::NAN;
         let (name, _, margin) = binding(&[garbled], &spec);
         assert!(name.starts_with("slew ") && margin.starts_with("not a number"), "{name} {margin}");
+    }
+
+    fn every_corner(spec: &Spec, relative: [f64; 7]) -> Vec<CornerPrediction> {
+        spec.corners.iter().map(|c| at_relative(spec, c, relative)).collect()
+    }
+
+    #[test]
+    fn least_margin_just_inside_and_just_past_each_limit() {
+        let spec = spec();
+        let last = spec.corners.last().unwrap();
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        for (k, name) in names.iter().enumerate() {
+            let limit = constraints(&at_relative(&spec, last, [0.5; 7]), &spec, last)[k].limit;
+            // the search keeps range_margin_v beyond the limit on the range ends
+            let kept = if (2..=5).contains(&k) { spec.ota.range_margin_v } else { 0.0 };
+            for expected in [0.001, -0.001] {
+                let mut r = [0.5; 7];
+                r[k] = (kept + expected) / limit.abs();
+                let mut list = every_corner(&spec, [0.5; 7]);
+                *list.last_mut().unwrap() = at_relative(&spec, last, r);
+                let (c, corner) = least_margin(&list, &spec).unwrap();
+                assert_eq!((c.name, corner.as_str()), (*name, last.name.as_str()));
+                assert!((c.margin - expected).abs() < 1e-9, "{name}: {c:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn least_margin_takes_the_least_relative_margin_in_both_orders() {
+        let spec = spec();
+        let (first, last) = (0, spec.corners.len() - 1);
+        // slew 1% over its limit at one corner and 2% at the other, either way round and in either list order
+        for (small, large) in [(first, last), (last, first)] {
+            let mut list = every_corner(&spec, [0.5; 7]);
+            let mut r = [0.5; 7];
+            r[6] = 0.01;
+            list[small] = at_relative(&spec, &spec.corners[small], r);
+            r[6] = 0.02;
+            list[large] = at_relative(&spec, &spec.corners[large], r);
+            for list in [list.clone(), list.into_iter().rev().collect()] {
+                let (c, corner) = least_margin(&list, &spec).unwrap();
+                assert_eq!((c.name, corner.as_str()), ("slew", spec.corners[small].name.as_str()));
+                assert!((c.margin - 0.01 * spec.ota.slew_v_per_us_min).abs() < 1e-9, "{c:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn least_margin_refuses_a_nan_at_the_first_and_the_last_corner() {
+        let spec = spec();
+        let spoils: [fn(&mut CornerPrediction); 5] = [
+            |p| p.pm_deg = f64::NAN,
+            |p| p.ugf_hz = f64::NAN,
+            |p| p.icmr_min_v = f64::INFINITY,
+            |p| p.slew_fall_v_per_us = f64::NAN,
+            |p| p.operating.stage1_db = f64::NAN,
+        ];
+        for at in [0, spec.corners.len() - 1] {
+            for spoil in spoils {
+                let mut list = every_corner(&spec, [0.5; 7]);
+                spoil(&mut list[at]);
+                let e = least_margin(&list, &spec).unwrap_err();
+                assert!(e.starts_with(&format!("corner {}: predicted", spec.corners[at].name)), "{e}");
+            }
+        }
+    }
+
+    #[test]
+    fn least_margin_refuses_missing_stray_and_doubled_corners() {
+        let spec = spec();
+        let list = every_corner(&spec, [0.5; 7]);
+        assert!(least_margin(&list, &spec).is_ok());
+        let e = least_margin(&list[1..], &spec).unwrap_err();
+        assert!(e.contains(&spec.corners[0].name) && e.contains("no prediction"), "{e}");
+        let mut stray = list.clone();
+        stray.push(CornerPrediction { corner: "nokit".into(), ..list[0].clone() });
+        assert!(least_margin(&stray, &spec).unwrap_err().contains("nokit"));
+        let mut doubled = list.clone();
+        doubled.push(list[2].clone());
+        assert!(least_margin(&doubled, &spec).unwrap_err().contains("2 predictions"));
+        // a limit that is not a number
+        let mut garbled = spec.clone();
+        garbled.ota.pm_deg_min = f64::NAN;
+        assert!(least_margin(&list, &garbled).unwrap_err().contains("pm margin is NaN"));
+        assert!(least_margin(&[], &Spec { corners: Vec::new(), ..spec }).is_err());
     }
 }

@@ -1,4 +1,4 @@
-use super::constraints::{binding, constraints, relative, sizing_margin, Constraint};
+use super::constraints::{binding, finite_gains, least_margin, relative, spec_key, Constraint};
 use super::equations::{
     area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, stage_gain_term_ppm, tables_for, ugf_pm, CornerPrediction, Operating, DELTA_FS, SINK_L_MIN_UM,
 };
@@ -6,7 +6,7 @@ use crate::blocks::ota::{Mos, OtaParams};
 use crate::device::{Mos as Kind, Table, Tables};
 use crate::sizing::choice::Choice;
 use crate::sizing::grid::{CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, GRID_UM};
-use crate::spec::{Spec, SpecError};
+use crate::spec::{Corner, Spec, SpecError};
 use std::fmt::Write as _;
 
 /// The sets the search picks from: lengths per the plan's gain split, inversion levels (gm/ID, 1/V).
@@ -33,30 +33,59 @@ pub struct OtaDesign {
     pub search: crate::sizing::area::Search,
 }
 
-/// The smallest square plate on the grid whose worst corner meets `pm_min`, if any up to 75 um.
-pub fn smallest_cc(ops: &[(Operating, String)], pm_min: f64) -> Option<f64> {
-    let worst_pm = |side: f64| {
-        ops.iter()
-            .map(|(op, cap)| ugf_pm(op, cmim_f(side, side, cap).unwrap()).1)
-            .fold(f64::INFINITY, f64::min)
-    };
-    let (mut lo, mut hi) = ((CC_SIDE_MIN_UM / GRID_UM).round() as i64, (CC_SIDE_MAX_UM / GRID_UM).round() as i64);
-    if worst_pm(hi as f64 * GRID_UM) < pm_min {
-        return None;
+/// The least phase margin over `ops` (each operating point with its corner) with a square plate of
+/// `side_um`. A cap corner the kit does not have or a PM that is not a finite number is an error
+/// naming the corner.
+fn worst_pm(ops: &[(Operating, &Corner)], side_um: f64) -> Result<f64, String> {
+    let mut worst = f64::INFINITY;
+    for (op, corner) in ops {
+        let cc = cmim_f(side_um, side_um, &corner.cap).ok_or_else(|| format!("corner {}: cap corner '{}'", corner.name, corner.cap))?;
+        let pm = ugf_pm(op, cc).1;
+        if !pm.is_finite() {
+            return Err(format!("corner {}: predicted pm_deg is {pm} with a {side_um} um plate", corner.name));
+        }
+        worst = worst.min(pm);
     }
-    if worst_pm(lo as f64 * GRID_UM) >= pm_min {
-        return Some(lo as f64 * GRID_UM);
+    Ok(worst)
+}
+
+/// The least open-loop gain over `ops` and its corner (the first of equal ones). Gains that are not
+/// finite numbers at a corner, or no corner at all, are an error.
+fn worst_gain(ops: &[(Operating, &Corner)]) -> Result<(f64, String), String> {
+    let mut worst: Option<(f64, String)> = None;
+    for (op, corner) in ops {
+        finite_gains(op, &corner.name)?;
+        if worst.as_ref().is_none_or(|w| op.gain_db < w.0) {
+            worst = Some((op.gain_db, corner.name.clone()));
+        }
+    }
+    worst.ok_or_else(|| "no corner to judge the gain at".to_string())
+}
+
+/// The smallest square plate on the grid whose worst corner meets `pm_min`, if any up to 75 um. A
+/// corner where worst_pm fails, or a `pm_min` that is not a finite number, is an error.
+pub fn smallest_cc(ops: &[(Operating, &Corner)], pm_min: f64) -> Result<Option<f64>, String> {
+    if !pm_min.is_finite() {
+        return Err(format!("phase margin limit {pm_min} deg"));
+    }
+    let meets = |step: i64| -> Result<bool, String> { Ok(worst_pm(ops, step as f64 * GRID_UM)? >= pm_min) };
+    let (mut lo, mut hi) = ((CC_SIDE_MIN_UM / GRID_UM).round() as i64, (CC_SIDE_MAX_UM / GRID_UM).round() as i64);
+    if !meets(hi)? {
+        return Ok(None);
+    }
+    if meets(lo)? {
+        return Ok(Some(lo as f64 * GRID_UM));
     }
     // PM rises with Cc: UGF/p2 falls and UGF/z = gm2/gm6 stays
     while hi - lo > 1 {
         let mid = (lo + hi) / 2;
-        if worst_pm(mid as f64 * GRID_UM) >= pm_min {
+        if meets(mid)? {
             hi = mid;
         } else {
             lo = mid;
         }
     }
-    Some(hi as f64 * GRID_UM)
+    Ok(Some(hi as f64 * GRID_UM))
 }
 
 fn choices() -> Vec<Choice> {
@@ -83,7 +112,7 @@ fn choices() -> Vec<Choice> {
 
 /// What the search made of one choice of the search set.
 enum Judged {
-    /// Not sized or not predicted (a device out of the tables or out of saturation).
+    /// Not sized or not predicted (a device out of the tables or out of saturation, a figure that is not a finite number).
     Failed(String),
     /// Worst-corner gain (dB, corner) below gain_db_min + gain_margin_db.
     Gain(f64, String),
@@ -102,25 +131,28 @@ fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, 
         Err(e) => return Judged::Failed(e),
     };
     let mut ops = Vec::new();
-    let mut worst_gain = (f64::INFINITY, String::new());
     for corner in &spec.corners {
         match operating(&params, spec, corner, tables) {
-            Ok(op) => {
-                if op.gain_db < worst_gain.0 {
-                    worst_gain = (op.gain_db, corner.name.clone());
-                }
-                ops.push((op, corner.cap.clone()));
-            }
+            Ok(op) => ops.push((op, corner)),
             Err(e) => return Judged::Failed(format!("corner {}: {e}", corner.name)),
         }
     }
-    let (gain, gain_corner) = worst_gain;
+    let (gain, gain_corner) = match worst_gain(&ops) {
+        Ok(worst) => worst,
+        Err(e) => return Judged::Failed(e),
+    };
     if gain < gain_target {
         return Judged::Gain(gain, gain_corner);
     }
-    let Some(side) = smallest_cc(&ops, spec.ota.pm_deg_min) else {
-        let pm = ops.iter().map(|(op, cap)| ugf_pm(op, cmim_f(CC_SIDE_MAX_UM, CC_SIDE_MAX_UM, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
-        return Judged::PhaseMargin(gain, gain_corner, pm);
+    let side = match smallest_cc(&ops, spec.ota.pm_deg_min) {
+        Ok(Some(side)) => side,
+        Ok(None) => {
+            return match worst_pm(&ops, CC_SIDE_MAX_UM) {
+                Ok(pm) => Judged::PhaseMargin(gain, gain_corner, pm),
+                Err(e) => Judged::Failed(e),
+            };
+        }
+        Err(e) => return Judged::Failed(e),
     };
     let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
     // every other constraint of the specification at every corner (input and output range, slew)
@@ -128,17 +160,10 @@ fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, 
         Ok(p) => p,
         Err(e) => return Judged::Failed(e),
     };
-    let worst = spec
-        .corners
-        .iter()
-        .zip(&predicted)
-        .flat_map(|(corner, pred)| constraints(pred, spec, corner).into_iter().map(move |c| (c, corner.name.clone())))
-        .map(|(c, corner)| (Constraint { margin: c.margin - sizing_margin(&c, spec), ..c }, corner))
-        // least margin relative to its limit, so that dB, V and V/us compare
-        .min_by(|a, b| relative(&a.0).total_cmp(&relative(&b.0)));
-    match worst {
-        Some((c, corner)) if c.margin < 0.0 => Judged::Other(gain, gain_corner, c, corner),
-        _ => Judged::Feasible(gain, gain_corner, params),
+    match least_margin(&predicted, spec) {
+        Ok((c, corner)) if c.margin < 0.0 => Judged::Other(gain, gain_corner, c, corner),
+        Ok(_) => Judged::Feasible(gain, gain_corner, params),
+        Err(e) => Judged::Failed(e),
     }
 }
 
@@ -222,19 +247,7 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
     }
     if feasible.is_empty() {
         if let Some((c, corner)) = best_other {
-            let key = match c.name {
-                "icmr_min" => "ota.input_cm_min_v",
-                "icmr_max" => "ota.input_cm_max_v",
-                "out_min" => "ota.output_min_v",
-                "out_max" => "ota.output_headroom_v",
-                "slew" => "ota.slew_v_per_us_min",
-                "pm" => "ota.pm_deg_min",
-                _ => "ota.gain_db_min",
-            };
-            let value = match c.name {
-                "out_max" => ota.output_headroom_v,
-                _ => c.limit,
-            };
+            let (key, value) = spec_key(c.name, spec);
             return Err(error(
                 key,
                 value,
@@ -330,16 +343,61 @@ mod tests {
         Operating { gain_db: 80.0, gm2_s: gm2, gm6_s: gm6, c_out_f: c_out, ..Default::default() }
     }
 
+    fn corner(name: &str, cap: &str) -> Corner {
+        Corner { name: name.into(), process: "tt".into(), cap: cap.into(), vdd_v: 3.3, temp_c: 27.0 }
+    }
+
     #[test]
     fn smallest_plate_meets_the_margin_and_one_step_less_does_not() {
-        let ops = vec![(op(50e-6, 300e-6, 5.5e-12), "wcs".to_string()), (op(60e-6, 280e-6, 5.5e-12), "bcs".to_string())];
-        let side = smallest_cc(&ops, 50.0).unwrap();
-        let pm = |s: f64| ops.iter().map(|(o, cap)| ugf_pm(o, cmim_f(s, s, cap).unwrap()).1).fold(f64::INFINITY, f64::min);
+        let (slow, fast) = (corner("slow", "wcs"), corner("fast", "bcs"));
+        let ops = vec![(op(50e-6, 300e-6, 5.5e-12), &slow), (op(60e-6, 280e-6, 5.5e-12), &fast)];
+        let side = smallest_cc(&ops, 50.0).unwrap().unwrap();
+        let pm = |s: f64| ops.iter().map(|(o, c)| ugf_pm(o, cmim_f(s, s, &c.cap).unwrap()).1).fold(f64::INFINITY, f64::min);
         assert!(pm(side) >= 50.0 && pm(side - GRID_UM) < 50.0, "{side}");
         // the same corners in the other order give the same plate
         let reversed: Vec<_> = ops.iter().rev().cloned().collect();
-        assert_eq!(smallest_cc(&reversed, 50.0), Some(side));
+        assert_eq!(smallest_cc(&reversed, 50.0), Ok(Some(side)));
         // a margin no plate reaches
-        assert_eq!(smallest_cc(&ops, 89.0), None);
+        assert_eq!(smallest_cc(&ops, 89.0), Ok(None));
+        // a garbled limit and a cap corner the kit does not have
+        assert!(smallest_cc(&ops, f64::NAN).is_err());
+        let nocap = corner("nocap", "nocap");
+        assert!(smallest_cc(&[(op(50e-6, 300e-6, 5.5e-12), &nocap)], 50.0).unwrap_err().starts_with("corner nocap:"));
+    }
+
+    #[test]
+    fn worst_pm_and_worst_gain_take_the_least_corner_in_both_orders() {
+        let (a, b) = (corner("a", "typ"), corner("b", "typ"));
+        // the larger gm2 puts the UGF closer to p2: less phase margin
+        let (low, high) = (op(80e-6, 300e-6, 5.5e-12), op(50e-6, 300e-6, 5.5e-12));
+        let pm = |o: &Operating| ugf_pm(o, cmim_f(20.0, 20.0, "typ").unwrap()).1;
+        assert!(pm(&low) < pm(&high));
+        for ops in [vec![(low, &b), (high, &a)], vec![(high, &a), (low, &b)]] {
+            assert_eq!(worst_pm(&ops, 20.0), Ok(pm(&low)));
+        }
+        let gain = |db: f64| Operating { gain_db: db, ..Default::default() };
+        for ops in [vec![(gain(74.0), &b), (gain(76.0), &a)], vec![(gain(76.0), &a), (gain(74.0), &b)]] {
+            assert_eq!(worst_gain(&ops), Ok((74.0, "b".to_string())));
+        }
+        assert!(worst_gain(&[]).is_err());
+    }
+
+    #[test]
+    fn a_nan_at_the_first_or_the_last_corner_is_no_plate_and_no_gain() {
+        let (good, bad) = (corner("good", "wcs"), corner("bad", "bcs"));
+        let fine = op(50e-6, 300e-6, 5.5e-12);
+        for broken in [op(f64::NAN, 300e-6, 5.5e-12), op(50e-6, 300e-6, f64::NAN)] {
+            for ops in [vec![(broken, &bad), (fine, &good)], vec![(fine, &good), (broken, &bad)]] {
+                let e = smallest_cc(&ops, 50.0).unwrap_err();
+                assert!(e.starts_with("corner bad: predicted pm_deg is NaN"), "{e}");
+                assert!(worst_pm(&ops, CC_SIDE_MAX_UM).unwrap_err().starts_with("corner bad:"));
+            }
+        }
+        for broken in [Operating { gain_db: f64::NAN, ..fine }, Operating { stage2_db: f64::INFINITY, ..fine }] {
+            for ops in [vec![(broken, &bad), (fine, &good)], vec![(fine, &good), (broken, &bad)]] {
+                let e = worst_gain(&ops).unwrap_err();
+                assert!(e.starts_with("corner bad: predicted"), "{e}");
+            }
+        }
     }
 }
