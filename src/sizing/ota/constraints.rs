@@ -1,5 +1,5 @@
 use super::equations::{CornerPrediction, Operating};
-use crate::spec::{Corner, Spec};
+use crate::spec::{Corner, Spec, SpecError};
 
 /// One constraint of the specification on a predicted figure; margin >= 0 when met, in the figure's unit.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -131,6 +131,31 @@ pub fn least_margin(corners: &[CornerPrediction], spec: &Spec) -> Result<(Constr
     least.ok_or_else(|| "no corner to judge".to_string())
 }
 
+/// Judges a sized design as the search judges each choice: every constraint at every corner of the
+/// specification, less its sizing margin. A negative margin is an error on the constraint's key that
+/// names the constraint, the corner, the predicted value and the limit; a figure that is not a
+/// finite number or a corner without a prediction fails too.
+pub fn judge_design(corners: &[CornerPrediction], spec: &Spec) -> Result<(), SpecError> {
+    let error = |key: &str, value: f64, reason: String| SpecError { file: spec.path.clone(), key: key.into(), value: format!("{value}"), reason };
+    let (c, corner) = least_margin(corners, spec).map_err(|e| error("ota.ibias_ua", spec.ota.ibias_ua, format!("the sized design can't be judged: {e}")))?;
+    if c.margin >= 0.0 {
+        return Ok(());
+    }
+    let (name, unit) = describe(c.name);
+    let (key, value) = spec_key(c.name, spec);
+    let kept = sizing_margin(&c, spec);
+    Err(error(
+        key,
+        value,
+        format!(
+            "binding constraint: {name}. The sized design misses it at {corner}: predicted {:.3} {unit} against the limit {:.3} {unit}, a margin of {:.3} {unit} where sizing keeps {kept} {unit}",
+            c.value,
+            c.limit,
+            c.margin + kept
+        ),
+    ))
+}
+
 /// The binding constraint: of constraints() at every corner, the one with the least margin relative
 /// to its limit's magnitude: (constraint, corner, margin as text). A margin that is not a number, a
 /// corner the specification does not hold or no corner at all is returned in its place, never skipped.
@@ -159,6 +184,8 @@ pub fn binding(corners: &[CornerPrediction], spec: &Spec) -> (String, String, St
 
 #[cfg(test)]
 mod tests {
+    use super::super::committed_design;
+    use super::super::equations::{predict, tables_for};
     use super::*;
 
     fn spec() -> Spec {
@@ -396,5 +423,58 @@ mod tests {
         garbled.ota.pm_deg_min = f64::NAN;
         assert!(least_margin(&list, &garbled).unwrap_err().contains("pm margin is NaN"));
         assert!(least_margin(&[], &Spec { corners: Vec::new(), ..spec }).is_err());
+    }
+
+    #[test]
+    fn judge_design_refuses_a_pm_limit_just_past_the_committed_design() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        let corners = predict(&committed_design(&spec), &spec, &tables).unwrap();
+        assert_eq!(judge_design(&corners, &spec), Ok(()));
+        let worst = corners.iter().min_by(|a, b| a.pm_deg.total_cmp(&b.pm_deg)).unwrap();
+        let mut tight = spec.clone();
+        tight.ota.pm_deg_min = worst.pm_deg - 0.001;
+        assert_eq!(judge_design(&corners, &tight), Ok(()));
+        tight.ota.pm_deg_min = worst.pm_deg + 0.001;
+        let e = judge_design(&corners, &tight).unwrap_err();
+        assert_eq!((e.key.as_str(), e.value.as_str()), ("ota.pm_deg_min", format!("{}", tight.ota.pm_deg_min).as_str()));
+        let said = format!("pm >= pm_deg_min. The sized design misses it at {}: predicted {:.3} deg against the limit {:.3} deg", worst.corner, worst.pm_deg, tight.ota.pm_deg_min);
+        assert!(e.reason.contains(&said), "{e}");
+    }
+
+    #[test]
+    fn judge_design_names_the_key_of_each_constraint_just_past_its_limit() {
+        let spec = spec();
+        let last = spec.corners.last().unwrap();
+        let keys = ["ota.gain_db_min", "ota.pm_deg_min", "ota.input_cm_min_v", "ota.input_cm_max_v", "ota.output_min_v", "ota.output_headroom_v", "ota.slew_v_per_us_min"];
+        for (k, key) in keys.iter().enumerate() {
+            let limit = constraints(&at_relative(&spec, last, [0.5; 7]), &spec, last)[k].limit;
+            let kept = if (2..=5).contains(&k) { spec.ota.range_margin_v } else { 0.0 };
+            let mut list = every_corner(&spec, [0.5; 7]);
+            let mut r = [0.5; 7];
+            r[k] = (kept + 0.001) / limit.abs();
+            *list.last_mut().unwrap() = at_relative(&spec, last, r);
+            assert_eq!(judge_design(&list, &spec), Ok(()), "{key}");
+            r[k] = (kept - 0.001) / limit.abs();
+            *list.last_mut().unwrap() = at_relative(&spec, last, r);
+            let e = judge_design(&list, &spec).unwrap_err();
+            assert_eq!(e.key, *key);
+            assert!(e.reason.contains(&format!("misses it at {}:", last.name)) && e.reason.contains(&format!("limit {limit:.3}")), "{e}");
+        }
+    }
+
+    #[test]
+    fn judge_design_refuses_a_nan_and_a_missing_corner() {
+        let spec = spec();
+        let tables = tables_for(&spec).unwrap();
+        let corners = predict(&committed_design(&spec), &spec, &tables).unwrap();
+        for at in [0, corners.len() - 1] {
+            let mut garbled = corners.clone();
+            garbled[at].pm_deg = f64::NAN;
+            let e = judge_design(&garbled, &spec).unwrap_err();
+            assert!(e.reason.contains(&format!("corner {}: predicted pm_deg is NaN", corners[at].corner)), "{e}");
+        }
+        let e = judge_design(&corners[1..], &spec).unwrap_err();
+        assert!(e.reason.contains("no prediction"), "{e}");
     }
 }

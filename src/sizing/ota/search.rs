@@ -1,4 +1,4 @@
-use super::constraints::{binding, finite_gains, least_margin, relative, spec_key, Constraint};
+use super::constraints::{binding, constraints, describe, finite_gains, judge_design, least_margin, relative, spec_key, Constraint};
 use super::equations::{
     area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, stage_gain_term_ppm, tables_for, ugf_pm, CornerPrediction, Operating, DELTA_FS, SINK_L_MIN_UM,
 };
@@ -281,6 +281,8 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
     };
     let (params, choice) = (search.best.params.clone(), search.best.choice);
     let corners = predict(&params, spec, &tables).map_err(|e| error("ota.ibias_ua", ota.ibias_ua, e))?;
+    // the minimiser changed the sink's fingers and the plate's aspect after the search judged the design
+    judge_design(&corners, spec)?;
     Ok(OtaDesign { area_um2: area_um2(&params), params, choice, corners, search })
 }
 
@@ -314,6 +316,23 @@ impl OtaDesign {
         }
         let (name, corner, margin) = binding(&self.corners, spec);
         writeln!(r, "ota:   binding constraint: {name} at {corner}, margin {margin}").unwrap();
+        writeln!(r, "ota: margin over each limit (sizing keeps range_margin_v = {} V more on the input and output range ends)", spec.ota.range_margin_v).unwrap();
+        let mut header = false;
+        for c in &self.corners {
+            let Some(corner) = spec.corners.iter().find(|k| k.name == c.corner) else {
+                writeln!(r, "ota:   {:<10} not in the specification", c.corner).unwrap();
+                continue;
+            };
+            let list = constraints(c, spec, corner);
+            if !header {
+                let names: String = list.iter().map(|k| format!(" {:>13}", format!("{} ({})", k.name, describe(k.name).1))).collect();
+                writeln!(r, "ota:   {:<10}{names}", "corner").unwrap();
+                header = true;
+            }
+            let digits = |name| if describe(name).1 == "V" { 3 } else { 2 };
+            let margins: String = list.iter().map(|k| format!(" {:>13.*}", digits(k.name), k.margin)).collect();
+            writeln!(r, "ota:   {:<10}{margins}", c.corner).unwrap();
+        }
         writeln!(r, "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS)").unwrap();
         writeln!(r, "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20}", "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm").unwrap();
         for c in &self.corners {
@@ -336,7 +355,9 @@ impl OtaDesign {
 
 #[cfg(test)]
 mod tests {
+    use super::super::committed_design;
     use super::*;
+    use crate::sizing::area::{Candidate, Search};
 
     /// An operating point with Cx = 0, where p2 = gm6/(2 pi Cout).
     fn op(gm2: f64, gm6: f64, c_out: f64) -> Operating {
@@ -399,5 +420,35 @@ mod tests {
                 assert!(e.starts_with("corner bad: predicted"), "{e}");
             }
         }
+    }
+
+    #[test]
+    fn report_prints_every_margin_at_every_corner() {
+        let spec = Spec::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap();
+        let tables = tables_for(&spec).unwrap();
+        let params = committed_design(&spec);
+        let corners = predict(&params, &spec, &tables).unwrap();
+        // placeholders for the search's own figures: the margin table reads only the predictions
+        let choice = Choice { l_input_um: 0.5, gm_id_input: 8.0, l_load_um: 0.5, gm_id_load: 6.0, l_sink_um: 2.0, gm_id_sink: 10.0, l_mirror_um: 1.0, gm_id_mirror: 10.0 };
+        let candidate = Candidate { params: params.clone(), choice, drawn_um2: 1155.0, width_um: 62.2, height_um: 18.57 };
+        let search = Search { first_cut: candidate.clone(), best: candidate, runner_up: None, designs: 1, drawn: 1, not_drawable: 0 };
+        let design = OtaDesign { area_um2: area_um2(&params), params, choice, corners, search };
+        let text = design.report(&spec);
+        let table: Vec<&str> = text.lines().skip_while(|l| !l.starts_with("ota: margin over each limit")).skip(2).take(spec.corners.len()).collect();
+        assert_eq!(table.len(), spec.corners.len());
+        for (line, (pred, corner)) in table.iter().zip(design.corners.iter().zip(&spec.corners)) {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            assert_eq!(words[1], corner.name);
+            let printed: Vec<f64> = words[2..].iter().map(|w| w.parse().unwrap()).collect();
+            let margins: Vec<f64> = constraints(pred, &spec, corner).iter().map(|c| c.margin).collect();
+            assert_eq!(printed.len(), margins.len());
+            for (p, m) in printed.iter().zip(&margins) {
+                assert!((p - m).abs() <= 0.005, "{line}: {margins:?}");
+            }
+        }
+        // a prediction of a corner the specification does not hold
+        let mut stray = design.clone();
+        stray.corners[0].corner = "nokit".into();
+        assert!(stray.report(&spec).contains("nokit      not in the specification"));
     }
 }
