@@ -1,46 +1,142 @@
-Design review notes
-===================
+Review table
+============
 
-The plan ("azuslope: architecture") had one design review before any work ("Design review of the
-ramp generator plan", findings R1 to R7); the project's review table ("Review table") names the
-test or run that covers each of those findings. This document holds the cases of later reviews.
+Every finding of every review of the ramp generator, with its severity, the fix or the reason for
+none, and the test or run that covers it. The reviews are "Design review of the ramp generator plan"
+(R1 to R7), its second review of the plan (P1), its review of the built schematic and of the offset
+trim (C1 to C3, T1 to T4), and the review of main at 6eb083d (M1 to M9, in the issue "Repair after
+the review of the OTA and the ramp generator's schematic"). Severity is high where a row of the
+specification would be missed, medium where a check could pass a fault, and low otherwise. Tests
+are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``, whose figures are quoted from the
+run at ead33d6 on the schematic, and "layout open" means that the row's pending entry waits for the
+laid-out block.
 
-Second review of the plan
--------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 34
 
-Cases found by reading the plan and the specification; nothing was simulated in that review.
-
-Case 1: IBIAS has no value or tolerance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-What it says
-   I1, I2 and the offset-string current Is are all mirrors of IBIAS, so the swing S and the tap
-   voltage Vtap move with it. Every bench feeds IBIAS from an ideal source, so no run varies it,
-   and the plan gives IBIAS neither a value nor a tolerance. An untrimmed on-chip reference can
-   plausibly vary by +-10% (the plan puts cap_cmim at +-10% and R C at +-20%). At IBIAS -10% with
-   cap wcs the swing falls below its 2.0 V limit; at IBIAS +10% in fs_bcs_lo the top of VRAMP
-   passes the 2.97 V supply and the ramp clips.
-
-What was run
-   Arithmetic only, from the plan's figures (Section 3); no simulation, since the charge pump is
-   not built. S = 2.18 V x 0.9 = 1.96 V at IBIAS -10%, cap wcs (limit 2.0 V). Top of VRAMP =
-   0.25 V x 1.1 + 0.95 x (2.64 V x 1.1) = 0.275 + 0.95 x 2.90 = 3.03 V at IBIAS +10%, fs_bcs_lo,
-   against 2.97 - 0.2 = 2.77 V. Both figures agree with the case. Rebudgeted by the same
-   arithmetic: I1 = I2 of at least 0.377 uA (0.38 uA keeps 2.02 V at IBIAS -10%), and g at most
-   0.837 to 0.825 for a nominal Vtap of 0.25 to 0.28 V, so g about 0.83.
-
-The OTA's part
-   The buffer's OTA also takes its bias from IBIAS, and it is built. specs/rampgen.toml now
-   states the tolerance (``ibias_tolerance_pct = 10.0``); the ota_ac bench runs its AC analysis
-   again at IBIAS -10% and +10% and prints ``gain_ibias_lo_db`` and ``gain_ibias_hi_db``; two rows
-   of the project's own sign-off configuration (``ota_gain_ibias_lo``, ``ota_gain_ibias_hi``, at
-   least 66 dB) hold them at every corner on the extracted netlist. ``signoff run
-   signoff/rampgen.toml`` on the area-minimised OTA: 73.1 to 73.6 dB at -10% and 72.7 to 73.3 dB at
-   +10%, worst at fs_bcs_lo in both (nominal 72.9 to 73.5 dB); docs/ota.md quotes the run per corner.
-   The OTA holds.
-
-State
-   Charge pump: not built yet. The rule is in the charge pump's description ("Charge pump", section "IBIAS:
-   interface figure"): IBIAS nominal with a tolerance of +-10%; I1, I2, Vtap and g sized at the
-   IBIAS limits; the ramp bench run at both IBIAS limits in the cap corners. The case is on
-   signoff/pending under the rows rampgen:spec:swing and rampgen:spec:ramp_deviation.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and state
+   * - R1
+     - swing sized on C alone: 1.815 V at cap wcs
+     - high
+     - sized on Cn = C + CIN at cap wcs, I1 = I2 = 0.4 uA
+     - ``ramp_predicted_against_ngspice`` (within 5 %); signoff swing/schematic 2.390 V; layout open
+   * - R2
+     - offset sized on (I1 + I2) tedge / C: 0.67 to 0.73 % FS
+     - high
+     - FS = 0.9 g (I1 + I2) tedge / Cn
+     - ``ramp_predicted_against_ngspice`` (offset within 5 %); signoff offset and offset_mc/schematic; layout open
+   * - R3
+     - VRAMP clips when it resets mid-supply; its ranges printed, never held
+     - high
+     - reset at the start of a falling Vd edge; rows vramp_headroom, vramp_floor, ota_input_cm (M3)
+     - signoff range rows/schematic; ``the_committed_design_keeps_every_margin``; layout open
+   * - R4
+     - the opened-cap_cmim fault aimed at swing, which it cannot fail
+     - medium
+     - aim at ramp_deviation (both views) and at lvs (layout alone)
+     - not built: azuslope:fault:cmim_open, cmim_open_layout (the laid-out block's issue)
+   * - R5
+     - a shortened PMOS driver escapes a high-gain OTA
+     - medium
+     - the fault shortens the output NMOS sink to 0.45 um; the sizing report prints both gains
+     - signoff fault ota_output_short caught at 59.76 dB (docs/ota.md quotes it); ``sink_at_minimum_length_loses_the_gain_row``; covered
+   * - R6
+     - rppd end resistance left out: 0.608 % FS at the wcs corners
+     - high
+     - R = Rsh l/(w + dW) + 2 Rc/w
+     - ``rppd_segment_by_hand``; offset within 5 % in ``ramp_predicted_against_ngspice``; covered on the schematic
+   * - R7
+     - the finite-gain term quoted a factor of 2 high
+     - low
+     - print the specification's expression and the stage's own
+     - ``stage_term_hand_check``, ``spec_expression_hand_check``, ``deck_finite_gain_terms_follow_its_gain``; covered
+   * - P1
+     - IBIAS +-10 %: swing 1.96 V at -10 %, top of VRAMP 3.03 V at +10 % (plan budget)
+     - high
+     - tolerance as a specification figure; ramp rows at ibias_scale 0.9 and 1.1; g = 0.7, Vtap 0.42 V
+     - signoff ota_gain_ibias_lo/hi (extracted, 72.69 dB worst); swing_ibias_lo 2.153 V, ramp_deviation_ibias_lo/hi (schematic); layout open
+   * - C1
+     - res_wcs with cap wcs at ss_wcs_lo puts the offset at 0.617 % FS
+     - high
+     - offset trim (plan Section 3, item 4a) and the resistor crossings as corners
+     - not built: azuslope:trim:offset, azuslope:crossing:rampgen (the offset trim's issue)
+   * - C2
+     - OTA input range sized on Vtap + g S/2, not g/(1 + g) S/2 (0.58 V at tt, not 1.05 V)
+     - low
+     - equation corrected in sizing, with VOM's own load C + CIN/(1 + g); comment of specs/rampgen.toml
+     - ``ota_input_cm_by_hand``; ``ramp_predicted_against_ngspice`` (excursion within 10 %, refuses 1 + g); signoff ota_input_cm/schematic; covered
+   * - C3
+     - two random faults escape: a shorted lower string segment; the PMOS half of VOM's reset open
+     - low
+     - the reset is one device on each node; the segment short is kept, since it moves Vtap by one segment (8.4 mV) and leaves the offset alone
+     - ``draw_cases_at_tt``, ``each_reset_of_the_integrating_nodes_is_one_device``; segment short listed (azuslope:draw:string_segment_short)
+   * - T1
+     - the trim's second transient breaks CI's budget
+     - medium
+     - start at the predicted code, run again only when it differs, end near 101 us
+     - not built (the offset trim's issue)
+   * - T2
+     - the self-test cannot read the offset from codes
+     - medium
+     - offset from the mean time shift over 0.9 tedge, at least 64 pairs per code
+     - not built (the offset trim's issue)
+   * - T3
+     - the top of VRAMP 0.165 V below VDD at fs_bcs_lo, IBIAS +10 %; res_wcs with cap bcs raises it further
+     - high
+     - g = 0.7; row vramp_headroom; the crossing as a corner
+     - signoff vramp_headroom/schematic 0.319 V; crossing corner not built (azuslope:crossing:rampgen)
+   * - T4
+     - a modest rppd_ratio fault is trimmed back inside
+     - medium
+     - r = 2, the code clamped
+     - not built: azuslope:fault:rppd_ratio
+   * - M1
+     - the area minimiser's floorplan never judged (PM margin 0.01 deg)
+     - medium
+     - the final design judged at every corner, failing on a negative margin; every margin printed
+     - ``judge_design_refuses_a_pm_limit_just_past_the_committed_design``, ``report_prints_every_margin_at_every_corner``; fixed
+   * - M2
+     - a NaN figure passes the search
+     - medium
+     - any non-finite predicted figure makes a design infeasible, naming its corner
+     - ``least_margin_refuses_a_nan_at_the_first_and_the_last_corner``, ``a_nan_at_the_first_or_the_last_corner_is_no_plate_and_no_gain``; fixed
+   * - M3
+     - see R3; the headroom row misses at once (2.805 V at fs_bcs_lo, IBIAS +10 %)
+     - high
+     - g 0.8 to 0.7, Vtap 0.28 to 0.42 V; sizing judges the ranges at both IBIAS ends
+     - ``vramp_headroom_and_floor_either_side_of_their_limits``, ``ota_cm_either_side_of_both_limits``, ``judge_names_key_and_corner_of_a_miss``; signoff range rows met on the schematic; layout open
+   * - M4
+     - see C2
+     - low
+     - see C2
+     - see C2
+   * - M5
+     - docs not true of the code (fault figure, charge pump state, two IBIAS keys, table range)
+     - low
+     - ``azuslope report`` quotes the fault from report.json; docs corrected
+     - ``a_fault_missing_uncaught_or_caught_elsewhere_fails``; docs/ota.md from ``make report``; fixed
+   * - M6
+     - two review tables
+     - low
+     - this table alone
+     - this file; fixed
+   * - M7
+     - CI can run a stale binary under CARGO_TARGET_DIR
+     - medium
+     - the Makefile builds into target/ always, and .ci/run unsets CARGO_TARGET_DIR
+     - run: ``CARGO_TARGET_DIR=/tmp/otherdir make bin`` rebuilt target/release/azuslope and left /tmp/otherdir empty; fixed
+   * - M8
+     - see C3
+     - low
+     - see C3
+     - see C3
+   * - M9
+     - sizing/ota.rs a quarter of the crate; two import circles
+     - low
+     - sizing/ota split into equations, constraints and search; Choice and the grid in leaf modules; one parameter struct per block
+     - ``cargo build``; fixed
