@@ -120,6 +120,25 @@ pub const MIM_D: i64 = 360; // MIM.d MIM enclosure of TopVia1 (Vmim)
 pub const MIM_E: i64 = 600; // MIM.e TopMetal1 space to MIM
 pub const MIM_G_NM2: i64 = 5_625_000_000; // MIM.g max MIM area per device, 5625 um2
 
+// 2 Layer table, resistor layers
+pub const SALBLOCK: Layer = layer(28, 0, "SalBlock");
+pub const EXTBLOCK: Layer = layer(111, 0, "EXTBlock");
+pub const POLYRES: Layer = layer(128, 0, "PolyRes"); // marks a poly resistor body
+
+// 5.12 EXTBlock
+pub const EXTB_C: i64 = 310; // EXTB.c min space to pSD
+
+// 5.13 SalBlock
+pub const SAL_C: i64 = 200; // Sal.c min extension over GatPoly
+pub const SAL_D: i64 = 200; // Sal.d min space to unrelated GatPoly
+
+// 6.3 Rppd
+pub const RPPD_A: i64 = 500; // Rppd.a min GatPoly width
+pub const RPPD_B: i64 = 180; // Rppd.b min pSD enclosure of GatPoly
+pub const RPPD_C: i64 = 200; // Rppd.c min and max SalBlock space to Cont
+pub const RPPD_D: i64 = 180; // Rppd.d min EXTBlock enclosure of GatPoly
+pub const RPPD_E: i64 = 500; // Rppd.e min SalBlock length
+
 /// Snap a length up to the drawing grid.
 pub fn snap_up(nm: i64) -> i64 {
     (nm + GRID - 1).div_euclid(GRID) * GRID
