@@ -5,7 +5,7 @@
 pub mod ota;
 pub mod primitives;
 pub mod route;
-pub mod rppd;
+pub mod rppd; pub mod offset_string;
 
 use crate::tech::sg13g2::{self as t, Layer};
 use std::error::Error;
