@@ -40,8 +40,9 @@ pub struct ChargepumpParams {
     /// Steering transmission gates and the reset switches.
     pub switch_n: Mos,
     pub switch_p: Mos,
-    /// Integrating caps CP = CM.
-    pub c_int: Plate,
+    /// One half of each integrating cap: CP and CM are two such plates in parallel each, placed
+    /// as a common centroid.
+    pub c_half: Plate,
 }
 
 /// Adds the charge pump's devices to a cell; DIRB and RSTB are the complements of DIR and RST.
@@ -84,7 +85,9 @@ pub fn add(c: &mut Cell, p: &ChargepumpParams) {
     // transmission gate stays off (body effect), so each reset is a single device.
     c.device("MR1", pmos(&p.switch_p), &["VOP", "RSTB", "VH", "VDD"]);
     c.device("MR2", nmos(&p.switch_n), &["VOM", "RST", "VL", "VSS"]);
-    // integrating caps: top plate on the node, bottom plate (more substrate capacitance) on VSS
-    c.device("CP", cap(&p.c_int), &["VOP", "VSS"]);
-    c.device("CM", cap(&p.c_int), &["VOM", "VSS"]);
+    // integrating caps, two halves each: top plate on the node, bottom plate (more substrate capacitance) on VSS
+    c.device("CP1", cap(&p.c_half), &["VOP", "VSS"]);
+    c.device("CP2", cap(&p.c_half), &["VOP", "VSS"]);
+    c.device("CM1", cap(&p.c_half), &["VOM", "VSS"]);
+    c.device("CM2", cap(&p.c_half), &["VOM", "VSS"]);
 }

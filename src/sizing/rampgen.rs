@@ -175,7 +175,7 @@ fn chargepump_params(spec: &Spec, tables: &Tables) -> Result<ChargepumpParams, S
         p_vh_diode: fixed(4.0, 1.0),
         switch_n: fixed(1.0, 0.5),
         switch_p: fixed(2.0, 0.5),
-        c_int: plate_for(r.c_int_pf * 1e-12),
+        c_half: plate_for(r.c_int_pf * 1e-12 / 2.0),
     })
 }
 
@@ -187,7 +187,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
     let (c_in, c_f) = (plate_for(spec.ota.cin_pf * 1e-12), plate_for(spec.ota.cf_pf * 1e-12));
     let g = plate_f(&c_in, "typ") / plate_f(&c_f, "typ");
     let tt = spec.corners.iter().find(|c| c.process == "tt" && c.cap == "typ").ok_or_else(|| error(spec, "corner", 0.0, "no tt corner with cap typ to centre the offset on".into()))?;
-    let cn_tt = plate_f(&chargepump.c_int, &tt.cap) + plate_f(&c_in, &tt.cap);
+    let cn_tt = 2.0 * plate_f(&chargepump.c_half, &tt.cap) + plate_f(&c_in, &tt.cap);
     let fs_tt = 0.9 * g * 2.0 * icp * tedge / cn_tt;
     let delta = r.offset_pct / 100.0 * fs_tt;
     let segment_l_um = rppd_length_um(r.rppd_w_um, delta / is);
@@ -219,7 +219,7 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
     let tedge = spec.tedge_us * 1e-6;
     let t_rst = r.t_rst_us * 1e-6;
     let (icp, is) = (scale * r.icp_ua * 1e-6, scale * r.is_ua * 1e-6);
-    let (c_int, c_in) = (plate_f(&p.chargepump.c_int, &corner.cap), plate_f(&p.c_in, &corner.cap));
+    let (c_int, c_in) = (2.0 * plate_f(&p.chargepump.c_half, &corner.cap), plate_f(&p.c_in, &corner.cap));
     let cn = c_int + c_in;
     let c_vom = c_int + c_in / (1.0 + g);
     let delta = is * segment_ohm;
@@ -313,7 +313,7 @@ impl RampgenDesign {
     pub fn report(&self, spec: &Spec) -> String {
         let mut r = String::new();
         let p = &self.params;
-        writeln!(r, "rampgen: g = CIN/CF = {:.3}; CP = CM plate {} um, CIN {} um, CF {} um", self.g, p.chargepump.c_int.w_um, p.c_in.w_um, p.c_f.w_um).unwrap();
+        writeln!(r, "rampgen: g = CIN/CF = {:.3}; CP = CM two plates of {} um each, CIN {} um, CF {} um", self.g, p.chargepump.c_half.w_um, p.c_in.w_um, p.c_f.w_um).unwrap();
         writeln!(r, "rampgen: offset string {} rppd segments of {} x {} um, {:.1} Ohm each", p.string.segments, um(p.string.segment_w_um), um(p.string.segment_l_um), self.segment_ohm).unwrap();
         writeln!(
             r,
@@ -373,7 +373,7 @@ mod tests {
         assert_eq!((tt.corner.as_str(), tt.ibias_scale), ("tt", 1.0));
         // INP follows VOM through CIN/(CIN + CF) = g/(1 + g); VOM carries C + CIN CF/(CIN + CF):
         // 0.4 uA x (19 - 0.5) us / (C + CIN/(1 + g)) at the end of ramp 1's window
-        let (c, cin) = (plate_f(&d.params.chargepump.c_int, "typ"), plate_f(&d.params.c_in, "typ"));
+        let (c, cin) = (2.0 * plate_f(&d.params.chargepump.c_half, "typ"), plate_f(&d.params.c_in, "typ"));
         let c_vom = c + cin / (1.0 + d.g);
         let rise = d.g / (1.0 + d.g) * 0.4e-6 * 18.5e-6 / c_vom;
         assert!((tt.ota_cm_max_v - (tt.vtap_v + rise)).abs() < 1e-12, "{}", tt.ota_cm_max_v);
