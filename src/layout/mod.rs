@@ -2,10 +2,13 @@
 //!
 //! Coordinates are integers in nm on the kit's 5 nm grid; a cell is drawn flat, one top cell.
 
+pub mod offset_string;
 pub mod ota;
 pub mod primitives;
+pub mod rampgen;
 pub mod route;
-pub mod rppd; pub mod offset_string;
+pub mod rows;
+pub mod rppd;
 
 use crate::tech::sg13g2::{self as t, Layer};
 use std::error::Error;

@@ -97,7 +97,7 @@ pub fn draw(p: &OffsetStringParams) -> Result<(Drawn, Vec<Access>), String> {
         .iter()
         .map(|(net, bar)| {
             let bar = bar.shift(-origin.x0, -origin.y0);
-            Access { net: net.to_string(), on_metal1: true, y: bar.cy(), span: (bar.x0 + t::half(M2_PAD), bar.x1 - t::half(M2_PAD)) }
+            Access { net: net.to_string(), layer: METAL1, y: bar.cy(), span: (bar.x0 + t::half(M2_PAD), bar.x1 - t::half(M2_PAD)) }
         })
         .collect();
     Ok((d, accesses))

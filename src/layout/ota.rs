@@ -1,16 +1,15 @@
 //! Layout of the OTA: an NMOS row (VSS rail at the bottom), a routing channel of Metal4 tracks, a
 //! PMOS row mirrored above it in one NWell (VDD rail at the top), and the Miller cap_cmim beside them.
 
-use super::primitives::{cmim, mos, tap, MosKind, WIRE_W};
-use super::route::{route, Access};
+use super::primitives::{cmim, MosKind, WIRE_W};
+use super::route::route;
+use super::rows::{flip_row, row, Placed};
 use super::{Drawn, Pin, Rect};
-use crate::blocks::ota::{Mos, OtaParams};
+use crate::blocks::ota::OtaParams;
 use crate::tech::sg13g2::{self as t, *};
 use std::collections::BTreeMap;
 use std::error::Error;
 
-/// Space between neighbouring devices in a row (Activ, poly, pSD and Metal1 all clear).
-const DEVICE_GAP: i64 = 700;
 /// Space kept around the routing channel's tracks.
 const CHANNEL_MARGIN: i64 = 500;
 /// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
@@ -18,90 +17,6 @@ const TRACK_PITCH: i64 = 520;
 /// Room kept between the plate's edge and the X1 strap or the OUT via: the TopMetal1 plate sits up
 /// to MIM.d + a Vmim pitch inside the MIM.
 const PLATE_SLACK: i64 = 1000;
-/// Pitch of Metal3 risers of different nets: a wire and the Mn.b space, rounded up.
-const RISER_PITCH: i64 = 520;
-
-struct Placed {
-    name: &'static str,
-    kind: MosKind,
-    size: Mos,
-    drain: &'static str,
-    gate: &'static str,
-    source: &'static str,
-}
-
-struct Row {
-    drawn: Drawn,
-    accesses: Vec<Access>,
-    /// Highest point of the row's routing (towards the channel), in the row's own frame.
-    top: i64,
-    x_end: i64,
-}
-
-/// A row in its own frame: rail and tap at y = 0, devices above, gate straps facing +y.
-fn row(kind: MosKind, rail_net: &str, devices: &[Placed]) -> Row {
-    let mut d = Drawn::new("row");
-    let mut accesses = Vec::new();
-    let tap_h = CNT_A + 2 * CNT_C;
-    let bus_h = super::primitives::BUS_H;
-    // Rail over the tap; source bus one Metal1 space above it; Activ high enough that the
-    // drain bus (Metal2) clears the Metal2 pads on the source bus.
-    let rail_y = (tap_h / 2 - bus_h / 2, tap_h / 2 - bus_h / 2 + bus_h);
-    let source_y = (rail_y.1 + M1_B, rail_y.1 + M1_B + bus_h);
-    let pad_top = (source_y.0 + source_y.1) / 2 + super::primitives::M2_PAD / 2;
-    let wf_min = devices.iter().map(|p| t::nm(p.size.finger_w_um())).min().unwrap();
-    let wf_max = devices.iter().map(|p| t::nm(p.size.finger_w_um())).max().unwrap();
-    let ya = t::snap_up((source_y.1 + M1_B - 20).max(pad_top + MN_B + bus_h / 2 - t::half(wf_min)).max(source_y.1 + M1_B + M1_C1));
-    let mut x = 0;
-    let mut top = 0;
-    for p in devices {
-        let wf = t::nm(p.size.finger_w_um());
-        // One riser per terminal: a Metal2 pad wide at each end, a riser pitch between them.
-        let risers = if p.source == rail_net { 2 } else { 3 };
-        let reach = super::primitives::M2_PAD + (risers - 1) * RISER_PITCH;
-        let m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y, reach);
-        let mut dev = m.drawn.clone();
-        for (_, r) in dev.shapes.iter_mut() {
-            *r = r.shift(x, 0);
-        }
-        d.extend(&dev);
-        let span = (x + super::primitives::M2_PAD / 2, x + m.width - super::primitives::M2_PAD / 2);
-        accesses.push(Access { net: p.gate.into(), on_metal1: true, y: m.gate.cy(), span });
-        accesses.push(Access { net: p.drain.into(), on_metal1: false, y: m.drain.cy(), span });
-        if p.source == rail_net {
-            d.add(METAL1, Rect::new(x, rail_y.0, x + m.width, source_y.1));
-        } else {
-            accesses.push(Access { net: p.source.into(), on_metal1: true, y: m.source.cy(), span });
-        }
-        top = top.max(m.gate.y1 + (super::primitives::M2_PAD - bus_h) / 2);
-        x += m.width + DEVICE_GAP;
-        let _ = p.name;
-    }
-    let x_end = x - DEVICE_GAP;
-    let (tap_d, rail) = tap(kind, 0, x_end, 0);
-    d.extend(&tap_d);
-    let _ = rail;
-    if kind == MosKind::P {
-        let bar_top = ya + wf_max + super::primitives::BAR_GAP + super::primitives::BAR_H;
-        d.add(PSD, Rect::new(-PSD_C, ya - PSD_I1, x_end + PSD_C, (ya + wf_max + PSD_I1).max(bar_top + 100)));
-        d.add(NWELL, Rect::new(-NW_C1, -NW_E1, x_end + NW_C1, ya + wf_max + NW_C1));
-    }
-    d.pins.push(Pin { net: rail_net.into(), layer: METAL1, rect: Rect::new(0, rail_y.0, x_end, rail_y.1) });
-    Row { drawn: d, accesses, top, x_end }
-}
-
-/// Mirrors a row about y = 0 and lifts it by `dy`.
-fn flip_row(r: &mut Row, dy: i64) {
-    for (_, s) in r.drawn.shapes.iter_mut() {
-        *s = s.flip_y(0).shift(0, dy);
-    }
-    for p in r.drawn.pins.iter_mut() {
-        p.rect = p.rect.flip_y(0).shift(0, dy);
-    }
-    for a in r.accesses.iter_mut() {
-        a.y = dy - a.y;
-    }
-}
 
 pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
     let n_devices = [
@@ -123,8 +38,8 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
         }
         let _ = dev.kind;
     }
-    let mut nrow = row(MosKind::N, "VSS", &n_devices);
-    let mut prow = row(MosKind::P, "VDD", &p_devices);
+    let mut nrow = row(MosKind::N, "VSS", &n_devices, 0);
+    let mut prow = row(MosKind::P, "VDD", &p_devices, 0);
 
     // Tracks in the channel, one per net, ordered so the cap's nets sit in the middle.
     let nets = ["IBIAS", "INM", "TAIL", "X1", "OUT", "N1", "INP"];
@@ -171,7 +86,7 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
 
     let mut accesses = nrow.accesses.clone();
     accesses.extend(prow.accesses.iter().cloned());
-    let tracks = route(&mut d, &accesses, &tracks, &reach)?;
+    let (tracks, _) = route(&mut d, &accesses, &tracks, &reach)?;
 
     // Thick gate oxide over every transistor of both rows.
     let fets = d.shapes.iter().filter(|(l, _)| *l == ACTIV || *l == GATPOLY).map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();

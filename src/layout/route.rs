@@ -1,17 +1,18 @@
 //! Two-layer routing: one Metal3 riser per terminal (each at its own x) up or down to its net's
-//! Metal4 track (each net at its own y). Devices use only Metal1 and Metal2, so risers may cross them.
+//! Metal4 track (each net at its own y). Devices use only Metal1 and Metal2, and cap plates only
+//! Metal5 and TopMetal1, so risers may cross them.
 
 use super::primitives::{stack_m1_m3, M2_PAD, WIRE_W};
 use super::{Drawn, Rect};
 use crate::tech::sg13g2::*;
 use std::collections::BTreeMap;
 
-/// A place where a terminal can be reached: Metal1 (gate strap, source bus) or Metal2 (drain bus),
-/// at height `y`, anywhere with x in `span`.
+/// A place where a terminal can be reached: on Metal1 (gate strap, source bus), Metal2 (drain bus)
+/// or Metal5 (a cap plate or its island), at height `y`, anywhere with x in `span`.
 #[derive(Clone, Debug)]
 pub struct Access {
     pub net: String,
-    pub on_metal1: bool,
+    pub layer: Layer,
     pub y: i64,
     pub span: (i64, i64),
 }
@@ -19,14 +20,16 @@ pub struct Access {
 struct Placed {
     net: String,
     riser: Rect,
-    pad: Option<Rect>,
+    /// Landing pad on Metal2 (from Metal1) or Metal4 (from Metal5).
+    pad: Option<(Layer, Rect)>,
 }
 
 /// Draws the risers, the via stacks and the tracks. `tracks` gives each net's track height;
 /// `reach` gives x positions that a net's track must also cover (a connection drawn by the caller).
-/// Returns each net's track.
-pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>, reach: &BTreeMap<String, Vec<i64>>) -> Result<BTreeMap<String, Rect>, String> {
+/// Returns each net's track and the x at which each access was taken, in the order given.
+pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>, reach: &BTreeMap<String, Vec<i64>>) -> Result<(BTreeMap<String, Rect>, Vec<i64>), String> {
     let mut placed: Vec<Placed> = Vec::new();
+    let mut taken = Vec::new();
     let mut via_x: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     for a in accesses {
         let ty = *tracks.get(&a.net).ok_or_else(|| format!("net {} has no track", a.net))?;
@@ -38,13 +41,17 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
         }
         let fits = |x: i64| -> Option<Placed> {
             let riser = Rect::new(x - WIRE_W / 2, a.y.min(ty) - WIRE_W / 2, x + WIRE_W / 2, a.y.max(ty) + WIRE_W / 2);
-            let pad = a.on_metal1.then(|| Rect::centred(x, a.y, M2_PAD, M2_PAD));
+            let pad = match a.layer {
+                METAL1 => Some((METAL2, Rect::centred(x, a.y, M2_PAD, M2_PAD))),
+                METAL5 => Some((METAL4, Rect::centred(x, a.y, M2_PAD, M2_PAD))),
+                _ => None,
+            };
             for p in placed.iter().filter(|p| p.net != a.net) {
                 if p.riser.near(&riser, MN_B) {
                     return None;
                 }
-                if let (Some(q), Some(r)) = (&p.pad, &pad) {
-                    if q.near(r, MN_B) {
+                if let (Some((lq, q)), Some((lr, r))) = (&p.pad, &pad) {
+                    if lq == lr && q.near(r, MN_B) {
                         return None;
                     }
                 }
@@ -53,14 +60,20 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
         };
         let found = candidates.iter().find_map(|x| fits(*x).map(|p| (*x, p)));
         let (x, p) = found.ok_or_else(|| format!("no room for a riser of net {} at y = {} nm in x {}..{} nm", a.net, a.y, lo, hi))?;
-        if a.on_metal1 {
-            stack_m1_m3(d, x, a.y);
-        } else {
-            d.add(VIA2, Rect::centred(x, a.y, VIA_A, VIA_A));
+        match a.layer {
+            METAL1 => stack_m1_m3(d, x, a.y),
+            METAL2 => d.add(VIA2, Rect::centred(x, a.y, VIA_A, VIA_A)),
+            METAL5 => {
+                d.add(VIA4, Rect::centred(x, a.y, VIA_A, VIA_A));
+                d.add(METAL4, Rect::centred(x, a.y, M2_PAD, M2_PAD));
+                d.add(VIA3, Rect::centred(x, a.y, VIA_A, VIA_A));
+            }
+            other => return Err(format!("net {}: no access from {}", a.net, other.name)),
         }
         d.add(METAL3, p.riser);
         d.add(VIA3, Rect::centred(x, ty, VIA_A, VIA_A));
         via_x.entry(a.net.clone()).or_default().push(x);
+        taken.push(x);
         placed.push(p);
     }
     let mut drawn_tracks = BTreeMap::new();
@@ -77,5 +90,5 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
         d.add(METAL4, track);
         drawn_tracks.insert(net.clone(), track);
     }
-    Ok(drawn_tracks)
+    Ok((drawn_tracks, taken))
 }

@@ -1,0 +1,263 @@
+//! Layout of the ramp generator, drawn from the same cells as its netlist: every hv MOS of rampgen
+//! and of its OTA in one NMOS row and one PMOS row around a channel of Metal4 tracks, the
+//! integrating caps below the NMOS row as a common centroid (CP1 CM1 CM2 CP2), the SC stage's caps,
+//! the OTA's Miller cap and the offset string above the PMOS row. Every terminal reaches its net's
+//! track through a Metal3 riser.
+
+use super::offset_string;
+use super::primitives::{cmim, MosKind, M2_PAD, WIRE_W};
+use super::route::{route, Access};
+use super::rows::{flip_row, row, Placed};
+use super::{Drawn, Pin, Rect};
+use crate::blocks::ota::{self, Mos, OtaParams};
+use crate::blocks::rampgen::{self, RampgenParams};
+use crate::circuit::{Cell, Device, Instance};
+use crate::tech::sg13g2::{self as t, *};
+use std::collections::BTreeMap;
+use std::error::Error;
+
+/// Space kept around the routing channel's tracks.
+const CHANNEL_MARGIN: i64 = 500;
+/// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
+const TRACK_PITCH: i64 = 520;
+/// Space between the rows and the cap bands (risers cross it).
+const BAND_GAP: i64 = 3000;
+/// Space between neighbouring caps' bottom plates.
+const CAP_GAP: i64 = 2000;
+/// Space between a plate's island and its bottom plate (Metal5).
+const ISLAND_GAP: i64 = 1000;
+/// Integrating caps left to right: a common centroid of the two halves of CP and CM.
+const INTEGRATING: [&str; 4] = ["CP1", "CM1", "CM2", "CP2"];
+/// The other caps left to right above the PMOS row; the offset string follows them.
+const UPPER: [&str; 5] = ["CINA", "CFA", "CFB", "CINB", "OTA.CC"];
+/// Riser places per device beyond one per terminal: risers of both rows share the channel.
+const SPARE_RISERS: i64 = 2;
+/// Ports with their pin on the net's Metal4 track.
+const TRACK_PORTS: [&str; 7] = ["IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP"];
+
+/// A kit device of the flattened cell, its nets in the model's terminal order.
+struct Flat {
+    name: String,
+    device: Device,
+    nets: Vec<String>,
+}
+
+/// rampgen's devices with the OTA's inlined: the OTA's ports take rampgen's nets, its inner nets
+/// are named OTA.<net>.
+fn flatten(top: &Cell, ota_cell: &Cell) -> Result<Vec<Flat>, String> {
+    let mut out = Vec::new();
+    for instance in &top.instances {
+        match instance {
+            Instance::Device { name, device, nets } => out.push(Flat { name: name.clone(), device: device.clone(), nets: nets.clone() }),
+            Instance::Cell { name, cell, nets } if cell == &ota_cell.name => {
+                let map: BTreeMap<&str, &str> = ota_cell.ports.iter().map(String::as_str).zip(nets.iter().map(String::as_str)).collect();
+                for inner in &ota_cell.instances {
+                    let Instance::Device { name: inner_name, device, nets: inner_nets } = inner else {
+                        return Err(format!("{name}: a cell inside the OTA"));
+                    };
+                    let nets = inner_nets.iter().map(|n| map.get(n.as_str()).map_or(format!("{name}.{n}"), |m| m.to_string())).collect();
+                    out.push(Flat { name: format!("{name}.{inner_name}"), device: device.clone(), nets });
+                }
+            }
+            Instance::Cell { name, cell, .. } => return Err(format!("{name}: cell {cell} has no layout here")),
+        }
+    }
+    Ok(out)
+}
+
+fn leak(text: &str) -> &'static str {
+    Box::leak(text.to_string().into_boxed_str())
+}
+
+/// A vertical Metal5 wire of `net` at x from y0 to y1, which lands on the net's Metal4 track.
+struct Drop {
+    net: String,
+    x: i64,
+    y: i64,
+}
+
+/// A cap_cmim placed in a band, with its island (the top plate's landing on Metal5) between its
+/// bottom plate and the rows, and the two Metal5 wires that take both plates to the channel.
+struct PlacedCap {
+    drawn: Drawn,
+    drops: [Drop; 2],
+    /// The bottom plate and the island.
+    extent: Rect,
+}
+
+/// A cap whose bottom plate's edge on the channel side lies at `edge_y`, from x0. Below the rows the
+/// island sits at the plate's left end and the bottom plate's wire at its right end; above them
+/// the other way round, so that the two bands' wires keep apart.
+fn place_cap(w_um: f64, l_um: f64, x0: i64, edge_y: i64, island_below: bool, top_net: &str, bottom_net: &str) -> PlacedCap {
+    let (w, h) = (t::nm(w_um), t::nm(l_um));
+    let mim_y0 = if island_below { edge_y + MIM_C } else { edge_y - MIM_C - h };
+    let (mut drawn, bottom, top) = cmim(x0 + MIM_C, mim_y0, w, h);
+    let island_y = if island_below { bottom.y0 - ISLAND_GAP - TM1_A / 2 } else { bottom.y1 + ISLAND_GAP + TM1_A / 2 };
+    let (island_x, wire_x) = if island_below { (top.x1 - TM1_A / 2, bottom.x0 + 3500) } else { (top.x0 + TM1_A / 2, bottom.x1 - 1500) };
+    let island = Rect::centred(island_x, island_y, TM1_A, TM1_A);
+    drawn.add(METAL5, island);
+    drawn.add(TOPMETAL1, island);
+    drawn.add(TOPVIA1, Rect::centred(island.cx(), island.cy(), TV1_A, TV1_A));
+    let strap = if island_below { Rect::new(island.x0, island.y0, island.x1, top.y0 + TM1_A) } else { Rect::new(island.x0, top.y1 - TM1_A, island.x1, island.y1) };
+    drawn.add(TOPMETAL1, strap);
+    let plate_y = if island_below { bottom.y0 + MIM_C / 2 } else { bottom.y1 - MIM_C / 2 };
+    PlacedCap {
+        drawn,
+        drops: [Drop { net: top_net.into(), x: island.cx(), y: island.cy() }, Drop { net: bottom_net.into(), x: wire_x, y: plate_y }],
+        extent: bottom.union(&island),
+    }
+}
+
+/// A quarter turn counter-clockwise about the origin.
+fn turn(r: &Rect) -> Rect {
+    Rect::new(-r.y1, r.x0, -r.y0, r.x1)
+}
+
+/// A Metal1-to-Metal5 via stack at (x, y), for a block whose terminal is on Metal1.
+fn stack_m1_m5(d: &mut Drawn, x: i64, y: i64) {
+    super::primitives::stack_m1_m3(d, x, y);
+    d.add(METAL3, Rect::centred(x, y, M2_PAD, M2_PAD));
+    d.add(VIA3, Rect::centred(x, y, VIA_A, VIA_A));
+    d.add(METAL4, Rect::centred(x, y, M2_PAD, M2_PAD));
+    d.add(VIA4, Rect::centred(x, y, VIA_A, VIA_A));
+}
+
+pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn Error>> {
+    let flat = flatten(&rampgen::circuit(p), &ota::circuit(ota_params))?;
+    let mut n_devices = Vec::new();
+    let mut p_devices = Vec::new();
+    let mut caps: BTreeMap<String, (f64, f64, String, String)> = BTreeMap::new();
+    for f in &flat {
+        match &f.device {
+            Device::HvNmos { w_um, l_um, ng } | Device::HvPmos { w_um, l_um, ng } => {
+                let size = Mos { w_um: *w_um, l_um: *l_um, ng: *ng };
+                let nmos = matches!(f.device, Device::HvNmos { .. });
+                let (kind, rail) = if nmos { (MosKind::N, "VSS") } else { (MosKind::P, "VDD") };
+                if f.nets[3] != rail {
+                    return Err(format!("{}: bulk on {}, the row's rail is {rail}", f.name, f.nets[3]).into());
+                }
+                let wf = size.finger_w_um();
+                if t::nm(wf) * size.ng as i64 != t::nm(size.w_um) || t::nm(wf) < 500 {
+                    return Err(format!("{}: finger width {wf} um is off the 5 nm grid or under 0.5 um", f.name).into());
+                }
+                let placed = Placed { name: leak(&f.name), kind, size, drain: leak(&f.nets[0]), gate: leak(&f.nets[1]), source: leak(&f.nets[2]) };
+                if nmos { n_devices.push(placed) } else { p_devices.push(placed) }
+            }
+            Device::CapCmim { w_um, l_um } => {
+                caps.insert(f.name.clone(), (*w_um, *l_um, f.nets[0].clone(), f.nets[1].clone()));
+            }
+            Device::Rppd { .. } => {}
+        }
+    }
+    let nrow = row(MosKind::N, "VSS", &n_devices, SPARE_RISERS);
+    let mut prow = row(MosKind::P, "VDD", &p_devices, SPARE_RISERS);
+    let take = |caps: &mut BTreeMap<String, (f64, f64, String, String)>, name: &str| caps.remove(name).ok_or_else(|| format!("no cap {name} in rampgen"));
+    let lower: Vec<_> = INTEGRATING.iter().map(|n| take(&mut caps, n)).collect::<Result<_, _>>()?;
+    let upper: Vec<_> = UPPER.iter().map(|n| take(&mut caps, n)).collect::<Result<_, _>>()?;
+    if let Some(name) = caps.keys().next() {
+        return Err(format!("cap {name} has no place in the layout").into());
+    }
+
+    // channel: one Metal4 track per net of a row access or of an off-row block
+    let mut nets: Vec<String> = nrow.accesses.iter().chain(&prow.accesses).map(|a| a.net.clone()).collect();
+    for (_, _, top, bottom) in lower.iter().chain(&upper) {
+        nets.push(top.clone());
+        nets.push(bottom.clone());
+    }
+    nets.extend(["T0", "T1", "VSS"].map(String::from));
+    nets.sort();
+    nets.dedup();
+    let mut tracks = BTreeMap::new();
+    let first = nrow.top + CHANNEL_MARGIN + WIRE_W / 2;
+    for (i, net) in nets.iter().enumerate() {
+        tracks.insert(net.clone(), first + i as i64 * TRACK_PITCH);
+    }
+    let channel_top = first + (nets.len() as i64 - 1) * TRACK_PITCH + WIRE_W / 2 + CHANNEL_MARGIN;
+    let lift = channel_top + prow.top;
+    flip_row(&mut prow, lift);
+    let rows_bottom = nrow.drawn.bbox().y0;
+    let rows_top = prow.drawn.bbox().y1;
+
+    // bands: the integrating caps below the rows, the other caps and the string above
+    let mut d = Drawn::new("rampgen");
+    let mut drops: Vec<Drop> = Vec::new();
+    let mut x = 0;
+    for (w, l, top, bottom) in &lower {
+        let c = place_cap(*w, *l, x, rows_bottom - BAND_GAP - ISLAND_GAP - TM1_A, false, top, bottom);
+        d.extend(&c.drawn);
+        x = c.extent.x1 + CAP_GAP;
+        drops.extend(c.drops);
+    }
+    let mut x = 0;
+    for (w, l, top, bottom) in &upper {
+        let c = place_cap(*w, *l, x, rows_top + BAND_GAP + ISLAND_GAP + TM1_A, true, top, bottom);
+        d.extend(&c.drawn);
+        x = c.extent.x1 + CAP_GAP;
+        drops.extend(c.drops);
+    }
+    // the string stands upright beside the rows, right of the upper band, from the rows' bottom
+    let (string, string_accesses) = offset_string::draw(&p.string)?;
+    let string_x = x.max(nrow.x_end).max(prow.x_end) + BAND_GAP;
+    let turned: Vec<(Layer, Rect)> = string.shapes.iter().map(|(l, r)| (*l, turn(r))).collect();
+    let turned_box = turned.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("an empty offset string")?;
+    let (dx, dy) = (string_x - turned_box.x0, rows_bottom - turned_box.y0);
+    for (l, r) in &turned {
+        d.add(*l, r.shift(dx, dy));
+    }
+    for a in string_accesses {
+        // a point of the access, turned with the string
+        let (ax, ay) = (-a.y + dx, (a.span.0 + a.span.1) / 2 / GRID * GRID + dy);
+        stack_m1_m5(&mut d, ax, ay);
+        drops.push(Drop { net: a.net, x: ax, y: ay });
+    }
+
+    // the Metal5 drops to their tracks; different nets' drops must keep Mn.b apart
+    let mut reach: BTreeMap<String, Vec<i64>> = BTreeMap::new();
+    let mut wires: Vec<(String, Rect)> = Vec::new();
+    for drop in &drops {
+        let ty = *tracks.get(&drop.net).ok_or_else(|| format!("net {} has no track", drop.net))?;
+        let wire = Rect::new(drop.x - WIRE_W / 2, drop.y.min(ty) - WIRE_W / 2, drop.x + WIRE_W / 2, drop.y.max(ty) + WIRE_W / 2);
+        // of one net too: two vias side by side would break V4.b
+        if let Some((other, _)) = wires.iter().find(|(n, r)| r.near(&wire, MN_B) && (n != &drop.net || (r.cx() != drop.x))) {
+            return Err(format!("Metal5 wires of {} and {other} meet at x = {} nm", drop.net, drop.x).into());
+        }
+        d.add(METAL5, wire);
+        d.add(VIA4, Rect::centred(drop.x, ty, VIA_A, VIA_A));
+        reach.entry(drop.net.clone()).or_default().push(drop.x);
+        wires.push((drop.net.clone(), wire));
+    }
+
+    // the rails join the VSS and VDD tracks where a block off the rows uses them
+    let mut accesses: Vec<Access> = nrow.accesses.iter().chain(&prow.accesses).cloned().collect();
+    for (net, r) in [("VSS", &nrow), ("VDD", &prow)] {
+        if drops.iter().any(|drop| drop.net == net) {
+            let pin = r.drawn.pins.iter().find(|p| p.net == net).ok_or("a row without its rail pin")?;
+            accesses.push(Access { net: net.into(), layer: METAL1, y: pin.rect.cy(), span: (pin.rect.x0 + 500, pin.rect.x1 - 500) });
+        }
+    }
+    d.extend(&nrow.drawn);
+    d.extend(&prow.drawn);
+    let (tracks, _) = route(&mut d, &accesses, &tracks, &reach)?;
+
+    // thick gate oxide over both rows
+    let fets = nrow.drawn.shapes.iter().chain(&prow.drawn.shapes).filter(|(l, _)| *l == ACTIV || *l == GATPOLY).map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("no devices")?;
+    d.add(THICKGATEOX, fets.grow(TGO_C + 200));
+    for net in TRACK_PORTS {
+        let track = tracks.get(net).ok_or_else(|| format!("port {net} has no track"))?;
+        d.pins.push(Pin { net: net.into(), layer: METAL4, rect: *track });
+    }
+    d.to_origin();
+    Ok(d)
+}
+#[cfg(test)]
+mod probe {
+    #[test]
+    fn probe_rows() {
+        let spec = crate::spec::Spec::load(std::path::Path::new("specs/rampgen.toml")).unwrap();
+        let design = crate::sizing::ota::size(&spec).unwrap();
+        let tables = crate::sizing::ota::tables_for(&spec).unwrap();
+        let ramp = crate::sizing::rampgen::size(&spec, &tables).unwrap();
+        let flat = super::flatten(&crate::blocks::rampgen::circuit(&ramp.params), &crate::blocks::ota::circuit(&design.params)).unwrap();
+        for f in &flat { println!("{} {:?} {:?}", f.name, f.device, f.nets); }
+    }
+}
