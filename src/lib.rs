@@ -4,6 +4,7 @@ pub mod bench;
 pub mod blocks;
 pub mod build;
 pub mod circuit;
+pub mod datasheet;
 pub mod device;
 pub mod layout;
 pub mod measure;

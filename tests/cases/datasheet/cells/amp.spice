@@ -1,0 +1,2 @@
+.subckt amp VDD VSS INP INM OUT
+.ends amp
