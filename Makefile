@@ -5,6 +5,7 @@
 #   make signoff       the machine's sign-off command on the ramp generator
 #   make characterise  device tables in data/ (runs ngspice); make check-tables rebuilds and compares them
 #   make report        docs/ota.md: sizes, predicted against simulated, and the last signoff run's extracted figures
+#   make datasheet     docs/rampgen.md: every row of the last signoff run with its limit, margin and netlist
 #   make clean         remove build/ and cargo's target folder
 
 SPEC := specs/rampgen.toml
@@ -13,7 +14,7 @@ SPEC := specs/rampgen.toml
 export CARGO_TARGET_DIR := target
 AZUSLOPE := target/release/azuslope
 
-.PHONY: all bin build views test signoff characterise check-tables report clean
+.PHONY: all bin build views test signoff characterise check-tables report datasheet clean
 
 all: build
 
@@ -45,6 +46,10 @@ check-tables: bin
 # needs a signoff run of the committed views (make views; make signoff)
 report: bin
 	$(AZUSLOPE) report $(SPEC)
+
+# needs a signoff run of the committed views (make views; make signoff)
+datasheet: bin
+	$(AZUSLOPE) datasheet signoff/rampgen.toml
 
 clean:
 	rm -rf build

@@ -37,6 +37,15 @@ enum Command {
         #[arg(long, default_value = "build/signoff/rampgen")]
         signoff: PathBuf,
     },
+    /// Write the ramp generator's datasheet from the last signoff run of CONFIG: every row at every
+    /// point with its value, limit, margin and the netlist it was judged on
+    Datasheet {
+        config: PathBuf,
+        #[arg(long, default_value = "docs/rampgen.md")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/signoff/rampgen")]
+        signoff: PathBuf,
+    },
     /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
     Measure {
         bench: String,
@@ -61,6 +70,7 @@ fn main() -> ExitCode {
             }
         }
         Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
+        Command::Datasheet { config, out, signoff } => azuslope::datasheet::write(&config, &out, &signoff),
         Command::Measure { bench, dir, vdd } => {
             azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
         }
