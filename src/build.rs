@@ -22,9 +22,10 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
     let ramp = sizing::rampgen::size(&spec, &tables)?;
     write(&out.join("cells/rampgen.spice"), &format!("{note}{}", blocks::rampgen::circuit(&ramp.params).spice()))?;
     let block = layout::rampgen::draw(&params, &ramp.params)?;
-    block.write_gds(&out.join("gds/rampgen.gds"))?;
-    write(&out.join("lef/rampgen.lef"), &block.lef()?)?;
-    let report = format!("{report}rampgen: area {:.1} um2 ({:.2} x {:.2} um)\n", block.area_um2(), block.width_um(), block.height_um());
+    let laid = &block.drawn;
+    laid.write_gds(&out.join("gds/rampgen.gds"))?;
+    write(&out.join("lef/rampgen.lef"), &laid.lef()?)?;
+    let report = format!("{report}rampgen: area {:.1} um2 ({:.2} x {:.2} um), by part:\n{}", laid.area_um2(), laid.width_um(), laid.height_um(), block.breakdown());
     write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec))?;
     Ok(format!("{}{report}{}", design.report(&spec), ramp.report(&spec)))
 }

@@ -10,6 +10,7 @@ use super::route::{route, Access};
 use super::rows::{flip_row, row, Placed};
 use super::{Drawn, Pin, Rect};
 use crate::blocks::ota::{self, Mos, OtaParams};
+use crate::blocks::offset_string::OffsetStringParams;
 use crate::blocks::rampgen::{self, RampgenParams};
 use crate::circuit::{Cell, Device, Instance};
 use crate::tech::sg13g2::{self as t, *};
@@ -122,8 +123,44 @@ fn stack_m1_m5(d: &mut Drawn, x: i64, y: i64) {
     d.add(VIA4, Rect::centred(x, y, VIA_A, VIA_A));
 }
 
-pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn Error>> {
-    let flat = flatten(&rampgen::circuit(p), &ota::circuit(ota_params))?;
+/// One part of the block's floor plan and the box it takes.
+pub struct Part {
+    pub name: &'static str,
+    pub rect: Rect,
+}
+
+/// The laid-out block and its parts, for the area breakdown.
+pub struct Block {
+    pub drawn: Drawn,
+    pub parts: Vec<Part>,
+}
+
+impl Block {
+    /// Each part's box in um2 and its share of the bounding box, then what lies between them
+    /// (band gaps, the Metal5 drops, margins).
+    pub fn breakdown(&self) -> String {
+        let total = self.drawn.area_um2();
+        let mut out = String::new();
+        let mut parts_sum = 0.0;
+        for part in &self.parts {
+            let a = part.rect.width() as f64 * part.rect.height() as f64 / 1e6;
+            parts_sum += a;
+            out.push_str(&format!("rampgen:   {:<40} {:>8.1} um2 ({:>4.1} %)\n", part.name, a, 100.0 * a / total));
+        }
+        let rest = total - parts_sum;
+        out.push_str(&format!("rampgen:   {:<40} {:>8.1} um2 ({:>4.1} %)\n", "between the parts", rest, 100.0 * rest / total));
+        out
+    }
+}
+
+/// rampgen drawn from the same cells as its netlist.
+pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Block, Box<dyn Error>> {
+    draw_cell(ota_params, &rampgen::circuit(p), &p.string)
+}
+
+/// The block's cell `top` with the OTA inlined and the offset string `string` beside the rows.
+fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) -> Result<Block, Box<dyn Error>> {
+    let flat = flatten(top, &ota::circuit(ota_params))?;
     let mut n_devices = Vec::new();
     let mut p_devices = Vec::new();
     let mut caps: BTreeMap<String, (f64, f64, String, String)> = BTreeMap::new();
@@ -181,11 +218,13 @@ pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn 
     // bands: the integrating caps below the rows, the other caps and the string above
     let mut d = Drawn::new("rampgen");
     let mut drops: Vec<Drop> = Vec::new();
+    let mut bands: Vec<Rect> = Vec::new();
     let mut x = 0;
     for (w, l, top, bottom) in &lower {
         let c = place_cap(*w, *l, x, rows_bottom - BAND_GAP - ISLAND_GAP - TM1_A, false, top, bottom);
         d.extend(&c.drawn);
         x = c.extent.x1 + CAP_GAP;
+        bands.push(c.extent);
         drops.extend(c.drops);
     }
     let mut x = 0;
@@ -193,10 +232,16 @@ pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn 
         let c = place_cap(*w, *l, x, rows_top + BAND_GAP + ISLAND_GAP + TM1_A, true, top, bottom);
         d.extend(&c.drawn);
         x = c.extent.x1 + CAP_GAP;
+        bands.push(c.extent);
         drops.extend(c.drops);
     }
+    let union = |rects: &[Rect]| rects.iter().copied().reduce(|a, b| a.union(&b)).unwrap_or(Rect::new(0, 0, 0, 0));
+    let mut parts = vec![
+        Part { name: "integrating caps CP1 CM1 CM2 CP2", rect: union(&bands[..lower.len()]) },
+        Part { name: "CIN, CF and the OTA's CC", rect: union(&bands[lower.len()..]) },
+    ];
     // the string stands upright beside the rows, right of the upper band, from the rows' bottom
-    let (string, string_accesses) = offset_string::draw(&p.string)?;
+    let (string, string_accesses) = offset_string::draw(string)?;
     let string_x = x.max(nrow.x_end).max(prow.x_end) + BAND_GAP;
     let turned: Vec<(Layer, Rect)> = string.shapes.iter().map(|(l, r)| (*l, turn(r))).collect();
     let turned_box = turned.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("an empty offset string")?;
@@ -204,6 +249,7 @@ pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn 
     for (l, r) in &turned {
         d.add(*l, r.shift(dx, dy));
     }
+    parts.push(Part { name: "offset string", rect: turned_box.shift(dx, dy) });
     for a in string_accesses {
         // a point of the access, turned with the string
         let (ax, ay) = (-a.y + dx, (a.span.0 + a.span.1) / 2 / GRID * GRID + dy);
@@ -235,6 +281,7 @@ pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn 
             accesses.push(Access { net: net.into(), layer: METAL1, y: pin.rect.cy(), span: (pin.rect.x0 + 500, pin.rect.x1 - 500) });
         }
     }
+    parts.insert(0, Part { name: "MOS rows (the OTA's among them), channel", rect: nrow.drawn.bbox().union(&prow.drawn.bbox()) });
     d.extend(&nrow.drawn);
     d.extend(&prow.drawn);
     let (tracks, _) = route(&mut d, &accesses, &tracks, &reach)?;
@@ -247,17 +294,60 @@ pub fn draw(ota_params: &OtaParams, p: &RampgenParams) -> Result<Drawn, Box<dyn 
         d.pins.push(Pin { net: net.into(), layer: METAL4, rect: *track });
     }
     d.to_origin();
-    Ok(d)
+    Ok(Block { drawn: d, parts })
 }
+
 #[cfg(test)]
-mod probe {
-    #[test]
-    fn probe_rows() {
-        let spec = crate::spec::Spec::load(std::path::Path::new("specs/rampgen.toml")).unwrap();
-        let design = crate::sizing::ota::size(&spec).unwrap();
+mod tests {
+    use super::*;
+    use crate::spec::Spec;
+    use std::path::Path;
+
+    fn committed() -> (OtaParams, RampgenParams) {
+        let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+        let ota_params = crate::sizing::ota::size(&spec).unwrap().params;
         let tables = crate::sizing::ota::tables_for(&spec).unwrap();
-        let ramp = crate::sizing::rampgen::size(&spec, &tables).unwrap();
-        let flat = super::flatten(&crate::blocks::rampgen::circuit(&ramp.params), &crate::blocks::ota::circuit(&design.params)).unwrap();
-        for f in &flat { println!("{} {:?} {:?}", f.name, f.device, f.nets); }
+        (ota_params, crate::sizing::rampgen::size(&spec, &tables).unwrap().params)
+    }
+
+    #[test]
+    fn flatten_maps_the_ota_ports_and_names_its_inner_nets() {
+        let (ota_params, p) = committed();
+        let ota_cell = ota::circuit(&ota_params);
+        let flat = flatten(&rampgen::circuit(&p), &ota_cell).unwrap();
+        let inner: Vec<&Flat> = flat.iter().filter(|f| f.name.starts_with("OTA.")).collect();
+        assert_eq!(inner.len(), ota_cell.instances.len());
+        // the OTA's ports VDD VSS IBIAS INP INM OUT take rampgen's nets VDD VSS OTAB INP INM VRAMP
+        for f in &inner {
+            for n in &f.nets {
+                assert!(!["OTA.VDD", "OTA.VSS", "OTA.IBIAS", "OTA.INP", "OTA.INM", "OTA.OUT"].contains(&n.as_str()), "{}: {n}", f.name);
+            }
+        }
+        assert!(inner.iter().any(|f| f.nets.iter().any(|n| n == "OTAB")));
+        assert!(inner.iter().any(|f| f.nets.iter().any(|n| n == "VRAMP")));
+        assert!(inner.iter().any(|f| f.nets.iter().any(|n| n.starts_with("OTA."))));
+    }
+
+    #[test]
+    fn the_block_has_its_ports_on_metal4_and_the_rails_on_metal1() {
+        let (ota_params, p) = committed();
+        let d = draw(&ota_params, &p).unwrap().drawn;
+        for net in TRACK_PORTS {
+            assert!(d.pins.iter().any(|pin| pin.net == net && pin.layer == METAL4), "{net}");
+        }
+        for net in ["VDD", "VSS"] {
+            assert!(d.pins.iter().any(|pin| pin.net == net && pin.layer == METAL1), "{net}");
+        }
+        // the four integrating plates and the five upper caps: nine cap_cmim
+        assert_eq!(d.shapes.iter().filter(|(l, _)| *l == MIM).count(), 9);
+    }
+
+    #[test]
+    fn a_cap_without_a_place_fails_with_its_name() {
+        let (ota_params, p) = committed();
+        let mut top = rampgen::circuit(&p);
+        top.device("CX", Device::CapCmim { w_um: 10.0, l_um: 10.0 }, &["VOP", "VSS"]);
+        let err = draw_cell(&ota_params, &top, &p.string).err().expect("a cap with no place");
+        assert!(err.to_string().contains("cap CX has no place"), "{err}");
     }
 }
