@@ -10,6 +10,7 @@ pub mod layout;
 pub mod measure;
 pub mod ngspice;
 pub mod report;
+pub mod seir;
 pub mod sizing;
 pub mod spec;
 pub mod tech;

@@ -46,6 +46,14 @@ enum Command {
         #[arg(long, default_value = "build/signoff/rampgen")]
         signoff: PathBuf,
     },
+    /// SEIR on the paper's setup (Section IV) and its INL sweep, beside the paper's figures
+    Paper {
+        /// Print the sampling and solve times of each run
+        #[arg(long)]
+        time: bool,
+    },
+    /// Run SEIR on a case file (a column-ADC model and its ramp pair) and print its errors
+    Seir { case: PathBuf },
     /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
     Measure {
         bench: String,
@@ -71,6 +79,8 @@ fn main() -> ExitCode {
         }
         Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
         Command::Datasheet { config, out, signoff } => azuslope::datasheet::write(&config, &out, &signoff),
+        Command::Paper { time } => azuslope::seir::paper::report(time).map(|report| print!("{report}")).map_err(Into::into),
+        Command::Seir { case } => seir_case(&case),
         Command::Measure { bench, dir, vdd } => {
             azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
         }
@@ -82,4 +92,16 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+fn seir_case(path: &std::path::Path) -> Result<(), Box<dyn std::error::Error>> {
+    let case = azuslope::seir::case::Case::load(path)?;
+    let outcome = case.run().map_err(|e| format!("{}: {e}", path.display()))?;
+    println!("inl_true_lsb = {}", outcome.inl_true_peak);
+    println!("inl_err_lsb = {}", outcome.inl_error);
+    println!("inl_peak_err_lsb = {}", outcome.peak_error);
+    println!("delta_lsb = {}", outcome.delta_lsb);
+    println!("delta_est_lsb = {}", outcome.delta_est_lsb);
+    println!("equations = {}", outcome.equations);
+    Ok(())
 }

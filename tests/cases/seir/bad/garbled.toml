@@ -1,0 +1,2 @@
+[adc
+bits = 8
