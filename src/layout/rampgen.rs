@@ -245,14 +245,20 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
     let string_x = x.max(nrow.x_end).max(prow.x_end) + BAND_GAP;
     let turned: Vec<(Layer, Rect)> = string.shapes.iter().map(|(l, r)| (*l, turn(r))).collect();
     let turned_box = turned.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("an empty offset string")?;
-    let (dx, dy) = (string_x - turned_box.x0, rows_bottom - turned_box.y0);
+    // centred on the channel, but never below the rows (the lower band lies there)
+    let channel_mid = (nrow.top + channel_top) / 2;
+    let string_y0 = (channel_mid - turned_box.height() / 2).max(rows_bottom);
+    let (dx, dy) = (string_x - turned_box.x0, string_y0 - turned_box.y0);
     for (l, r) in &turned {
         d.add(*l, r.shift(dx, dy));
     }
     parts.push(Part { name: "offset string", rect: turned_box.shift(dx, dy) });
     for a in string_accesses {
-        // a point of the access, turned with the string
-        let (ax, ay) = (-a.y + dx, (a.span.0 + a.span.1) / 2 / GRID * GRID + dy);
+        // T1 and VSS share an edge of the string, so their drops share an x: each is taken at
+        // the point of its bar nearest its track
+        let ty = *tracks.get(&a.net).ok_or_else(|| format!("net {} has no track", a.net))?;
+        let along = (ty - dy).clamp(a.span.0, a.span.1);
+        let (ax, ay) = (-a.y + dx, along / GRID * GRID + dy);
         stack_m1_m5(&mut d, ax, ay);
         drops.push(Drop { net: a.net, x: ax, y: ay });
     }
@@ -262,7 +268,11 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
     let mut wires: Vec<(String, Rect)> = Vec::new();
     for drop in &drops {
         let ty = *tracks.get(&drop.net).ok_or_else(|| format!("net {} has no track", drop.net))?;
-        let wire = Rect::new(drop.x - WIRE_W / 2, drop.y.min(ty) - WIRE_W / 2, drop.x + WIRE_W / 2, drop.y.max(ty) + WIRE_W / 2);
+        // a drop that lands beside its track still needs Mn.d of Metal5
+        let (y0, y1) = (drop.y.min(ty), drop.y.max(ty));
+        let short = ((MN_D_NM2 + WIRE_W - 1) / WIRE_W - (y1 - y0 + WIRE_W)).max(0);
+        let stretch = t::snap_up((short + 1) / 2);
+        let wire = Rect::new(drop.x - WIRE_W / 2, y0 - WIRE_W / 2 - stretch, drop.x + WIRE_W / 2, y1 + WIRE_W / 2 + stretch);
         // of one net too: two vias side by side would break V4.b
         if let Some((other, _)) = wires.iter().find(|(n, r)| r.near(&wire, MN_B) && (n != &drop.net || (r.cx() != drop.x))) {
             return Err(format!("Metal5 wires of {} and {other} meet at x = {} nm", drop.net, drop.x).into());
@@ -340,6 +350,26 @@ mod tests {
         }
         // the four integrating plates and the five upper caps: nine cap_cmim
         assert_eq!(d.shapes.iter().filter(|(l, _)| *l == MIM).count(), 9);
+    }
+
+    fn with_string(segments: u32, scale: f64) -> Result<Block, Box<dyn Error>> {
+        let (ota_params, p) = committed();
+        let string = OffsetStringParams { segments, segment_l_um: p.string.segment_l_um * scale, ..p.string };
+        draw_cell(&ota_params, &rampgen::circuit(&p), &string)
+    }
+
+    #[test]
+    fn strings_of_25_to_100_segments_keep_the_t1_and_vss_drops_apart() {
+        for (segments, scale) in [(25, 2.0), (50, 1.0), (100, 0.5)] {
+            with_string(segments, scale).unwrap_or_else(|e| panic!("{segments} segments: {e}"));
+        }
+    }
+
+    #[test]
+    fn a_string_much_shorter_than_the_channel_fails_with_the_two_nets() {
+        // 8 segments stand 7.2 um high, under half the channel: the VSS bar ends below its track
+        let err = with_string(8, 1.0).err().expect("T1 and VSS drops meet");
+        assert!(err.to_string().contains("Metal5 wires of VSS and T1 meet"), "{err}");
     }
 
     #[test]
