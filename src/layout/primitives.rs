@@ -110,6 +110,19 @@ pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64
     Mos { drawn: d, width, gate, source, drain, activ }
 }
 
+/// Ties a device whose every terminal is the rail to its source bus in Metal1: each column runs
+/// from the source bus up to the gate strap, and the drain bus and its vias go, so that the device
+/// takes no riser.
+pub fn tie(m: &mut Mos) {
+    let (source, gate) = (m.source, m.gate);
+    m.drawn.shapes.retain(|(l, _)| *l != METAL2 && *l != VIA1);
+    for (l, r) in m.drawn.shapes.iter_mut() {
+        if *l == METAL1 && *r != source && *r != gate {
+            *r = Rect::new(r.x0, source.y0, r.x1, gate.y1);
+        }
+    }
+}
+
 /// A tap strip (substrate tie for `N` rows, well tie for `P` rows) from x0 to x1 at y0, with its
 /// Metal1 rail; returns the drawing and the rail.
 pub fn tap(kind: MosKind, x0: i64, x1: i64, y0: i64) -> (Drawn, Rect) {
@@ -181,5 +194,17 @@ mod tests {
         let m = mos(MosKind::N, 1000, 500, 2, 900, (460, 720), 0);
         assert_eq!(m.width, 2 * END_SD + 2 * 500 + INNER_SD);
         assert_eq!(m.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
+    }
+
+    #[test]
+    fn a_tied_device_has_every_column_on_the_source_bus_and_the_gate_strap() {
+        let mut m = mos(MosKind::N, 1000, 4000, 2, 900, (460, 720), 0);
+        tie(&mut m);
+        assert!(!m.drawn.shapes.iter().any(|(l, _)| *l == METAL2 || *l == VIA1));
+        let columns: Vec<&Rect> = m.drawn.shapes.iter().filter(|(l, r)| *l == METAL1 && *r != m.source && *r != m.gate).map(|(_, r)| r).collect();
+        assert_eq!(columns.len(), 3);
+        for r in columns {
+            assert_eq!((r.y0, r.y1), (m.source.y0, m.gate.y1));
+        }
     }
 }

@@ -1,6 +1,6 @@
 //! Rows of hv MOS devices on one rail and tap strip, and their access points for the router.
 
-use super::primitives::{mos, tap, MosKind};
+use super::primitives::{mos, tap, tie, MosKind};
 use super::route::Access;
 use super::{Drawn, Pin, Rect};
 use crate::blocks::ota::Mos;
@@ -49,17 +49,24 @@ pub fn row(kind: MosKind, rail_net: &str, devices: &[Placed], spare: i64) -> Row
     for p in devices {
         let wf = t::nm(p.size.finger_w_um());
         // One riser per terminal: a Metal2 pad wide at each end, a riser pitch between them.
+        // A device wholly on the rail (a dummy) is tied to it in Metal1 and takes none.
+        let tied = [p.drain, p.gate, p.source].iter().all(|n| *n == rail_net);
         let risers = if p.source == rail_net { 2 } else { 3 };
-        let reach = super::primitives::M2_PAD + (risers - 1 + spare) * RISER_PITCH;
-        let m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y, reach);
+        let reach = if tied { 0 } else { super::primitives::M2_PAD + (risers - 1 + spare) * RISER_PITCH };
+        let mut m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y, reach);
+        if tied {
+            tie(&mut m);
+        }
         let mut dev = m.drawn.clone();
         for (_, r) in dev.shapes.iter_mut() {
             *r = r.shift(x, 0);
         }
         d.extend(&dev);
         let span = (x + super::primitives::M2_PAD / 2, x + m.width - super::primitives::M2_PAD / 2);
-        accesses.push(Access { net: p.gate.into(), layer: METAL1, y: m.gate.cy(), span });
-        accesses.push(Access { net: p.drain.into(), layer: METAL2, y: m.drain.cy(), span });
+        if !tied {
+            accesses.push(Access { net: p.gate.into(), layer: METAL1, y: m.gate.cy(), span });
+            accesses.push(Access { net: p.drain.into(), layer: METAL2, y: m.drain.cy(), span });
+        }
         if p.source == rail_net {
             d.add(METAL1, Rect::new(x, rail_y.0, x + m.width, source_y.1));
         } else {
@@ -95,3 +102,20 @@ pub fn flip_row(r: &mut Row, dy: i64) {
     }
 }
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_device_wholly_on_the_rail_takes_no_riser() {
+        let size = Mos { w_um: 2.0, l_um: 4.0, ng: 1 };
+        let devices = [
+            Placed { name: "MD", kind: MosKind::N, size, drain: "VSS", gate: "VSS", source: "VSS" },
+            Placed { name: "M1", kind: MosKind::N, size, drain: "OUT", gate: "IN", source: "VSS" },
+        ];
+        let r = row(MosKind::N, "VSS", &devices, 2);
+        let nets: Vec<&str> = r.accesses.iter().map(|a| a.net.as_str()).collect();
+        assert_eq!(nets, ["IN", "OUT"]);
+        assert_eq!(r.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
+    }
+}
