@@ -45,33 +45,43 @@ pub struct ChargepumpParams {
     pub c_half: Plate,
 }
 
+/// A dummy of one finger as wide and long as its neighbour's, so that the mirror's end device sees
+/// the same Activ and poly on both sides.
+fn dummy(beside: &Mos) -> Mos {
+    Mos { w_um: beside.finger_w_um(), l_um: beside.l_um, ng: 1 }
+}
+
 /// Adds the charge pump's devices to a cell; DIRB and RSTB are the complements of DIR and RST.
 pub fn add(c: &mut Cell, p: &ChargepumpParams) {
-    // NMOS reference: low-voltage cascode, the mirror's gate on IBIAS
+    // NMOS cascodes (gate VCN), the VCN and VL diodes
     c.device("MNC0", nmos(&p.n_cascode_ref), &["IBIAS", "VCN", "N0", "VSS"]);
-    c.device("MN0", nmos(&p.n_ref), &["N0", "IBIAS", "VSS", "VSS"]);
     c.device("MNV", nmos(&p.n_vcn_diode), &["VCN", "VCN", "VSS", "VSS"]);
-    // I2 (cascoded) into NS, the PMOS reference's feed (cascoded), the OTA's bias, VCP's and VH's feeds
-    c.device("MN2", nmos(&p.n_i2), &["N2", "IBIAS", "VSS", "VSS"]);
     c.device("MNC2", nmos(&p.n_cascode_i2), &["NS", "VCN", "N2", "VSS"]);
-    c.device("MNP", nmos(&p.n_pref), &["N3", "IBIAS", "VSS", "VSS"]);
     c.device("MNCP", nmos(&p.n_cascode_pref), &["PREF", "VCN", "N3", "VSS"]);
-    c.device("MNO", nmos(&p.n_ota), &["OTAB", "IBIAS", "VSS", "VSS"]);
-    c.device("MNQ", nmos(&p.n_vcp), &["VCP", "IBIAS", "VSS", "VSS"]);
-    c.device("MNH", nmos(&p.n_vh), &["VH", "IBIAS", "VSS", "VSS"]);
     c.device("MNL", nmos(&p.n_vl_diode), &["VL", "VL", "VSS", "VSS"]);
-    // PMOS reference: low-voltage cascode, the mirror's gate on PREF
+    // NMOS mirror on IBIAS between two dummies, the reference in the middle
+    c.device("MND1", nmos(&dummy(&p.n_vcp)), &["VSS", "VSS", "VSS", "VSS"]);
+    c.device("MNQ", nmos(&p.n_vcp), &["VCP", "IBIAS", "VSS", "VSS"]);
+    c.device("MN2", nmos(&p.n_i2), &["N2", "IBIAS", "VSS", "VSS"]);
+    c.device("MN0", nmos(&p.n_ref), &["N0", "IBIAS", "VSS", "VSS"]);
+    c.device("MNP", nmos(&p.n_pref), &["N3", "IBIAS", "VSS", "VSS"]);
+    c.device("MNO", nmos(&p.n_ota), &["OTAB", "IBIAS", "VSS", "VSS"]);
+    c.device("MNH", nmos(&p.n_vh), &["VH", "IBIAS", "VSS", "VSS"]);
+    c.device("MND2", nmos(&dummy(&p.n_vh)), &["VSS", "VSS", "VSS", "VSS"]);
+    // PMOS cascodes (gate VCP), the VCP and VH diodes
     c.device("MPC0", pmos(&p.p_cascode_ref), &["PREF", "VCP", "P0", "VDD"]);
-    c.device("MP0", pmos(&p.p_ref), &["P0", "PREF", "VDD", "VDD"]);
     c.device("MPV", pmos(&p.p_vcp_diode), &["VCP", "VCP", "VDD", "VDD"]);
     c.device("MPH", pmos(&p.p_vh_diode), &["VH", "VH", "VDD", "VDD"]);
-    // I1 (cascoded) into PS, Is (cascoded) into the string's top tap, VCN's and VL's feeds
-    c.device("MP1", pmos(&p.p_i1), &["P1", "PREF", "VDD", "VDD"]);
     c.device("MPC1", pmos(&p.p_cascode_i1), &["PS", "VCP", "P1", "VDD"]);
-    c.device("MPS", pmos(&p.p_is), &["P2", "PREF", "VDD", "VDD"]);
     c.device("MPCS", pmos(&p.p_cascode_is), &["T0", "VCP", "P2", "VDD"]);
+    // PMOS mirror on PREF between two dummies, the reference in the middle
+    c.device("MPD1", pmos(&dummy(&p.p_vcn)), &["VDD", "VDD", "VDD", "VDD"]);
     c.device("MPN", pmos(&p.p_vcn), &["VCN", "PREF", "VDD", "VDD"]);
+    c.device("MP1", pmos(&p.p_i1), &["P1", "PREF", "VDD", "VDD"]);
+    c.device("MP0", pmos(&p.p_ref), &["P0", "PREF", "VDD", "VDD"]);
+    c.device("MPS", pmos(&p.p_is), &["P2", "PREF", "VDD", "VDD"]);
     c.device("MPL", pmos(&p.p_vl), &["VL", "PREF", "VDD", "VDD"]);
+    c.device("MPD2", pmos(&dummy(&p.p_vl)), &["VDD", "VDD", "VDD", "VDD"]);
     // steering: transmission gates; both sources always conduct
     let tgate = |c: &mut Cell, name: &str, a: &str, b: &str, on: &str, off: &str| {
         c.device(&format!("{name}N"), nmos(&p.switch_n), &[a, on, b, "VSS"]);

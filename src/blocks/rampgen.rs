@@ -88,4 +88,19 @@ mod tests {
         assert_eq!(on("VOP"), ["XMR1 VOP RSTB VH VDD sg13_hv_pmos w=1u l=1u ng=1"]);
         assert_eq!(on("VOM"), ["XMR2 VOM RST VL VSS sg13_hv_nmos w=1u l=1u ng=1"]);
     }
+
+    #[test]
+    fn each_mirror_lies_between_two_dummies_on_its_rail() {
+        let text = circuit(&params(3)).spice();
+        for (model, gate, rail, dummies) in [("sg13_hv_nmos", "IBIAS", "VSS", ["XMND1", "XMND2"]), ("sg13_hv_pmos", "PREF", "VDD", ["XMPD1", "XMPD2"])] {
+            let row: Vec<Vec<&str>> = text.lines().map(|l| l.split_whitespace().collect::<Vec<_>>()).filter(|f| f.get(5) == Some(&model)).collect();
+            let group: Vec<usize> = (0..row.len()).filter(|i| row[*i][2] == gate).collect();
+            let (first, last) = (group[0], group[group.len() - 1]);
+            assert_eq!(last - first + 1, group.len(), "{gate}: the mirror is split");
+            for (i, name) in [(first - 1, dummies[0]), (last + 1, dummies[1])] {
+                assert_eq!(row[i][0], name);
+                assert!(row[i][1..5].iter().all(|n| *n == rail), "{name}");
+            }
+        }
+    }
 }
