@@ -7,9 +7,9 @@ none, and the test or run that covers it. The reviews are "Design review of the 
 trim (C1 to C3, T1 to T4), and the review of main at 6eb083d (M1 to M9, in the issue "Repair after
 the review of the OTA and the ramp generator's schematic"). Severity is high where a row of the
 specification would be missed, medium where a check could pass a fault, and low otherwise. Tests
-are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``, whose figures are quoted from the
-run at ead33d6 on the schematic, and "layout open" means that the row's pending entry waits for the
-laid-out block.
+are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked "schematic" are
+from its run at ead33d6; those marked "extracted" are from the run on the laid-out block that
+docs/rampgen.md names (verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +24,22 @@ laid-out block.
      - swing sized on C alone: 1.815 V at cap wcs
      - high
      - sized on Cn = C + CIN at cap wcs, I1 = I2 = 0.4 uA
-     - ``ramp_predicted_against_ngspice`` (within 5 %); signoff swing/schematic 2.390 V; layout open
+     - ``ramp_predicted_against_ngspice`` (within 5 %); signoff swing 2.390 V schematic, 2.343 V extracted; covered
    * - R2
      - offset sized on (I1 + I2) tedge / C: 0.67 to 0.73 % FS
      - high
      - FS = 0.9 g (I1 + I2) tedge / Cn
-     - ``ramp_predicted_against_ngspice`` (offset within 5 %); signoff offset and offset_mc/schematic; layout open
+     - ``ramp_predicted_against_ngspice`` (offset within 5 %); signoff offset 0.574 % FS worst and offset_mc 0.545 % FS worst, extracted; covered
    * - R3
      - VRAMP clips when it resets mid-supply; its ranges printed, never held
      - high
      - reset at the start of a falling Vd edge; rows vramp_headroom, vramp_floor, ota_input_cm (M3)
-     - signoff range rows/schematic; ``the_committed_design_keeps_every_margin``; layout open
+     - signoff range rows extracted (vramp_headroom 0.389 V, vramp_floor 0.302 V, ota_input_cm 0.375 V least); ``the_committed_design_keeps_every_margin``; covered
    * - R4
      - the opened-cap_cmim fault aimed at swing, which it cannot fail
      - medium
      - aim at ramp_deviation (both views) and at lvs (layout alone)
-     - not built: azuslope:fault:cmim_open, cmim_open_layout (the laid-out block's issue)
+     - signoff faults cmim_open (spec:ramp_deviation) and cmim_open_layout (lvs) caught; a half-open plate, cmim_half_open, is caught by slope_mismatch (1.70 % on the schematic at tt); covered
    * - R5
      - a shortened PMOS driver escapes a high-gain OTA
      - medium
@@ -59,7 +59,7 @@ laid-out block.
      - IBIAS +-10 %: swing 1.96 V at -10 %, top of VRAMP 3.03 V at +10 % (plan budget)
      - high
      - tolerance as a specification figure; ramp rows at ibias_scale 0.9 and 1.1; g = 0.7, Vtap 0.42 V
-     - signoff ota_gain_ibias_lo/hi (extracted, 72.69 dB worst); swing_ibias_lo 2.153 V, ramp_deviation_ibias_lo/hi (schematic); layout open
+     - signoff ota_gain_ibias_lo/hi (72.69 dB worst), swing_ibias_lo 2.109 V, ramp_deviation_ibias_lo/hi 0.121 % FS worst, extracted; covered
    * - C1
      - res_wcs with cap wcs at ss_wcs_lo puts the offset at 0.617 % FS
      - high
@@ -89,12 +89,12 @@ laid-out block.
      - the top of VRAMP 0.165 V below VDD at fs_bcs_lo, IBIAS +10 %; res_wcs with cap bcs raises it further
      - high
      - g = 0.7; row vramp_headroom; the crossing as a corner
-     - signoff vramp_headroom/schematic 0.319 V; crossing corner not built (azuslope:crossing:rampgen)
+     - signoff vramp_headroom 0.319 V schematic, 0.389 V extracted; crossing corner not built (azuslope:crossing:rampgen)
    * - T4
      - a modest rppd_ratio fault is trimmed back inside
      - medium
      - r = 2, the code clamped
-     - not built: azuslope:fault:rppd_ratio
+     - signoff fault rppd_ratio (the offset segment's share doubled) caught by spec:offset; the trim's clamp is the offset trim's issue
    * - M1
      - the area minimiser's floorplan never judged (PM margin 0.01 deg)
      - medium
@@ -109,7 +109,7 @@ laid-out block.
      - see R3; the headroom row misses at once (2.805 V at fs_bcs_lo, IBIAS +10 %)
      - high
      - g 0.8 to 0.7, Vtap 0.28 to 0.42 V; sizing judges the ranges at both IBIAS ends
-     - ``vramp_headroom_and_floor_either_side_of_their_limits``, ``ota_cm_either_side_of_both_limits``, ``judge_names_key_and_corner_of_a_miss``; signoff range rows met on the schematic; layout open
+     - ``vramp_headroom_and_floor_either_side_of_their_limits``, ``ota_cm_either_side_of_both_limits``, ``judge_names_key_and_corner_of_a_miss``; signoff range rows met extracted; covered
    * - M4
      - see C2
      - low

@@ -1,15 +1,16 @@
 # Charge pump
 
-The ramp generator is built on the schematic (cells/rampgen.spice, written by `azuslope build
-specs/rampgen.toml` from src/blocks and sized in src/sizing/rampgen.rs). It is not laid out yet, so
-its rows stay on signoff/pending and signoff judges each on the schematic (items ROW/schematic).
+The ramp generator is sized in src/sizing/rampgen.rs and written by `azuslope build
+specs/rampgen.toml` from src/blocks as cells/rampgen.spice, and drawn from the same cells as one
+flat layout cell `rampgen` with the OTA inside (src/layout/rampgen.rs). signoff judges every row on
+the extracted netlist; docs/rampgen.md tables the last run at every corner.
 
 ## Circuit
 
 - Bias. IBIAS, the reference current from the chip's bias block, flows into a cascoded hv NMOS
   diode. Cascoded hv mirrors copy it to I1 (PMOS source), I2 (NMOS sink), Is (the offset string)
   and the OTA's bias. The benches feed IBIAS from an ideal source outside the block.
-- Generator (`chargepump`). Two grounded cap_cmim capacitors CP = CM = C. DIR steers I1 into one
+- Generator (`chargepump`). Two grounded cap_cmim capacitors CP = CM = C, each two plates of C/2. DIR steers I1 into one
   node and I2 out of the other through transmission gates, then swaps them, so both sources always
   conduct and dVd/dt = +-(I1 + I2)/Cn with Cn = C + CIN + Cpar. RST returns VOP to VH through a
   single PMOS and VOM to VL through a single NMOS once a period, at the start of a falling Vd edge.
@@ -72,7 +73,32 @@ ramp_predicted -- --nocapture`, commit 9dc7ff7, ngspice-45):
 | sf_wcs_hi | 2.425 / 2.396 | 0.550 / 0.560 | 0.377 / 0.367 | 2.072 / 2.062 | 0.424 / 0.425 | 0.915 / 0.927 |
 | fs_bcs_lo | 2.962 / 2.920 | 0.450 / 0.459 | 0.368 / 0.351 | 2.439 / 2.413 | 0.427 / 0.426 | 1.025 / 1.033 |
 
+## Layout
+
+Every hv MOS of rampgen and of its OTA sits in one NMOS row and one PMOS row, facing each other
+across a channel of Metal4 tracks, one per net. Each terminal reaches its track through a Metal3
+riser. The mirror devices of each polarity are placed side by side with a dummy at each end (MND1,
+MND2, MPD1, MPD2, tied to their rail in Metal1). The integrating plates lie below the rows as a
+common centroid, CP1 CM1 CM2 CP2, and CIN, CF and the OTA's Miller cap above them. Every plate
+reaches the channel by a Metal5 wire. The offset string stands upright beside the rows, centred on
+the channel. The rows' tap strips tie the substrate and the PMOS well. No guard ring is drawn. The kit's DRC
+deck that signoff runs is clean without one, and the mirrors are matched by placement and dummies
+rather than by isolation. LU.b is measured by the project's own script in a later issue.
+
+`azuslope build` prints the area by part (bounding boxes of each part, commit of this file):
+
+| part | um2 | share |
+|---|---|---|
+| MOS rows (the OTA's among them) and channel | 5213.8 | 24.4 % |
+| integrating caps CP1 CM1 CM2 CP2 | 7756.8 | 36.4 % |
+| CIN, CF and the OTA's CC | 5273.8 | 24.7 % |
+| offset string | 450.6 | 2.1 % |
+| between the parts | 2629.9 | 12.3 % |
+| rampgen, 174.50 x 122.20 um | 21324.8 | 100 % |
+
 ## Signoff on the schematic
+
+Kept for comparison with the extracted figures of docs/rampgen.md.
 
 `signoff run signoff/rampgen.toml` at commit ead33d6 (verdict OPEN), worst value of each row:
 
@@ -90,6 +116,7 @@ ramp_predicted -- --nocapture`, commit 9dc7ff7, ngspice-45):
 | ota_input_cm | 0.381 to 1.142 V | ss_wcs_lo, IBIAS x 0.9 (least) | 0.25 to 1.55 V |
 | supply_current (stretch) | 65.2 uA | ff_bcs_hi | <= 150 uA |
 
-The offset's margin is thin at the cap corners (0.561 against 0.6), because the cap corner spends
-+-10 % of the +-20 % window and the mirrors add about +2 % at every corner. Resistors are typical in
+After extraction the worst offset is 0.574 % FS at sf_wcs_hi (docs/rampgen.md), since the
+parasitics of VOP and VOM add to Cn. The offset's margin is thin at the cap corners, because the
+cap corner spends +-10 % of the +-20 % window and the mirrors add about +2 % at every corner. Resistors are typical in
 every run, and the resistor corner is the offset trim's issue (plan Section 3, item 4a).
