@@ -5,6 +5,7 @@
 #   make signoff       the machine's sign-off command on the ramp generator
 #   make characterise  device tables in data/ (runs ngspice); make check-tables rebuilds and compares them
 #   make report        docs/ota.md: sizes, predicted against simulated, and the last signoff run's extracted figures
+#   make paper         SEIR on the stimulus-generator paper's setup and its INL sweep, with times
 #   make datasheet     docs/rampgen.md: every row of the last signoff run with its limit, margin and netlist
 #   make clean         remove build/ and cargo's target folder
 
@@ -14,7 +15,7 @@ SPEC := specs/rampgen.toml
 export CARGO_TARGET_DIR := target
 AZUSLOPE := target/release/azuslope
 
-.PHONY: all bin build views test signoff characterise check-tables report datasheet clean
+.PHONY: all bin build views test signoff characterise check-tables report datasheet paper clean
 
 all: build
 
@@ -48,6 +49,9 @@ report: bin
 	$(AZUSLOPE) report $(SPEC)
 
 # needs a signoff run of the committed views (make views; make signoff)
+paper: bin
+	$(AZUSLOPE) paper --time
+
 datasheet: bin
 	$(AZUSLOPE) datasheet signoff/rampgen.toml
 

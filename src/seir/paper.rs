@@ -60,7 +60,7 @@ pub fn report(time: bool) -> Result<String, String> {
     let w = &mut out;
     writeln!(w, "SEIR on the setup of \"Cost Effective Signal Generators for ADC BIST\", Section IV").unwrap();
     writeln!(w, "  converter  {BITS} bits, INL of summed random DNL (seed {ADC_SEED}) scaled to each peak below").unwrap();
-    writeln!(w, "  ramps      exponential, {RAMP_NONLINEARITY_PCT} % from its end-point line; ramp 2 = ramp 1 - {OFFSET_PCT} % FS; both from {MARGIN_LSB} LSB below T_0 to {MARGIN_LSB} LSB above the top").unwrap();
+    writeln!(w, "  ramps      exponential, {RAMP_NONLINEARITY_PCT} % from its end-point line; ramp 2 = ramp 1 - {OFFSET_PCT} % FS; ramp 1 from {MARGIN_LSB} LSB below T_0 to {MARGIN_LSB} LSB above T_(N-2) + Delta").unwrap();
     writeln!(w, "  sampling   {SAMPLES_PER_CODE} samples per code per ramp, Gaussian noise of {NOISE_LSB} LSB (seed {NOISE_SEED})").unwrap();
     writeln!(w, "  estimator  {BASIS} basis functions sin(j pi t), least squares by SVD").unwrap();
     writeln!(w).unwrap();
