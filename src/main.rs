@@ -52,8 +52,16 @@ enum Command {
         #[arg(long)]
         time: bool,
     },
-    /// Run SEIR on a case file (a column-ADC model and its ramp pair) and print its errors
-    Seir { case: PathBuf },
+    /// Run SEIR on a case file (a column-ADC model and its ramp pair) and print its errors; with
+    /// --ramps, on ramps 1 and 2 of a seir bench run in DIR instead of the case's own ramps
+    Seir {
+        case: PathBuf,
+        #[arg(long)]
+        ramps: Option<PathBuf>,
+        /// Supply voltage in V; digital inputs are read against vdd/2 (default: $SIGNOFF_VDD)
+        #[arg(long)]
+        vdd: Option<f64>,
+    },
     /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
     Measure {
         bench: String,
@@ -80,7 +88,8 @@ fn main() -> ExitCode {
         Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
         Command::Datasheet { config, out, signoff } => azuslope::datasheet::write(&config, &out, &signoff),
         Command::Paper { time } => azuslope::seir::paper::report(time).map(|report| print!("{report}")).map_err(Into::into),
-        Command::Seir { case } => seir_case(&case),
+        Command::Seir { case, ramps: None, .. } => seir_case(&case),
+        Command::Seir { case, ramps: Some(dir), vdd } => seir_ramps(&case, &dir, vdd),
         Command::Measure { bench, dir, vdd } => {
             azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
         }
@@ -103,5 +112,16 @@ fn seir_case(path: &std::path::Path) -> Result<(), Box<dyn std::error::Error>> {
     println!("delta_lsb = {}", outcome.delta_lsb);
     println!("delta_est_lsb = {}", outcome.delta_est_lsb);
     println!("equations = {}", outcome.equations);
+    Ok(())
+}
+
+fn seir_ramps(path: &std::path::Path, dir: &std::path::Path, vdd: Option<f64>) -> Result<(), Box<dyn std::error::Error>> {
+    use azuslope::measure::{supply_v, SUPPLY_ENV};
+    let case = azuslope::seir::case::Case::load(path)?;
+    let vdd_v = supply_v(vdd, std::env::var(SUPPLY_ENV).ok())?;
+    let ramps = azuslope::seir::simulated::SimulatedRamps::read(dir, vdd_v)?;
+    let outcome = azuslope::seir::simulated::run(&case, &ramps).map_err(|e| format!("{}: {e}", dir.display()))?;
+    std::fs::write(dir.join(azuslope::seir::simulated::INL_FILE), outcome.inl_table())?;
+    print!("{}", outcome.report());
     Ok(())
 }

@@ -56,6 +56,10 @@ let finite_gain_ppm = 4/(10^(gain_db/20)+2)*0.005*1e6
 let g = {g}
 let stage_gain_term_ppm = (1+g)/(10^(gain_db/20)+1+g)*0.005*1e6
 print pm_deg finite_gain_ppm stage_gain_term_ppm
+* the open-loop response for the datasheet's Bode plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac.txt a_db a_ph
 * the gain at both ends of IBIAS's tolerance, +-{tol}% (interface figure; second review, case 1)
 alterparam ibias_a = {ibias_lo}u
 reset

@@ -6,3 +6,4 @@ pub mod case;
 pub mod estimate;
 pub mod paper;
 pub mod ramp;
+pub mod simulated;
