@@ -6,7 +6,7 @@
 #   make characterise  device tables in data/ (runs ngspice); make check-tables rebuilds and compares them
 #   make report        docs/ota.md: sizes, predicted against simulated, and the last signoff run's extracted figures
 #   make paper         SEIR on the stimulus-generator paper's setup and its INL sweep, with times
-#   make datasheet     docs/rampgen.md: every row of the last signoff run with its limit, margin and netlist
+#   make datasheet     docs/rampgen.md and its pictures from the last signoff run: every row with its margin, area, current
 #   make clean         remove build/ and cargo's target folder
 
 SPEC := specs/rampgen.toml

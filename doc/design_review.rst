@@ -5,7 +5,7 @@ Every finding of every review of the ramp generator, with its severity, the fix 
 none, and the test or run that covers it. The reviews are "Design review of the ramp generator plan"
 (R1 to R7), its second review of the plan (P1), its review of the built schematic and of the offset
 trim (C1 to C3, T1 to T4), and the review of main at 6eb083d (M1 to M9, in the issue "Repair after
-the review of the OTA and the ramp generator's schematic"). Severity is high where a row of the
+the review of the OTA and the ramp generator's schematic"). S1 was found by the seir bench. Severity is high where a row of the
 specification would be missed, medium where a check could pass a fault, and low otherwise. Tests
 are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked "schematic" are
 from its run at ead33d6; those marked "extracted" are from the run on the laid-out block that
@@ -140,3 +140,8 @@ docs/rampgen.md names (verdict PASS).
      - low
      - sizing/ota split into equations, constraints and search; Choice and the grid in leaf modules; one parameter struct per block
      - ``cargo build``; fixed
+   * - S1
+     - SEIR on the extracted ramps: 5.1 to 11.3 LSB against 0.7 (stretch row seir_inl_error); the offset between the SEL states changes by 0.36 LSB along the window and 2.2 LSB at its start, where SEIR needs 0.03
+     - medium
+     - none yet: the tap's settling goes with a string of lower resistance (schematic experiment); the remaining slope difference of about 6e-6 is not traced; the bench settles eleven periods for the reset levels' memory
+     - signoff seir bench (seir_inl_error printed, seir_second_estimate and seir_levels held); ``seir_on_the_schematic_ramps_against_a_histogram_test_at_tt``; open

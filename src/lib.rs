@@ -6,6 +6,7 @@ pub mod build;
 pub mod circuit;
 pub mod datasheet;
 pub mod device;
+pub mod figures;
 pub mod layout;
 pub mod measure;
 pub mod ngspice;

@@ -45,6 +45,9 @@ enum Command {
         out: PathBuf,
         #[arg(long, default_value = "build/signoff/rampgen")]
         signoff: PathBuf,
+        /// The specification the layout was drawn from, for the area by part
+        #[arg(long, default_value = "specs/rampgen.toml")]
+        spec: PathBuf,
     },
     /// SEIR on the paper's setup (Section IV) and its INL sweep, beside the paper's figures
     Paper {
@@ -86,7 +89,7 @@ fn main() -> ExitCode {
             }
         }
         Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
-        Command::Datasheet { config, out, signoff } => azuslope::datasheet::write(&config, &out, &signoff),
+        Command::Datasheet { config, out, signoff, spec } => azuslope::datasheet::write(&config, &out, &signoff, &spec),
         Command::Paper { time } => azuslope::seir::paper::report(time).map(|report| print!("{report}")).map_err(Into::into),
         Command::Seir { case, ramps: None, .. } => seir_case(&case),
         Command::Seir { case, ramps: Some(dir), vdd } => seir_ramps(&case, &dir, vdd),

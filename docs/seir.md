@@ -67,3 +67,49 @@ code per ramp. Output at commit d83d4cb, on one core while other jobs ran:
 
 The 16-bit, 30-basis solve took 0.25 to 0.39 s, the sampling of both ramps 0.42 to 0.55 s. The
 table is a comparison, not a pass mark.
+
+## On the ramps of the extracted block
+
+The seir bench simulates the extracted block for twelve and a half periods, ramp 1 being the
+falling-Vd edge of the twelfth period (SEL low) and ramp 2 that of the thirteenth (SEL high), at
+reltol 1e-5 and a 10 ns step. `azuslope seir tests/cases/seir/random_dnl_16bit_10lsb.toml --ramps
+DIR` reads VRAMP over both windows, interpolates linearly between the simulator's points, and
+gives the 16-bit model a full scale that both ramps cover with 8 LSB to spare at each end (an LSB
+of 22 to 27 uV). The interpolation error, h^2/8 |v''| over the windows, is under 0.05 LSB at every
+corner. Both ramps go through the model with 1 LSB of noise and 32 samples a code, and SEIR runs
+with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
+full scale with the same noise.
+
+Signoff run of the commit that added the bench (signoff 1.6c), extracted netlists:
+
+| corner | inl_err_lsb | second estimate | histogram test alone | levels against the test | Delta (LSB) |
+|---|---|---|---|---|---|
+| tt | 7.86 | 8.08 | 0.68 | 14.2 | 349.8 |
+| ss_wcs_lo | 8.54 | 8.83 | 0.68 | 16.3 | 383.4 |
+| ff_bcs_hi | 9.43 | 9.72 | 0.68 | 11.2 | 316.5 |
+| sf_wcs_hi | 11.33 | 11.69 | 0.68 | 20.7 | 384.0 |
+| fs_bcs_lo | 5.09 | 5.40 | 0.68 | 9.1 | 315.7 |
+
+The stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed by a factor of 7
+to 16. The estimator is not the cause: on synthetic ramps with a constant offset it meets the
+paper's figure (above). SEIR reads the ramp's bend through the offset, so the offset must stay
+constant over the window to about Delta x 8 x 0.7 / span, some 0.03 LSB (0.7 uV). On the schematic
+at tt, ramps of successive periods with SEL low agree within 0.03 LSB once the block has settled,
+but the offset between a SEL-low and a SEL-high ramp changes by 0.36 LSB along the window and by
+2.2 LSB in its first microsecond:
+
+- The tap node settles for about a microsecond after the reset, through the string's 200 kOhm,
+  and the window opens 0.5 us after the reset ends. T0 and T1 settle differently. With Is five
+  times larger (a string of a fifth of the resistance), the tap has settled before the window
+  opens and that part vanishes (schematic experiment, not built).
+- A slope difference of about 6e-6 between the two SEL states remains. It has not been traced.
+  The OTA's gain moving with its input common mode, which SEL shifts by one segment, would give
+  a slope change of this order ((1 + g)/A times a 1 % change of A) but is not shown.
+- The reset levels VH and VL keep a memory of the previous period that decays by about 0.7 a
+  period, so the bench settles eleven periods before ramp 1. With the ramp bench's timing (ramps in
+  the second and third periods) the error is 69 LSB.
+
+The two cross-checks hold at every corner: the second estimate agrees with inl_err_lsb within the
+histogram test's own error (row seir_second_estimate, at most 1 LSB), and SEIR's levels stay within
+40 LSB of the test's (row seir_levels), where a doubled offset would move them by about 170 LSB and a
+reversed one by about 340 LSB (`cargo test --release --test seir_ramps`, on the schematic at tt).
