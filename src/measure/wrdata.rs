@@ -1,6 +1,6 @@
 //! A file that ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`: one line of
 //! vector names (spelled as the deck asked for them, e.g. `time v(vop) i(vdd)`), then one row of
-//! numbers per time point. Lines starting with `#` before the names are comments (test cases say there
+//! numbers per point of the scale, `time` of a transient or `frequency` of an ac analysis. Lines starting with `#` before the names are comments (test cases say there
 //! what they hold); ngspice writes none.
 
 use super::MeasureError;
@@ -18,7 +18,7 @@ impl Wrdata {
     /// Read the whole file. Fails, naming the file and line, on: no file, no names line, a name given
     /// twice, a row with another number of fields than names, a field that is not a finite number,
     /// a blank line before the last row, a last line without its line end (a file cut short), fewer
-    /// than two rows, no `time` column, or time that does not increase.
+    /// than two rows, neither a `time` nor a `frequency` column, or a scale that does not increase.
     pub fn read(path: &Path) -> Result<Wrdata, MeasureError> {
         let error = |line: Option<usize>, reason: String| MeasureError::file(path, line, reason);
         let text = fs::read_to_string(path).map_err(|e| error(None, format!("can't be read: {e}")))?;
@@ -74,7 +74,9 @@ impl Wrdata {
             }
         }
         let wrdata = Wrdata { path: path.to_path_buf(), names, columns };
-        let time = wrdata.column("time")?;
+        let scale = if wrdata.names.iter().any(|n| n == "time") { "time" } else { "frequency" };
+        let unit = if scale == "time" { "s" } else { "Hz" };
+        let time = wrdata.column(scale).map_err(|_| error(None, format!("no `time` or `frequency` column (columns: {})", wrdata.names.join(" "))))?;
         if time.len() < 2 {
             return Err(error(None, format!("{} rows of data; at least two needed", time.len())));
         }
@@ -83,7 +85,7 @@ impl Wrdata {
         if let Some(k) = (1..time.len()).find(|&k| time[k] <= time[k - 1]) {
             return Err(error(
                 Some(first_row + k),
-                format!("time {:e} s does not increase (previous row {:e} s)", time[k], time[k - 1]),
+                format!("{scale} {:e} {unit} does not increase (previous row {:e} {unit})", time[k], time[k - 1]),
             ));
         }
         Ok(wrdata)
@@ -103,5 +105,28 @@ impl Wrdata {
 
     pub fn names(&self) -> &[String] {
         &self.names
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn write(name: &str, text: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("azuslope-wrdata-{}", std::process::id()));
+        fs::create_dir_all(&dir).unwrap();
+        let path = dir.join(name);
+        fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn an_ac_file_reads_on_its_frequency_scale() {
+        let path = write("ac.txt", " frequency a_db\n 0.1 73.2\n 1 73.1\n");
+        assert_eq!(Wrdata::read(&path).unwrap().column("a_db").unwrap(), &[73.2, 73.1]);
+        let path = write("ac_falling.txt", " frequency a_db\n 1 73.2\n 0.1 73.1\n");
+        assert!(Wrdata::read(&path).unwrap_err().to_string().contains("frequency 1e-1 Hz does not increase"));
+        let path = write("no_scale.txt", " a_db a_ph\n 73.2 0\n 73.1 -1\n");
+        assert!(Wrdata::read(&path).unwrap_err().to_string().contains("no `time` or `frequency` column"));
     }
 }

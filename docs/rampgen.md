@@ -46,11 +46,11 @@ of that run, each value with its limit, its margin and the netlist on which it w
 |  |  | ff_bcs_hi | 65.273 | at most 150 | **84.73** | uA | layout |
 |  |  | sf_wcs_hi | 65.065 | at most 150 | 84.94 | uA | layout |
 |  |  | fs_bcs_lo | 64.059 | at most 150 | 85.94 | uA | layout |
-| seir_inl_error (stretch) | largest \|estimated INL - true INL\| over all codes of the 16-bit column-ADC model, SEIR on ramps 1 and 2 of the extracted block | tt | not measured (stretch) | at most 0.7 |  | LSB |  |
-|  |  | ss_wcs_lo | not measured (stretch) | at most 0.7 |  | LSB |  |
-|  |  | ff_bcs_hi | not measured (stretch) | at most 0.7 |  | LSB |  |
-|  |  | sf_wcs_hi | not measured (stretch) | at most 0.7 |  | LSB |  |
-|  |  | fs_bcs_lo | not measured (stretch) | at most 0.7 |  | LSB |  |
+| seir_inl_error (stretch) | largest \|estimated INL - true INL\| over all codes of the 16-bit column-ADC model, SEIR on ramps 1 and 2 of the extracted block | tt | 7.8583 | at most 0.7 | -7.158 | LSB | layout |
+|  |  | ss_wcs_lo | 8.5442 | at most 0.7 | -7.844 | LSB | layout |
+|  |  | ff_bcs_hi | 9.4303 | at most 0.7 | -8.73 | LSB | layout |
+|  |  | sf_wcs_hi | 11.327 | at most 0.7 | **-10.63** | LSB | layout |
+|  |  | fs_bcs_lo | 5.0944 | at most 0.7 | -4.394 | LSB | layout |
 | finite_gain_term (stretch) | 4 / (A + 2) x 0.5% with the measured open-loop gain A: the stimulus-generator paper's finite-gain term, printed for comparison | tt | 4.3711 | at most 10 | 5.629 | ppm FS | layout |
 |  |  | ss_wcs_lo | 4.4882 | at most 10 | 5.512 | ppm FS | layout |
 |  |  | ff_bcs_hi | 4.3113 | at most 10 | 5.689 | ppm FS | layout |
@@ -66,6 +66,16 @@ of that run, each value with its limit, its margin and the netlist on which it w
 |  |  | ff_bcs_hi | 73.167 | at least 66 | 7.167 | dB | layout |
 |  |  | sf_wcs_hi | 73.303 | at least 66 | 7.303 | dB | layout |
 |  |  | fs_bcs_lo | 72.688 | at least 66 | **6.688** | dB | layout |
+| seir_second_estimate | \|seir_inl_error - the largest \|INL_seir - INL_histogram\|\|, the histogram test on an ideal ramp of the same full scale | tt | 0.22505 | at most 1 | 0.775 | LSB | layout |
+|  |  | ss_wcs_lo | 0.28263 | at most 1 | 0.7174 | LSB | layout |
+|  |  | ff_bcs_hi | 0.28615 | at most 1 | 0.7138 | LSB | layout |
+|  |  | sf_wcs_hi | 0.36119 | at most 1 | **0.6388** | LSB | layout |
+|  |  | fs_bcs_lo | 0.30325 | at most 1 | 0.6967 | LSB | layout |
+| seir_levels | largest difference of SEIR's transition levels on ramps 1 and 2 from the histogram test's, code by code | tt | 14.215 | at most 40 | 25.78 | LSB | layout |
+|  |  | ss_wcs_lo | 16.275 | at most 40 | 23.73 | LSB | layout |
+|  |  | ff_bcs_hi | 11.215 | at most 40 | 28.79 | LSB | layout |
+|  |  | sf_wcs_hi | 20.679 | at most 40 | **19.32** | LSB | layout |
+|  |  | fs_bcs_lo | 9.0668 | at most 40 | 30.93 | LSB | layout |
 | swing_ibias_lo | swing with the bias current at the low end of its tolerance | tt ibias_scale=0.9 | 2.3166 | at least 2 | 0.3166 | V | layout |
 |  |  | ss_wcs_lo ibias_scale=0.9 | 2.1129 | at least 2 | 0.1129 | V | layout |
 |  |  | ff_bcs_hi ibias_scale=0.9 | 2.567 | at least 2 | 0.567 | V | layout |
@@ -126,3 +136,39 @@ of that run, each value with its limit, its margin and the netlist on which it w
   gate nothing.
 - The rows from ota_gain_ibias_lo on are the project's own, from signoff/rampgen.toml.
   The rows above them are the specification's, from signoff/rampgen.limits.toml.
+
+## Supply current
+
+The mean supply current over one period, IBIAS included (row supply_current): tt 64.52 uA, ss_wcs_lo 63.91 uA, ff_bcs_hi 65.27 uA, sf_wcs_hi 65.06 uA, fs_bcs_lo 64.06 uA.
+
+## Area
+
+rampgen is 174.50 x 122.20 um, 21324.8 um2 (the run's area row: 21324.8 um2). Each part's box, from
+the layout generator:
+
+| part | um2 | share |
+|---|---|---|
+| MOS rows (the OTA's among them), channel | 5213.8 | 24.4 % |
+| integrating caps CP1 CM1 CM2 CP2 | 7756.8 | 36.4 % |
+| CIN, CF and the OTA's CC | 5273.8 | 24.7 % |
+| offset string | 450.6 | 2.1 % |
+| between the parts | 2629.9 | 12.3 % |
+
+## Pictures
+
+![Ramps 1 and 2 at tt over their windows, each with its least-squares line (pale), time from each edge's start.](rampgen-ramps.svg)
+
+Ramps 1 and 2 at tt over their windows, each with its least-squares line (pale), time from each edge's start.
+
+![Deviation of ramps 1 and 2 from their least-squares lines at tt, in % of FS (1.614 V).](rampgen-deviation.svg)
+
+Deviation of ramps 1 and 2 from their least-squares lines at tt, in % of FS (1.614 V).
+
+![The OTA's open-loop gain and phase at tt, loaded as in the block (bench ota_ac).](rampgen-ota-bode.svg)
+
+The OTA's open-loop gain and phase at tt, loaded as in the block (bench ota_ac).
+
+![INL of the 16-bit model estimated by SEIR on ramps 1 and 2 at tt, against the true INL (65535 codes drawn as the least and greatest of 1024 bins).](rampgen-seir-inl.svg)
+
+INL of the 16-bit model estimated by SEIR on ramps 1 and 2 at tt, against the true INL (65535 codes drawn as the least and greatest of 1024 bins).
+

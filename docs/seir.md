@@ -80,7 +80,7 @@ corner. Both ramps go through the model with 1 LSB of noise and 32 samples a cod
 with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
 full scale with the same noise.
 
-Signoff run of the commit that added the bench (signoff 1.6c), extracted netlists:
+`signoff run signoff/rampgen.toml` at commit 0ab3d6a (signoff 1.6c, verdict PASS), extracted netlists:
 
 | corner | inl_err_lsb | second estimate | histogram test alone | levels against the test | Delta (LSB) |
 |---|---|---|---|---|---|
