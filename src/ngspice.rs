@@ -153,17 +153,21 @@ pub fn header(corner: &Corner, spec: &Spec) -> Result<String, NgspiceError> {
     if !CAP_CORNERS.contains(&corner.cap.as_str()) {
         return Err(bad(format!("cap corner '{}' is not one of {:?}", corner.cap, CAP_CORNERS)));
     }
+    if !crate::spec::RESISTORS.contains(&corner.res.as_str()) {
+        return Err(bad(format!("res corner '{}' is not one of {:?}", corner.res, crate::spec::RESISTORS)));
+    }
     let models = kit_dir()?.join("models");
     Ok(format!(
-        "* corner {name}: mos_{process}, cap_{cap}, res_typ, {vdd} V, {temp} C\n\
+        "* corner {name}: mos_{process}, cap_{cap}, res_{res}, {vdd} V, {temp} C\n\
          .lib {models}/cornerMOShv.lib mos_{process}\n\
          .lib {models}/cornerCAP.lib cap_{cap}\n\
-         .lib {models}/cornerRES.lib res_typ\n\
+         .lib {models}/cornerRES.lib res_{res}\n\
          .temp {temp}\n\
          .param vdd={vdd} cload={cload}p tedge={tedge}u\n",
         name = corner.name,
         process = corner.process,
         cap = corner.cap,
+        res = corner.res,
         vdd = corner.vdd_v,
         temp = corner.temp_c,
         models = models.display(),
@@ -292,7 +296,7 @@ pm_deg = 3.912345e+01
     }
 
     fn corner(process: &str, cap: &str) -> Corner {
-        Corner { name: "c".into(), process: process.into(), cap: cap.into(), vdd_v: 2.97, temp_c: 27.0 }
+        Corner { name: "c".into(), process: process.into(), cap: cap.into(), res: "typ".into(), vdd_v: 2.97, temp_c: 27.0 }
     }
 
     fn spec() -> Spec {

@@ -13,6 +13,12 @@ pub const SUPPORTED_KIT: &str = "ihp-sg13g2";
 pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 /// Capacitor corners of cornerCAP.
 pub const CAPS: [&str; 3] = ["typ", "wcs", "bcs"];
+/// Resistor corners of cornerRES.
+pub const RESISTORS: [&str; 3] = ["typ", "wcs", "bcs"];
+
+fn typical() -> String {
+    "typ".into()
+}
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -20,6 +26,9 @@ pub struct Corner {
     pub name: String,
     pub process: String,
     pub cap: String,
+    /// rppd's corner; typical where the file names none
+    #[serde(default = "typical")]
+    pub res: String,
     pub vdd_v: f64,
     pub temp_c: f64,
 }
@@ -118,6 +127,8 @@ impl std::error::Error for SpecError {}
 #[derive(Clone, Copy)]
 enum Kind {
     Text,
+    /// Text that may be left out
+    OptionalText,
     Number,
     Table(&'static [(&'static str, Kind)]),
     Tables(&'static [(&'static str, Kind)]),
@@ -131,6 +142,7 @@ const CORNER_KEYS: &[(&str, Kind)] = &[
     ("name", Kind::Text),
     ("process", Kind::Text),
     ("cap", Kind::Text),
+    ("res", Kind::OptionalText),
     ("vdd_v", Kind::Number),
     ("temp_c", Kind::Number),
 ];
@@ -229,6 +241,9 @@ impl Spec {
             if !CAPS.contains(&corner.cap.as_str()) {
                 return Err((key("cap"), text(&corner.cap), format!("cap must be one of {}", CAPS.join(" "))));
             }
+            if !RESISTORS.contains(&corner.res.as_str()) {
+                return Err((key("res"), text(&corner.res), format!("res must be one of {}", RESISTORS.join(" "))));
+            }
             positive(&key("vdd_v"), corner.vdd_v)?;
         }
         if !(0.0..100.0).contains(&self.ibias_tolerance_pct) {
@@ -319,13 +334,16 @@ fn check_keys(table: &toml::Table, path: &str, schema: &[(&str, Kind)]) -> Resul
     }
     for &(key, kind) in schema {
         let Some(value) = table.get(key) else {
+            if matches!(kind, Kind::OptionalText) {
+                continue;
+            }
             return Err((dotted(key), "(missing)".into(), format!("missing key in {place}")));
         };
         let wrong = |expected: &str| {
             Err((dotted(key), value.to_string(), format!("expected {expected}, found {}", value.type_str())))
         };
         match (kind, value) {
-            (Kind::Text, toml::Value::String(_)) | (Kind::Number, toml::Value::Integer(_)) => {}
+            (Kind::Text | Kind::OptionalText, toml::Value::String(_)) | (Kind::Number, toml::Value::Integer(_)) => {}
             (Kind::Number, toml::Value::Float(x)) if x.is_finite() => {}
             (Kind::Number, _) => return wrong("a finite number"),
             (Kind::Table(keys), toml::Value::Table(inner)) => check_keys(inner, &dotted(key), keys)?,
@@ -344,7 +362,7 @@ fn check_keys(table: &toml::Table, path: &str, schema: &[(&str, Kind)]) -> Resul
                     }
                 }
             }
-            (Kind::Text, _) => return wrong("a string"),
+            (Kind::Text | Kind::OptionalText, _) => return wrong("a string"),
             (Kind::Table(_), _) => return wrong("a table"),
             (Kind::Tables(_), _) => return wrong(&format!("an array of tables ([[{key}]])")),
         }

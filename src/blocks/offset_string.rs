@@ -1,30 +1,78 @@
-//! The rppd offset string (plan Section 3, item 4): Is flows from the top tap T0 down to VSS through
-//! equal segments; SEL moves the SC stage's reference from T0 to T1, one segment lower.
+//! The rppd offset string (plan Section 3, items 4 and 4a): Is flows from the top tap T0 down to VSS,
+//! first through fine segments of a tenth of the nominal offset each, then through coarse segments
+//! of the nominal offset each. SEL moves the SC stage's reference from T0 to a fine tap F8 to F12,
+//! eight to twelve fine segments lower, which the static TRIM code selects.
 
 use crate::circuit::{Cell, Device};
 
-/// Equal rppd segments of w x l; the top tap T0 sits `segments` segments above VSS.
+/// Fine segments above the coarse ones; the last trim tap is at their foot.
+pub const FINE: u32 = 12;
+/// The fine tap of each trim code 0 to 4: Delta = (8 + code) tenths of the nominal offset.
+pub const TAPS: [u32; 5] = [8, 9, 10, 11, 12];
+/// The trim code that sits on the nominal offset.
+pub const NOMINAL_CODE: u32 = 2;
+
+/// rppd segments of width w: `FINE` fine ones of fine_l, then `coarse` of coarse_l down to VSS.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct OffsetStringParams {
     pub segment_w_um: f64,
-    pub segment_l_um: f64,
-    pub segments: u32,
+    pub fine_l_um: f64,
+    pub coarse_l_um: f64,
+    pub coarse: u32,
+}
+
+impl OffsetStringParams {
+    /// Every segment's length from T0 down.
+    pub fn lengths(&self) -> Vec<f64> {
+        (0..FINE).map(|_| self.fine_l_um).chain((0..self.coarse).map(|_| self.coarse_l_um)).collect()
+    }
+}
+
+/// The net at the foot of segment `i` (from 1): F1 to F12 below the fine ones, S13 on, VSS at the bottom.
+pub fn junction(i: u32, total: u32) -> String {
+    match i {
+        0 => "T0".into(),
+        n if n == total => "VSS".into(),
+        n if n <= FINE => format!("F{n}"),
+        n => format!("S{n}"),
+    }
+}
+
+/// The fine tap that trim code `code` selects; every code past the last selects the last tap.
+pub fn tap_of_code(code: u32) -> u32 {
+    TAPS[(code as usize).min(TAPS.len() - 1)]
 }
 
 /// Adds the string's segments to a cell (the tap switches belong to the SC stage).
 pub fn add(c: &mut Cell, p: &OffsetStringParams) {
-    let rppd = Device::Rppd { w_um: p.segment_w_um, l_um: p.segment_l_um };
-    for i in 0..p.segments {
-        let top = match i {
-            0 => "T0".to_string(),
-            1 => "T1".to_string(),
-            _ => format!("S{i}"),
-        };
-        let bottom = match i + 1 {
-            n if n == p.segments => "VSS".to_string(),
-            1 => "T1".to_string(),
-            n => format!("S{n}"),
-        };
-        c.device(&format!("R{}", i + 1), rppd.clone(), &[&top, &bottom, "VSS"]);
+    let lengths = p.lengths();
+    let total = lengths.len() as u32;
+    for (i, l_um) in lengths.iter().enumerate() {
+        let i = i as u32;
+        let rppd = Device::Rppd { w_um: p.segment_w_um, l_um: *l_um };
+        c.device(&format!("R{}", i + 1), rppd, &[&junction(i, total), &junction(i + 1, total), "VSS"]);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn junctions_name_the_taps() {
+        assert_eq!([0, 1, 8, 12, 13, 61].map(|i| junction(i, 61)), ["T0", "F1", "F8", "F12", "S13", "VSS"]);
+        assert_eq!([0, 2, 4, 5, 7].map(tap_of_code), [8, 10, 12, 12, 12]);
+    }
+
+    #[test]
+    fn the_string_runs_fine_then_coarse_down_to_vss() {
+        let p = OffsetStringParams { segment_w_um: 0.5, fine_l_um: 0.55, coarse_l_um: 7.89, coarse: 49 };
+        let mut c = Cell::new("s", &["VSS"]);
+        add(&mut c, &p);
+        let text = c.spice();
+        assert!(text.contains("XR1 T0 F1 VSS rppd w=0.5u l=0.55u"), "{text}");
+        assert!(text.contains("XR12 F11 F12 VSS rppd w=0.5u l=0.55u"), "{text}");
+        assert!(text.contains("XR13 F12 S13 VSS rppd w=0.5u l=7.89u"), "{text}");
+        assert!(text.contains("XR61 S60 VSS VSS rppd w=0.5u l=7.89u"), "{text}");
     }
 }

@@ -1,10 +1,10 @@
 //! The ramp generator: bias mirrors, differential charge pump, rppd offset string and the
 //! switched-capacitor difference stage around the OTA (plan Section 3, items 1 to 4).
 //!
-//! Ports: VDD VSS IBIAS DIR SEL RST VOP VOM VRAMP. IBIAS is a current into the block (an NMOS
-//! diode sits on it). DIR = 1: I1 charges VOP and I2 discharges VOM, so Vd = VOP - VOM rises.
-//! RST (at the start of a falling Vd edge) sets VOP to VH and VOM to VL and resets the SC stage,
-//! so VRAMP starts at the selected tap; SEL = 1 selects the tap one rppd segment lower.
+//! Ports: VDD VSS IBIAS DIR SEL RST VOP VOM VRAMP TRIM0 TRIM1 TRIM2. IBIAS is a current into the
+//! block (an NMOS diode sits on it). DIR = 1: I1 charges VOP and I2 discharges VOM, so Vd = VOP - VOM
+//! rises. RST (at the start of a falling Vd edge) sets VOP to VH and VOM to VL and resets the SC
+//! stage, so VRAMP starts at the selected tap; SEL = 1 selects the fine tap of the static TRIM code.
 
 use crate::blocks::chargepump::{self, ChargepumpParams};
 use crate::blocks::offset_string::{self, OffsetStringParams};
@@ -12,7 +12,7 @@ use crate::blocks::ota::Mos;
 use crate::blocks::parts::{cap, nmos, pmos, Plate};
 use crate::circuit::{Cell, Instance};
 
-pub const PORTS: [&str; 9] = ["VDD", "VSS", "IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP"];
+pub const PORTS: [&str; 12] = ["VDD", "VSS", "IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP", "TRIM0", "TRIM1", "TRIM2"];
 
 /// Sizes of every device of the ramp generator outside the OTA.
 #[derive(Clone, Debug, PartialEq)]
@@ -31,8 +31,8 @@ pub struct RampgenParams {
 /// The ramp generator as a netlist cell; the OTA is an instance of the cell `ota`.
 pub fn circuit(p: &RampgenParams) -> Cell {
     let mut c = Cell::new("rampgen", &PORTS);
-    // complements of DIR, SEL and RST
-    for (name, input, output) in [("DIR", "DIR", "DIRB"), ("SEL", "SEL", "SELB"), ("RST", "RST", "RSTB")] {
+    // complements of DIR, SEL, RST and the trim bits
+    for (name, input, output) in [("DIR", "DIR", "DIRB"), ("SEL", "SEL", "SELB"), ("RST", "RST", "RSTB"), ("TRIM0", "TRIM0", "TRIM0B"), ("TRIM1", "TRIM1", "TRIM1B"), ("TRIM2", "TRIM2", "TRIM2B")] {
         c.device(&format!("MI{name}P"), pmos(&p.inverter_p), &[output, input, "VDD", "VDD"]);
         c.device(&format!("MI{name}N"), nmos(&p.inverter_n), &[output, input, "VSS", "VSS"]);
     }
@@ -44,9 +44,23 @@ pub fn circuit(p: &RampgenParams) -> Cell {
     c.device("CFB", cap(&p.c_f), &["INP", "TAP"]);
     c.device("MR3", nmos(&p.sc_switch), &["INM", "RST", "VRAMP", "VSS"]);
     c.device("MR4", nmos(&p.sc_switch), &["INP", "RST", "TAP", "VSS"]);
-    // tap select: T0 (SEL = 0) or T1, one segment lower (SEL = 1)
+    // tap select: T0 (SEL = 0) or T1 (SEL = 1), the fine tap of the trim code
     c.device("MT0", nmos(&p.sc_switch), &["TAP", "SELB", "T0", "VSS"]);
     c.device("MT1", nmos(&p.sc_switch), &["TAP", "SEL", "T1", "VSS"]);
+    // trim tree: codes 0 to 3 through TRIM0 and TRIM1, 4 and every code above it on F12
+    let taps: Vec<String> = offset_string::TAPS.iter().map(|t| format!("F{t}")).collect();
+    for (name, node, gate, tap) in [
+        ("MTA0", "A0", "TRIM0B", taps[0].as_str()),
+        ("MTA1", "A0", "TRIM0", taps[1].as_str()),
+        ("MTA2", "A1", "TRIM0B", taps[2].as_str()),
+        ("MTA3", "A1", "TRIM0", taps[3].as_str()),
+        ("MTB0", "B0", "TRIM1B", "A0"),
+        ("MTB1", "B0", "TRIM1", "A1"),
+        ("MTC0", "T1", "TRIM2B", "B0"),
+        ("MTC1", "T1", "TRIM2", taps[4].as_str()),
+    ] {
+        c.device(name, nmos(&p.sc_switch), &[node, gate, tap, "VSS"]);
+    }
     offset_string::add(&mut c, &p.string);
     c.instances.push(Instance::Cell { name: "OTA".into(), cell: "ota".into(), nets: ["VDD", "VSS", "OTAB", "INP", "INM", "VRAMP"].map(String::from).to_vec() });
     c
@@ -56,7 +70,7 @@ pub fn circuit(p: &RampgenParams) -> Cell {
 mod tests {
     use super::*;
 
-    fn params(segments: u32) -> RampgenParams {
+    fn params(coarse: u32) -> RampgenParams {
         let m = Mos { w_um: 1.0, l_um: 1.0, ng: 1 };
         let plate = Plate { w_um: 10.0, l_um: 10.0 };
         let chargepump = ChargepumpParams {
@@ -66,18 +80,47 @@ mod tests {
         };
         RampgenParams {
             chargepump,
-            string: OffsetStringParams { segment_w_um: 0.5, segment_l_um: 2.0, segments },
+            string: OffsetStringParams { segment_w_um: 0.5, fine_l_um: 0.6, coarse_l_um: 2.0, coarse },
             sc_switch: m, inverter_n: m, inverter_p: m, c_in: plate, c_f: plate,
         }
     }
 
     #[test]
-    fn string_runs_from_t0_through_t1_to_vss() {
+    fn string_runs_from_t0_through_the_fine_taps_to_vss() {
         let text = circuit(&params(3)).spice();
-        assert!(text.contains("XR1 T0 T1 VSS rppd"));
-        assert!(text.contains("XR2 T1 S2 VSS rppd"));
-        assert!(text.contains("XR3 S2 VSS VSS rppd"));
+        assert!(text.contains("XR1 T0 F1 VSS rppd"));
+        assert!(text.contains("XR13 F12 S13 VSS rppd"));
+        assert!(text.contains("XR15 S14 VSS VSS rppd"));
         assert!(text.contains("XOTA VDD VSS OTAB INP INM VRAMP ota"));
+    }
+
+    /// Follows the trim tree from T1 with each switch on or off by the code's bits.
+    fn tap_reached(text: &str, code: u32) -> String {
+        let on = |gate: &str| {
+            let (bit, complement) = (gate.trim_end_matches('B'), gate.ends_with('B'));
+            let index: u32 = bit.trim_start_matches("TRIM").parse().unwrap();
+            ((code >> index) & 1 == 1) != complement
+        };
+        let mut node = "T1".to_string();
+        while !node.starts_with('F') {
+            let next: Vec<String> = text
+                .lines()
+                .filter(|l| l.starts_with("XMT") && !l.starts_with("XMT0 ") && !l.starts_with("XMT1 "))
+                .map(|l| l.split_whitespace().collect::<Vec<_>>())
+                .filter(|f| f[1] == node && on(f[2]))
+                .map(|f| f[3].to_string())
+                .collect();
+            assert_eq!(next.len(), 1, "code {code}: node {node} has {next:?}");
+            node = next[0].clone();
+        }
+        node
+    }
+
+    #[test]
+    fn every_trim_code_reaches_one_tap_and_the_unused_codes_the_last() {
+        let text = circuit(&params(3)).spice();
+        let reached: Vec<String> = (0..8).map(|code| tap_reached(&text, code)).collect();
+        assert_eq!(reached, ["F8", "F9", "F10", "F11", "F12", "F12", "F12", "F12"]);
     }
 
     #[test]

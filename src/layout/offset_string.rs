@@ -2,7 +2,6 @@ use super::primitives::{M2_PAD, MosKind, tap};
 use super::route::Access;
 use super::rppd::{self, HEAD_M1};
 use super::{Drawn, Pin, Rect};
-use crate::blocks::offset_string::OffsetStringParams;
 use crate::tech::sg13g2::{self as t, *};
 
 /// Poly gap between neighbouring segments: SalBlock reaches Sal.c past its poly and stays Sal.d from the next.
@@ -17,9 +16,17 @@ fn place(into: &mut Drawn, from: &Drawn, dx: i64, dy: i64) {
     }
 }
 
+/// Equal rppd segments of w x l, as a serpentine.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Serpentine {
+    pub segment_w_um: f64,
+    pub segment_l_um: f64,
+    pub segments: u32,
+}
+
 /// The offset string: `segments` equal rppd side by side, joined at the bottom and the top in turn,
 /// over a substrate tie. T0 is reached on the top edge of the block, T1 and VSS on its bottom edge.
-pub fn draw(p: &OffsetStringParams) -> Result<(Drawn, Vec<Access>), String> {
+pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
     if p.segments < 2 {
         return Err(format!("the offset string needs at least 2 segments, not {}", p.segments));
     }
@@ -107,8 +114,8 @@ pub fn draw(p: &OffsetStringParams) -> Result<(Drawn, Vec<Access>), String> {
 mod tests {
     use super::*;
 
-    fn params(w: f64, l: f64, segments: u32) -> OffsetStringParams {
-        OffsetStringParams { segment_w_um: w, segment_l_um: l, segments }
+    fn params(w: f64, l: f64, segments: u32) -> Serpentine {
+        Serpentine { segment_w_um: w, segment_l_um: l, segments }
     }
 
     fn on(d: &Drawn, layer: Layer) -> Vec<Rect> {

@@ -241,7 +241,8 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
         Part { name: "CIN, CF and the OTA's CC", rect: union(&bands[lower.len()..]) },
     ];
     // the string stands upright beside the rows, right of the upper band, from the rows' bottom
-    let (string, string_accesses) = offset_string::draw(string)?;
+    let serpentine = offset_string::Serpentine { segment_w_um: string.segment_w_um, segment_l_um: string.coarse_l_um, segments: string.coarse + crate::blocks::offset_string::FINE };
+    let (string, string_accesses) = offset_string::draw(&serpentine)?;
     let string_x = x.max(nrow.x_end).max(prow.x_end) + BAND_GAP;
     let turned: Vec<(Layer, Rect)> = string.shapes.iter().map(|(l, r)| (*l, turn(r))).collect();
     let turned_box = turned.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("an empty offset string")?;
@@ -354,7 +355,7 @@ mod tests {
 
     fn with_string(segments: u32, scale: f64) -> Result<Block, Box<dyn Error>> {
         let (ota_params, p) = committed();
-        let string = OffsetStringParams { segments, segment_l_um: p.string.segment_l_um * scale, ..p.string };
+        let string = OffsetStringParams { coarse: segments - 12, coarse_l_um: p.string.coarse_l_um * scale, ..p.string };
         draw_cell(&ota_params, &rampgen::circuit(&p), &string)
     }
 

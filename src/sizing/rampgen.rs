@@ -3,8 +3,9 @@
 //! Slope and swing on the whole node capacitance Cn = C + CIN (+ Cpar, none on the schematic):
 //! dVd/dt = (I1 + I2)/Cn, swing S = (I1 + I2) tedge / Cn (R1). Full scale over the window:
 //! FS = 0.9 g (I1 + I2) tedge / Cn with g = CIN/CF (R2). Offset Delta = Is R_u, each rppd segment
-//! R_u = Rsh l/(w + dW) + 2 Rc/w (R6), centred on offset_pct of FS at tt. VRAMP starts at the tap
-//! T0 = segments x Delta, tops at T0 + g (I1 + I2)(tedge - t_rst)/Cn and ends the period at
+//! R_u = Rsh l/(w + dW) + 2 Rc/w (R6), centred on offset_pct of FS at tt. The trim (plan Section 3,
+//! item 4a) takes Delta as 8 to 12 fine segments of R_u/10 each; each corner's code is the one whose
+//! offset lies nearest offset_pct. VRAMP starts at the tap T0 = 12 R_u/10 + coarse x R_u, tops at T0 + g (I1 + I2)(tedge - t_rst)/Cn and ends the period at
 //! T0 - g (I1 + I2) t_rst/Cn (R3). The OTA's inputs follow VOM through the CIN/CF divider:
 //! INP = Vtap + g/(1 + g) (VOM - VL), and VOM carries C + CIN/(1 + g), since CINB ends on that
 //! divider rather than on a virtual ground.
@@ -12,7 +13,7 @@
 //! predicted at both ends of its tolerance and judged there.
 
 use crate::blocks::chargepump::ChargepumpParams;
-use crate::blocks::offset_string::OffsetStringParams;
+use crate::blocks::offset_string::{self, OffsetStringParams, FINE, TAPS};
 use crate::blocks::ota::Mos;
 use crate::blocks::parts::Plate;
 use crate::blocks::rampgen::RampgenParams;
@@ -40,7 +41,30 @@ const WINDOW_END: f64 = 0.95;
 
 /// One rppd segment of w x l, Ohm.
 pub fn rppd_ohm(w_um: f64, l_um: f64) -> f64 {
-    RPPD_RSH_OHM * l_um / (w_um + RPPD_DW_UM) + 2.0 * RPPD_RC_OHM_UM / w_um
+    rppd_ohm_at(w_um, l_um, "typ")
+}
+
+/// One rppd segment at a resistor corner of cornerRES: the sheet resistance moves by 10 %, the
+/// contacts stay.
+pub fn rppd_ohm_at(w_um: f64, l_um: f64, res: &str) -> f64 {
+    let sheet = match res {
+        "wcs" => 286.0,
+        "bcs" => 234.0,
+        _ => RPPD_RSH_OHM,
+    };
+    sheet * l_um / (w_um + RPPD_DW_UM) + 2.0 * RPPD_RC_OHM_UM / w_um
+}
+
+/// The trim code whose offset lies nearest `target_pct`, when code `code` gave `measured_pct`: the
+/// offset goes as the tap, 8 + code fine segments, so the nearest code is the rounded solution,
+/// clamped to the valid codes. The ramp bench's deck does the same sum.
+pub fn trim_code(measured_pct: f64, code: u32, target_pct: f64) -> u32 {
+    let first = TAPS[0] as f64;
+    let wanted = target_pct * (first + code as f64) / measured_pct - first;
+    if !wanted.is_finite() {
+        return 0;
+    }
+    wanted.round().clamp(0.0, (TAPS.len() - 1) as f64) as u32
 }
 
 /// The segment length (on the grid) that gives `r_ohm` at width w.
@@ -71,7 +95,11 @@ pub struct RampPrediction {
     pub cn_f: f64,
     pub swing_v: f64,
     pub fs_v: f64,
+    /// At the corner's trim code
     pub offset_pct: f64,
+    /// At the nominal code
+    pub offset_untrimmed_pct: f64,
+    pub trim_code: u32,
     pub vtap_v: f64,
     /// VRAMP's lowest point: the end of a period, below the tap by g (I1 + I2) t_rst / Cn, since the
     /// falling Vd edge integrates t_rst less than the rising one.
@@ -190,16 +218,18 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
     let cn_tt = 2.0 * plate_f(&chargepump.c_half, &tt.cap) + plate_f(&c_in, &tt.cap);
     let fs_tt = 0.9 * g * 2.0 * icp * tedge / cn_tt;
     let delta = r.offset_pct / 100.0 * fs_tt;
-    let segment_l_um = rppd_length_um(r.rppd_w_um, delta / is);
-    if segment_l_um < 0.5 {
-        return Err(error(spec, "rampgen.is_ua", r.is_ua, format!("an offset segment of {:.1} Ohm is shorter than 0.5 um of rppd", delta / is)));
+    let coarse_l_um = rppd_length_um(r.rppd_w_um, delta / is);
+    let fine_l_um = rppd_length_um(r.rppd_w_um, delta / is / 10.0);
+    if fine_l_um < 0.5 {
+        return Err(error(spec, "rampgen.is_ua", r.is_ua, format!("a fine segment of {:.1} Ohm is shorter than 0.5 um of rppd", delta / is / 10.0)));
     }
-    let segment_ohm = rppd_ohm(r.rppd_w_um, segment_l_um);
-    let segments = (r.vtap_v / (is * segment_ohm)).round().max(2.0) as u32;
+    let segment_ohm = rppd_ohm(r.rppd_w_um, coarse_l_um);
+    let fine_ohm = rppd_ohm(r.rppd_w_um, fine_l_um);
+    let coarse = ((r.vtap_v - is * FINE as f64 * fine_ohm) / (is * segment_ohm)).round().max(1.0) as u32;
     let fixed = |w: f64, l: f64| Mos { w_um: w, l_um: l, ng: 1 };
     let params = RampgenParams {
         chargepump,
-        string: OffsetStringParams { segment_w_um: r.rppd_w_um, segment_l_um, segments },
+        string: OffsetStringParams { segment_w_um: r.rppd_w_um, fine_l_um, coarse_l_um, coarse },
         sc_switch: fixed(1.0, 0.5),
         inverter_n: fixed(1.0, 0.5),
         inverter_p: fixed(2.0, 0.5),
@@ -207,14 +237,14 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
         c_f,
     };
     let tolerance = spec.ibias_tolerance_pct / 100.0;
-    let at_scale = |scale: f64| spec.corners.iter().map(|c| predict(&params, spec, tables, c, g, segment_ohm, scale)).collect::<Result<Vec<_>, _>>();
+    let at_scale = |scale: f64| spec.corners.iter().map(|c| predict(&params, spec, tables, c, g, scale)).collect::<Result<Vec<_>, _>>();
     let design = RampgenDesign { corners: at_scale(1.0)?, corners_low: at_scale(1.0 - tolerance)?, corners_high: at_scale(1.0 + tolerance)?, params, g, segment_ohm };
     judge(&design, spec)?;
     Ok(design)
 }
 
 /// Predicted figures of one corner with IBIAS at `scale` of its nominal value.
-pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner, g: f64, segment_ohm: f64, scale: f64) -> Result<RampPrediction, SpecError> {
+pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner, g: f64, scale: f64) -> Result<RampPrediction, SpecError> {
     let r = &spec.rampgen;
     let tedge = spec.tedge_us * 1e-6;
     let t_rst = r.t_rst_us * 1e-6;
@@ -222,9 +252,14 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
     let (c_int, c_in) = (2.0 * plate_f(&p.chargepump.c_half, &corner.cap), plate_f(&p.c_in, &corner.cap));
     let cn = c_int + c_in;
     let c_vom = c_int + c_in / (1.0 + g);
-    let delta = is * segment_ohm;
     let fs = 0.9 * g * 2.0 * icp * tedge / cn;
-    let vtap = p.string.segments as f64 * delta;
+    let lengths = p.string.lengths();
+    let ohm: Vec<f64> = lengths.iter().map(|l| rppd_ohm_at(p.string.segment_w_um, *l, &corner.res)).collect();
+    let vtap = is * ohm.iter().sum::<f64>();
+    let delta_of = |code: u32| is * ohm[..offset_string::tap_of_code(code) as usize].iter().sum::<f64>();
+    let nominal = 100.0 * delta_of(offset_string::NOMINAL_CODE) / fs;
+    let code = trim_code(nominal, offset_string::NOMINAL_CODE, spec.rampgen.offset_pct);
+    let delta = delta_of(code);
     let divider = g / (1.0 + g);
     let at = |e: String| error(spec, "rampgen", 0.0, format!("corner {}: {e}", corner.name));
     let vh = corner.vdd_v - diode_vgs(tables, Kind::Pmos, &corner.process, &p.chargepump.p_vh_diode, AUX_A).map_err(at)?;
@@ -236,6 +271,8 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
         swing_v: 2.0 * icp * tedge / cn,
         fs_v: fs,
         offset_pct: 100.0 * delta / fs,
+        offset_untrimmed_pct: nominal,
+        trim_code: code,
         vtap_v: vtap,
         vramp_min_v: vtap - g * 2.0 * icp * t_rst / cn,
         vramp_max_v: vtap + g * 2.0 * icp * (tedge - t_rst) / cn,
@@ -314,18 +351,28 @@ impl RampgenDesign {
         let mut r = String::new();
         let p = &self.params;
         writeln!(r, "rampgen: g = CIN/CF = {:.3}; CP = CM two plates of {} um each, CIN {} um, CF {} um", self.g, p.chargepump.c_half.w_um, p.c_in.w_um, p.c_f.w_um).unwrap();
-        writeln!(r, "rampgen: offset string {} rppd segments of {} x {} um, {:.1} Ohm each", p.string.segments, um(p.string.segment_w_um), um(p.string.segment_l_um), self.segment_ohm).unwrap();
         writeln!(
             r,
-            "rampgen:   {:<10} {:>6} {:>7} {:>8} {:>7} {:>10} {:>7} {:>11} {:>11} {:>10} {:>10} {:>6} {:>6} {:>9} {:>9}",
-            "corner", "ibias", "Cn_pF", "swing_v", "fs_v", "offset_pct", "vtap_v", "vramp_min_v", "vramp_max_v", "ota_cm_min", "ota_cm_max", "vh_v", "vl_v", "vop_min_v", "vom_max_v"
+            "rampgen: offset string {FINE} fine rppd segments of {} x {} um, then {} of {} x {} um ({:.1} Ohm, the nominal offset at Is); trim taps F8 to F12",
+            um(p.string.segment_w_um),
+            um(p.string.fine_l_um),
+            p.string.coarse,
+            um(p.string.segment_w_um),
+            um(p.string.coarse_l_um),
+            self.segment_ohm
+        )
+        .unwrap();
+        writeln!(
+            r,
+            "rampgen:   {:<15} {:>6} {:>7} {:>8} {:>7} {:>10} {:>4} {:>10} {:>7} {:>11} {:>11} {:>10} {:>10} {:>6} {:>6} {:>9} {:>9}",
+            "corner", "ibias", "Cn_pF", "swing_v", "fs_v", "untrimmed", "code", "offset_pct", "vtap_v", "vramp_min_v", "vramp_max_v", "ota_cm_min", "ota_cm_max", "vh_v", "vl_v", "vop_min_v", "vom_max_v"
         )
         .unwrap();
         for c in self.corners.iter().chain(&self.corners_low).chain(&self.corners_high) {
             writeln!(
                 r,
-                "rampgen:   {:<10} {:>6.2} {:>7.3} {:>8.3} {:>7.3} {:>10.3} {:>7.3} {:>11.3} {:>11.3} {:>10.3} {:>10.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
-                c.corner, c.ibias_scale, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_pct, c.vtap_v, c.vramp_min_v, c.vramp_max_v, c.ota_cm_min_v, c.ota_cm_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
+                "rampgen:   {:<15} {:>6.2} {:>7.3} {:>8.3} {:>7.3} {:>10.3} {:>4} {:>10.3} {:>7.3} {:>11.3} {:>11.3} {:>10.3} {:>10.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
+                c.corner, c.ibias_scale, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_untrimmed_pct, c.trim_code, c.offset_pct, c.vtap_v, c.vramp_min_v, c.vramp_max_v, c.ota_cm_min_v, c.ota_cm_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
             )
             .unwrap();
         }
@@ -345,6 +392,25 @@ impl RampgenDesign {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn trim_code_either_side_of_each_step_boundary() {
+        // from code 2 (10 fine segments) at 0.5 % target: code c wins below 5 (10 / (8.5 + c))... the
+        // boundary between c and c + 1 lies where 0.5 x 10 / m - 8 = c + 0.5, m = 5 / (8.5 + c)
+        for c in 0..4u32 {
+            let boundary = 5.0 / (8.5 + c as f64);
+            assert_eq!(trim_code(boundary * 1.001, 2, 0.5), c, "just above the boundary of {c}");
+            assert_eq!(trim_code(boundary * 0.999, 2, 0.5), c + 1, "just below the boundary of {c}");
+        }
+        // both end codes, and codes wanted beyond the range
+        assert_eq!(trim_code(0.625, 2, 0.5), 0);
+        assert_eq!(trim_code(5.0 / 12.0, 2, 0.5), 4);
+        assert_eq!(trim_code(1.0, 2, 0.5), 0);
+        assert_eq!(trim_code(0.2, 2, 0.5), 4);
+        // from another start the same offset per segment gives the same code
+        assert_eq!(trim_code(0.45 * 12.0 / 10.0, 4, 0.5), trim_code(0.45, 2, 0.5));
+        assert_eq!(trim_code(f64::NAN, 2, 0.5), 0);
+    }
 
     #[test]
     fn rppd_segment_by_hand() {
@@ -379,8 +445,9 @@ mod tests {
         assert!((tt.ota_cm_max_v - (tt.vtap_v + rise)).abs() < 1e-12, "{}", tt.ota_cm_max_v);
         // at g = 0.699 the rise is 0.41 of VOM's, not g S/2: (1 + g) times smaller than the plan's first equation
         assert!(rise < 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 1.1 && rise > 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 0.9, "{rise}");
-        // least: ramp 2's window start, TAP one segment lower, 0.5 us after the reset
-        let delta = 2e-6 * d.segment_ohm;
+        // least: ramp 2's window start, TAP on the code's fine tap, 0.5 us after the reset
+        let fine = rppd_ohm(d.params.string.segment_w_um, d.params.string.fine_l_um);
+        let delta = 2e-6 * fine * crate::blocks::offset_string::tap_of_code(tt.trim_code) as f64;
         let least = tt.vtap_v - delta + d.g / (1.0 + d.g) * 0.4e-6 * 0.5e-6 / c_vom;
         assert!((tt.ota_cm_min_v - least).abs() < 1e-12, "{}", tt.ota_cm_min_v);
         // every figure scales with IBIAS

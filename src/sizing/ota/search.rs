@@ -365,7 +365,7 @@ mod tests {
     }
 
     fn corner(name: &str, cap: &str) -> Corner {
-        Corner { name: name.into(), process: "tt".into(), cap: cap.into(), vdd_v: 3.3, temp_c: 27.0 }
+        Corner { name: name.into(), process: "tt".into(), cap: cap.into(), res: "typ".into(), vdd_v: 3.3, temp_c: 27.0 }
     }
 
     #[test]
