@@ -26,8 +26,9 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
     laid.write_gds(&out.join("gds/rampgen.gds"))?;
     write(&out.join("lef/rampgen.lef"), &laid.lef()?)?;
     let report = format!("{report}rampgen: area {:.1} um2 ({:.2} x {:.2} um), by part:\n{}", laid.area_um2(), laid.width_um(), laid.height_um(), block.breakdown());
-    write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec))?;
-    write(&out.join("benches/seir.sp"), &bench::seir::deck(&spec))?;
+    let probe = ramp.trim_probe(&spec);
+    write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec, &probe))?;
+    write(&out.join("benches/seir.sp"), &bench::seir::deck(&spec, &probe))?;
     Ok(format!("{}{report}{}", design.report(&spec), ramp.report(&spec)))
 }
 

@@ -3,7 +3,7 @@
 //! plan", second review, C3).
 //!
 //! - A short across one lower segment of the offset string lowers the tap, and with it VRAMP and
-//!   the OTA's inputs, by one segment (Vtap / segments); the offset T0 - T1 is unchanged, so every
+//!   the OTA's inputs, by one coarse segment (Is R_u); the offset T0 - T1 is unchanged, so every
 //!   row keeps its margin. It stays listed (azuslope:draw:string_segment_short).
 //! - The PMOS half of VOM's reset gate left open: the NMOS half alone set VOM to VL. Each reset is
 //!   now one device (PMOS to VH, NMOS to VL); the case shows that the transmission gate it replaced
@@ -21,7 +21,7 @@ fn run(spec: &Spec, cells: &str, name: &str) -> RampFigures {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("draw_cases").join(name);
     std::fs::create_dir_all(&folder).unwrap();
     let _ = std::fs::remove_file(folder.join(bench::ramp::WAVEFORMS));
-    let deck = ngspice::after_title(&bench::ramp::deck(spec), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
+    let deck = ngspice::after_title(&bench::ramp::deck(spec, &probe(spec)), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
     ngspice::run_log(&folder, &deck).unwrap_or_else(|e| panic!("{name}: {e}"));
     measure(&folder, corner.vdd_v).unwrap_or_else(|e| panic!("{name}: {e}"))
 }
@@ -39,9 +39,8 @@ fn draw_cases_at_tt() {
     let design = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
     let ota_cell = ota::circuit(&ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}")).params).spice();
     let netlist = rampgen::circuit(&design.params).spice();
-    let segments = design.params.string.segments;
-    assert!(segments > 3);
-    let shorted = with_line(&netlist, "XR3 ", "RSHORT S2 S3 1m");
+    assert!(design.params.string.coarse > 8);
+    let shorted = with_line(&netlist, "XR20 ", "RSHORT S19 S20 1m");
     let gates = with_line(&netlist, "XMR2 ", "XMR2N VOM RST VL VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR2P VOM RSTB VL VDD sg13_hv_pmos w=2u l=0.5u ng=1");
     let gates = with_line(&gates, "XMR1 ", "XMR1N VOP RST VH VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR1P VOP RSTB VH VDD sg13_hv_pmos w=2u l=0.5u ng=1");
     let figures: Vec<RampFigures> = std::thread::scope(|scope| {
@@ -63,7 +62,7 @@ fn draw_cases_at_tt() {
     }
 
     // the short: VRAMP and the OTA's inputs one segment lower, within a third of a segment
-    let segment_v = design.corners[0].vtap_v / segments as f64;
+    let segment_v = 2e-6 * design.segment_ohm;
     for (figure, drop) in [
         ("vramp_min_v", design_run.vramp_min_v - short_run.vramp_min_v),
         ("vramp_max_v", design_run.vramp_max_v - short_run.vramp_max_v),
@@ -83,4 +82,10 @@ fn draw_cases_at_tt() {
         assert!((a - b).abs() < 2e-3, "{figure}: single devices {a:.4} V, transmission gates {b:.4} V");
     }
     assert!((design_run.offset_pct - gates_run.offset_pct).abs() < 0.005);
+}
+
+/// The trim probes of the design that `azuslope build` sizes.
+fn probe(spec: &Spec) -> bench::ramp::TrimProbe {
+    let tables = azuslope::sizing::ota::tables_for(spec).unwrap();
+    azuslope::sizing::rampgen::size(spec, &tables).unwrap_or_else(|e| panic!("{e}")).trim_probe(spec)
 }

@@ -32,7 +32,7 @@ fn cm_band(predicted: f64, simulated: f64) -> bool {
 }
 
 fn run_corner(spec: &Spec, corner: &Corner, cells: &str, folder: &Path) -> RampFigures {
-    let deck = ngspice::after_title(&bench::ramp::deck(spec), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
+    let deck = ngspice::after_title(&bench::ramp::deck(spec, &probe(spec)), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
     let _ = std::fs::remove_file(folder.join(bench::ramp::WAVEFORMS));
     ngspice::run_log(folder, &deck).unwrap_or_else(|e| panic!("{}: {e}", corner.name));
     measure(folder, corner.vdd_v).unwrap_or_else(|e| panic!("{}: {e}", corner.name))
@@ -101,4 +101,10 @@ fn bands_at_their_edges() {
     assert!(!factor_band(1.51, 1.0) && !factor_band(1.0 / 1.51, 1.0));
     assert!(cm_band(1.099, 1.0) && cm_band(0.901, 1.0));
     assert!(!cm_band(1.101, 1.0) && !cm_band(0.899, 1.0));
+}
+
+/// The trim probes of the design that `azuslope build` sizes.
+fn probe(spec: &Spec) -> bench::ramp::TrimProbe {
+    let tables = azuslope::sizing::ota::tables_for(spec).unwrap();
+    azuslope::sizing::rampgen::size(spec, &tables).unwrap_or_else(|e| panic!("{e}")).trim_probe(spec)
 }

@@ -28,7 +28,7 @@ fn seir_on_the_schematic_ramps_against_a_histogram_test_at_tt() {
     let ota = azuslope::blocks::ota::circuit(&azuslope::sizing::ota::size(&spec).unwrap().params).spice();
     let tables = azuslope::sizing::ota::tables_for(&spec).unwrap();
     let ramp = azuslope::blocks::rampgen::circuit(&azuslope::sizing::rampgen::size(&spec, &tables).unwrap().params).spice();
-    let deck = ngspice::after_title(&bench::seir::deck(&spec), &format!("{}{ota}{ramp}", ngspice::header(corner, &spec).unwrap()));
+    let deck = ngspice::after_title(&bench::seir::deck(&spec, &probe(&spec)), &format!("{}{ota}{ramp}", ngspice::header(corner, &spec).unwrap()));
     ngspice::run_log(&folder, &deck).unwrap_or_else(|e| panic!("{e}"));
 
     let case = Case::load(Path::new("tests/cases/seir/random_dnl_16bit_10lsb.toml")).unwrap();
@@ -52,4 +52,10 @@ fn seir_on_the_schematic_ramps_against_a_histogram_test_at_tt() {
         assert!(off > LEVELS_LSB, "{name} offset: levels only {off} LSB off");
         println!("{name} offset: levels {off:.1} LSB off");
     }
+}
+
+/// The trim probes of the design that `azuslope build` sizes.
+fn probe(spec: &Spec) -> bench::ramp::TrimProbe {
+    let tables = azuslope::sizing::ota::tables_for(spec).unwrap();
+    azuslope::sizing::rampgen::size(spec, &tables).unwrap_or_else(|e| panic!("{e}")).trim_probe(spec)
 }

@@ -27,7 +27,7 @@ fn assert_fails(path: &Path, key: &str, value: &str, reason_part: &str) -> SpecE
 }
 
 fn corner(name: &str, process: &str, cap: &str, vdd_v: f64, temp_c: f64) -> Corner {
-    Corner { name: name.into(), process: process.into(), cap: cap.into(), vdd_v, temp_c }
+    Corner { name: name.into(), process: process.into(), cap: cap.into(), res: "typ".into(), vdd_v, temp_c }
 }
 
 #[test]

@@ -17,6 +17,7 @@ use crate::blocks::offset_string::{self, OffsetStringParams, FINE, TAPS};
 use crate::blocks::ota::Mos;
 use crate::blocks::parts::Plate;
 use crate::blocks::rampgen::RampgenParams;
+use crate::bench::ramp::TrimProbe;
 use crate::circuit::um;
 use crate::device::{Mos as Kind, Tables};
 use crate::sizing::ota::{cap_corner_factor, fingers, on_grid, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
@@ -61,7 +62,7 @@ pub fn rppd_ohm_at(w_um: f64, l_um: f64, res: &str) -> f64 {
 pub fn trim_code(measured_pct: f64, code: u32, target_pct: f64) -> u32 {
     let first = TAPS[0] as f64;
     let wanted = target_pct * (first + code as f64) / measured_pct - first;
-    if !wanted.is_finite() {
+    if wanted.is_nan() {
         return 0;
     }
     wanted.round().clamp(0.0, (TAPS.len() - 1) as f64) as u32
@@ -347,6 +348,27 @@ pub fn judge(design: &RampgenDesign, spec: &Spec) -> Result<(), SpecError> {
 }
 
 impl RampgenDesign {
+    /// The prediction at the typical corner (tt with typical caps and resistors), else the first.
+    pub fn typical(&self) -> &RampPrediction {
+        self.corners.iter().find(|c| c.corner == "tt").unwrap_or(&self.corners[0])
+    }
+
+    /// The ramp benches' probes: one fine segment and one integrating plate with their typical
+    /// values, and the offset at the nominal code at the first corner (tt).
+    pub fn trim_probe(&self, spec: &Spec) -> TrimProbe {
+        let (string, plate) = (&self.params.string, &self.params.chargepump.c_half);
+        TrimProbe {
+            segment_w_um: string.segment_w_um,
+            fine_l_um: string.fine_l_um,
+            fine_ohm: rppd_ohm(string.segment_w_um, string.fine_l_um),
+            plate_w_um: plate.w_um,
+            plate_l_um: plate.l_um,
+            plate_f: plate_f(plate, "typ"),
+            offset_tt_pct: self.typical().offset_untrimmed_pct,
+            target_pct: spec.rampgen.offset_pct,
+        }
+    }
+
     pub fn report(&self, spec: &Spec) -> String {
         let mut r = String::new();
         let p = &self.params;

@@ -1,0 +1,72 @@
+//! The ramp bench's choice of trim code, in the deck's own control language, against
+//! sizing::rampgen::trim_code; and the search on the schematic at tt from a wrong start.
+
+use azuslope::bench::ramp::{choice, TrimProbe};
+use azuslope::sizing::rampgen::trim_code;
+use azuslope::spec::Spec;
+use azuslope::{bench, ngspice};
+use std::path::{Path, PathBuf};
+
+fn folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("trim_choice").join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// ngspice's `next` for `offset` measured at `code`.
+fn deck_code(offset: f64, code: u32, name: &str) -> u32 {
+    let deck = format!("choice\nR1 a 0 1k\n.control\nop\nlet offset = {offset}\nlet code = {code}\n{}print next\n.endc\n.end\n", choice(0.5));
+    let figures = ngspice::run(&folder(name), &deck).unwrap_or_else(|e| panic!("{name}: {e}"));
+    figures.get("next").unwrap() as u32
+}
+
+#[test]
+fn the_deck_chooses_as_the_sizing_does() {
+    // from code 2 the boundary between codes c and c + 1 is 5 / (8.5 + c) % FS
+    let mut cases = Vec::new();
+    for c in 0..4u32 {
+        let boundary = 5.0 / (8.5 + c as f64);
+        cases.push((format!("above_{c}"), boundary * 1.001, 2, c));
+        cases.push((format!("below_{c}"), boundary * 0.999, 2, c + 1));
+    }
+    // both end codes, codes wanted past both ends, and a start at an end code
+    cases.push(("end_0".into(), 0.625, 2, 0));
+    cases.push(("end_4".into(), 5.0 / 12.0, 2, 4));
+    cases.push(("past_0".into(), 1.0, 2, 0));
+    cases.push(("past_4".into(), 0.2, 2, 4));
+    cases.push(("from_4".into(), 0.45 * 1.2, 4, trim_code(0.45, 2, 0.5)));
+    for (name, offset, code, want) in cases {
+        assert_eq!(trim_code(offset, code, 0.5), want, "{name}: sizing");
+        assert_eq!(deck_code(offset, code, &name), want, "{name}: deck");
+    }
+}
+
+fn run_ramp(spec: &Spec, probe: &TrimProbe, name: &str) -> (u32, u32) {
+    let corner = spec.corners.iter().find(|c| c.name == "tt").unwrap();
+    let tables = azuslope::sizing::ota::tables_for(spec).unwrap();
+    let design = azuslope::sizing::rampgen::size(spec, &tables).unwrap();
+    let ota = azuslope::blocks::ota::circuit(&azuslope::sizing::ota::size(spec).unwrap().params).spice();
+    let ramp = azuslope::blocks::rampgen::circuit(&design.params).spice();
+    let deck = ngspice::after_title(&bench::ramp::deck(spec, probe), &format!("{}{ota}{ramp}", ngspice::header(corner, spec).unwrap()));
+    let figures = ngspice::run(&folder(name), &deck).unwrap_or_else(|e| panic!("{name}: {e}"));
+    (figures.get("trim_start").unwrap() as u32, figures.get("trim_code").unwrap() as u32)
+}
+
+/// A probe that predicts 30 % too much offset starts two codes low; the measured offset brings the
+/// deck back to the code that the true prediction starts at and keeps.
+#[test]
+fn a_wrong_start_is_searched_back_at_tt() {
+    let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+    let tables = azuslope::sizing::ota::tables_for(&spec).unwrap();
+    let probe = azuslope::sizing::rampgen::size(&spec, &tables).unwrap().trim_probe(&spec);
+    let skewed = TrimProbe { offset_tt_pct: probe.offset_tt_pct * 1.3, ..probe.clone() };
+    let ((start, code), (skewed_start, skewed_code)) = std::thread::scope(|scope| {
+        let a = scope.spawn(|| run_ramp(&spec, &probe, "true_probe"));
+        let b = scope.spawn(|| run_ramp(&spec, &skewed, "skewed_probe"));
+        (a.join().unwrap(), b.join().unwrap())
+    });
+    println!("true probe: start {start}, code {code}; skewed probe: start {skewed_start}, code {skewed_code}");
+    assert_eq!(start, code);
+    assert!(skewed_start < code, "{skewed_start}");
+    assert_eq!(skewed_code, code);
+}
