@@ -251,7 +251,8 @@ fn close(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 
-/// The sizing input repeats the corners and loads of the specification's locked table.
+/// The sizing input repeats the corners and loads of the specification's locked table and the
+/// project's own corners of signoff/rampgen.toml.
 #[test]
 fn rampgen_spec_matches_the_locked_limits() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
@@ -261,11 +262,14 @@ fn rampgen_spec_matches_the_locked_limits() {
         .unwrap_or_else(|e| panic!("{}: {e}", limits_path.display()))
         .parse()
         .unwrap_or_else(|e| panic!("{}: {e}", limits_path.display()));
-    let limit_corners = limits["corner"].as_array().expect("limits: corner must be an array of tables");
+    let config_path = root.join("signoff/rampgen.toml");
+    let config: toml::Table = std::fs::read_to_string(&config_path).unwrap().parse().unwrap_or_else(|e| panic!("{}: {e}", config_path.display()));
+    let mut limit_corners = limits["corner"].as_array().expect("limits: corner must be an array of tables").clone();
     assert!(!limit_corners.is_empty(), "limits: no corners");
+    limit_corners.extend(config.get("corner").and_then(|c| c.as_array()).cloned().unwrap_or_default());
 
     let mut wrong = Vec::new();
-    for limit in limit_corners {
+    for limit in &limit_corners {
         let text = |key: &str| limit.get(key).and_then(|v| v.as_str()).map(String::from);
         let number =
             |value: Option<&toml::Value>| value.and_then(|v| v.as_float().or(v.as_integer().map(|i| i as f64)));
@@ -276,6 +280,10 @@ fn rampgen_spec_matches_the_locked_limits() {
         };
         let process = text("process");
         let cap = text("cap").unwrap_or_else(|| "typ".into());
+        let res = text("res").unwrap_or_else(|| "typ".into());
+        if res != ours.res {
+            wrong.push(format!("corner {name}: res {res} in the limits, {} here", ours.res));
+        }
         let vdd = number(limit.get("vdd"));
         let temp = number(limit.get("temp"));
         let params = limit.get("params");

@@ -561,10 +561,11 @@ mod tests {
         let worst = worst_constraints(&d, &spec).unwrap();
         assert_eq!(worst.len(), 5);
         assert!(worst.iter().all(|c| c.margin >= 0.0), "{worst:?}");
-        // the headroom binds at IBIAS +10 % in fs_bcs_lo (2.97 V, cap bcs), the floor at IBIAS -10 %
+        // the headroom binds at IBIAS +10 % in fs_bcs_lo with res wcs (2.97 V, cap bcs, the tap 10 % high),
+        // the floor at IBIAS -10 % in ff_bcs_hi with res bcs
         let find = |name: &str| worst.iter().find(|c| c.name == name).unwrap();
-        assert_eq!((find("vramp_headroom").corner.as_str(), find("vramp_headroom").ibias_scale), ("fs_bcs_lo", 1.1));
-        assert_eq!(find("vramp_floor").ibias_scale, 0.9);
+        assert_eq!((find("vramp_headroom").corner.as_str(), find("vramp_headroom").ibias_scale), ("fs_bcs_lo_rwcs", 1.1));
+        assert_eq!((find("vramp_floor").corner.as_str(), find("vramp_floor").ibias_scale), ("ff_bcs_hi_rbcs", 0.9));
     }
 
     #[test]
