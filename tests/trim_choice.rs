@@ -70,3 +70,44 @@ fn a_wrong_start_is_searched_back_at_tt() {
     assert!(skewed_start < code, "{skewed_start}");
     assert_eq!(skewed_code, code);
 }
+
+/// The offset at every trim code at tt, held at its code (search = 0), against the sizing's
+/// prediction within 5 %: a step of 10 % of the nominal offset, so a tap one off fails.
+#[test]
+fn the_offset_of_every_code_against_its_prediction_at_tt() {
+    let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+    let corner = spec.corners.iter().find(|c| c.name == "tt").unwrap();
+    let tables = azuslope::sizing::ota::tables_for(&spec).unwrap();
+    let design = azuslope::sizing::rampgen::size(&spec, &tables).unwrap();
+    let predicted = design.typical().offset_by_code_pct;
+    let ota = azuslope::blocks::ota::circuit(&azuslope::sizing::ota::size(&spec).unwrap().params).spice();
+    let ramp = azuslope::blocks::rampgen::circuit(&design.params).spice();
+    let deck = bench::ramp::deck(&spec, &design.trim_probe(&spec));
+    assert_eq!(deck.matches("let trim_start = next\n").count(), 1);
+    assert_eq!(deck.matches(".param search=1\n").count(), 1);
+    let simulated: Vec<f64> = std::thread::scope(|scope| {
+        let runs: Vec<_> = (0..5u32)
+            .map(|code| {
+                let held = deck.replace("let trim_start = next\n", &format!("let next = {code}\nlet trim_start = next\n")).replace(".param search=1\n", ".param search=0\n");
+                let deck = ngspice::after_title(&held, &format!("{}{ota}{ramp}", ngspice::header(corner, &spec).unwrap()));
+                let dir = folder(&format!("code_{code}"));
+                scope.spawn(move || {
+                    let _ = std::fs::remove_file(dir.join(bench::ramp::WAVEFORMS));
+                    let figures = ngspice::run(&dir, &deck).unwrap_or_else(|e| panic!("code {code}: {e}"));
+                    assert_eq!(figures.get("trim_code").unwrap() as u32, code);
+                    azuslope::measure::ramp::measure(&dir, corner.vdd_v).unwrap().offset_pct
+                })
+            })
+            .collect();
+        runs.into_iter().map(|r| r.join().unwrap()).collect()
+    });
+    for (code, (p, s)) in predicted.iter().zip(&simulated).enumerate() {
+        println!("code {code}: predicted {p:.4} % FS, simulated {s:.4} % FS");
+        assert!((p / s - 1.0).abs() <= 0.05, "code {code}: predicted {p}, simulated {s}");
+    }
+    // each step is a tenth of the nominal code's offset
+    for code in 0..4 {
+        let step = (simulated[code + 1] - simulated[code]) / simulated[2];
+        assert!((step - 0.1).abs() < 0.02, "step {code}: {step}");
+    }
+}

@@ -47,19 +47,20 @@ pub fn circuit(p: &RampgenParams) -> Cell {
     // tap select: T0 (SEL = 0) or T1 (SEL = 1), the fine tap of the trim code
     c.device("MT0", nmos(&p.sc_switch), &["TAP", "SELB", "T0", "VSS"]);
     c.device("MT1", nmos(&p.sc_switch), &["TAP", "SEL", "T1", "VSS"]);
-    // trim tree: codes 0 to 3 through TRIM0 and TRIM1, 4 and every code above it on F12
-    let taps: Vec<String> = offset_string::TAPS.iter().map(|t| format!("F{t}")).collect();
-    for (name, node, gate, tap) in [
-        ("MTA0", "A0", "TRIM0B", taps[0].as_str()),
-        ("MTA1", "A0", "TRIM0", taps[1].as_str()),
-        ("MTA2", "A1", "TRIM0B", taps[2].as_str()),
-        ("MTA3", "A1", "TRIM0", taps[3].as_str()),
-        ("MTB0", "B0", "TRIM1B", "A0"),
-        ("MTB1", "B0", "TRIM1", "A1"),
-        ("MTC0", "T1", "TRIM2B", "B0"),
-        ("MTC1", "T1", "TRIM2", taps[4].as_str()),
-    ] {
-        c.device(name, nmos(&p.sc_switch), &[node, gate, tap, "VSS"]);
+    // trim tree: three switches from every tap to T1, so that the ramp's displacement current
+    // through them drops alike at every code; codes 4 to 7 all end on F12
+    let taps: Vec<String> = (0..8).map(|code| format!("F{}", offset_string::tap_of_code(code))).collect();
+    for (index, tap) in taps.iter().enumerate() {
+        let gate = if index % 2 == 0 { "TRIM0B" } else { "TRIM0" };
+        c.device(&format!("MTA{index}"), nmos(&p.sc_switch), &[&format!("A{}", index / 2), gate, tap, "VSS"]);
+    }
+    for index in 0..4 {
+        let gate = if index % 2 == 0 { "TRIM1B" } else { "TRIM1" };
+        c.device(&format!("MTB{index}"), nmos(&p.sc_switch), &[&format!("B{}", index / 2), gate, &format!("A{index}"), "VSS"]);
+    }
+    for index in 0..2 {
+        let gate = if index % 2 == 0 { "TRIM2B" } else { "TRIM2" };
+        c.device(&format!("MTC{index}"), nmos(&p.sc_switch), &["T1", gate, &format!("B{index}"), "VSS"]);
     }
     offset_string::add(&mut c, &p.string);
     c.instances.push(Instance::Cell { name: "OTA".into(), cell: "ota".into(), nets: ["VDD", "VSS", "OTAB", "INP", "INM", "VRAMP"].map(String::from).to_vec() });
@@ -94,14 +95,16 @@ mod tests {
         assert!(text.contains("XOTA VDD VSS OTAB INP INM VRAMP ota"));
     }
 
-    /// Follows the trim tree from T1 with each switch on or off by the code's bits.
-    fn tap_reached(text: &str, code: u32) -> String {
+    /// Follows the trim tree from T1 with each switch on or off by the code's bits; the tap and the
+    /// switches on the way.
+    fn tap_reached(text: &str, code: u32) -> (String, usize) {
         let on = |gate: &str| {
             let (bit, complement) = (gate.trim_end_matches('B'), gate.ends_with('B'));
             let index: u32 = bit.trim_start_matches("TRIM").parse().unwrap();
             ((code >> index) & 1 == 1) != complement
         };
         let mut node = "T1".to_string();
+        let mut switches = 0;
         while !node.starts_with('F') {
             let next: Vec<String> = text
                 .lines()
@@ -112,15 +115,19 @@ mod tests {
                 .collect();
             assert_eq!(next.len(), 1, "code {code}: node {node} has {next:?}");
             node = next[0].clone();
+            switches += 1;
         }
-        node
+        (node, switches)
     }
 
     #[test]
     fn every_trim_code_reaches_one_tap_and_the_unused_codes_the_last() {
         let text = circuit(&params(3)).spice();
-        let reached: Vec<String> = (0..8).map(|code| tap_reached(&text, code)).collect();
-        assert_eq!(reached, ["F8", "F9", "F10", "F11", "F12", "F12", "F12", "F12"]);
+        let reached: Vec<(String, usize)> = (0..8).map(|code| tap_reached(&text, code)).collect();
+        let taps: Vec<&str> = reached.iter().map(|(tap, _)| tap.as_str()).collect();
+        assert_eq!(taps, ["F8", "F9", "F10", "F11", "F12", "F12", "F12", "F12"]);
+        // three switches on every path
+        assert!(reached.iter().all(|(_, switches)| *switches == 3), "{reached:?}");
     }
 
     #[test]

@@ -100,6 +100,8 @@ pub struct RampPrediction {
     pub offset_pct: f64,
     /// At the nominal code
     pub offset_untrimmed_pct: f64,
+    /// At each trim code
+    pub offset_by_code_pct: [f64; 5],
     pub trim_code: u32,
     pub vtap_v: f64,
     /// VRAMP's lowest point: the end of a period, below the tap by g (I1 + I2) t_rst / Cn, since the
@@ -273,6 +275,7 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
         fs_v: fs,
         offset_pct: 100.0 * delta / fs,
         offset_untrimmed_pct: nominal,
+        offset_by_code_pct: [0, 1, 2, 3, 4].map(|c| 100.0 * delta_of(c) / fs),
         trim_code: code,
         vtap_v: vtap,
         vramp_min_v: vtap - g * 2.0 * icp * t_rst / cn,
