@@ -4,7 +4,7 @@
 //! the OTA's Miller cap and the offset string above the PMOS row. Every terminal reaches its net's
 //! track through a Metal3 riser.
 
-use super::offset_string;
+use super::offset_string::{self, Serpentine};
 use super::primitives::{cmim, MosKind, M2_PAD, WIRE_W};
 use super::route::{route, Access};
 use super::rows::{flip_row, row, Placed};
@@ -34,7 +34,7 @@ const UPPER: [&str; 5] = ["CINA", "CFA", "CFB", "CINB", "OTA.CC"];
 /// Riser places per device beyond one per terminal: risers of both rows share the channel.
 const SPARE_RISERS: i64 = 2;
 /// Ports with their pin on the net's Metal4 track.
-const TRACK_PORTS: [&str; 7] = ["IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP"];
+const TRACK_PORTS: [&str; 10] = ["IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP", "TRIM0", "TRIM1", "TRIM2"];
 
 /// A kit device of the flattened cell, its nets in the model's terminal order.
 struct Flat {
@@ -114,9 +114,13 @@ fn turn(r: &Rect) -> Rect {
     Rect::new(-r.y1, r.x0, -r.y0, r.x1)
 }
 
-/// A Metal1-to-Metal5 via stack at (x, y), for a block whose terminal is on Metal1.
-fn stack_m1_m5(d: &mut Drawn, x: i64, y: i64) {
-    super::primitives::stack_m1_m3(d, x, y);
+/// A via stack at (x, y) up to Metal5, for a block whose terminal is on Metal1 or Metal2.
+fn stack_to_m5(d: &mut Drawn, from: Layer, x: i64, y: i64) {
+    if from == METAL1 {
+        d.add(VIA1, Rect::centred(x, y, VIA_A, VIA_A));
+        d.add(METAL2, Rect::centred(x, y, M2_PAD, M2_PAD));
+    }
+    d.add(VIA2, Rect::centred(x, y, VIA_A, VIA_A));
     d.add(METAL3, Rect::centred(x, y, M2_PAD, M2_PAD));
     d.add(VIA3, Rect::centred(x, y, VIA_A, VIA_A));
     d.add(METAL4, Rect::centred(x, y, M2_PAD, M2_PAD));
@@ -201,7 +205,8 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
         nets.push(top.clone());
         nets.push(bottom.clone());
     }
-    nets.extend(["T0", "T1", "VSS"].map(String::from));
+    let (string, string_accesses) = offset_string::draw(&Serpentine::string(string))?;
+    nets.extend(string_accesses.iter().map(|a| a.net.clone()));
     nets.sort();
     nets.dedup();
     let mut tracks = BTreeMap::new();
@@ -241,26 +246,30 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
         Part { name: "CIN, CF and the OTA's CC", rect: union(&bands[lower.len()..]) },
     ];
     // the string stands upright beside the rows, right of the upper band, from the rows' bottom
-    let serpentine = offset_string::Serpentine { segment_w_um: string.segment_w_um, segment_l_um: string.coarse_l_um, segments: string.coarse + crate::blocks::offset_string::FINE };
-    let (string, string_accesses) = offset_string::draw(&serpentine)?;
     let string_x = x.max(nrow.x_end).max(prow.x_end) + BAND_GAP;
     let turned: Vec<(Layer, Rect)> = string.shapes.iter().map(|(l, r)| (*l, turn(r))).collect();
     let turned_box = turned.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("an empty offset string")?;
     // centred on the channel, but never below the rows (the lower band lies there)
     let channel_mid = (nrow.top + channel_top) / 2;
-    let string_y0 = (channel_mid - turned_box.height() / 2).max(rows_bottom);
+    // The string's tracks run on over it to their drops, so its pads stay below the lowest of them.
+    // VSS is taken on the outermost edge, where no track reaches.
+    let lowest = string_accesses.iter().filter_map(|a| tracks.get(&a.net)).min().ok_or("an offset string without accesses")?;
+    let pads_top = string_accesses.iter().filter(|a| a.net != "VSS").map(|a| a.span.1).max().unwrap_or(0);
+    let below_tracks = lowest - WIRE_W / 2 - MN_B - M2_PAD / 2 - (pads_top - turned_box.y0);
+    let string_y0 = (channel_mid - turned_box.height() / 2).min(below_tracks).max(rows_bottom);
     let (dx, dy) = (string_x - turned_box.x0, string_y0 - turned_box.y0);
     for (l, r) in &turned {
         d.add(*l, r.shift(dx, dy));
     }
     parts.push(Part { name: "offset string", rect: turned_box.shift(dx, dy) });
+    // each access is taken at the point of its bar nearest its track
+    let mut string_pads: Vec<(String, Rect)> = Vec::new();
     for a in string_accesses {
-        // T1 and VSS share an edge of the string, so their drops share an x: each is taken at
-        // the point of its bar nearest its track
         let ty = *tracks.get(&a.net).ok_or_else(|| format!("net {} has no track", a.net))?;
         let along = (ty - dy).clamp(a.span.0, a.span.1);
         let (ax, ay) = (-a.y + dx, along / GRID * GRID + dy);
-        stack_m1_m5(&mut d, ax, ay);
+        stack_to_m5(&mut d, a.layer, ax, ay);
+        string_pads.push((a.net.clone(), Rect::centred(ax, ay, M2_PAD, M2_PAD)));
         drops.push(Drop { net: a.net, x: ax, y: ay });
     }
 
@@ -296,6 +305,13 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
     d.extend(&nrow.drawn);
     d.extend(&prow.drawn);
     let (tracks, _) = route(&mut d, &accesses, &tracks, &reach)?;
+
+    // no track over another net's pad on the string
+    for (net, pad) in &string_pads {
+        if let Some((other, _)) = tracks.iter().find(|(n, r)| *n != net && r.near(pad, MN_B)) {
+            return Err(format!("the Metal4 track of {other} passes the string's pad of {net} at y = {} nm", pad.cy()).into());
+        }
+    }
 
     // thick gate oxide over both rows
     let fets = nrow.drawn.shapes.iter().chain(&prow.drawn.shapes).filter(|(l, _)| *l == ACTIV || *l == GATPOLY).map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("no devices")?;
@@ -353,24 +369,26 @@ mod tests {
         assert_eq!(d.shapes.iter().filter(|(l, _)| *l == MIM).count(), 9);
     }
 
-    fn with_string(segments: u32, scale: f64) -> Result<Block, Box<dyn Error>> {
+    fn with_coarse(coarse: u32, scale: f64) -> Result<Block, Box<dyn Error>> {
         let (ota_params, p) = committed();
-        let string = OffsetStringParams { coarse: segments - 12, coarse_l_um: p.string.coarse_l_um * scale, ..p.string };
+        let string = OffsetStringParams { coarse, coarse_l_um: p.string.coarse_l_um * scale, ..p.string };
         draw_cell(&ota_params, &rampgen::circuit(&p), &string)
     }
 
     #[test]
-    fn strings_of_25_to_100_segments_keep_the_t1_and_vss_drops_apart() {
-        for (segments, scale) in [(25, 2.0), (50, 1.0), (100, 0.5)] {
-            with_string(segments, scale).unwrap_or_else(|e| panic!("{segments} segments: {e}"));
+    fn strings_of_5_to_100_coarse_segments_keep_the_taps_clear_of_the_tracks() {
+        for (coarse, scale) in [(5, 1.0), (25, 2.0), (49, 1.0), (100, 0.5)] {
+            with_coarse(coarse, scale).unwrap_or_else(|e| panic!("{coarse} coarse segments: {e}"));
         }
     }
 
     #[test]
-    fn a_string_much_shorter_than_the_channel_fails_with_the_two_nets() {
-        // 8 segments stand 7.2 um high, under half the channel: the VSS bar ends below its track
-        let err = with_string(8, 1.0).err().expect("T1 and VSS drops meet");
-        assert!(err.to_string().contains("Metal5 wires of VSS and T1 meet"), "{err}");
+    fn a_string_whose_taps_reach_the_channel_fails_with_the_track_and_the_tap() {
+        // at a pitch of 1.6 um F8's pad lies 12.8 um up the string, above F10's track
+        let (ota_params, p) = committed();
+        let string = OffsetStringParams { segment_w_um: 1.2, ..p.string };
+        let err = draw_cell(&ota_params, &rampgen::circuit(&p), &string).err().expect("a track over a tap");
+        assert!(err.to_string().contains("the Metal4 track of F"), "{err}");
     }
 
     #[test]
