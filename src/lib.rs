@@ -4,6 +4,7 @@ pub mod bench;
 pub mod blocks;
 pub mod build;
 pub mod circuit;
+pub mod crossings;
 pub mod datasheet;
 pub mod device;
 pub mod figures;

@@ -49,6 +49,13 @@ enum Command {
         #[arg(long, default_value = "specs/rampgen.toml")]
         spec: PathBuf,
     },
+    /// Write the crossing study's document from a `signoff sim` run of CONFIG in DIR (its spec folder)
+    Crossings {
+        config: PathBuf,
+        dir: PathBuf,
+        #[arg(long, default_value = "docs/crossings.md")]
+        out: PathBuf,
+    },
     /// SEIR on the paper's setup (Section IV) and its INL sweep, beside the paper's figures
     Paper {
         /// Print the sampling and solve times of each run
@@ -90,6 +97,7 @@ fn main() -> ExitCode {
         }
         Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
         Command::Datasheet { config, out, signoff, spec } => azuslope::datasheet::write(&config, &out, &signoff, &spec),
+        Command::Crossings { config, dir, out } => azuslope::crossings::write(&config, &dir, &out),
         Command::Paper { time } => azuslope::seir::paper::report(time).map(|report| print!("{report}")).map_err(Into::into),
         Command::Seir { case, ramps: None, .. } => seir_case(&case),
         Command::Seir { case, ramps: Some(dir), vdd } => seir_ramps(&case, &dir, vdd),
