@@ -5,7 +5,7 @@ Every finding of every review of the ramp generator, with its severity, the fix 
 none, and the test or run that covers it. The reviews are "Design review of the ramp generator plan"
 (R1 to R7), its second review of the plan (P1), its review of the built schematic and of the offset
 trim (C1 to C3, T1 to T4), and the review of main at 6eb083d (M1 to M9, in the issue "Repair after
-the review of the OTA and the ramp generator's schematic"). S1 was found by the seir bench. Severity is high where a row of the
+the review of the OTA and the ramp generator's schematic"). S1 was found by the seir bench, S2 by the trim test. Severity is high where a row of the
 specification would be missed, medium where a check could pass a fault, and low otherwise. Tests
 are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked "schematic" are
 from its run at ead33d6; those marked "extracted" are from the run on the laid-out block that
@@ -63,8 +63,8 @@ docs/rampgen.md names (verdict PASS).
    * - C1
      - res_wcs with cap wcs at ss_wcs_lo puts the offset at 0.617 % FS
      - high
-     - offset trim (plan Section 3, item 4a) and the resistor crossings as corners
-     - not built: azuslope:trim:offset, azuslope:crossing:rampgen (the offset trim's issue)
+     - offset trim: five fine taps at 0.8 to 1.2 of the nominal offset, chosen per corner; the resistor crossings as corners of signoff/rampgen.toml
+     - signoff offset at the ten corners, the crossings included; ``the_offset_of_every_code_against_its_prediction_at_tt``; crossing study docs/crossings.md; fixed
    * - C2
      - OTA input range sized on Vtap + g S/2, not g/(1 + g) S/2 (0.58 V at tt, not 1.05 V)
      - low
@@ -78,23 +78,23 @@ docs/rampgen.md names (verdict PASS).
    * - T1
      - the trim's second transient breaks CI's budget
      - medium
-     - start at the predicted code, run again only when it differs, end near 101 us
-     - not built (the offset trim's issue)
+     - the deck starts at the code its probes predict, runs again only when the measured code differs, ends at 5.05 tedge; the IBIAS rows run once (search = 0)
+     - ``a_wrong_start_is_searched_back_at_tt``, ``the_deck_chooses_as_the_sizing_does``; CI wall time in the closing note; fixed
    * - T2
      - the self-test cannot read the offset from codes
      - medium
-     - offset from the mean time shift over 0.9 tedge, at least 64 pairs per code
-     - not built (the offset trim's issue)
+     - the offset from the mean time shift over 0.9 tedge, at least 64 pairs per code, in the block's description for the sequencer
+     - docs/chargepump.md, Trim; the sequencer is the column strip's issue
    * - T3
      - the top of VRAMP 0.165 V below VDD at fs_bcs_lo, IBIAS +10 %; res_wcs with cap bcs raises it further
      - high
-     - g = 0.7; row vramp_headroom; the crossing as a corner
-     - signoff vramp_headroom 0.319 V schematic, 0.389 V extracted; crossing corner not built (azuslope:crossing:rampgen)
+     - g = 0.667, Vtap 0.46 V; the crossing res wcs with cap bcs at fs_bcs_lo is a corner (fs_bcs_lo_rwcs)
+     - signoff vramp_headroom at fs_bcs_lo_rwcs; ``the_committed_design_keeps_every_margin``; fixed
    * - T4
      - a modest rppd_ratio fault is trimmed back inside
      - medium
-     - r = 2, the code clamped
-     - signoff fault rppd_ratio (the offset segment's share doubled) caught by spec:offset; the trim's clamp is the offset trim's issue
+     - r = 2 on every fine segment; the code clamped to 0 to 4; codes 5 to 7 decode to 4
+     - signoff fault rppd_ratio (spec:offset); ``trim_code_either_side_of_each_step_boundary``, ``every_trim_code_reaches_one_tap_and_the_unused_codes_the_last``; fixed
    * - M1
      - the area minimiser's floorplan never judged (PM margin 0.01 deg)
      - medium
@@ -145,3 +145,8 @@ docs/rampgen.md names (verdict PASS).
      - medium
      - none yet: the tap's settling goes with a string of lower resistance (schematic experiment); the remaining slope difference of about 6e-6 is not traced; the bench settles eleven periods for the reset levels' memory
      - signoff seir bench (seir_inl_error printed, seir_second_estimate and seir_levels held); ``seir_on_the_schematic_ramps_against_a_histogram_test_at_tt``; open
+   * - S2
+     - the trim's step from code 3 to 4 was 12.5 % of the nominal offset: code 4 reached its tap through one switch and the others through three, and the ramp's displacement current through CF drops across them
+     - medium
+     - three switches on every path (codes 4 to 7 through their own branch to F12)
+     - ``the_offset_of_every_code_against_its_prediction_at_tt`` (each step 10 % within 2 %); fixed

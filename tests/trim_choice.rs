@@ -95,7 +95,11 @@ fn the_offset_of_every_code_against_its_prediction_at_tt() {
                     let _ = std::fs::remove_file(dir.join(bench::ramp::WAVEFORMS));
                     let figures = ngspice::run(&dir, &deck).unwrap_or_else(|e| panic!("code {code}: {e}"));
                     assert_eq!(figures.get("trim_code").unwrap() as u32, code);
-                    azuslope::measure::ramp::measure(&dir, corner.vdd_v).unwrap().offset_pct
+                    let post = azuslope::measure::ramp::measure(&dir, corner.vdd_v).unwrap().offset_pct;
+                    // the deck's own offset, which picks the code, agrees with the post step's
+                    let own = figures.get("trim_offset_pct").unwrap();
+                    assert!((own / post - 1.0).abs() < 0.01, "code {code}: the deck reads {own}, the post step {post}");
+                    post
                 })
             })
             .collect();

@@ -48,11 +48,16 @@ let from1 = 2.05*tedge_s
 let to1 = 2.95*tedge_s
 let from2 = 4.05*tedge_s
 let to2 = 4.95*tedge_s
-meas tran mean1 avg v(vramp) from=$&from1 to=$&to1
-meas tran mean2 avg v(vramp) from=$&from2 to=$&to2
+* integrals, since meas avg is off by half a step's slope here (0.5 mV at 10 ns, 10 % of Delta)
+meas tran area1 integ v(vramp) from=$&from1 to=$&to1
+meas tran area2 integ v(vramp) from=$&from2 to=$&to2
+let mean1 = area1/(to1 - from1)
+let mean2 = area2/(to2 - from2)
 meas tran top1 max v(vramp) from=$&from1 to=$&to1
 meas tran bottom1 min v(vramp) from=$&from1 to=$&to1
 let offset = 100*(mean1 - mean2)/(top1 - bottom1)
+let trim_offset_pct = offset
+print trim_offset_pct
 let code = $code
 {choice}set next = \"$&next\"
 if search > 0

@@ -16,8 +16,9 @@ the extracted netlist; docs/rampgen.md tables the last run at every corner.
   single PMOS and VOM to VL through a single NMOS once a period, at the start of a falling Vd edge.
 - SC stage. CIN from VOP to INM and from VOM to INP, CF to VRAMP and to the selected tap, reset with
   RST, so VRAMP = Vtap - g (Vd - Vd(RST)) with g = CIN/CF.
-- Offset (`offset_string`). An rppd string carries Is. SEL moves the reference from T0 to T1, one
-  segment lower, so Delta = Is R_u with R_u = Rsh l/(w + dW) + 2 Rc/w, and offset/FS = Is R_u Cn /
+- Offset (`offset_string`). An rppd string carries Is, through 12 fine segments of R_u/10 and then
+  coarse segments of R_u. SEL moves the reference from T0 to T1, which the static TRIM code connects
+  to the fine tap 8 to 12 segments lower (see Trim below), so Delta = (8 + code)/10 Is R_u with R_u = Rsh l/(w + dW) + 2 Rc/w, and offset/FS = Is R_u Cn /
   (0.9 g (I1 + I2) tedge). IBIAS, the supply and the MOS corners cancel in that ratio.
 
 Each OTA input is a divider of CIN from its generator node and CF to its fixed end. INP therefore
@@ -33,14 +34,46 @@ Vtap, since the falling Vd edge integrates t_rst less than the rising one.
 | C | 5 pF | plan budget |
 | I1 = I2 | 0.4 uA | swing >= 2.0 V at IBIAS -10 %, cap wcs |
 | Is | 2 uA | segment length above 0.5 um |
-| CIN, CF | 1.0 pF, 1.43 pF (g = 0.7) | top of VRAMP 0.2 V below VDD at IBIAS +10 %, fs_bcs_lo |
-| Vtap | 0.42 V (50 segments of 0.5 x 7.89 um) | bottom of VRAMP above 0.25 V at IBIAS -10 % |
+| CIN, CF | 1.0 pF, 1.5 pF (g = 0.667) | top of VRAMP 0.2 V below VDD at IBIAS +10 %, fs_bcs_lo with rppd at res_wcs |
+| Vtap | 0.46 V (12 fine segments of 0.5 x 0.505 um, 56 of 0.5 x 7.51 um) | bottom of VRAMP above 0.25 V at IBIAS -10 %, ff_bcs_hi with rppd at res_bcs |
 | t_rst | 0.5 us | ends before the window opens |
 | mirrors | L = 4 um, gm/ID 10, cascodes at one current density | offset_mc |
 | resets | PMOS to VH, NMOS to VL | the other half of a transmission gate stays off there |
 
 Vtap lies above the plan's 0.2 to 0.3 V. The plan's range leaves no room for the end-of-period dip
-once IBIAS moves by -10 %, and g = 0.7 leaves the headroom that the higher tap takes.
+once IBIAS moves by -10 %, and the tap moves by 10 % with the resistor corner. g = 0.667 leaves the
+headroom that the higher tap takes.
+
+## Trim
+
+The offset is a product of an rppd value and a cap_cmim value, and the two corners together span
+0.81 to 1.21 of nominal against a window of 0.8 to 1.2. The trim selects the offset tap among five,
+at 0.8, 0.9, 1.0, 1.1 and 1.2 of the nominal offset.
+
+| TRIM2 TRIM1 TRIM0 | code | tap below T0 | offset |
+|---|---|---|---|
+| 000 | 0 | 8 fine segments (F8) | 0.8 Delta0 |
+| 001 | 1 | F9 | 0.9 Delta0 |
+| 010 | 2 | F10 | Delta0, the nominal code |
+| 011 | 3 | F11 | 1.1 Delta0 |
+| 100, 101, 110, 111 | 4 | F12 | 1.2 Delta0 |
+
+The pins are static digital inputs, 0 to VDD. A tree of three hv NMOS switches connects each tap to
+T1, so that every code sees the same series resistance. The ramp's displacement current through CF
+flows through the selected path, and with one switch fewer on code 4 its step was 12.5 % of Delta0
+rather than 10 %. Unused codes decode to code 4, so TAP is never left undriven.
+
+On the chip the self-test sets the code. It measures the offset as the mean of t_k(ramp 2) -
+t_k(ramp 1) over the codes that neither ramp overruns, divided by 0.9 tedge, which equals Delta/FS
+for a straight ramp and needs neither the converter's gain nor its range. At least 64 conversion
+pairs per code are averaged (64 columns on one ramp pair). It then takes the code whose offset lies
+nearest 0.5 % FS, the offset going as 8 + code.
+
+The ramp bench does the same within its deck. Probes of one fine segment and one integrating plate
+at the corner predict the start code, the offset over the windows picks the nearest code, and the
+transient runs again at that code only when it differs (`sizing::rampgen::trim_code` and the deck's
+control lines, held equal by `the_deck_chooses_as_the_sizing_does`). The IBIAS rows run one
+transient at the predicted code.
 
 ## Two IBIAS figures
 
