@@ -6,7 +6,7 @@
 //! each (1 LSB of noise, 32 samples a code: sqrt(1 / (sqrt(pi) 32)) = 0.13), near 0.7 LSB, so the
 //! two estimates of the INL error must agree within 1 LSB. SEIR's levels differ from the test's by
 //! SEIR's own error: the offset between the ramps changes by a few tenths of an LSB over the
-//! window, which SEIR magnifies by span / (8 Delta), about 24, to 5 to 12 LSB; 40 LSB holds that.
+//! window, which SEIR magnifies by span / (8 Delta), about 24, to a few LSB; 40 LSB holds that.
 //! A doubled offset moves every level by Delta / 2, about 170 LSB, and a reversed one by Delta.
 
 use azuslope::seir::case::Case;

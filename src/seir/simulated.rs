@@ -15,8 +15,9 @@ pub const COLUMNS: [&str; 4] = ["time", "v(vramp)", "v(dir)", "v(sel)"];
 /// The file with each code's true, SEIR and histogram INL that the post step leaves in the run folder.
 pub const INL_FILE: &str = "seir_inl.csv";
 
-/// VRAMP over the windows of ramp 1 and ramp 2, at equal time from each edge's start: the central
-/// 90 % of the shorter edge, as the offset row takes them.
+/// VRAMP over the windows of ramp 1 and ramp 2, at equal time from each edge's start: from 15 % to
+/// 95 % of the shorter edge. The tap settles for about 2 us after the reset, differently for the two
+/// ramps, so the converter's range is put in the part of the edge after it (S1).
 #[derive(Clone, Debug)]
 pub struct SimulatedRamps {
     pub time_s: Vec<f64>,
@@ -41,9 +42,9 @@ impl SimulatedRamps {
         let ramps = SimulatedRamps {
             time_s: time.to_vec(),
             vramp_v: vramp.to_vec(),
-            ramp1_from_s: ramp1.start_s + 0.05 * length_s,
-            ramp2_from_s: ramp2.start_s + 0.05 * length_s,
-            window_s: 0.9 * length_s,
+            ramp1_from_s: ramp1.start_s + 0.15 * length_s,
+            ramp2_from_s: ramp2.start_s + 0.15 * length_s,
+            window_s: 0.8 * length_s,
         };
         let inside = time.iter().filter(|t| **t > ramps.ramp1_from_s && **t < ramps.ramp1_from_s + ramps.window_s).count();
         if inside < 100 {

@@ -113,8 +113,9 @@ across a channel of Metal4 tracks, one per net. Each terminal reaches its track 
 riser. The mirror devices of each polarity are placed side by side with a dummy at each end (MND1,
 MND2, MPD1, MPD2, tied to their rail in Metal1). The integrating plates lie below the rows as a
 common centroid, CP1 CM1 CM2 CP2, and CIN, CF and the OTA's Miller cap above them. Every plate
-reaches the channel by a Metal5 wire. The offset string stands upright beside the rows, centred on
-the channel. The rows' tap strips tie the substrate and the PMOS well. No guard ring is drawn. The kit's DRC
+reaches the channel by a Metal5 wire. The offset string stands upright beside the rows, its 12
+fine segments in line with the coarse ones, and each trim tap reaches its track from its own level
+below the fine segments. The trim tree's switches sit in the NMOS row. The rows' tap strips tie the substrate and the PMOS well. No guard ring is drawn. The kit's DRC
 deck that signoff runs is clean without one, and the mirrors are matched by placement and dummies
 rather than by isolation. LU.b is measured by the project's own script in a later issue.
 
@@ -122,16 +123,19 @@ rather than by isolation. LU.b is measured by the project's own script in a late
 
 | part | um2 | share |
 |---|---|---|
-| MOS rows (the OTA's among them) and channel | 5213.8 | 24.4 % |
-| integrating caps CP1 CM1 CM2 CP2 | 7756.8 | 36.4 % |
-| CIN, CF and the OTA's CC | 5273.8 | 24.7 % |
-| offset string | 450.6 | 2.1 % |
-| between the parts | 2629.9 | 12.3 % |
-| rampgen, 174.50 x 122.20 um | 21324.8 | 100 % |
+| MOS rows (the OTA's among them) and channel | 8847.8 | 32.6 % |
+| integrating caps CP1 CM1 CM2 CP2 | 7756.8 | 28.6 % |
+| CIN, CF and the OTA's CC | 5441.1 | 20.1 % |
+| offset string | 585.6 | 2.2 % |
+| between the parts | 4477.2 | 16.5 % |
+| rampgen, 205.69 x 131.79 um | 27108.5 | 100 % |
+
+The trim added 20 devices to the NMOS row (three inverters and 14 switches) and 5800 um2 in all.
 
 ## Signoff on the schematic
 
-Kept for comparison with the extracted figures of docs/rampgen.md.
+Kept for comparison with the extracted figures of docs/rampgen.md. This run is of the design
+before the trim (g = 0.7, Vtap 0.42 V, one offset segment).
 
 `signoff run signoff/rampgen.toml` at commit ead33d6 (verdict OPEN), worst value of each row:
 
