@@ -141,10 +141,10 @@ docs/rampgen.md names (verdict PASS).
      - sizing/ota split into equations, constraints and search; Choice and the grid in leaf modules; one parameter struct per block
      - ``cargo build``; fixed
    * - S1
-     - SEIR on the extracted ramps: 5.1 to 11.3 LSB against 0.7 (stretch row seir_inl_error); the offset between the SEL states changes by 0.36 LSB along the window and 2.2 LSB at its start, where SEIR needs 0.03
+     - SEIR on the extracted ramps: 5.1 to 11.3 LSB against 0.7 (stretch row seir_inl_error); the offset between the SEL states changes by 0.36 LSB along the window and 2.2 LSB at its start, where SEIR needs 0.03; 10 to 28 LSB once the trim tree loaded the tap
      - medium
-     - none yet: the tap's settling goes with a string of lower resistance (schematic experiment); the remaining slope difference of about 6e-6 is not traced; the bench settles eleven periods for the reset levels' memory
-     - signoff seir bench (seir_inl_error printed, seir_second_estimate and seir_levels held); ``seir_on_the_schematic_ramps_against_a_histogram_test_at_tt``; open
+     - SEIR takes the ramps from 15 % of each edge, after the tap has settled: 2.0 to 5.9 LSB; the remaining slope difference of about 6e-6 is not traced; the bench settles eleven periods for the reset levels' memory
+     - signoff seir bench (seir_inl_error printed, seir_second_estimate and seir_levels held); ``seir_on_the_schematic_ramps_against_a_histogram_test_at_tt``; open (azuslope:seir:extracted)
    * - S2
      - the trim's step from code 3 to 4 was 12.5 % of the nominal offset: code 4 reached its tap through one switch and the others through three, and the ramp's displacement current through CF drops across them
      - medium

@@ -1,19 +1,15 @@
 //! Layout of the OTA: an NMOS row (VSS rail at the bottom), a routing channel of Metal4 tracks, a
 //! PMOS row mirrored above it in one NWell (VDD rail at the top), and the Miller cap_cmim beside them.
 
-use super::primitives::{cmim, MosKind, WIRE_W};
+use super::primitives::{cmim, MosKind};
 use super::route::route;
-use super::rows::{flip_row, row, Placed};
+use super::rows::{channel, row, Placed};
 use super::{Drawn, Pin, Rect};
 use crate::blocks::ota::OtaParams;
 use crate::tech::sg13g2::{self as t, *};
 use std::collections::BTreeMap;
 use std::error::Error;
 
-/// Space kept around the routing channel's tracks.
-const CHANNEL_MARGIN: i64 = 500;
-/// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
-const TRACK_PITCH: i64 = 520;
 /// Room kept between the plate's edge and the X1 strap or the OUT via: the TopMetal1 plate sits up
 /// to MIM.d + a Vmim pitch inside the MIM.
 const PLATE_SLACK: i64 = 1000;
@@ -43,14 +39,7 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
 
     // Tracks in the channel, one per net, ordered so the cap's nets sit in the middle.
     let nets = ["IBIAS", "INM", "TAIL", "X1", "OUT", "N1", "INP"];
-    let mut tracks = BTreeMap::new();
-    let first = nrow.top + CHANNEL_MARGIN + WIRE_W / 2;
-    for (i, net) in nets.iter().enumerate() {
-        tracks.insert(net.to_string(), first + i as i64 * TRACK_PITCH);
-    }
-    let channel_top = first + (nets.len() as i64 - 1) * TRACK_PITCH + WIRE_W / 2 + CHANNEL_MARGIN;
-    let lift = channel_top + prow.top;
-    flip_row(&mut prow, lift);
+    let (tracks, _) = channel(&nrow, &mut prow, &nets.map(String::from));
 
     let mut d = Drawn::new("ota");
     d.extend(&nrow.drawn);

@@ -7,7 +7,7 @@
 use super::offset_string::{self, Serpentine};
 use super::primitives::{cmim, MosKind, M2_PAD, WIRE_W};
 use super::route::{route, Access};
-use super::rows::{flip_row, row, Placed};
+use super::rows::{channel, row, Placed};
 use super::{Drawn, Pin, Rect};
 use crate::blocks::ota::{self, Mos, OtaParams};
 use crate::blocks::offset_string::OffsetStringParams;
@@ -17,10 +17,6 @@ use crate::tech::sg13g2::{self as t, *};
 use std::collections::BTreeMap;
 use std::error::Error;
 
-/// Space kept around the routing channel's tracks.
-const CHANNEL_MARGIN: i64 = 500;
-/// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
-const TRACK_PITCH: i64 = 520;
 /// Space between the rows and the cap bands (risers cross it).
 const BAND_GAP: i64 = 3000;
 /// Space between neighbouring caps' bottom plates.
@@ -209,14 +205,7 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
     nets.extend(string_accesses.iter().map(|a| a.net.clone()));
     nets.sort();
     nets.dedup();
-    let mut tracks = BTreeMap::new();
-    let first = nrow.top + CHANNEL_MARGIN + WIRE_W / 2;
-    for (i, net) in nets.iter().enumerate() {
-        tracks.insert(net.clone(), first + i as i64 * TRACK_PITCH);
-    }
-    let channel_top = first + (nets.len() as i64 - 1) * TRACK_PITCH + WIRE_W / 2 + CHANNEL_MARGIN;
-    let lift = channel_top + prow.top;
-    flip_row(&mut prow, lift);
+    let (tracks, channel_top) = channel(&nrow, &mut prow, &nets);
     let rows_bottom = nrow.drawn.bbox().y0;
     let rows_top = prow.drawn.bbox().y1;
 

@@ -113,3 +113,28 @@ The two cross-checks hold at every corner: the second estimate agrees with inl_e
 histogram test's own error (row seir_second_estimate, at most 1 LSB), and SEIR's levels stay within
 40 LSB of the test's (row seir_levels), where a doubled offset would move them by about 170 LSB and a
 reversed one by about 340 LSB (`cargo test --release --test seir_ramps`, on the schematic at tt).
+
+## After the offset trim
+
+The trim (docs/chargepump.md, Trim) put three switches and their junction capacitance between T1
+and its tap, and the tap's settling after the reset then reached further into the window: SEIR's
+error on the extracted ramps rose to 10 to 28 LSB. SEIR now takes both ramps from 15 % to 95 % of
+each edge, after the tap has settled (the column converter's range is set in that part of the
+ramp). `signoff run signoff/rampgen.toml` on the trimmed block, extracted netlists, the ten corners
+of the configuration:
+
+| corner | inl_err_lsb | second estimate gap | levels against the test |
+|---|---|---|---|
+| tt | 3.85 | 0.30 | 4.07 |
+| ss_wcs_lo | 2.26 | 0.39 | 2.57 |
+| ff_bcs_hi | 5.62 | 0.32 | 5.85 |
+| sf_wcs_hi | 4.90 | 0.27 | 5.10 |
+| fs_bcs_lo | 1.97 | 0.44 | 2.36 |
+| ss_wcs_lo_rwcs | 2.27 | 0.33 | 2.60 |
+| sf_wcs_hi_rwcs | 4.83 | 0.47 | 5.21 |
+| ff_bcs_hi_rbcs | 5.87 | 0.33 | 6.06 |
+| fs_bcs_lo_rbcs | 2.37 | 0.34 | 2.58 |
+| fs_bcs_lo_rwcs | 2.02 | 0.46 | 2.36 |
+
+The stretch row is still missed, by a factor of 3 to 8 against the paper's 0.65 LSB. On the
+schematic at tt the same window gives 2.4 LSB, against 8.5 LSB from 5 % of the edge.
