@@ -48,6 +48,9 @@ enum Command {
         /// The specification the layout was drawn from, for the area by part
         #[arg(long, default_value = "specs/rampgen.toml")]
         spec: PathBuf,
+        /// The report of `make rules`
+        #[arg(long, default_value = "build/rules/rules.txt")]
+        rules: PathBuf,
     },
     /// Write the crossing study's document from a `signoff sim` run of CONFIG in DIR (its spec folder)
     Crossings {
@@ -71,6 +74,11 @@ enum Command {
         /// Supply voltage in V; digital inputs are read against vdd/2 (default: $SIGNOFF_VDD)
         #[arg(long)]
         vdd: Option<f64>,
+    },
+    /// Write the layers and rules that rules/measure.py reads, from src/tech
+    RulesTable {
+        #[arg(long, default_value = "rules/sg13g2.py")]
+        out: PathBuf,
     },
     /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
     Measure {
@@ -96,11 +104,12 @@ fn main() -> ExitCode {
             }
         }
         Command::Report { spec, out, signoff } => azuslope::report::write_ota(&spec, &out, &signoff, std::path::Path::new("build/report")),
-        Command::Datasheet { config, out, signoff, spec } => azuslope::datasheet::write(&config, &out, &signoff, &spec),
+        Command::Datasheet { config, out, signoff, spec, rules } => azuslope::datasheet::write(&config, &out, &signoff, &spec, &rules),
         Command::Crossings { config, dir, out } => azuslope::crossings::write(&config, &dir, &out),
         Command::Paper { time } => azuslope::seir::paper::report(time).map(|report| print!("{report}")).map_err(Into::into),
         Command::Seir { case, ramps: None, .. } => seir_case(&case),
         Command::Seir { case, ramps: Some(dir), vdd } => seir_ramps(&case, &dir, vdd),
+        Command::RulesTable { out } => std::fs::write(&out, azuslope::tech::script::rules_module()).map_err(|e| format!("{}: {e}", out.display()).into()),
         Command::Measure { bench, dir, vdd } => {
             azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
         }

@@ -33,6 +33,7 @@ pub const VIA4: Layer = layer(66, 0, "Via4");
 pub const METAL5: Layer = layer(67, 0, "Metal5");
 pub const TOPVIA1: Layer = layer(125, 0, "TopVia1");
 pub const TOPMETAL1: Layer = layer(126, 0, "TopMetal1");
+pub const TOPMETAL2: Layer = layer(134, 0, "TopMetal2");
 pub const VMIM: Layer = layer(129, 0, "Vmim");
 /// The cell's outline (prBoundary), used by LEF and by placement.
 pub const PRBOUNDARY: Layer = layer(189, 4, "prBoundary");
@@ -92,6 +93,11 @@ pub const M1_A: i64 = 160; // M1.a min width
 pub const M1_B: i64 = 180; // M1.b min space
 pub const M1_C1: i64 = 50; // M1.c1 endcap enclosure of Cont
 pub const M1_E: i64 = 220; // M1.e space when a line is wider than 0.3 um over a run of 1 um
+pub const M1_E_WIDTH: i64 = 300;
+pub const M1_E_RUN: i64 = 1000;
+pub const M1_F: i64 = 600; // M1.f space when a line is wider than 10 um over a run of 10 um
+pub const M1_F_WIDTH: i64 = 10_000;
+pub const M1_F_RUN: i64 = 10_000;
 
 // 5.17 Metal(n=2-5)
 pub const MN_A: i64 = 200; // Mn.a min width
@@ -99,6 +105,11 @@ pub const MN_B: i64 = 210; // Mn.b min space
 pub const MN_C1: i64 = 50; // Mn.c1 endcap enclosure of Via(n-1)
 pub const MN_D_NM2: i64 = 144_000; // Mn.d min area, 0.144 um2 in nm2
 pub const MN_E: i64 = 240; // Mn.e space when a line is wider than 0.39 um over a run of 1 um
+pub const MN_E_WIDTH: i64 = 390;
+pub const MN_E_RUN: i64 = 1000;
+pub const MN_F: i64 = 600; // Mn.f space when a line is wider than 10 um over a run of 10 um
+pub const MN_F_WIDTH: i64 = 10_000;
+pub const MN_F_RUN: i64 = 10_000;
 
 // 5.19 Via1, 5.20 Via(n=2-4)
 pub const VIA_A: i64 = 190; // V1.a, Vn.a width
@@ -113,12 +124,20 @@ pub const TV1_D: i64 = 420; // TV1.d TopMetal1 enclosure
 pub const TM1_A: i64 = 1640; // TM1.a min width
 pub const TM1_B: i64 = 1640; // TM1.b min space
 
+// 5.25 TopMetal2
+pub const TM2_BR: i64 = 5000; // TM2.bR space when a line is wider than 5 um over a run of 50 um
+pub const TM2_BR_WIDTH: i64 = 5000;
+pub const TM2_BR_RUN: i64 = 50_000;
+
 // 6.11 MIM
 pub const MIM_A: i64 = 1140; // MIM.a min width
 pub const MIM_C: i64 = 600; // MIM.c Metal5 enclosure of MIM
 pub const MIM_D: i64 = 360; // MIM.d MIM enclosure of TopVia1 (Vmim)
 pub const MIM_E: i64 = 600; // MIM.e TopMetal1 space to MIM
 pub const MIM_G_NM2: i64 = 5_625_000_000; // MIM.g max MIM area per device, 5625 um2
+
+// 7.2 Latch-up
+pub const LU_B: i64 = 20_000; // LU.b max space from any N+Activ in PWell to a pSD-PWell tie
 
 // 2 Layer table, resistor layers
 pub const SALBLOCK: Layer = layer(28, 0, "SalBlock");

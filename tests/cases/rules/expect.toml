@@ -1,0 +1,100 @@
+# What rules/measure.py must print for the cases that cases.py draws beside the regular grid of
+# spacing cases (which tests/rules.rs checks from the rules in src/tech). A figure is in um; text
+# must appear in the figure's line. at_x is the x of the reported place, in um.
+
+[[case]]
+name = "lu_under"
+exit = 0
+rule = "LU.b"
+value = 19.995
+
+[[case]]
+name = "lu_over"
+exit = 1
+rule = "LU.b"
+value = 20.005
+
+[[case]]
+name = "lu_two_worse_first"
+exit = 1
+rule = "LU.b"
+value = 23.0
+at_x = -23.0
+
+[[case]]
+name = "lu_two_worse_last"
+exit = 1
+rule = "LU.b"
+value = 23.0
+at_x = 24.0
+
+[[case]]
+name = "lu_between_ties"
+exit = 0
+rule = "LU.b"
+value = 16.25
+at_x = 14.25
+
+[[case]]
+name = "lu_uncontacted_tie"
+exit = 1
+rule = "LU.b"
+value = 32.0
+
+[[case]]
+name = "lu_nwell_tie"
+exit = 0
+rule = "LU.b"
+value = 2.0
+
+[[case]]
+name = "lu_no_tie"
+exit = 1
+rule = "LU.b"
+text = "no substrate tie"
+
+[[case]]
+name = "lu_not_manhattan"
+exit = 2
+text = "N+ Activ is not Manhattan"
+
+[[case]]
+name = "m1_e_two_worse_first"
+exit = 1
+rule = "M1.e"
+value = 0.2
+at_x = 1.1
+
+[[case]]
+name = "m1_e_two_worse_last"
+exit = 1
+rule = "M1.e"
+value = 0.2
+at_x = -0.1
+
+[[case]]
+name = "m1_e_hand"
+exit = 0
+rule = "M1.e"
+value = 0.225
+
+[[case]]
+name = "m2_e_notch"
+exit = 1
+rule = "M2.e"
+value = 0.235
+
+[[case]]
+name = "no_activ"
+exit = 2
+text = "has no shape on Activ 1/0"
+
+[[case]]
+name = "truncated"
+exit = 2
+text = "not readable as GDS"
+
+[[case]]
+name = "garbled"
+exit = 2
+text = "not readable as GDS"
