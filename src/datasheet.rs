@@ -357,7 +357,7 @@ pub struct Run {
     pub table: Vec<(String, TableLine)>,
 }
 
-fn sha256_hex(path: &Path) -> Result<String, Failure> {
+pub(crate) fn sha256_hex(path: &Path) -> Result<String, Failure> {
     let bytes = std::fs::read(path).map_err(|e| format!("{}: {e}", path.display()))?;
     Ok(Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect())
 }
@@ -700,9 +700,38 @@ fn area_section(spec: &Path, run: &Run) -> Result<String, Failure> {
     Ok(d)
 }
 
+/// LU.b and the wide-line spacing of every cell, from the report of `make rules`.
+pub fn rules_section(path: &Path) -> Result<String, Failure> {
+    let report = crate::rules::read(path)?;
+    let mut d = String::new();
+    writeln!(d, "## Layout rules
+")?;
+    writeln!(d, "LU.b is the largest distance from N+ Activ outside NWell to a contacted substrate tie. The spacing")?;
+    writeln!(d, "rules give the least space beside a line wider than the rule's width over a run above its length.")?;
+    writeln!(d, "The figures are from rules/measure.py (`make rules`, {}) on", path.display())?;
+    let files: Vec<String> = report.cells.iter().map(|cell| format!("{} (sha256 {})", cell.file, cell.sha256)).collect();
+    writeln!(d, "{}.", files.join(" and "))?;
+    writeln!(d, "A rule with no line of its class in a cell, or none within the script's reach, shows its text.
+")?;
+    writeln!(d, "| cell | rule | figure (um) | at (um) | limit (um) | margin (um) |")?;
+    writeln!(d, "|---|---|---|---|---|---|")?;
+    for figure in &report.figures {
+        let limit = format!("{} {:.3}", if figure.max { "at most" } else { "at least" }, figure.limit);
+        let (value, at, margin) = match (figure.value, figure.at) {
+            (Some(value), Some((x, y))) => (format!("{value:.3}"), format!("{x:.3}, {y:.3}"), figure.margin.map_or(String::new(), |m| format!("{m:.3}"))),
+            _ => {
+                let text = figure.text.split("; ").next().unwrap_or("");
+                (escape(text), String::new(), figure.margin.map_or(String::new(), |m| format!("above {m:.3}")))
+            }
+        };
+        writeln!(d, "| {} | {} | {value} | {at} | {limit} | {margin} |", figure.cell, figure.rule)?;
+    }
+    Ok(d)
+}
+
 /// Reads the configuration at `config` and the run in `run`, and writes the datasheet to `out`,
 /// its pictures beside it.
-pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path) -> Result<(), Failure> {
+pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path, rules: &Path) -> Result<(), Failure> {
     let root = Path::new(".");
     let config_path = config.to_string_lossy().into_owned();
     let loaded = load_config(root, &config_path)?;
@@ -714,6 +743,8 @@ pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path) -> Result<(), F
     writeln!(text, "\n## Supply current\n")?;
     writeln!(text, "The mean supply current over one period, IBIAS included (row supply_current): {}.\n", supply.join(", "))?;
     text.push_str(&area_section(spec, &read)?);
+    writeln!(text)?;
+    text.push_str(&rules_section(rules)?);
 
     let folder = out.parent().unwrap_or(Path::new("."));
     let stem = out.file_stem().map_or("datasheet".into(), |s| s.to_string_lossy().into_owned());
@@ -776,6 +807,26 @@ mod tests {
 
     fn failure(folder: &Path) -> String {
         generate(folder).expect_err("the broken case must fail").to_string()
+    }
+
+    #[test]
+    fn rules_section_gives_each_figure_with_its_place_and_margin() {
+        let folder = std::env::temp_dir().join(format!("azuslope-datasheet-rules-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let gds = folder.join("amp.gds");
+        std::fs::write(&gds, b"drawn").unwrap();
+        let mut text = format!("amp.file = {}\namp.sha256 = {}\n", gds.display(), sha256_hex(&gds).unwrap());
+        text.push_str("amp.LU.b = 4.705 um at (4.380, 5.545); limit 20.000 um max; margin 15.295 um\n");
+        text.push_str("amp.M1.e = 0.225 um at (0.612, 2.000); limit 0.220 um min; margin 0.005 um\n");
+        for spacing in crate::tech::script::spacings().iter().skip(1) {
+            text.push_str(&format!("amp.{} = none: no line of the class; limit 0.600 um min\n", spacing.rule));
+        }
+        text.push_str("rules = PASS: 1 files, every figure within its rule\n");
+        std::fs::write(folder.join("rules.txt"), text).unwrap();
+        let section = rules_section(&folder.join("rules.txt")).unwrap();
+        assert!(section.contains("| amp | LU.b | 4.705 | 4.380, 5.545 | at most 20.000 | 15.295 |"), "{section}");
+        assert!(section.contains("| amp | M1.e | 0.225 | 0.612, 2.000 | at least 0.220 | 0.005 |"), "{section}");
+        assert!(section.contains("| amp | TM2.bR | none: no line of the class |  | at least 0.600 |  |"), "{section}");
     }
 
     #[test]

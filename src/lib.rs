@@ -12,6 +12,7 @@ pub mod layout;
 pub mod measure;
 pub mod ngspice;
 pub mod report;
+pub mod rules;
 pub mod seir;
 pub mod sizing;
 pub mod spec;
