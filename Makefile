@@ -2,6 +2,7 @@
 #   make build         size every block and write every view under build/
 #   make views         make build, then copy the generated netlists, benches and LEF to the committed views
 #   make test          cargo test (runs ngspice)
+#   make rules         LU.b and the wide-line spacing rules measured on every GDS that make build wrote
 #   make signoff       the machine's sign-off command on the ramp generator
 #   make characterise  device tables in data/ (runs ngspice); make check-tables rebuilds and compares them
 #   make report        docs/ota.md: sizes, predicted against simulated, and the last signoff run's extracted figures
@@ -14,8 +15,10 @@ SPEC := specs/rampgen.toml
 # elsewhere would leave them a stale binary.
 export CARGO_TARGET_DIR := target
 AZUSLOPE := target/release/azuslope
+# a Python with the klayout module
+PYTHON_EXE ?= python3
 
-.PHONY: all bin build views test signoff characterise check-tables report datasheet paper clean
+.PHONY: all bin build views test rules signoff characterise check-tables report datasheet paper clean
 
 all: build
 
@@ -34,6 +37,11 @@ views: build
 
 test:
 	cargo test --release --locked
+
+# build/rules/rules.txt feeds the datasheet
+rules:
+	mkdir -p build/rules
+	$(PYTHON_EXE) rules/measure.py --out build/rules/rules.txt $(wildcard build/gds/*.gds)
 
 signoff:
 	signoff run signoff/rampgen.toml
