@@ -13,45 +13,52 @@ import sg13g2  # noqa: E402
 
 REQUIRED = ["Activ", "pSD", "Cont", "Metal1"]
 PROBE_NM = 10_000  # spaces are looked for up to the limit plus this
-TOLERANCE_NM = 0.5
 
 
 class Unmeasured(Exception):
     pass
 
 
-def um(nm):
-    return f"{nm / 1000:.3f}"
+class Units:
+    """Lengths are kept in nm; printed in um to the layout's grid."""
 
+    def __init__(self, dbu_um):
+        self.scale = dbu_um * 1000
+        self.decimals = 3 if self.scale >= 1 else 4
 
-def at(point):
-    return f"({um(point[0])}, {um(point[1])})"
+    def um(self, nm):
+        return f"{nm / 1000:.{self.decimals}f}"
+
+    def at(self, point):
+        return f"({self.um(point[0])}, {self.um(point[1])})"
 
 
 # LAYOUT
 
-def regions(layout, cell, path):
+def regions(layout, cell, units):
+    ghosts = [layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell()]
+    if ghosts:
+        raise Unmeasured(f"placed but not defined in the file: {', '.join(sorted(ghosts))}")
     found = {}
     for name, (number, datatype) in sg13g2.LAYERS.items():
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         region.merge()
+        for polygon in region.each():
+            if not polygon.is_rectilinear():
+                box = polygon.bbox()
+                raise Unmeasured(f"{name} is not Manhattan near {units.at((box.left * units.scale, box.bottom * units.scale))} um")
         found[name] = region
     lacking = [name for name in REQUIRED if found[name].is_empty()]
     if lacking:
-        numbers = ", ".join(f"{name} {sg13g2.LAYERS[name][0]}/{sg13g2.LAYERS[name][1]}" for name in lacking)
-        raise Unmeasured(f"{path}: cell {cell.name} has no shape on {numbers}")
+        raise Unmeasured("no shape on " + ", ".join(f"{name} {sg13g2.LAYERS[name][0]}/{sg13g2.LAYERS[name][1]}" for name in lacking))
     return found
 
 
-def boxes(region, what, scale):
-    """The region cut into boxes, in nm; a shape that is no union of boxes is refused."""
+def boxes(region, scale):
     out = []
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids():
-            if not piece.is_box():
-                box = piece.bbox()
-                raise Unmeasured(f"{what} is not Manhattan near {at((box.left * scale, box.bottom * scale))} um")
             box = piece.bbox()
             out.append((box.left * scale, box.bottom * scale, box.right * scale, box.top * scale))
     return numpy.array(out, dtype=float).reshape(-1, 4)
@@ -65,9 +72,9 @@ def nearest_tie(points, ties):
     return numpy.hypot(dx, dy).min(axis=1)
 
 
-def farthest_point(nplus, ties):
-    """The largest distance from a point of the N+ boxes to its nearest tie box, found by branch and
-    bound: the distance moves by at most the half diagonal of a box from the box's centre."""
+def farthest_point(nplus, ties, tolerance):
+    """The largest distance from a point of the N+ boxes to its nearest tie box, by branch and bound:
+    the distance moves by at most the half diagonal of a box from the box's centre."""
     best, where = -1.0, None
     heap = []
 
@@ -80,14 +87,14 @@ def farthest_point(nplus, ties):
         if distances[index] > best:
             best, where = float(distances[index]), (float(points[index, 0]), float(points[index, 1]))
         bound = distances[4] + math.hypot(x1 - x0, y1 - y0) / 2
-        if bound > best + TOLERANCE_NM:
+        if bound > best + tolerance:
             heapq.heappush(heap, (-bound, x0, y0, x1, y1))
 
     for box in nplus:
         visit(*box)
     while heap:
         bound, x0, y0, x1, y1 = heapq.heappop(heap)
-        if -bound <= best + TOLERANCE_NM:
+        if -bound <= best + tolerance:
             break
         if x1 - x0 >= y1 - y0:
             xm = (x0 + x1) / 2
@@ -100,36 +107,83 @@ def farthest_point(nplus, ties):
     return best, where
 
 
-def latchup(layers, scale):
+def latchup(layers, units):
     nplus = layers["Activ"] - layers["pSD"] - layers["NWell"]
-    ties = ((layers["Activ"] & layers["pSD"]) - layers["NWell"]).interacting(layers["Cont"])
+    tie = (layers["Activ"] & layers["pSD"]) - layers["NWell"]
+    # a Cont that only touches the tie's outline does not tie it
+    ties = tie.interacting(layers["Cont"] & tie)
     limit = sg13g2.LU_B
-    described = f"limit {um(limit)} um max"
+    described = f"limit {units.um(limit)} um max"
     if nplus.is_empty():
         return "none: no N+ Activ outside NWell; " + described, False
     if ties.is_empty():
-        return "no substrate tie (contacted pSD Activ outside NWell) for the N+ Activ; " + described, True
-    distance, where = farthest_point(boxes(nplus, "N+ Activ", scale), boxes(ties, "a substrate tie", scale))
-    distance = round(distance)
-    return f"{um(distance)} um at {at(where)}; {described}; margin {um(limit - distance)} um", distance > limit
+        return "no substrate tie (pSD Activ outside NWell with a Cont inside) for the N+ Activ; " + described, True
+    distance, where = farthest_point(boxes(nplus, units.scale), boxes(ties, units.scale), units.scale / 10)
+    return f"{units.um(distance)} um at {units.at(where)}; {described}; margin {units.um(limit - distance)} um", distance > limit
 
 
 # WIDE-LINE SPACING
 
-def overlap(first, second):
-    """The length over which two parallel Manhattan edges face each other."""
-    if first.dx() == 0 and second.dx() == 0:
-        low, high = lambda e: min(e.p1.y, e.p2.y), lambda e: max(e.p1.y, e.p2.y)
-    elif first.dy() == 0 and second.dy() == 0:
-        low, high = lambda e: min(e.p1.x, e.p2.x), lambda e: max(e.p1.x, e.p2.x)
-    else:
-        return None
-    return max(0, min(high(first), high(second)) - max(low(first), low(second)))
+def gaps(metal, wide, half, reach):
+    """Each stretch of space beside a wide line: (axis, low, high, near, far, space) in the layout's
+    units, axis 0 for a gap across x (a run along y). A wide line's edge that faces another edge
+    only in part gives the part."""
+    # the line's own metal up to half the width out of its wide part, so that a bump or a short
+    # stub, which the opening takes away, still belongs to the line
+    own_metal = metal.interacting(wide) & wide.sized(half)
+    found = []
+    for pair in metal.space_check(reach, False, db.Region.Projection).each():
+        for own, other in ((pair.first, pair.second), (pair.second, pair.first)):
+            for piece in (db.Edges([own]) & own_metal).each():
+                if piece.dx() == 0 and other.dx() == 0:
+                    axis, along, across = 0, (lambda p: p.y), (lambda p: p.x)
+                elif piece.dy() == 0 and other.dy() == 0:
+                    axis, along, across = 1, (lambda p: p.x), (lambda p: p.y)
+                else:
+                    continue
+                low = max(min(along(piece.p1), along(piece.p2)), min(along(other.p1), along(other.p2)))
+                high = min(max(along(piece.p1), along(piece.p2)), max(along(other.p1), along(other.p2)))
+                if high > low:
+                    near, far = sorted((across(piece.p1), across(other.p1)))
+                    found.append((axis, low, high, near, far, far - near))
+    return found
 
 
-def spacing(layers, rule, layer, width, run, limit, scale):
+def bottleneck(found, run):
+    """The least space s for which the gaps no wider than s join into one run longer than `run`.
+    Gaps join where they meet along the run and overlap across it, so a jog or a bump in either
+    line does not cut the run in two."""
+    order = sorted(range(len(found)), key=lambda index: found[index][5])
+    parent = list(range(len(found)))
+    extent = {index: (found[index][1], found[index][2]) for index in range(len(found))}
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    added = []
+    for index in order:
+        axis, low, high, near, far, space = found[index]
+        for other in added:
+            o_axis, o_low, o_high, o_near, o_far, _ = found[other]
+            if o_axis == axis and o_low <= high and low <= o_high and min(far, o_far) > max(near, o_near):
+                first, second = root(index), root(other)
+                if first != second:
+                    parent[second] = first
+                    extent[first] = (min(extent[first][0], extent[second][0]), max(extent[first][1], extent[second][1]))
+        added.append(index)
+        low_end, high_end = extent[root(index)]
+        if high_end - low_end > run:
+            return index
+    return None
+
+
+def spacing(layers, rule, layer, width, run, limit, units):
     metal = layers[layer]
-    described = f"limit {um(limit)} um min"
+    scale = units.scale
+    described = f"limit {units.um(limit)} um min"
     if metal.is_empty():
         return f"none: no {layer} in the cell; {described}", False
     half = width / 2 / scale
@@ -137,39 +191,26 @@ def spacing(layers, rule, layer, width, run, limit, scale):
         raise Unmeasured(f"{rule}: half of the width {width} nm is off the layout's grid")
     wide = metal.sized(-int(half)).sized(int(half))
     if wide.is_empty():
-        return f"none: no {layer} line wider than {um(width)} um; {described}", False
+        return f"none: no {layer} line wider than {units.um(width)} um; {described}", False
 
     # One layer's space check shields properly; a two-layer check against the wide part lost pairs
-    # whose wide edge lies on the metal's own edge. A pair counts over the part of either edge that
-    # runs along a wide line.
-    wide_edges = wide.edges()
-    reach = round((limit + PROBE_NM) / scale)
-    least, where = None, None
-    for pair in metal.space_check(reach, False, db.Region.Projection).each():
-        facing = 0
-        for own, other in ((pair.first, pair.second), (pair.second, pair.first)):
-            for piece in (db.Edges([own]) & wide_edges).each():
-                length = overlap(piece, other)
-                if length is None:
-                    box = pair.bbox()
-                    raise Unmeasured(f"{rule}: an edge that is not Manhattan near {at((box.left * scale, box.bottom * scale))} um")
-                facing = max(facing, length)
-        if facing * scale <= run:
-            continue
-        space = pair.distance() * scale
-        if least is None or space < least:
-            box = pair.bbox()
-            least, where = space, (box.center().x * scale, box.center().y * scale)
-    if least is None:
-        return (f"none within {um(limit + PROBE_NM)} um of a {layer} line wider than {um(width)} um over a run above "
-                f"{um(run)} um; {described}; margin above {um(PROBE_NM)} um"), False
-    least = round(least)
-    return f"{um(least)} um at {at(where)}; {described}; margin {um(least - limit)} um", least < limit
+    # whose wide edge lies on the metal's own edge.
+    found = gaps(metal, wide, int(half), round((limit + PROBE_NM) / scale))
+    index = bottleneck(found, run / scale)
+    if index is None:
+        return (f"none: no run above {units.um(run)} um beside a {layer} line wider than {units.um(width)} um "
+                f"with a space under {units.um(limit + PROBE_NM)} um; {described}; margin above {units.um(PROBE_NM)} um"), False
+    axis, low, high, near, far, space = found[index]
+    middle = ((near + far) / 2 * scale, (low + high) / 2 * scale) if axis == 0 else ((low + high) / 2 * scale, (near + far) / 2 * scale)
+    space *= scale
+    return f"{units.um(space)} um at {units.at(middle)}; {described}; margin {units.um(space - limit)} um", space < limit
 
 
 # CELLS
 
 def measure(path):
+    """The lines of every top cell of one file, the figures past their rule, and the cells that
+    could not be measured."""
     if not os.path.isfile(path):
         raise Unmeasured(f"{path}: no such file")
     layout = db.Layout()
@@ -180,25 +221,54 @@ def measure(path):
     tops = list(layout.top_cells())
     if not tops:
         raise Unmeasured(f"{path}: holds no cell")
-    scale = layout.dbu * 1000
+    units = Units(layout.dbu)
     with open(path, "rb") as stream:
         digest = hashlib.sha256(stream.read()).hexdigest()
-    lines, broken = [], []
+
+    lines, broken, unmeasured = [], [], []
     for cell in tops:
-        layers = regions(layout, cell, path)
+        try:
+            layers = regions(layout, cell, units)
+            figures = [("LU.b", latchup(layers, units))]
+            for rule, layer, width, run, limit in sg13g2.SPACINGS:
+                figures.append((rule, spacing(layers, rule, layer, width, run, limit, units)))
+        except Unmeasured as error:
+            lines.append(f"unmeasured = {path}: cell {cell.name}: {error}")
+            unmeasured.append(cell.name)
+            continue
         lines.append(f"{cell.name}.file = {path}")
         lines.append(f"{cell.name}.sha256 = {digest}")
-        try:
-            figures = [("LU.b", latchup(layers, scale))]
-            for rule, layer, width, run, limit in sg13g2.SPACINGS:
-                figures.append((rule, spacing(layers, rule, layer, width, run, limit, scale)))
-        except Unmeasured as error:
-            raise Unmeasured(f"{path}: cell {cell.name}: {error}")
         for rule, (text, past) in figures:
             lines.append(f"{cell.name}.{rule} = {text}")
             if past:
-                broken.append(f"{cell.name}.{rule}")
-    return lines, broken
+                broken.append(f"{cell.name}.{rule} ({path})")
+    return lines, broken, unmeasured, len(tops)
+
+
+def run(arguments):
+    lines, broken, unmeasured, cells = [], [], [], 0
+    for path in arguments.gds:
+        try:
+            measured, past, failed, count = measure(path)
+            lines += measured
+            broken += past
+            unmeasured += failed
+            cells += count
+        except Unmeasured as error:
+            lines.append(f"unmeasured = {error}")
+            unmeasured.append(path)
+    if unmeasured:
+        lines.append(f"rules = ERROR: not measured: {' '.join(unmeasured)}")
+    elif broken:
+        lines.append(f"rules = FAIL: past the rule: {', '.join(broken)}")
+    else:
+        lines.append(f"rules = PASS: {cells} cells in {len(arguments.gds)} files, every figure within its rule")
+    text = "\n".join(lines) + "\n"
+    sys.stdout.write(text)
+    if arguments.out:
+        with open(arguments.out, "w") as out:
+            out.write(text)
+    return 2 if unmeasured else 1 if broken else 0
 
 
 def main():
@@ -206,28 +276,13 @@ def main():
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", help="also write the lines to this file")
     arguments = parser.parse_args()
-
-    lines, broken, unmeasured = [], [], []
-    for path in arguments.gds:
-        try:
-            measured, past = measure(path)
-            lines += measured
-            broken += past
-        except Unmeasured as error:
-            lines.append(f"unmeasured = {error}")
-            unmeasured.append(path)
-    if unmeasured:
-        lines.append(f"rules = ERROR: {len(unmeasured)} of {len(arguments.gds)} files not measured")
-    elif broken:
-        lines.append(f"rules = FAIL: past the rule: {' '.join(broken)}")
-    else:
-        lines.append(f"rules = PASS: {len(arguments.gds)} files, every figure within its rule")
-    text = "\n".join(lines) + "\n"
-    sys.stdout.write(text)
-    if arguments.out:
-        with open(arguments.out, "w") as out:
-            out.write(text)
-    return 2 if unmeasured else 1 if broken else 0
+    # exit 1 means a figure past its rule, so any other failure must not end with it
+    try:
+        return run(arguments)
+    except Exception as error:
+        sys.stdout.flush()
+        print(f"rules = ERROR: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -821,7 +821,7 @@ mod tests {
         for spacing in crate::tech::script::spacings().iter().skip(1) {
             text.push_str(&format!("amp.{} = none: no line of the class; limit 0.600 um min\n", spacing.rule));
         }
-        text.push_str("rules = PASS: 1 files, every figure within its rule\n");
+        text.push_str("rules = PASS: 1 cells in 1 files, every figure within its rule\n");
         std::fs::write(folder.join("rules.txt"), text).unwrap();
         let section = rules_section(&folder.join("rules.txt")).unwrap();
         assert!(section.contains("| amp | LU.b | 4.705 | 4.380, 5.545 | at most 20.000 | 15.295 |"), "{section}");

@@ -103,14 +103,23 @@ pub fn parse(text: &str, source: &str) -> Result<Report, Failure> {
         if key == "unmeasured" {
             return Err(format!("{what}: {value}").into());
         }
-        let (cell, rule) = key.split_once('.').ok_or_else(|| format!("{what}: '{key}' names no cell"))?;
+        // a cell's name may hold a dot, so the rule is found from the end
+        let suffix = ["file", "sha256"].iter().map(|name| name.to_string()).chain(rules.iter().cloned()).find(|name| key.ends_with(&format!(".{name}")));
+        let Some(rule) = suffix else {
+            return Err(format!("{what}: '{key}' names no known rule").into());
+        };
+        let cell = &key[..key.len() - rule.len() - 1];
+        if cell.is_empty() {
+            return Err(format!("{what}: '{key}' names no cell").into());
+        }
+        let rule = rule.as_str();
         match rule {
             "file" => cells.push(Cell { name: cell.into(), file: value.into(), sha256: String::new() }),
             "sha256" => {
                 let known = cells.iter_mut().find(|known| known.name == cell).ok_or_else(|| format!("{what}: sha256 of {cell} before its file"))?;
                 known.sha256 = value.into();
             }
-            _ if rules.iter().any(|known| known == rule) => {
+            _ => {
                 if !cells.iter().any(|known| known.name == cell) {
                     return Err(format!("{what}: {key} before {cell}'s file").into());
                 }
@@ -119,7 +128,6 @@ pub fn parse(text: &str, source: &str) -> Result<Report, Failure> {
                 }
                 figures.push(figure(cell, rule, value, &what)?);
             }
-            _ => return Err(format!("{what}: unknown rule '{rule}'").into()),
         }
     }
     match verdict.as_deref() {
@@ -170,7 +178,7 @@ mod tests {
         for spacing in spacings().iter().skip(2) {
             text.push_str(&format!("amp.{} = none within 10.240 um of a line; limit 0.240 um min; margin above 10.000 um\n", spacing.rule));
         }
-        text.push_str("rules = PASS: 1 files, every figure within its rule\n");
+        text.push_str("rules = PASS: 1 cells in 1 files, every figure within its rule\n");
         text
     }
 
@@ -192,15 +200,22 @@ mod tests {
     }
 
     #[test]
+    fn a_cell_name_with_a_dot() {
+        let report = parse(&good().replace("amp.", "amp.v2."), "rules.txt").unwrap();
+        assert_eq!(report.cells[0].name, "amp.v2");
+        assert!(report.figures.iter().all(|figure| figure.cell == "amp.v2"));
+    }
+
+    #[test]
     fn a_verdict_other_than_pass_fails() {
-        assert!(refused(&good().replace("rules = PASS: 1 files, every figure within its rule", "rules = FAIL: past the rule: amp.M1.e")).contains("FAIL"));
-        assert!(refused(&good().replace("rules = PASS: 1 files, every figure within its rule\n", "")).contains("no 'rules =' verdict"));
+        assert!(refused(&good().replace("rules = PASS: 1 cells in 1 files, every figure within its rule", "rules = FAIL: past the rule: amp.M1.e")).contains("FAIL"));
+        assert!(refused(&good().replace("rules = PASS: 1 cells in 1 files, every figure within its rule\n", "")).contains("no 'rules =' verdict"));
         assert!(refused(&good().replace("rules = PASS", "unmeasured = amp.gds: no such file\nrules = PASS")).contains("no such file"));
     }
 
     #[test]
     fn a_missing_or_repeated_rule_fails() {
-        assert!(refused(&good().replace("amp.M1.e = 0.225", "amp.M1.x = 0.225")).contains("unknown rule 'M1.x'"));
+        assert!(refused(&good().replace("amp.M1.e = 0.225", "amp.M1.x = 0.225")).contains("'amp.M1.x' names no known rule"));
         let without = good().lines().filter(|line| !line.starts_with("amp.TM2.bR")).collect::<Vec<_>>().join("\n");
         assert!(refused(&without).contains("amp has no TM2.bR"));
         let twice = good().replace("amp.M1.f = none", "amp.M1.e = none");

@@ -176,12 +176,33 @@ fn a_missing_file_fails_and_the_others_are_still_measured() {
     assert!(measured.text.contains("not_drawn.gds: no such file"), "{}", measured.text);
     assert!(measured.figure("lu_under", "LU.b").starts_with("19.995 um"));
     assert!(measured.figure("m1_e_hand", "M1.e").starts_with("0.225 um"));
-    assert!(measured.text.trim_end().ends_with("rules = ERROR: 1 of 3 files not measured"), "{}", measured.text);
+    assert!(measured.text.trim_end().ends_with(&format!("rules = ERROR: not measured: {}", cases().join("not_drawn.gds").display())), "{}", measured.text);
+}
+
+#[test]
+fn a_stray_top_cell_fails_and_the_good_one_is_still_measured() {
+    let measured = case("stray");
+    assert_eq!(measured.exit, 2, "{}", measured.text);
+    assert!(measured.figure("stray", "LU.b").starts_with("2.000 um"), "{}", measured.text);
+}
+
+#[test]
+fn a_failure_to_write_the_report_is_no_rule_break() {
+    let output = Command::new(python())
+        .arg(root().join("rules/measure.py"))
+        .arg("--out")
+        .arg(cases().join("no_folder/rules.txt"))
+        .arg(cases().join("lu_under.gds"))
+        .output()
+        .expect("python");
+    assert_eq!(output.status.code(), Some(2), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("rules = ERROR: FileNotFoundError"));
 }
 
 #[test]
 fn a_break_and_a_pass_together_fail() {
     let measured = measure(&[cases().join("lu_under.gds"), cases().join("m2_e_notch.gds")]);
     assert_eq!(measured.exit, 1, "{}", measured.text);
-    assert!(measured.text.trim_end().ends_with("rules = FAIL: past the rule: m2_e_notch.M2.e"), "{}", measured.text);
+    let notch = cases().join("m2_e_notch.gds");
+    assert!(measured.text.trim_end().ends_with(&format!("rules = FAIL: past the rule: m2_e_notch.M2.e ({})", notch.display())), "{}", measured.text);
 }

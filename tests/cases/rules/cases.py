@@ -8,15 +8,15 @@ import sg13g2  # noqa: E402
 
 
 class Case:
-    def __init__(self, name):
+    def __init__(self, name, dbu=0.001):
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = dbu
         self.cell = self.layout.create_cell(name)
         self.name = name
 
-    def box(self, layer, x0, y0, x1, y1):
+    def box(self, layer, x0, y0, x1, y1, cell=None):
         index = self.layout.layer(*sg13g2.LAYERS[layer])
-        self.cell.shapes(index).insert(db.Box(x0, y0, x1, y1))
+        (cell or self.cell).shapes(index).insert(db.Box(x0, y0, x1, y1))
 
     def polygon(self, layer, points):
         index = self.layout.layer(*sg13g2.LAYERS[layer])
@@ -90,6 +90,23 @@ def latchup(folder):
     case.nplus(2000, 0, 3000, 1000)
     case.write(folder)
 
+    # a Cont that only touches the tie from the N+ side does not tie it
+    case = Case("lu_contact_touching")
+    case.box("Activ", 0, 0, 10000, 1000)
+    case.box("pSD", -100, -100, 1000, 1100)
+    case.box("Cont", 1000, 420, 1160, 580)
+    case.box("Metal1", 950, 350, 1250, 650)
+    case.write(folder)
+
+    # N+ in a subcell placed three times, the last 22 um from the tie
+    case = Case("lu_array")
+    device = case.layout.create_cell("device")
+    case.nplus(0, 0, 1000, 1000)
+    case.box("Activ", 0, 0, 1000, 1000, cell=device)
+    case.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Vector(2000, 0)), db.Vector(9000, 0), db.Vector(0, 0), 3, 1))
+    case.tie(-2000, 0, -1000, 1000)
+    case.write(folder)
+
     case = Case("lu_not_manhattan")
     case.tie(0, 0, 1000, 1000)
     case.polygon("Activ", [(2000, 0), (3000, 0), (4000, 1000), (2000, 1000)])
@@ -138,6 +155,41 @@ def spacing(folder):
     case.box("Metal1", 0, -10000, 500, -9500)
     case.write(folder)
 
+    # a 5 nm jog in the wide line's edge halfway along a 1.6 um run, spaces 0.210 and 0.205 um
+    case = Case("m1_e_jog")
+    case.devices()
+    case.polygon("Metal1", [(0, 0), (500, 0), (500, 2000), (505, 2000), (505, 5000), (0, 5000)])
+    case.box("Metal1", 710, 1200, 910, 2800)
+    case.write(folder)
+
+    # the same jog in the narrow neighbour
+    case = Case("m1_e_jog_neighbour")
+    case.devices()
+    case.box("Metal1", 0, 0, 500, 5000)
+    case.polygon("Metal1", [(710, 1200), (910, 1200), (910, 2800), (705, 2800), (705, 2000), (710, 2000)])
+    case.write(folder)
+
+    # a bump 5 nm high and 0.1 um long in the middle of the wide line's edge
+    case = Case("m1_e_bump")
+    case.devices()
+    case.polygon("Metal1", [(0, 0), (500, 0), (500, 1950), (505, 1950), (505, 2050), (500, 2050), (500, 5000), (0, 5000)])
+    case.box("Metal1", 710, 1200, 910, 2800)
+    case.write(folder)
+
+    # at a grid of 0.5 nm, a space of 219.5 nm
+    case = Case("m1_e_half_nm", dbu=0.0005)
+    case.tie(0, -40000, 2000, -38000)
+    case.nplus(4000, -40000, 6000, -38000)
+    case.box("Metal1", 0, 0, 1000, 10000)
+    case.box("Metal1", 1439, 2000, 1839, 6000)
+    case.write(folder)
+
+    # a 45 degree Metal1 line, narrow, beside nothing
+    case = Case("m1_diagonal")
+    case.devices()
+    case.polygon("Metal1", [(0, 0), (180, 0), (2180, 2000), (2000, 2000)])
+    case.write(folder)
+
     # the space beside a 0.5 um line worked by hand in tests/rules.rs
     case = Case("m1_e_hand")
     case.devices()
@@ -164,8 +216,46 @@ def broken(folder):
     with open(path, "wb") as half:
         half.write(data[: len(data) // 2])
 
+    # a top cell that places a cell whose definition was cut out of the stream
+    case = Case("ghost")
+    device = case.layout.create_cell("device")
+    case.box("Activ", 2000, 0, 40000, 1000, cell=device)
+    case.cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    case.tie(0, 0, 1000, 1000)
+    case.write(folder)
+    path = os.path.join(folder, "ghost.gds")
+    with open(path, "rb") as whole:
+        data = whole.read()
+    start, end = structure(data, "device")
+    with open(path, "wb") as cut:
+        cut.write(data[:start] + data[end:])
+
+    # a good cell and a stray top cell with Metal1 alone
+    case = Case("stray")
+    case.tie(0, 0, 1000, 1000)
+    case.nplus(2000, 0, 3000, 1000)
+    stray = case.layout.create_cell("stray_via")
+    case.box("Metal1", 0, 0, 500, 500, cell=stray)
+    case.write(folder)
+
     with open(os.path.join(folder, "garbled.gds"), "wb") as garbled:
         garbled.write(b"HEADER 600\nBGNLIB this is text, not a stream\n" * 20)
+
+
+def structure(data, name):
+    """The byte range of one structure, BGNSTR to ENDSTR, in a GDS stream."""
+    position, start = 0, None
+    while position < len(data):
+        length = int.from_bytes(data[position:position + 2], "big")
+        kind = data[position + 2]
+        if kind == 0x05:
+            begin = position
+        elif kind == 0x06 and data[position + 4:position + length].rstrip(b"\0").decode() == name:
+            start = begin
+        elif kind == 0x07 and start is not None:
+            return start, position + length
+        position += length
+    raise ValueError(f"no structure {name}")
 
 
 def main():

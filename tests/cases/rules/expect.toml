@@ -56,7 +56,7 @@ text = "no substrate tie"
 [[case]]
 name = "lu_not_manhattan"
 exit = 2
-text = "N+ Activ is not Manhattan"
+text = "Activ is not Manhattan"
 
 [[case]]
 name = "m1_e_two_worse_first"
@@ -87,7 +87,7 @@ value = 0.235
 [[case]]
 name = "no_activ"
 exit = 2
-text = "has no shape on Activ 1/0"
+text = "no shape on Activ 1/0"
 
 [[case]]
 name = "truncated"
@@ -98,3 +98,55 @@ text = "not readable as GDS"
 name = "garbled"
 exit = 2
 text = "not readable as GDS"
+
+[[case]]
+name = "lu_contact_touching"
+exit = 1
+rule = "LU.b"
+text = "no substrate tie"
+
+[[case]]
+name = "lu_array"
+exit = 1
+rule = "LU.b"
+value = 22.0
+at_x = 21.0
+
+[[case]]
+name = "m1_e_jog"
+exit = 1
+rule = "M1.e"
+value = 0.21
+
+[[case]]
+name = "m1_e_jog_neighbour"
+exit = 1
+rule = "M1.e"
+value = 0.21
+
+[[case]]
+name = "m1_e_bump"
+exit = 1
+rule = "M1.e"
+value = 0.21
+
+[[case]]
+name = "m1_e_half_nm"
+exit = 1
+rule = "M1.e"
+value = 0.2195
+
+[[case]]
+name = "m1_diagonal"
+exit = 2
+text = "Metal1 is not Manhattan"
+
+[[case]]
+name = "ghost"
+exit = 2
+text = "placed but not defined in the file: device"
+
+[[case]]
+name = "stray"
+exit = 2
+text = "cell stray_via: no shape on Activ 1/0, pSD 14/0, Cont 6/0"
