@@ -5,7 +5,7 @@ Every finding of every review of the ramp generator, with its severity, the fix 
 none, and the test or run that covers it. The reviews are "Design review of the ramp generator plan"
 (R1 to R7), its second review of the plan (P1), its review of the built schematic and of the offset
 trim (C1 to C3, T1 to T4), and the review of main at 6eb083d (M1 to M9, in the issue "Repair after
-the review of the OTA and the ramp generator's schematic"). S1 was found by the seir bench, S2 by the trim test. Severity is high where a row of the
+the review of the OTA and the ramp generator's schematic"). S1 was found by the seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was found while it was written. Severity is high where a row of the
 specification would be missed, medium where a check could pass a fault, and low otherwise. Tests
 are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked "schematic" are
 from its run at ead33d6; those marked "extracted" are from the run on the laid-out block that
@@ -150,3 +150,48 @@ docs/rampgen.md names (verdict PASS).
      - medium
      - three switches on every path (codes 4 to 7 through their own branch to F12)
      - ``the_offset_of_every_code_against_its_prediction_at_tt`` (each step 10 % within 2 %); fixed
+   * - L1
+     - rules/measure.py: KLayout's two-layer separation check of the metal against its wide part, with shielding, gave no pair for two wide lines side by side (rampgen's Metal5 plates, 2 um apart)
+     - medium
+     - one layer's space check on the metal; a gap counts where one side is the wide line's own metal
+     - ``spacing_grid_five_nm_either_side`` (the both_wide case of every class); fixed
+   * - L2
+     - the run was taken edge by edge, so a 5 nm jog or bump in either line cut a 1.6 um run at 0.21 um into parts under 1 um and M1.e passed
+     - medium
+     - gaps that meet along the run and overlap across it are joined; the figure is the least space over which some run exceeds the rule's length; bumps and stubs within half the width belong to the line
+     - ``worked_and_special_cases`` (m1_e_jog, m1_e_jog_neighbour, m1_e_bump, 0.210 um); fixed
+   * - L3
+     - a cell placed but not defined in the stream was read as empty, so its N+ and metal passed
+     - medium
+     - such a file is not measured (exit 2)
+     - ``worked_and_special_cases`` (ghost); fixed
+   * - L4
+     - a Cont that only touches the tie's outline, from the N+ side, made it a tie
+     - medium
+     - only a Cont that overlaps the tie counts
+     - ``worked_and_special_cases`` (lu_contact_touching); fixed
+   * - L5
+     - at a grid under 1 nm, figures were rounded to 1 nm, so 219.5 nm passed M1.e
+     - low
+     - figures are compared unrounded and printed to the layout's grid
+     - ``worked_and_special_cases`` (m1_e_half_nm); fixed
+   * - L6
+     - a crash, such as an --out folder that does not exist, exited 1 as if a rule broke, and a non-Manhattan metal line was measured instead of refused
+     - low
+     - any crash and any non-Manhattan shape exit 2
+     - ``a_failure_to_write_the_report_is_no_rule_break``, ``worked_and_special_cases`` (m1_diagonal); fixed
+   * - L7
+     - the verdict did not name the file of a cell, a cell name with a dot was refused by the datasheet, and a stray top cell dropped every figure of its file
+     - low
+     - the verdict names each file, the datasheet finds the rule from the end of the key, and each cell is measured on its own
+     - ``a_break_and_a_pass_together_fail``, ``a_cell_name_with_a_dot``, ``a_stray_top_cell_fails_and_the_good_one_is_still_measured``; fixed
+   * - L8
+     - a wide line with a 0.1 um neck on its far side: the part beside the neighbour is wide over 0.75 um only, so no run counts
+     - low
+     - none: the rule is read as a run beside the wide part
+     - no test; open, as read
+   * - L9
+     - the space check does not cut an edge where a third shape shields only part of it, so a run can be counted through that shape
+     - low
+     - none: this can only add gaps, which gives a smaller figure or a false break, never a false pass
+     - no test; open
