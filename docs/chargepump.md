@@ -115,9 +115,12 @@ MND2, MPD1, MPD2, tied to their rail in Metal1). The integrating plates lie belo
 common centroid, CP1 CM1 CM2 CP2, and CIN, CF and the OTA's Miller cap above them. Every plate
 reaches the channel by a Metal5 wire. The offset string stands upright beside the rows, its 12
 fine segments in line with the coarse ones, and each trim tap reaches its track from its own level
-below the fine segments. The trim tree's switches sit in the NMOS row. The rows' tap strips tie the substrate and the PMOS well. No guard ring is drawn. The kit's DRC
-deck that signoff runs is clean without one, and the mirrors are matched by placement and dummies
-rather than by isolation. LU.b is measured by the project's own script in a later issue.
+below the fine segments. The trim tree's switches sit in the NMOS row. The rows' tap strips tie
+the substrate and the PMOS well. No guard ring is drawn. The kit's DRC deck that signoff runs is
+clean without one, and the mirrors are matched by placement and dummies rather than by isolation.
+The tap strips are also what keeps LU.b: `make rules` on the build of 3ed5886 puts the farthest N+
+point of rampgen 9.175 um from a substrate tie (4.705 um in the OTA), against 20 um. The datasheet
+lists it with the wide-line spaces.
 
 `azuslope build` prints the area by part (bounding boxes of each part, commit of this file):
 

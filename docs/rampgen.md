@@ -259,6 +259,41 @@ the layout generator:
 | offset string | 585.6 | 2.2 % |
 | between the parts | 4477.2 | 16.5 % |
 
+## Layout rules
+
+LU.b is the largest distance from N+ Activ outside NWell to a contacted substrate tie. The spacing
+rules give the least space beside a line wider than the rule's width over a run above its length.
+The figures are from rules/measure.py (`make rules`, build/rules/rules.txt) on
+build/gds/ota.gds (sha256 57b1d1d9443d23e97e28d5af94be006e60251425c41aabf61d5949a3114d8888) and build/gds/rampgen.gds (sha256 5b50fc65f637058fabd3cafa3049d9db6613486d6b37bc4f189ead6c4d3d480f).
+A rule with no line of its class in a cell, or none within the script's reach, shows its text.
+
+| cell | rule | figure (um) | at (um) | limit (um) | margin (um) |
+|---|---|---|---|---|---|
+| ota | LU.b | 4.705 | 4.380, 5.545 | at most 20.000 | 15.295 |
+| ota | M1.e | 4.495 | 16.430, 3.553 | at least 0.220 | 4.275 |
+| ota | M1.f | none: no Metal1 line wider than 10.000 um |  | at least 0.600 |  |
+| ota | M2.e | none: no Metal2 line wider than 0.390 um |  | at least 0.240 |  |
+| ota | M2.f | none: no Metal2 line wider than 10.000 um |  | at least 0.600 |  |
+| ota | M3.e | none: no Metal3 line wider than 0.390 um |  | at least 0.240 |  |
+| ota | M3.f | none: no Metal3 line wider than 10.000 um |  | at least 0.600 |  |
+| ota | M4.e | none: no Metal4 line wider than 0.390 um |  | at least 0.240 |  |
+| ota | M4.f | none: no Metal4 line wider than 10.000 um |  | at least 0.600 |  |
+| ota | M5.e | 1.000 | 35.660, 8.345 | at least 0.240 | 0.760 |
+| ota | M5.f | none: no run above 10.000 um beside a Metal5 line wider than 10.000 um with a space under 10.600 um |  | at least 0.600 | above 10.000 |
+| ota | TM2.bR | none: no TopMetal2 in the cell |  | at least 5.000 |  |
+| rampgen | LU.b | 9.175 | 16.520, 57.115 | at most 20.000 | 10.825 |
+| rampgen | M1.e | 0.495 | 205.058, 78.000 | at least 0.220 | 0.275 |
+| rampgen | M1.f | none: no Metal1 line wider than 10.000 um |  | at least 0.600 |  |
+| rampgen | M2.e | none: no Metal2 line wider than 0.390 um |  | at least 0.240 |  |
+| rampgen | M2.f | none: no Metal2 line wider than 10.000 um |  | at least 0.600 |  |
+| rampgen | M3.e | none: no Metal3 line wider than 0.390 um |  | at least 0.240 |  |
+| rampgen | M3.f | none: no Metal3 line wider than 10.000 um |  | at least 0.600 |  |
+| rampgen | M4.e | none: no Metal4 line wider than 0.390 um |  | at least 0.240 |  |
+| rampgen | M4.f | none: no Metal4 line wider than 10.000 um |  | at least 0.600 |  |
+| rampgen | M5.e | 1.000 | 90.415, 42.470 | at least 0.240 | 0.760 |
+| rampgen | M5.f | 2.000 | 28.585, 112.502 | at least 0.600 | 1.400 |
+| rampgen | TM2.bR | none: no TopMetal2 in the cell |  | at least 5.000 |  |
+
 ## Pictures
 
 ![Ramps 1 and 2 at tt over their windows, each with its least-squares line (pale), time from each edge's start.](rampgen-ramps.svg)
