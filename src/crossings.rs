@@ -18,20 +18,7 @@ pub struct Value {
 
 /// The rows of a `signoff sim` values.csv: row,where,value,unit,netlist.
 pub fn read_values(path: &Path) -> Result<Vec<Value>, Failure> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let mut lines = text.lines();
-    if lines.next() != Some("row,where,value,unit,netlist") {
-        return Err(format!("{}: not signoff's values.csv header", path.display()).into());
-    }
-    let mut values = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split(',').collect();
-        let parsed = match fields[..] {
-            [row, place, value, _, _] => value.parse::<f64>().ok().filter(|v| v.is_finite()).map(|value| Value { row: row.into(), place: place.into(), value }),
-            _ => None,
-        };
-        values.push(parsed.ok_or_else(|| format!("{}: line {}: {line:?}", path.display(), number + 2))?);
-    }
+    let values: Vec<Value> = crate::datasheet::read_values_csv(path)?.into_iter().map(|read| Value { row: read.row, place: read.place, value: read.value }).collect();
     if values.is_empty() {
         return Err(format!("{}: no values", path.display()).into());
     }

@@ -362,6 +362,41 @@ pub(crate) fn sha256_hex(path: &Path) -> Result<String, Failure> {
     Ok(Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
+/// One line of signoff's values.csv, as written.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CsvValue {
+    pub row: String,
+    pub place: String,
+    pub value: f64,
+    pub unit: String,
+    pub netlist: String,
+    pub line: usize,
+}
+
+/// Reads signoff's values.csv: its header, then five fields a line with a finite value.
+pub fn read_values_csv(path: &Path) -> Result<Vec<CsvValue>, Failure> {
+    let csv = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut lines = csv.lines();
+    if lines.next() != Some(VALUES_HEADER) {
+        return Err(format!("{}: line 1 is not the header {VALUES_HEADER}", path.display()).into());
+    }
+    let mut values = Vec::new();
+    for (index, line) in lines.enumerate() {
+        let number = index + 2;
+        let at = |reason: String| format!("{}: line {number}: {reason}", path.display());
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 5 {
+            return Err(at(format!("{} fields, not 5", fields.len())).into());
+        }
+        let value: f64 = fields[2].parse().map_err(|_| at(format!("'{}' is not a number", fields[2])))?;
+        if !value.is_finite() {
+            return Err(at(format!("'{}' is not a finite number", fields[2])).into());
+        }
+        values.push(CsvValue { row: fields[0].into(), place: fields[1].into(), value, unit: fields[3].into(), netlist: fields[4].into(), line: number });
+    }
+    Ok(values)
+}
+
 /// Splits a markdown table line on the bars that table.md does not escape.
 fn table_cells(line: &str) -> Option<Vec<String>> {
     let inner = line.strip_prefix('|')?.strip_suffix('|')?;
@@ -409,35 +444,22 @@ pub fn read_run(folder: &Path, root: &Path, config: &Config) -> Result<Run, Fail
 
     // values
     let csv_path = folder.join("spec/values.csv");
-    let csv = std::fs::read_to_string(&csv_path).map_err(|e| format!("{}: {e}", csv_path.display()))?;
-    let mut lines = csv.lines();
-    if lines.next() != Some(VALUES_HEADER) {
-        return Err(format!("{}: line 1 is not the header {VALUES_HEADER}", csv_path.display()).into());
-    }
     let mut values = Vec::new();
-    for (index, line) in lines.enumerate() {
-        let number = index + 2;
+    for read in read_values_csv(&csv_path)? {
+        let number = read.line;
         let at = |reason: String| format!("{}: line {number}: {reason}", csv_path.display());
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 5 {
-            return Err(at(format!("{} fields, not 5", fields.len())).into());
+        if !["layout", "schematic"].contains(&read.netlist.as_str()) {
+            return Err(at(format!("netlist '{}' is neither layout nor schematic", read.netlist)).into());
         }
-        let value: f64 = fields[2].parse().map_err(|_| at(format!("'{}' is not a number", fields[2])))?;
-        if !value.is_finite() {
-            return Err(at(format!("'{}' is not a finite number", fields[2])).into());
+        let row = config.rows.iter().find(|row| row.name == read.row).ok_or_else(|| at(format!("row {} is not in {}", read.row, config.path)))?;
+        if read.unit != row.unit {
+            return Err(at(format!("unit '{}', while {} gives row {} in '{}'", read.unit, row.file, row.name, row.unit)).into());
         }
-        if !["layout", "schematic"].contains(&fields[4]) {
-            return Err(at(format!("netlist '{}' is neither layout nor schematic", fields[4])).into());
-        }
-        let row = config.rows.iter().find(|row| row.name == fields[0]).ok_or_else(|| at(format!("row {} is not in {}", fields[0], config.path)))?;
-        if fields[3] != row.unit {
-            return Err(at(format!("unit '{}', while {} gives row {} in '{}'", fields[3], row.file, row.name, row.unit)).into());
-        }
-        let (place, sample) = match fields[1].rsplit_once(" sample ") {
+        let (place, sample) = match read.place.rsplit_once(" sample ") {
             Some((place, sample)) => (place, Some(sample.parse::<u64>().map_err(|_| at(format!("'{}' is not a sample number", sample)))?)),
-            None => (fields[1], None),
+            None => (read.place.as_str(), None),
         };
-        let value = Value { place: place.to_string(), sample, value, netlist: fields[4].to_string(), line: number };
+        let value = Value { place: place.to_string(), sample, value: read.value, netlist: read.netlist.clone(), line: number };
         values.push((row.name.clone(), value));
     }
 

@@ -52,19 +52,25 @@ pub fn estimate(t1: &[Option<f64>], t2: &[Option<f64>], m: usize) -> Result<Esti
     let x = svd.solve(&b, 0.0)?;
     let coefficients: Vec<f64> = x.iter().take(m).copied().collect();
     let delta = x[m];
-    let level = |t: f64| t + coefficients.iter().enumerate().map(|(j, a)| a * basis(j + 1, t)).sum::<f64>();
-    let transitions: Vec<f64> = t1
-        .iter()
-        .zip(t2)
-        .map(|(a, b)| match (a, b) {
-            (Some(a), Some(b)) => 0.5 * (level(*a) + level(*b) - delta),
-            (Some(a), None) => level(*a),
-            (None, Some(b)) => level(*b) - delta,
-            (None, None) => unreachable!("checked above"),
-        })
-        .collect();
+    let transitions = levels(&coefficients, t1, t2, delta)?;
     let inl = inl_of(&transitions);
     Ok(Estimate { coefficients, delta, transitions, inl, equations: both.len() })
+}
+
+/// The transition levels T_k of eq. 5 (ramp 1), eq. 6 (ramp 2) or their mean where both crossed,
+/// from the ramp's coefficients and the offset `delta`, in units of the ramp's linear span.
+pub fn levels(coefficients: &[f64], t1: &[Option<f64>], t2: &[Option<f64>], delta: f64) -> Result<Vec<f64>, String> {
+    let level = |t: f64| t + coefficients.iter().enumerate().map(|(j, a)| a * basis(j + 1, t)).sum::<f64>();
+    t1.iter()
+        .zip(t2)
+        .enumerate()
+        .map(|(k, pair)| match pair {
+            (Some(a), Some(b)) => Ok(0.5 * (level(*a) + level(*b) - delta)),
+            (Some(a), None) => Ok(level(*a)),
+            (None, Some(b)) => Ok(level(*b) - delta),
+            (None, None) => Err(format!("neither ramp crosses the transition of code {k}")),
+        })
+        .collect()
 }
 
 /// The largest |INL_est - INL_true| over all codes.

@@ -200,20 +200,8 @@ pub fn run(case: &Case, ramps: &SimulatedRamps) -> Result<SimulatedOutcome, Stri
 /// and the given `delta` (the estimate's own, or a changed one to show what a wrong offset does),
 /// mapped through ramp 1's start and rise (`ramp1_lsb`).
 pub fn levels_lsb(found: &Estimate, t1: &[Option<f64>], t2: &[Option<f64>], delta: f64, ramp1_lsb: (f64, f64)) -> Result<Vec<f64>, String> {
-    let level = |t: f64| t + found.coefficients.iter().enumerate().map(|(j, a)| a * super::estimate::basis(j + 1, t)).sum::<f64>();
-    t1.iter()
-        .zip(t2)
-        .enumerate()
-        .map(|(k, pair)| {
-            let units = match pair {
-                (Some(a), Some(b)) => 0.5 * (level(*a) + level(*b) - delta),
-                (Some(a), None) => level(*a),
-                (None, Some(b)) => level(*b) - delta,
-                (None, None) => return Err(format!("neither ramp crosses the transition of code {k}")),
-            };
-            Ok(ramp1_lsb.0 + ramp1_lsb.1 * units)
-        })
-        .collect()
+    let units = super::estimate::levels(&found.coefficients, t1, t2, delta)?;
+    Ok(units.iter().map(|level| ramp1_lsb.0 + ramp1_lsb.1 * level).collect())
 }
 
 #[cfg(test)]
