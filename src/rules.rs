@@ -143,7 +143,7 @@ pub fn parse(text: &str, source: &str) -> Result<Report, Failure> {
             return Err(format!("{source}: no sha256 for {}", cell.name).into());
         }
         for rule in &rules {
-            if !figures.iter().any(|figure| &figure.cell == &cell.name && &figure.rule == rule) {
+            if !figures.iter().any(|figure| figure.cell == cell.name && &figure.rule == rule) {
                 return Err(format!("{source}: {} has no {rule}", cell.name).into());
             }
         }

@@ -1,10 +1,11 @@
 //! Rows of hv MOS devices on one rail and tap strip, and their access points for the router.
 
-use super::primitives::{mos, tap, tie, MosKind};
+use super::primitives::{mos, tap, tie, MosKind, WIRE_W};
 use super::route::Access;
 use super::{Drawn, Pin, Rect};
 use crate::blocks::ota::Mos;
 use crate::tech::sg13g2::{self as t, *};
+use std::collections::BTreeMap;
 
 /// Space between neighbouring devices in a row (Activ, poly, pSD and Metal1 all clear).
 pub const DEVICE_GAP: i64 = 700;
@@ -102,6 +103,22 @@ pub fn flip_row(r: &mut Row, dy: i64) {
     }
 }
 
+/// Space kept around the routing channel's tracks.
+const CHANNEL_MARGIN: i64 = 500;
+/// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
+const TRACK_PITCH: i64 = 520;
+
+/// One Metal4 track per net above the NMOS row, in the order given, and the PMOS row flipped
+/// above them; the tracks' heights and the channel's top.
+pub fn channel(nrow: &Row, prow: &mut Row, nets: &[String]) -> (BTreeMap<String, i64>, i64) {
+    let first = nrow.top + CHANNEL_MARGIN + WIRE_W / 2;
+    let tracks = nets.iter().enumerate().map(|(i, net)| (net.clone(), first + i as i64 * TRACK_PITCH)).collect();
+    let channel_top = first + (nets.len() as i64 - 1) * TRACK_PITCH + WIRE_W / 2 + CHANNEL_MARGIN;
+    let lift = channel_top + prow.top;
+    flip_row(prow, lift);
+    (tracks, channel_top)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -118,20 +135,4 @@ mod tests {
         assert_eq!(nets, ["IN", "OUT"]);
         assert_eq!(r.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
     }
-}
-
-/// Space kept around the routing channel's tracks.
-const CHANNEL_MARGIN: i64 = 500;
-/// Pitch of the Metal4 tracks: a wire and the Mn.b space, rounded up.
-const TRACK_PITCH: i64 = 520;
-
-/// One Metal4 track per net above the NMOS row, in the order given, and the PMOS row flipped
-/// above them; the tracks' heights and the channel's top.
-pub fn channel(nrow: &Row, prow: &mut Row, nets: &[String]) -> (std::collections::BTreeMap<String, i64>, i64) {
-    let first = nrow.top + CHANNEL_MARGIN + super::primitives::WIRE_W / 2;
-    let tracks = nets.iter().enumerate().map(|(i, net)| (net.clone(), first + i as i64 * TRACK_PITCH)).collect();
-    let channel_top = first + (nets.len() as i64 - 1) * TRACK_PITCH + super::primitives::WIRE_W / 2 + CHANNEL_MARGIN;
-    let lift = channel_top + prow.top;
-    flip_row(prow, lift);
-    (tracks, channel_top)
 }
