@@ -74,6 +74,9 @@ enum Command {
         /// Supply voltage in V; digital inputs are read against vdd/2 (default: $SIGNOFF_VDD)
         #[arg(long)]
         vdd: Option<f64>,
+        /// Noise seed in place of the case's own (ramp.seed)
+        #[arg(long)]
+        seed: Option<u64>,
     },
     /// Write the layers and rules that rules/measure.py reads, from src/tech
     RulesTable {
@@ -107,8 +110,8 @@ fn main() -> ExitCode {
         Command::Datasheet { config, out, signoff, spec, rules } => azuslope::datasheet::write(&config, &out, &signoff, &spec, &rules),
         Command::Crossings { config, dir, out } => azuslope::crossings::write(&config, &dir, &out),
         Command::Paper { time } => azuslope::seir::paper::report(time).map(|report| print!("{report}")).map_err(Into::into),
-        Command::Seir { case, ramps: None, .. } => seir_case(&case),
-        Command::Seir { case, ramps: Some(dir), vdd } => seir_ramps(&case, &dir, vdd),
+        Command::Seir { case, ramps: None, seed, .. } => seir_case(&case, seed),
+        Command::Seir { case, ramps: Some(dir), vdd, seed } => seir_ramps(&case, &dir, vdd, seed),
         Command::RulesTable { out } => std::fs::write(&out, azuslope::tech::script::rules_module()).map_err(|e| format!("{}: {e}", out.display()).into()),
         Command::Measure { bench, dir, vdd } => {
             azuslope::measure::measure(&bench, &dir, vdd).map(|report| print!("{report}")).map_err(Into::into)
@@ -123,9 +126,14 @@ fn main() -> ExitCode {
     }
 }
 
-fn seir_case(path: &std::path::Path) -> Result<(), Box<dyn std::error::Error>> {
+fn seir_case(path: &std::path::Path, seed: Option<u64>) -> Result<(), Box<dyn std::error::Error>> {
     let case = azuslope::seir::case::Case::load(path)?;
+    let case = match seed {
+        Some(seed) => case.with_seed(seed),
+        None => case,
+    };
     let outcome = case.run().map_err(|e| format!("{}: {e}", path.display()))?;
+    println!("seed = {}", case.seed);
     println!("inl_true_lsb = {}", outcome.inl_true_peak);
     println!("inl_err_lsb = {}", outcome.inl_error);
     println!("inl_peak_err_lsb = {}", outcome.peak_error);
@@ -135,9 +143,13 @@ fn seir_case(path: &std::path::Path) -> Result<(), Box<dyn std::error::Error>> {
     Ok(())
 }
 
-fn seir_ramps(path: &std::path::Path, dir: &std::path::Path, vdd: Option<f64>) -> Result<(), Box<dyn std::error::Error>> {
+fn seir_ramps(path: &std::path::Path, dir: &std::path::Path, vdd: Option<f64>, seed: Option<u64>) -> Result<(), Box<dyn std::error::Error>> {
     use azuslope::measure::{supply_v, SUPPLY_ENV};
     let case = azuslope::seir::case::Case::load(path)?;
+    let case = match seed {
+        Some(seed) => case.with_seed(seed),
+        None => case,
+    };
     let vdd_v = supply_v(vdd, std::env::var(SUPPLY_ENV).ok())?;
     let ramps = azuslope::seir::simulated::SimulatedRamps::read(dir, vdd_v)?;
     let outcome = azuslope::seir::simulated::run(&case, &ramps).map_err(|e| format!("{}: {e}", dir.display()))?;

@@ -7,6 +7,71 @@ use rand::rngs::StdRng;
 use std::path::Path;
 use toml::{Table, Value};
 
+/// The median and the largest of a figure over several seeds; a NaN or no figure fails.
+pub fn median_and_worst(values: &[f64]) -> Result<(f64, f64), String> {
+    if values.is_empty() {
+        return Err("no figures".into());
+    }
+    if let Some(k) = values.iter().position(|v| !v.is_finite()) {
+        return Err(format!("figure {k} is {}", values[k]));
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let n = sorted.len();
+    let median = if n % 2 == 1 { sorted[n / 2] } else { 0.5 * (sorted[n / 2 - 1] + sorted[n / 2]) };
+    Ok((median, sorted[n - 1]))
+}
+
+fn held_seeds(own: u64) -> Vec<u64> {
+    std::iter::once(own).chain(MORE_SEEDS.into_iter().filter(|s| *s != own)).collect()
+}
+
+/// The offset between the ramps must be at least one LSB of the converter (T_{N-2} - T_0 is
+/// 2^bits - 2 LSB) and at most half its full scale.
+pub fn offset_in_range(bits: u32, offset_pct: f64) -> Result<(), String> {
+    let one_lsb_pct = 100.0 / ((1u64 << bits) - 2) as f64;
+    if !(offset_pct >= one_lsb_pct) {
+        return Err(format!("below one LSB of the {bits}-bit case ({one_lsb_pct:.6} % of full scale)"));
+    }
+    if !(offset_pct <= OFFSET_MAX_PCT) {
+        return Err(format!("above {OFFSET_MAX_PCT} % of full scale"));
+    }
+    Ok(())
+}
+
+/// The key (section.key) and value text of line `line` (from 1), or of the key whose list, opened on
+/// a line above, runs over it. None where the line holds no key, as in a garbled table header.
+fn key_above(lines: &[&str], line: usize) -> Option<(String, String)> {
+    let at = line.checked_sub(1).filter(|i| *i < lines.len())?;
+    let code = |i: usize| lines[i].split('#').next().unwrap_or("");
+    // a table header, garbled or not, and not a list's next line
+    let header = |i: usize| code(i).trim_start().strip_prefix('[').and_then(|rest| rest.trim_start().chars().next()).is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+    let key_line = |i: usize| {
+        let (key, value) = code(i).split_once('=')?;
+        let key = key.trim().trim_matches('"');
+        let bare = !key.is_empty() && key.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-');
+        bare.then(|| (key.to_string(), value.trim().to_string()))
+    };
+    let open_list = |value: &str| value.matches('[').count() > value.matches(']').count();
+
+    let mut found = None;
+    for i in (0..=at).rev() {
+        if header(i) {
+            break;
+        }
+        if let Some((key, value)) = key_line(i) {
+            if i == at || open_list(&value) {
+                found = Some((key, value));
+            }
+            break;
+        }
+    }
+    let (key, value) = found?;
+    let section = (0..at).rev().find(|&i| header(i)).map(|i| code(i).trim().trim_start_matches('[').trim_end_matches(']').trim().to_string());
+    let value = if value.is_empty() { "(empty)".to_string() } else { value };
+    Some((section.map_or(key.clone(), |s| format!("{s}.{key}")), value))
+}
+
 /// A column-ADC model and the ramp pair it is tested on, as a case file holds them.
 #[derive(Clone, Debug)]
 pub struct Case {
@@ -25,7 +90,12 @@ pub struct Case {
     pub peak_error_max: f64,
     /// Why the case is a listed miss: it misses its band and stays in, and the test does not fail on it
     pub miss: Option<String>,
+    /// The noise seeds on which it misses, listed with `miss`
+    pub miss_seeds: Vec<u64>,
 }
+
+/// Noise seeds that every case is held on besides its own (ramp.seed).
+pub const MORE_SEEDS: [u64; 4] = [1, 2, 3, 4];
 
 /// What SEIR made of a case.
 #[derive(Clone, Debug)]
@@ -39,15 +109,28 @@ pub struct Outcome {
 }
 
 impl Outcome {
+    /// Both figures at or under their bands; a NaN never meets.
     pub fn meets(&self, case: &Case) -> bool {
         self.inl_error <= case.inl_error_max && self.peak_error <= case.peak_error_max
     }
 }
 
+/// How a case stood on its seeds against the misses its file lists.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Standing {
+    /// Seeds on which it misses its band
+    pub missed: Vec<u64>,
+    /// Seeds on which it misses without being listed
+    pub unlisted: Vec<u64>,
+    /// Seeds listed as a miss on which it now meets its band (a stale miss)
+    pub stale: Vec<u64>,
+}
+
 const ADC_KEYS: [&str; 4] = ["bits", "shape", "inl_lsb", "seed"];
 const RAMP_KEYS: [&str; 8] = ["shape", "terms", "nonlinearity_pct", "offset_pct", "noise_lsb", "samples_per_code", "margin_lsb", "seed"];
 const SEIR_KEYS: [&str; 1] = ["basis"];
-const EXPECT_KEYS: [&str; 3] = ["inl_error_lsb_max", "peak_error_lsb_max", "miss"];
+const EXPECT_KEYS: [&str; 4] = ["inl_error_lsb_max", "peak_error_lsb_max", "miss", "miss_seeds"];
+const OFFSET_MAX_PCT: f64 = 50.0;
 
 struct Reader<'a> {
     file: &'a Path,
@@ -56,6 +139,17 @@ struct Reader<'a> {
 impl Reader<'_> {
     fn error(&self, key: &str, value: &str, reason: impl Into<String>) -> SpecError {
         SpecError { file: self.file.to_path_buf(), key: key.into(), value: value.into(), reason: reason.into() }
+    }
+
+    /// A TOML error names the key whose value it lies in, where it lies in one, and its line.
+    fn syntax_error(&self, text: &str, e: &toml::de::Error) -> SpecError {
+        let lines: Vec<&str> = text.lines().collect();
+        let line = e.span().map_or(1, |span| text[..span.start.min(text.len())].matches('\n').count() + 1);
+        let message = e.message().trim();
+        match key_above(&lines, line) {
+            Some((key, value)) => self.error(&key, &value, format!("line {line}: not TOML: {message}")),
+            None => self.error(&format!("(line {line})"), "(not TOML)", message),
+        }
     }
 
     fn table<'t>(&self, root: &'t Table, name: &str, keys: &[&str]) -> Result<&'t Table, SpecError> {
@@ -103,10 +197,7 @@ impl Case {
     pub fn load(path: &Path) -> Result<Case, SpecError> {
         let r = Reader { file: path };
         let text = std::fs::read_to_string(path).map_err(|e| r.error("(file)", "(not read)", format!("can't read: {e}")))?;
-        let root: Table = text.parse().map_err(|e: toml::de::Error| {
-            let line = e.span().map_or(0, |span| text[..span.start].lines().count().max(1));
-            r.error(&format!("(line {line})"), "(not TOML)", e.message().trim().to_string())
-        })?;
+        let root: Table = text.parse().map_err(|e: toml::de::Error| r.syntax_error(&text, &e))?;
         if let Some(key) = root.keys().find(|k| !["adc", "ramp", "seir", "expect"].contains(&k.as_str())) {
             return Err(r.error(key, &root[key].to_string(), "unknown table (known: adc, ramp, seir, expect)"));
         }
@@ -157,7 +248,8 @@ impl Case {
             }
             Ok(v)
         };
-        let offset_pct = positive("ramp", ramp, "offset_pct")?;
+        let offset_pct = r.number(ramp, "ramp", "offset_pct")?;
+        offset_in_range(bits as u32, offset_pct).map_err(|reason| r.error("ramp.offset_pct", &format!("{offset_pct:?}"), reason))?;
         let noise_lsb = r.number(ramp, "ramp", "noise_lsb")?;
         if noise_lsb < 0.0 {
             return Err(r.error("ramp.noise_lsb", &noise_lsb.to_string(), "at least 0"));
@@ -178,8 +270,81 @@ impl Case {
         let inl_error_max = positive("expect", expect, "inl_error_lsb_max")?;
         let peak_error_max = positive("expect", expect, "peak_error_lsb_max")?;
         let miss = expect.contains_key("miss").then(|| r.text(expect, "expect", "miss").map(String::from)).transpose()?;
+        let miss_seeds = match expect.get("miss_seeds") {
+            Some(Value::Array(items)) => items
+                .iter()
+                .map(|item| match item {
+                    Value::Integer(v) if *v >= 0 => Ok(*v as u64),
+                    other => Err(r.error("expect.miss_seeds", &other.to_string(), "each seed is a whole number of at least 0")),
+                })
+                .collect::<Result<Vec<_>, _>>()?,
+            Some(other) => return Err(r.error("expect.miss_seeds", &other.to_string(), "must be a list of seeds")),
+            None => Vec::new(),
+        };
+        let seeds = held_seeds(seed);
+        let listed = expect.get("miss_seeds").map_or("(missing)".into(), |v| v.to_string());
+        if miss.is_some() && miss_seeds.is_empty() {
+            return Err(r.error("expect.miss_seeds", &listed, "a listed miss names the seeds on which it misses"));
+        }
+        if miss.is_none() && !miss_seeds.is_empty() {
+            return Err(r.error("expect.miss", "(missing)", "seeds listed in expect.miss_seeds need the reason for the miss"));
+        }
+        if let Some(stray) = miss_seeds.iter().find(|s| !seeds.contains(s)) {
+            return Err(r.error("expect.miss_seeds", &listed, format!("seed {stray} is not one the case is held on ({seeds:?})")));
+        }
+        if let Some(k) = (1..miss_seeds.len()).find(|&k| miss_seeds[..k].contains(&miss_seeds[k])) {
+            return Err(r.error("expect.miss_seeds", &listed, format!("seed {} is listed twice", miss_seeds[k])));
+        }
         let name = path.file_stem().map_or("case".into(), |s| s.to_string_lossy().into_owned());
-        Ok(Case { name, bits: bits as u32, shape, inl_lsb, ramp: ramp_shape, offset_pct, noise_lsb, samples_per_code, margin_lsb, seed, basis, inl_error_max, peak_error_max, miss })
+        Ok(Case {
+            name,
+            bits: bits as u32,
+            shape,
+            inl_lsb,
+            ramp: ramp_shape,
+            offset_pct,
+            noise_lsb,
+            samples_per_code,
+            margin_lsb,
+            seed,
+            basis,
+            inl_error_max,
+            peak_error_max,
+            miss,
+            miss_seeds,
+        })
+    }
+
+    /// The noise seeds the case is held on: its own, then MORE_SEEDS.
+    pub fn seeds(&self) -> Vec<u64> {
+        held_seeds(self.seed)
+    }
+
+    /// The same case with another noise seed.
+    pub fn with_seed(&self, seed: u64) -> Case {
+        Case { seed, ..self.clone() }
+    }
+
+    /// Where the case missed its band among `results` (seed and outcome), and how that compares
+    /// with the seeds its file lists as misses. Every listed seed must be among the results.
+    pub fn standing(&self, results: &[(u64, Outcome)]) -> Result<Standing, String> {
+        if let Some(seed) = self.miss_seeds.iter().find(|s| !results.iter().any(|(run, _)| run == *s)) {
+            return Err(format!("{}: seed {seed} is listed as a miss but was not run", self.name));
+        }
+        let mut standing = Standing::default();
+        for (seed, outcome) in results {
+            let listed = self.miss_seeds.contains(seed);
+            match (outcome.meets(self), listed) {
+                (false, true) => standing.missed.push(*seed),
+                (false, false) => {
+                    standing.missed.push(*seed);
+                    standing.unlisted.push(*seed);
+                }
+                (true, true) => standing.stale.push(*seed),
+                (true, false) => {}
+            }
+        }
+        Ok(standing)
     }
 
     /// Samples both ramps through the model, runs SEIR and compares its INL with the model's.
@@ -200,5 +365,107 @@ impl Case {
             delta_est_lsb: found.delta * pair.span,
             equations: found.equations,
         })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case() -> Case {
+        Case::load(Path::new("tests/cases/seir/bow_8bit_1lsb.toml")).unwrap()
+    }
+
+    fn outcome(inl_error: f64, peak_error: f64) -> Outcome {
+        Outcome { inl_true_peak: 1.0, inl_error, peak_error, delta_lsb: 2.54, delta_est_lsb: 2.54, equations: 250 }
+    }
+
+    #[test]
+    fn meets_at_its_bands_and_not_past_them() {
+        let case = case();
+        assert_eq!((case.inl_error_max, case.peak_error_max), (0.7, 0.3));
+        assert!(outcome(0.699, 0.299).meets(&case));
+        assert!(outcome(0.7, 0.3).meets(&case));
+        assert!(!outcome(0.701, 0.299).meets(&case));
+        assert!(!outcome(0.699, 0.301).meets(&case));
+        // one figure inside and one past, both ways round
+        assert!(!outcome(0.1, 0.31).meets(&case));
+        assert!(!outcome(0.71, 0.1).meets(&case));
+    }
+
+    #[test]
+    fn a_nan_never_meets() {
+        let case = case();
+        assert!(!outcome(f64::NAN, 0.1).meets(&case));
+        assert!(!outcome(0.1, f64::NAN).meets(&case));
+        assert!(!outcome(f64::NAN, f64::NAN).meets(&case));
+        let mut banded = case.clone();
+        banded.inl_error_max = f64::NAN;
+        assert!(!outcome(0.1, 0.1).meets(&banded));
+    }
+
+    #[test]
+    fn standing_finds_unlisted_and_stale_misses() {
+        let mut case = case();
+        case.miss = Some("misses on seed 2".into());
+        case.miss_seeds = vec![2];
+        let results = |second: Outcome, third: Outcome| vec![(1, outcome(0.4, 0.1)), (2, second), (3, third)];
+
+        // seed 2 misses as listed
+        let standing = case.standing(&results(outcome(0.4, 0.42), outcome(0.4, 0.1))).unwrap();
+        assert_eq!(standing, Standing { missed: vec![2], unlisted: vec![], stale: vec![] });
+        // seed 2 meets now: a stale miss
+        let standing = case.standing(&results(outcome(0.4, 0.2), outcome(0.4, 0.1))).unwrap();
+        assert_eq!(standing, Standing { missed: vec![], unlisted: vec![], stale: vec![2] });
+        // seed 3 misses as well, unlisted; a NaN is a miss
+        let standing = case.standing(&results(outcome(0.4, 0.42), outcome(f64::NAN, 0.1))).unwrap();
+        assert_eq!(standing, Standing { missed: vec![2, 3], unlisted: vec![3], stale: vec![] });
+        // a listed seed that was not run
+        let err = case.standing(&[(1, outcome(0.4, 0.1))]).unwrap_err();
+        assert!(err.contains("seed 2 is listed as a miss but was not run"), "{err}");
+    }
+
+    #[test]
+    fn every_case_is_held_on_its_own_seed_and_four_more() {
+        let case = case();
+        assert_eq!(case.seeds(), vec![20261223, 1, 2, 3, 4]);
+        assert_eq!(case.with_seed(2).seeds(), vec![2, 1, 3, 4]);
+        assert_eq!(case.with_seed(2).seed, 2);
+    }
+
+    #[test]
+    fn offset_from_one_lsb_to_half_the_full_scale() {
+        // 8 bits: one LSB is 100 / 254 = 0.393701 % of the 254 LSB full scale
+        assert!(offset_in_range(8, 0.3938).is_ok());
+        assert!(offset_in_range(8, 0.3937).unwrap_err().contains("below one LSB of the 8-bit case"));
+        assert!(offset_in_range(8, 50.0).is_ok());
+        assert!(offset_in_range(8, 50.001).unwrap_err().contains("above 50 %"));
+        // 16 bits: 0.0015259 %
+        assert!(offset_in_range(16, 0.00153).is_ok());
+        assert!(offset_in_range(16, 0.00152).is_err());
+        assert!(offset_in_range(8, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn median_and_worst_in_any_order() {
+        assert_eq!(median_and_worst(&[0.3, 0.1, 0.5, 0.2, 0.4]).unwrap(), (0.3, 0.5));
+        assert_eq!(median_and_worst(&[0.4, 0.2, 0.5, 0.1, 0.3]).unwrap(), (0.3, 0.5));
+        assert_eq!(median_and_worst(&[0.5, 0.4, 0.3, 0.2, 0.1]).unwrap(), (0.3, 0.5));
+        assert_eq!(median_and_worst(&[0.25, 0.75, 0.5, 0.125]).unwrap(), (0.375, 0.75));
+        assert!(median_and_worst(&[]).is_err());
+        assert!(median_and_worst(&[0.1, f64::NAN, 0.3]).unwrap_err().contains("figure 1 is NaN"));
+    }
+
+    #[test]
+    fn a_syntax_error_names_the_key_it_lies_in() {
+        let lines = ["[adc]", "bits = 8", "", "[ramp]", "terms = [[1, 0.01],", "  [2, -0.0x4]]", "offset_pct = 1.0.0 # one", "seed 1", "[seir"];
+        assert_eq!(key_above(&lines, 7), Some(("ramp.offset_pct".into(), "1.0.0".into())));
+        assert_eq!(key_above(&lines, 6), Some(("ramp.terms".into(), "[[1, 0.01],".into())));
+        assert_eq!(key_above(&lines, 2), Some(("adc.bits".into(), "8".into())));
+        // a line with no key, or a garbled header, names no key
+        assert_eq!(key_above(&lines, 8), None);
+        assert_eq!(key_above(&lines, 9), None);
+        assert_eq!(key_above(&lines, 3), None);
+        assert_eq!(key_above(&lines, 10), None);
     }
 }

@@ -19,3 +19,5 @@ basis = 10
 [expect]
 inl_error_lsb_max = 0.7
 peak_error_lsb_max = 0.3
+miss = "the noise draw of seed 2 lifts the peak error to 0.423 LSB (largest error 0.427 LSB); its own seed and seeds 1, 3 and 4 meet"
+miss_seeds = [2]

@@ -20,3 +20,4 @@ basis = 2
 inl_error_lsb_max = 0.7
 peak_error_lsb_max = 0.3
 miss = "two sine terms leave most of a 5 % exponential bend in the estimated transitions"
+miss_seeds = [20261223, 1, 2, 3, 4]

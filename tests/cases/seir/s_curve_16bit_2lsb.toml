@@ -20,3 +20,4 @@ basis = 30
 inl_error_lsb_max = 0.7
 peak_error_lsb_max = 0.3
 miss = "with 16 samples a code the noise lifts the largest estimated INL about 0.6 LSB above the true 2 LSB"
+miss_seeds = [20261223, 1, 2, 3, 4]

@@ -19,3 +19,5 @@ basis = 10
 [expect]
 inl_error_lsb_max = 0.7
 peak_error_lsb_max = 0.3
+miss = "the noise draws of seeds 3 and 4 lift the peak error to 0.376 and 0.442 LSB (largest error 0.450 and 0.442 LSB); its own seed and seeds 1 and 2 meet"
+miss_seeds = [3, 4]

@@ -6,7 +6,7 @@ inl_lsb = 1.0
 [ramp]
 shape = "exponential"
 nonlinearity_pct = 1.3
-offset_pct = 1.0
+offset_pct = 2.0
 noise_lsb = 1.0
 samples_per_code = 16
 margin_lsb = 8.0

@@ -1,0 +1,21 @@
+[adc]
+bits = 8
+shape = "bow"
+inl_lsb = 1.0
+
+[ramp]
+shape = "sine"
+offset_pct = 1.0
+noise_lsb = 1.0
+terms = [[1, 0.010],
+         [2, -0.0x4]]
+samples_per_code = 16
+margin_lsb = 8.0
+seed = 1
+
+[seir]
+basis = 10
+
+[expect]
+inl_error_lsb_max = 0.7
+peak_error_lsb_max = 0.3
