@@ -32,24 +32,56 @@ is why the error at 8 bits with 1 % offset (Delta = 2.5 LSB) is not much smaller
 ## Cases
 
 tests/cases/seir holds the project's converter models, each with the ramp pair it is tested on and
-the band it is held to (0.7 LSB for the largest INL error, 0.3 LSB for the peak error). A case that
-misses its band says why in `expect.miss` and stays in as a listed miss. Figures from `cargo test
---release --test seir -- --nocapture` (commit d83d4cb):
+the band it is held to (0.7 LSB for the largest INL error, 0.3 LSB for the peak error). Every case
+is run on five fixed noise seeds: its own (`ramp.seed`, 20261223 in every case) and seeds 1 to 4.
+Only the noise draw differs between the seeds. A case that misses its band on any seed stays in as a
+listed miss: its file says why in `expect.miss` and names the seeds on which it misses in
+`expect.miss_seeds`, and the test does not fail on it. A miss on a seed that is not listed fails the
+test. A listed seed on which the case now meets its band is a stale miss, and it also fails the test
+with a `stale miss:` line, because the output of a passing test is not shown and a stale listing
+would otherwise go unseen.
 
-| case | bits | INL (LSB) | max abs(INL_est - INL_true) | peak error | state |
-|---|---|---|---|---|---|
-| bow_8bit_1lsb | 8 | 1 | 0.381 | 0.008 | meets |
-| random_dnl_8bit_0p4lsb | 8 | 0.4 | 0.345 | 0.070 | meets |
-| steps_8bit_2lsb | 8 | 2 | 0.366 | 0.097 | meets |
-| few_basis_8bit_1lsb | 8 | 1 | 0.818 | 0.094 | listed miss: two basis functions against a 5 % exponential ramp |
-| random_dnl_12bit_1lsb | 12 | 1 | 0.380 | 0.249 | meets |
-| s_curve_12bit_4lsb | 12 | 4 | 0.354 | 0.265 | meets |
-| steps_12bit_10lsb | 12 | 10 | 0.390 | 0.045 | meets |
-| random_dnl_16bit_10lsb | 16 | 10 | 0.539 | 0.065 | meets |
-| bow_16bit_0p4lsb | 16 | 0.4 | 0.687 | 0.672 | listed miss: 16 samples a code, noise lifts the estimated peak |
-| s_curve_16bit_2lsb | 16 | 2 | 0.670 | 0.626 | listed miss: 16 samples a code, noise lifts the estimated peak |
+Median and worst of each figure over the five seeds, from `cargo test --release --locked --test
+seir every_case -- --nocapture` at commit 7ff4a27 (each figure of one seed is printed by `azuslope
+seir CASE --seed N`):
 
-`azuslope seir CASE` runs one case file and prints its figures as `name = value`.
+| case | bits | INL (LSB) | max abs(INL_est - INL_true), median | worst | peak error, median | worst | state |
+|---|---|---|---|---|---|---|---|
+| bow_8bit_1lsb | 8 | 1 | 0.487 | 0.626 | 0.112 | 0.423 | listed miss on seed 2 |
+| random_dnl_8bit_0p4lsb | 8 | 0.4 | 0.540 | 0.649 | 0.093 | 0.586 | listed miss on seed 2 |
+| steps_8bit_2lsb | 8 | 2 | 0.442 | 0.522 | 0.136 | 0.442 | listed miss on seeds 3 and 4 |
+| few_basis_8bit_1lsb | 8 | 1 | 0.754 | 0.925 | 0.194 | 0.752 | listed miss on every seed |
+| random_dnl_12bit_1lsb | 12 | 1 | 0.421 | 0.489 | 0.239 | 0.347 | listed miss on seed 1 |
+| s_curve_12bit_4lsb | 12 | 4 | 0.444 | 0.460 | 0.265 | 0.353 | listed miss on seed 2 |
+| steps_12bit_10lsb | 12 | 10 | 0.390 | 0.550 | 0.086 | 0.215 | meets on every seed |
+| random_dnl_16bit_10lsb | 16 | 10 | 0.539 | 0.698 | 0.100 | 0.130 | meets on every seed |
+| bow_16bit_0p4lsb | 16 | 0.4 | 0.649 | 0.687 | 0.607 | 0.672 | listed miss on every seed |
+| s_curve_16bit_2lsb | 16 | 2 | 0.789 | 0.876 | 0.656 | 0.846 | listed miss on every seed |
+
+The listed misses, with the figures of each seed on which they miss (largest error / peak error, in
+LSB):
+
+- bow_8bit_1lsb: seed 2, 0.427 / 0.423.
+- random_dnl_8bit_0p4lsb: seed 2, 0.649 / 0.586.
+- steps_8bit_2lsb: seed 3, 0.450 / 0.376, and seed 4, 0.442 / 0.442.
+- random_dnl_12bit_1lsb: seed 1, 0.372 / 0.347.
+- s_curve_12bit_4lsb: seed 2, 0.444 / 0.353.
+- few_basis_8bit_1lsb, two basis functions against a 5 % exponential ramp: 0.818 / 0.094 on its
+  own seed, 0.549 / 0.465, 0.754 / 0.752, 0.734 / 0.155 and 0.925 / 0.194 on seeds 1 to 4.
+- bow_16bit_0p4lsb, 16 samples a code, where noise lifts the estimated peak: 0.687 / 0.672 on its
+  own seed, 0.670 / 0.587, 0.640 / 0.623, 0.649 / 0.509 and 0.640 / 0.607 on seeds 1 to 4.
+- s_curve_16bit_2lsb, 16 samples a code, where noise lifts the estimated peak: 0.670 / 0.626 on
+  its own seed, 0.825 / 0.656, 0.876 / 0.846, 0.725 / 0.464 and 0.789 / 0.693 on seeds 1 to 4.
+
+Seven cases met their band on their own seed. On the four further seeds, five of them miss at least
+once, all on the peak error. steps_12bit_10lsb and random_dnl_16bit_10lsb meet on every seed, the
+latter with 0.698 LSB against the 0.7 LSB band at seed 1. The case file of random_dnl_16bit_10lsb
+is also the one that the seir bench runs on the block's ramps.
+
+`azuslope seir CASE` runs one case file on its own seed and prints its figures as `name = value`;
+`--seed N` runs it on noise seed N instead. A case file is refused, with its file, key and value,
+when its offset is below one LSB of the converter or above 50 % of its full scale, and a line that
+is not TOML names the key whose value it holds.
 
 ## Comparison with the paper
 
@@ -94,9 +126,14 @@ The stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed
 to 16. The estimator is not the cause: on synthetic ramps with a constant offset it meets the
 paper's figure (above). SEIR reads the ramp's bend through the offset, so the offset must stay
 constant over the window to about Delta x 8 x 0.7 / span, some 0.03 LSB (0.7 uV). On the schematic
-at tt, ramps of successive periods with SEL low agree within 0.03 LSB once the block has settled,
-but the offset between a SEL-low and a SEL-high ramp changes by 0.36 LSB along the window and by
-2.2 LSB in its first microsecond:
+at tt, the offset between a SEL-low and a SEL-high ramp changes by 0.36 LSB along the window and by
+2.2 LSB in its first microsecond. The bench itself has not settled by ramp 1. Finding K3 of the
+design review (Design review of the ramp generator plan, section "Review of the extracted block's
+offset constancy and of the next release's plan") found the SEL-low ramps of periods 11 and 12 of
+the seir bench differing by a trend of 0.19 LSB on the schematic at tt, and settled ramps (periods
+36 and 37) giving 5.6 LSB there, so the bench's present figure is a partial cancellation. The
+settled seir bench, a later change, takes settled ramps and measures that trend. What is known of
+the offset's change:
 
 - The tap node settles for about a microsecond after the reset, through the string's 200 kOhm,
   and the window opens 0.5 us after the reset ends. T0 and T1 settle differently. With Is five
@@ -120,8 +157,16 @@ The trim (docs/chargepump.md, Trim) put three switches and their junction capaci
 and its tap, and the tap's settling after the reset then reached further into the window: SEIR's
 error on the extracted ramps rose to 10 to 28 LSB. SEIR now takes both ramps from 15 % to 95 % of
 each edge, after the tap has settled (the column converter's range is set in that part of the
-ramp). `signoff run signoff/rampgen.toml` on the trimmed block, extracted netlists, the ten corners
-of the configuration:
+ramp).
+
+The history does not name the run that first gave the table below. Commit c3b5528 added it without
+naming a run. Commit 963a563, 18 s later, generated docs/rampgen.md with the same seir rows from "the
+signoff run of the trimmed block" (signoff 1.6c, verdict PASS, on cells/ota.spice sha256
+66ac65bf91f25211dbff4c6587706f132716413e5b2f79b593f9b41eea0a76ec and cells/rampgen.spice sha256
+32bf37b5d0650242e1c4ffe662a0386830d00406f52becd704ba04f5f663d512), and names no commit for it.
+docs/rampgen.md as generated at commit 046755a from `signoff run signoff/rampgen.toml` at commit
+3ed5886 (signoff 1.6c, verdict PASS, the same netlists) gives the same seir rows at every corner.
+The figures are those of the extracted netlists at the ten corners of the configuration:
 
 | corner | inl_err_lsb | second estimate gap | levels against the test |
 |---|---|---|---|
@@ -137,4 +182,6 @@ of the configuration:
 | fs_bcs_lo_rwcs | 2.02 | 0.46 | 2.36 |
 
 The stretch row is still missed, by a factor of 3 to 8 against the paper's 0.65 LSB. On the
-schematic at tt the same window gives 2.4 LSB, against 8.5 LSB from 5 % of the edge.
+schematic at tt the same window gives 2.40 LSB (`cargo test --release --locked --test seir_ramps
+-- --nocapture` at commit 7ff4a27), against 8.5 LSB from 5 % of the edge (given in the message of
+commit 5dd2d73, which names no run).
