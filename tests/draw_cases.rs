@@ -1,30 +1,76 @@
-//! The two faults of the random draw (seed 20261223) that no row caught on the schematic of 6eb083d,
-//! each written as a case and run through the ramp bench at tt ("Design review of the ramp generator
-//! plan", second review, C3).
-//!
-//! - A short across one lower segment of the offset string lowers the tap, and with it VRAMP and
-//!   the OTA's inputs, by one coarse segment (Is R_u); the offset T0 - T1 is unchanged, so every
-//!   row keeps its margin. It stays listed (azuslope:draw:string_segment_short).
-//! - The PMOS half of VOM's reset gate left open: the NMOS half alone set VOM to VL. Each reset is
-//!   now one device (PMOS to VH, NMOS to VL); the case shows that the transmission gate it replaced
-//!   gives the same figures.
-
 use azuslope::blocks::{ota, rampgen};
-use azuslope::measure::ramp::{measure, RampFigures};
+use azuslope::measure::ramp::{RampFigures, measure};
+use azuslope::sizing::rampgen::RampgenDesign;
 use azuslope::sizing::{ota as ota_sizing, rampgen as sizing};
 use azuslope::spec::Spec;
 use azuslope::{bench, ngspice};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Mutex, OnceLock};
 
-fn run(spec: &Spec, cells: &str, name: &str) -> RampFigures {
-    let corner = &spec.corners[0];
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("draw_cases").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    let _ = std::fs::remove_file(folder.join(bench::ramp::WAVEFORMS));
-    let deck = ngspice::after_title(&bench::ramp::deck(spec, &probe(spec)), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
-    ngspice::run_log(&folder, &deck).unwrap_or_else(|e| panic!("{name}: {e}"));
-    measure(&folder, corner.vdd_v).unwrap_or_else(|e| panic!("{name}: {e}"))
+/// Most ngspice runs at once, since the machine's cores are shared.
+const PARALLEL_RUNS: usize = 3;
+
+/// Nodes read from the final transient beside the ramp bench's own figures. They are test probes,
+/// not rows, and the block is not changed by them.
+const PROBES: &str = "\
+let probe_from = 2.05*tedge_s
+let probe_to = 2.95*tedge_s
+meas tran vh_v avg v(xdut.vh) from=$&probe_from to=$&probe_to
+meas tran vl_v avg v(xdut.vl) from=$&probe_from to=$&probe_to
+meas tran vcp_v avg v(xdut.vcp) from=$&probe_from to=$&probe_to
+meas tran otab_v avg v(xdut.otab) from=$&probe_from to=$&probe_to
+meas tran t0_v avg v(xdut.t0) from=$&probe_from to=$&probe_to
+let probe_reset = 2*tedge_s + trst_s
+meas tran vop_reset_v find v(vop) at=$&probe_reset
+meas tran vom_reset_v find v(vom) at=$&probe_reset
+";
+/// SEL's switching threshold from a DC sweep after the transient, since the transient's steps do
+/// not resolve the inverter's delay.
+const SWEEP: &str = "\
+dc vsel 0 $&vdd_full 0.005
+meas dc sel_trip_v when v(xdut.selb)=$&vdd_half
+";
+const PROBE_NAMES: [&str; 10] = ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "sel_trip_v"];
+
+struct Run {
+    figures: RampFigures,
+    probes: ngspice::Figures,
 }
+
+impl Run {
+    fn probe(&self, name: &str) -> f64 {
+        self.probes.get(name).unwrap_or_else(|e| panic!("{e}"))
+    }
+}
+
+/// IBIAS in percent of its nominal value: the nominal run, which trims, and the ends of its
+/// tolerance at the predicted code, as signoff runs the rows that have an `at`.
+const NOMINAL: u32 = 100;
+const ENDS: [u32; 2] = [90, 110];
+
+struct Draws {
+    design: RampgenDesign,
+    names: Vec<&'static str>,
+    runs: BTreeMap<(String, u32), Result<Run, String>>,
+}
+
+impl Draws {
+    fn run(&self, name: &str) -> &Run {
+        self.run_at(name, NOMINAL)
+    }
+
+    fn run_at(&self, name: &str, percent: u32) -> &Run {
+        match self.runs.get(&(name.to_string(), percent)) {
+            Some(Ok(run)) => run,
+            Some(Err(e)) => panic!("{name} at {percent} % IBIAS: {e}"),
+            None => panic!("{name} was not run at {percent} % IBIAS"),
+        }
+    }
+}
+
+// CASES
 
 /// The netlist with exactly one line replaced.
 fn with_line(netlist: &str, starts: &str, replacement: &str) -> String {
@@ -32,60 +78,411 @@ fn with_line(netlist: &str, starts: &str, replacement: &str) -> String {
     netlist.lines().map(|l| if l.starts_with(starts) { replacement.to_string() } else { l.to_string() }).collect::<Vec<_>>().join("\n") + "\n"
 }
 
-#[test]
-fn draw_cases_at_tt() {
-    let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
-    let tables = ota_sizing::tables_for(&spec).unwrap();
-    let design = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
-    let ota_cell = ota::circuit(&ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}")).params).spice();
-    let netlist = rampgen::circuit(&design.params).spice();
-    assert!(design.params.string.coarse > 8);
-    let shorted = with_line(&netlist, "XR20 ", "RSHORT S19 S20 1m");
-    let gates = with_line(&netlist, "XMR2 ", "XMR2N VOM RST VL VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR2P VOM RSTB VL VDD sg13_hv_pmos w=2u l=0.5u ng=1");
-    let gates = with_line(&gates, "XMR1 ", "XMR1N VOP RST VH VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR1P VOP RSTB VH VDD sg13_hv_pmos w=2u l=0.5u ng=1");
-    let figures: Vec<RampFigures> = std::thread::scope(|scope| {
-        let handles: Vec<_> = [("design", &netlist), ("segment_short", &shorted), ("reset_gates", &gates)]
-            .into_iter()
-            .map(|(name, cell)| {
-                let (spec, cells) = (&spec, format!("{ota_cell}{cell}"));
-                scope.spawn(move || run(spec, &cells, name))
-            })
-            .collect();
-        handles.into_iter().map(|h| h.join().unwrap()).collect()
-    });
-    let (design_run, short_run, gates_run) = (&figures[0], &figures[1], &figures[2]);
-    for (name, f) in [("design", design_run), ("segment_short", short_run), ("reset_gates", gates_run)] {
-        println!(
-            "{name:<14} offset_pct {:.4}  swing_v {:.4}  vramp_min_v {:.4}  vramp_max_v {:.4}  ota_cm_v {:.4} to {:.4}",
-            f.offset_pct, f.swing_v, f.vramp_min_v, f.vramp_max_v, f.ota_cm_min_v, f.ota_cm_max_v
-        );
-    }
-
-    // the short: VRAMP and the OTA's inputs one segment lower, within a third of a segment
-    let segment_v = 2e-6 * design.segment_ohm;
-    for (figure, drop) in [
-        ("vramp_min_v", design_run.vramp_min_v - short_run.vramp_min_v),
-        ("vramp_max_v", design_run.vramp_max_v - short_run.vramp_max_v),
-        ("ota_cm_v least", design_run.ota_cm_min_v - short_run.ota_cm_min_v),
-    ] {
-        assert!((drop / segment_v - 1.0).abs() < 1.0 / 3.0, "{figure}: drop {drop:.4} V against one segment {segment_v:.4} V");
-    }
-    assert!((short_run.offset_pct - design_run.offset_pct).abs() < 0.005, "offset moved: {} {}", design_run.offset_pct, short_run.offset_pct);
-
-    // the transmission gates: the same figures as the single-device resets
-    for (figure, a, b) in [
-        ("swing_v", design_run.swing_v, gates_run.swing_v),
-        ("vramp_min_v", design_run.vramp_min_v, gates_run.vramp_min_v),
-        ("vramp_max_v", design_run.vramp_max_v, gates_run.vramp_max_v),
-        ("ota_cm_v greatest", design_run.ota_cm_max_v, gates_run.ota_cm_max_v),
-    ] {
-        assert!((a - b).abs() < 2e-3, "{figure}: single devices {a:.4} V, transmission gates {b:.4} V");
-    }
-    assert!((design_run.offset_pct - gates_run.offset_pct).abs() < 0.005);
+/// The one line that starts with `starts`.
+fn line_of<'a>(netlist: &'a str, starts: &str) -> &'a str {
+    let lines: Vec<&str> = netlist.lines().filter(|l| l.starts_with(starts)).collect();
+    assert_eq!(lines.len(), 1, "{starts}");
+    lines[0]
 }
 
-/// The trim probes of the design that `azuslope build` sizes.
-fn probe(spec: &Spec) -> bench::ramp::TrimProbe {
-    let tables = azuslope::sizing::ota::tables_for(spec).unwrap();
-    azuslope::sizing::rampgen::size(spec, &tables).unwrap_or_else(|e| panic!("{e}")).trim_probe(spec)
+/// A device line with its node `index` (1 = first node) renamed.
+fn with_node(line: &str, index: usize, node: &str) -> String {
+    let mut words: Vec<&str> = line.split_whitespace().collect();
+    words[index] = node;
+    words.join(" ")
+}
+
+/// A MOS line with its length doubled.
+fn with_double_length(line: &str) -> String {
+    let words: Vec<String> = line
+        .split_whitespace()
+        .map(|word| match word.strip_prefix("l=").and_then(|l| l.strip_suffix('u')) {
+            Some(l) => format!("l={}u", 2.0 * l.parse::<f64>().unwrap_or_else(|e| panic!("{line}: {e}"))),
+            None => word.to_string(),
+        })
+        .collect();
+    assert_ne!(words.join(" "), line, "no length in {line}");
+    words.join(" ")
+}
+
+/// Each case of both draws: its name, its netlist and whether it also runs at the ends of IBIAS.
+fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
+    let edit = |starts: &str, replacement: String| with_line(netlist, starts, &replacement);
+    let reset_gates = with_line(netlist, "XMR2 ", "XMR2N VOM RST VL VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR2P VOM RSTB VL VDD sg13_hv_pmos w=2u l=0.5u ng=1");
+    vec![
+        ("design", netlist.to_string(), true),
+        // seed 20261223
+        ("segment_short", edit("XR20 ", "RSHORT S19 S20 1m".into()), false),
+        (
+            "reset_gates",
+            with_line(&reset_gates, "XMR1 ", "XMR1N VOP RST VH VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR1P VOP RSTB VH VDD sg13_hv_pmos w=2u l=0.5u ng=1"),
+            false,
+        ),
+        // seed 20261224; an open drain goes to a node of its own, an open gate is tied to VSS
+        ("seln_long", edit("XMISELN ", with_double_length(line_of(netlist, "XMISELN "))), true),
+        ("xr67_short", edit("XR67 ", "RSHORT S66 S67 1m".into()), true),
+        ("vcp_diode_open", edit("XMPV ", with_node(line_of(netlist, "XMPV "), 1, "VCP_OPEN")), true),
+        ("string_cascode_gate", edit("XMPCS ", with_node(line_of(netlist, "XMPCS "), 2, "VSS")), true),
+        ("s1p_long", edit("XMS1P ", with_double_length(line_of(netlist, "XMS1P "))), true),
+        ("otab_vh_short", edit("XMNO ", format!("{}\nRSHORT OTAB VH 1k", line_of(netlist, "XMNO "))), true),
+    ]
+}
+
+// RUNS
+
+/// One run of the ramp bench at tt with the probes; away from the nominal IBIAS the deck keeps its
+/// predicted code (search = 0), as signoff's `at` does.
+fn run(spec: &Spec, design: &RampgenDesign, cells: &str, folder_name: &str, percent: u32) -> Result<Run, String> {
+    let corner = &spec.corners[0];
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("draw_cases").join(folder_name);
+    std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
+    match std::fs::remove_file(folder.join(bench::ramp::WAVEFORMS)) {
+        Err(e) if e.kind() != std::io::ErrorKind::NotFound => return Err(format!("{}: {e}", folder.display())),
+        _ => {}
+    }
+    let header = ngspice::header(corner, spec).map_err(|e| e.to_string())?;
+    let mut deck = bench::ramp::deck(spec, &design.trim_probe(spec));
+    let mut edits = vec![("set wr_singlescale\n".to_string(), format!("{PROBES}set wr_singlescale\n")), (".endc\n".into(), format!("{SWEEP}.endc\n"))];
+    if percent != NOMINAL {
+        edits.push((" ibias_scale=1 ".into(), format!(" ibias_scale={} ", percent as f64 / 100.0)));
+        edits.push((".param search=1\n".into(), ".param search=0\n".into()));
+    }
+    for (from, to) in edits {
+        assert_eq!(deck.matches(&from).count(), 1, "{from}");
+        deck = deck.replace(&from, &to);
+    }
+    let deck = ngspice::after_title(&deck, &format!("{header}.csparam vdd_full={{vdd}}\n.csparam vdd_half={{vdd/2}}\n.csparam trst_s={{trst}}\n{cells}"));
+    let log = ngspice::run_log(&folder, &deck).map_err(|e| e.to_string())?;
+    let probes = ngspice::parse(&folder, &log).map_err(|e| e.to_string())?;
+    let figures = measure(&folder, corner.vdd_v).map_err(|e| e.to_string())?;
+    Ok(Run { figures, probes })
+}
+
+/// Every case through the ramp bench at tt, PARALLEL_RUNS at a time; the tests share the runs.
+fn draws() -> &'static Draws {
+    static DRAWS: OnceLock<Draws> = OnceLock::new();
+    DRAWS.get_or_init(|| {
+        let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+        assert_eq!(spec.corners[0].name, "tt");
+        let tables = ota_sizing::tables_for(&spec).unwrap();
+        let design = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
+        let ota_cell = ota::circuit(&ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}")).params).spice();
+        let cases = cases(&rampgen::circuit(&design.params).spice());
+        let jobs: Vec<(&'static str, u32, &String)> = cases
+            .iter()
+            .flat_map(|(name, cell, ends)| {
+                let percents = if *ends { vec![NOMINAL, ENDS[0], ENDS[1]] } else { vec![NOMINAL] };
+                percents.into_iter().map(move |percent| (*name, percent, cell))
+            })
+            .collect();
+        let next = AtomicUsize::new(0);
+        let done = Mutex::new(BTreeMap::new());
+        std::thread::scope(|scope| {
+            for _ in 0..PARALLEL_RUNS {
+                scope.spawn(|| {
+                    while let Some(&(name, percent, cell)) = jobs.get(next.fetch_add(1, Ordering::SeqCst)) {
+                        let result = run(&spec, &design, &format!("{ota_cell}{cell}"), &format!("{name}_ibias{percent}"), percent);
+                        done.lock().unwrap().insert((name.to_string(), percent), result);
+                    }
+                });
+            }
+        });
+        let draws = Draws { design, names: cases.iter().map(|(name, _, _)| *name).collect(), runs: done.into_inner().unwrap() };
+        print_tables(&draws);
+        draws
+    })
+}
+
+// ROWS
+
+/// A row of the sign-off configuration on a figure of the ramp bench, with the IBIAS of its runs.
+struct Row {
+    name: String,
+    figure: String,
+    min: Option<f64>,
+    max: Option<f64>,
+    samples: bool,
+    percents: Vec<u32>,
+}
+
+/// The ramp rows of signoff/rampgen.toml and of the locked limits that it includes.
+fn ramp_rows() -> Vec<Row> {
+    let read = |path: &str| -> toml::Table {
+        std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{path}: {e}")).parse().unwrap_or_else(|e| panic!("{path}: {e}"))
+    };
+    let own = read("signoff/rampgen.toml");
+    let include = own["include"].as_str().expect("signoff/rampgen.toml: include");
+    let mut rows = Vec::new();
+    for (path, table) in [(include, &read(include)), ("signoff/rampgen.toml", &own)] {
+        for entry in table["spec"].as_array().unwrap_or_else(|| panic!("{path}: spec")) {
+            let text = |key: &str| entry.get(key).and_then(|v| v.as_str()).unwrap_or_else(|| panic!("{path}: a spec without {key}")).to_string();
+            let number = |v: &toml::Value| v.as_float().or(v.as_integer().map(|i| i as f64)).unwrap_or_else(|| panic!("{path}: {v} is not a number"));
+            let (name, figure) = (text("name"), text("figure"));
+            let percents = match entry.get("at").and_then(|at| at.as_table()) {
+                None => vec![NOMINAL],
+                Some(at) => {
+                    assert!(at.keys().all(|key| key == "ibias_scale" || key == "search"), "{path}: {name}: at = {at}");
+                    let scales = at.get("ibias_scale").and_then(|v| v.as_array()).unwrap_or_else(|| panic!("{path}: {name}: at without ibias_scale"));
+                    scales.iter().map(|scale| (number(scale) * 100.0).round() as u32).collect()
+                }
+            };
+            let row =
+                Row { name, figure, min: entry.get("min").map(number), max: entry.get("max").map(number), samples: entry.get("samples").is_some(), percents };
+            if row.figure.starts_with("ramp.") {
+                rows.push(row);
+            }
+        }
+    }
+    assert!(rows.len() >= 10, "{} ramp rows", rows.len());
+    rows
+}
+
+fn values(figures: &RampFigures, figure: &str) -> Vec<f64> {
+    match figure {
+        "ramp.slope_mismatch_pct" => vec![figures.slope_mismatch_pct],
+        "ramp.deviation_pct" => vec![figures.deviation_pct],
+        "ramp.offset_pct" => vec![figures.offset_pct],
+        "ramp.swing_v" => vec![figures.swing_v],
+        "ramp.idd_ua" => vec![figures.idd_ua],
+        "ramp.vramp_headroom_v" => vec![figures.vramp_headroom_v],
+        "ramp.vramp_min_v" => vec![figures.vramp_min_v],
+        "ramp.ota_cm_v" => vec![figures.ota_cm_min_v, figures.ota_cm_max_v],
+        other => panic!("{other}: not a figure of the ramp bench"),
+    }
+}
+
+/// Whether one run keeps a row; NaN keeps none.
+fn holds(row: &Row, figures: &RampFigures) -> bool {
+    values(figures, &row.figure).iter().all(|&v| row.min.is_none_or(|min| v >= min) && row.max.is_none_or(|max| v <= max))
+}
+
+/// The rows that a case breaks at tt, and the rows not judged because their IBIAS was not run.
+/// offset_mc is judged on the nominal sample alone.
+fn broken(rows: &[Row], draws: &Draws, name: &str) -> (Vec<String>, Vec<String>) {
+    let (mut broken, mut not_run) = (Vec::new(), Vec::new());
+    for row in rows {
+        let runs: Vec<Option<&RampFigures>> =
+            row.percents.iter().map(|percent| draws.runs.get(&(name.to_string(), *percent)).map(|_| &draws.run_at(name, *percent).figures)).collect();
+        if runs.iter().any(|run| run.is_none()) {
+            not_run.push(row.name.clone());
+        } else if runs.iter().any(|run| !holds(row, run.unwrap())) {
+            broken.push(row.name.clone());
+        }
+    }
+    (broken, not_run)
+}
+
+fn print_tables(draws: &Draws) {
+    let figure_lines: [(&str, fn(&RampFigures) -> f64); 11] = [
+        ("offset_pct", |f| f.offset_pct),
+        ("slope_mismatch_pct", |f| f.slope_mismatch_pct),
+        ("deviation_pct", |f| f.deviation_pct),
+        ("swing_v", |f| f.swing_v),
+        ("idd_ua", |f| f.idd_ua),
+        ("cm_drift_v", |f| f.cm_drift_v),
+        ("vramp_min_v", |f| f.vramp_min_v),
+        ("vramp_max_v", |f| f.vramp_max_v),
+        ("vramp_headroom_v", |f| f.vramp_headroom_v),
+        ("ota_cm_v least", |f| f.ota_cm_min_v),
+        ("ota_cm_v greatest", |f| f.ota_cm_max_v),
+    ];
+    for percent in [NOMINAL, ENDS[0], ENDS[1]] {
+        let names: Vec<&str> = draws.names.iter().copied().filter(|name| draws.runs.contains_key(&(name.to_string(), percent))).collect();
+        println!("\nramp bench at tt on the schematic, IBIAS {percent} %{}", if percent == NOMINAL { ", trimmed" } else { ", predicted code" });
+        print!("{:<20}", "figure");
+        for name in &names {
+            print!(" {name:>19}");
+        }
+        println!();
+        let cell = |name: &str| draws.runs[&(name.to_string(), percent)].as_ref();
+        for (label, value) in figure_lines {
+            print!("{label:<20}");
+            for name in &names {
+                match cell(name) {
+                    Ok(run) => print!(" {:>19.5}", value(&run.figures)),
+                    Err(_) => print!(" {:>19}", "failed"),
+                }
+            }
+            println!();
+        }
+        for probe in PROBE_NAMES {
+            print!("{:<20}", format!("({probe})"));
+            for name in &names {
+                match cell(name).map(|run| run.probes.get(probe)) {
+                    Ok(Ok(value)) => print!(" {value:>19.5}"),
+                    Ok(Err(_)) => print!(" {:>19}", "-"),
+                    Err(_) => print!(" {:>19}", "failed"),
+                }
+            }
+            println!();
+        }
+    }
+    let rows = ramp_rows();
+    let sampled: Vec<&str> = rows.iter().filter(|row| row.samples).map(|row| row.name.as_str()).collect();
+    println!("\nrows over mismatch samples ({}) are judged on the nominal run alone", sampled.join(", "));
+    for name in &draws.names {
+        let failed: Vec<String> = draws
+            .runs
+            .iter()
+            .filter(|((case, _), run)| case == name && run.is_err())
+            .map(|((_, percent), run)| format!("{percent} %: {}", run.as_ref().err().unwrap()))
+            .collect();
+        if !failed.is_empty() {
+            println!("{name}: runs failed: {}", failed.join("; "));
+            continue;
+        }
+        let (broken, not_run) = broken(&rows, draws, name);
+        let not_run = if not_run.is_empty() { String::new() } else { format!(" (not run at their IBIAS: {})", not_run.join(", ")) };
+        println!("{name}: rows broken at tt: {}{not_run}", if broken.is_empty() { "none".into() } else { broken.join(", ") });
+    }
+}
+
+// TESTS
+
+/// The change of `figure` from the design to `case`.
+fn change(case: &Run, design: &Run, value: fn(&RampFigures) -> f64) -> f64 {
+    value(&case.figures) - value(&design.figures)
+}
+
+#[test]
+fn design_breaks_no_ramp_row() {
+    assert_eq!(broken(&ramp_rows(), draws(), "design"), (vec![], vec![]));
+}
+
+#[test]
+fn rows_check_their_limits() {
+    let rows = ramp_rows();
+    let figures = &draws().run("design").figures;
+    let row = |name: &str| rows.iter().find(|row| row.name == name).unwrap_or_else(|| panic!("no row {name}"));
+    for (offset, kept) in [(0.399, false), (0.401, true), (0.599, true), (0.601, false), (f64::NAN, false)] {
+        let moved = RampFigures { offset_pct: offset, ..figures.clone() };
+        assert_eq!(holds(row("offset"), &moved), kept, "offset {offset}");
+    }
+    for (least, greatest, kept) in [(0.249, 1.0, false), (0.251, 1.0, true), (0.3, 1.549, true), (0.3, 1.551, false), (1.551, 0.249, false)] {
+        let moved = RampFigures { ota_cm_min_v: least, ota_cm_max_v: greatest, ..figures.clone() };
+        assert_eq!(holds(row("ota_input_cm"), &moved), kept, "ota_cm_v {least} {greatest}");
+    }
+    assert_eq!(row("vramp_floor").percents, ENDS);
+}
+
+/// A short across one lower segment of the offset string lowers the tap, and with it VRAMP and the
+/// OTA's inputs, by one coarse segment (Is R_u), and leaves the offset T0 - T1 as it was.
+fn assert_segment_short(name: &str) {
+    let draws = draws();
+    let (design, short) = (draws.run("design"), draws.run(name));
+    let segment_v = 2e-6 * draws.design.segment_ohm;
+    for (figure, drop) in [
+        ("vramp_min_v", -change(short, design, |f| f.vramp_min_v)),
+        ("vramp_max_v", -change(short, design, |f| f.vramp_max_v)),
+        ("ota_cm_v least", -change(short, design, |f| f.ota_cm_min_v)),
+        ("t0_v", design.probe("t0_v") - short.probe("t0_v")),
+    ] {
+        assert!((drop / segment_v - 1.0).abs() < 1.0 / 3.0, "{name} {figure}: drop {drop:.4} V against one segment {segment_v:.4} V");
+    }
+    assert!(change(short, design, |f| f.offset_pct).abs() < 0.005, "{name}: offset moved");
+    assert_eq!(broken(&ramp_rows(), draws, name).0, Vec::<String>::new());
+}
+
+#[test]
+fn seed_20261223_segment_short() {
+    assert_segment_short("segment_short");
+}
+
+/// Each reset is one device (PMOS to VH, NMOS to VL); the transmission gates that they replaced
+/// give the same figures.
+#[test]
+fn seed_20261223_reset_gates() {
+    let draws = draws();
+    let (design, gates) = (draws.run("design"), draws.run("reset_gates"));
+    for (figure, value) in [
+        ("swing_v", change(gates, design, |f| f.swing_v)),
+        ("vramp_min_v", change(gates, design, |f| f.vramp_min_v)),
+        ("vramp_max_v", change(gates, design, |f| f.vramp_max_v)),
+        ("ota_cm_v greatest", change(gates, design, |f| f.ota_cm_max_v)),
+    ] {
+        assert!(value.abs() < 2e-3, "{figure}: transmission gates move it by {value:.4} V");
+    }
+    assert!(change(gates, design, |f| f.offset_pct).abs() < 0.005);
+}
+
+/// Asserts that `change` lies in [low, high]. A fault's band excludes half and twice the change
+/// found and the opposite sign.
+fn within(case: &str, figure: &str, change: f64, low: f64, high: f64) {
+    assert!(change >= low && change <= high, "{case}: {figure} moves by {change:.5}, outside [{low}, {high}]");
+}
+
+/// The SEL inverter's NMOS at twice its length raises SEL's switching threshold; SEL is driven rail
+/// to rail, so the ramps do not move.
+#[test]
+fn seed_20261224_seln_long() {
+    let draws = draws();
+    let (design, long) = (draws.run("design"), draws.run("seln_long"));
+    within("seln_long", "sel_trip_v", long.probe("sel_trip_v") - design.probe("sel_trip_v"), 0.13, 0.30);
+    for (figure, value, tolerance) in [
+        ("offset_pct", change(long, design, |f| f.offset_pct), 0.002),
+        ("slope_mismatch_pct", change(long, design, |f| f.slope_mismatch_pct), 0.002),
+        ("swing_v", change(long, design, |f| f.swing_v), 1e-3),
+        ("idd_ua", change(long, design, |f| f.idd_ua), 0.05),
+        ("vramp_min_v", change(long, design, |f| f.vramp_min_v), 1e-3),
+        ("vramp_max_v", change(long, design, |f| f.vramp_max_v), 1e-3),
+    ] {
+        within("seln_long", figure, value, -tolerance, tolerance);
+    }
+    assert_eq!(broken(&ramp_rows(), draws, "seln_long"), (vec![], vec![]));
+}
+
+#[test]
+fn seed_20261224_xr67_short() {
+    assert_segment_short("xr67_short");
+}
+
+/// With the VCP diode's drain open nothing holds VCP up, so XMNQ pulls it to VSS and every PMOS
+/// cascode goes into triode: the charge pump's currents lose their output resistance and the
+/// rising and falling slopes part; the diode's own branch no longer draws current.
+#[test]
+fn seed_20261224_vcp_diode_open() {
+    let draws = draws();
+    let (design, open) = (draws.run("design"), draws.run("vcp_diode_open"));
+    assert!(design.probe("vcp_v") > 1.5 && open.probe("vcp_v") < 0.05, "VCP {} V, open {} V", design.probe("vcp_v"), open.probe("vcp_v"));
+    within("vcp_diode_open", "slope_mismatch_pct", change(open, design, |f| f.slope_mismatch_pct), 0.04, 0.085);
+    within("vcp_diode_open", "deviation_pct", change(open, design, |f| f.deviation_pct), 0.02, 0.045);
+    within("vcp_diode_open", "idd_ua", change(open, design, |f| f.idd_ua), -1.6, -0.7);
+    assert_eq!(broken(&ramp_rows(), draws, "vcp_diode_open"), (vec![], vec![]));
+}
+
+/// The string cascode's gate held at VSS: XMPCS is a closed switch and XMPS alone sets the string
+/// current, which rises a little with XMPS's larger source-drain voltage; the tap and VRAMP rise
+/// with it.
+#[test]
+fn seed_20261224_string_cascode_gate() {
+    let draws = draws();
+    let (design, low) = (draws.run("design"), draws.run("string_cascode_gate"));
+    within("string_cascode_gate", "t0_v, %", 100.0 * (low.probe("t0_v") / design.probe("t0_v") - 1.0), 0.4, 0.95);
+    within("string_cascode_gate", "vramp_min_v", change(low, design, |f| f.vramp_min_v), 1.9e-3, 4.3e-3);
+    assert_eq!(broken(&ramp_rows(), draws, "string_cascode_gate"), (vec![], vec![]));
+}
+
+/// The PMOS half of VOP's PS switch at twice its length: the slopes part at every IBIAS.
+#[test]
+fn seed_20261224_s1p_long() {
+    let draws = draws();
+    for percent in [NOMINAL, ENDS[0], ENDS[1]] {
+        let (design, long) = (draws.run_at("design", percent), draws.run_at("s1p_long", percent));
+        within(&format!("s1p_long at {percent} %"), "slope_mismatch_pct", change(long, design, |f| f.slope_mismatch_pct), 0.03, 0.068);
+    }
+    assert_eq!(broken(&ramp_rows(), draws, "s1p_long"), (vec![], vec![]));
+}
+
+/// 1 kOhm from OTAB to VH: part of XMNO's current comes from VH through the short instead of the
+/// OTA's diode, so the OTA's mirrors (eight times the diode) lose about 5 uA, VH sags under the extra
+/// load, and the OTA's lower bias moves VRAMP down.
+#[test]
+fn seed_20261224_otab_vh_short() {
+    let draws = draws();
+    let (design, short) = (draws.run("design"), draws.run("otab_vh_short"));
+    within("otab_vh_short", "idd_ua", change(short, design, |f| f.idd_ua), -8.0, -3.5);
+    within("otab_vh_short", "vh_v", short.probe("vh_v") - design.probe("vh_v"), -0.064, -0.028);
+    within("otab_vh_short", "vramp_min_v", change(short, design, |f| f.vramp_min_v), -0.045, -0.020);
+    within("otab_vh_short", "cm_drift_v", change(short, design, |f| f.cm_drift_v), -0.046, -0.021);
+    assert_eq!(broken(&ramp_rows(), draws, "otab_vh_short"), (vec![], vec![]));
 }
