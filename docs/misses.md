@@ -17,3 +17,32 @@ in tests/predicted.rs); each has a line here with its figures. Figures from
 - swing_against_ngspice: the gm/ID tables now reach |Vds| = 0.1 V, so both output-range ends are
   crossings of the 46 dB threshold rather than the tables' edge; predicted and simulated ends agree
   within 10 mV at every corner (same command).
+
+## Random fault draws that no row fails
+
+Faults drawn at random on the schematic are run at tt, and a drawn fault that breaks no row stays
+in tests/draw_cases.rs as a case that asserts what the fault does move. Each case is one line edit
+of the rampgen netlist that `azuslope build` writes. An open drain is moved onto a node of its own,
+and a gate held low is tied directly to VSS. Every case runs through the ramp bench at tt beside the
+unfaulted design, at nominal IBIAS (trimmed) and at 90 % and 110 % of it (predicted code), so that
+the project's rows at the ends of IBIAS are judged as signoff judges them. No case breaks a ramp
+row. offset_mc is judged on the nominal sample alone, and the seir and ota_ac rows are not run by
+these cases. The figures below are from `cargo test --release --locked --test draw_cases --
+--nocapture` at the commit of this file, on the schematic, ngspice-45, nominal IBIAS unless a
+column says otherwise. In the design run, the offset is 0.4965 % FS, slope_mismatch 0.0704 %,
+idd 64.50 uA, VH 2.5535 V and VRAMP 0.3989 to 2.1748 V.
+
+| case | seed | fault | what it moves, design to fault | band in the test | row of the purpose that should catch it |
+|---|---|---|---|---|---|
+| segment_short, xr67_short | 20261223 (XR20), 20261224 (XR67) | one lower segment of the offset string shorted (1 mOhm) | T0 0.4673 to 0.4592 V, VRAMP top 2.1748 to 2.1667 V, one segment (2 uA R_u) lower, offset 0.4965 to 0.4966 % FS | drop within a third of one segment | VRAMP's reset level against its prediction, but only with a tolerance under one segment (8 mV), far inside its spread over corners (the offset that SEIR uses does not move) |
+| seln_long | 20261224 | SEL inverter NMOS XMISELN at twice its length | SEL's trip point 1.484 to 1.680 V (DC sweep), no ramp figure moves because SEL is driven rail to rail | trip point up 0.13 to 0.30 V, ramp figures unchanged | none of the purpose, since the trip point stays inside any logic-threshold window that a sequencer would need |
+| vcp_diode_open | 20261224 | drain of the VCP diode XMPV open | VCP 2.102 to 0.000 V, PMOS cascodes in triode, slope_mismatch 0.070 to 0.128 % (0.111 to 0.198 % at 90 % IBIAS), deviation 0.082 to 0.111 % FS, idd 64.50 to 63.45 uA | slope_mismatch up 0.04 to 0.085 %, deviation up 0.02 to 0.045 % FS, idd down 0.7 to 1.6 uA | a bias-level row on VCP |
+| string_cascode_gate | 20261224 | gate of the string cascode XMPCS held low | string current and T0 up 0.62 % (0.4673 to 0.4702 V), VRAMP floor up 2.9 mV, offset 0.4965 to 0.4997 % FS | T0 up 0.4 to 0.95 %, VRAMP floor up 1.9 to 4.3 mV | the tap's supply sensitivity, which the cascode is there for (not run) |
+| s1p_long | 20261224 | PMOS half XMS1P of VOP's PS switch at twice its length | slope_mismatch 0.070 to 0.116 % (0.111 to 0.157 % at 90 %, 0.036 to 0.080 % at 110 %) | slope_mismatch up 0.03 to 0.068 % at each IBIAS | a rise and fall symmetry row tighter than the 1 % limit (SEIR itself uses only falling-Vd edges) |
+| otab_vh_short | 20261224 | 1 kOhm from OTAB to VH | idd 64.50 to 59.17 uA, VH 2.5535 to 2.5110 V, VRAMP floor 0.3989 to 0.3686 V, cm_drift 0.051 to 0.020 V | idd down 3.5 to 8 uA, VH down 28 to 64 mV, VRAMP floor down 20 to 45 mV, cm_drift down 21 to 46 mV | the supply current at nominal IBIAS with a lower limit, or the reset level VH |
+
+Two things in these runs bear on how the figures are read. At 110 % IBIAS the offset of seln_long
+differs from the design's by 0.005 % FS (0.4911 and 0.4962 % FS) although its other figures agree,
+while at 100 % and 90 % the two offsets agree to 0.00001 % FS. We have not found the cause, so the
+cases judge offset changes at nominal IBIAS only. The reset pulse also leaves VOP 14 mV above VH at
+its end (2.5674 against 2.5535 V), so the level that VOP reaches in the reset is not VH itself.
