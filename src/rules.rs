@@ -84,10 +84,21 @@ fn figure(cell: &str, rule: &str, text: &str, what: &str) -> Result<Figure, Fail
             return Err(format!("{what}: margin {margin} does not follow from {value} against {limit}").into());
         }
     }
+
+    // a figure past its limit fails whatever the verdict line says
+    if let Some(value) = value {
+        if (max && value > limit) || (!max && value < limit) {
+            return Err(format!("{what}: {cell}.{rule} = {value} um is past its limit of {limit} um ({})", if max { "max" } else { "min" }).into());
+        }
+    }
+    if let Some(margin) = margin.filter(|margin| *margin < 0.0) {
+        return Err(format!("{what}: {cell}.{rule} has a negative margin {margin} um").into());
+    }
     Ok(Figure { cell: cell.into(), rule: rule.into(), value, at, limit, max, margin, text: text.into() })
 }
 
-/// Reads the report's text. Fails unless its last line is a PASS and every cell has every rule.
+/// Reads the report's text. Fails unless its last line is a PASS, every cell has every rule and
+/// every figure is within its limit.
 pub fn parse(text: &str, source: &str) -> Result<Report, Failure> {
     let rules = rules();
     let mut cells: Vec<Cell> = Vec::new();
@@ -95,6 +106,9 @@ pub fn parse(text: &str, source: &str) -> Result<Report, Failure> {
     let mut verdict = None;
     for (number, line) in text.lines().enumerate() {
         let what = format!("{source}, line {}", number + 1);
+        if let Some(verdict) = &verdict {
+            return Err(format!("{what}: '{line}' after the verdict 'rules = {verdict}', which must be the last line").into());
+        }
         let (key, value) = line.split_once(" = ").ok_or_else(|| format!("{what}: '{line}' is no 'name = value' line"))?;
         if key == "rules" {
             verdict = Some(value.to_string());
@@ -239,6 +253,42 @@ mod tests {
         assert!(refused(&good().replace("margin 15.295", "margin -15.295")).contains("does not follow"));
         assert!(refused(&good().replace("margin 0.005", "margin -0.005")).contains("does not follow"));
         assert!(refused(&good().replace("margin 0.005", "margin 0.007")).contains("does not follow"));
+    }
+
+    fn with_figure(rule: &str, figure: &str) -> String {
+        good().lines().map(|line| if line.starts_with(&format!("amp.{rule} = ")) { format!("amp.{rule} = {figure}") } else { line.to_string() }).collect::<Vec<_>>().join("\n") + "\n"
+    }
+
+    #[test]
+    fn a_figure_past_its_limit_fails_under_a_pass_verdict() {
+        let latchup = |value: &str, margin: &str| with_figure("LU.b", &format!("{value} um at (4.380, 5.545); limit 20.000 um max; margin {margin} um"));
+        let space = |value: &str, margin: &str| with_figure("M1.e", &format!("{value} um at (0.612, 2.000); limit 0.220 um min; margin {margin} um"));
+
+        assert_eq!(parse(&latchup("19.999", "0.001"), "rules.txt").unwrap().figures[0].value, Some(19.999));
+        assert!(refused(&latchup("20.001", "-0.001")).contains("amp.LU.b = 20.001 um is past its limit of 20 um (max)"));
+        assert!(refused(&latchup("20.005", "-0.005")).contains("past its limit"));
+        assert_eq!(parse(&space("0.221", "0.001"), "rules.txt").unwrap().figures[1].value, Some(0.221));
+        assert!(refused(&space("0.219", "-0.001")).contains("amp.M1.e = 0.219 um is past its limit of 0.22 um (min)"));
+        assert!(refused(&space("0.215", "-0.005")).contains("past its limit"));
+
+        // exactly at the limit is within it
+        assert!(parse(&latchup("20.000", "0.000"), "rules.txt").is_ok());
+        assert!(parse(&space("0.220", "0.000"), "rules.txt").is_ok());
+
+        let beyond_reach = good().replace("margin above 10.000 um", "margin above -10.000 um");
+        assert!(refused(&beyond_reach).contains("negative margin"));
+    }
+
+    #[test]
+    fn a_verdict_that_is_not_the_last_line_fails() {
+        let verdict = "rules = PASS: 1 cells in 1 files, every figure within its rule\n";
+        let first = format!("{verdict}{}", good().replace(verdict, ""));
+        assert!(refused(&first).contains("line 2: 'amp.file = build/gds/amp.gds' after the verdict"));
+        let inside = good().replace(verdict, "").replace("amp.M1.f = ", &format!("{verdict}amp.M1.f = "));
+        assert!(refused(&inside).contains("which must be the last line"));
+        assert!(refused(&format!("{}{verdict}", good())).contains("after the verdict"));
+        let fail_then_pass = good().replace(verdict, &format!("rules = FAIL: past the rule: amp.M1.e\n{verdict}"));
+        assert!(refused(&fail_then_pass).contains("after the verdict 'rules = FAIL"));
     }
 
     #[test]
