@@ -4,6 +4,7 @@
 LAYERS = {
     "Activ": (1, 0),
     "pSD": (14, 0),
+    "nSD:block": (7, 21),
     "NWell": (31, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),

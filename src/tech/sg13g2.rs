@@ -18,6 +18,8 @@ const fn layer(number: i16, datatype: i16, name: &'static str) -> Layer {
 pub const ACTIV: Layer = layer(1, 0, "Activ");
 pub const GATPOLY: Layer = layer(5, 0, "GatPoly");
 pub const CONT: Layer = layer(6, 0, "Cont");
+/// Activ under nSD:block gets no N+ implant: nSD = NOT (pSD OR nSD:block) (Section 5.11).
+pub const NSD_BLOCK: Layer = layer(7, 21, "nSD:block");
 pub const METAL1: Layer = layer(8, 0, "Metal1");
 pub const METAL2: Layer = layer(10, 0, "Metal2");
 pub const PSD: Layer = layer(14, 0, "pSD");
