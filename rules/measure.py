@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import hashlib
 import heapq
 import math
@@ -11,8 +12,7 @@ import numpy
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sg13g2  # noqa: E402
 
-REQUIRED = ["Activ", "pSD", "Cont", "Metal1"]
-PROBE_NM = 10_000  # spaces are looked for up to the limit plus this
+LATCHUP_LAYERS = ["Activ", "pSD", "nSD:block", "NWell", "Cont"]
 
 
 class Unmeasured(Exception):
@@ -36,10 +36,12 @@ class Units:
 # LAYOUT
 
 def regions(layout, cell, units):
+    """Every layer of the table, merged, and for each layer with a non-Manhattan shape the place of
+    one. Only the rules that read such a layer are refused; the others are still measured."""
     ghosts = [layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell()]
     if ghosts:
         raise Unmeasured(f"placed but not defined in the file: {', '.join(sorted(ghosts))}")
-    found = {}
+    found, slanted = {}, {}
     for name, (number, datatype) in sg13g2.LAYERS.items():
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
@@ -47,12 +49,10 @@ def regions(layout, cell, units):
         for polygon in region.each():
             if not polygon.is_rectilinear():
                 box = polygon.bbox()
-                raise Unmeasured(f"{name} is not Manhattan near {units.at((box.left * units.scale, box.bottom * units.scale))} um")
+                slanted[name] = f"{name} is not Manhattan near {units.at((box.left * units.scale, box.bottom * units.scale))} um"
+                break
         found[name] = region
-    lacking = [name for name in REQUIRED if found[name].is_empty()]
-    if lacking:
-        raise Unmeasured("no shape on " + ", ".join(f"{name} {sg13g2.LAYERS[name][0]}/{sg13g2.LAYERS[name][1]}" for name in lacking))
-    return found
+    return found, slanted
 
 
 def boxes(region, scale):
@@ -108,9 +108,14 @@ def farthest_point(nplus, ties, tolerance):
 
 
 def latchup(layers, units):
-    nplus = layers["Activ"] - layers["pSD"] - layers["NWell"]
+    # Activ under nSD:block gets no N+ implant, so it is no N+ Activ (nSD = NOT (pSD OR nSD:block))
+    nplus = layers["Activ"] - layers["pSD"] - layers["nSD:block"] - layers["NWell"]
     tie = (layers["Activ"] & layers["pSD"]) - layers["NWell"]
-    # a Cont that only touches the tie's outline does not tie it
+    # A tie needs a Cont that overlaps its own pSD Activ. A tie butted to N+ Activ whose only Cont
+    # sits on the N+ side is no tie here, although the silicide joins the two and the kit's LU.c1
+    # counts that Cont: the N+ side may be a drain as well as a grounded source, which the layout
+    # alone does not tell, and SalBlock would cut the joint. Fewer ties can only lengthen the
+    # distance, so this reading never passes what a tie-counting reading fails.
     ties = tie.interacting(layers["Cont"] & tie)
     limit = sg13g2.LU_B
     described = f"limit {units.um(limit)} um max"
@@ -124,38 +129,91 @@ def latchup(layers, units):
 
 # WIDE-LINE SPACING
 
-def gaps(metal, wide, half, reach):
+def edges_by_line(edges):
+    """The edges of one direction by the line they lie on: {(axis, coordinate): [(low, high), ...]},
+    sorted, axis 0 for an edge along y."""
+    found = {}
+    for edge in edges.each():
+        if edge.dx() == 0:
+            key, span = (0, edge.p1.x), sorted((edge.p1.y, edge.p2.y))
+        elif edge.dy() == 0:
+            key, span = (1, edge.p1.y), sorted((edge.p1.x, edge.p2.x))
+        else:
+            continue
+        found.setdefault(key, []).append(tuple(span))
+    for spans in found.values():
+        spans.sort()
+    return found
+
+
+def own_parts(own, axis, coordinate, low, high):
+    """The parts of [low, high] on one line that are edges of the wide line's own metal."""
+    spans = own.get((axis, coordinate), [])
+    parts = []
+    for start, end in spans[max(bisect.bisect_left(spans, (low, low)) - 1, 0):]:
+        if start >= high:
+            break
+        if min(end, high) > max(start, low):
+            parts.append((max(start, low), min(end, high)))
+    return parts
+
+
+def gaps(pairs, own):
     """Each stretch of space beside a wide line: (axis, low, high, near, far, space) in the layout's
     units, axis 0 for a gap across x (a run along y). A wide line's edge that faces another edge
     only in part gives the part."""
-    # the line's own metal up to half the width out of its wide part, so that a bump or a short
-    # stub, which the opening takes away, still belongs to the line
-    own_metal = metal.interacting(wide) & wide.sized(half)
     found = []
-    for pair in metal.space_check(reach, False, db.Region.Projection).each():
-        for own, other in ((pair.first, pair.second), (pair.second, pair.first)):
-            for piece in (db.Edges([own]) & own_metal).each():
-                if piece.dx() == 0 and other.dx() == 0:
-                    axis, along, across = 0, (lambda p: p.y), (lambda p: p.x)
-                elif piece.dy() == 0 and other.dy() == 0:
-                    axis, along, across = 1, (lambda p: p.x), (lambda p: p.y)
-                else:
-                    continue
-                low = max(min(along(piece.p1), along(piece.p2)), min(along(other.p1), along(other.p2)))
-                high = min(max(along(piece.p1), along(piece.p2)), max(along(other.p1), along(other.p2)))
+    for pair in pairs.each():
+        for mine, other in ((pair.first, pair.second), (pair.second, pair.first)):
+            if mine.dx() == 0 and other.dx() == 0:
+                axis, along, across = 0, (lambda p: p.y), (lambda p: p.x)
+            elif mine.dy() == 0 and other.dy() == 0:
+                axis, along, across = 1, (lambda p: p.x), (lambda p: p.y)
+            else:
+                continue
+            other_low, other_high = sorted((along(other.p1), along(other.p2)))
+            mine_low, mine_high = sorted((along(mine.p1), along(mine.p2)))
+            for part_low, part_high in own_parts(own, axis, across(mine.p1), mine_low, mine_high):
+                low, high = max(part_low, other_low), min(part_high, other_high)
                 if high > low:
-                    near, far = sorted((across(piece.p1), across(other.p1)))
+                    near, far = sorted((across(mine.p1), across(other.p1)))
                     found.append((axis, low, high, near, far, far - near))
     return found
+
+
+def neighbours(found):
+    """For each gap, the gaps of its axis that meet it along the run and overlap it across."""
+    joined = [[] for _ in found]
+    for axis in (0, 1):
+        members = sorted((index for index in range(len(found)) if found[index][0] == axis), key=lambda index: found[index][1])
+        active = []
+        for index in members:
+            _, low, high, near, far, _ = found[index]
+            active = [other for other in active if found[other][2] >= low]
+            for other in active:
+                if min(far, found[other][4]) > max(near, found[other][3]):
+                    joined[index].append(other)
+                    joined[other].append(index)
+            active.append(index)
+    return joined
 
 
 def bottleneck(found, run):
     """The least space s for which the gaps no wider than s join into one run longer than `run`.
     Gaps join where they meet along the run and overlap across it, so a jog or a bump in either
     line does not cut the run in two."""
-    order = sorted(range(len(found)), key=lambda index: found[index][5])
+    # The run at a space s is the length over which the lines are no farther apart than s. A
+    # neighbour at 0.215 um for 0.6 um and then at 0.25 um for 0.6 um beside a wide Metal1 line
+    # therefore gives 0.25 um over 1.2 um, and passes M1.e: the stretch below 0.22 um is shorter
+    # than the run. The kit's deck reads the rule so too, since its pair of edges closer than the
+    # limit must itself project over more than the run.
+    joined = neighbours(found)
+    # equal spaces in the order of their place, so that the place printed does not hang on the
+    # order in which the space check gives its pairs
+    order = sorted(range(len(found)), key=lambda index: (found[index][5], found[index][0], found[index][1], found[index][3]))
     parent = list(range(len(found)))
     extent = {index: (found[index][1], found[index][2]) for index in range(len(found))}
+    added = [False] * len(found)
 
     def root(index):
         while parent[index] != index:
@@ -163,54 +221,110 @@ def bottleneck(found, run):
             index = parent[index]
         return index
 
-    added = []
     for index in order:
-        axis, low, high, near, far, space = found[index]
-        for other in added:
-            o_axis, o_low, o_high, o_near, o_far, _ = found[other]
-            if o_axis == axis and o_low <= high and low <= o_high and min(far, o_far) > max(near, o_near):
-                first, second = root(index), root(other)
-                if first != second:
-                    parent[second] = first
-                    extent[first] = (min(extent[first][0], extent[second][0]), max(extent[first][1], extent[second][1]))
-        added.append(index)
+        added[index] = True
+        for other in joined[index]:
+            if not added[other]:
+                continue
+            first, second = root(index), root(other)
+            if first != second:
+                parent[second] = first
+                extent[first] = (min(extent[first][0], extent[second][0]), max(extent[first][1], extent[second][1]))
         low_end, high_end = extent[root(index)]
         if high_end - low_end > run:
             return index
     return None
 
 
-def spacing(layers, rule, layer, width, run, limit, units):
-    metal = layers[layer]
-    scale = units.scale
-    described = f"limit {units.um(limit)} um min"
-    if metal.is_empty():
-        return f"none: no {layer} in the cell; {described}", False
-    half = width / 2 / scale
-    if half != int(half):
-        raise Unmeasured(f"{rule}: half of the width {width} nm is off the layout's grid")
-    wide = metal.sized(-int(half)).sized(int(half))
-    if wide.is_empty():
-        return f"none: no {layer} line wider than {units.um(width)} um; {described}", False
+class WideLines:
+    """The wide lines of one rule's class on one layer: their own metal, and its edges by line."""
 
-    # One layer's space check shields properly; a two-layer check against the wide part lost pairs
-    # whose wide edge lies on the metal's own edge.
-    found = gaps(metal, wide, int(half), round((limit + PROBE_NM) / scale))
-    index = bottleneck(found, run / scale)
-    if index is None:
-        return (f"none: no run above {units.um(run)} um beside a {layer} line wider than {units.um(width)} um "
-                f"with a space under {units.um(limit + PROBE_NM)} um; {described}; margin above {units.um(PROBE_NM)} um"), False
-    axis, low, high, near, far, space = found[index]
-    middle = ((near + far) / 2 * scale, (low + high) / 2 * scale) if axis == 0 else ((low + high) / 2 * scale, (near + far) / 2 * scale)
-    space *= scale
-    return f"{units.um(space)} um at {units.at(middle)}; {described}; margin {units.um(space - limit)} um", space < limit
+    def __init__(self, metal, width, scale, rule):
+        half = width / 2 / scale
+        if half != int(half):
+            raise Unmeasured(f"{rule}: half of the width {width} nm is off the layout's grid")
+        half = int(half)
+        wide = metal.sized(-half).sized(half)
+        self.empty = wide.is_empty()
+        if self.empty:
+            return
+        # Only the wide part of a line counts into its run, and a bump or a short stub that the
+        # opening takes away from its side still belongs to it: the wide part is grown by half the
+        # width across its edges, never along them, so a narrow continuation of the line stays out.
+        touching = metal.interacting(wide)
+        across_x = touching & wide.sized(half, 0, 2)
+        across_y = touching & wide.sized(0, half, 2)
+        self.region = across_x + across_y
+        self.edges = {key: spans for key, spans in edges_by_line(touching.edges() & across_x).items() if key[0] == 0}
+        self.edges.update({key: spans for key, spans in edges_by_line(touching.edges() & across_y).items() if key[0] == 1})
+
+
+def spacings(metal, layer, classes, units):
+    """(rule, (text, past)) for each rule of one layer. One space check serves every rule, and only
+    the metal within its reach of a wide line takes part, so small shapes away from the wide lines
+    cost nothing."""
+    scale = units.scale
+    # The check reaches twice the layer's largest limit. Its time grows steeply with the reach in
+    # an array of pads, and a space beyond the reach is given as a margin above it.
+    reach = 2 * max(limit for _, _, _, limit in classes)
+    if metal.is_empty():
+        return [(rule, (f"none: no {layer} in the cell; limit {units.um(limit)} um min", False)) for rule, _, _, limit in classes]
+    wide = {rule: WideLines(metal, width, scale, rule) for rule, width, _, _ in classes}
+    present = [part.region for part in wide.values() if not part.empty]
+    pairs = None
+    if present:
+        own = db.Region()
+        for region in present:
+            own += region
+        near = metal.interacting(own.sized(round(reach / scale)))
+        # One layer's space check shields properly; a two-layer check against the wide part lost
+        # pairs whose wide edge lies on the metal's own edge.
+        pairs = near.space_check(round(reach / scale), False, db.Region.Projection)
+
+    out = []
+    for rule, width, run, limit in classes:
+        described = f"limit {units.um(limit)} um min"
+        if wide[rule].empty:
+            out.append((rule, (f"none: no {layer} line wider than {units.um(width)} um; {described}", False)))
+            continue
+        found = gaps(pairs, wide[rule].edges)
+        index = bottleneck(found, run / scale)
+        if index is None:
+            out.append((rule, (f"none: no run above {units.um(run)} um beside a {layer} line wider than {units.um(width)} um "
+                               f"with a space under {units.um(reach)} um; {described}; margin above {units.um(reach - limit)} um", False)))
+            continue
+        axis, low, high, near_side, far_side, space = found[index]
+        middle = (near_side + far_side) / 2 * scale, (low + high) / 2 * scale
+        if axis == 1:
+            middle = middle[::-1]
+        space *= scale
+        out.append((rule, (f"{units.um(space)} um at {units.at(middle)}; {described}; margin {units.um(space - limit)} um", space < limit)))
+    return out
 
 
 # CELLS
 
+def figures(layers, slanted, units):
+    """(rule, (text, past)) for each rule that could be measured, and (rule, reason) for the others."""
+    measured, refused = [], []
+    blocked = [slanted[name] for name in LATCHUP_LAYERS if name in slanted]
+    if blocked:
+        refused.append(("LU.b", blocked[0]))
+    else:
+        measured.append(("LU.b", latchup(layers, units)))
+
+    for layer in dict.fromkeys(layer for _, layer, _, _, _ in sg13g2.SPACINGS):
+        classes = [(rule, width, run, limit) for rule, name, width, run, limit in sg13g2.SPACINGS if name == layer]
+        if layer in slanted:
+            refused += [(rule, slanted[layer]) for rule, _, _, _ in classes]
+        else:
+            measured += spacings(layers[layer], layer, classes, units)
+    return measured, refused
+
+
 def measure(path):
-    """The lines of every top cell of one file, the figures past their rule, and the cells that
-    could not be measured."""
+    """The lines of every top cell of one file, the figures past their rule, and the cells or rules
+    that could not be measured."""
     if not os.path.isfile(path):
         raise Unmeasured(f"{path}: no such file")
     layout = db.Layout()
@@ -228,20 +342,21 @@ def measure(path):
     lines, broken, unmeasured = [], [], []
     for cell in tops:
         try:
-            layers = regions(layout, cell, units)
-            figures = [("LU.b", latchup(layers, units))]
-            for rule, layer, width, run, limit in sg13g2.SPACINGS:
-                figures.append((rule, spacing(layers, rule, layer, width, run, limit, units)))
+            layers, slanted = regions(layout, cell, units)
+            measured, refused = figures(layers, slanted, units)
         except Unmeasured as error:
             lines.append(f"unmeasured = {path}: cell {cell.name}: {error}")
             unmeasured.append(cell.name)
             continue
         lines.append(f"{cell.name}.file = {path}")
         lines.append(f"{cell.name}.sha256 = {digest}")
-        for rule, (text, past) in figures:
+        for rule, (text, past) in measured:
             lines.append(f"{cell.name}.{rule} = {text}")
             if past:
                 broken.append(f"{cell.name}.{rule} ({path})")
+        for rule, reason in refused:
+            lines.append(f"unmeasured = {path}: cell {cell.name}: {rule}: {reason}")
+            unmeasured.append(f"{cell.name}.{rule}")
     return lines, broken, unmeasured, len(tops)
 
 

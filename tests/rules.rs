@@ -130,13 +130,19 @@ fn worked_and_special_cases() {
             wrong.push(format!("{name}: exit {} (expected {exit})\n{}", measured.exit, measured.text));
             continue;
         }
+        let unmeasured = |text: &str| measured.text.lines().any(|line| line.starts_with("unmeasured = ") && line.contains(text));
         let Some(rule) = entry.get("rule").and_then(|rule| rule.as_str()) else {
             let text = entry["text"].as_str().unwrap();
-            if !measured.text.lines().any(|line| line.starts_with("unmeasured = ") && line.contains(text)) {
+            if !unmeasured(text) {
                 wrong.push(format!("{name}: no unmeasured line with '{text}'\n{}", measured.text));
             }
             continue;
         };
+        if let Some(text) = entry.get("unmeasured").and_then(|text| text.as_str()) {
+            if !unmeasured(text) {
+                wrong.push(format!("{name}: no unmeasured line with '{text}'\n{}", measured.text));
+            }
+        }
         let figure = measured.figure(name, rule);
         if let Some(text) = entry.get("text").and_then(|text| text.as_str()) {
             if !figure.contains(text) {

@@ -14,13 +14,15 @@ class Case:
         self.cell = self.layout.create_cell(name)
         self.name = name
 
-    def box(self, layer, x0, y0, x1, y1, cell=None):
-        index = self.layout.layer(*sg13g2.LAYERS[layer])
-        (cell or self.cell).shapes(index).insert(db.Box(x0, y0, x1, y1))
+    def index(self, layer):
+        """A layer of the table by name, or any layer as (number, datatype)."""
+        return self.layout.layer(*(sg13g2.LAYERS[layer] if isinstance(layer, str) else layer))
 
-    def polygon(self, layer, points):
-        index = self.layout.layer(*sg13g2.LAYERS[layer])
-        self.cell.shapes(index).insert(db.Polygon([db.Point(x, y) for x, y in points]))
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        (cell or self.cell).shapes(self.index(layer)).insert(db.Box(x0, y0, x1, y1))
+
+    def polygon(self, layer, points, cell=None):
+        (cell or self.cell).shapes(self.index(layer)).insert(db.Polygon([db.Point(x, y) for x, y in points]))
 
     def tie(self, x0, y0, x1, y1, contact=True):
         self.box("Activ", x0, y0, x1, y1)
@@ -107,6 +109,39 @@ def latchup(folder):
     case.tie(-2000, 0, -1000, 1000)
     case.write(folder)
 
+    # Activ under nSD:block is no N+ Activ: 31 um from the tie, but blocked
+    case = Case("lu_nsd_block")
+    case.tie(0, 0, 1000, 1000)
+    case.nplus(2000, 0, 3000, 1000)
+    case.box("Activ", 31000, 0, 32000, 1000)
+    case.box("nSD:block", 30800, -200, 32200, 1200)
+    case.write(folder)
+
+    # one Activ strip to 31 um, blocked from 5 nm either side of the limit on
+    for name, start in (("lu_nsd_block_under", 1000 + limit - 5), ("lu_nsd_block_over", 1000 + limit + 5)):
+        case = Case(name)
+        case.tie(0, 0, 1000, 1000)
+        case.nplus(2000, 0, 32000, 1000)
+        case.box("nSD:block", start, -200, 32200, 1200)
+        case.write(folder)
+
+    # a tie butted to N+ Activ, its only Cont on the N+ side, 0.2 um from the pSD edge
+    for name, inside in (("lu_butted_tie", False), ("lu_butted_tie_contacted", True)):
+        case = Case(name)
+        case.box("Activ", 0, 0, 10000, 1000)
+        case.box("pSD", -100, -100, 1000, 1100)
+        case.box("Cont", 1200, 420, 1360, 580)
+        case.box("Metal1", 1150, 350, 1410, 650)
+        if inside:
+            case.box("Cont", 420, 420, 580, 580)
+            case.box("Metal1", 350, 350, 650, 650)
+        case.write(folder)
+
+    # N+ Activ alone: no pSD, Cont or Metal1 in the cell
+    case = Case("lu_nplus_only")
+    case.nplus(0, 0, 1000, 1000)
+    case.write(folder)
+
     case = Case("lu_not_manhattan")
     case.tie(0, 0, 1000, 1000)
     case.polygon("Activ", [(2000, 0), (3000, 0), (4000, 1000), (2000, 1000)])
@@ -176,6 +211,54 @@ def spacing(folder):
     case.box("Metal1", 710, 1200, 910, 2800)
     case.write(folder)
 
+    # a 0.5 um line narrowing to 0.2 um, flush on the neighbour's side: the wide part faces the
+    # neighbour over 0.9 um, and over 1.005 um in the second case
+    for name, length in (("m1_e_narrow_continuation", 900), ("m1_e_narrow_continuation_over", 1005)):
+        case = Case(name)
+        case.devices()
+        case.polygon("Metal1", [(0, 0), (500, 0), (500, 3000), (300, 3000), (300, length), (0, length)])
+        case.box("Metal1", 710, 0, 910, 3000)
+        case.write(folder)
+
+    # TopMetal2 6 um wide for 48 um (50.005 um in the second case), then 4 um wide, and a
+    # neighbour 3 um away along both
+    for name, length in (("tm2_narrow_continuation", 48000), ("tm2_narrow_continuation_over", 50005)):
+        case = Case(name)
+        case.devices()
+        case.box("Metal1", 0, -10000, 500, -9500)
+        case.polygon("TopMetal2", [(0, 0), (6000, 0), (6000, 100000), (2000, 100000), (2000, length), (0, length)])
+        case.box("TopMetal2", 9000, 0, 11000, 100000)
+        case.write(folder)
+
+    # a neighbour at 0.215 um for 0.6 um (1.005 um in the second case), then at 0.25 um for 0.6 um
+    for name, near in (("m1_e_step", 600), ("m1_e_step_over", 1005)):
+        case = Case(name)
+        case.devices()
+        case.box("Metal1", 0, 0, 500, 5000)
+        top = 1000 + near + 600
+        case.polygon("Metal1", [(715, 1000), (915, 1000), (915, top), (750, top), (750, 1000 + near), (715, 1000 + near)])
+        case.write(folder)
+
+    # 20 x 20 squares of 0.4 um, 0.22 um apart, three of the first column joined into a 1.64 um
+    # bar, and a 1 um bus along that column at 0.225 um, then at 0.215 um
+    for name, space in (("m1_e_array_pass", 225), ("m1_e_array_break", 215)):
+        case = Case(name)
+        case.devices()
+        for column in range(20):
+            for row in range(20):
+                if column == 0 and row in (1, 2):
+                    continue
+                top = 3 * 620 - 220 if column == 0 and row == 0 else row * 620 + 400
+                case.box("Metal1", column * 620, row * 620, column * 620 + 400, top)
+        case.box("Metal1", -space - 1000, -1000, -space, 20 * 620 + 1000)
+        case.write(folder)
+
+    # Metal2 alone, and a real M2.e break
+    case = Case("m2_e_metal_only")
+    case.box("Metal2", 0, 0, 780, 5000)
+    case.box("Metal2", 1015, 1000, 1215, 3000)
+    case.write(folder)
+
     # at a grid of 0.5 nm, a space of 219.5 nm
     case = Case("m1_e_half_nm", dbu=0.0005)
     case.tie(0, -40000, 2000, -38000)
@@ -230,12 +313,32 @@ def broken(folder):
     with open(path, "wb") as cut:
         cut.write(data[:start] + data[end:])
 
-    # a good cell and a stray top cell with Metal1 alone
+    # a good cell and a stray top cell with a 45 degree Metal1 shape, which cannot be measured
     case = Case("stray")
     case.tie(0, 0, 1000, 1000)
     case.nplus(2000, 0, 3000, 1000)
     stray = case.layout.create_cell("stray_via")
     case.box("Metal1", 0, 0, 500, 500, cell=stray)
+    case.polygon("Metal1", [(0, 1000), (180, 1000), (2180, 3000), (2000, 3000)], cell=stray)
+    case.write(folder)
+
+    # CELLS THAT ARE MEASURED IN PART OR HOLD NOTHING
+
+    case = Case("empty")
+    case.write(folder)
+
+    # an octagonal TopMetal2 pad stops TM2.bR alone
+    case = Case("tm2_octagon")
+    case.tie(0, 0, 1000, 1000)
+    case.nplus(2000, 0, 3000, 1000)
+    case.polygon("TopMetal2", [(10000, 0), (20000, 0), (25000, 5000), (25000, 15000), (20000, 20000), (10000, 20000), (5000, 15000), (5000, 5000)])
+    case.write(folder)
+
+    # a 45 degree GatPoly shape, on a layer that no rule reads
+    case = Case("gatpoly_diagonal")
+    case.tie(0, 0, 1000, 1000)
+    case.nplus(2000, 0, 3000, 1000)
+    case.polygon((5, 0), [(2000, 2000), (2180, 2000), (4180, 4000), (4000, 4000)])
     case.write(folder)
 
     with open(os.path.join(folder, "garbled.gds"), "wb") as garbled:
