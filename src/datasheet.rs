@@ -1,4 +1,4 @@
-use sha2::{Digest, Sha256};
+use crate::digest::sha256_hex;
 use std::collections::BTreeSet;
 use std::error::Error;
 use std::fmt::Write as _;
@@ -355,11 +355,6 @@ pub struct Run {
     pub hashes: Vec<(String, String)>,
     pub values: Vec<(String, Value)>,
     pub table: Vec<(String, TableLine)>,
-}
-
-pub(crate) fn sha256_hex(path: &Path) -> Result<String, Failure> {
-    let bytes = std::fs::read(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    Ok(Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
 /// One line of signoff's values.csv, as written.

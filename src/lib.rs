@@ -7,6 +7,7 @@ pub mod circuit;
 pub mod crossings;
 pub mod datasheet;
 pub mod device;
+pub mod digest;
 pub mod figures;
 pub mod layout;
 pub mod measure;

@@ -3,9 +3,9 @@
 //! last `signoff run`, refused unless that run judged the netlist that is committed now.
 
 use crate::bench::ota::{simulate, SimulatedFigures};
+use crate::digest::sha256_hex;
 use crate::sizing::ota::{self, CornerPrediction, OtaDesign};
 use crate::spec::Spec;
-use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::error::Error;
 use std::fmt::Write as _;
@@ -39,11 +39,6 @@ pub fn fault_text(json: &serde_json::Value, name: &str, row: &str) -> Result<Str
         return Err(format!("fault {name} is not caught by {row}: status {status}, '{text}'"));
     }
     Ok(text.to_string())
-}
-
-fn sha256_hex(path: &Path) -> Result<String, Box<dyn Error>> {
-    let bytes = std::fs::read(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    Ok(Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect())
 }
 
 /// Reads report.json and spec/values.csv of a signoff run folder; fails unless the run's input

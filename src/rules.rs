@@ -1,6 +1,6 @@
 //! The report of rules/measure.py (`make rules`): LU.b and the wide-line spacing rules per cell.
 
-use crate::datasheet::sha256_hex;
+use crate::digest::sha256_hex;
 use crate::tech::script::spacings;
 use std::error::Error;
 use std::path::Path;
