@@ -1,7 +1,7 @@
 //! `azuslope crossings CONFIG DIR`: the crossing study's document from a `signoff sim` run of
 //! CONFIG, every row's value and margin at every crossing.
 
-use crate::datasheet::{load_config, significant, Row};
+use crate::signoff::config::{load_config, significant, Row};
 use std::error::Error;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -18,7 +18,7 @@ pub struct Value {
 
 /// The rows of a `signoff sim` values.csv: row,where,value,unit,netlist.
 pub fn read_values(path: &Path) -> Result<Vec<Value>, Failure> {
-    let values: Vec<Value> = crate::datasheet::read_values_csv(path)?.into_iter().map(|read| Value { row: read.row, place: read.place, value: read.value }).collect();
+    let values: Vec<Value> = crate::signoff::run::read_values_csv(path)?.into_iter().map(|read| Value { row: read.row, place: read.place, value: read.value }).collect();
     if values.is_empty() {
         return Err(format!("{}: no values", path.display()).into());
     }

@@ -15,6 +15,7 @@ pub mod ngspice;
 pub mod report;
 pub mod rules;
 pub mod seir;
+pub mod signoff;
 pub mod sizing;
 pub mod spec;
 pub mod tech;

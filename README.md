@@ -84,10 +84,15 @@ its own. It passes with an empty HOME: cargo then keeps its crates in .cargo-hom
     src/report.rs        `azuslope report`: docs/ota.md, the OTA's sizing report
     src/seir/            SEIR: column-ADC models, ramp pairs, histogram transition times, least squares, the
                          error figures, case files and `azuslope paper`
+    src/signoff/         signoff's files as azuslope reads them: config.rs (a configuration with its includes,
+                         its rows and the points where each row must have a value), run.rs (a run folder's
+                         report.json, spec/values.csv and spec/table.md)
     src/crossings.rs     `azuslope crossings`: docs/crossings.md, every row at every crossing of the study
-    src/datasheet.rs     `azuslope datasheet`: docs/rampgen.md, every row of a signoff run at each corner with its
-                         margin, the supply current, the area by part and the pictures (src/figures.rs, plotters)
+    src/datasheet/       `azuslope datasheet`: docs/rampgen.md (mod.rs, the writer), every row of a signoff run at
+                         each corner with its margin (table.rs), the supply current, the area by part from a fresh
+                         sizing and drawing (area.rs) and the pictures (src/figures.rs, plotters)
     src/rules.rs         the report of `make rules`, read for the datasheet
+    src/digest.rs        the sha256 of a file, for the datasheet, the OTA report and the rules report
     src/ngspice.rs       ngspice as a process: one run per folder, one thread per run, its `name = value` lines
     rules/               measure.py, the KLayout Python script of `make rules` (exit 1 when a figure breaks its
                          rule, 2 when a file cannot be measured), and sg13g2.py, its layers and rules
