@@ -4,6 +4,7 @@
 
 use crate::bench::ota::{simulate, SimulatedFigures};
 use crate::digest::sha256_hex;
+use crate::signoff::run::read_values_csv;
 use crate::sizing::ota::{self, CornerPrediction, OtaDesign};
 use crate::spec::Spec;
 use std::collections::BTreeMap;
@@ -54,24 +55,12 @@ pub fn read_signoff(run: &Path, root: &Path, netlist: &str) -> Result<SignoffRun
     if judged != now {
         return Err(format!("{}: the run judged another {netlist} (sha256 {judged}, now {now}); run signoff again", report_path.display()).into());
     }
-    let csv_path = run.join("spec/values.csv");
-    let csv = std::fs::read_to_string(&csv_path).map_err(|e| format!("{}: {e}", csv_path.display()))?;
-    let mut lines = csv.lines();
-    if lines.next() != Some("row,where,value,unit,netlist") {
-        return Err(format!("{}: line 1 is not the header row,where,value,unit,netlist", csv_path.display()).into());
-    }
     let fault = fault_text(&json, OTA_FAULT, OTA_FAULT_ROW).map_err(|e| format!("{}: {e}", report_path.display()))?;
-    let mut values = Extracted::new();
-    for (i, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 5 {
-            return Err(format!("{}: line {}: {} fields, not 5", csv_path.display(), i + 2, fields.len()).into());
-        }
-        let value: f64 = fields[2].parse().map_err(|_| format!("{}: line {}: '{}' is not a number", csv_path.display(), i + 2, fields[2]))?;
-        if fields[4] == "layout" {
-            values.insert((fields[0].to_string(), fields[1].to_string()), value);
-        }
-    }
+    let values: Extracted = read_values_csv(&run.join("spec/values.csv"))?
+        .into_iter()
+        .filter(|read| read.netlist == "layout")
+        .map(|read| ((read.row, read.place), read.value))
+        .collect();
     Ok(SignoffRun { version, verdict, values, fault })
 }
 
@@ -227,6 +216,10 @@ mod tests {
         let hash = sha256_hex(&dir.join("net.spice")).unwrap();
         std::fs::write(dir.join("report.json"), report_json(&hash, CAUGHT)).unwrap();
         assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("not a number"));
+        std::fs::write(dir.join("spec/values.csv"), "row,where,value,unit,netlist\nota_gain,tt,NaN,dB,layout\n").unwrap();
+        assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("line 2: 'NaN' is not a finite number"));
+        std::fs::write(dir.join("spec/values.csv"), "row,where,value,unit,netlist\nota_gain,tt,72.5,dB\n").unwrap();
+        assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("4 fields, not 5"));
         std::fs::write(dir.join("report.json"), report_json(&hash, &CAUGHT.replace(r#""pass""#, r#""fail""#))).unwrap();
         assert!(read_signoff(&dir, &dir, "net.spice").unwrap_err().to_string().contains("not caught"));
         std::fs::write(dir.join("report.json"), report_json(&hash, CAUGHT)).unwrap();
