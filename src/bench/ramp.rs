@@ -12,24 +12,11 @@
 //! `search = 0` skips the second run (the IBIAS rows do not use the offset).
 
 use crate::blocks::offset_string::{NOMINAL_CODE, TAPS};
+pub use crate::sizing::rampgen::TrimProbe;
 use crate::spec::Spec;
 
 /// The name of the file the deck writes in its run folder (the post step's DIR).
 pub const WAVEFORMS: &str = "ramp.txt";
-
-/// What a deck needs to predict its corner's trim code: one fine segment and one integrating plate
-/// with their typical values, and the offset at the nominal code at tt.
-#[derive(Clone, Debug, PartialEq)]
-pub struct TrimProbe {
-    pub segment_w_um: f64,
-    pub fine_l_um: f64,
-    pub fine_ohm: f64,
-    pub plate_w_um: f64,
-    pub plate_l_um: f64,
-    pub plate_f: f64,
-    pub offset_tt_pct: f64,
-    pub target_pct: f64,
-}
 
 /// The ramp bench. IBIAS is ibias_a x ibias_scale; signoff's `at` sets ibias_scale for the rows at
 /// the ends of IBIAS's tolerance (second review, case 1).

@@ -6,7 +6,7 @@
 //! levels keep a memory of the previous period that decays by about 0.7 a period, so ramp 1 is the
 //! falling-Vd edge of the twelfth period, [22 tedge, 23 tedge], and ramp 2 that of the thirteenth.
 
-use super::ramp::TrimProbe;
+use crate::sizing::rampgen::TrimProbe;
 use crate::spec::Spec;
 
 /// The name of the file the deck writes in its run folder.

@@ -17,7 +17,6 @@ use crate::blocks::offset_string::{self, OffsetStringParams, FINE, TAPS};
 use crate::blocks::ota::Mos;
 use crate::blocks::parts::Plate;
 use crate::blocks::rampgen::RampgenParams;
-use crate::bench::ramp::TrimProbe;
 use crate::circuit::um;
 use crate::device::{Mos as Kind, Tables};
 use crate::sizing::ota::{cap_corner_factor, fingers, on_grid, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
@@ -348,6 +347,20 @@ pub fn judge(design: &RampgenDesign, spec: &Spec) -> Result<(), SpecError> {
         }
     }
     Ok(())
+}
+
+/// What a deck needs to predict its corner's trim code: one fine segment and one integrating plate
+/// with their typical values, and the offset at the nominal code at tt.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TrimProbe {
+    pub segment_w_um: f64,
+    pub fine_l_um: f64,
+    pub fine_ohm: f64,
+    pub plate_w_um: f64,
+    pub plate_l_um: f64,
+    pub plate_f: f64,
+    pub offset_tt_pct: f64,
+    pub target_pct: f64,
 }
 
 impl RampgenDesign {

@@ -11,8 +11,8 @@ pub const CMIM_PERIMETER_F_UM: f64 = 40e-18;
 /// Finger ratios of the tail and the driver to the bias diode.
 pub const TAIL_RATIO: u32 = 2;
 pub const DRIVER_RATIO: u32 = 6;
-/// The kit's shortest sg13_hv_nmos: the output sink of the planted fault (review R5).
-pub const SINK_L_MIN_UM: f64 = 0.45;
+/// The kit's shortest sg13_hv_nmos (Gat.a3): the output sink of the planted fault (review R5).
+pub const SINK_L_MIN_UM: f64 = crate::tech::sg13g2::GAT_A3 as f64 / 1000.0;
 /// Offset Delta of the finite-gain checks, as a fraction of FS (plan Section 3, item 5).
 pub const DELTA_FS: f64 = 0.005;
 /// |Vds| at which widths are set from the tt table (each device's operating point is then predicted per corner).
