@@ -32,9 +32,8 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
         if t::nm(wf) * dev.size.ng as i64 != t::nm(dev.size.w_um) || t::nm(wf) < 500 {
             return Err(format!("{}: finger width {wf} um is off the 5 nm grid or under 0.5 um", dev.name).into());
         }
-        let _ = dev.kind;
     }
-    let mut nrow = row(MosKind::N, "VSS", &n_devices, 0);
+    let nrow = row(MosKind::N, "VSS", &n_devices, 0);
     let mut prow = row(MosKind::P, "VDD", &p_devices, 0);
 
     // Tracks in the channel, one per net, ordered so the cap's nets sit in the middle.
@@ -83,7 +82,6 @@ pub fn draw(p: &OtaParams) -> Result<Drawn, Box<dyn Error>> {
     for net in ["IBIAS", "INP", "INM", "OUT"] {
         d.pins.push(Pin { net: net.into(), layer: METAL4, rect: tracks[net] });
     }
-    let _ = (&mut nrow, &mut prow);
     d.to_origin();
     Ok(d)
 }

@@ -66,8 +66,9 @@ pub fn spread(lo: i64, hi: i64, a: i64, enc: i64, space: i64) -> Vec<i64> {
 /// Source columns (even) reach down to the source bus at `source_y` (y0, y1); drain columns (odd)
 /// go up to Metal2 through a Via1 each; the gates join in a poly bar above Activ with a Metal1 strap.
 /// The gate strap and both buses run over at least `reach` nm, so that a narrow device still has
-/// room for one riser per terminal.
-pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64), reach: i64) -> Mos {
+/// room for one riser per terminal. NMOS and PMOS draw alike here: the row draws the pSD of its P
+/// devices once, since pSD.b would forbid a gap between neighbours.
+pub fn mos(wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64), reach: i64) -> Mos {
     let mut d = Drawn::new("mos");
     let device = 2 * END_SD + ng * l + (ng - 1) * INNER_SD;
     let width = device.max(reach);
@@ -105,8 +106,6 @@ pub fn mos(kind: MosKind, wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64
             d.add(VIA1, Rect::centred(x, drain_y, VIA_A, VIA_A));
         }
     }
-    // pSD of P devices is drawn once per row (pSD.b would forbid a gap between neighbours).
-    let _ = kind;
     Mos { drawn: d, width, gate, source, drain, activ }
 }
 
@@ -191,14 +190,14 @@ mod tests {
 
     #[test]
     fn mos_width_counts_fingers() {
-        let m = mos(MosKind::N, 1000, 500, 2, 900, (460, 720), 0);
+        let m = mos(1000, 500, 2, 900, (460, 720), 0);
         assert_eq!(m.width, 2 * END_SD + 2 * 500 + INNER_SD);
         assert_eq!(m.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
     }
 
     #[test]
     fn a_tied_device_has_every_column_on_the_source_bus_and_the_gate_strap() {
-        let mut m = mos(MosKind::N, 1000, 4000, 2, 900, (460, 720), 0);
+        let mut m = mos(1000, 4000, 2, 900, (460, 720), 0);
         tie(&mut m);
         assert!(!m.drawn.shapes.iter().any(|(l, _)| *l == METAL2 || *l == VIA1));
         let columns: Vec<&Rect> = m.drawn.shapes.iter().filter(|(l, r)| *l == METAL1 && *r != m.source && *r != m.gate).map(|(_, r)| r).collect();

@@ -54,7 +54,7 @@ pub fn row(kind: MosKind, rail_net: &str, devices: &[Placed], spare: i64) -> Row
         let tied = [p.drain, p.gate, p.source].iter().all(|n| *n == rail_net);
         let risers = if p.source == rail_net { 2 } else { 3 };
         let reach = if tied { 0 } else { super::primitives::M2_PAD + (risers - 1 + spare) * RISER_PITCH };
-        let mut m = mos(kind, wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y, reach);
+        let mut m = mos(wf, t::nm(p.size.l_um), p.size.ng as i64, ya, source_y, reach);
         if tied {
             tie(&mut m);
         }
@@ -75,18 +75,16 @@ pub fn row(kind: MosKind, rail_net: &str, devices: &[Placed], spare: i64) -> Row
         }
         top = top.max(m.gate.y1 + (super::primitives::M2_PAD - bus_h) / 2);
         x += m.width + DEVICE_GAP;
-        let _ = p.name;
     }
     let x_end = x - DEVICE_GAP;
     let (tap_d, rail) = tap(kind, 0, x_end, 0);
     d.extend(&tap_d);
-    let _ = rail;
     if kind == MosKind::P {
         let bar_top = ya + wf_max + super::primitives::BAR_GAP + super::primitives::BAR_H;
         d.add(PSD, Rect::new(-PSD_C, ya - PSD_I1, x_end + PSD_C, (ya + wf_max + PSD_I1).max(bar_top + 100)));
         d.add(NWELL, Rect::new(-NW_C1, -NW_E1, x_end + NW_C1, ya + wf_max + NW_C1));
     }
-    d.pins.push(Pin { net: rail_net.into(), layer: METAL1, rect: Rect::new(0, rail_y.0, x_end, rail_y.1) });
+    d.pins.push(Pin { net: rail_net.into(), layer: METAL1, rect: rail });
     Row { drawn: d, accesses, top, x_end }
 }
 
