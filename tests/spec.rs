@@ -144,9 +144,9 @@ fn unreadable_file() {
     assert_fails(&case("no_such_file.toml"), "(file)", "(not read)", "can't read");
 }
 
-/// A folder under target that stands for PDK_ROOT, with the supported kit and one other kit of this machine.
-fn pdk_root_with(kits: &[&str]) -> PathBuf {
-    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spec_pdk_root");
+/// A folder under target that stands for PDK_ROOT, holding a folder for each of `kits`.
+fn pdk_root_with(label: &str, kits: &[&str]) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spec_pdk_root").join(label);
     for kit in kits {
         std::fs::create_dir_all(root.join(kit)).unwrap();
     }
@@ -166,7 +166,7 @@ fn variant(label: &str, from: &str, to: &str) -> PathBuf {
 
 #[test]
 fn kit_checks_against_pdk_root() {
-    let root = pdk_root_with(&["ihp-sg13g2", "sky130A"]);
+    let root = pdk_root_with("supported", &["ihp-sg13g2"]);
     let good = case("good.toml");
     Spec::load_with_pdk_root(&good, Some(&root)).unwrap_or_else(|error| panic!("{error}"));
 
@@ -178,9 +178,10 @@ fn kit_checks_against_pdk_root() {
     assert_eq!((absent.key.as_str(), absent.value.as_str()), ("kit", "\"nokit\""));
     assert!(absent.reason.contains("not on this machine"), "{absent}");
 
-    let other = variant("kit_sky130A", "kit = \"ihp-sg13g2\"", "kit = \"sky130A\"");
-    let unsupported = Spec::load_with_pdk_root(&other, Some(&root)).unwrap_err();
-    assert_eq!((unsupported.key.as_str(), unsupported.value.as_str()), ("kit", "\"sky130A\""));
+    // a kit folder that is there but not supported
+    let both = pdk_root_with("unsupported", &["ihp-sg13g2", "nokit"]);
+    let unsupported = Spec::load_with_pdk_root(&case("nokit.toml"), Some(&both)).unwrap_err();
+    assert_eq!((unsupported.key.as_str(), unsupported.value.as_str()), ("kit", "\"nokit\""));
     assert!(unsupported.reason.contains("supports only ihp-sg13g2"), "{unsupported}");
 
     let path_like = variant("kit_path", "kit = \"ihp-sg13g2\"", "kit = \"../ihp-sg13g2\"");

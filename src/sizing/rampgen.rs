@@ -566,8 +566,9 @@ mod tests {
             let e = judge(&design_of(&spec, vec![pred]), &spec).unwrap_err();
             assert!(e.key == *key && e.reason.contains(&corner.name), "{k}: {e}");
         }
-        let stray = RampPrediction { corner: "nokit".into(), ..at_margin(&spec, corner, 0.1) };
-        assert!(judge(&design_of(&spec, vec![stray]), &spec).is_err());
+        let unlisted = RampPrediction { corner: "unlisted".into(), ..at_margin(&spec, corner, 0.1) };
+        let e = judge(&design_of(&spec, vec![unlisted]), &spec).unwrap_err();
+        assert!(e.reason.contains("predicted corner unlisted is not in the specification"), "{e}");
     }
 
     #[test]

@@ -1,4 +1,5 @@
-# Test input for tests/spec.rs: good.toml with kit `nokit`, which is not on this machine.
+# Test input for tests/spec.rs: good.toml with kit `nokit`, a made-up kit that is not on this machine
+# (a test also puts a folder of that name under its own PDK_ROOT, for a kit that is there but unsupported).
 
 kit = "nokit"
 vdd_v = 3.3
