@@ -23,8 +23,8 @@ pub struct Candidate {
     pub height_um: f64,
 }
 
-/// What the search did: the first cut (least gate + plate area, square plate), the minimum and the
-/// runner-up (the smallest candidate of another electrical design), and the counts.
+/// What the search did: the first cut (least gate + plate area, square plate), the minimum, the
+/// runner-up (the smallest candidate of another electrical design) and the counts.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Search {
     pub first_cut: Candidate,
@@ -32,7 +32,6 @@ pub struct Search {
     pub runner_up: Option<Candidate>,
     pub designs: usize,
     pub drawn: usize,
-    pub not_drawable: usize,
 }
 
 /// The floorplan variants of one design: sink finger counts and plate aspects of the same plate area.
@@ -60,54 +59,60 @@ pub fn variants(p: &OtaParams) -> Vec<OtaParams> {
     out
 }
 
-fn candidate(params: OtaParams, choice: Choice) -> Option<Candidate> {
-    let drawn = crate::layout::ota::draw(&params).ok()?;
-    Some(Candidate { drawn_um2: drawn.area_um2(), width_um: drawn.width_um(), height_um: drawn.height_um(), params, choice })
+fn candidate(params: OtaParams, choice: Choice) -> Result<Candidate, String> {
+    let drawn = crate::layout::ota::draw(&params).map_err(|e| {
+        format!(
+            "the layout generator cannot draw the OTA with {} sink fingers and a {} x {} um Miller plate: {e}",
+            params.sink.ng,
+            crate::circuit::um(params.cc_w_um),
+            crate::circuit::um(params.cc_l_um)
+        )
+    })?;
+    Ok(Candidate { drawn_um2: drawn.area_um2(), width_um: drawn.width_um(), height_um: drawn.height_um(), params, choice })
 }
 
 /// Minimises the drawn area over `designs` (each meets every constraint with a square plate, the
-/// first cut by gate + plate area first). Returns None when no design can be drawn.
-pub fn minimise(designs: &[(f64, OtaParams, Choice)], progress: bool) -> Option<Search> {
+/// first cut by gate + plate area first). Ok(None) when there is no design; a floorplan that the
+/// layout generator cannot draw fails with its reason.
+pub fn minimise(designs: &[(f64, OtaParams, Choice)], progress: bool) -> Result<Option<Search>, String> {
     let mut order: Vec<&(f64, OtaParams, Choice)> = designs.iter().collect();
     order.sort_by(|a, b| a.0.total_cmp(&b.0));
-    let first = order.first()?;
+    let Some(first) = order.first() else {
+        return Ok(None);
+    };
     let first_cut = candidate(first.1.clone(), first.2)?;
     let all: Vec<(OtaParams, Choice)> = order.iter().flat_map(|(_, p, c)| variants(p).into_iter().map(move |v| (v, *c))).collect();
     let bar = if progress { ProgressBar::new(all.len() as u64) } else { ProgressBar::hidden() };
     bar.set_style(ProgressStyle::with_template("ota area search {bar:40} {pos}/{len}").unwrap());
     // drawn in parallel threads (thread k takes floorplans k, k + threads, ...), then taken in order
     let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).clamp(1, all.len().max(1));
-    let drawings: Vec<Option<Candidate>> = std::thread::scope(|scope| {
+    let drawings: Vec<Result<Candidate, String>> = std::thread::scope(|scope| {
         let (all, bar) = (&all, &bar);
         let handles: Vec<_> = (0..threads)
             .map(|k| scope.spawn(move || all.iter().skip(k).step_by(threads).map(|(p, c)| { bar.inc(1); candidate(p.clone(), *c) }).collect::<Vec<_>>()))
             .collect();
-        let mut parts: Vec<std::vec::IntoIter<Option<Candidate>>> = handles.into_iter().map(|h| h.join().expect("a drawing thread panicked").into_iter()).collect();
+        let mut parts: Vec<std::vec::IntoIter<Result<Candidate, String>>> = handles.into_iter().map(|h| h.join().expect("a drawing thread panicked").into_iter()).collect();
         (0..all.len()).map(|i| parts[i % threads].next().expect("every floorplan drawn")).collect()
     });
     bar.finish_and_clear();
     // best per electrical design, in the order of `order`
     let mut best_of: Vec<Option<Candidate>> = vec![None; order.len()];
-    let (mut drawn, mut not_drawable) = (0, 0);
     let index = |c: &Choice| order.iter().position(|(_, _, d)| d == c).unwrap();
     for ((_, choice), drawing) in all.iter().zip(drawings) {
-        match drawing {
-            Some(cand) => {
-                drawn += 1;
-                let slot = &mut best_of[index(choice)];
-                if slot.as_ref().is_none_or(|b| cand.drawn_um2 < b.drawn_um2) {
-                    *slot = Some(cand);
-                }
-            }
-            None => not_drawable += 1,
+        let cand = drawing?;
+        let slot = &mut best_of[index(choice)];
+        if slot.as_ref().is_none_or(|b| cand.drawn_um2 < b.drawn_um2) {
+            *slot = Some(cand);
         }
     }
     let mut ranked: Vec<Candidate> = best_of.into_iter().flatten().collect();
     // stable sort: of equal areas, the design with less gate + plate area ranks first
     ranked.sort_by(|a, b| a.drawn_um2.total_cmp(&b.drawn_um2));
     let mut ranked = ranked.into_iter();
-    let best = ranked.next()?;
-    Some(Search { first_cut, best, runner_up: ranked.next(), designs: designs.len(), drawn, not_drawable })
+    let Some(best) = ranked.next() else {
+        return Ok(None);
+    };
+    Ok(Some(Search { first_cut, best, runner_up: ranked.next(), designs: designs.len(), drawn: all.len() }))
 }
 
 #[cfg(test)]
@@ -151,7 +156,7 @@ mod tests {
         let small = params();
         let big = OtaParams { sink: Mos { w_um: 80.0, l_um: 2.0, ng: 8 }, ..params() };
         for designs in [vec![(1.0, small.clone(), c), (2.0, big.clone(), c2)], vec![(2.0, big.clone(), c2), (1.0, small.clone(), c)]] {
-            let s = minimise(&designs, false).unwrap();
+            let s = minimise(&designs, false).unwrap().unwrap();
             assert_eq!(s.best.choice, c);
             assert_eq!(s.runner_up.as_ref().unwrap().choice, c2);
             assert!(s.best.drawn_um2 < s.runner_up.unwrap().drawn_um2);
@@ -159,6 +164,19 @@ mod tests {
             assert_eq!(s.first_cut.choice, c);
             assert!(s.best.drawn_um2 <= s.first_cut.drawn_um2);
         }
-        assert!(minimise(&[], false).is_none());
+        assert!(minimise(&[], false).unwrap().is_none());
+    }
+
+    #[test]
+    fn a_floorplan_that_cannot_be_drawn_fails_with_its_reason() {
+        let c = Choice { l_input_um: 0.5, gm_id_input: 8.0, l_load_um: 0.5, gm_id_load: 6.0, l_sink_um: 2.0, gm_id_sink: 10.0, l_mirror_um: 1.0, gm_id_mirror: 6.0 };
+        // fingers of 0.4 um in the bias diode, under the generator's 0.5 um
+        let narrow = OtaParams { bias: Mos { w_um: 0.8, l_um: 1.0, ng: 2 }, ..params() };
+        let error = minimise(&[(1.0, params(), c), (2.0, narrow, Choice { gm_id_sink: 12.0, ..c })], false).unwrap_err();
+        assert!(error.contains("cannot draw the OTA with 4 sink fingers") && error.contains("MB: finger width 0.4 um"), "{error}");
+        // a plate too low to span the X1 strap and the OUT via
+        let low = OtaParams { cc_w_um: 200.0, cc_l_um: 2.0, ..params() };
+        let error = candidate(low, c).unwrap_err();
+        assert!(error.contains("200 x 2 um Miller plate") && error.contains("can't span the X1 strap"), "{error}");
     }
 }

@@ -256,7 +256,7 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
         }
     }
 
-    let Some(search) = crate::sizing::area::minimise(&feasible, progress) else {
+    let Some(search) = crate::sizing::area::minimise(&feasible, progress).map_err(|reason| error("ota.ibias_ua", ota.ibias_ua, reason))? else {
         return Err(match (best_gain, best_pm_at_max) {
             (None, _) => error(
                 "ota.ibias_ua",
@@ -307,7 +307,7 @@ impl OtaDesign {
                 c.choice.gm_id_input, c.choice.gm_id_load, c.choice.gm_id_sink, c.choice.gm_id_mirror, c.choice.l_sink_um, c.choice.l_mirror_um
             )
         };
-        writeln!(r, "ota: area search over {} feasible designs, {} floorplans drawn ({} could not be drawn)", s.designs, s.drawn, s.not_drawable).unwrap();
+        writeln!(r, "ota: area search over {} feasible designs, {} floorplans drawn", s.designs, s.drawn).unwrap();
         writeln!(r, "ota:   first cut (least gate + plate area, square plate): {}", plan(&s.first_cut)).unwrap();
         writeln!(r, "ota:   minimum drawn area:                                {}", plan(&s.best)).unwrap();
         match &s.runner_up {
@@ -431,7 +431,7 @@ mod tests {
         // placeholders for the search's own figures: the margin table reads only the predictions
         let choice = Choice { l_input_um: 0.5, gm_id_input: 8.0, l_load_um: 0.5, gm_id_load: 6.0, l_sink_um: 2.0, gm_id_sink: 10.0, l_mirror_um: 1.0, gm_id_mirror: 10.0 };
         let candidate = Candidate { params: params.clone(), choice, drawn_um2: 1155.0, width_um: 62.2, height_um: 18.57 };
-        let search = Search { first_cut: candidate.clone(), best: candidate, runner_up: None, designs: 1, drawn: 1, not_drawable: 0 };
+        let search = Search { first_cut: candidate.clone(), best: candidate, runner_up: None, designs: 1, drawn: 1 };
         let design = OtaDesign { area_um2: area_um2(&params), params, choice, corners, search };
         let text = design.report(&spec);
         let table: Vec<&str> = text.lines().skip_while(|l| !l.starts_with("ota: margin over each limit")).skip(2).take(spec.corners.len()).collect();
