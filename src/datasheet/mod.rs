@@ -53,8 +53,8 @@ pub fn markdown(config: &Config, run: &Run, command: &str) -> Result<String, Fai
 
     writeln!(d, "\n## Notes\n")?;
     writeln!(d, "- The margin is value - min against a lower limit and max - value against an upper one, the lesser")?;
-    writeln!(d, "  of the two where a row has both. A negative margin is a miss. Each row's least margin is in bold,")?;
-    writeln!(d, "  and it is the value by which signoff judges the row.")?;
+    writeln!(d, "  of the two where a row has both. A negative margin is a miss. The margin is in bold at the place")?;
+    writeln!(d, "  that signoff's own table gives as the row's Worst, by which signoff judges the row.")?;
     writeln!(d, "- \"layout\" marks a value simulated on the netlist extracted from the cell's layout, and \"schematic\"")?;
     writeln!(d, "  one simulated on the cell's own SPICE netlist, which signoff judges until the cell is laid out.")?;
     for row in config.rows.iter().filter(|row| row.samples > 0) {
@@ -247,6 +247,38 @@ mod tests {
     }
 
     #[test]
+    fn bold_follows_signoffs_worst_and_the_margins_are_the_datasheets_own() {
+        // table.md names tt bias=1.1 (margin 0.03) while ff_hi bias=1.1 has the least margin (-0.002)
+        let folder = copy("other_worst");
+        edit(&folder, "run/spec/table.md", "| V | ff_hi bias=1.1 |", "| V | tt bias=1.1 |");
+        let text = generate(&folder).unwrap();
+        assert!(text.contains("|  |  | tt bias=1.1 | 0.6 to 1.52 | at least 0.25, at most 1.55 | **0.03** | V | schematic |"), "{text}");
+        assert!(text.contains("|  |  | ff_hi bias=1.1 | 0.62 to 1.552 | at least 0.25, at most 1.55 | -0.002 | V | schematic |"), "{text}");
+        // sample 1 (0.51), neither the least nor the greatest, gets a line of its own
+        let folder = copy("other_worst_sample");
+        edit(&folder, "run/spec/table.md", "| % FS | tt sample 3 |", "| % FS | tt sample 1 |");
+        let text = generate(&folder).unwrap();
+        assert!(text.contains("|  |  | tt sample 3 (greatest) | 0.55 | at least 0.4, at most 0.6 | 0.05 | % FS | schematic |"), "{text}");
+        assert!(text.contains("|  |  | tt sample 1 (signoff's Worst) | 0.51 | at least 0.4, at most 0.6 | **0.09** | % FS | schematic |"), "{text}");
+    }
+
+    #[test]
+    fn a_worst_that_names_no_value_fails() {
+        let folder = copy("worst_elsewhere");
+        edit(&folder, "run/spec/table.md", "| dB | ff_hi |", "| dB | ff_lo |");
+        assert!(failure(&folder).contains("row gain: Worst at 'ff_lo' is no point of the row"));
+        let folder = copy("worst_empty");
+        edit(&folder, "run/spec/table.md", "| dB | ff_hi |", "| dB |  |");
+        assert!(failure(&folder).contains("row gain: no Worst place, while values.csv has values"));
+        let folder = copy("worst_sample_missing");
+        edit(&folder, "run/spec/table.md", "| % FS | tt sample 3 |", "| % FS | tt sample 5 |");
+        assert!(failure(&folder).contains("row offset_mc: Worst at 'tt sample 5', a sample that values.csv lacks"));
+        let folder = copy("worst_without_sample");
+        edit(&folder, "run/spec/table.md", "| % FS | tt sample 3 |", "| % FS | tt |");
+        assert!(failure(&folder).contains("row offset_mc: Worst at 'tt' does not name a sample"));
+    }
+
+    #[test]
     fn missing_report_fails() {
         let folder = copy("no_report");
         std::fs::remove_file(folder.join("run/report.json")).unwrap();
@@ -315,9 +347,6 @@ mod tests {
         let folder = copy("other_unit");
         edit(&folder, "run/spec/values.csv", "gain,tt,61.5,dB", "gain,tt,61.5,V");
         assert!(failure(&folder).contains("unit 'V'"));
-        let folder = copy("other_worst");
-        edit(&folder, "run/spec/table.md", "| V | ff_hi bias=1.1 |", "| V | tt bias=1.1 |");
-        assert!(failure(&folder).contains("the least margin in values.csv is at 'ff_hi bias=1.1'"));
         let folder = copy("measured_after_all");
         edit(&folder, "run/spec/values.csv", "current,tt", "seir,tt,0.5,LSB,schematic\ncurrent,tt");
         assert!(failure(&folder).contains("'not measured (stretch)', and values.csv has values"));

@@ -1,17 +1,39 @@
-use crate::signoff::config::{points, significant, Config, Row};
-use crate::signoff::run::{Run, Value};
+use crate::signoff::config::{points, significant, Config, Point, Row};
+use crate::signoff::run::{values_at_points, Run, Value};
 use std::collections::BTreeSet;
 use std::error::Error;
 
 type Failure = Box<dyn Error>;
 
-/// The first of these values with the least margin, as signoff picks its Worst (no limit: the first).
-pub fn worst(row: &Row, values: &[f64]) -> Option<usize> {
-    let margins: Vec<f64> = values.iter().map(|&value| row.margin(value).unwrap_or(0.0)).collect();
-    (0..values.len()).reduce(|best, index| if margins[index] < margins[best] { index } else { best })
+/// Where signoff's table puts a row's Worst: one value of a sampled row (an index into its values),
+/// else one point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Worst {
+    Value(usize),
+    Point(usize),
 }
 
-/// One line of the datasheet: a point of a row (or its least or greatest sample).
+/// Finds the place that table.md's Where column gives as a row's Worst.
+fn signoff_worst(points: &[Point], at_point: &[Vec<usize>], values: &[&Value], worst_place: &str, sampled: bool, what: &str) -> Result<Worst, Failure> {
+    if worst_place.is_empty() {
+        return Err(format!("{what}: no Worst place, while values.csv has values").into());
+    }
+    let (place, sample) = match worst_place.rsplit_once(" sample ") {
+        Some((place, sample)) => (place, Some(sample.parse::<u64>().map_err(|_| format!("{what}: Worst at '{worst_place}': '{sample}' is not a sample number"))?)),
+        None => (worst_place, None),
+    };
+    let point = points.iter().position(|point| point.named_by(place)).ok_or_else(|| format!("{what}: Worst at '{worst_place}' is no point of the row"))?;
+    if sampled != sample.is_some() {
+        return Err(format!("{what}: Worst at '{worst_place}' does not name {}", if sampled { "a sample" } else { "a point without samples" }).into());
+    }
+    if !sampled {
+        return Ok(Worst::Point(point));
+    }
+    let index = at_point[point].iter().copied().find(|&index| values[index].sample == sample).ok_or_else(|| format!("{what}: Worst at '{worst_place}', a sample that values.csv lacks"))?;
+    Ok(Worst::Value(index))
+}
+
+/// One line of the datasheet: a point of a row, or a sample (the least, the greatest and signoff's Worst).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Line {
     pub place: String,
@@ -53,14 +75,13 @@ pub fn row_lines(config: &Config, run: &Run, row: &Row) -> Result<Vec<Line>, Fai
         return Err(format!("{what}: '{}' in '{}', while {} gives '{}' in '{}'", table.limit, table.unit, row.file, row.limit(), row.unit).into());
     }
     let values: Vec<&Value> = run.values.iter().filter(|(name, _)| name == &row.name).map(|(_, value)| value).collect();
-    let points = points(config, row)?;
 
     // not measured
     if values.is_empty() {
         if !table.status.starts_with("not measured") {
             return Err(format!("{what}: '{}', and values.csv has no value", table.status).into());
         }
-        return Ok(points.iter().map(|point| Line { place: point.label(), value: table.status.clone(), margin: None, worst: false, netlist: String::new(), range: false }).collect());
+        return Ok(points(config, row)?.iter().map(|point| Line { place: point.label(), value: table.status.clone(), margin: None, worst: false, netlist: String::new(), range: false }).collect());
     }
     if table.status.starts_with("not measured") {
         return Err(format!("{what}: '{}', and values.csv has values", table.status).into());
@@ -68,53 +89,36 @@ pub fn row_lines(config: &Config, run: &Run, row: &Row) -> Result<Vec<Line>, Fai
 
     // values against points
     let csv = format!("{}/spec/values.csv", run.folder);
-    let mut at_point: Vec<Vec<usize>> = vec![vec![]; points.len()];
-    for (index, value) in values.iter().enumerate() {
-        let place = || format!("{}{}", value.place, value.sample.map_or(String::new(), |sample| format!(" sample {sample}")));
-        let point = points.iter().position(|point| point.named_by(&value.place)).ok_or_else(|| format!("{csv}: line {}: '{}' is no point of row {}", value.line, place(), row.name))?;
-        if value.sample.is_some() != (row.samples > 0) {
-            return Err(format!("{csv}: line {}: '{}', while row {} has {} samples", value.line, place(), row.name, row.samples).into());
-        }
-        at_point[point].push(index);
-    }
-    for (point, found) in points.iter().zip(&at_point) {
-        if found.is_empty() {
-            return Err(format!("{csv}: row {} has no value at {}", row.name, point.label()).into());
-        }
-        let samples: BTreeSet<u64> = found.iter().filter_map(|&index| values[index].sample).collect();
-        if row.samples > 0 && samples.len() != row.samples {
-            return Err(format!("{csv}: row {} has {} of its {} samples at {}", row.name, samples.len(), row.samples, point.label()).into());
-        }
-    }
+    let (points, at_point) = values_at_points(config, row, &values, &csv, None)?;
     let netlists: BTreeSet<&str> = values.iter().map(|value| value.netlist.as_str()).collect();
     if netlists.len() > 1 {
         return Err(format!("{csv}: row {} was judged on both the layout and the schematic", row.name).into());
     }
 
-    // worst, as in signoff's table
-    let numbers: Vec<f64> = values.iter().map(|value| value.value).collect();
-    let worst_index = worst(row, &numbers).expect("values");
-    let worst_value = values[worst_index];
-    let worst_place = format!("{}{}", worst_value.place, worst_value.sample.map_or(String::new(), |sample| format!(" sample {sample}")));
-    if worst_place != table.worst_place {
-        return Err(format!("{what}: Worst at '{}', while the least margin in values.csv is at '{worst_place}'", table.worst_place).into());
-    }
+    // signoff's Worst
+    let worst = if row.has_limit() { Some(signoff_worst(&points, &at_point, &values, &table.worst_place, row.samples > 0, &what)?) } else { None };
 
     // lines
+    let numbers: Vec<f64> = values.iter().map(|value| value.value).collect();
     let mut lines = Vec::new();
-    for found in &at_point {
+    for (point, found) in at_point.iter().enumerate() {
         let first = values[found[0]];
         let least = found.iter().copied().reduce(|a, b| if numbers[b] < numbers[a] { b } else { a }).expect("values");
         let greatest = found.iter().copied().reduce(|a, b| if numbers[b] > numbers[a] { b } else { a }).expect("values");
         if row.samples > 0 {
-            let ends: Vec<(usize, &str)> = if least == greatest { vec![(least, "")] } else { vec![(least, " (least)"), (greatest, " (greatest)")] };
-            for (index, word) in ends {
+            let mut shown: Vec<(usize, &str)> = if least == greatest { vec![(least, "")] } else { vec![(least, " (least)"), (greatest, " (greatest)")] };
+            if let Some(Worst::Value(index)) = worst {
+                if found.contains(&index) && !shown.iter().any(|(shown, _)| *shown == index) {
+                    shown.push((index, " (signoff's Worst)"));
+                }
+            }
+            for (index, word) in shown {
                 let value = values[index];
                 lines.push(Line {
-                    place: format!("{} sample {}{word}", value.place, value.sample.expect("sampled")),
+                    place: format!("{}{word}", value.label()),
                     value: significant(value.value, 5),
                     margin: row.margin(value.value),
-                    worst: index == worst_index && row.has_limit(),
+                    worst: worst == Some(Worst::Value(index)),
                     range: false,
                     netlist: value.netlist.clone(),
                 });
@@ -127,37 +131,9 @@ pub fn row_lines(config: &Config, run: &Run, row: &Row) -> Result<Vec<Line>, Fai
                 format!("{} to {}", significant(numbers[least], 5), significant(numbers[greatest], 5))
             };
             let margin = found.iter().filter_map(|&index| row.margin(numbers[index])).reduce(f64::min);
-            let worst = found.contains(&worst_index) && margin.is_some();
+            let worst = worst == Some(Worst::Point(point)) && margin.is_some();
             lines.push(Line { place: first.place.clone(), value, margin, worst, netlist: first.netlist.clone(), range });
         }
     }
-    if !lines.iter().any(|line| line.worst) && row.has_limit() {
-        return Err(format!("{what}: the least margin at {worst_place} is on no line").into());
-    }
     Ok(lines)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::signoff::config::load_config;
-    use std::path::PathBuf;
-
-    fn case() -> PathBuf {
-        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/datasheet")
-    }
-
-    #[test]
-    fn worst_is_the_least_margin_in_either_order() {
-        let config = load_config(&case(), "config.toml").unwrap();
-        let row = |name: &str| config.rows.iter().find(|row| row.name == name).unwrap().clone();
-        assert_eq!(worst(&row("gain"), &[61.0, 60.2]), Some(1));
-        assert_eq!(worst(&row("gain"), &[60.2, 61.0]), Some(0));
-        assert_eq!(worst(&row("current"), &[99.0, 90.0]), Some(0));
-        assert_eq!(worst(&row("current"), &[90.0, 99.0]), Some(1));
-        // both limits: 0.43 is 0.03 above min, 0.58 is 0.02 below max
-        assert_eq!(worst(&row("offset"), &[0.43, 0.58]), Some(1));
-        assert_eq!(worst(&row("offset"), &[0.58, 0.43]), Some(0));
-        assert_eq!(worst(&row("offset"), &[]), None);
-    }
 }

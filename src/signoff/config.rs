@@ -237,6 +237,14 @@ pub enum Point {
 }
 
 impl Point {
+    /// The corner of a run (none for a size).
+    pub fn corner(&self) -> Option<&str> {
+        match self {
+            Point::Size(_) => None,
+            Point::Run { corner, .. } => Some(corner),
+        }
+    }
+
     pub fn label(&self) -> String {
         match self {
             Point::Size(text) => text.clone(),

@@ -1,4 +1,4 @@
-use super::config::{Config, Row};
+use super::config::{points, Config, Point, Row};
 use crate::digest::sha256_hex;
 use std::collections::BTreeSet;
 use std::error::Error;
@@ -16,6 +16,16 @@ pub struct Value {
     pub value: f64,
     pub netlist: String,
     pub line: usize,
+}
+
+impl Value {
+    /// The place as values.csv gives it, with the sample.
+    pub fn label(&self) -> String {
+        match self.sample {
+            Some(sample) => format!("{} sample {sample}", self.place),
+            None => self.place.clone(),
+        }
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -116,10 +126,15 @@ pub fn read_run(folder: &Path, root: &Path, config: &Config) -> Result<Run, Fail
         hashes.push((netlist.clone(), now));
     }
 
-    // values
-    let csv_path = folder.join("spec/values.csv");
+    let values = read_values(&folder.join("spec/values.csv"), config)?;
+    let table = read_table(&folder.join("spec/table.md"), config)?;
+    Ok(Run { folder: folder.display().to_string(), version, verdict, hashes, values, table })
+}
+
+/// Reads a run's spec/values.csv: each value with its row, which must be a row of `config` in its unit.
+pub fn read_values(csv_path: &Path, config: &Config) -> Result<Vec<(String, Value)>, Failure> {
     let mut values = Vec::new();
-    for read in read_values_csv(&csv_path)? {
+    for read in read_values_csv(csv_path)? {
         let number = read.line;
         let at = |reason: String| format!("{}: line {number}: {reason}", csv_path.display());
         if !["layout", "schematic"].contains(&read.netlist.as_str()) {
@@ -136,10 +151,12 @@ pub fn read_run(folder: &Path, root: &Path, config: &Config) -> Result<Run, Fail
         let value = Value { place: place.to_string(), sample, value: read.value, netlist: read.netlist.clone(), line: number };
         values.push((row.name.clone(), value));
     }
+    Ok(values)
+}
 
-    // signoff's table
-    let table_path = folder.join("spec/table.md");
-    let text = std::fs::read_to_string(&table_path).map_err(|e| format!("{}: {e}", table_path.display()))?;
+/// Reads a run's spec/table.md: a line per row that the run judged, each a row of `config`.
+pub fn read_table(table_path: &Path, config: &Config) -> Result<Vec<(String, TableLine)>, Failure> {
+    let text = std::fs::read_to_string(table_path).map_err(|e| format!("{}: {e}", table_path.display()))?;
     let mut lines = text.lines();
     if lines.next() != Some(TABLE_HEADER) || lines.next().is_none_or(|rule| !rule.replace(['|', '-'], "").is_empty()) {
         return Err(format!("{}: lines 1 and 2 are not signoff's table header", table_path.display()).into());
@@ -157,5 +174,31 @@ pub fn read_run(folder: &Path, root: &Path, config: &Config) -> Result<Run, Fail
     if let Some((key, _)) = table.iter().find(|(key, _)| !known.contains(key.as_str())) {
         return Err(format!("{}: '{key}' is no row of {}", table_path.display(), config.path).into());
     }
-    Ok(Run { folder: folder.display().to_string(), version, verdict, hashes, values, table })
+    Ok(table)
+}
+
+/// A row's points (only those at `corners` where given) and, for each, the indices of the `values`
+/// that lie there. Fails on a value at no point, on a point without a value (naming every such
+/// point) and on a sampled point short of its samples.
+pub fn values_at_points(config: &Config, row: &Row, values: &[&Value], csv: &str, corners: Option<&[String]>) -> Result<(Vec<Point>, Vec<Vec<usize>>), Failure> {
+    let points: Vec<Point> = points(config, row)?.into_iter().filter(|point| corners.is_none_or(|corners| point.corner().is_none_or(|corner| corners.iter().any(|name| name == corner)))).collect();
+    let mut at_point: Vec<Vec<usize>> = vec![vec![]; points.len()];
+    for (index, value) in values.iter().enumerate() {
+        let point = points.iter().position(|point| point.named_by(&value.place)).ok_or_else(|| format!("{csv}: line {}: '{}' is no point of row {}", value.line, value.label(), row.name))?;
+        if value.sample.is_some() != (row.samples > 0) {
+            return Err(format!("{csv}: line {}: '{}', while row {} has {} samples", value.line, value.label(), row.name, row.samples).into());
+        }
+        at_point[point].push(index);
+    }
+    let missing: Vec<String> = points.iter().zip(&at_point).filter(|(_, found)| found.is_empty()).map(|(point, _)| point.label()).collect();
+    if !missing.is_empty() {
+        return Err(format!("{csv}: row {} has no value at {}", row.name, missing.join(", ")).into());
+    }
+    for (point, found) in points.iter().zip(&at_point) {
+        let samples: BTreeSet<u64> = found.iter().filter_map(|&index| values[index].sample).collect();
+        if row.samples > 0 && samples.len() != row.samples {
+            return Err(format!("{csv}: row {} has {} of its {} samples at {}", row.name, samples.len(), row.samples, point.label()).into());
+        }
+    }
+    Ok((points, at_point))
 }
