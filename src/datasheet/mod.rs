@@ -9,6 +9,8 @@ use std::path::Path;
 
 type Failure = Box<dyn Error>;
 
+const SUPPLY_ROW: &str = "supply_current";
+
 const DESIGN: &str = "The ramp generator serves a column-parallel single-slope ADC. A differential charge-pump
 triangle generator drives VOP and VOM, an inverting switched-capacitor buffer around an OTA turns
 their difference into VRAMP, and an rppd string sets the offset between the two ramps (SEL low for
@@ -74,6 +76,18 @@ pub fn markdown(config: &Config, run: &Run, command: &str) -> Result<String, Fai
     Ok(d)
 }
 
+/// The mean supply current at every place where the run has a value of row supply_current.
+fn supply_section(run: &Run) -> Result<String, Failure> {
+    let supply: Vec<String> = run.values.iter().filter(|(row, _)| row == SUPPLY_ROW).map(|(_, v)| format!("{} {} uA", v.place, significant(v.value, 4))).collect();
+    if supply.is_empty() {
+        return Err(format!("{}/spec/values.csv: no value of row {SUPPLY_ROW}, which the section Supply current quotes", run.folder).into());
+    }
+    let mut d = String::new();
+    writeln!(d, "\n## Supply current\n")?;
+    writeln!(d, "The mean supply current over one period, IBIAS included (row {SUPPLY_ROW}): {}.\n", supply.join(", "))?;
+    Ok(d)
+}
+
 /// LU.b and the wide-line spacing of every cell, from the report of `make rules`.
 pub fn rules_section(path: &Path) -> Result<String, Failure> {
     let report = crate::rules::read(path)?;
@@ -113,9 +127,7 @@ pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path, rules: &Path) -
     let command = format!("azuslope datasheet {config_path}");
     let mut text = markdown(&loaded, &read, &command)?;
 
-    let supply: Vec<String> = read.values.iter().filter(|(row, _)| row == "supply_current").map(|(_, v)| format!("{} {} uA", v.place, significant(v.value, 4))).collect();
-    writeln!(text, "\n## Supply current\n")?;
-    writeln!(text, "The mean supply current over one period, IBIAS included (row supply_current): {}.\n", supply.join(", "))?;
+    text.push_str(&supply_section(&read)?);
     text.push_str(&area::section(spec, &read)?);
     writeln!(text)?;
     text.push_str(&rules_section(rules)?);
@@ -136,6 +148,7 @@ pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path, rules: &Path) -
 mod tests {
     use super::*;
     use crate::digest::sha256_hex;
+    use crate::signoff::run::Value;
     use std::path::PathBuf;
 
     // The case in tests/cases/datasheet: three corners, limits.toml as the specification and
@@ -276,6 +289,18 @@ mod tests {
         let folder = copy("worst_without_sample");
         edit(&folder, "run/spec/table.md", "| % FS | tt sample 3 |", "| % FS | tt |");
         assert!(failure(&folder).contains("row offset_mc: Worst at 'tt' does not name a sample"));
+    }
+
+    #[test]
+    fn supply_section_quotes_every_value_and_fails_without_one() {
+        let value = |place: &str, value: f64| Value { place: place.into(), sample: None, value, netlist: "layout".into(), line: 2 };
+        let mut run = Run { folder: "run".into(), version: "1.6c".into(), verdict: "PASS".into(), hashes: vec![], values: vec![], table: vec![] };
+        run.values.push(("gain".into(), value("tt", 61.5)));
+        assert!(supply_section(&run).unwrap_err().to_string().contains("run/spec/values.csv: no value of row supply_current"));
+        run.values.push(("supply_current".into(), value("tt", 64.51)));
+        run.values.push(("supply_current".into(), value("ss_lo", 59.2)));
+        let section = supply_section(&run).unwrap();
+        assert!(section.contains("IBIAS included (row supply_current): tt 64.51 uA, ss_lo 59.2 uA."), "{section}");
     }
 
     #[test]
