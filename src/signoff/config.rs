@@ -9,6 +9,7 @@ const SIZES: [&str; 3] = ["area_um2", "width_um", "height_um"];
 #[derive(Clone, Debug)]
 pub struct Corner {
     pub name: String,
+    pub file: String, // the configuration file that declares it
     typical: bool,
 }
 
@@ -185,7 +186,7 @@ pub fn load_config(root: &Path, path: &str) -> Result<Config, Failure> {
         let corner = text(entry, "name").ok_or_else(|| format!("{file}: a [[corner]] has no name"))?;
         let process = text(entry, "process").unwrap_or_else(|| corner.clone()).to_lowercase();
         let typical = process == "tt" && ["res", "cap", "hbt"].iter().all(|part| text(entry, part).is_none_or(|kind| kind == "typ"));
-        corners.push(Corner { name: corner, typical });
+        corners.push(Corner { name: corner, file: file.to_string(), typical });
     }
     if corners.is_empty() {
         return Err(format!("{path}: no [[corner]]").into());
