@@ -152,7 +152,7 @@ mod tests {
     use std::path::PathBuf;
 
     // The case in tests/cases/datasheet: three corners, limits.toml as the specification and
-    // config.toml adding input_cm. Margins by hand (min: value - min; max: max - value; both: lesser):
+    // config.toml adding input_cm. Margins (min: value - min; max: max - value; both: the lesser):
     //   gain >= 60 dB      tt 61.5 -> 1.5, ss_lo 60.5 -> 0.5, ff_hi 59.9 -> -0.1 (just past, worst last)
     //   offset 0.4..0.6    tt 0.45 -> min(0.05, 0.15) = 0.05 (min nearer)
     //                      ss_lo 0.395 -> min(-0.005, 0.205) = -0.005 (just past min, worst in the middle)

@@ -107,10 +107,11 @@ pub fn row_lines(config: &Config, run: &Run, row: &Row) -> Result<Vec<Line>, Fai
         let greatest = found.iter().copied().reduce(|a, b| if numbers[b] > numbers[a] { b } else { a }).expect("values");
         if row.samples > 0 {
             let mut shown: Vec<(usize, &str)> = if least == greatest { vec![(least, "")] } else { vec![(least, " (least)"), (greatest, " (greatest)")] };
-            if let Some(Worst::Value(index)) = worst {
-                if found.contains(&index) && !shown.iter().any(|(shown, _)| *shown == index) {
-                    shown.push((index, " (signoff's Worst)"));
-                }
+            if let Some(Worst::Value(index)) = worst
+                && found.contains(&index)
+                && !shown.iter().any(|(shown, _)| *shown == index)
+            {
+                shown.push((index, " (signoff's Worst)"));
             }
             for (index, word) in shown {
                 let value = values[index];
