@@ -14,6 +14,18 @@ use crate::tech::sg13g2::{self as t, Layer};
 use std::error::Error;
 use std::path::Path;
 
+/// The date of every GDS library and structure, in place of gds21's clock: two builds then give
+/// the same bytes, so the GDS hashes that the datasheet quotes can be made again.
+pub const GDS_DATE: &str = "1970-01-01T00:00:00";
+
+/// GDS_DATE as gds21's modification and access dates.
+pub fn gds_dates() -> Result<gds21::GdsDateTimes, Box<dyn Error>> {
+    // gds21 keeps its dates in chrono types without re-exporting chrono, so they are read through serde
+    let date = serde_json::Value::from(GDS_DATE);
+    let dates = serde_json::json!({ "modified": date, "accessed": date });
+    serde_json::from_value(dates).map_err(|e| format!("GDS date {GDS_DATE}: {e}").into())
+}
+
 /// An axis-aligned rectangle in nm, x0 < x1 and y0 < y1.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {
@@ -126,7 +138,9 @@ impl Drawn {
 
     pub fn write_gds(&self, path: &Path) -> Result<(), Box<dyn Error>> {
         use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+        let dates = gds_dates()?;
         let mut cell = GdsStruct::new(&self.name);
+        cell.dates = dates.clone();
         let point = |x: i64, y: i64| GdsPoint::new(x as i32, y as i32);
         let mut boxes: Vec<(Layer, Rect)> = self.shapes.clone();
         boxes.push((t::PRBOUNDARY, self.outline()));
@@ -149,6 +163,7 @@ impl Drawn {
         }
         let mut lib = GdsLibrary::new(&self.name);
         lib.units = GdsUnits::new(1e-3, 1e-9);
+        lib.dates = dates;
         lib.structs.push(cell);
         lib.save(path).map_err(|e| format!("{}: {e:?}", path.display()))?;
         Ok(())
