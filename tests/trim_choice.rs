@@ -13,11 +13,14 @@ fn folder(name: &str) -> PathBuf {
     folder
 }
 
-/// ngspice's `next` for `offset` measured at `code`.
-fn deck_code(offset: f64, code: u32, name: &str) -> u32 {
+/// ngspice's `next` for `offset` (a control-language expression) measured at `code`.
+fn deck_next(offset: &str, code: u32, name: &str) -> Result<f64, ngspice::NgspiceError> {
     let deck = format!("choice\nR1 a 0 1k\n.control\nop\nlet offset = {offset}\nlet code = {code}\n{}print next\n.endc\n.end\n", choice(0.5));
-    let figures = ngspice::run(&folder(name), &deck).unwrap_or_else(|e| panic!("{name}: {e}"));
-    figures.get("next").unwrap() as u32
+    ngspice::run(&folder(name), &deck)?.get("next")
+}
+
+fn deck_code(offset: f64, code: u32, name: &str) -> u32 {
+    deck_next(&offset.to_string(), code, name).unwrap_or_else(|e| panic!("{name}: {e}")) as u32
 }
 
 #[test]
@@ -34,11 +37,28 @@ fn the_deck_chooses_as_the_sizing_does() {
     cases.push(("end_4".into(), 5.0 / 12.0, 2, 4));
     cases.push(("past_0".into(), 1.0, 2, 0));
     cases.push(("past_4".into(), 0.2, 2, 4));
-    cases.push(("from_4".into(), 0.45 * 1.2, 4, trim_code(0.45, 2, 0.5)));
+    cases.push(("from_4".into(), 0.45 * 1.2, 4, trim_code(0.45, 2, 0.5).unwrap()));
     for (name, offset, code, want) in cases {
-        assert_eq!(trim_code(offset, code, 0.5), want, "{name}: sizing");
+        assert_eq!(trim_code(offset, code, 0.5), Ok(want), "{name}: sizing");
         assert_eq!(deck_code(offset, code, &name), want, "{name}: deck");
     }
+}
+
+/// A measured offset that is not a positive number must stop the deck rather than give a code, as
+/// it stops the sizing's trim_code.
+#[test]
+#[ignore = "known miss: the deck's choice clamps a negative offset to code 0 and runs on"]
+fn the_deck_refuses_a_garbled_offset() {
+    let mut chosen = Vec::new();
+    for (name, offset) in [("garbled_negative", "-0.45"), ("garbled_zero", "0")] {
+        assert!(trim_code(offset.parse().unwrap(), 2, 0.5).is_err(), "{name}: sizing");
+        let next = deck_next(offset, 2, name);
+        println!("{name}: offset {offset} % FS, deck gives {next:?}");
+        if let Ok(code) = next {
+            chosen.push(format!("{name}: offset {offset} % FS gave code {code}"));
+        }
+    }
+    assert!(chosen.is_empty(), "{}", chosen.join("\n"));
 }
 
 fn run_ramp(spec: &Spec, probe: &TrimProbe, name: &str) -> (u32, u32) {

@@ -58,14 +58,22 @@ pub fn rppd_ohm_at(w_um: f64, l_um: f64, res: &str) -> f64 {
 
 /// The trim code whose offset lies nearest `target_pct`, when code `code` gave `measured_pct`: the
 /// offset goes as the tap, 8 + code fine segments, so the nearest code is the rounded solution,
-/// clamped to the valid codes. The ramp bench's deck does the same sum.
-pub fn trim_code(measured_pct: f64, code: u32, target_pct: f64) -> u32 {
+/// clamped to the valid codes. The ramp bench's deck does the same sum. An offset or target that is
+/// not a positive number, or a code past the last, fails with the figure and its value.
+pub fn trim_code(measured_pct: f64, code: u32, target_pct: f64) -> Result<u32, String> {
+    let last = TAPS.len() - 1;
+    if !(measured_pct.is_finite() && measured_pct > 0.0) {
+        return Err(format!("offset {measured_pct} % FS at trim code {code} is not a positive number"));
+    }
+    if !(target_pct.is_finite() && target_pct > 0.0) {
+        return Err(format!("target offset {target_pct} % FS is not a positive number"));
+    }
+    if code as usize > last {
+        return Err(format!("trim code {code} is past the last code {last}"));
+    }
     let first = TAPS[0] as f64;
     let wanted = target_pct * (first + code as f64) / measured_pct - first;
-    if wanted.is_nan() {
-        return 0;
-    }
-    wanted.round().clamp(0.0, (TAPS.len() - 1) as f64) as u32
+    Ok(wanted.round().clamp(0.0, last as f64) as u32)
 }
 
 /// The segment length (on the grid) that gives `r_ohm` at width w.
@@ -261,7 +269,8 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
     let vtap = is * ohm.iter().sum::<f64>();
     let delta_of = |code: u32| is * ohm[..offset_string::tap_of_code(code) as usize].iter().sum::<f64>();
     let nominal = 100.0 * delta_of(offset_string::NOMINAL_CODE) / fs;
-    let code = trim_code(nominal, offset_string::NOMINAL_CODE, spec.rampgen.offset_pct);
+    let code = trim_code(nominal, offset_string::NOMINAL_CODE, spec.rampgen.offset_pct)
+        .map_err(|e| error(spec, "rampgen.offset_pct", spec.rampgen.offset_pct, format!("corner {}, IBIAS x {scale}: trim: {e}", corner.name)))?;
     let delta = delta_of(code);
     let divider = g / (1.0 + g);
     let at = |e: String| error(spec, "rampgen", 0.0, format!("corner {}: {e}", corner.name));
@@ -424,17 +433,45 @@ mod tests {
         // boundary between c and c + 1 lies where 0.5 x 10 / m - 8 = c + 0.5, m = 5 / (8.5 + c)
         for c in 0..4u32 {
             let boundary = 5.0 / (8.5 + c as f64);
-            assert_eq!(trim_code(boundary * 1.001, 2, 0.5), c, "just above the boundary of {c}");
-            assert_eq!(trim_code(boundary * 0.999, 2, 0.5), c + 1, "just below the boundary of {c}");
+            assert_eq!(trim_code(boundary * 1.001, 2, 0.5), Ok(c), "just above the boundary of {c}");
+            assert_eq!(trim_code(boundary * 0.999, 2, 0.5), Ok(c + 1), "just below the boundary of {c}");
         }
         // both end codes, and codes wanted beyond the range
-        assert_eq!(trim_code(0.625, 2, 0.5), 0);
-        assert_eq!(trim_code(5.0 / 12.0, 2, 0.5), 4);
-        assert_eq!(trim_code(1.0, 2, 0.5), 0);
-        assert_eq!(trim_code(0.2, 2, 0.5), 4);
+        assert_eq!(trim_code(0.625, 2, 0.5), Ok(0));
+        assert_eq!(trim_code(5.0 / 12.0, 2, 0.5), Ok(4));
+        assert_eq!(trim_code(1.0, 2, 0.5), Ok(0));
+        assert_eq!(trim_code(0.2, 2, 0.5), Ok(4));
         // from another start the same offset per segment gives the same code
         assert_eq!(trim_code(0.45 * 12.0 / 10.0, 4, 0.5), trim_code(0.45, 2, 0.5));
-        assert_eq!(trim_code(f64::NAN, 2, 0.5), 0);
+    }
+
+    #[test]
+    fn trim_code_refuses_a_garbled_offset_target_or_code() {
+        for (measured, code, target, named) in [
+            (f64::NAN, 2, 0.5, "offset NaN % FS at trim code 2"),
+            (-0.45, 2, 0.5, "offset -0.45 % FS at trim code 2"),
+            (0.0, 2, 0.5, "offset 0 % FS at trim code 2"),
+            (f64::INFINITY, 2, 0.5, "offset inf % FS at trim code 2"),
+            (0.45, 2, f64::NAN, "target offset NaN % FS"),
+            (0.45, 2, -0.5, "target offset -0.5 % FS"),
+            (0.45, 5, 0.5, "trim code 5 is past the last code 4"),
+        ] {
+            let e = trim_code(measured, code, target).expect_err(named);
+            assert!(e.contains(named), "{e}");
+        }
+        // a tiny positive offset and the last code still give a code
+        assert_eq!(trim_code(1e-9, 2, 0.5), Ok(4));
+        assert_eq!(trim_code(0.45, 4, 0.5), Ok(4));
+    }
+
+    #[test]
+    fn a_garbled_prediction_fails_the_sizing_with_its_reason() {
+        let mut spec = Spec::load(std::path::Path::new("specs/rampgen.toml")).unwrap();
+        let tables = crate::sizing::ota::tables_for(&spec).unwrap();
+        spec.rampgen.offset_pct = f64::NAN;
+        let e = size(&spec, &tables).expect_err("a NaN target sized").to_string();
+        // the string is sized for the target, so the nominal offset is NaN as well
+        assert!(e.contains("rampgen.offset_pct") && e.contains("corner tt") && e.contains("trim: offset NaN % FS at trim code 2"), "{e}");
     }
 
     #[test]
