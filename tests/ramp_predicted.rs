@@ -1,7 +1,7 @@
 //! The ramp generator's predicted figures against the ramp bench in ngspice (schematic, every corner):
-//! swing and offset within 5% (plan Section 7; review R1, R2, R6), the tap voltage, the top of
-//! VRAMP and the full scale within a factor-of-2 band; the OTA's input common mode within 10% of
-//! its excursion (second review of the schematic, C2); each band is shown to refuse its error.
+//! swing and offset within 5% (plan Section 7; review R1, R2, R6), the bottom and top of VRAMP
+//! within 0.03 V, the full scale within a factor-of-2 band; the OTA's input common mode within 10%
+//! of its excursion (second review of the schematic, C2); each band is shown to refuse its error.
 
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{measure, RampFigures};
@@ -21,6 +21,13 @@ fn close(predicted: f64, simulated: f64) -> bool {
 fn factor_band(predicted: f64, simulated: f64) -> bool {
     let ratio = predicted / simulated;
     (1.0 / 1.5..=1.5).contains(&ratio)
+}
+
+/// The ends of VRAMP's range: within 0.03 V either way.
+const END_V: f64 = 0.03;
+
+fn end_band(predicted: f64, simulated: f64) -> bool {
+    (predicted - simulated).abs() <= END_V
 }
 
 /// The OTA's input common mode: its excursion over the windows within 10%, so that a rise of
@@ -70,19 +77,23 @@ fn ramp_predicted_against_ngspice() {
         for (name, ok) in [
             ("swing_v", close(p.swing_v, s.swing_v)),
             ("offset_pct", close(p.offset_pct, s.offset_pct)),
-            ("vramp_min_v", factor_band(p.vramp_min_v, s.vramp_min_v)),
-            ("vramp_max_v", factor_band(p.vramp_max_v, s.vramp_max_v)),
+            ("vramp_min_v", end_band(p.vramp_min_v, s.vramp_min_v)),
+            ("vramp_max_v", end_band(p.vramp_max_v, s.vramp_max_v)),
             ("fs_v", factor_band(p.fs_v, s.fs_v)),
             ("ota_cm_v excursion", cm_band(cm_predicted, cm_simulated)),
             ("ota_cm_v least", (p.ota_cm_min_v - s.ota_cm_min_v).abs() <= CM_EXCURSION * cm_simulated),
         ] {
             if !ok {
-                misses.push(format!("{}: {name} outside its band", corner.name));
+                misses.push(format!("{}: {name} outside its band (figures above)", corner.name));
             }
         }
         // the bands refuse the simulated figure doubled or halved
-        for (value, band) in [(s.swing_v, close as fn(f64, f64) -> bool), (s.offset_pct, close), (s.vramp_max_v, factor_band), (s.fs_v, factor_band)] {
+        for (value, band) in [(s.swing_v, close as fn(f64, f64) -> bool), (s.offset_pct, close), (s.fs_v, factor_band)] {
             assert!(!band(2.0 * value, value) && !band(0.5 * value, value), "{}: a band takes a factor of 2", corner.name);
+        }
+        // the end bands refuse either end moved by 31 mV
+        for value in [s.vramp_min_v, s.vramp_max_v] {
+            assert!(!end_band(value + 0.031, value) && !end_band(value - 0.031, value), "{}: an end band takes 31 mV", corner.name);
         }
         // a swapped offset sense (ramp 2 above ramp 1) is refused
         assert!(!close(p.offset_pct, -s.offset_pct));
@@ -99,6 +110,9 @@ fn bands_at_their_edges() {
     assert!(!close(1.051, 1.0) && !close(0.949, 1.0));
     assert!(factor_band(1.49, 1.0) && factor_band(1.0 / 1.49, 1.0));
     assert!(!factor_band(1.51, 1.0) && !factor_band(1.0 / 1.51, 1.0));
+    assert!(end_band(0.328 + 0.029, 0.328) && end_band(0.328 - 0.029, 0.328));
+    assert!(!end_band(0.328 + 0.031, 0.328) && !end_band(0.328 - 0.031, 0.328));
+    assert!(!end_band(f64::NAN, 0.328) && !end_band(0.328, f64::NAN));
     assert!(cm_band(1.099, 1.0) && cm_band(0.901, 1.0));
     assert!(!cm_band(1.101, 1.0) && !cm_band(0.899, 1.0));
 }
