@@ -181,11 +181,10 @@ mod tests {
     use super::*;
 
     #[test]
-    fn spread_keeps_enclosure_and_space() {
-        let xs = spread(0, 1000, 160, 70, 180);
-        assert_eq!(xs.len(), 3);
-        assert!(xs[0] - 80 >= 70 && 1000 - (xs[2] + 80) >= 70);
-        assert!(xs[1] - xs[0] - 160 >= 180);
+    fn spread_places_the_centres_evenly() {
+        // 860 nm of room holds three 160 nm contacts 180 nm apart, 20 nm left over and split
+        assert_eq!(spread(0, 1000, 160, 70, 180), vec![160, 500, 840]);
+        assert_eq!(spread(100, 350, 160, 30, 180), vec![225]);
         assert!(spread(0, 250, 160, 70, 180).is_empty());
     }
 
