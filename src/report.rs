@@ -114,11 +114,11 @@ pub fn ota_markdown(spec: &Spec, design: &OtaDesign, simulated: &[SimulatedFigur
     writeln!(r, "misses are listed in docs/misses.md.\n")?;
     writeln!(r, "| corner | gain (dB) | UGF (MHz) | PM (deg) | ICMR min (V) | ICMR max (V) | out min (V) | out max (V) | slew (V/us) | gain, sink 0.45 um (dB) |")?;
     writeln!(r, "|---|---|---|---|---|---|---|---|---|---|")?;
-    for (c, sim) in design.corners.iter().zip(simulated) {
+    for ((c, sim), sink_min) in design.corners.iter().zip(simulated).zip(design.sink_min_gains(spec)) {
         if c.corner != sim.corner {
             return Err(format!("corner order differs: {} against {}", c.corner, sim.corner).into());
         }
-        writeln!(r, "{}", row(c, sim))?;
+        writeln!(r, "{}", row(c, sink_min?, sim))?;
     }
     writeln!(r, "\n## Extracted (signoff)\n")?;
     writeln!(r, "| corner | ota_gain (dB, at least 66) | margin (dB) | ota_gain_ibias_lo (dB) | ota_gain_ibias_hi (dB) | finite_gain_term (ppm FS) |\n|---|---|---|---|---|---|")?;
@@ -133,11 +133,11 @@ pub fn ota_markdown(spec: &Spec, design: &OtaDesign, simulated: &[SimulatedFigur
     Ok(r)
 }
 
-fn row(c: &CornerPrediction, s: &SimulatedFigures) -> String {
+fn row(c: &CornerPrediction, sink_min_gain_db: f64, s: &SimulatedFigures) -> String {
     format!(
         "| {} | {:.1} / {:.1} | {:.2} / {:.2} | {:.1} / {:.1} | {:.2} / {:.2} | {:.2} / {:.2} | {:.2} / {:.2} | {:.2} / {:.2} | {:.2} / {:.2} | {:.1} / {:.1} |",
         c.corner, c.gain_db, s.gain_db, c.ugf_hz / 1e6, s.ugf_hz / 1e6, c.pm_deg, s.pm_deg, c.icmr_min_v, s.icmr_min_v, c.icmr_max_v, s.icmr_max_v,
-        c.out_min_v, s.out_min_v, c.out_max_v, s.out_max_v, c.slew_v_per_us, s.slew_v_per_us, c.sink_min_gain_db, s.sink_min_gain_db
+        c.out_min_v, s.out_min_v, c.out_max_v, s.out_max_v, c.slew_v_per_us, s.slew_v_per_us, sink_min_gain_db, s.sink_min_gain_db
     )
 }
 

@@ -284,14 +284,15 @@ fn deck_finite_gain_terms_follow_its_gain() {
 
 #[test]
 fn sink_at_minimum_length_loses_the_gain_row() {
-    let (spec, _) = design();
+    let (spec, design) = design();
     println!("output sink at {SINK_L_MIN_UM} um: corner, gain_db predicted / simulated");
     let mut misses = Vec::new();
-    for (predicted, simulated) in pairs() {
+    for ((predicted, simulated), what_if) in pairs().into_iter().zip(design.sink_min_gains(spec)) {
         let (name, gain) = (&predicted.corner, simulated.sink_min_gain_db);
-        println!("{name:<10} {:>6.1} / {gain:.1}", predicted.sink_min_gain_db);
-        if !gain_in_band(predicted.sink_min_gain_db, gain) {
-            misses.push(format!("{name}: sink-at-minimum gain {:.1} dB predicted, {gain:.1} dB simulated", predicted.sink_min_gain_db));
+        let what_if = what_if.unwrap_or_else(|e| panic!("{e}"));
+        println!("{name:<10} {what_if:>6.1} / {gain:.1}");
+        if !gain_in_band(what_if, gain) {
+            misses.push(format!("{name}: sink-at-minimum gain {what_if:.1} dB predicted, {gain:.1} dB simulated"));
         }
     }
     let least = simulated_design().iter().map(|f| f.sink_min_gain_db).fold(f64::INFINITY, f64::min);

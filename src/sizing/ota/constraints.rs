@@ -89,7 +89,6 @@ pub fn finite_figures(pred: &CornerPrediction) -> Result<(), String> {
             ("gain_db", pred.gain_db),
             ("ugf_hz", pred.ugf_hz),
             ("pm_deg", pred.pm_deg),
-            ("sink_min_gain_db", pred.sink_min_gain_db),
             ("icmr_min_v", pred.icmr_min_v),
             ("icmr_max_v", pred.icmr_max_v),
             ("out_min_v", pred.out_min_v),

@@ -85,8 +85,6 @@ pub struct CornerPrediction {
     pub gain_db: f64,
     pub ugf_hz: f64,
     pub pm_deg: f64,
-    /// The same OTA with its output sink at 0.45 um (the planted fault of review R5).
-    pub sink_min_gain_db: f64,
     /// Input common-mode range: where M1/M2 (low end) and the tail (high end) leave saturation.
     pub icmr_min_v: f64,
     pub icmr_max_v: f64,
@@ -343,9 +341,6 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
     let op = operating(p, spec, corner, tables).map_err(at)?;
     let cc = cmim_f(p.cc_w_um, p.cc_l_um, &corner.cap).ok_or_else(|| at(format!("cap corner '{}'", corner.cap)))?;
     let (ugf_hz, pm_deg) = ugf_pm(&op, cc);
-    let mut fault = p.clone();
-    fault.sink.l_um = SINK_L_MIN_UM;
-    let sink_min = operating(&fault, spec, corner, tables).map_err(|e| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name))?;
     let (icmr_min_v, icmr_max_v) = icmr(p, corner, tables, &op).map_err(at)?;
     let (out_min_v, out_max_v) = swing(p, corner, tables, &op, spec.ota.output_gain_db_min).map_err(at)?;
     let s = slew(p, corner, tables, &op, cc).map_err(at)?;
@@ -354,7 +349,6 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
         gain_db: op.gain_db,
         ugf_hz,
         pm_deg,
-        sink_min_gain_db: sink_min.gain_db,
         icmr_min_v,
         icmr_max_v,
         out_min_v,
@@ -365,6 +359,19 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
         slew_limit: s.limit,
         operating: op,
     })
+}
+
+/// The gain of `p` at one corner with its output sink at SINK_L_MIN_UM, the planted fault of review
+/// R5. It is a what-if for the reports and the tests, so the search neither computes nor judges it.
+pub fn sink_min_gain_db(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<f64, String> {
+    let at = |e: String| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name);
+    let mut fault = p.clone();
+    fault.sink.l_um = SINK_L_MIN_UM;
+    let gain_db = operating(&fault, spec, corner, tables).map_err(at)?.gain_db;
+    if !gain_db.is_finite() {
+        return Err(at(format!("predicted gain_db is {gain_db}")));
+    }
+    Ok(gain_db)
 }
 
 /// Predicted figures of `p` at every corner of the specification.

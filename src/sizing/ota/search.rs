@@ -1,6 +1,6 @@
 use super::constraints::{binding, constraints, describe, finite_gains, judge_design, least_margin, relative, spec_key, Constraint};
 use super::equations::{
-    area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, stage_gain_term_ppm, tables_for, ugf_pm, CornerPrediction, Operating, DELTA_FS, SINK_L_MIN_UM,
+    area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, sink_min_gain_db, stage_gain_term_ppm, tables_for, ugf_pm, CornerPrediction, Operating, DELTA_FS, SINK_L_MIN_UM,
 };
 use crate::blocks::ota::{Mos, OtaParams};
 use crate::device::{Mos as Kind, Table, Tables};
@@ -335,21 +335,44 @@ impl OtaDesign {
         }
         writeln!(r, "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS)").unwrap();
         writeln!(r, "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20}", "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm").unwrap();
-        for c in &self.corners {
+        let what_if = self.sink_min_gains(spec);
+        for (c, sink_min) in self.corners.iter().zip(&what_if) {
+            let sink_min = match sink_min {
+                Ok(gain_db) => format!("{gain_db:.1}"),
+                Err(_) => "n/a".into(),
+            };
             writeln!(
                 r,
-                "ota:   {:<10} {:>8.1} {:>8.2} {:>7.1} {:>14.1} {:>16.2} {:>20.2}",
+                "ota:   {:<10} {:>8.1} {:>8.2} {:>7.1} {:>14} {:>16.2} {:>20.2}",
                 c.corner,
                 c.gain_db,
                 c.ugf_hz / 1e6,
                 c.pm_deg,
-                c.sink_min_gain_db,
+                sink_min,
                 finite_gain_spec_ppm(c.gain_db, DELTA_FS),
                 stage_gain_term_ppm(c.gain_db, g, DELTA_FS)
             )
             .unwrap();
         }
+        for e in what_if.iter().filter_map(|w| w.as_ref().err()) {
+            writeln!(r, "ota:   sink_0.45 n/a: {e}").unwrap();
+        }
         r
+    }
+
+    /// The planted fault's gain (sink_min_gain_db) at each predicted corner, or why it has none.
+    pub fn sink_min_gains(&self, spec: &Spec) -> Vec<Result<f64, String>> {
+        let tables = match tables_for(spec) {
+            Ok(tables) => tables,
+            Err(e) => return vec![Err(e.to_string()); self.corners.len()],
+        };
+        self.corners
+            .iter()
+            .map(|c| match spec.corners.iter().find(|k| k.name == c.corner) {
+                Some(corner) => sink_min_gain_db(&self.params, spec, corner, &tables),
+                None => Err(format!("corner {}: not in the specification", c.corner)),
+            })
+            .collect()
     }
 }
 
@@ -446,9 +469,22 @@ mod tests {
                 assert!((p - m).abs() <= 0.005, "{line}: {margins:?}");
             }
         }
+        // the planted fault's gain at every corner, beside the predicted gain
+        let what_if: Vec<&str> = text.lines().skip_while(|l| !l.starts_with("ota: predicted figures")).skip(2).take(spec.corners.len()).collect();
+        for (line, corner) in what_if.iter().zip(&spec.corners) {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            assert_eq!(words[1], corner.name);
+            let gain: f64 = words[5].parse().unwrap_or_else(|_| panic!("{line}"));
+            let expected = sink_min_gain_db(&design.params, &spec, corner, &tables).unwrap();
+            assert!((gain - expected).abs() <= 0.05, "{line}: {expected}");
+            assert!(gain < spec.ota.gain_db_min, "{line}");
+        }
+
         // a prediction of a corner the specification does not hold
         let mut stray = design.clone();
         stray.corners[0].corner = "nokit".into();
-        assert!(stray.report(&spec).contains("nokit      not in the specification"));
+        let text = stray.report(&spec);
+        assert!(text.contains("nokit      not in the specification"));
+        assert!(text.contains("ota:   sink_0.45 n/a: corner nokit: not in the specification"), "{text}");
     }
 }
