@@ -47,7 +47,6 @@ fn the_deck_chooses_as_the_sizing_does() {
 /// A measured offset that is not a positive number must stop the deck rather than give a code, as
 /// it stops the sizing's trim_code.
 #[test]
-#[ignore = "known miss: the deck's choice clamps a negative offset to code 0 and runs on"]
 fn the_deck_refuses_a_garbled_offset() {
     let mut chosen = Vec::new();
     for (name, offset) in [("garbled_negative", "-0.45"), ("garbled_zero", "0")] {

@@ -78,6 +78,12 @@ pub fn choice(target_pct: f64) -> String {
     let last = TAPS.len() - 1;
     format!(
         "\
+* a garbled measurement stops the run rather than picking an end code
+let offset_valid = offset gt 0
+if offset_valid = 0
+  echo Error: the measured offset $&offset is not a positive number
+  quit 1
+end
 let next = floor({target_pct} * ({first} + code) / offset - {first} + 0.5)
 if next < 0
   let next = 0
