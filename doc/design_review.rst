@@ -4,12 +4,16 @@ Review table
 Every finding of every review of the ramp generator, with its severity, the fix or the reason for
 none, and the test or run that covers it. The reviews are "Design review of the ramp generator plan"
 (R1 to R7), its second review of the plan (P1), its review of the built schematic and of the offset
-trim (C1 to C3, T1 to T4), and the review of main at 6eb083d (M1 to M9, in the issue "Repair after
-the review of the OTA and the ramp generator's schematic"). S1 was found by the seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was found while it was written. Severity is high where a row of the
-specification would be missed, medium where a check could pass a fault, and low otherwise. Tests
-are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked "schematic" are
-from its run at ead33d6; those marked "extracted" are from the run on the laid-out block that
-docs/rampgen.md names (verdict PASS).
+trim (C1 to C3, T1 to T4), the review of main at 6eb083d (M1 to M9, in the issue "Repair after the
+review of the OTA and the ramp generator's schematic") and the review of main at 233aad6 (E1 to
+E18, in the issue "Repair after the review of the extracted ramp generator"). S1 was found by the
+seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was
+found while it was written. Two random fault draws on the schematic at tt were made: seed 20261223
+(C3) and seed 20261224 (E16, with D1 to D6 for its six escapes). Severity is high where a row of
+the specification would be missed, medium where a check could pass a fault, and low otherwise.
+Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
+"schematic" are from its run at ead33d6; those marked "extracted" are from the run that
+docs/rampgen.md names (RUNNAME, verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +43,7 @@ docs/rampgen.md names (verdict PASS).
      - the opened-cap_cmim fault aimed at swing, which it cannot fail
      - medium
      - aim at ramp_deviation (both views) and at lvs (layout alone)
-     - signoff faults cmim_open (spec:ramp_deviation) and cmim_open_layout (lvs) caught; a half-open plate, cmim_half_open, is caught by slope_mismatch (1.70 % on the schematic at tt); covered
+     - signoff faults cmim_open (spec:ramp_deviation) and cmim_open_layout (lvs) caught; a half-open plate, cmim_half_open, is caught by slope_mismatch (1.86 % on the schematic at tt, E12); covered
    * - R5
      - a shortened PMOS driver escapes a high-gain OTA
      - medium
@@ -188,10 +192,155 @@ docs/rampgen.md names (verdict PASS).
    * - L8
      - a wide line with a 0.1 um neck on its far side: the part beside the neighbour is wide over 0.75 um only, so no run counts
      - low
-     - none: the rule is read as a run beside the wide part
+     - none: the rule is read as a run beside the wide part, which E17a now applies to a narrow continuation as well
      - no test; open, as read
    * - L9
      - the space check does not cut an edge where a third shape shields only part of it, so a run can be counted through that shape
      - low
      - none: this can only add gaps, which gives a smaller figure or a false break, never a false pass
      - no test; open
+   * - E1
+     - this table quoted extracted figures of the run before the trim under a header naming the datasheet's run
+     - low
+     - every extracted figure above quotes the run that docs/rampgen.md names, or names its own run
+     - this file; fixed
+   * - E2
+     - docs/ota.md generated at ead33d6 (a FAIL verdict, another CC plate); docs/chargepump.md's tables before the trim, a worst offset in no run, "resistors are typical in every run"
+     - low
+     - docs/ota.md from ``make report`` on the final run; docs/chargepump.md's tables from ``azuslope build`` and ``ramp_predicted`` of the final commit, both sentences removed
+     - docs; fixed
+   * - E3
+     - docs/crossings.md named a folder and a commit only; docs/seir.md's trimmed-block table named no run and said settled periods agree within 0.03 LSB
+     - low
+     - ``azuslope crossings`` prints signoff's version, each netlist's sha256 and the view, and fails on a corner or point without a value; docs/seir.md names what the history shows of its run and quotes K3 (0.19 LSB between periods 11 and 12)
+     - ``the_study_names_version_netlists_and_views_and_gives_each_least_margin``; docs/crossings.md from the study rerun on the extracted block; fixed
+   * - E4
+     - ``rules::parse`` took LU.b = 20.005 um and M1.e = 0.215 um under a PASS verdict, and the verdict from any line
+     - medium
+     - a figure past its limit or a negative margin fails whatever the verdict says; the verdict must be the last line
+     - ``a_figure_past_its_limit_fails_under_a_pass_verdict`` (19.999/20.001 um, 0.221/0.219 um), ``a_verdict_that_is_not_the_last_line_fails``; fixed
+   * - E5
+     - ``trim_code`` turned a NaN or negative offset into code 0, and a test asserted it; the decks did the same
+     - medium
+     - ``trim_code`` returns an error naming figure and value, the sizing passes it on with its corner; the ramp and seir decks stop with an error line on an offset that is not positive
+     - ``trim_code_refuses_a_garbled_offset_target_or_code``, ``a_garbled_prediction_fails_the_sizing_with_its_reason``, ``the_deck_refuses_a_garbled_offset``; fixed
+   * - E6
+     - ``Outcome::meets`` untested; a case listed as a miss that meets its band passed silently
+     - medium
+     - a miss lists its seeds; a listed seed that meets, or an unlisted miss, fails the case test with its line; NaN never meets
+     - ``meets_at_its_bands_and_not_past_them``, ``a_nan_never_meets``, ``a_stale_or_an_unlisted_miss_fails``; fixed
+   * - E7
+     - ``ramp_predicted`` held VRAMP's ends to a factor of 1.5 (0.22 to 0.49 V at the 0.328 V floor)
+     - medium
+     - an absolute band of 0.03 V; largest gap 0.025 V (top of VRAMP, fs_bcs_lo_rbcs, schematic)
+     - ``ramp_predicted_against_ngspice`` at the ten corners, cases at 29 and 31 mV and NaN; fixed; IBIAS x 0.9, where the floor lies, is not simulated by this test
+   * - E8
+     - a crashed crossing corner hid; an empty supply-current sentence; NaN in values.csv for the OTA report; a layout error swallowed by the area search
+     - medium
+     - each fails with its reason, naming the row, corner or point, line or floorplan
+     - ``a_missing_corner_or_point_fails_naming_it``, ``supply_section_quotes_every_value_and_fails_without_one``, the NaN cases of ``report::tests``, ``a_floorplan_that_cannot_be_drawn_fails_with_its_reason``; fixed
+   * - E9
+     - ``azuslope seir`` took offsets of 1e-9 and 150 % FS; a garbled number named its line, not its key
+     - medium
+     - offsets below one LSB or above 50 % FS are refused with file, key and value; a TOML error names its key
+     - ``offset_from_one_lsb_to_half_the_full_scale``, ``a_syntax_error_names_the_key_it_lies_in``, the bad files of tests/cases/seir/bad; fixed
+   * - E10
+     - layout tests and the datasheet repeated checks of signoff (kit rules, signoff's Worst column)
+     - low
+     - those assertions and the datasheet's re-derivation dropped; places, counts, pins and outlines kept
+     - ``cargo test --lib layout::``, ``bold_follows_signoffs_worst_and_the_margins_are_the_datasheets_own``; fixed
+   * - E11
+     - the planted fault's what-if (output sink at 0.45 um) was judged inside the OTA search
+     - low
+     - ``sizing::ota::sink_min_gain_db`` serves the report and the tests only; the chosen design is unchanged (``azuslope build`` output and every view but the GDS dates equal before and after)
+     - ``sink_at_minimum_length_loses_the_gain_row``, ``report_prints_every_margin_at_every_corner``; fixed
+   * - E12
+     - the cmim_half_open comments said the edges' slopes part, and 1.70 % named no run
+     - low
+     - with I1 = I2 the first-order term (I1 - I2)(1/Cp - 1/Cm) is zero and the row reads the second-order imbalance; 1.86 % at tt on the schematic (``signoff sim signoff/rampgen.toml ramp --corner tt --schematic`` at 2da9064 with the patch applied)
+     - signoff fault cmim_half_open; fixed
+   * - E13
+     - two builds gave GDS files of different sha256
+     - medium
+     - library and structure dates written as 1970-01-01 00:00:00
+     - ``tests/reproducible.rs`` (two builds, every GDS and LEF byte for byte); fixed
+   * - E14
+     - import circles, a 1028-line datasheet.rs of five jobs, report's own digest and reader, ``let _ =`` silencers, file headers and comments citing the plan, a corner named nokit, sky130A as the unsupported kit
+     - low
+     - digest in its own module, TrimProbe beside the sizing that fills it, the datasheet split by job (signoff::config, signoff::run, datasheet::table, datasheet::area), silencers removed, headers and plan citations replaced by the reasons, the corner called unlisted, the wrong-kit test on nokit
+     - ``cargo build`` with no warnings; views unchanged; fixed
+   * - E15
+     - each SEIR case held to its band on one noise seed
+     - medium
+     - every case runs on five fixed seeds; five of the seven meeting cases miss on some seed (the issue counted six) and are listed with their figures; ``azuslope seir --seed``
+     - ``every_case_reports_its_errors``; docs/seir.md's five-seed table; listed misses
+   * - E16
+     - the random fault draw of seed 20261224: six of ten faults escape every row at tt
+     - low to medium
+     - each a case at tt beside the design (D1 to D6 below), listed as a miss and as an azuslope:draw row
+     - ``draw_cases``; open (signoff/pending)
+   * - E17a
+     - a narrow continuation of a wide line counted into its run (M1.e at 0.21 um, TM2.bR at 3 um); contradicts L8's reading
+     - medium
+     - the wide part is grown across its edges only, never along them; bumps across it still belong to the line
+     - ``worked_and_special_cases`` (m1_e_narrow_continuation, tm2_narrow_continuation and their breaks); fixed
+   * - E17b
+     - Activ under nSD:block counted as N+ (31 um broke LU.b)
+     - medium
+     - N+ is Activ outside pSD, nSD:block and NWell
+     - lu_nsd_block, lu_nsd_block_under, lu_nsd_block_over; fixed
+   * - E17c
+     - a metal-only cell, an N+ cell without a tie, an empty cell and an octagonal TopMetal2 pad exited 2
+     - medium
+     - no layer is required; a non-Manhattan shape stops only the rules that read its layer
+     - m2_e_metal_only (exit 1), lu_nplus_only (exit 1), empty (exit 0), gatpoly_diagonal (exit 0), tm2_octagon (TM2.bR refused, LU.b printed); fixed
+   * - E17d
+     - a tie butted to N+ with its only Cont on the N+ side is no tie here, while the kit's LU.b needs no Cont
+     - low
+     - none: a tie needs a Cont on its own pSD Activ; fewer ties only lengthen the distance, so this never passes what the kit's LU.b fails; written at the tie code
+     - lu_butted_tie, lu_butted_tie_contacted; open, as read
+   * - E17e
+     - a neighbour at 0.215 um for 0.6 um then 0.25 um for 0.6 um passes M1.e
+     - low
+     - none: the run at space s is the length over which the lines are no farther apart than s; written at the code
+     - m1_e_step, m1_e_step_over; open, as read
+   * - E17f
+     - the space check reached limit + 10 um: 394 s for 16 x 16 pads, 742 s for 20 x 20 squares
+     - medium
+     - one space check per layer reaching twice its largest limit, over the metal near its wide lines; 70 x 70 pads beside a bus in 1.7 s, rampgen.gds in 0.6 s; ota.M1.e and rampgen.M5.f now print as no space within reach
+     - m1_e_array_pass and m1_e_array_break (20 x 20) as cases; times in the closing note of this change; fixed
+   * - E18
+     - CI took 2920 s on a loaded 8-core machine (make test 548 s, signoff 2324 s, each seir run 266 to 357 s, one past 11 minutes)
+     - medium
+     - make test runs beside rules, tables, paper and signoff once the test binaries are built; the summary prints each bench's slowest run; the seir bench is unchanged here, and the settled seir bench that sets its length is the next change
+     - the clean-clone CI of this change (wall time in its closing note)
+   * - D1
+     - draw of seed 20261224: XMISELN at twice its length; SEL's trip point 1.484 to 1.680 V, no ramp figure moves
+     - low
+     - none: SEL still swings rail to rail; no row of the block's purpose should fail
+     - ``draw_cases``; listed (azuslope:draw:seln_long)
+   * - D2
+     - XR67 shorted (string_segment_short again): T0 one segment lower (8.2 mV), offset unchanged
+     - low
+     - none: only a reset-level row tighter than one segment would see it, and the corner spread is wider
+     - ``draw_cases``; listed (azuslope:draw:string_segment_short)
+   * - D3
+     - XMPV's drain open: VCP 2.10 to 0 V, the PMOS cascodes in triode, slope_mismatch 0.070 to 0.128 %
+     - medium
+     - a bias-level row on VCP would catch it; the supply current moves 1.6 % only
+     - ``draw_cases``; listed (azuslope:draw:vcp_diode_open)
+   * - D4
+     - XMPCS's gate held at VSS: Is and T0 up 0.62 %
+     - low
+     - a row on the tap's supply sensitivity, which the cascode exists for, would catch it (not run)
+     - ``draw_cases``; listed (azuslope:draw:string_cascode_gate)
+   * - D5
+     - XMS1P at twice its length: slope_mismatch 0.070 to 0.116 %
+     - low
+     - none within the 1 % row; SEIR uses falling edges only
+     - ``draw_cases``; listed (azuslope:draw:s1p_long)
+   * - D6
+     - 1 kOhm from OTAB to VH: VH 2.554 to 2.511 V, supply current 64.50 to 59.17 uA
+     - medium
+     - a supply current row with a lower limit at nominal IBIAS, or a VH row, would catch it
+     - ``draw_cases``; listed (azuslope:draw:otab_vh_short)

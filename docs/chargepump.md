@@ -84,27 +84,33 @@ as a cell of its own, so it needs its own figure. Both are 5 uA, and MNO mirrors
 ## Predicted and simulated
 
 `azuslope build` judges the predicted swing, VRAMP's ends and the OTA's input common mode at every
-corner and at IBIAS x 0.9, 1.0 and 1.1, and fails on a negative margin. The least margins it prints
-(commit fe86428) are listed below. The range ends keep ota.range_margin_v = 0.05 V.
+corner, the resistor crossings included, and at IBIAS x 0.9, 1.0 and 1.1, and fails on a negative
+margin. The least margins it printed at commit 5bfbad2 are listed below. The range ends keep
+ota.range_margin_v = 0.05 V.
 
 | constraint | predicted | limit | where |
 |---|---|---|---|
-| swing | 2.182 V | 2.0 V | ss_wcs_lo, IBIAS x 0.9 |
-| VDD - top of VRAMP | 0.287 V | 0.2 + 0.05 V | fs_bcs_lo, IBIAS x 1.1 |
-| bottom of VRAMP | 0.331 V | 0.25 + 0.05 V | ff_bcs_hi, IBIAS x 0.9 |
-| OTA input cm, least | 0.382 V | 0.25 + 0.05 V | ss_wcs_lo, IBIAS x 0.9 |
-| OTA input cm, greatest | 1.127 V | 1.55 - 0.05 V | ff_bcs_hi, IBIAS x 1.1 |
+| swing | 2.183 V | 2.0 V | ss_wcs_lo, IBIAS x 0.9 |
+| VDD - top of VRAMP | 0.301 V | 0.2 + 0.05 V | fs_bcs_lo_rwcs, IBIAS x 1.1 |
+| bottom of VRAMP | 0.328 V | 0.25 + 0.05 V | ff_bcs_hi_rbcs, IBIAS x 0.9 |
+| OTA input cm, least | 0.378 V | 0.25 + 0.05 V | ff_bcs_hi_rbcs, IBIAS x 0.9 |
+| OTA input cm, greatest | 1.197 V | 1.55 - 0.05 V | fs_bcs_lo_rwcs, IBIAS x 1.1 |
 
-Predicted against the ramp bench on the schematic at IBIAS nominal (`cargo test --release --test
-ramp_predicted -- --nocapture`, commit 9dc7ff7, ngspice-45):
+Predicted against the ramp bench on the schematic at IBIAS nominal, each cell predicted / simulated
+(`cargo test --release --test ramp_predicted -- --nocapture`, commit 5bfbad2, ngspice-45):
 
 | corner | swing_v | offset_pct | vramp_min_v | vramp_max_v | ota_cm_v least | ota_cm_v greatest |
 |---|---|---|---|---|---|---|
-| tt | 2.667 / 2.631 | 0.500 / 0.510 | 0.373 / 0.360 | 2.237 / 2.219 | 0.426 / 0.425 | 0.964 / 0.974 |
-| ss_wcs_lo | 2.425 / 2.390 | 0.550 / 0.561 | 0.377 / 0.361 | 2.072 / 2.052 | 0.424 / 0.423 | 0.915 / 0.921 |
-| ff_bcs_hi | 2.962 / 2.928 | 0.450 / 0.458 | 0.368 / 0.358 | 2.439 / 2.425 | 0.427 / 0.428 | 1.025 / 1.039 |
-| sf_wcs_hi | 2.425 / 2.396 | 0.550 / 0.560 | 0.377 / 0.367 | 2.072 / 2.062 | 0.424 / 0.425 | 0.915 / 0.927 |
-| fs_bcs_lo | 2.962 / 2.920 | 0.450 / 0.459 | 0.368 / 0.351 | 2.439 / 2.413 | 0.427 / 0.426 | 1.025 / 1.033 |
+| tt | 2.667 / 2.631 | 0.499 / 0.497 | 0.413 / 0.399 | 2.191 / 2.175 | 0.464 / 0.464 | 0.986 / 0.996 |
+| ss_wcs_lo | 2.425 / 2.391 | 0.494 / 0.486 | 0.417 / 0.401 | 2.034 / 2.015 | 0.463 / 0.463 | 0.938 / 0.945 |
+| ff_bcs_hi | 2.962 / 2.928 | 0.495 / 0.494 | 0.408 / 0.397 | 2.383 / 2.371 | 0.465 / 0.466 | 1.045 / 1.060 |
+| sf_wcs_hi | 2.425 / 2.396 | 0.494 / 0.489 | 0.417 / 0.407 | 2.034 / 2.026 | 0.463 / 0.464 | 0.938 / 0.951 |
+| fs_bcs_lo | 2.962 / 2.920 | 0.495 / 0.493 | 0.408 / 0.390 | 2.383 / 2.359 | 0.465 / 0.464 | 1.045 / 1.053 |
+| ss_wcs_lo_rwcs | 2.425 / 2.391 | 0.526 / 0.522 | 0.461 / 0.443 | 2.077 / 2.060 | 0.507 / 0.506 | 0.982 / 0.989 |
+| sf_wcs_hi_rwcs | 2.425 / 2.396 | 0.526 / 0.522 | 0.461 / 0.449 | 2.077 / 2.071 | 0.507 / 0.508 | 0.982 / 0.995 |
+| ff_bcs_hi_rbcs | 2.962 / 2.928 | 0.504 / 0.505 | 0.364 / 0.354 | 2.339 / 2.326 | 0.421 / 0.421 | 1.001 / 1.015 |
+| fs_bcs_lo_rbcs | 2.962 / 2.920 | 0.504 / 0.503 | 0.364 / 0.347 | 2.339 / 2.314 | 0.421 / 0.420 | 1.001 / 1.009 |
+| fs_bcs_lo_rwcs | 2.962 / 2.920 | 0.479 / 0.476 | 0.452 / 0.433 | 2.426 / 2.404 | 0.509 / 0.508 | 1.088 / 1.097 |
 
 ## Layout
 
@@ -122,7 +128,7 @@ The tap strips are also what keeps LU.b: `make rules` on the build of 3ed5886 pu
 point of rampgen 9.175 um from a substrate tie (4.705 um in the OTA), against 20 um. The datasheet
 lists it with the wide-line spaces.
 
-`azuslope build` prints the area by part (bounding boxes of each part, commit of this file):
+`azuslope build` prints the area by part (bounding boxes of each part, commit 5bfbad2):
 
 | part | um2 | share |
 |---|---|---|
@@ -155,8 +161,3 @@ before the trim (g = 0.7, Vtap 0.42 V, one offset segment).
 | vramp_floor | 0.318 V | fs_bcs_lo, IBIAS x 0.9 | >= 0.25 V |
 | ota_input_cm | 0.381 to 1.142 V | ss_wcs_lo, IBIAS x 0.9 (least) | 0.25 to 1.55 V |
 | supply_current (stretch) | 65.2 uA | ff_bcs_hi | <= 150 uA |
-
-After extraction the worst offset is 0.574 % FS at sf_wcs_hi (docs/rampgen.md), since the
-parasitics of VOP and VOM add to Cn. The offset's margin is thin at the cap corners, because the
-cap corner spends +-10 % of the +-20 % window and the mirrors add about +2 % at every corner. Resistors are typical in
-every run, and the resistor corner is the offset trim's issue (plan Section 3, item 4a).
