@@ -13,7 +13,7 @@ found while it was written. Two random fault draws on the schematic at tt were m
 the specification would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
 "schematic" are from its run at ead33d6; those marked "extracted" are from the run that
-docs/rampgen.md names (RUNNAME, verdict PASS).
+docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` at a2b34c4 (signoff 1.6c, verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -28,17 +28,17 @@ docs/rampgen.md names (RUNNAME, verdict PASS).
      - swing sized on C alone: 1.815 V at cap wcs
      - high
      - sized on Cn = C + CIN at cap wcs, I1 = I2 = 0.4 uA
-     - ``ramp_predicted_against_ngspice`` (within 5 %); signoff swing 2.390 V schematic, 2.343 V extracted; covered
+     - ``ramp_predicted_against_ngspice`` (within 5 %); signoff swing 2.390 V schematic, 2.339 V extracted; covered
    * - R2
      - offset sized on (I1 + I2) tedge / C: 0.67 to 0.73 % FS
      - high
      - FS = 0.9 g (I1 + I2) tedge / Cn
-     - ``ramp_predicted_against_ngspice`` (offset within 5 %); signoff offset 0.574 % FS worst and offset_mc 0.545 % FS worst, extracted; covered
+     - ``ramp_predicted_against_ngspice`` (offset within 5 %); signoff offset 0.469 % FS worst (0.469 to 0.521) and offset_mc 0.471 % FS worst (0.471 to 0.526), extracted; covered
    * - R3
      - VRAMP clips when it resets mid-supply; its ranges printed, never held
      - high
      - reset at the start of a falling Vd edge; rows vramp_headroom, vramp_floor, ota_input_cm (M3)
-     - signoff range rows extracted (vramp_headroom 0.389 V, vramp_floor 0.302 V, ota_input_cm 0.375 V least); ``the_committed_design_keeps_every_margin``; covered
+     - signoff range rows extracted (vramp_headroom 0.402 V, vramp_floor 0.294 V, ota_input_cm 0.366 V least); ``the_committed_design_keeps_every_margin``; covered
    * - R4
      - the opened-cap_cmim fault aimed at swing, which it cannot fail
      - medium
@@ -63,7 +63,7 @@ docs/rampgen.md names (RUNNAME, verdict PASS).
      - IBIAS +-10 %: swing 1.96 V at -10 %, top of VRAMP 3.03 V at +10 % (plan budget)
      - high
      - tolerance as a specification figure; ramp rows at ibias_scale 0.9 and 1.1; g = 0.7, Vtap 0.42 V
-     - signoff ota_gain_ibias_lo/hi (72.69 dB worst), swing_ibias_lo 2.109 V, ramp_deviation_ibias_lo/hi 0.121 % FS worst, extracted; covered
+     - signoff ota_gain_ibias_lo/hi (72.69 dB worst), swing_ibias_lo 2.104 V, ramp_deviation_ibias_lo/hi 0.339 % FS worst, extracted; covered
    * - C1
      - res_wcs with cap wcs at ss_wcs_lo puts the offset at 0.617 % FS
      - high

@@ -230,8 +230,8 @@ of that run, each value with its limit, its margin and the netlist on which it w
 ## Notes
 
 - The margin is value - min against a lower limit and max - value against an upper one, the lesser
-  of the two where a row has both. A negative margin is a miss. Each row's least margin is in bold,
-  and it is the value by which signoff judges the row.
+  of the two where a row has both. A negative margin is a miss. The margin is in bold at the place
+  that signoff's own table gives as the row's Worst, by which signoff judges the row.
 - "layout" marks a value simulated on the netlist extracted from the cell's layout, and "schematic"
   one simulated on the cell's own SPICE netlist, which signoff judges until the cell is laid out.
 - offset_mc gives the least and the greatest of its 40 mismatch samples, with their sample numbers.
@@ -264,13 +264,13 @@ the layout generator:
 LU.b is the largest distance from N+ Activ outside NWell to a contacted substrate tie. The spacing
 rules give the least space beside a line wider than the rule's width over a run above its length.
 The figures are from rules/measure.py (`make rules`, build/rules/rules.txt) on
-build/gds/ota.gds (sha256 57b1d1d9443d23e97e28d5af94be006e60251425c41aabf61d5949a3114d8888) and build/gds/rampgen.gds (sha256 5b50fc65f637058fabd3cafa3049d9db6613486d6b37bc4f189ead6c4d3d480f).
+build/gds/ota.gds (sha256 3d278e049053fe03f996e1eaa7bcfedbb3a68bdabbd5efc9c0b3232d0568cd31) and build/gds/rampgen.gds (sha256 a31fb0417a17f2453f4b0eb8222f072a8413429c9aaebcfdb581565e3d2da349).
 A rule with no line of its class in a cell, or none within the script's reach, shows its text.
 
 | cell | rule | figure (um) | at (um) | limit (um) | margin (um) |
 |---|---|---|---|---|---|
 | ota | LU.b | 4.705 | 4.380, 5.545 | at most 20.000 | 15.295 |
-| ota | M1.e | 4.495 | 16.430, 3.553 | at least 0.220 | 4.275 |
+| ota | M1.e | none: no run above 1.000 um beside a Metal1 line wider than 0.300 um with a space under 1.200 um |  | at least 0.220 | above 0.980 |
 | ota | M1.f | none: no Metal1 line wider than 10.000 um |  | at least 0.600 |  |
 | ota | M2.e | none: no Metal2 line wider than 0.390 um |  | at least 0.240 |  |
 | ota | M2.f | none: no Metal2 line wider than 10.000 um |  | at least 0.600 |  |
@@ -279,10 +279,10 @@ A rule with no line of its class in a cell, or none within the script's reach, s
 | ota | M4.e | none: no Metal4 line wider than 0.390 um |  | at least 0.240 |  |
 | ota | M4.f | none: no Metal4 line wider than 10.000 um |  | at least 0.600 |  |
 | ota | M5.e | 1.000 | 35.660, 8.345 | at least 0.240 | 0.760 |
-| ota | M5.f | none: no run above 10.000 um beside a Metal5 line wider than 10.000 um with a space under 10.600 um |  | at least 0.600 | above 10.000 |
+| ota | M5.f | none: no run above 10.000 um beside a Metal5 line wider than 10.000 um with a space under 1.200 um |  | at least 0.600 | above 0.600 |
 | ota | TM2.bR | none: no TopMetal2 in the cell |  | at least 5.000 |  |
 | rampgen | LU.b | 9.175 | 16.520, 57.115 | at most 20.000 | 10.825 |
-| rampgen | M1.e | 0.495 | 205.058, 78.000 | at least 0.220 | 0.275 |
+| rampgen | M1.e | 0.495 | 205.058, 60.000 | at least 0.220 | 0.275 |
 | rampgen | M1.f | none: no Metal1 line wider than 10.000 um |  | at least 0.600 |  |
 | rampgen | M2.e | none: no Metal2 line wider than 0.390 um |  | at least 0.240 |  |
 | rampgen | M2.f | none: no Metal2 line wider than 10.000 um |  | at least 0.600 |  |
@@ -290,8 +290,8 @@ A rule with no line of its class in a cell, or none within the script's reach, s
 | rampgen | M3.f | none: no Metal3 line wider than 10.000 um |  | at least 0.600 |  |
 | rampgen | M4.e | none: no Metal4 line wider than 0.390 um |  | at least 0.240 |  |
 | rampgen | M4.f | none: no Metal4 line wider than 10.000 um |  | at least 0.600 |  |
-| rampgen | M5.e | 1.000 | 90.415, 42.470 | at least 0.240 | 0.760 |
-| rampgen | M5.f | 2.000 | 28.585, 112.502 | at least 0.600 | 1.400 |
+| rampgen | M5.e | 1.000 | 2.475, 42.470 | at least 0.240 | 0.760 |
+| rampgen | M5.f | none: no run above 10.000 um beside a Metal5 line wider than 10.000 um with a space under 1.200 um |  | at least 0.600 | above 0.600 |
 | rampgen | TM2.bR | none: no TopMetal2 in the cell |  | at least 5.000 |  |
 
 ## Pictures
