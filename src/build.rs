@@ -1,5 +1,3 @@
-//! `azuslope build`: size every block of the specification and write every view that exists so far.
-
 use crate::{bench, blocks, layout, sizing, spec::Spec};
 use std::error::Error;
 use std::fs;

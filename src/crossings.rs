@@ -1,6 +1,3 @@
-//! `azuslope crossings CONFIG DIR`: the crossing study's document from a `signoff sim` run of
-//! CONFIG, every row's value and margin at every crossing.
-
 use crate::digest::sha256_hex;
 use crate::signoff::config::{load_config, significant, Config, Row};
 use crate::signoff::run::{read_table, read_values, values_at_points};

@@ -1,5 +1,3 @@
-//! The datasheet's pictures, drawn with plotters as SVG from the files of a signoff run at tt.
-
 use crate::measure::ramp::measure;
 use crate::measure::trace::Piece;
 use crate::measure::wrdata::Wrdata;

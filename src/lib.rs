@@ -1,5 +1,3 @@
-//! azuslope: a sizing tool for the ramp generator of a column-parallel single-slope ADC on IHP SG13G2.
-
 pub mod bench;
 pub mod blocks;
 pub mod build;

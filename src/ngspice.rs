@@ -1,8 +1,3 @@
-//! ngspice as a process: one run per folder, one thread per run, and the `name = value` lines it prints.
-//!
-//! A run fails, never returns a silent zero, when ngspice is missing or exits non-zero, when a line of
-//! its output reports an error, or when a requested figure is absent, garbled or printed twice.
-
 use crate::spec::{Corner, Spec};
 use std::collections::BTreeMap;
 use std::fmt;

@@ -1,7 +1,3 @@
-//! `azuslope report SPEC`: the OTA's sizing report, docs/ota.md. Sizes and area from the sizing,
-//! predicted against simulated (schematic, ngspice) per corner, and the extracted figures of the
-//! last `signoff run`, refused unless that run judged the netlist that is committed now.
-
 use crate::bench::ota::{simulate, SimulatedFigures};
 use crate::digest::sha256_hex;
 use crate::signoff::run::read_values_csv;
@@ -25,7 +21,7 @@ pub struct SignoffRun {
     pub fault: String,
 }
 
-/// The OTA's planted fault (review R5) and the row that must catch it.
+/// The OTA's planted fault, its output sink at the kit's shortest length, and the row that must catch it.
 pub const OTA_FAULT: &str = "ota_output_short";
 pub const OTA_FAULT_ROW: &str = "spec:ota_gain";
 

@@ -1,5 +1,3 @@
-//! The report of rules/measure.py (`make rules`): LU.b and the wide-line spacing rules per cell.
-
 use crate::digest::sha256_hex;
 use crate::tech::script::spacings;
 use std::error::Error;

@@ -1,6 +1,3 @@
-//! Every OTA bench at one corner on the schematic: ota_ac (also with the output sink at 0.45 um),
-//! ota_icmr, ota_swing and ota_slew, each in its own folder with one ngspice thread.
-
 use crate::blocks::ota::{self as block, OtaParams};
 use crate::ngspice::{self, Figures, NgspiceError};
 use crate::sizing::ota::SINK_L_MIN_UM;
@@ -29,7 +26,7 @@ pub struct SimulatedFigures {
     pub slew_rise_v_per_us: f64,
     pub slew_fall_v_per_us: f64,
     pub slew_v_per_us: f64,
-    /// ota_ac with the output sink at 0.45 um (the planted fault of review R5)
+    /// ota_ac with the output sink at 0.45 um (the planted fault ota_output_short)
     pub sink_min_gain_db: f64,
 }
 

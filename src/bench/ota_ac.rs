@@ -1,5 +1,3 @@
-//! ota_ac: open-loop AC response of the OTA, loaded as in the block, output at mid-supply.
-
 use crate::spec::Spec;
 
 /// The open-loop set-up shared by ota_ac, ota_icmr and ota_swing: the OTA with its input common mode
@@ -31,9 +29,10 @@ RXF xf vss 1e12
     )
 }
 
-/// The ota_ac deck. Input common mode at the middle of the buffer's range (review R3); a DC servo
-/// (a 1 GH inductor in series with a level shift of vdd/2 - vcm) holds OUT at vdd/2, and the AC
-/// input enters the inverting input through 1 F, so above a few uHz the loop is open.
+/// The ota_ac deck. Input common mode at the middle of the buffer's input range, which the OTA's
+/// inputs span in the block, rather than at mid-supply; a DC servo (a 1 GH inductor in series with a
+/// level shift of vdd/2 - vcm) holds OUT at vdd/2, and the AC input enters the inverting input
+/// through 1 F, so above a few uHz the loop is open.
 pub fn deck(spec: &Spec) -> String {
     let ota = &spec.ota;
     format!(
@@ -52,7 +51,7 @@ meas ac a_ph_ugf find a_ph at=ugf_hz
 let pm_deg = 180 + a_ph_ugf
 * the specification's expression 4/(A+2) x 0.5% FS, in ppm, with A the measured gain
 let finite_gain_ppm = 4/(10^(gain_db/20)+2)*0.005*1e6
-* the built stage's term, (1+g)/(A+1+g) x 0.5% FS with g = CIN/CF (plan Section 3, item 5)
+* the built stage's term, (1+g)/(A+1+g) x 0.5% FS with g = CIN/CF
 let g = {g}
 let stage_gain_term_ppm = (1+g)/(10^(gain_db/20)+1+g)*0.005*1e6
 print pm_deg finite_gain_ppm stage_gain_term_ppm
@@ -60,7 +59,7 @@ print pm_deg finite_gain_ppm stage_gain_term_ppm
 set wr_singlescale
 set wr_vecnames
 wrdata ota_ac.txt a_db a_ph
-* the gain at both ends of IBIAS's tolerance, +-{tol}% (interface figure; second review, case 1)
+* the gain at both ends of IBIAS's tolerance, +-{tol}% (an interface figure of the chip's bias block)
 alterparam ibias_a = {ibias_lo}u
 reset
 ac dec 20 0.1 1e9

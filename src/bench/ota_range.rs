@@ -1,15 +1,3 @@
-//! ota_icmr and ota_swing: the OTA's input common-mode range and output range, from the open-loop
-//! DC gain along a scan.
-//!
-//! Both use the ota_ac set-up (a DC servo of 1 GH and a level shift holds OUT, the AC input enters INM
-//! through 1 F, so at 1 Hz the loop is open) and step one source with `alter`, one ac point per step,
-//! outward from the middle until the gain falls below a threshold; the end is interpolated linearly
-//! in dB between the last step at or above the threshold and the first below it. ota_icmr's threshold
-//! is 6 dB below its gain at the middle of the input range; ota_swing's is the specification's
-//! ota.output_gain_db_min (the output range is where the gain stays at or above it). An end not
-//! reached within the scan, or a gain below the threshold at the middle, prints a word in place of
-//! the number, so the runner refuses it.
-
 use crate::spec::Spec;
 use std::fmt::Write as _;
 
@@ -35,6 +23,8 @@ fn setup(title: &str, spec: &Spec) -> String {
 /// `name_mid` the printed gain at the middle. `threshold` is the expression of the least gain inside
 /// the range (it may use `name_mid`), `threshold_text` says what it is in the deck's comments. With
 /// `at_out` the ends are read on OUT's DC level (an op at each step), not on the scan value `v`.
+/// An end not reached within the scan, or a gain below the threshold at the middle, prints a word in
+/// place of the number, so the runner refuses it instead of taking the scan's limit as the end.
 #[allow(clippy::too_many_arguments)]
 fn scan(d: &mut String, set_point: &str, mid: &str, low: &str, high: &str, name_mid: &str, name_min: &str, name_max: &str, threshold: &str, threshold_text: &str, at_out: bool) {
     // every vector is made before the first analysis, so it lives in the const plot across analyses

@@ -1,5 +1,3 @@
-//! ota_slew: slew rate of the OTA as a unity-gain follower loaded by cload and the feedback network.
-
 use crate::spec::Spec;
 
 /// Height of the input step, V.

@@ -1,16 +1,3 @@
-//! ramp: two and a half periods of the ramp generator; post step `azuslope measure ramp` reads ramp.txt.
-//!
-//! Timing (tedge from the corner): DIR low on [0, tedge] (a falling Vd edge), high on [tedge, 2 tedge],
-//! and so on; RST high for t_rst at the start of each falling Vd edge (0, 2 tedge, 4 tedge); SEL low
-//! until 3.5 tedge, in the rising Vd edge before the third period's reset, then high. So ramp 1 is
-//! the falling Vd edge [2 tedge, 3 tedge] and ramp 2 the edge [4 tedge, 5 tedge] (azuslope measure).
-//! The run ends 1 us after ramp 2's edge, past the last DIR crossing that a figure uses.
-//!
-//! Trim (plan Section 3, item 4a): the deck probes one fine rppd segment and one integrating plate
-//! at the corner, takes the start code from the offset they predict, measures the offset over the
-//! windows and runs the transient again at the nearest code only when that differs. signoff's
-//! `search = 0` skips the second run (the IBIAS rows do not use the offset).
-
 use crate::blocks::offset_string::{NOMINAL_CODE, TAPS};
 pub use crate::sizing::rampgen::TrimProbe;
 use crate::spec::Spec;
@@ -18,8 +5,12 @@ use crate::spec::Spec;
 /// The name of the file the deck writes in its run folder (the post step's DIR).
 pub const WAVEFORMS: &str = "ramp.txt";
 
-/// The ramp bench. IBIAS is ibias_a x ibias_scale; signoff's `at` sets ibias_scale for the rows at
-/// the ends of IBIAS's tolerance (second review, case 1).
+/// The ramp bench. Ramp 1 is the falling Vd edge [2 tedge, 3 tedge] and ramp 2 the edge
+/// [4 tedge, 5 tedge]: SEL rises at 3.5 tedge, in the rising edge before the third period's reset,
+/// and the run ends 0.05 tedge (1 us) after ramp 2's edge, past the last DIR crossing that a figure
+/// uses. IBIAS is ibias_a x ibias_scale. signoff's `at` sets ibias_scale for the rows at the ends of
+/// IBIAS's tolerance, and those rows set `search = 0` to skip the trim's second transient, since they
+/// do not use the offset.
 pub fn deck(spec: &Spec, probe: &TrimProbe) -> String {
     format!(
         "\

@@ -1,17 +1,12 @@
-//! seir: ramps 1 and 2 for SEIR, after the block has settled; post step `azuslope seir CASE
-//! --ramps DIR` samples them through a 16-bit column-ADC model and runs the estimator.
-//!
-//! SEIR reads the ramp's bend through the small offset between ramps 1 and 2, so a change of that
-//! offset over the window is magnified by about span / (8 Delta), some 24 at 0.5 % FS. The reset
-//! levels keep a memory of the previous period that decays by about 0.7 a period, so ramp 1 is the
-//! falling-Vd edge of the twelfth period, [22 tedge, 23 tedge], and ramp 2 that of the thirteenth.
-
 use crate::sizing::rampgen::TrimProbe;
 use crate::spec::Spec;
 
 /// The name of the file the deck writes in its run folder.
 pub const WAVEFORMS: &str = "seir.txt";
-/// SEL rises half an edge after ramp 1's edge ends.
+/// SEL rises half an edge after ramp 1's edge ends. Ramp 1 is the falling-Vd edge of the twelfth
+/// period, [22 tedge, 23 tedge], and ramp 2 that of the thirteenth, because the reset levels keep a
+/// memory of the previous period that decays by about 0.7 a period, and SEIR magnifies a change of
+/// the offset over the window by about span / (8 Delta), some 24 at 0.5 % FS.
 pub const SEL_TEDGE: f64 = 23.5;
 
 /// The deck. A 16-bit model's LSB is about 25 uV of VRAMP, so the time step is held at 10 ns, the

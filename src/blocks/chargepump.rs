@@ -1,7 +1,3 @@
-//! The charge pump of the ramp generator (plan Section 3, items 1 and 2): IBIAS's NMOS reference and
-//! the cascoded mirrors (I1, I2, Is, the OTA's bias), the DIR steering of I1 and I2 between VOP and
-//! VOM through transmission gates, the reset of both nodes to VH and VL, and the integrating caps.
-
 use crate::blocks::ota::Mos;
 use crate::blocks::parts::{cap, nmos, pmos, Plate};
 use crate::circuit::Cell;

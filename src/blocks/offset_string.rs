@@ -1,8 +1,3 @@
-//! The rppd offset string (plan Section 3, items 4 and 4a): Is flows from the top tap T0 down to VSS,
-//! first through fine segments of a tenth of the nominal offset each, then through coarse segments
-//! of the nominal offset each. SEL moves the SC stage's reference from T0 to a fine tap F8 to F12,
-//! eight to twelve fine segments lower, which the static TRIM code selects.
-
 use crate::circuit::{Cell, Device};
 
 /// Fine segments above the coarse ones; the last trim tap is at their foot.

@@ -1,8 +1,3 @@
-//! The buffer's OTA: two-stage Miller, hv PMOS input pair, hv NMOS output sink, hv PMOS driver.
-//!
-//! Ports: VDD VSS IBIAS INP INM OUT. IBIAS is a current drawn out of the cell by the bias block
-//! (a PMOS diode sits on it); the tail and the driver mirror it. INP is the non-inverting input.
-
 use crate::circuit::{Cell, Device};
 
 pub const PORTS: [&str; 6] = ["VDD", "VSS", "IBIAS", "INP", "INM", "OUT"];

@@ -1,5 +1,3 @@
-//! Kit devices as the blocks place them: hv MOS from a sized `Mos`, cap_cmim from a plate.
-
 use crate::blocks::ota::Mos;
 use crate::circuit::Device;
 

@@ -1,17 +1,11 @@
-//! The ramp generator: bias mirrors, differential charge pump, rppd offset string and the
-//! switched-capacitor difference stage around the OTA (plan Section 3, items 1 to 4).
-//!
-//! Ports: VDD VSS IBIAS DIR SEL RST VOP VOM VRAMP TRIM0 TRIM1 TRIM2. IBIAS is a current into the
-//! block (an NMOS diode sits on it). DIR = 1: I1 charges VOP and I2 discharges VOM, so Vd = VOP - VOM
-//! rises. RST (at the start of a falling Vd edge) sets VOP to VH and VOM to VL and resets the SC
-//! stage, so VRAMP starts at the selected tap; SEL = 1 selects the fine tap of the static TRIM code.
-
 use crate::blocks::chargepump::{self, ChargepumpParams};
 use crate::blocks::offset_string::{self, OffsetStringParams};
 use crate::blocks::ota::Mos;
 use crate::blocks::parts::{cap, nmos, pmos, Plate};
 use crate::circuit::{Cell, Instance};
 
+/// IBIAS flows into the block, onto the cascoded NMOS reference, whereas the OTA's IBIAS is drawn
+/// out of its cell from a PMOS diode.
 pub const PORTS: [&str; 12] = ["VDD", "VSS", "IBIAS", "DIR", "SEL", "RST", "VOP", "VOM", "VRAMP", "TRIM0", "TRIM1", "TRIM2"];
 
 /// Sizes of every device of the ramp generator outside the OTA.

@@ -1,5 +1,3 @@
-//! Netlist IR: cells with ports, nets, kit devices and cell instances, and its SPICE writer.
-
 use std::fmt::Write as _;
 
 /// A kit device with its drawn sizes (lengths in um, as the kit's models take them).

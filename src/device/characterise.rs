@@ -1,7 +1,3 @@
-//! `azuslope characterise`: gate sweeps of sg13_hv_nmos and sg13_hv_pmos at every process corner,
-//! one ngspice process per device and corner, thinned to the gm/ID points that sizing uses; one table
-//! per |Vsb| of the device (Mos::vsb_v).
-
 use super::{table_path_at, Mos, Table, COLUMNS, GENERATED, KIT, VDS_V};
 use crate::ngspice::{self, PROCESSES};
 use std::error::Error;

@@ -1,13 +1,3 @@
-//! `azuslope characterise --check`: the tables rebuilt into a scratch folder, compared value by value
-//! with the committed ones in data/.
-//!
-//! A table fails the check when a file is missing, a cell is not a number, the header differs, the
-//! grid differs (the lengths, the Vds values or the number of points of a curve), or a value differs
-//! by more than 1% relative. The relative difference of a value is |a - b| / max(|a|, |b|, floor):
-//! vgs_v has a floor of 0.1 V because it is printed to 1 mV and can sit near 0 V, where one print
-//! step would otherwise count as a large relative change (at the floor one step is 1%); the other
-//! value columns are positive ratios printed to 5 significant digits and are compared purely relative.
-
 use super::{table_path_at, Mos, COLUMNS};
 use crate::ngspice::PROCESSES;
 use std::error::Error;
@@ -16,7 +6,10 @@ use std::path::{Path, PathBuf};
 
 /// Largest relative difference a value may have.
 pub const REL_TOL: f64 = 0.01;
-/// Absolute floor of the relative difference of vgs_v (see the module comment).
+/// Floor of vgs_v's relative difference |a - b| / max(|a|, |b|, floor). vgs_v is printed to 1 mV and
+/// can sit near 0 V, where one print step would otherwise count as a large change (at the floor one
+/// step is 1 %); the other columns are positive ratios printed to 5 significant digits, compared
+/// purely relative.
 pub const VGS_FLOOR_V: f64 = 0.1;
 /// Differences listed in a failure before the count of the rest.
 const LISTED: usize = 10;

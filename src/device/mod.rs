@@ -1,11 +1,3 @@
-//! gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, made by `azuslope characterise` into data/.
-//!
-//! One table per device and process corner: for each gate length L and drain-source voltage |Vds|,
-//! the points of a gate sweep (source and bulk together, W = 10 um, one finger, 27 C) with |Vgs|,
-//! ID/W, gm/ID, gds/ID and cgg/W. Lookups interpolate in (L, gm/ID, Vds) and never extrapolate.
-//! sg13_hv_pmos has further tables with the bulk |Vsb| above the source (the OTA's input pair has its
-//! bulk at VDD); a lookup at a |Vsb| mixes the two tables around it linearly.
-
 pub mod characterise;
 pub mod check;
 

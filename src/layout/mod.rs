@@ -1,7 +1,3 @@
-//! Geometry, primitives, placement and routing; GDS via gds21 and LEF via lef21.
-//!
-//! Coordinates are integers in nm on the kit's 5 nm grid; a cell is drawn flat, one top cell.
-
 pub mod offset_string;
 pub mod ota;
 pub mod primitives;

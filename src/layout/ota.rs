@@ -1,6 +1,3 @@
-//! Layout of the OTA: an NMOS row (VSS rail at the bottom), a routing channel of Metal4 tracks, a
-//! PMOS row mirrored above it in one NWell (VDD rail at the top), and the Miller cap_cmim beside them.
-
 use super::primitives::{cmim, MosKind};
 use super::route::route;
 use super::rows::{channel, row, Placed};

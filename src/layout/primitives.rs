@@ -1,6 +1,3 @@
-//! Device primitives drawn by azuslope: hv MOS with fingers and a gate bar, substrate and well taps,
-//! via stacks and cap_cmim. Every size comes from src/tech/sg13g2.rs (the kit's layout rules).
-
 use super::{Drawn, Rect};
 use crate::tech::sg13g2::{self as t, *};
 

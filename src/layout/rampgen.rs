@@ -1,9 +1,3 @@
-//! Layout of the ramp generator, drawn from the same cells as its netlist: every hv MOS of rampgen
-//! and of its OTA in one NMOS row and one PMOS row around a channel of Metal4 tracks, the
-//! integrating caps below the NMOS row as a common centroid (CP1 CM1 CM2 CP2), the SC stage's caps,
-//! the OTA's Miller cap and the offset string above the PMOS row. Every terminal reaches its net's
-//! track through a Metal3 riser.
-
 use super::offset_string::{self, Serpentine};
 use super::primitives::{cmim, MosKind, M2_PAD, WIRE_W};
 use super::route::{route, Access};

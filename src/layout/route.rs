@@ -1,7 +1,3 @@
-//! Two-layer routing: one Metal3 riser per terminal (each at its own x) up or down to its net's
-//! Metal4 track (each net at its own y). Devices use only Metal1 and Metal2, and cap plates only
-//! Metal5 and TopMetal1, so risers may cross them.
-
 use super::primitives::{stack_m1_m3, M2_PAD, WIRE_W};
 use super::{Drawn, Rect};
 use crate::tech::sg13g2::*;
@@ -26,7 +22,9 @@ struct Placed {
 
 /// Draws the risers, the via stacks and the tracks. `tracks` gives each net's track height;
 /// `reach` gives x positions that a net's track must also cover (a connection drawn by the caller).
-/// Returns each net's track and the x at which each access was taken, in the order given.
+/// Returns each net's track and the x at which each access was taken, in the order given. Each
+/// terminal gets its own Metal3 riser x and each net its own Metal4 track y; the risers may cross
+/// devices and plates because devices use only Metal1 and Metal2 and plates only Metal5 and TopMetal1.
 pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>, reach: &BTreeMap<String, Vec<i64>>) -> Result<(BTreeMap<String, Rect>, Vec<i64>), String> {
     let mut placed: Vec<Placed> = Vec::new();
     let mut taken = Vec::new();

@@ -1,5 +1,3 @@
-//! Rows of hv MOS devices on one rail and tap strip, and their access points for the router.
-
 use super::primitives::{mos, tap, tie, MosKind, WIRE_W};
 use super::route::Access;
 use super::{Drawn, Pin, Rect};

@@ -1,10 +1,3 @@
-//! `azuslope measure`: a bench's post step. It reads the waveforms that ngspice's wrdata wrote into
-//! the run folder and prints the bench's figures as `name = value` lines.
-//!
-//! Every figure comes from the file alone. A missing file or column, a cut or garbled line, time that
-//! does not increase, or too few edges for a figure fails with the file (and line) named: never a
-//! figure from too little data.
-
 pub mod ramp;
 pub mod trace;
 pub mod wrdata;

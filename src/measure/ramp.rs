@@ -1,31 +1,3 @@
-//! `azuslope measure ramp DIR`: the ramp bench's transient figures from DIR/ramp.txt.
-//!
-//! Terms are those of the specification's header (Specification of the ramp generator):
-//! Vd = v(vop) - v(vom); an edge is the time between two DIR transitions (DIR high: Vd rises);
-//! its window is its central 90% in time; ramp 1 is VRAMP over the window of a falling-Vd edge with
-//! SEL low whose next falling-Vd edge has SEL high, ramp 2 is VRAMP over that next edge's window
-//! (the last such pair in the file); FS is the peak-to-peak of ramp 1 over its window. Digital
-//! inputs are read against vdd/2, crossings interpolated linearly.
-//!
-//! Figures:
-//! - slope_mismatch_pct: |s_rise + s_fall| / ((s_rise - s_fall)/2) x 100, least-squares slopes of Vd
-//!   over the windows of the rising-Vd edge just before ramp 1's edge and of ramp 1's edge.
-//! - deviation_pct: largest |VRAMP - its own least-squares line| over the window, the worse of
-//!   ramp 1 and ramp 2, in % of FS.
-//! - offset_pct: mean over tau of ramp1(t1 + tau) - ramp2(t2 + tau), tau from each edge's start over
-//!   the central 90% of the shorter of the two edges, in % of FS; positive when ramp 2 lies below.
-//! - swing_v: peak-to-peak of Vd over the period of ramp 1: its falling edge and the next rising edge.
-//! - idd_ua: mean of -i(vdd) over that period (the bench's IBIAS is fed from the same supply).
-//! - cm_drift_v: (v(vop)+v(vom))/2 at the end of the last falling-Vd edge in the file minus at the
-//!   end of the first one after the first RST pulse (DIR rising through vdd/2, one edge after the
-//!   period's RST, away from its switching); needs two such instants.
-//! - vramp_min_v, vramp_max_v: VRAMP over the file from the end of the first RST pulse.
-//! - vramp_headroom_v: the supply minus vramp_max_v.
-//! - ota_cm_v: (v(xdut.inp)+v(xdut.inm))/2 over the windows of ramp 1 and ramp 2, printed twice: the
-//!   least, then the greatest, so that a row with both limits judges both ends.
-//!
-//! Least-squares lines and means are time integrals of the piecewise-linear trace (see trace.rs).
-
 use super::trace::{Crossing, Piece, crossings, value_at};
 use super::wrdata::Wrdata;
 use super::{MeasureError, figure_text};
@@ -77,6 +49,7 @@ impl fmt::Display for RampFigures {
             ("vramp_min_v", self.vramp_min_v),
             ("vramp_max_v", self.vramp_max_v),
             ("vramp_headroom_v", self.vramp_headroom_v),
+            // printed twice, least then greatest, so that a row with both limits judges both ends
             ("ota_cm_v", self.ota_cm_min_v),
             ("ota_cm_v", self.ota_cm_max_v),
         ] {
@@ -224,10 +197,12 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
     let (tau_from_s, tau_to_s) = (0.05 * length_s, 0.95 * length_s);
     let mean1_v = piece(vramp, (ramp1.start_s + tau_from_s, ramp1.start_s + tau_to_s)).mean();
     let mean2_v = piece(vramp, (ramp2.start_s + tau_from_s, ramp2.start_s + tau_to_s)).mean();
+    // positive when ramp 2 lies below ramp 1
     let offset_pct = (mean1_v - mean2_v) / fs_v * 100.0;
 
     let period_s = (ramp1.start_s, after.end_s);
     let swing_v = piece(&vd, period_s).peak_to_peak();
+    // the bench feeds IBIAS from the same supply, so it is in i(vdd)
     let idd_ua = piece(&supply_a, period_s).mean() * 1e6;
 
     let rst_crossings = crossings(time, rst, threshold);
@@ -240,6 +215,8 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
     }
     let after_reset = piece(vramp, (rst_end_s, last_s));
 
+    // the common mode is read where DIR rises, at the end of a falling-Vd edge: one edge after the
+    // period's RST, away from its switching
     let ends_of_falling: Vec<f64> = crossings(time, dir_v, threshold)
         .iter()
         .filter(|c: &&Crossing| c.rising && c.time_s > rst_end_s)

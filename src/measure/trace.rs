@@ -1,6 +1,3 @@
-//! Sampled traces read as piecewise-linear in time, the way ngspice interpolates them. Means and
-//! least-squares lines are integrals over time, so ngspice's uneven time step weighs nothing.
-
 /// A threshold crossing of a digital trace, at the linearly interpolated instant.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Crossing {
@@ -32,7 +29,9 @@ pub fn value_at(time: &[f64], value: &[f64], at_s: f64) -> f64 {
     value[k - 1] + fraction * (value[k] - value[k - 1])
 }
 
-/// The trace over [from_s, to_s]: the interpolated ends and every sample strictly between them.
+/// The trace over [from_s, to_s]: the interpolated ends and every sample strictly between them. It is
+/// read as piecewise-linear in time, as ngspice interpolates it, and its means and lines are time
+/// integrals, so ngspice's uneven time step does not weigh the samples.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Piece {
     pub points: Vec<(f64, f64)>,

@@ -1,12 +1,8 @@
-//! A file that ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`: one line of
-//! vector names (spelled as the deck asked for them, e.g. `time v(vop) i(vdd)`), then one row of
-//! numbers per point of the scale, `time` of a transient or `frequency` of an ac analysis. Lines starting with `#` before the names are comments (test cases say there
-//! what they hold); ngspice writes none.
-
 use super::MeasureError;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+/// A file that ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`.
 #[derive(Debug, Clone)]
 pub struct Wrdata {
     pub path: PathBuf,
@@ -27,6 +23,7 @@ impl Wrdata {
             return Err(error(Some(lines.len()), "the last line has no line end: the file was cut short".into()));
         }
         let mut rows = lines.iter().enumerate().map(|(index, line)| (index + 1, *line));
+        // `#` lines before the names are the test cases' notes; ngspice writes none
         let (header_no, header) = rows
             .by_ref()
             .find(|(_, line)| !line.trim_start().starts_with('#'))

@@ -1,8 +1,3 @@
-//! IHP SG13G2: GDS layers and the design rules that azuslope's generators use, in nm.
-//!
-//! Source: "SG13G2 Layout Rules" Rev. 0.4 (the kit's layout-rules document); each constant names its
-//! rule and section. Layer numbers: same document, Section 2 (layer table).
-
 /// A GDS layer and datatype.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Layer {
@@ -14,6 +9,8 @@ pub struct Layer {
 const fn layer(number: i16, datatype: i16, name: &'static str) -> Layer {
     Layer { number, datatype, name }
 }
+
+// LAYERS, from "SG13G2 Layout Rules" Rev. 0.4, Section 2
 
 pub const ACTIV: Layer = layer(1, 0, "Activ");
 pub const GATPOLY: Layer = layer(5, 0, "GatPoly");
@@ -43,6 +40,8 @@ pub const PRBOUNDARY: Layer = layer(189, 4, "prBoundary");
 /// Metal layers from Metal1 up, with the label datatype 25 on which port text is placed.
 pub const METALS: [Layer; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];
 pub const LABEL_DATATYPE: i16 = 25;
+
+// RULES in nm, by section of "SG13G2 Layout Rules" Rev. 0.4
 
 /// Drawing grid (Section 3.1).
 pub const GRID: i64 = 5;
