@@ -1,8 +1,3 @@
-//! Typed specification from specs/*.toml. Every error names the file, the key and the value.
-//!
-//! A key is a dotted path: `ota.ibias_ua`, or `corner[2].vdd_v` for the third `[[corner]]`
-//! (indices count from 0 in file order). A value is shown as TOML writes it (`"nokit"`, `-5.0`).
-
 use serde::Deserialize;
 use std::fmt;
 use std::path::{Path, PathBuf};
@@ -56,13 +51,14 @@ pub struct OtaSpec {
 }
 
 impl OtaSpec {
-    /// The middle of the input common-mode range, where ota_ac biases the OTA (review R3).
+    /// The middle of the input common-mode range, where ota_ac biases the OTA: the inputs sit near
+    /// the tap in the block, far below mid-supply.
     pub fn input_cm_mid_v(&self) -> f64 {
         0.5 * (self.input_cm_min_v + self.input_cm_max_v)
     }
 }
 
-/// The ramp generator's own targets and choices (plan Section 3).
+/// The ramp generator's own targets and choices.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct RampgenSpec {
@@ -110,7 +106,9 @@ pub struct Spec {
 #[derive(Clone, Debug, PartialEq)]
 pub struct SpecError {
     pub file: PathBuf,
+    /// a dotted path, `corner[2].vdd_v` for the third `[[corner]]` (indices from 0 in file order)
     pub key: String,
+    /// as TOML writes it (`"nokit"`, `-5.0`)
     pub value: String,
     pub reason: String,
 }

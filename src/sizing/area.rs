@@ -1,7 +1,3 @@
-//! Area minimiser: over the electrically feasible OTAs of the search set, the output sink's finger
-//! count and the Miller plate's aspect, the smallest drawn cell. The area is the layout generator's
-//! own outline (layout::ota::draw), so the footprint model is the drawing itself.
-
 use crate::blocks::ota::{Mos, OtaParams};
 use crate::sizing::choice::Choice;
 use crate::sizing::grid::{on_grid, CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, FINGER_W_SIZING_MIN_UM};

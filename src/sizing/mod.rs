@@ -1,5 +1,3 @@
-//! Design equations, predicted figures and the area search.
-
 pub mod area;
 pub mod choice;
 pub mod grid;

@@ -1,17 +1,3 @@
-//! Sizing of the ramp generator by the plan's design equations (plan Section 3; review R1, R2, R3, R6).
-//!
-//! Slope and swing on the whole node capacitance Cn = C + CIN (+ Cpar, none on the schematic):
-//! dVd/dt = (I1 + I2)/Cn, swing S = (I1 + I2) tedge / Cn (R1). Full scale over the window:
-//! FS = 0.9 g (I1 + I2) tedge / Cn with g = CIN/CF (R2). Offset Delta = Is R_u, each rppd segment
-//! R_u = Rsh l/(w + dW) + 2 Rc/w (R6), centred on offset_pct of FS at tt. The trim (plan Section 3,
-//! item 4a) takes Delta as 8 to 12 fine segments of R_u/10 each; each corner's code is the one whose
-//! offset lies nearest offset_pct. VRAMP starts at the tap T0 = 12 R_u/10 + coarse x R_u, tops at T0 + g (I1 + I2)(tedge - t_rst)/Cn and ends the period at
-//! T0 - g (I1 + I2) t_rst/Cn (R3). The OTA's inputs follow VOM through the CIN/CF divider:
-//! INP = Vtap + g/(1 + g) (VOM - VL), and VOM carries C + CIN/(1 + g), since CINB ends on that
-//! divider rather than on a virtual ground.
-//! Every current and Vtap are mirrors of IBIAS, so each of these figures scales with IBIAS; they are
-//! predicted at both ends of its tolerance and judged there.
-
 use crate::blocks::chargepump::ChargepumpParams;
 use crate::blocks::offset_string::{self, OffsetStringParams, FINE, TAPS};
 use crate::blocks::ota::Mos;
@@ -39,7 +25,8 @@ pub const CASCODE_GM_ID: f64 = 14.0;
 const WINDOW_START: f64 = 0.05;
 const WINDOW_END: f64 = 0.95;
 
-/// One rppd segment of w x l, Ohm.
+/// One rppd segment of w x l, Ohm. Both contacts' 2 Rc/w are counted, since they are about a third
+/// of a fine segment and a few percent of a coarse one.
 pub fn rppd_ohm(w_um: f64, l_um: f64) -> f64 {
     rppd_ohm_at(w_um, l_um, "typ")
 }
@@ -246,6 +233,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
         c_in,
         c_f,
     };
+    // every current and Vtap mirror IBIAS, so each figure is judged at both ends of its tolerance
     let tolerance = spec.ibias_tolerance_pct / 100.0;
     let at_scale = |scale: f64| spec.corners.iter().map(|c| predict(&params, spec, tables, c, g, scale)).collect::<Result<Vec<_>, _>>();
     let design = RampgenDesign { corners: at_scale(1.0)?, corners_low: at_scale(1.0 - tolerance)?, corners_high: at_scale(1.0 + tolerance)?, params, g, segment_ohm };
@@ -253,7 +241,8 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
     Ok(design)
 }
 
-/// Predicted figures of one corner with IBIAS at `scale` of its nominal value.
+/// Predicted figures of one corner with IBIAS at `scale` of its nominal value. Slope, swing and FS are
+/// taken on the whole node capacitance Cn = C + CIN, not on C alone.
 pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner, g: f64, scale: f64) -> Result<RampPrediction, SpecError> {
     let r = &spec.rampgen;
     let tedge = spec.tedge_us * 1e-6;
@@ -261,6 +250,7 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
     let (icp, is) = (scale * r.icp_ua * 1e-6, scale * r.is_ua * 1e-6);
     let (c_int, c_in) = (2.0 * plate_f(&p.chargepump.c_half, &corner.cap), plate_f(&p.c_in, &corner.cap));
     let cn = c_int + c_in;
+    // CINB ends on the CIN/CF divider rather than on a virtual ground
     let c_vom = c_int + c_in / (1.0 + g);
     let fs = 0.9 * g * 2.0 * icp * tedge / cn;
     let lengths = p.string.lengths();
@@ -518,7 +508,7 @@ mod tests {
         let c_vom = c + cin / (1.0 + d.g);
         let rise = d.g / (1.0 + d.g) * 0.4e-6 * 18.5e-6 / c_vom;
         assert!((tt.ota_cm_max_v - (tt.vtap_v + rise)).abs() < 1e-12, "{}", tt.ota_cm_max_v);
-        // at g = 0.699 the rise is 0.41 of VOM's, not g S/2: (1 + g) times smaller than the plan's first equation
+        // at g = 0.699 the rise is 0.41 of VOM's, (1 + g) times smaller than g S/2
         assert!(rise < 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 1.1 && rise > 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 0.9, "{rise}");
         // least: ramp 2's window start, TAP on the code's fine tap, 0.5 us after the reset
         let fine = rppd_ohm(d.params.string.segment_w_um, d.params.string.fine_l_um);

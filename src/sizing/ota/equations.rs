@@ -11,9 +11,9 @@ pub const CMIM_PERIMETER_F_UM: f64 = 40e-18;
 /// Finger ratios of the tail and the driver to the bias diode.
 pub const TAIL_RATIO: u32 = 2;
 pub const DRIVER_RATIO: u32 = 6;
-/// The kit's shortest sg13_hv_nmos (Gat.a3): the output sink of the planted fault (review R5).
+/// The kit's shortest sg13_hv_nmos (Gat.a3): the output sink of the planted fault ota_output_short.
 pub const SINK_L_MIN_UM: f64 = crate::tech::sg13g2::GAT_A3 as f64 / 1000.0;
-/// Offset Delta of the finite-gain checks, as a fraction of FS (plan Section 3, item 5).
+/// Offset Delta of the finite-gain checks, as a fraction of FS: the 0.5 % that the offset row is centred on.
 pub const DELTA_FS: f64 = 0.005;
 /// |Vds| at which widths are set from the tt table (each device's operating point is then predicted per corner).
 const VDS_SIZING_INPUT_V: f64 = 1.2;
@@ -27,7 +27,7 @@ pub fn finite_gain_spec_ppm(gain_db: f64, delta_fs: f64) -> f64 {
     4.0 / (a + 2.0) * delta_fs * 1e6
 }
 
-/// The built stage's term: (1 + g)/(A + 1 + g) x delta with g = CIN/CF (plan Section 3, item 5), in ppm of FS.
+/// The built stage's term: (1 + g)/(A + 1 + g) x delta with g = CIN/CF, in ppm of FS.
 pub fn stage_gain_term_ppm(gain_db: f64, g: f64, delta_fs: f64) -> f64 {
     let a = 10f64.powf(gain_db / 20.0);
     (1.0 + g) / (a + 1.0 + g) * delta_fs * 1e6
@@ -335,7 +335,8 @@ pub fn slew(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, cc_
     Ok(Slew { rise_v_per_us: rise * 1e-6, fall_v_per_us: fall * 1e-6, v_per_us: v_per_us * 1e-6, limit })
 }
 
-/// Predicted figures of `p` at one corner.
+/// Predicted figures of `p` at one corner. The equations leave out the drain junction and overlap
+/// capacitances, Cc's bottom-plate parasitic, the mirror pole at N1 and the gmb of every device.
 pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<CornerPrediction, String> {
     let at = |e: String| format!("corner {}: {e}", corner.name);
     let op = operating(p, spec, corner, tables).map_err(at)?;
@@ -361,8 +362,9 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
     })
 }
 
-/// The gain of `p` at one corner with its output sink at SINK_L_MIN_UM, the planted fault of review
-/// R5. It is a what-if for the reports and the tests, so the search neither computes nor judges it.
+/// The gain of `p` at one corner with its output sink at SINK_L_MIN_UM, the planted fault
+/// ota_output_short. It is a what-if for the reports and the tests, so the search neither computes
+/// nor judges it.
 pub fn sink_min_gain_db(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<f64, String> {
     let at = |e: String| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name);
     let mut fault = p.clone();
@@ -440,7 +442,7 @@ mod tests {
 
     #[test]
     fn stage_term_hand_check() {
-        // plan Section 3, item 5: (1+g)/(A+1+g) x Delta = 5.0 ppm at g = 1, A = 66 dB, Delta = 0.5% FS
+        // (1+g)/(A+1+g) x Delta = 5.0 ppm at g = 1, A = 66 dB, Delta = 0.5% FS
         assert!((stage_gain_term_ppm(66.0, 1.0, DELTA_FS) - 5.0).abs() < 0.05, "{}", stage_gain_term_ppm(66.0, 1.0, DELTA_FS));
     }
 

@@ -9,8 +9,8 @@ use crate::sizing::grid::{CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, GRID_UM};
 use crate::spec::{Corner, Spec, SpecError};
 use std::fmt::Write as _;
 
-/// The sets the search picks from: lengths per the plan's gain split, inversion levels (gm/ID, 1/V).
-/// The first stage stays short and the gain sits in the output sink (plan Section 3, item 6); a
+/// The sets the search picks from: lengths and inversion levels (gm/ID, 1/V). The first stage stays
+/// short and the gain sits in the long output sink, the split that area minimisation favours; a
 /// longer sink or mirror is taken only when the shorter one misses the gain.
 pub const L_INPUT_UM: [f64; 1] = [0.5];
 pub const L_LOAD_UM: [f64; 1] = [0.5];
@@ -287,7 +287,8 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
 }
 
 impl OtaDesign {
-    /// The sizing report: sizes, then the predicted figures at every corner (review R5, R7).
+    /// The sizing report: sizes, then the predicted figures at every corner, with the gain of the
+    /// planted fault's short sink and both finite-gain terms.
     pub fn report(&self, spec: &Spec) -> String {
         let p = &self.params;
         let g = spec.ota.cin_pf / spec.ota.cf_pf;
