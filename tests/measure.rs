@@ -1,12 +1,3 @@
-//! `azuslope measure ramp`: hand-calculated waveforms per figure, cases just past each limit of the
-//! specification's rows, the worse/greater pick in both orders, and inputs that must fail. The
-//! waveforms are in tests/cases/measure/, written by its make_cases.py (which says what each holds).
-//!
-//! The nominal case (`triangle`): tedge 20 us; DIR toggles at 20, 40, 60, 80, 100 us (low first);
-//! Vd = +-0.12 V/us from +1.2 V; ramp 1 is the falling-Vd edge 40-60 us (SEL low), ramp 2 the edge
-//! 80-100 us (SEL high); windows 41-59 and 81-99 us; VRAMP = 0.25 V + 0.12 V/us tau, ramp 2 lower
-//! by delta; FS = 0.12 x 18 = 2.16 V. Samples at odd us (2 us apart) plus the events.
-
 use azuslope::measure::MeasureError;
 use azuslope::measure::ramp::{RampFigures, measure};
 use std::path::{Path, PathBuf};
@@ -67,6 +58,10 @@ fn assert_fails(name: &str, line: Option<usize>, part: &str) -> String {
     shown
 }
 
+/// The nominal case: tedge 20 us, DIR toggling at 20, 40, 60, 80 and 100 us (low first), Vd = +-0.12 V/us
+/// from +1.2 V. Ramp 1 is the falling-Vd edge 40-60 us (SEL low) and ramp 2 the edge 80-100 us (SEL
+/// high), with windows 41-59 and 81-99 us; VRAMP = 0.25 V + 0.12 V/us tau, ramp 2 lower by delta, so
+/// FS = 0.12 x 18 = 2.16 V. Samples lie at odd us and at the events.
 #[test]
 fn triangle_hand_figures() {
     let f = figures("triangle");

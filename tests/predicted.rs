@@ -1,9 +1,3 @@
-//! Predicted against simulated (plan Section 7): the sized OTA's predicted gain, UGF, phase margin,
-//! input common-mode range, output range and slew against ngspice runs of the same netlist
-//! (bench::ota::simulate: ota_ac, ota_icmr, ota_swing, ota_slew, and ota_ac with the sink at 0.45 um),
-//! at every corner of the specification. Each corner has its own folder under the cargo target's
-//! temporary folder; its runs go one after another with one ngspice thread, the corners in parallel.
-
 use azuslope::bench::ota::SimulatedFigures;
 use azuslope::device::Mos;
 use azuslope::sizing::ota::{self as sizing, CornerPrediction, OtaDesign, DELTA_FS, SINK_L_MIN_UM};

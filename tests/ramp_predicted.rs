@@ -1,8 +1,3 @@
-//! The ramp generator's predicted figures against the ramp bench in ngspice (schematic, every corner):
-//! swing and offset within 5% (plan Section 7; review R1, R2, R6), the bottom and top of VRAMP
-//! within 0.03 V, the full scale within a factor-of-2 band; the OTA's input common mode within 10%
-//! of its excursion (second review of the schematic, C2); each band is shown to refuse its error.
-
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{measure, RampFigures};
 use azuslope::sizing::{ota as ota_sizing, rampgen as sizing};
@@ -45,6 +40,8 @@ fn run_corner(spec: &Spec, corner: &Corner, cells: &str, folder: &Path) -> RampF
     measure(folder, corner.vdd_v).unwrap_or_else(|e| panic!("{}: {e}", corner.name))
 }
 
+/// Review findings R1, R2 and R6 (swing and offset) and C2 (the OTA's input common mode), on the
+/// schematic at every corner.
 #[test]
 fn ramp_predicted_against_ngspice() {
     let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
@@ -97,7 +94,7 @@ fn ramp_predicted_against_ngspice() {
         }
         // a swapped offset sense (ramp 2 above ramp 1) is refused
         assert!(!close(p.offset_pct, -s.offset_pct));
-        // the excursion band refuses the factor 1 + g of the plan's first equation
+        // the excursion band refuses the factor 1 + g of the first-cut g S/2
         let g = predicted.g;
         assert!(!cm_band((1.0 + g) * cm_simulated, cm_simulated) && !cm_band(cm_simulated / (1.0 + g), cm_simulated), "{}", corner.name);
     }

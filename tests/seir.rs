@@ -1,5 +1,3 @@
-//! SEIR on the project's column-ADC models (tests/cases/seir) and on a hand-checkable case.
-
 use azuslope::seir::adc::{AdcModel, Shape};
 use azuslope::seir::case::{median_and_worst, Case};
 use azuslope::seir::estimate::{estimate, inl_error, peak_error};

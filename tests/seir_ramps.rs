@@ -1,14 +1,3 @@
-//! SEIR on ramps 1 and 2 of the block's schematic at tt (the seir bench), against a second
-//! estimate: the same 16-bit converter and noise through a plain histogram test with an ideal
-//! linear ramp of the same full scale.
-//!
-//! Bands. The histogram test's own error is the largest of 65535 level errors of about 0.13 LSB
-//! each (1 LSB of noise, 32 samples a code: sqrt(1 / (sqrt(pi) 32)) = 0.13), near 0.7 LSB, so the
-//! two estimates of the INL error must agree within 1 LSB. SEIR's levels differ from the test's by
-//! SEIR's own error: the offset between the ramps changes by a few tenths of an LSB over the
-//! window, which SEIR magnifies by span / (8 Delta), about 24, to a few LSB; 40 LSB holds that.
-//! A doubled offset moves every level by Delta / 2, about 170 LSB, and a reversed one by Delta.
-
 use azuslope::seir::case::Case;
 use azuslope::seir::simulated::{levels_lsb, run, SimulatedRamps};
 use azuslope::seir::estimate::inl_error;
@@ -16,7 +5,12 @@ use azuslope::spec::Spec;
 use azuslope::{bench, ngspice};
 use std::path::{Path, PathBuf};
 
+/// The histogram test's own error is the largest of 65535 level errors of about 0.13 LSB each (1 LSB
+/// of noise, 32 samples a code: sqrt(1 / (sqrt(pi) 32)) = 0.13), near 0.7 LSB.
 const AGREE_LSB: f64 = 1.0;
+/// SEIR's levels differ from the test's by SEIR's own error: the offset between the ramps changes by a
+/// few tenths of an LSB over the window, which SEIR magnifies by span / (8 Delta), about 24, to a few
+/// LSB. A doubled offset moves every level by Delta / 2, about 170 LSB, and a reversed one by Delta.
 const LEVELS_LSB: f64 = 40.0;
 
 #[test]

@@ -1,6 +1,3 @@
-//! The specification loader: a good file loads to exactly its values; each bad file fails with an
-//! error that names its file, key and value. Inputs are in tests/cases/spec/.
-
 use azuslope::spec::{Corner, OtaSpec, RampgenSpec, Spec, SpecError};
 use std::path::{Path, PathBuf};
 use std::process::Command;

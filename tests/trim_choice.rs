@@ -1,6 +1,3 @@
-//! The ramp bench's choice of trim code, in the deck's own control language, against
-//! sizing::rampgen::trim_code; and the search on the schematic at tt from a wrong start.
-
 use azuslope::bench::ramp::{choice, TrimProbe};
 use azuslope::sizing::rampgen::trim_code;
 use azuslope::spec::Spec;

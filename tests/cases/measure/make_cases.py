@@ -1,25 +1,3 @@
-# Generator of the test cases of `azuslope measure ramp` (tests/measure.rs): run `python3 make_cases.py` here.
-"""Writes CASE/ramp.txt for every case below: synthetic piecewise-linear waveforms in the format of
-ngspice-45's wrdata with wr_singlescale and wr_vecnames (a line of names, then rows of numbers), with
-one leading `#` line that says what the file holds. None of it is simulator output.
-
-The nominal bench (times in us, voltages in V):
-  DIR low from 0, toggling at 20, 40, 60, 80, 100 (tedge 20 us), to 120 us: falling-Vd edges
-  0-20, 40-60, 80-100; rising-Vd edges 20-40, 60-80 (100-120 has no closing DIR crossing).
-  RST high from 0 to 0.5 and 40-40.5, 80-80.5 (start of each falling-Vd edge).
-  SEL low until 70, high after: ramp 1 is the edge 40-60, ramp 2 the edge 80-100.
-  Vd = v(vop) - v(vom) starts at +s*tedge/2 and moves at s_rise / s_fall.
-  VRAMP = tap(SEL) - g (Vd(t) - Vd(period start)) + a_p ((tau - 10)^2 - 100) in the falling edge of
-  period p (tau from the edge's start) + single-sample bumps; tap = 0.25 V with SEL low, lower by
-  delta with SEL high.
-  (v(vop) + v(vom))/2 = 1.65 + cm_slope t; -i(vdd) = idd0 + idd_slope t (uA);
-  (v(xdut.inp) + v(xdut.inm))/2 = 0.25 + g (Vd(period start) - Vd(t))/2 + boost_p in period p's falling edge.
-Samples at 0, at 1, 3, 5, ... us (a 2 us grid that puts each window's ends, edge start + 1 us and
-edge end - 1 us, on samples) and at the end, plus each digital event at its instant (value vdd/2)
-and 1 ns either side. The case `triangle` is written in ngspice's own number format (`% .7e `,
-names padded to 15 columns); the others in a shorter one (`%.9g`, one space) to keep them small.
-"""
-
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -111,6 +89,8 @@ def ota_cm(case, t):
 
 
 def times(case):
+    # a 2 us grid from 1 us puts each window's ends (edge start + 1 us, edge end - 1 us) on samples;
+    # each digital event gets its instant (at vdd/2) and 1 ns either side
     events = set(case["dir_toggles"]) | set(case["sel_toggles"])
     for rise, fall in case["rst_pulses"]:
         events |= {fall} | ({rise} if rise is not None else set())
@@ -221,6 +201,7 @@ CASES = {
 
 
 def main():
+    # triangle in ngspice's own number format, the others shorter to keep them small
     for name, (about, case) in CASES.items():
         write(name, text(about, case, ngspice_format=name == "triangle"))
     names_line, *data = table(nominal())
