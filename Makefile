@@ -1,15 +1,3 @@
-# Flow steps of azuslope. Run from the project's root.
-#   make build         size every block and write every view under build/
-#   make views         make build, then copy the generated netlists, benches and LEF to the committed views
-#   make test          cargo test (runs ngspice)
-#   make rules         LU.b and the wide-line spacing rules measured on every GDS that make build wrote
-#   make signoff       the machine's sign-off command on the ramp generator
-#   make characterise  device tables in data/ (runs ngspice); make check-tables rebuilds and compares them
-#   make report        docs/ota.md: sizes, predicted against simulated, and the last signoff run's extracted figures
-#   make paper         SEIR on the stimulus-generator paper's setup and its INL sweep, with times
-#   make datasheet     docs/rampgen.md and its pictures from the last signoff run: every row with its margin, area, current
-#   make clean         remove build/ and cargo's target folder
-
 SPEC := specs/rampgen.toml
 # Always target/: signoff's post steps run target/release/azuslope, so a CARGO_TARGET_DIR set
 # elsewhere would leave them a stale binary.
