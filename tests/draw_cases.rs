@@ -1,5 +1,6 @@
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{RampFigures, measure};
+use azuslope::signoff::config::load_config;
 use azuslope::sizing::rampgen::RampgenDesign;
 use azuslope::sizing::{ota as ota_sizing, rampgen as sizing};
 use azuslope::spec::Spec;
@@ -207,32 +208,26 @@ struct Row {
 
 /// The ramp rows of signoff/rampgen.toml and of the locked limits that it includes.
 fn ramp_rows() -> Vec<Row> {
-    let read = |path: &str| -> toml::Table {
-        std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{path}: {e}")).parse().unwrap_or_else(|e| panic!("{path}: {e}"))
-    };
-    let own = read("signoff/rampgen.toml");
-    let include = own["include"].as_str().expect("signoff/rampgen.toml: include");
-    let mut rows = Vec::new();
-    for (path, table) in [(include, &read(include)), ("signoff/rampgen.toml", &own)] {
-        for entry in table["spec"].as_array().unwrap_or_else(|| panic!("{path}: spec")) {
-            let text = |key: &str| entry.get(key).and_then(|v| v.as_str()).unwrap_or_else(|| panic!("{path}: a spec without {key}")).to_string();
-            let number = |v: &toml::Value| v.as_float().or(v.as_integer().map(|i| i as f64)).unwrap_or_else(|| panic!("{path}: {v} is not a number"));
-            let (name, figure) = (text("name"), text("figure"));
-            let percents = match entry.get("at").and_then(|at| at.as_table()) {
+    let config = load_config(Path::new("."), "signoff/rampgen.toml").unwrap_or_else(|e| panic!("{e}"));
+    let rows: Vec<Row> = config
+        .rows
+        .into_iter()
+        .filter(|row| row.figure.starts_with("ramp."))
+        .map(|row| {
+            let percents = match row.at.iter().find(|(key, _)| key == "ibias_scale") {
                 None => vec![NOMINAL],
-                Some(at) => {
-                    assert!(at.keys().all(|key| key == "ibias_scale" || key == "search"), "{path}: {name}: at = {at}");
-                    let scales = at.get("ibias_scale").and_then(|v| v.as_array()).unwrap_or_else(|| panic!("{path}: {name}: at without ibias_scale"));
-                    scales.iter().map(|scale| (number(scale) * 100.0).round() as u32).collect()
-                }
+                Some((_, scales)) => scales
+                    .iter()
+                    .map(|scale| {
+                        let scale = scale.as_float().or(scale.as_integer().map(|i| i as f64)).unwrap_or_else(|| panic!("{}: ibias_scale {scale}", row.name));
+                        (scale * 100.0).round() as u32
+                    })
+                    .collect(),
             };
-            let row =
-                Row { name, figure, min: entry.get("min").map(number), max: entry.get("max").map(number), samples: entry.get("samples").is_some(), percents };
-            if row.figure.starts_with("ramp.") {
-                rows.push(row);
-            }
-        }
-    }
+            assert!(row.at.iter().all(|(key, _)| key == "ibias_scale" || key == "search"), "{}: at = {:?}", row.name, row.at);
+            Row { name: row.name, figure: row.figure, min: row.min, max: row.max, samples: row.samples > 0, percents }
+        })
+        .collect();
     assert!(rows.len() >= 10, "{} ramp rows", rows.len());
     rows
 }
