@@ -13,7 +13,7 @@ found while it was written. Two random fault draws on the schematic at tt were m
 the specification would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
 "schematic" are from its run at ead33d6; those marked "extracted" are from the run that
-docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` at a2b34c4 (signoff 1.6c, verdict PASS).
+docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone CI at be081c6 (signoff 1.6c, verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +312,8 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` at a2b34c4 (signoff
    * - E18
      - CI took 2920 s on a loaded 8-core machine (make test 548 s, signoff 2324 s, each seir run 266 to 357 s, one past 11 minutes)
      - medium
-     - make test runs beside rules, tables, paper and signoff once the test binaries are built; the summary prints each bench's slowest run; the seir bench is unchanged here, and the settled seir bench that sets its length is the next change
-     - the clean-clone CI of this change (wall time in its closing note)
+     - make test runs beside rules, tables, paper and signoff once the test binaries are built; the summary prints each bench's slowest run; the seir bench solves with KLU, since SPARSE 1.3's pivot order at fs_bcs_lo_rwcs filled the matrix 2.4 times and made that run 580 s (SEIR's error moves by up to 1.4 LSB with the solver, docs/seir.md, Solver); the ramp bench keeps SPARSE, since KLU misread a draw case with a 1 mOhm short
+     - clean-clone CI at be081c6 with an empty HOME: 1454 s on this 8-core machine, signoff 1354 s (spec 662 s, faults 690 s), make test 470 s beside it, slowest seir run 108 s; fixed on this machine, not tried under other jobs' load
    * - D1
      - draw of seed 20261224: XMISELN at twice its length; SEL's trip point 1.484 to 1.680 V, no ramp figure moves
      - low

@@ -76,16 +76,16 @@ of that run, each value with its limit, its margin and the netlist on which it w
 |  |  | ff_bcs_hi_rbcs | 65.291 | at most 150 | **84.71** | uA | layout |
 |  |  | fs_bcs_lo_rbcs | 64.08 | at most 150 | 85.92 | uA | layout |
 |  |  | fs_bcs_lo_rwcs | 64.04 | at most 150 | 85.96 | uA | layout |
-| seir_inl_error (stretch) | largest \|estimated INL - true INL\| over all codes of the 16-bit column-ADC model, SEIR on ramps 1 and 2 of the extracted block | tt | 3.8509 | at most 0.7 | -3.151 | LSB | layout |
-|  |  | ss_wcs_lo | 2.2554 | at most 0.7 | -1.555 | LSB | layout |
-|  |  | ff_bcs_hi | 5.6231 | at most 0.7 | -4.923 | LSB | layout |
-|  |  | sf_wcs_hi | 4.9 | at most 0.7 | -4.2 | LSB | layout |
-|  |  | fs_bcs_lo | 1.9742 | at most 0.7 | -1.274 | LSB | layout |
-|  |  | ss_wcs_lo_rwcs | 2.2743 | at most 0.7 | -1.574 | LSB | layout |
-|  |  | sf_wcs_hi_rwcs | 4.8299 | at most 0.7 | -4.13 | LSB | layout |
-|  |  | ff_bcs_hi_rbcs | 5.8744 | at most 0.7 | **-5.174** | LSB | layout |
-|  |  | fs_bcs_lo_rbcs | 2.3695 | at most 0.7 | -1.67 | LSB | layout |
-|  |  | fs_bcs_lo_rwcs | 2.0187 | at most 0.7 | -1.319 | LSB | layout |
+| seir_inl_error (stretch) | largest \|estimated INL - true INL\| over all codes of the 16-bit column-ADC model, SEIR on ramps 1 and 2 of the extracted block | tt | 3.835 | at most 0.7 | -3.135 | LSB | layout |
+|  |  | ss_wcs_lo | 2.5637 | at most 0.7 | -1.864 | LSB | layout |
+|  |  | ff_bcs_hi | 5.6212 | at most 0.7 | -4.921 | LSB | layout |
+|  |  | sf_wcs_hi | 4.8928 | at most 0.7 | -4.193 | LSB | layout |
+|  |  | fs_bcs_lo | 2.1788 | at most 0.7 | -1.479 | LSB | layout |
+|  |  | ss_wcs_lo_rwcs | 2.4506 | at most 0.7 | -1.751 | LSB | layout |
+|  |  | sf_wcs_hi_rwcs | 4.8249 | at most 0.7 | -4.125 | LSB | layout |
+|  |  | ff_bcs_hi_rbcs | 5.8578 | at most 0.7 | **-5.158** | LSB | layout |
+|  |  | fs_bcs_lo_rbcs | 3.7642 | at most 0.7 | -3.064 | LSB | layout |
+|  |  | fs_bcs_lo_rwcs | 1.2246 | at most 0.7 | -0.5246 | LSB | layout |
 | finite_gain_term (stretch) | 4 / (A + 2) x 0.5% with the measured open-loop gain A: the stimulus-generator paper's finite-gain term, printed for comparison | tt | 4.3711 | at most 10 | 5.629 | ppm FS | layout |
 |  |  | ss_wcs_lo | 4.4882 | at most 10 | 5.512 | ppm FS | layout |
 |  |  | ff_bcs_hi | 4.3113 | at most 10 | 5.689 | ppm FS | layout |
@@ -116,26 +116,26 @@ of that run, each value with its limit, its margin and the netlist on which it w
 |  |  | ff_bcs_hi_rbcs | 73.167 | at least 66 | 7.167 | dB | layout |
 |  |  | fs_bcs_lo_rbcs | 72.688 | at least 66 | 6.688 | dB | layout |
 |  |  | fs_bcs_lo_rwcs | 72.688 | at least 66 | 6.688 | dB | layout |
-| seir_second_estimate | \|seir_inl_error - the largest \|INL_seir - INL_histogram\|\|, the histogram test on an ideal ramp of the same full scale | tt | 0.30251 | at most 1 | 0.6975 | LSB | layout |
-|  |  | ss_wcs_lo | 0.39176 | at most 1 | 0.6082 | LSB | layout |
-|  |  | ff_bcs_hi | 0.31713 | at most 1 | 0.6829 | LSB | layout |
-|  |  | sf_wcs_hi | 0.27376 | at most 1 | 0.7262 | LSB | layout |
-|  |  | fs_bcs_lo | 0.43857 | at most 1 | 0.5614 | LSB | layout |
-|  |  | ss_wcs_lo_rwcs | 0.33066 | at most 1 | 0.6693 | LSB | layout |
-|  |  | sf_wcs_hi_rwcs | 0.46628 | at most 1 | **0.5337** | LSB | layout |
-|  |  | ff_bcs_hi_rbcs | 0.32998 | at most 1 | 0.67 | LSB | layout |
-|  |  | fs_bcs_lo_rbcs | 0.34278 | at most 1 | 0.6572 | LSB | layout |
-|  |  | fs_bcs_lo_rwcs | 0.45627 | at most 1 | 0.5437 | LSB | layout |
-| seir_levels | largest difference of SEIR's transition levels on ramps 1 and 2 from the histogram test's, code by code | tt | 4.074 | at most 40 | 35.93 | LSB | layout |
-|  |  | ss_wcs_lo | 2.5704 | at most 40 | 37.43 | LSB | layout |
-|  |  | ff_bcs_hi | 5.8522 | at most 40 | 34.15 | LSB | layout |
-|  |  | sf_wcs_hi | 5.1022 | at most 40 | 34.9 | LSB | layout |
-|  |  | fs_bcs_lo | 2.3579 | at most 40 | 37.64 | LSB | layout |
-|  |  | ss_wcs_lo_rwcs | 2.5968 | at most 40 | 37.4 | LSB | layout |
-|  |  | sf_wcs_hi_rwcs | 5.2108 | at most 40 | 34.79 | LSB | layout |
-|  |  | ff_bcs_hi_rbcs | 6.0572 | at most 40 | **33.94** | LSB | layout |
-|  |  | fs_bcs_lo_rbcs | 2.5848 | at most 40 | 37.42 | LSB | layout |
-|  |  | fs_bcs_lo_rwcs | 2.3623 | at most 40 | 37.64 | LSB | layout |
+| seir_second_estimate | \|seir_inl_error - the largest \|INL_seir - INL_histogram\|\|, the histogram test on an ideal ramp of the same full scale | tt | 0.30918 | at most 1 | 0.6908 | LSB | layout |
+|  |  | ss_wcs_lo | 0.37009 | at most 1 | 0.6299 | LSB | layout |
+|  |  | ff_bcs_hi | 0.32587 | at most 1 | 0.6741 | LSB | layout |
+|  |  | sf_wcs_hi | 0.32415 | at most 1 | 0.6758 | LSB | layout |
+|  |  | fs_bcs_lo | 0.44003 | at most 1 | 0.56 | LSB | layout |
+|  |  | ss_wcs_lo_rwcs | 0.32623 | at most 1 | 0.6738 | LSB | layout |
+|  |  | sf_wcs_hi_rwcs | 0.46614 | at most 1 | **0.5339** | LSB | layout |
+|  |  | ff_bcs_hi_rbcs | 0.33111 | at most 1 | 0.6689 | LSB | layout |
+|  |  | fs_bcs_lo_rbcs | 0.35345 | at most 1 | 0.6466 | LSB | layout |
+|  |  | fs_bcs_lo_rwcs | 0.44853 | at most 1 | 0.5515 | LSB | layout |
+| seir_levels | largest difference of SEIR's transition levels on ramps 1 and 2 from the histogram test's, code by code | tt | 4.0566 | at most 40 | 35.94 | LSB | layout |
+|  |  | ss_wcs_lo | 2.8545 | at most 40 | 37.15 | LSB | layout |
+|  |  | ff_bcs_hi | 5.86 | at most 40 | 34.14 | LSB | layout |
+|  |  | sf_wcs_hi | 5.1491 | at most 40 | 34.85 | LSB | layout |
+|  |  | fs_bcs_lo | 2.5525 | at most 40 | 37.45 | LSB | layout |
+|  |  | ss_wcs_lo_rwcs | 2.7549 | at most 40 | 37.25 | LSB | layout |
+|  |  | sf_wcs_hi_rwcs | 5.2048 | at most 40 | 34.8 | LSB | layout |
+|  |  | ff_bcs_hi_rbcs | 6.0413 | at most 40 | **33.96** | LSB | layout |
+|  |  | fs_bcs_lo_rbcs | 4.0149 | at most 40 | 35.99 | LSB | layout |
+|  |  | fs_bcs_lo_rwcs | 1.5786 | at most 40 | 38.42 | LSB | layout |
 | swing_ibias_lo | swing with the bias current at the low end of its tolerance | tt ibias_scale=0.9 search=0 | 2.3123 | at least 2 | 0.3123 | V | layout |
 |  |  | ss_wcs_lo ibias_scale=0.9 search=0 | 2.1097 | at least 2 | 0.1097 | V | layout |
 |  |  | ff_bcs_hi ibias_scale=0.9 search=0 | 2.561 | at least 2 | 0.561 | V | layout |

@@ -185,3 +185,32 @@ The stretch row is still missed, by a factor of 3 to 8 against the paper's 0.65 
 schematic at tt the same window gives 2.40 LSB (`cargo test --release --locked --test seir_ramps
 -- --nocapture` at commit 7ff4a27), against 8.5 LSB from 5 % of the edge (given in the message of
 commit 5dd2d73, which names no run).
+
+## Solver
+
+The seir bench solves with KLU since commit be081c6. With ngspice's default SPARSE 1.3, the first
+pivot order at fs_bcs_lo_rwcs (trim code 3) filled the extracted block's matrix to 19090
+non-zeroes against 8052 at code 2, and that corner's run took 580 s against about 200 s at the
+others. The binding figures of the bench did not move, but SEIR's error did, by up to 1.4 LSB. The
+table compares the clean-clone CI run at be081c6 (KLU) with `signoff run signoff/rampgen.toml` at
+a2b34c4 (SPARSE), both on the same extracted netlists, each cell KLU / SPARSE:
+
+| corner | inl_err_lsb | second estimate gap | levels against the test |
+|---|---|---|---|
+| tt | 3.83 / 3.85 | 0.31 / 0.30 | 4.06 / 4.07 |
+| ss_wcs_lo | 2.56 / 2.26 | 0.37 / 0.39 | 2.85 / 2.57 |
+| ff_bcs_hi | 5.62 / 5.62 | 0.33 / 0.32 | 5.86 / 5.85 |
+| sf_wcs_hi | 4.89 / 4.90 | 0.32 / 0.27 | 5.15 / 5.10 |
+| fs_bcs_lo | 2.18 / 1.97 | 0.44 / 0.44 | 2.55 / 2.36 |
+| ss_wcs_lo_rwcs | 2.45 / 2.27 | 0.33 / 0.33 | 2.75 / 2.60 |
+| sf_wcs_hi_rwcs | 4.82 / 4.83 | 0.47 / 0.47 | 5.20 / 5.21 |
+| ff_bcs_hi_rbcs | 5.86 / 5.87 | 0.33 / 0.33 | 6.04 / 6.06 |
+| fs_bcs_lo_rbcs | 3.76 / 2.37 | 0.35 / 0.34 | 4.01 / 2.58 |
+| fs_bcs_lo_rwcs | 1.22 / 2.02 | 0.45 / 0.46 | 1.58 / 2.36 |
+
+A change of solver within the same reltol therefore moves the figure by about 1 LSB at some corners,
+so on these unsettled ramps it is not known to better than that. On the schematic at tt both give
+2.40 LSB (seir_ramps). The ramp bench keeps SPARSE. With KLU its figures agreed with SPARSE to four
+digits at tt, ss_wcs_lo and fs_bcs_lo_rwcs on the extracted block, but the draw case with a 1 mOhm
+short across string segment XR20 then measured a first offset of 0.429 % FS instead of 0.497 % and
+trimmed to code 4 (0.601 % FS), while the same short across XR67 gave 0.497 %.
