@@ -305,7 +305,7 @@ pm_deg = 3.912345e+01
         assert!(text.contains("cornerCAP.lib cap_bcs\n"), "{text}");
         assert!(text.contains("cornerRES.lib res_typ\n"), "{text}");
         assert!(text.contains(".temp 27\n") && text.contains(".param vdd=2.97 cload=5p tedge=20u\n"), "{text}");
-        assert!(header(&corner("nokit", "bcs"), &spec()).unwrap_err().to_string().contains("process 'nokit'"));
+        assert!(header(&corner("unknown", "bcs"), &spec()).unwrap_err().to_string().contains("process 'unknown'"));
         assert!(header(&corner("fs", "nocap"), &spec()).unwrap_err().to_string().contains("cap corner 'nocap'"));
     }
 

@@ -329,9 +329,9 @@ mod tests {
         let corner = &spec.corners[0];
         assert_eq!(binding(&[], &spec).0, "none: no predicted corner");
         let mut stray = at_relative(&spec, corner, [0.5; 7]);
-        stray.corner = "nokit".into();
+        stray.corner = "unlisted".into();
         let (name, at, margin) = binding(&[at_relative(&spec, corner, [0.5; 7]), stray], &spec);
-        assert!(name.contains("nokit is not in the specification") && at == "nokit" && margin == "unknown", "{name}");
+        assert!(name.contains("unlisted is not in the specification") && at == "unlisted" && margin == "unknown", "{name}");
         // a figure that is not a number binds, ahead of one past its limit
         let mut garbled = at_relative(&spec, corner, [-0.2; 7]);
         garbled.slew_v_per_us = f64::NAN;
@@ -412,8 +412,8 @@ mod tests {
         let e = least_margin(&list[1..], &spec).unwrap_err();
         assert!(e.contains(&spec.corners[0].name) && e.contains("no prediction"), "{e}");
         let mut stray = list.clone();
-        stray.push(CornerPrediction { corner: "nokit".into(), ..list[0].clone() });
-        assert!(least_margin(&stray, &spec).unwrap_err().contains("nokit"));
+        stray.push(CornerPrediction { corner: "unlisted".into(), ..list[0].clone() });
+        assert!(least_margin(&stray, &spec).unwrap_err().contains("unlisted"));
         let mut doubled = list.clone();
         doubled.push(list[2].clone());
         assert!(least_margin(&doubled, &spec).unwrap_err().contains("2 predictions"));

@@ -633,7 +633,7 @@ mod tests {
         let op = operating(&p, &spec, corner, &tables).unwrap();
         assert!(swing(&p, corner, &tables, &op, f64::NAN).is_err());
         assert!(swing(&p, corner, &tables, &Operating { vgs_b_v: f64::NAN, ..op }, 46.0).is_err());
-        let nokit = Corner { process: "nokit".into(), ..corner.clone() };
-        assert!(swing(&p, &nokit, &tables, &op, 46.0).is_err());
+        let unknown = Corner { process: "unknown".into(), ..corner.clone() };
+        assert!(swing(&p, &unknown, &tables, &op, 46.0).is_err());
     }
 }

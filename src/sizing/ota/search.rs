@@ -483,9 +483,9 @@ mod tests {
 
         // a prediction of a corner the specification does not hold
         let mut stray = design.clone();
-        stray.corners[0].corner = "nokit".into();
+        stray.corners[0].corner = "unlisted".into();
         let text = stray.report(&spec);
-        assert!(text.contains("nokit      not in the specification"));
-        assert!(text.contains("ota:   sink_0.45 n/a: corner nokit: not in the specification"), "{text}");
+        assert!(text.contains("unlisted   not in the specification"));
+        assert!(text.contains("ota:   sink_0.45 n/a: corner unlisted: not in the specification"), "{text}");
     }
 }
