@@ -1,13 +1,88 @@
-# SEIR estimator
+# SEIR on the ramp generator
 
-The self-test measures a column ADC with two cheap ramps that differ by a constant offset. SEIR
-(stimulus error identification and removal, "Cost Effective Signal Generators for ADC BIST",
-Section II.A) recovers the converter's transition levels without a linear ramp. azuslope's
-estimator lives in src/seir and runs on behavioural converter models and on sampled ramps.
+## The ramp pair
+
+Every column converter is tested with two ramps of the one ramp generator. Ramp 1 is VRAMP's
+falling-Vd edge with SEL low, referred to the tap T0; ramp 2 is the same edge with SEL high,
+referred to T1, which the trim connects 8 to 12 fine segments lower on the offset string. The two
+differ by Delta = (8 + code)/10 Is R_u, about 0.5 % of full scale (docs/chargepump.md, Circuit and
+Trim). SEIR (stimulus error identification and removal, "Cost Effective Signal Generators for ADC
+BIST", Section II.A) recovers the converter's transition levels from the two ramps without either
+being linear, provided that Delta is constant over the window. It reads the ramp's bend through the
+offset, so a change of the offset across the window is read as a bend: for the 0.7 LSB of the
+stretch row seir_inl_error, the offset must stay constant to about Delta x 8 x 0.7 / span, some 0.03
+LSB of the 16-bit model (0.7 uV).
+
+## Figures on the extracted block
+
+The seir bench simulates the extracted block for twelve and a half periods at reltol 1e-5 with a
+10 ns step, solved with KLU. Ramp 1 is the falling-Vd edge of the twelfth period and ramp 2 that
+of the thirteenth, each taken from 15 % to 95 % of the edge, after the tap has settled from the
+reset. `azuslope seir tests/cases/seir/random_dnl_16bit_10lsb.toml --ramps DIR` interpolates VRAMP
+linearly between the simulator's points and gives the 16-bit model a full scale that both ramps
+cover with 8 LSB to spare at each end; it prints the interpolation error (h^2/8 |v''|) beside the
+figures. Both ramps go through the model with 1 LSB of noise and 32 samples a code, and SEIR runs
+with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
+full scale with the same noise.
+
+`signoff run signoff/rampgen.toml` in the clean-clone CI run at be081c6 (signoff 1.6c, verdict PASS),
+the run that docs/rampgen.md tables, on the extracted netlists, in LSB:
+
+| corner | inl_err_lsb | second estimate gap | levels against the test |
+|---|---|---|---|
+| tt | 3.83 | 0.31 | 4.06 |
+| ss_wcs_lo | 2.56 | 0.37 | 2.85 |
+| ff_bcs_hi | 5.62 | 0.33 | 5.86 |
+| sf_wcs_hi | 4.89 | 0.32 | 5.15 |
+| fs_bcs_lo | 2.18 | 0.44 | 2.55 |
+| ss_wcs_lo_rwcs | 2.45 | 0.33 | 2.75 |
+| sf_wcs_hi_rwcs | 4.82 | 0.47 | 5.20 |
+| ff_bcs_hi_rbcs | 5.86 | 0.33 | 6.04 |
+| fs_bcs_lo_rbcs | 3.76 | 0.35 | 4.01 |
+| fs_bcs_lo_rwcs | 1.22 | 0.45 | 1.58 |
+
+The stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed at every corner,
+by 1.2 to 5.9 LSB; it stays open in signoff/pending as azuslope:seir:extracted. The two
+cross-checks hold: the second estimate agrees with inl_err_lsb within the histogram test's own error
+(row seir_second_estimate, at most 1 LSB), and SEIR's levels stay within 40 LSB of the test's (row
+seir_levels), where a doubled offset would move them by about 170 LSB and a reversed one by about
+340 LSB (`cargo test --release --test seir_ramps`, on the schematic at tt). On the schematic at tt
+the bench gives 2.40 LSB (`cargo test --release --locked --test seir_ramps -- --nocapture` at
+commit 7ff4a27).
+
+These ramps are not settled, and the figure is not known to better than about 1 LSB. Before
+be081c6 the bench solved with ngspice's default SPARSE 1.3, whose first pivot order at
+fs_bcs_lo_rwcs filled the matrix to 19090 non-zeroes against 8052 at the neighbouring trim code and
+made that run 580 s. `signoff run` at a2b34c4 with SPARSE, on the same extracted netlists, gave the
+same inl_err_lsb within 0.3 LSB at eight corners, but 2.37 LSB at fs_bcs_lo_rbcs and 2.02 LSB at
+fs_bcs_lo_rwcs. The ramp bench keeps SPARSE: with KLU, a draw case with a 1 mOhm short across
+string segment XR20 measured an offset of 0.429 % FS instead of 0.497 %.
+
+## Why the offset is not constant
+
+The findings K1 to K3 of the design review (Design review of the ramp generator plan, section
+"Review of the extracted block's offset constancy and of the next release's plan") traced the error
+with study decks of their own on the schematic at tt:
+
+- The simulator is not the limit: an ideal ramp pair through the same bench and post step gives
+  0.47 LSB, at reltol 1e-5 to 1e-7, against the block's 2.45 LSB.
+- The OTA's error voltage moves with VRAMP's level, and SEL shifts that level by Delta, so the
+  offset drifts across the window. With an ideal gain of 1e6 in place of the OTA the error falls to
+  0.54 LSB.
+- The reset does not finish. VOP is reset to VH, a diode node fed by a few uA, and still falls by
+  0.2 V/us at the end of the 0.5 us reset; each period keeps 0.77 of the last, and SEL's step moves
+  the next reset level by 1 mV. With t_rst = 2 us and the ideal OTA the error is 0.59 LSB.
+- The bench's ramps are therefore not settled: SEL-low periods 11 and 12 differ by a trend of
+  0.19 LSB, and settled ramps (periods 36 and 37) give 5.6 LSB at tt. The committed figures are a
+  partial cancellation of the two trends.
+
+The tap settles for about a microsecond after the reset through the string's 200 kOhm. Taking the
+ramps from 15 % of the edge, rather than from its start, leaves that settling outside the window.
 
 ## Method
 
-Time is normalised to the sampling window, t in [0, 1]. Ramp 1 is modelled as a linear part plus
+The estimator is src/seir; it runs on behavioural converter models and on sampled ramps. Time is
+normalised to the sampling window, t in [0, 1]. Ramp 1 is modelled as a linear part plus
 sum_j a_j F_j(t) with F_j(t) = sin(j pi t), j = 1..M, and ramp 2 as ramp 1 minus Delta. The sine
 terms vanish at both ends of the window, so the linear part is ramp 1's rise over the window, and
 we set it to 1. INL is invariant to offset and gain, so this scale costs nothing.
@@ -99,118 +174,3 @@ code per ramp. Output at commit d83d4cb, on one core while other jobs ran:
 
 The 16-bit, 30-basis solve took 0.25 to 0.39 s, the sampling of both ramps 0.42 to 0.55 s. The
 table is a comparison, not a pass mark.
-
-## On the ramps of the extracted block
-
-The seir bench simulates the extracted block for twelve and a half periods, ramp 1 being the
-falling-Vd edge of the twelfth period (SEL low) and ramp 2 that of the thirteenth (SEL high), at
-reltol 1e-5 and a 10 ns step. `azuslope seir tests/cases/seir/random_dnl_16bit_10lsb.toml --ramps
-DIR` reads VRAMP over both windows, interpolates linearly between the simulator's points, and
-gives the 16-bit model a full scale that both ramps cover with 8 LSB to spare at each end (an LSB
-of 22 to 27 uV). The interpolation error, h^2/8 |v''| over the windows, is under 0.05 LSB at every
-corner. Both ramps go through the model with 1 LSB of noise and 32 samples a code, and SEIR runs
-with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
-full scale with the same noise.
-
-`signoff run signoff/rampgen.toml` at commit 0ab3d6a (signoff 1.6c, verdict PASS), extracted netlists:
-
-| corner | inl_err_lsb | second estimate | histogram test alone | levels against the test | Delta (LSB) |
-|---|---|---|---|---|---|
-| tt | 7.86 | 8.08 | 0.68 | 14.2 | 349.8 |
-| ss_wcs_lo | 8.54 | 8.83 | 0.68 | 16.3 | 383.4 |
-| ff_bcs_hi | 9.43 | 9.72 | 0.68 | 11.2 | 316.5 |
-| sf_wcs_hi | 11.33 | 11.69 | 0.68 | 20.7 | 384.0 |
-| fs_bcs_lo | 5.09 | 5.40 | 0.68 | 9.1 | 315.7 |
-
-The stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed by a factor of 7
-to 16. The estimator is not the cause: on synthetic ramps with a constant offset it meets the
-paper's figure (above). SEIR reads the ramp's bend through the offset, so the offset must stay
-constant over the window to about Delta x 8 x 0.7 / span, some 0.03 LSB (0.7 uV). On the schematic
-at tt, the offset between a SEL-low and a SEL-high ramp changes by 0.36 LSB along the window and by
-2.2 LSB in its first microsecond. The bench itself has not settled by ramp 1. Finding K3 of the
-design review (Design review of the ramp generator plan, section "Review of the extracted block's
-offset constancy and of the next release's plan") found the SEL-low ramps of periods 11 and 12 of
-the seir bench differing by a trend of 0.19 LSB on the schematic at tt, and settled ramps (periods
-36 and 37) giving 5.6 LSB there, so the bench's present figure is a partial cancellation. The
-settled seir bench, a later change, takes settled ramps and measures that trend. What is known of
-the offset's change:
-
-- The tap node settles for about a microsecond after the reset, through the string's 200 kOhm,
-  and the window opens 0.5 us after the reset ends. T0 and T1 settle differently. With Is five
-  times larger (a string of a fifth of the resistance), the tap has settled before the window
-  opens and that part vanishes (schematic experiment, not built).
-- A slope difference of about 6e-6 between the two SEL states remains. It has not been traced.
-  The OTA's gain moving with its input common mode, which SEL shifts by one segment, would give
-  a slope change of this order ((1 + g)/A times a 1 % change of A) but is not shown.
-- The reset levels VH and VL keep a memory of the previous period that decays by about 0.7 a
-  period, so the bench settles eleven periods before ramp 1. With the ramp bench's timing (ramps in
-  the second and third periods) the error is 69 LSB.
-
-The two cross-checks hold at every corner: the second estimate agrees with inl_err_lsb within the
-histogram test's own error (row seir_second_estimate, at most 1 LSB), and SEIR's levels stay within
-40 LSB of the test's (row seir_levels), where a doubled offset would move them by about 170 LSB and a
-reversed one by about 340 LSB (`cargo test --release --test seir_ramps`, on the schematic at tt).
-
-## After the offset trim
-
-The trim (docs/chargepump.md, Trim) put three switches and their junction capacitance between T1
-and its tap, and the tap's settling after the reset then reached further into the window: SEIR's
-error on the extracted ramps rose to 10 to 28 LSB. SEIR now takes both ramps from 15 % to 95 % of
-each edge, after the tap has settled (the column converter's range is set in that part of the
-ramp).
-
-The history does not name the run that first gave the table below. Commit c3b5528 added it without
-naming a run. Commit 963a563, 18 s later, generated docs/rampgen.md with the same seir rows from "the
-signoff run of the trimmed block" (signoff 1.6c, verdict PASS, on cells/ota.spice sha256
-66ac65bf91f25211dbff4c6587706f132716413e5b2f79b593f9b41eea0a76ec and cells/rampgen.spice sha256
-32bf37b5d0650242e1c4ffe662a0386830d00406f52becd704ba04f5f663d512), and names no commit for it.
-docs/rampgen.md as generated at commit 046755a from `signoff run signoff/rampgen.toml` at commit
-3ed5886 (signoff 1.6c, verdict PASS, the same netlists) gives the same seir rows at every corner.
-The figures are those of the extracted netlists at the ten corners of the configuration:
-
-| corner | inl_err_lsb | second estimate gap | levels against the test |
-|---|---|---|---|
-| tt | 3.85 | 0.30 | 4.07 |
-| ss_wcs_lo | 2.26 | 0.39 | 2.57 |
-| ff_bcs_hi | 5.62 | 0.32 | 5.85 |
-| sf_wcs_hi | 4.90 | 0.27 | 5.10 |
-| fs_bcs_lo | 1.97 | 0.44 | 2.36 |
-| ss_wcs_lo_rwcs | 2.27 | 0.33 | 2.60 |
-| sf_wcs_hi_rwcs | 4.83 | 0.47 | 5.21 |
-| ff_bcs_hi_rbcs | 5.87 | 0.33 | 6.06 |
-| fs_bcs_lo_rbcs | 2.37 | 0.34 | 2.58 |
-| fs_bcs_lo_rwcs | 2.02 | 0.46 | 2.36 |
-
-The stretch row is still missed, by a factor of 3 to 8 against the paper's 0.65 LSB. On the
-schematic at tt the same window gives 2.40 LSB (`cargo test --release --locked --test seir_ramps
--- --nocapture` at commit 7ff4a27), against 8.5 LSB from 5 % of the edge (given in the message of
-commit 5dd2d73, which names no run).
-
-## Solver
-
-The seir bench solves with KLU since commit be081c6. With ngspice's default SPARSE 1.3, the first
-pivot order at fs_bcs_lo_rwcs (trim code 3) filled the extracted block's matrix to 19090
-non-zeroes against 8052 at code 2, and that corner's run took 580 s against about 200 s at the
-others. The binding figures of the bench did not move, but SEIR's error did, by up to 1.4 LSB. The
-table compares the clean-clone CI run at be081c6 (KLU) with `signoff run signoff/rampgen.toml` at
-a2b34c4 (SPARSE), both on the same extracted netlists, each cell KLU / SPARSE:
-
-| corner | inl_err_lsb | second estimate gap | levels against the test |
-|---|---|---|---|
-| tt | 3.83 / 3.85 | 0.31 / 0.30 | 4.06 / 4.07 |
-| ss_wcs_lo | 2.56 / 2.26 | 0.37 / 0.39 | 2.85 / 2.57 |
-| ff_bcs_hi | 5.62 / 5.62 | 0.33 / 0.32 | 5.86 / 5.85 |
-| sf_wcs_hi | 4.89 / 4.90 | 0.32 / 0.27 | 5.15 / 5.10 |
-| fs_bcs_lo | 2.18 / 1.97 | 0.44 / 0.44 | 2.55 / 2.36 |
-| ss_wcs_lo_rwcs | 2.45 / 2.27 | 0.33 / 0.33 | 2.75 / 2.60 |
-| sf_wcs_hi_rwcs | 4.82 / 4.83 | 0.47 / 0.47 | 5.20 / 5.21 |
-| ff_bcs_hi_rbcs | 5.86 / 5.87 | 0.33 / 0.33 | 6.04 / 6.06 |
-| fs_bcs_lo_rbcs | 3.76 / 2.37 | 0.35 / 0.34 | 4.01 / 2.58 |
-| fs_bcs_lo_rwcs | 1.22 / 2.02 | 0.45 / 0.46 | 1.58 / 2.36 |
-
-A change of solver within the same reltol therefore moves the figure by about 1 LSB at some corners,
-so on these unsettled ramps it is not known to better than that. On the schematic at tt both give
-2.40 LSB (seir_ramps). The ramp bench keeps SPARSE. With KLU its figures agreed with SPARSE to four
-digits at tt, ss_wcs_lo and fs_bcs_lo_rwcs on the extracted block, but the draw case with a 1 mOhm
-short across string segment XR20 then measured a first offset of 0.429 % FS instead of 0.497 % and
-trimmed to code 4 (0.601 % FS), while the same short across XR67 gave 0.497 %.
