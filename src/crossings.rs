@@ -1,3 +1,4 @@
+use crate::datasheet::table::{number_cell, write_table};
 use crate::digest::sha256_hex;
 use crate::signoff::config::{load_config, significant, Config, Row};
 use crate::signoff::run::{read_table, read_values, values_at_points};
@@ -100,34 +101,35 @@ pub fn markdown(config: &Config, study: &Study, command: &str, commit: &str, ver
     writeln!(d, "A negative margin is a miss and is in bold. \"layout\" marks a value simulated on the netlist")?;
     writeln!(d, "extracted from the cell's layout, \"schematic\" one simulated on the cell's own SPICE netlist.\n")?;
     writeln!(d, "## Least margin of each row\n")?;
-    writeln!(d, "| row | limit | worst | unit | where | margin | judged on |")?;
-    writeln!(d, "|---|---|---|---|---|---|---|")?;
+    let mut least = Vec::new();
     let mut misses = 0;
     for row in &rows {
         let of_row: Vec<&Value> = values.iter().filter(|v| v.row == row.name).collect();
         let (v, m) = worst(row, &of_row).ok_or_else(|| format!("row {}: no value with a margin", row.name))?;
-        let margin = if m < 0.0 { format!("**{}**", significant(m, 4)) } else { significant(m, 4) };
         misses += values.iter().filter(|x| x.row == row.name && row.margin(x.value).is_some_and(|m| m < 0.0)).count();
-        writeln!(d, "| {}{} | {} | {} | {} | {} | {margin} | {} |", row.name, if row.stretch { " (stretch)" } else { "" }, row.limit(), significant(v.value, 5), row.unit, v.place, v.netlist)?;
+        let name = format!("{}{}", row.name, if row.stretch { " (stretch)" } else { "" });
+        least.push(vec![name, row.limit(), significant(v.value, 5), row.unit.clone(), v.place.clone(), number_cell(m, 4, m < 0.0), v.netlist.clone()]);
     }
+    write_table(&mut d, &["row", "limit", "worst", "unit", "where", "margin", "judged on"], &least)?;
     writeln!(d, "\n{misses} values miss their row.\n")?;
+
     writeln!(d, "## Every value\n")?;
-    writeln!(d, "| where | {} |", rows.iter().map(|r| r.name.as_str()).collect::<Vec<_>>().join(" | "))?;
-    writeln!(d, "|---|{}", "---|".repeat(rows.len()))?;
+    let mut header = vec!["where"];
+    header.extend(rows.iter().map(|row| row.name.as_str()));
+    let mut every = Vec::new();
     for place in places {
-        let cells: Vec<String> = rows
-            .iter()
-            .map(|row| {
-                let here: Vec<String> = values
-                    .iter()
-                    .filter(|v| v.row == row.name && v.place == place)
-                    .map(|v| if row.margin(v.value).is_some_and(|m| m < 0.0) { format!("**{}**", significant(v.value, 4)) } else { significant(v.value, 4) })
-                    .collect();
-                here.join(" / ")
-            })
-            .collect();
-        writeln!(d, "| {place} | {} |", cells.join(" | "))?;
+        let mut line = vec![place.to_string()];
+        for row in &rows {
+            let here: Vec<String> = values
+                .iter()
+                .filter(|v| v.row == row.name && v.place == place)
+                .map(|v| number_cell(v.value, 4, row.margin(v.value).is_some_and(|m| m < 0.0)))
+                .collect();
+            line.push(here.join(" / "));
+        }
+        every.push(line);
     }
+    write_table(&mut d, &header, &every)?;
     Ok(d)
 }
 

@@ -1,5 +1,5 @@
 mod area;
-mod table;
+pub(crate) mod table;
 
 use crate::signoff::config::{load_config, significant, Config};
 use crate::signoff::run::{read_run, Run};
@@ -35,8 +35,7 @@ pub fn markdown(config: &Config, run: &Run, command: &str) -> Result<String, Fai
     writeln!(d, "{}.\n", judged.join(" and\n"))?;
     writeln!(d, "{DESIGN}\n")?;
 
-    writeln!(d, "| row | about | where | value | limit | margin | unit | judged on |")?;
-    writeln!(d, "|---|---|---|---|---|---|---|---|")?;
+    let mut cells = Vec::new();
     for (row, lines) in &tables {
         for (index, line) in lines.iter().enumerate() {
             let (name, about) = if index == 0 {
@@ -44,14 +43,11 @@ pub fn markdown(config: &Config, run: &Run, command: &str) -> Result<String, Fai
             } else {
                 (String::new(), String::new())
             };
-            let margin = match line.margin {
-                Some(margin) if line.worst => format!("**{}**", significant(margin, 4)),
-                Some(margin) => significant(margin, 4),
-                None => String::new(),
-            };
-            writeln!(d, "| {name} | {about} | {} | {} | {} | {margin} | {} | {} |", line.place, line.value, row.limit(), row.unit, line.netlist)?;
+            let margin = line.margin.map_or(String::new(), |margin| table::number_cell(margin, 4, line.worst));
+            cells.push(vec![name, about, line.place.clone(), line.value.clone(), row.limit(), margin, row.unit.clone(), line.netlist.clone()]);
         }
     }
+    table::write_table(&mut d, &["row", "about", "where", "value", "limit", "margin", "unit", "judged on"], &cells)?;
 
     writeln!(d, "\n## Notes\n")?;
     writeln!(d, "- The margin is value - min against a lower limit and max - value against an upper one, the lesser")?;

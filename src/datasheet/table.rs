@@ -2,8 +2,24 @@ use crate::signoff::config::{points, significant, Config, Point, Row};
 use crate::signoff::run::{values_at_points, Run, Value};
 use std::collections::BTreeSet;
 use std::error::Error;
+use std::fmt::Write as _;
 
 type Failure = Box<dyn Error>;
+
+/// A Markdown table: the header, its rule and a line for each row, every cell as given.
+pub fn write_table(d: &mut String, header: &[&str], rows: &[Vec<String>]) -> std::fmt::Result {
+    writeln!(d, "| {} |", header.join(" | "))?;
+    writeln!(d, "|{}", "---|".repeat(header.len()))?;
+    for row in rows {
+        writeln!(d, "| {} |", row.join(" | "))?;
+    }
+    Ok(())
+}
+
+/// A value or margin to `digits` significant digits, in bold where it is to stand out.
+pub fn number_cell(value: f64, digits: usize, bold: bool) -> String {
+    if bold { format!("**{}**", significant(value, digits)) } else { significant(value, digits) }
+}
 
 /// Where signoff's table puts a row's Worst: one value of a sampled row (an index into its values),
 /// else one point.
