@@ -158,6 +158,7 @@ pub fn write(config: &Path, dir: &Path, out: &Path) -> Result<(), Failure> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cases::{self, edit};
     use std::path::PathBuf;
 
     // The case in tests/cases/crossings: the study's corners x_lo and x_hi on top of base.toml's tt and
@@ -174,21 +175,8 @@ mod tests {
         markdown(&config, &study, "azuslope crossings config.toml spec", "abc1234", "1.6c")
     }
 
-    /// A copy of the case in a folder of its own, for a test to break.
     fn copy(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("azuslope-crossings-{}", std::process::id())).join(name);
-        let _ = std::fs::remove_dir_all(&folder);
-        for file in ["base.toml", "config.toml", "spec/values.csv", "spec/table.md", "netlists/amp.spice"] {
-            std::fs::create_dir_all(folder.join(file).parent().unwrap()).unwrap();
-            std::fs::copy(case().join(file), folder.join(file)).unwrap();
-        }
-        folder
-    }
-
-    fn edit(folder: &Path, file: &str, from: &str, to: &str) {
-        let text = std::fs::read_to_string(folder.join(file)).unwrap();
-        assert!(text.contains(from), "{file} holds no '{from}'");
-        std::fs::write(folder.join(file), text.replace(from, to)).unwrap();
+        cases::copy(&case(), &["base.toml", "config.toml", "spec/values.csv", "spec/table.md", "netlists/amp.spice"], name)
     }
 
     fn failure(folder: &Path) -> String {

@@ -1,6 +1,8 @@
 pub mod bench;
 pub mod blocks;
 pub mod build;
+#[cfg(test)]
+mod cases;
 pub mod circuit;
 pub mod crossings;
 pub mod datasheet;

@@ -143,6 +143,7 @@ pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path, rules: &Path) -
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cases::{self, edit};
     use crate::digest::sha256_hex;
     use crate::signoff::run::Value;
     use std::path::PathBuf;
@@ -172,21 +173,8 @@ mod tests {
         markdown(&config, &run, "azuslope datasheet config.toml")
     }
 
-    /// A copy of the case in a folder of its own, for a test to break.
     fn copy(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("azuslope-datasheet-{}", std::process::id())).join(name);
-        let _ = std::fs::remove_dir_all(&folder);
-        for file in ["limits.toml", "config.toml", "cells/amp.spice", "run/report.json", "run/spec/values.csv", "run/spec/table.md"] {
-            std::fs::create_dir_all(folder.join(file).parent().unwrap()).unwrap();
-            std::fs::copy(case().join(file), folder.join(file)).unwrap();
-        }
-        folder
-    }
-
-    fn edit(folder: &Path, file: &str, from: &str, to: &str) {
-        let text = std::fs::read_to_string(folder.join(file)).unwrap();
-        assert!(text.contains(from), "{file} holds no '{from}'");
-        std::fs::write(folder.join(file), text.replacen(from, to, 1)).unwrap();
+        cases::copy(&case(), &["limits.toml", "config.toml", "cells/amp.spice", "run/report.json", "run/spec/values.csv", "run/spec/table.md"], name)
     }
 
     fn failure(folder: &Path) -> String {
