@@ -1,10 +1,11 @@
+use crate::datasheet::table::{number_cell, write_table};
 use crate::digest::sha256_hex;
 use crate::signoff::config::{load_config, significant, Config, Row};
 use crate::signoff::run::{read_table, read_values, values_at_points};
 use std::collections::BTreeSet;
 use std::error::Error;
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Component, Path};
 
 type Failure = Box<dyn Error>;
 
@@ -100,34 +101,35 @@ pub fn markdown(config: &Config, study: &Study, command: &str, commit: &str, ver
     writeln!(d, "A negative margin is a miss and is in bold. \"layout\" marks a value simulated on the netlist")?;
     writeln!(d, "extracted from the cell's layout, \"schematic\" one simulated on the cell's own SPICE netlist.\n")?;
     writeln!(d, "## Least margin of each row\n")?;
-    writeln!(d, "| row | limit | worst | unit | where | margin | judged on |")?;
-    writeln!(d, "|---|---|---|---|---|---|---|")?;
+    let mut least = Vec::new();
     let mut misses = 0;
     for row in &rows {
         let of_row: Vec<&Value> = values.iter().filter(|v| v.row == row.name).collect();
         let (v, m) = worst(row, &of_row).ok_or_else(|| format!("row {}: no value with a margin", row.name))?;
-        let margin = if m < 0.0 { format!("**{}**", significant(m, 4)) } else { significant(m, 4) };
         misses += values.iter().filter(|x| x.row == row.name && row.margin(x.value).is_some_and(|m| m < 0.0)).count();
-        writeln!(d, "| {}{} | {} | {} | {} | {} | {margin} | {} |", row.name, if row.stretch { " (stretch)" } else { "" }, row.limit(), significant(v.value, 5), row.unit, v.place, v.netlist)?;
+        let name = format!("{}{}", row.name, if row.stretch { " (stretch)" } else { "" });
+        least.push(vec![name, row.limit(), significant(v.value, 5), row.unit.clone(), v.place.clone(), number_cell(m, 4, m < 0.0), v.netlist.clone()]);
     }
+    write_table(&mut d, &["row", "limit", "worst", "unit", "where", "margin", "judged on"], &least)?;
     writeln!(d, "\n{misses} values miss their row.\n")?;
+
     writeln!(d, "## Every value\n")?;
-    writeln!(d, "| where | {} |", rows.iter().map(|r| r.name.as_str()).collect::<Vec<_>>().join(" | "))?;
-    writeln!(d, "|---|{}", "---|".repeat(rows.len()))?;
+    let mut header = vec!["where"];
+    header.extend(rows.iter().map(|row| row.name.as_str()));
+    let mut every = Vec::new();
     for place in places {
-        let cells: Vec<String> = rows
-            .iter()
-            .map(|row| {
-                let here: Vec<String> = values
-                    .iter()
-                    .filter(|v| v.row == row.name && v.place == place)
-                    .map(|v| if row.margin(v.value).is_some_and(|m| m < 0.0) { format!("**{}**", significant(v.value, 4)) } else { significant(v.value, 4) })
-                    .collect();
-                here.join(" / ")
-            })
-            .collect();
-        writeln!(d, "| {place} | {} |", cells.join(" | "))?;
+        let mut line = vec![place.to_string()];
+        for row in &rows {
+            let here: Vec<String> = values
+                .iter()
+                .filter(|v| v.row == row.name && v.place == place)
+                .map(|v| number_cell(v.value, 4, row.margin(v.value).is_some_and(|m| m < 0.0)))
+                .collect();
+            line.push(here.join(" / "));
+        }
+        every.push(line);
     }
+    write_table(&mut d, &header, &every)?;
     Ok(d)
 }
 
@@ -142,20 +144,57 @@ fn signoff_version() -> Result<String, Failure> {
     }
 }
 
+/// How the document's command names a path it was given: from the project root where the path lies
+/// inside it, else by `placeholder`, since a document names no folder outside the project. A relative
+/// path is taken as given, and one that climbs out of the root with .. gets the placeholder.
+fn shown_path(root: &Path, given: &Path, placeholder: &str) -> String {
+    let mut parts: Vec<String> = Vec::new();
+    if given.is_absolute() {
+        let inside = match (std::fs::canonicalize(root), std::fs::canonicalize(given)) {
+            (Ok(root), Ok(given)) => given.strip_prefix(&root).map(Path::to_path_buf).ok(),
+            _ => None,
+        };
+        let Some(inside) = inside else { return placeholder.to_string() };
+        parts.extend(inside.components().map(|part| part.as_os_str().to_string_lossy().into_owned()));
+    } else {
+        for part in given.components() {
+            match part {
+                Component::Normal(name) => parts.push(name.to_string_lossy().into_owned()),
+                Component::CurDir => {}
+                Component::ParentDir => {
+                    if parts.pop().is_none() {
+                        return placeholder.to_string();
+                    }
+                }
+                Component::RootDir | Component::Prefix(_) => return placeholder.to_string(),
+            }
+        }
+    }
+    if parts.is_empty() { ".".to_string() } else { parts.join("/") }
+}
+
 /// Reads DIR, the spec folder of a `signoff sim` run of `config`, and writes the document to `out`.
+/// Paths are taken from the folder the command runs in, the project root.
 pub fn write(config: &Path, dir: &Path, out: &Path) -> Result<(), Failure> {
-    let config_path = config.to_string_lossy().into_owned();
-    let loaded = load_config(Path::new("."), &config_path)?;
-    let study = read_study(&loaded, dir)?;
+    let root = std::env::current_dir().map_err(|e| format!("the working folder: {e}"))?;
     let commit = std::process::Command::new("git").args(["rev-parse", "--short", "HEAD"]).output().ok().filter(|o| o.status.success()).map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string()).ok_or("git rev-parse failed: the document must name its commit")?;
-    let command = format!("azuslope crossings {config_path} {}", dir.display());
-    let text = markdown(&loaded, &study, &command, &commit, &signoff_version()?)?;
+    write_from(&root, config, dir, out, &commit, &signoff_version()?)
+}
+
+/// `write` from the project root `root`, at `commit` and with signoff `version`.
+pub fn write_from(root: &Path, config: &Path, dir: &Path, out: &Path, commit: &str, version: &str) -> Result<(), Failure> {
+    let config_path = config.to_string_lossy().into_owned();
+    let loaded = load_config(root, &config_path)?;
+    let study = read_study(&loaded, &root.join(dir))?;
+    let command = format!("azuslope crossings {} {}", shown_path(root, config, "CONFIG"), shown_path(root, dir, "DIR"));
+    let text = markdown(&loaded, &study, &command, commit, version)?;
     std::fs::write(out, text).map_err(|e| format!("{}: {e}", out.display()).into())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cases::{self, edit};
     use std::path::PathBuf;
 
     // The case in tests/cases/crossings: the study's corners x_lo and x_hi on top of base.toml's tt and
@@ -172,21 +211,8 @@ mod tests {
         markdown(&config, &study, "azuslope crossings config.toml spec", "abc1234", "1.6c")
     }
 
-    /// A copy of the case in a folder of its own, for a test to break.
     fn copy(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("azuslope-crossings-{}", std::process::id())).join(name);
-        let _ = std::fs::remove_dir_all(&folder);
-        for file in ["base.toml", "config.toml", "spec/values.csv", "spec/table.md", "netlists/amp.spice"] {
-            std::fs::create_dir_all(folder.join(file).parent().unwrap()).unwrap();
-            std::fs::copy(case().join(file), folder.join(file)).unwrap();
-        }
-        folder
-    }
-
-    fn edit(folder: &Path, file: &str, from: &str, to: &str) {
-        let text = std::fs::read_to_string(folder.join(file)).unwrap();
-        assert!(text.contains(from), "{file} holds no '{from}'");
-        std::fs::write(folder.join(file), text.replace(from, to)).unwrap();
+        cases::copy(&case(), &["base.toml", "config.toml", "spec/values.csv", "spec/table.md", "netlists/amp.spice"], name)
     }
 
     fn failure(folder: &Path) -> String {
@@ -229,6 +255,32 @@ mod tests {
         assert_eq!(table, expected, "{text}");
         assert!(text.contains("\n1 values miss their row.\n"), "{text}");
         assert!(text.contains("| x_hi bias=1.1 |  |  |  | 0.62 / **1.552** |"), "{text}");
+    }
+
+    #[test]
+    fn a_folder_given_absolute_is_named_from_the_project_root() {
+        let out = copy("absolute").join("crossings.md");
+        write_from(&case(), &case().join("config.toml"), &case().join("spec"), &out, "abc1234", "1.6c").unwrap();
+        let text = std::fs::read_to_string(&out).unwrap();
+        assert!(text.contains("Generated by `azuslope crossings config.toml spec` at commit abc1234"), "{text}");
+        assert!(!text.contains(&case().display().to_string()), "{text}");
+        let absolute: Vec<&str> = text.split(|c: char| c.is_whitespace() || "`()'\"".contains(c)).filter(|word| word.starts_with('/') && word.len() > 1).collect();
+        assert!(absolute.is_empty(), "{absolute:?} in {text}");
+    }
+
+    #[test]
+    fn a_folder_outside_the_project_is_named_by_a_placeholder() {
+        let folder = copy("outside");
+        let out = folder.join("crossings.md");
+        write_from(&case(), &folder.join("config.toml"), &folder.join("spec"), &out, "abc1234", "1.6c").unwrap();
+        let text = std::fs::read_to_string(&out).unwrap();
+        assert!(text.contains("Generated by `azuslope crossings CONFIG DIR` at commit abc1234"), "{text}");
+        assert!(!text.contains(&folder.display().to_string()), "{text}");
+        let root = case();
+        assert_eq!(shown_path(&root, Path::new("./spec/../spec"), "DIR"), "spec");
+        assert_eq!(shown_path(&root, Path::new("."), "DIR"), ".");
+        assert_eq!(shown_path(&root, Path::new("../crossings/spec"), "DIR"), "DIR");
+        assert_eq!(shown_path(&root, Path::new("/no/such/folder"), "DIR"), "DIR");
     }
 
     #[test]

@@ -1,5 +1,5 @@
 mod area;
-mod table;
+pub(crate) mod table;
 
 use crate::signoff::config::{load_config, significant, Config};
 use crate::signoff::run::{read_run, Run};
@@ -35,8 +35,7 @@ pub fn markdown(config: &Config, run: &Run, command: &str) -> Result<String, Fai
     writeln!(d, "{}.\n", judged.join(" and\n"))?;
     writeln!(d, "{DESIGN}\n")?;
 
-    writeln!(d, "| row | about | where | value | limit | margin | unit | judged on |")?;
-    writeln!(d, "|---|---|---|---|---|---|---|---|")?;
+    let mut cells = Vec::new();
     for (row, lines) in &tables {
         for (index, line) in lines.iter().enumerate() {
             let (name, about) = if index == 0 {
@@ -44,14 +43,11 @@ pub fn markdown(config: &Config, run: &Run, command: &str) -> Result<String, Fai
             } else {
                 (String::new(), String::new())
             };
-            let margin = match line.margin {
-                Some(margin) if line.worst => format!("**{}**", significant(margin, 4)),
-                Some(margin) => significant(margin, 4),
-                None => String::new(),
-            };
-            writeln!(d, "| {name} | {about} | {} | {} | {} | {margin} | {} | {} |", line.place, line.value, row.limit(), row.unit, line.netlist)?;
+            let margin = line.margin.map_or(String::new(), |margin| table::number_cell(margin, 4, line.worst));
+            cells.push(vec![name, about, line.place.clone(), line.value.clone(), row.limit(), margin, row.unit.clone(), line.netlist.clone()]);
         }
     }
+    table::write_table(&mut d, &["row", "about", "where", "value", "limit", "margin", "unit", "judged on"], &cells)?;
 
     writeln!(d, "\n## Notes\n")?;
     writeln!(d, "- The margin is value - min against a lower limit and max - value against an upper one, the lesser")?;
@@ -147,6 +143,7 @@ pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path, rules: &Path) -
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cases::{self, edit};
     use crate::digest::sha256_hex;
     use crate::signoff::run::Value;
     use std::path::PathBuf;
@@ -176,21 +173,8 @@ mod tests {
         markdown(&config, &run, "azuslope datasheet config.toml")
     }
 
-    /// A copy of the case in a folder of its own, for a test to break.
     fn copy(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("azuslope-datasheet-{}", std::process::id())).join(name);
-        let _ = std::fs::remove_dir_all(&folder);
-        for file in ["limits.toml", "config.toml", "cells/amp.spice", "run/report.json", "run/spec/values.csv", "run/spec/table.md"] {
-            std::fs::create_dir_all(folder.join(file).parent().unwrap()).unwrap();
-            std::fs::copy(case().join(file), folder.join(file)).unwrap();
-        }
-        folder
-    }
-
-    fn edit(folder: &Path, file: &str, from: &str, to: &str) {
-        let text = std::fs::read_to_string(folder.join(file)).unwrap();
-        assert!(text.contains(from), "{file} holds no '{from}'");
-        std::fs::write(folder.join(file), text.replacen(from, to, 1)).unwrap();
+        cases::copy(&case(), &["limits.toml", "config.toml", "cells/amp.spice", "run/report.json", "run/spec/values.csv", "run/spec/table.md"], name)
     }
 
     fn failure(folder: &Path) -> String {
