@@ -81,6 +81,11 @@ pub struct RampgenSpec {
     /// Length of the current mirrors' devices, and their inversion level.
     pub mirror_l_um: f64,
     pub mirror_gm_id: f64,
+    /// Current of each reset level's diode (VH and VL), the inversion level of the diodes, and the
+    /// most that a period's reset may keep of the level the last period left on VOP and VOM.
+    pub reset_ua: f64,
+    pub reset_gm_id: f64,
+    pub reset_memory_max: f64,
     /// Width of the rppd segments.
     pub rppd_w_um: f64,
 }
@@ -170,6 +175,9 @@ const RAMPGEN_KEYS: &[(&str, Kind)] = &[
     ("swing_v_min", Kind::Number),
     ("mirror_l_um", Kind::Number),
     ("mirror_gm_id", Kind::Number),
+    ("reset_ua", Kind::Number),
+    ("reset_gm_id", Kind::Number),
+    ("reset_memory_max", Kind::Number),
     ("rppd_w_um", Kind::Number),
 ];
 const TOP_KEYS: &[(&str, Kind)] = &[
@@ -275,8 +283,12 @@ impl Spec {
         for (key, value) in [("rampgen.ibias_ua", r.ibias_ua), ("rampgen.c_int_pf", r.c_int_pf), ("rampgen.icp_ua", r.icp_ua), ("rampgen.is_ua", r.is_ua),
             ("rampgen.vtap_v", r.vtap_v), ("rampgen.offset_pct", r.offset_pct), ("rampgen.t_rst_us", r.t_rst_us), ("rampgen.swing_v_min", r.swing_v_min),
             ("rampgen.mirror_l_um", r.mirror_l_um),
-            ("rampgen.mirror_gm_id", r.mirror_gm_id), ("rampgen.rppd_w_um", r.rppd_w_um)] {
+            ("rampgen.mirror_gm_id", r.mirror_gm_id), ("rampgen.reset_ua", r.reset_ua), ("rampgen.reset_gm_id", r.reset_gm_id),
+            ("rampgen.reset_memory_max", r.reset_memory_max), ("rampgen.rppd_w_um", r.rppd_w_um)] {
             positive(key, value)?;
+        }
+        if r.reset_memory_max >= 1.0 {
+            return Err(("rampgen.reset_memory_max".into(), number(r.reset_memory_max), "must be below 1: a reset keeps less than the whole last level".into()));
         }
         if r.t_rst_us >= 0.05 * self.tedge_us {
             let reason = format!("the reset must end before the window opens, 5% of tedge_us = {}", number(0.05 * self.tedge_us));

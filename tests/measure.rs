@@ -266,7 +266,7 @@ fn file_without_names_fails() {
 
 #[test]
 fn truncated_row_fails() {
-    assert_fails("truncated_row", Some(40), "truncated row: 6 fields, 10 names");
+    assert_fails("truncated_row", Some(239), "truncated row: 6 fields, 10 names");
 }
 
 #[test]
@@ -283,13 +283,13 @@ fn file_with_too_few_edges_fails() {
 
 #[test]
 fn non_numeric_field_fails() {
-    assert_fails("nonnumeric", Some(40), "`4.9x-05` in column `time` is not a finite number");
-    assert_fails("nan_field", Some(40), "`nan` in column `v(vramp)` is not a finite number");
+    assert_fails("nonnumeric", Some(239), "`4.9x-05` in column `time` is not a finite number");
+    assert_fails("nan_field", Some(239), "`nan` in column `v(vramp)` is not a finite number");
 }
 
 #[test]
 fn time_not_increasing_fails() {
-    assert_fails("time_not_increasing", Some(41), "does not increase");
+    assert_fails("time_not_increasing", Some(240), "does not increase");
 }
 
 #[test]
@@ -347,6 +347,9 @@ fn cli_prints_the_figures() {
         ("vramp_headroom_v", 0.65),
         ("ota_cm_v", 0.31),
         ("ota_cm_v", 1.39),
+        ("reset_tau_ns", 30.0),
+        // exp(-0.5 us / 0.03 us)
+        ("reset_memory_ppm", 0.0580),
     ];
     for (args, env) in [
         (vec!["measure", "ramp", "tests/cases/measure/triangle", "--vdd", "3.3"], None),
@@ -362,7 +365,13 @@ fn cli_prints_the_figures() {
             let (found, text) = line.split_once(" = ").unwrap_or_else(|| panic!("not `name = value`: {line}"));
             assert_eq!(found, name, "{stdout}");
             let printed: f64 = text.parse().unwrap_or_else(|_| panic!("not a number: {line}"));
-            assert!((printed - value).abs() <= 1e-5, "{line}: hand figure {value}");
+            // the reset's figures are read from a decay sampled every 2.5 ns
+            let band = match name {
+                "reset_tau_ns" => 0.1,
+                "reset_memory_ppm" => 0.003,
+                _ => 1e-5,
+            };
+            assert!((printed - value).abs() <= band, "{line}: hand figure {value}");
         }
     }
 }
@@ -419,4 +428,36 @@ fn ngspice_wrdata_file_reads_by_the_names_it_writes() {
         supply_a[0]
     );
     assert_eq!(data.column("v(vop)").unwrap()[0], 2.0);
+}
+
+/// A reset restores each node with tau; carried on, the decay keeps exp(-t_rst / tau) of the excess
+/// (t_rst = 0.5 us). 1 ppm lies at tau = 0.5 us / ln(1e6) = 36.191 ns.
+#[test]
+fn reset_memory_either_side_of_one_ppm() {
+    for (name, tau_ns, ppm) in [("reset_0p93ppm", 36.0, (-0.5f64 / 0.036).exp() * 1e6), ("reset_1p08ppm", 36.4, (-0.5f64 / 0.0364).exp() * 1e6)] {
+        let f = figures(name);
+        assert_near(name, "reset_tau_ns", f.reset_tau_s * 1e9, tau_ns, 0.1);
+        assert_near(name, "reset_memory_ppm", f.reset_memory * 1e6, ppm, 0.03 * ppm);
+    }
+    assert!(figures("reset_0p93ppm").reset_memory < 1e-6 && figures("reset_1p08ppm").reset_memory > 1e-6);
+}
+
+#[test]
+fn reset_figures_are_the_slower_node_in_both_orders() {
+    for name in ["reset_vop_slower", "reset_vom_slower"] {
+        let f = figures(name);
+        assert_near(name, "reset_tau_ns", f.reset_tau_s * 1e9, 40.0, 0.1);
+        assert_near(name, "reset_memory_ppm", f.reset_memory * 1e6, (-0.5f64 / 0.04).exp() * 1e6, 0.03 * (-0.5f64 / 0.04).exp() * 1e6);
+    }
+}
+
+/// A node still moving at the reset's end has not reached its level: the figure is the bound, 1.
+#[test]
+fn an_unfinished_reset_keeps_everything() {
+    assert_eq!(figures("reset_unfinished").reset_memory, 1.0);
+}
+
+#[test]
+fn a_reset_too_small_to_read_fails() {
+    assert_fails("reset_excess_small", None, "its decay is read from 5 mV");
 }

@@ -71,6 +71,9 @@ fn good_file_loads_to_exactly_its_values() {
             swing_v_min: 2.1,
             mirror_l_um: 3.5,
             mirror_gm_id: 9.5,
+            reset_ua: 15.5,
+            reset_gm_id: 14.5,
+            reset_memory_max: 2e-6,
             rppd_w_um: 0.55,
         },
     };

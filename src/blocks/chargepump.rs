@@ -33,9 +33,12 @@ pub struct ChargepumpParams {
     /// Diode that makes VCP, and the PMOS diode that makes VH.
     pub p_vcp_diode: Mos,
     pub p_vh_diode: Mos,
-    /// Steering transmission gates and the reset switches.
+    /// Steering transmission gates.
     pub switch_n: Mos,
     pub switch_p: Mos,
+    /// Reset switches: VOP to VH (PMOS) and VOM to VL (NMOS).
+    pub reset_p: Mos,
+    pub reset_n: Mos,
     /// One half of each integrating cap: CP and CM are two such plates in parallel each, placed
     /// as a common centroid.
     pub c_half: Plate,
@@ -89,8 +92,8 @@ pub fn add(c: &mut Cell, p: &ChargepumpParams) {
     tgate(c, "MS4", "VOP", "NS", "DIRB", "DIR");
     // Reset: VH sits a PMOS |Vgs| below VDD and VL an NMOS Vgs above VSS, where the other half of a
     // transmission gate stays off (body effect), so each reset is a single device.
-    c.device("MR1", pmos(&p.switch_p), &["VOP", "RSTB", "VH", "VDD"]);
-    c.device("MR2", nmos(&p.switch_n), &["VOM", "RST", "VL", "VSS"]);
+    c.device("MR1", pmos(&p.reset_p), &["VOP", "RSTB", "VH", "VDD"]);
+    c.device("MR2", nmos(&p.reset_n), &["VOM", "RST", "VL", "VSS"]);
     // integrating caps, two halves each: top plate on the node, bottom plate (more substrate capacitance) on VSS
     c.device("CP1", cap(&p.c_half), &["VOP", "VSS"]);
     c.device("CP2", cap(&p.c_half), &["VOP", "VSS"]);

@@ -27,6 +27,10 @@ pub struct RampFigures {
     pub vramp_headroom_v: f64,
     pub ota_cm_min_v: f64,
     pub ota_cm_max_v: f64,
+    /// The reset at ramp 1's start, of the slower of VOP and VOM: its time constant and the share of
+    /// the excess it brought in that it keeps at the reset's end.
+    pub reset_tau_s: f64,
+    pub reset_memory: f64,
     /// Not printed: which edges were used and the parts of the figures, for tests and errors.
     pub fs_v: f64,
     pub deviation1_pct: f64,
@@ -52,11 +56,49 @@ impl fmt::Display for RampFigures {
             // printed twice, least then greatest, so that a row with both limits judges both ends
             ("ota_cm_v", self.ota_cm_min_v),
             ("ota_cm_v", self.ota_cm_max_v),
+            ("reset_tau_ns", self.reset_tau_s * 1e9),
+            ("reset_memory_ppm", self.reset_memory * 1e6),
         ] {
             writeln!(f, "{name} = {}", figure_text(value))?;
         }
         Ok(())
     }
+}
+
+/// The excess below which a reset's decay is not read: smaller than this, the decade from 10 % to
+/// 1 % of it lies within the simulator's tolerance.
+pub const RESET_EXCESS_MIN_V: f64 = 5e-3;
+
+/// A node's reset over [from_s, to_s]: the excess e(t) = v(t) - v(to_s) falls from its largest
+/// magnitude E; tau is the time from the last |e| of 0.1 E to the last of 0.01 E over ln 10, and the
+/// share of E kept at the end is 0.1 exp(-(to_s - t10) / tau), the exponential carried on, since 1e-6
+/// of E lies far below the simulator's tolerance. A decay whose 1 % point lies within 3 tau of the
+/// end is not finished there, v(to_s) is not its level, and the share is given as 1.
+pub fn reset_decay(time: &[f64], v: &[f64], from_s: f64, to_s: f64) -> Result<(f64, f64), String> {
+    let end_v = value_at(time, v, to_s);
+    let points: Vec<(f64, f64)> = time.iter().zip(v).filter(|(t, _)| **t >= from_s && **t <= to_s).map(|(t, v)| (*t, (v - end_v).abs())).collect();
+    if points.len() < MIN_WINDOW_SAMPLES {
+        return Err(format!("{} samples in the reset {:.3}-{:.3} us; at least {MIN_WINDOW_SAMPLES} needed", points.len(), from_s * 1e6, to_s * 1e6));
+    }
+    let excess = points.iter().map(|p| p.1).fold(0.0, f64::max);
+    if !(excess >= RESET_EXCESS_MIN_V) {
+        return Err(format!("the node moves {:.2} mV in the reset {:.3}-{:.3} us; its decay is read from {} mV", excess * 1e3, from_s * 1e6, to_s * 1e6, RESET_EXCESS_MIN_V * 1e3));
+    }
+    // the last time |e| falls through `level`, between the two samples around it
+    let last_fall = |level: f64| -> f64 {
+        let i = points.iter().rposition(|p| p.1 >= level).expect("the largest excess is at least every level below it");
+        match points.get(i + 1) {
+            Some(&(t1, e1)) => {
+                let (t0, e0) = points[i];
+                t0 + (e0 - level) / (e0 - e1) * (t1 - t0)
+            }
+            None => to_s,
+        }
+    };
+    let (t10, t1) = (last_fall(0.1 * excess), last_fall(0.01 * excess));
+    let tau = (t1 - t10) / std::f64::consts::LN_10;
+    let memory = if t1 + 3.0 * tau > to_s || !(tau > 0.0) { 1.0 } else { 0.1 * (-(to_s - t10) / tau).exp() };
+    Ok((tau, memory))
 }
 
 /// A digital input's level over a span.
@@ -232,6 +274,17 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
     let cm_instants_s = (ends_of_falling[0], ends_of_falling[ends_of_falling.len() - 1]);
     let cm_drift_v = value_at(time, &vcm, cm_instants_s.1) - value_at(time, &vcm, cm_instants_s.0);
 
+    // ramp 1's reset: RST high from about the edge's start to its fall
+    let Some(reset_s) = crossings(time, rst, threshold).windows(2).find(|w| w[0].rising && !w[1].rising && w[1].time_s > ramp1.start_s && w[1].time_s < ramp1.end_s).map(|w| (w[0].time_s, w[1].time_s)) else {
+        return Err(fail(format!("no RST pulse ends in ramp 1 ({})", ramp1.describe())));
+    };
+    let (mut reset_tau_s, mut reset_memory) = (0.0_f64, 0.0_f64);
+    for (name, node) in [("v(vop)", vop), ("v(vom)", vom)] {
+        let (tau, memory) = reset_decay(time, node, reset_s.0, reset_s.1).map_err(|e| fail(format!("{name}: {e}")))?;
+        reset_tau_s = reset_tau_s.max(tau);
+        reset_memory = reset_memory.max(memory);
+    }
+
     let (cm1, cm2) = (piece(&ota_cm, ramp1.window()), piece(&ota_cm, ramp2.window()));
     let vramp_max_v = after_reset.max();
 
@@ -247,6 +300,8 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
         vramp_headroom_v: vdd_v - vramp_max_v,
         ota_cm_min_v: cm1.min().min(cm2.min()),
         ota_cm_max_v: cm1.max().max(cm2.max()),
+        reset_tau_s,
+        reset_memory,
         fs_v,
         deviation1_pct,
         deviation2_pct,

@@ -21,6 +21,27 @@ const VDS_MIRROR_V: f64 = 0.3;
 /// Cascodes: length and inversion level (weak inversion: a small |Vgs| leaves the lower device its |Vds|).
 pub const CASCODE_L_UM: f64 = 1.0;
 pub const CASCODE_GM_ID: f64 = 14.0;
+/// Reset diodes, their current feeds and the reset switches: length. The feeds are short, since
+/// no row holds the reset current's ratio to IBIAS; each is sized on its reference's |Vgs|.
+pub const RESET_L_UM: f64 = 1.0;
+const RESET_SWITCH_L_UM: f64 = 0.5;
+/// Width of the reset switches: their on-resistance stays a small part of the reset's time constant.
+const RESET_SWITCH_P_W_UM: f64 = 20.0;
+const RESET_SWITCH_N_W_UM: f64 = 10.0;
+/// |Vds| at which the diodes' widths are read: near their own |Vgs|.
+const DIODE_VDS_V: f64 = 0.8;
+/// |Vds| at which the switch's bound is read: in saturation at the tables' strongest inversion.
+const VDS_V_SWITCH: f64 = 1.2;
+/// |Vds| at which the feeds' widths are read: their drains sit far from their rails.
+const FEED_VDS_V: f64 = 1.2;
+/// The rising Vd edge ends above the level it started from by what it integrates in t_rst more
+/// than the falling edge, and by this share of its excursion, since I1 and I2 differ by a few
+/// per cent (5.6 % at tt on the schematic, from the two edges' slopes).
+const RESET_EXCESS_SHARE: f64 = 0.1;
+/// The switch's on-resistance is bounded by 1/gm in saturation at the tables' strongest inversion:
+/// in the square law the on-resistance at Vds = 0 is 1/gm at the same |Vgs|, and it falls as |Vgs|
+/// rises past that point's.
+const SWITCH_GM_ID: f64 = 4.0;
 /// The measurement window: the central 90% of an edge.
 const WINDOW_START: f64 = 0.05;
 const WINDOW_END: f64 = 0.95;
@@ -106,12 +127,17 @@ pub struct RampPrediction {
     /// start, TAP at T1) and greatest (ramp 1's window end).
     pub ota_cm_min_v: f64,
     pub ota_cm_max_v: f64,
-    /// Reset levels of VOP and VOM (PMOS and NMOS diodes at 1 uA).
+    /// Reset levels of VOP and VOM (PMOS and NMOS diodes at the reset current).
     pub vh_v: f64,
     pub vl_v: f64,
     /// Lowest VOP (VH - S/2) and highest VOM (VL + S/2) over a period.
     pub vop_min_v: f64,
     pub vom_max_v: f64,
+    /// The reset of the slower of VOP and VOM: its time constant, the time it slews before the
+    /// diode takes over, and the share of the last period's end level that it keeps after t_rst.
+    pub reset_tau_s: f64,
+    pub reset_slew_s: f64,
+    pub reset_memory: f64,
 }
 
 /// One design constraint on a predicted figure; margin >= 0 when met, in V.
@@ -169,37 +195,58 @@ fn diode_vgs(tables: &Tables, kind: Kind, process: &str, m: &Mos, i_a: f64) -> R
     Ok(vgs)
 }
 
+/// A diode of RESET_L_UM that carries `i_a` at `gm_id`, from the tt table.
+fn reset_diode(tables: &Tables, kind: Kind, i_a: f64, gm_id: f64) -> Result<Mos, String> {
+    let table = tables.get(kind, "tt").map_err(|e| e.to_string())?;
+    let id_w = table.at(RESET_L_UM, gm_id, DIODE_VDS_V).map_err(|e| e.reason)?.id_w_a_um;
+    Ok(fingers(i_a / id_w, RESET_L_UM))
+}
+
+/// A feed of RESET_L_UM on the mirror reference's gate: the reference's |Vgs| at the mirrors' length
+/// and inversion level, and the width that carries `i_a` at that |Vgs|.
+fn reset_feed(tables: &Tables, kind: Kind, spec: &Spec, i_a: f64) -> Result<Mos, String> {
+    let r = &spec.rampgen;
+    let table = tables.get(kind, "tt").map_err(|e| e.to_string())?;
+    let vgs = table.at(r.mirror_l_um, r.mirror_gm_id, VDS_MIRROR_V).map_err(|e| e.reason)?.vgs_v;
+    let id_w = table.at_vgs(RESET_L_UM, vgs, FEED_VDS_V).map_err(|e| e.reason)?.id_w_a_um;
+    Ok(fingers(i_a / id_w, RESET_L_UM))
+}
+
 fn chargepump_params(spec: &Spec, tables: &Tables) -> Result<ChargepumpParams, SpecError> {
     let r = &spec.rampgen;
     let (icp, is) = (r.icp_ua * 1e-6, r.is_ua * 1e-6);
     let dev = |kind, i, what: &str| mirror(tables, kind, spec, i).map_err(|e| error(spec, "rampgen.mirror_gm_id", r.mirror_gm_id, format!("{what}: {e}")));
     let casc = |kind, i, what: &str| cascode(tables, kind, i).map_err(|e| error(spec, "rampgen.icp_ua", r.icp_ua, format!("{what}: {e}")));
     let fixed = |w: f64, l: f64| Mos { w_um: w, l_um: l, ng: 1 };
+    let reset = r.reset_ua * 1e-6;
+    let reset_error = |what: &str, e: String| error(spec, "rampgen.reset_gm_id", r.reset_gm_id, format!("{what}: {e}"));
+    let feed_error = |what: &str, e: String| error(spec, "rampgen.reset_ua", r.reset_ua, format!("{what}: {e}"));
     Ok(ChargepumpParams {
         n_ref: dev(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference")?,
         n_i2: dev(Kind::Nmos, icp, "I2")?,
         n_pref: dev(Kind::Nmos, is, "PMOS reference feed")?,
         n_ota: dev(Kind::Nmos, spec.ota.ibias_ua * 1e-6, "OTA bias")?,
         n_vcp: dev(Kind::Nmos, AUX_A, "VCP feed")?,
-        n_vh: dev(Kind::Nmos, AUX_A, "VH feed")?,
+        n_vh: reset_feed(tables, Kind::Nmos, spec, reset).map_err(|e| feed_error("VH feed", e))?,
         n_cascode_ref: casc(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference cascode")?,
         n_cascode_i2: casc(Kind::Nmos, icp, "I2 cascode")?,
         n_cascode_pref: casc(Kind::Nmos, is, "PMOS reference feed cascode")?,
         n_vcn_diode: fixed(1.0, 4.0),
-        n_vl_diode: fixed(1.0, 4.0),
+        n_vl_diode: reset_diode(tables, Kind::Nmos, reset, r.reset_gm_id).map_err(|e| reset_error("VL diode", e))?,
         p_ref: dev(Kind::Pmos, is, "PMOS reference")?,
         p_i1: dev(Kind::Pmos, icp, "I1")?,
         p_is: dev(Kind::Pmos, is, "Is")?,
         p_vcn: dev(Kind::Pmos, AUX_A, "VCN feed")?,
-        p_vl: dev(Kind::Pmos, AUX_A, "VL feed")?,
+        p_vl: reset_feed(tables, Kind::Pmos, spec, reset).map_err(|e| feed_error("VL feed", e))?,
         p_cascode_ref: casc(Kind::Pmos, is, "PMOS reference cascode")?,
         p_cascode_i1: casc(Kind::Pmos, icp, "I1 cascode")?,
         p_cascode_is: casc(Kind::Pmos, is, "Is cascode")?,
         p_vcp_diode: fixed(1.0, 4.0),
-        // wide and short: VH = VDD - |Vgs| high enough that VOP stays above the sink's compliance
-        p_vh_diode: fixed(4.0, 1.0),
+        p_vh_diode: reset_diode(tables, Kind::Pmos, reset, r.reset_gm_id).map_err(|e| reset_error("VH diode", e))?,
         switch_n: fixed(1.0, 0.5),
         switch_p: fixed(2.0, 0.5),
+        reset_p: fingers(RESET_SWITCH_P_W_UM, RESET_SWITCH_L_UM),
+        reset_n: fingers(RESET_SWITCH_N_W_UM, RESET_SWITCH_L_UM),
         c_half: plate_for(r.c_int_pf * 1e-12 / 2.0),
     })
 }
@@ -263,8 +310,12 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
     let delta = delta_of(code);
     let divider = g / (1.0 + g);
     let at = |e: String| error(spec, "rampgen", 0.0, format!("corner {}: {e}", corner.name));
-    let vh = corner.vdd_v - diode_vgs(tables, Kind::Pmos, &corner.process, &p.chargepump.p_vh_diode, AUX_A).map_err(at)?;
-    let vl = diode_vgs(tables, Kind::Nmos, &corner.process, &p.chargepump.n_vl_diode, AUX_A).map_err(at)?;
+    let reset = scale * r.reset_ua * 1e-6;
+    let vh = corner.vdd_v - diode_vgs(tables, Kind::Pmos, &corner.process, &p.chargepump.p_vh_diode, reset).map_err(at)?;
+    let vl = diode_vgs(tables, Kind::Nmos, &corner.process, &p.chargepump.n_vl_diode, reset).map_err(at)?;
+    let vop = reset_of_node(tables, Kind::Pmos, corner, &p.chargepump.p_vh_diode, &p.chargepump.reset_p, reset, vh, cn, icp, tedge, t_rst).map_err(at)?;
+    let vom = reset_of_node(tables, Kind::Nmos, corner, &p.chargepump.n_vl_diode, &p.chargepump.reset_n, reset, corner.vdd_v - vl, c_vom, icp, tedge, t_rst).map_err(at)?;
+    let slower = if vop.memory >= vom.memory { vop } else { vom };
     Ok(RampPrediction {
         corner: corner.name.clone(),
         ibias_scale: scale,
@@ -284,7 +335,39 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
         vl_v: vl,
         vop_min_v: vh - icp * tedge / cn,
         vom_max_v: vl + icp * tedge / cn,
+        reset_tau_s: slower.tau_s,
+        reset_slew_s: slower.slew_s,
+        reset_memory: slower.memory,
     })
+}
+
+/// The reset of one integrating node onto its diode.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NodeReset {
+    pub tau_s: f64,
+    pub slew_s: f64,
+    pub memory: f64,
+}
+
+/// The reset of a node of `c_f` through its switch (|Vgs| = `switch_vgs_v`) onto a diode carrying
+/// `i_a`. The node comes to the reset up to (I t_rst + RESET_EXCESS_SHARE I tedge) / C past its
+/// level; where that turns the diode off the feed alone removes it, at `i_a`, and the diode then
+/// restores the level with tau = C (1/gm + R_on). The share of the last level kept after t_rst is
+/// exp(-(t_rst - slew) / tau), and 1 where the slew takes the whole reset.
+#[allow(clippy::too_many_arguments)]
+pub fn reset_of_node(tables: &Tables, kind: Kind, corner: &Corner, diode: &Mos, switch: &Mos, i_a: f64, switch_vgs_v: f64, c_f: f64, icp: f64, tedge: f64, t_rst: f64) -> Result<NodeReset, String> {
+    let table = tables.get(kind, &corner.process).map_err(|e| e.to_string())?;
+    let gm = table.at_id_w(diode.l_um, i_a / diode.w_um, DIODE_VDS_V).map_err(|e| e.reason)?.gm_id_v * i_a;
+    let strong = table.at(switch.l_um, SWITCH_GM_ID, VDS_V_SWITCH).map_err(|e| e.reason)?;
+    if strong.vgs_v > switch_vgs_v {
+        return Err(format!("reset switch |Vgs| {switch_vgs_v:.3} V is below {:.3} V, where the tables' strongest inversion bounds its on-resistance", strong.vgs_v));
+    }
+    let r_on = 1.0 / (strong.gm_id_v * strong.id_w_a_um * switch.w_um);
+    let tau_s = c_f * (1.0 / gm + r_on);
+    let excess_v = icp * (t_rst + RESET_EXCESS_SHARE * tedge) / c_f;
+    let slew_s = c_f * excess_v / i_a;
+    let memory = if slew_s >= t_rst { 1.0 } else { (-(t_rst - slew_s) / tau_s).exp() };
+    Ok(NodeReset { tau_s, slew_s, memory })
 }
 
 /// The constraints of one prediction: swing at least swing_v_min; the top of VRAMP at least
@@ -330,8 +413,31 @@ pub fn worst_constraints(design: &RampgenDesign, spec: &Spec) -> Result<Vec<Ramp
     Ok(worst)
 }
 
+/// The prediction whose reset keeps the most of the last level, a memory that is not a number first.
+pub fn worst_reset(design: &RampgenDesign) -> Option<&RampPrediction> {
+    let rank = |p: &RampPrediction| if p.reset_memory.is_nan() { f64::INFINITY } else { p.reset_memory };
+    design.corners.iter().chain(&design.corners_low).chain(&design.corners_high).fold(None, |worst: Option<&RampPrediction>, p| match worst {
+        Some(w) if rank(w) >= rank(p) => Some(w),
+        _ => Some(p),
+    })
+}
+
 /// Fails on the first constraint whose least margin is negative or not a number.
 pub fn judge(design: &RampgenDesign, spec: &Spec) -> Result<(), SpecError> {
+    if let Some(worst) = worst_reset(design) {
+        let most = spec.rampgen.reset_memory_max;
+        if !(worst.reset_memory <= most) {
+            return Err(error(
+                spec,
+                "rampgen.reset_ua",
+                spec.rampgen.reset_ua,
+                format!(
+                    "ramp generator: the reset keeps {:.2e} of the last level at {}, IBIAS x {} (tau {:.1} ns, slew {:.1} ns), against reset_memory_max = {most:e}",
+                    worst.reset_memory, worst.corner, worst.ibias_scale, worst.reset_tau_s * 1e9, worst.reset_slew_s * 1e9
+                ),
+            ));
+        }
+    }
     for c in worst_constraints(design, spec)? {
         if !(c.margin >= 0.0) {
             return Err(SpecError {
@@ -410,6 +516,16 @@ impl RampgenDesign {
                 r,
                 "rampgen:   {:<15} {:>6.2} {:>7.3} {:>8.3} {:>7.3} {:>10.3} {:>4} {:>10.3} {:>7.3} {:>11.3} {:>11.3} {:>10.3} {:>10.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
                 c.corner, c.ibias_scale, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_untrimmed_pct, c.trim_code, c.offset_pct, c.vtap_v, c.vramp_min_v, c.vramp_max_v, c.ota_cm_min_v, c.ota_cm_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
+            )
+            .unwrap();
+        }
+        if let Some(w) = worst_reset(self) {
+            let t = self.typical();
+            writeln!(
+                r,
+                "rampgen: reset: VH and VL diodes of {} x {} um and {} x {} um at {} uA; at tt tau {:.1} ns, slew {:.1} ns, memory {:.2e}; most memory {:.2e} at {}, IBIAS x {} (tau {:.1} ns, slew {:.1} ns) against {:e}",
+                um(p.chargepump.p_vh_diode.w_um), um(p.chargepump.p_vh_diode.l_um), um(p.chargepump.n_vl_diode.w_um), um(p.chargepump.n_vl_diode.l_um), spec.rampgen.reset_ua,
+                t.reset_tau_s * 1e9, t.reset_slew_s * 1e9, t.reset_memory, w.reset_memory, w.corner, w.ibias_scale, w.reset_tau_s * 1e9, w.reset_slew_s * 1e9, spec.rampgen.reset_memory_max
             )
             .unwrap();
         }

@@ -1,3 +1,4 @@
+import math
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -12,6 +13,7 @@ def nominal(**changes):
         dir_toggles=[20.0, 40.0, 60.0, 80.0, 100.0],
         rst_pulses=[(None, 0.5), (40.0, 40.5), (80.0, 80.5)], sel_toggles=[70.0],
         swap_vop_vom=False, flat_vramp=False,
+        reset_excess=0.05, reset_tau_vop=0.03, reset_tau_vom=0.03,
     )
     case.update(changes)
     return case
@@ -79,6 +81,20 @@ def vramp(case, t):
     return value
 
 
+def first_reset(case):
+    """The first RST pulse that rises (ramp 1's), as a list of at most one (rise, fall)."""
+    return [pulse for pulse in case["rst_pulses"] if pulse[0] is not None][:1]
+
+
+def reset_excess(case, tau, t):
+    """The first reset that rises finds its node reset_excess above its level (its value at the
+    reset's end) and restores it with tau (us); VOP and VOM alike, so that Vd holds its level."""
+    for rise, fall in first_reset(case):
+        if rise <= t <= fall:
+            return case["reset_excess"] * math.exp(-(t - rise) / tau)
+    return 0.0
+
+
 def ota_cm(case, t):
     start = period_start(case, t)
     value = 0.25 + case["g"] * (vd(case, start) - vd(case, t)) / 2
@@ -98,6 +114,9 @@ def times(case):
     for event in events:
         points |= {event - NS, event, event + NS}
     points |= {at for at, _ in case["bumps"]}
+    # 2.5 ns samples through the first reset that rises (ramp 1's), where the nodes' decay is read
+    for rise, fall in first_reset(case):
+        points |= {round(rise + k * 2.5 * NS, 9) for k in range(int(round((fall - rise) / (2.5 * NS))) + 1)}
     return sorted(p for p in points if 0.0 <= p <= case["t_end"])
 
 
@@ -106,9 +125,12 @@ NAMES = ["time", "v(vramp)", "v(vop)", "v(vom)", "i(vdd)", "v(dir)", "v(sel)", "
 
 def rows(case):
     for t in times(case):
-        cm = 1.65 + case["cm_slope"] * t
-        d = vd(case, t)
-        vop, vom = cm + d / 2, cm - d / 2
+        # a reset that rises holds both nodes at their levels (their values at its end) plus the excess
+        held = next((fall for rise, fall in first_reset(case) if rise <= t <= fall), t)
+        cm = 1.65 + case["cm_slope"] * held
+        d = vd(case, held)
+        vop = cm + d / 2 + reset_excess(case, case["reset_tau_vop"], t)
+        vom = cm - d / 2 + reset_excess(case, case["reset_tau_vom"], t)
         if case["swap_vop_vom"]:
             vop, vom = vom, vop
         ocm = ota_cm(case, t)
@@ -191,7 +213,15 @@ CASES = {
                          nominal(bumps=[(0.0, -0.5), (0.25, 3.0), (10.0, 1.5), (110.0, -1.4)])),
     "vramp_peak_late": ("VRAMP bumps: -0.5 V at 0 us and +3 V at 0.25 us (during the first RST), -1.4 V at 10 us, +1.5 V at 110 us",
                         nominal(bumps=[(0.0, -0.5), (0.25, 3.0), (10.0, -1.4), (110.0, 1.5)])),
+    # The reset's decay: memory exp(-0.5 us / tau) once the decay is carried on (tau 0.03 us: 0.058
+    # ppm); 1 ppm is at tau = 0.5 / ln(1e6) = 0.036191 us.
+    "reset_0p93ppm": ("VOP restored with tau 0.0360 us: memory exp(-0.5/0.036) = 0.93 ppm", nominal(reset_tau_vop=0.0360)),
+    "reset_1p08ppm": ("VOP restored with tau 0.0364 us: memory exp(-0.5/0.0364) = 1.08 ppm", nominal(reset_tau_vop=0.0364)),
+    "reset_vop_slower": ("VOP restored with tau 0.04 us, VOM with 0.02 us", nominal(reset_tau_vop=0.04, reset_tau_vom=0.02)),
+    "reset_vom_slower": ("VOP restored with tau 0.02 us, VOM with 0.04 us", nominal(reset_tau_vop=0.02, reset_tau_vom=0.04)),
+    "reset_unfinished": ("VOM restored with tau 0.3 us: still moving at the reset's end", nominal(reset_tau_vom=0.3)),
     # Inputs that must fail.
+    "reset_excess_small": ("nodes 3 mV off their level at the reset: too little to read a decay from", nominal(reset_excess=0.003)),
     "flat_vramp": ("VRAMP constant at 0.25 V: FS is zero", nominal(flat_vramp=True)),
     "sel_in_window": ("SEL rises at 90 us, inside ramp 2's window: no ramp pair", nominal(sel_toggles=[90.0])),
     "vd_inverted": ("v(vop) and v(vom) swapped: Vd falls while DIR is high", nominal(swap_vop_vom=True)),

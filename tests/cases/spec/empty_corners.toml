@@ -34,4 +34,7 @@ t_rst_us = 0.6
 swing_v_min = 2.0
 mirror_l_um = 3.5
 mirror_gm_id = 9.5
+reset_ua = 16.0
+reset_gm_id = 15.0
+reset_memory_max = 1e-6
 rppd_w_um = 0.55
