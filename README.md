@@ -23,7 +23,7 @@ first line. signoff's [[rebuilt]] check holds each committed view equal to the o
 | view | built | committed | what it is |
 |---|---|---|---|
 | netlist | build/cells/*.spice | cells/*.spice | plain SPICE subcircuit of each cell (ota; rampgen, which instantiates ota) |
-| bench | build/benches/*.sp | benches/*.sp | ngspice deck with a `.control` block that prints `name = value` (ota_ac; ramp, measured by `azuslope measure ramp` and run by signoff also at IBIAS -10 % and +10 %; seir, ramps 1 and 2 of the settled block run through SEIR by `azuslope seir CASE --ramps DIR`) |
+| bench | build/benches/*.sp | benches/*.sp | ngspice deck with a `.control` block that prints `name = value` (ota_ac; ramp, measured by `azuslope measure ramp` and run by signoff also at IBIAS -10 % and +10 %; seir, ramps 1 and 2 of the settled block run through SEIR by `azuslope seir CASE --ramps DIR`, which also prints the settling trend of ramp 1 against the SEL-low edge before it and the offset trend of ramp 1 - ramp 2, in LSB of the 16-bit model) |
 | LEF | build/lef/*.lef | lef/*.lef | abstract of each cell for placement (outline and pins), written with lef21 |
 | GDS | build/gds/*.gds | never | layout of each cell, drawn with gds21 (ota; rampgen, one flat cell with the OTA inside) |
 

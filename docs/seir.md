@@ -21,7 +21,12 @@ of the thirteenth, each taken from 15 % to 95 % of the edge, after the tap has s
 reset. `azuslope seir tests/cases/seir/random_dnl_16bit_10lsb.toml --ramps DIR` interpolates VRAMP
 linearly between the simulator's points and gives the 16-bit model a full scale that both ramps
 cover with 8 LSB to spare at each end; it prints the interpolation error (h^2/8 |v''|) beside the
-figures. Both ramps go through the model with 1 LSB of noise and 32 samples a code, and SEIR runs
+figures. It also prints two trends, each the change across the window of the least-squares line
+through a difference of VRAMP taken at equal time from each edge's start, in LSB of the 16-bit
+model: the settling trend (settling_trend_lsb, ramp 1 minus the SEL-low edge before it, printed as
+a magnitude and held to 0.02 LSB at every corner by row seir_settling) and the offset trend
+(offset_trend_lsb, ramp 1 minus ramp 2, positive when the difference grows).
+Both ramps go through the model with 1 LSB of noise and 32 samples a code, and SEIR runs
 with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
 full scale with the same noise.
 
