@@ -33,15 +33,18 @@ fn cm_band(predicted: f64, simulated: f64) -> bool {
     (predicted / simulated - 1.0).abs() <= CM_EXCURSION
 }
 
-fn run_corner(spec: &Spec, corner: &Corner, cells: &str, folder: &Path) -> RampFigures {
+/// The ramp bench's figures and the trim code that its search chose.
+fn run_corner(spec: &Spec, corner: &Corner, cells: &str, folder: &Path) -> (RampFigures, usize) {
     let deck = ngspice::after_title(&bench::ramp::deck(spec, &probe(spec)), &format!("{}{cells}", ngspice::header(corner, spec).unwrap()));
     let _ = std::fs::remove_file(folder.join(bench::ramp::WAVEFORMS));
-    ngspice::run_log(folder, &deck).unwrap_or_else(|e| panic!("{}: {e}", corner.name));
-    measure(folder, corner.vdd_v).unwrap_or_else(|e| panic!("{}: {e}", corner.name))
+    let log = ngspice::run_log(folder, &deck).unwrap_or_else(|e| panic!("{}: {e}", corner.name));
+    let code = ngspice::parse(folder, &log).and_then(|f| f.get("trim_code")).unwrap_or_else(|e| panic!("{}: {e}", corner.name));
+    assert!(code >= 0.0 && code.fract() == 0.0, "{}: trim_code {code}", corner.name);
+    (measure(folder, corner.vdd_v).unwrap_or_else(|e| panic!("{}: {e}", corner.name)), code as usize)
 }
 
-/// Review findings R1, R2 and R6 (swing and offset) and C2 (the OTA's input common mode), on the
-/// schematic at every corner.
+/// Review findings R1, R2 and R6 (swing and offset), C2 (the OTA's input common mode) and K2 (the
+/// reset's time constant), on the schematic at every corner.
 #[test]
 fn ramp_predicted_against_ngspice() {
     let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
@@ -50,7 +53,7 @@ fn ramp_predicted_against_ngspice() {
     let design = ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}"));
     let cells = format!("{}{}", ota::circuit(&design.params).spice(), rampgen::circuit(&predicted.params).spice());
     let root = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("ramp_predicted");
-    let simulated: Vec<RampFigures> = std::thread::scope(|scope| {
+    let runs: Vec<(RampFigures, usize)> = std::thread::scope(|scope| {
         let handles: Vec<_> = spec
             .corners
             .iter()
@@ -62,30 +65,44 @@ fn ramp_predicted_against_ngspice() {
             .collect();
         handles.into_iter().map(|h| h.join().unwrap()).collect()
     });
+    let simulated: Vec<RampFigures> = runs.iter().map(|(figures, _)| figures.clone()).collect();
+    // The offset is predicted at each trim code and compared at the code that the bench's search
+    // chose: where the corner's offset lies near the middle between two codes, which of them the
+    // search picks is the trim's own matter (tests/trim_choice.rs).
+    for ((corner, p), (_, code)) in spec.corners.iter().zip(&predicted.corners).zip(&runs) {
+        if *code != p.trim_code as usize {
+            println!("{}: the search chose trim code {code}, the prediction {}", corner.name, p.trim_code);
+        }
+    }
     let mut misses = Vec::new();
-    println!("corner       swing_v pred/sim   offset_pct pred/sim   vramp_min_v pred/sim   vramp_max_v pred/sim   fs_v pred/sim   ota_cm_v least pred/sim   greatest pred/sim");
     for ((corner, p), s) in spec.corners.iter().zip(&predicted.corners).zip(&simulated) {
+        println!("{:<16} reset tau {:.1} / {:.1} ns, slew {:.1} ns predicted, memory {:.2e} / {:.2e} (pred / sim)", corner.name, p.reset_tau_s * 1e9, s.reset_tau_s * 1e9, p.reset_slew_s * 1e9, p.reset_memory, s.reset_memory);
+    }
+    println!("corner       swing_v pred/sim   offset_pct pred/sim   vramp_min_v pred/sim   vramp_max_v pred/sim   fs_v pred/sim   ota_cm_v least pred/sim   greatest pred/sim");
+    for (((corner, p), s), (_, code)) in spec.corners.iter().zip(&predicted.corners).zip(&simulated).zip(&runs) {
+        let offset_at_code = p.offset_by_code_pct[*code];
         println!(
             "{:<12} {:.3} / {:.3}      {:.3} / {:.3}         {:.3} / {:.3}                 {:.3} / {:.3}          {:.3} / {:.3}   {:.3} / {:.3}             {:.3} / {:.3}",
-            corner.name, p.swing_v, s.swing_v, p.offset_pct, s.offset_pct, p.vramp_min_v, s.vramp_min_v, p.vramp_max_v, s.vramp_max_v, p.fs_v, s.fs_v,
+            corner.name, p.swing_v, s.swing_v, offset_at_code, s.offset_pct, p.vramp_min_v, s.vramp_min_v, p.vramp_max_v, s.vramp_max_v, p.fs_v, s.fs_v,
             p.ota_cm_min_v, s.ota_cm_min_v, p.ota_cm_max_v, s.ota_cm_max_v
         );
         let (cm_predicted, cm_simulated) = (p.ota_cm_max_v - p.ota_cm_min_v, s.ota_cm_max_v - s.ota_cm_min_v);
         for (name, ok) in [
             ("swing_v", close(p.swing_v, s.swing_v)),
-            ("offset_pct", close(p.offset_pct, s.offset_pct)),
+            ("offset_pct", close(offset_at_code, s.offset_pct)),
             ("vramp_min_v", end_band(p.vramp_min_v, s.vramp_min_v)),
             ("vramp_max_v", end_band(p.vramp_max_v, s.vramp_max_v)),
             ("fs_v", factor_band(p.fs_v, s.fs_v)),
             ("ota_cm_v excursion", cm_band(cm_predicted, cm_simulated)),
             ("ota_cm_v least", (p.ota_cm_min_v - s.ota_cm_min_v).abs() <= CM_EXCURSION * cm_simulated),
+            ("reset_tau", factor_band(p.reset_tau_s, s.reset_tau_s)),
         ] {
             if !ok {
                 misses.push(format!("{}: {name} outside its band (figures above)", corner.name));
             }
         }
         // the bands refuse the simulated figure doubled or halved
-        for (value, band) in [(s.swing_v, close as fn(f64, f64) -> bool), (s.offset_pct, close), (s.fs_v, factor_band)] {
+        for (value, band) in [(s.swing_v, close as fn(f64, f64) -> bool), (s.offset_pct, close), (s.fs_v, factor_band), (s.reset_tau_s, factor_band)] {
             assert!(!band(2.0 * value, value) && !band(0.5 * value, value), "{}: a band takes a factor of 2", corner.name);
         }
         // the end bands refuse either end moved by 31 mV
@@ -93,7 +110,7 @@ fn ramp_predicted_against_ngspice() {
             assert!(!end_band(value + 0.031, value) && !end_band(value - 0.031, value), "{}: an end band takes 31 mV", corner.name);
         }
         // a swapped offset sense (ramp 2 above ramp 1) is refused
-        assert!(!close(p.offset_pct, -s.offset_pct));
+        assert!(!close(offset_at_code, -s.offset_pct));
         // the excursion band refuses the factor 1 + g of the first-cut g S/2
         let g = predicted.g;
         assert!(!cm_band((1.0 + g) * cm_simulated, cm_simulated) && !cm_band(cm_simulated / (1.0 + g), cm_simulated), "{}", corner.name);

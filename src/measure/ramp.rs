@@ -65,15 +65,18 @@ impl fmt::Display for RampFigures {
     }
 }
 
-/// The excess below which a reset's decay is not read: smaller than this, the decade from 10 % to
-/// 1 % of it lies within the simulator's tolerance.
+/// The excess below which a reset's decay is not read: smaller than this, the decade from 30 % to
+/// 3 % of it comes near the simulator's tolerance.
 pub const RESET_EXCESS_MIN_V: f64 = 5e-3;
 
 /// A node's reset over [from_s, to_s]: the excess e(t) = v(t) - v(to_s) falls from its largest
-/// magnitude E; tau is the time from the last |e| of 0.1 E to the last of 0.01 E over ln 10, and the
-/// share of E kept at the end is 0.1 exp(-(to_s - t10) / tau), the exponential carried on, since 1e-6
-/// of E lies far below the simulator's tolerance. A decay whose 1 % point lies within 3 tau of the
-/// end is not finished there, v(to_s) is not its level, and the share is given as 1.
+/// magnitude E; tau is the time from the last |e| of 0.3 E to the last of 0.03 E over ln 10, and the
+/// share of E kept at the end is 0.3 exp(-(to_s - t30) / tau), the exponential carried on, since 1e-6
+/// of E lies far below the simulator's tolerance. Below 3 % of E the diode's level follows the
+/// charge pump's current into it, which settles after DIR switches with a slower time constant: a
+/// response that each period repeats, not a memory of the last, so it is left out here (the seir
+/// bench's settling trend is what shows that nothing carries over). A decay whose 3 % point lies
+/// within 3 tau of the end is not finished there, v(to_s) is not its level, and the share is 1.
 pub fn reset_decay(time: &[f64], v: &[f64], from_s: f64, to_s: f64) -> Result<(f64, f64), String> {
     let end_v = value_at(time, v, to_s);
     let points: Vec<(f64, f64)> = time.iter().zip(v).filter(|(t, _)| **t >= from_s && **t <= to_s).map(|(t, v)| (*t, (v - end_v).abs())).collect();
@@ -95,9 +98,9 @@ pub fn reset_decay(time: &[f64], v: &[f64], from_s: f64, to_s: f64) -> Result<(f
             None => to_s,
         }
     };
-    let (t10, t1) = (last_fall(0.1 * excess), last_fall(0.01 * excess));
-    let tau = (t1 - t10) / std::f64::consts::LN_10;
-    let memory = if t1 + 3.0 * tau > to_s || !(tau > 0.0) { 1.0 } else { 0.1 * (-(to_s - t10) / tau).exp() };
+    let (t30, t3) = (last_fall(0.3 * excess), last_fall(0.03 * excess));
+    let tau = (t3 - t30) / std::f64::consts::LN_10;
+    let memory = if t3 + 3.0 * tau > to_s || !(tau > 0.0) { 1.0 } else { 0.3 * (-(to_s - t30) / tau).exp() };
     Ok((tau, memory))
 }
 
@@ -278,9 +281,13 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
     let Some(reset_s) = crossings(time, rst, threshold).windows(2).find(|w| w[0].rising && !w[1].rising && w[1].time_s > ramp1.start_s && w[1].time_s < ramp1.end_s).map(|w| (w[0].time_s, w[1].time_s)) else {
         return Err(fail(format!("no RST pulse ends in ramp 1 ({})", ramp1.describe())));
     };
+    // the level is read where RST starts to fall, before the switches' charge lands on the nodes
+    let Some(held_s) = crossings(time, rst, 0.95 * vdd_v).iter().filter(|c| !c.rising && c.time_s > reset_s.0 && c.time_s <= reset_s.1).map(|c| c.time_s).last() else {
+        return Err(fail(format!("v(rst) does not fall through {:.3} V at the end of ramp 1's reset", 0.95 * vdd_v)));
+    };
     let (mut reset_tau_s, mut reset_memory) = (0.0_f64, 0.0_f64);
     for (name, node) in [("v(vop)", vop), ("v(vom)", vom)] {
-        let (tau, memory) = reset_decay(time, node, reset_s.0, reset_s.1).map_err(|e| fail(format!("{name}: {e}")))?;
+        let (tau, memory) = reset_decay(time, node, reset_s.0, held_s).map_err(|e| fail(format!("{name}: {e}")))?;
         reset_tau_s = reset_tau_s.max(tau);
         reset_memory = reset_memory.max(memory);
     }

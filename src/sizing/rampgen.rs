@@ -26,8 +26,8 @@ pub const CASCODE_GM_ID: f64 = 14.0;
 pub const RESET_L_UM: f64 = 1.0;
 const RESET_SWITCH_L_UM: f64 = 0.5;
 /// Width of the reset switches: their on-resistance stays a small part of the reset's time constant.
-const RESET_SWITCH_P_W_UM: f64 = 20.0;
-const RESET_SWITCH_N_W_UM: f64 = 10.0;
+const RESET_SWITCH_P_W_UM: f64 = 10.0;
+const RESET_SWITCH_N_W_UM: f64 = 5.0;
 /// |Vds| at which the diodes' widths are read: near their own |Vgs|.
 const DIODE_VDS_V: f64 = 0.8;
 /// |Vds| at which the switch's bound is read: in saturation at the tables' strongest inversion.
@@ -38,9 +38,10 @@ const FEED_VDS_V: f64 = 1.2;
 /// than the falling edge, and by this share of its excursion, since I1 and I2 differ by a few
 /// per cent (5.6 % at tt on the schematic, from the two edges' slopes).
 const RESET_EXCESS_SHARE: f64 = 0.1;
-/// The switch's on-resistance is bounded by 1/gm in saturation at the tables' strongest inversion:
-/// in the square law the on-resistance at Vds = 0 is 1/gm at the same |Vgs|, and it falls as |Vgs|
-/// rises past that point's.
+/// The switch's on-resistance comes from the square law fitted at the tables' strongest inversion,
+/// gm/ID = 4 (overdrive 2 / (gm/ID) = 0.5 V): there 1/gm is the on-resistance at Vds = 0 at that
+/// |Vgs|, and it falls as the overdrive rises to the switch's own. Mobility falls at high overdrive,
+/// so this reads low; the ramp bench's measured time constant is held against the prediction.
 const SWITCH_GM_ID: f64 = 4.0;
 /// The measurement window: the central 90% of an edge.
 const WINDOW_START: f64 = 0.05;
@@ -360,9 +361,10 @@ pub fn reset_of_node(tables: &Tables, kind: Kind, corner: &Corner, diode: &Mos, 
     let gm = table.at_id_w(diode.l_um, i_a / diode.w_um, DIODE_VDS_V).map_err(|e| e.reason)?.gm_id_v * i_a;
     let strong = table.at(switch.l_um, SWITCH_GM_ID, VDS_V_SWITCH).map_err(|e| e.reason)?;
     if strong.vgs_v > switch_vgs_v {
-        return Err(format!("reset switch |Vgs| {switch_vgs_v:.3} V is below {:.3} V, where the tables' strongest inversion bounds its on-resistance", strong.vgs_v));
+        return Err(format!("reset switch |Vgs| {switch_vgs_v:.3} V is below {:.3} V, the tables' strongest inversion, where its on-resistance is fitted", strong.vgs_v));
     }
-    let r_on = 1.0 / (strong.gm_id_v * strong.id_w_a_um * switch.w_um);
+    let overdrive = 2.0 / strong.gm_id_v;
+    let r_on = 1.0 / (strong.gm_id_v * strong.id_w_a_um * switch.w_um) * overdrive / (switch_vgs_v - strong.vgs_v + overdrive);
     let tau_s = c_f * (1.0 / gm + r_on);
     let excess_v = icp * (t_rst + RESET_EXCESS_SHARE * tedge) / c_f;
     let slew_s = c_f * excess_v / i_a;
