@@ -23,17 +23,22 @@ meas tran vl_v avg v(xdut.vl) from=$&probe_from to=$&probe_to
 meas tran vcp_v avg v(xdut.vcp) from=$&probe_from to=$&probe_to
 meas tran otab_v avg v(xdut.otab) from=$&probe_from to=$&probe_to
 meas tran t0_v avg v(xdut.t0) from=$&probe_from to=$&probe_to
+meas tran p0_v avg v(xdut.p0) from=$&probe_from to=$&probe_to
+meas tran pref_v avg v(xdut.pref) from=$&probe_from to=$&probe_to
 let probe_reset = 2*tedge_s + trst_s
 meas tran vop_reset_v find v(vop) at=$&probe_reset
 meas tran vom_reset_v find v(vom) at=$&probe_reset
 ";
-/// SEL's switching threshold from a DC sweep after the transient, since the transient's steps do
-/// not resolve the inverter's delay.
+/// SEL's and DIR's switching thresholds from DC sweeps after the transient, since the transient's
+/// steps do not resolve the inverters' delays.
 const SWEEP: &str = "\
 dc vsel 0 $&vdd_full 0.005
 meas dc sel_trip_v when v(xdut.selb)=$&vdd_half
+dc vdir 0 $&vdd_full 0.005
+meas dc dir_trip_v when v(xdut.dirb)=$&vdd_half
 ";
-const PROBE_NAMES: [&str; 10] = ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "sel_trip_v"];
+const PROBE_NAMES: [&str; 13] =
+    ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "p0_v", "pref_v", "sel_trip_v", "dir_trip_v"];
 
 struct Run {
     figures: RampFigures,
@@ -93,20 +98,26 @@ fn with_node(line: &str, index: usize, node: &str) -> String {
     words.join(" ")
 }
 
-/// A MOS line with its length doubled.
-fn with_double_length(line: &str) -> String {
+/// A device line with its `key=...u` value scaled by `factor`.
+fn with_scaled(line: &str, key: &str, factor: f64) -> String {
+    let prefix = format!("{key}=");
     let words: Vec<String> = line
         .split_whitespace()
-        .map(|word| match word.strip_prefix("l=").and_then(|l| l.strip_suffix('u')) {
-            Some(l) => format!("l={}u", 2.0 * l.parse::<f64>().unwrap_or_else(|e| panic!("{line}: {e}"))),
+        .map(|word| match word.strip_prefix(prefix.as_str()).and_then(|value| value.strip_suffix('u')) {
+            Some(value) => format!("{prefix}{}u", factor * value.parse::<f64>().unwrap_or_else(|e| panic!("{line}: {e}"))),
             None => word.to_string(),
         })
         .collect();
-    assert_ne!(words.join(" "), line, "no length in {line}");
+    assert_ne!(words.join(" "), line, "no {key} in {line}");
     words.join(" ")
 }
 
-/// Each case of both draws: its name, its netlist and whether it also runs at the ends of IBIAS.
+/// A MOS or rppd line with its length doubled.
+fn with_double_length(line: &str) -> String {
+    with_scaled(line, "l", 2.0)
+}
+
+/// Each case of the draws: its name, its netlist and whether it also runs at the ends of IBIAS.
 fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
     let edit = |starts: &str, replacement: String| with_line(netlist, starts, &replacement);
     let reset_gates = with_line(netlist, "XMR2 ", "XMR2N VOM RST VL VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR2P VOM RSTB VL VDD sg13_hv_pmos w=2u l=0.5u ng=1");
@@ -481,3 +492,4 @@ fn seed_20261224_otab_vh_short() {
     within("otab_vh_short", "cm_drift_v", change(short, design, |f| f.cm_drift_v), -0.046, -0.021);
     assert_eq!(broken(&ramp_rows(), draws, "otab_vh_short"), (vec![], vec![]));
 }
+
