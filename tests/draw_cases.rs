@@ -117,6 +117,11 @@ fn with_double_length(line: &str) -> String {
     with_scaled(line, "l", 2.0)
 }
 
+/// A MOS line with its width halved; the fingers stay.
+fn with_half_width(line: &str) -> String {
+    with_scaled(line, "w", 0.5)
+}
+
 /// Each case of the draws: its name, its netlist and whether it also runs at the ends of IBIAS.
 fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
     let edit = |starts: &str, replacement: String| with_line(netlist, starts, &replacement);
@@ -137,6 +142,13 @@ fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
         ("string_cascode_gate", edit("XMPCS ", with_node(line_of(netlist, "XMPCS "), 2, "VSS")), true),
         ("s1p_long", edit("XMS1P ", with_double_length(line_of(netlist, "XMS1P "))), true),
         ("otab_vh_short", edit("XMNO ", format!("{}\nRSHORT OTAB VH 1k", line_of(netlist, "XMNO "))), true),
+        // seed 20261225; XR58 and XR45 are one fault drawn twice, and XR58 alone runs at the ends
+        ("xr12_long", edit("XR12 ", with_double_length(line_of(netlist, "XR12 "))), false),
+        ("xmidirp_long", edit("XMIDIRP ", with_double_length(line_of(netlist, "XMIDIRP "))), false),
+        ("xr58_long", edit("XR58 ", with_double_length(line_of(netlist, "XR58 "))), true),
+        ("xr45_long", edit("XR45 ", with_double_length(line_of(netlist, "XR45 "))), false),
+        ("p0_cascode_narrow", edit("XMPC0 ", with_half_width(line_of(netlist, "XMPC0 "))), true),
+        ("vl_source_narrow", edit("XMPL ", with_half_width(line_of(netlist, "XMPL "))), true),
     ]
 }
 
@@ -493,3 +505,106 @@ fn seed_20261224_otab_vh_short() {
     assert_eq!(broken(&ramp_rows(), draws, "otab_vh_short"), (vec![], vec![]));
 }
 
+/// One string segment below the tap at twice its length: the added rppd raises T0 and the tap
+/// together by Is times the added resistance, and VRAMP and the OTA's inputs with them, so the offset
+/// T0 - T1 stays as it was. Is goes with IBIAS, and so does the lift.
+fn assert_segment_long(name: &str, length_um: f64, percents: &[u32]) {
+    let draws = draws();
+    let width_um = draws.design.params.string.segment_w_um;
+    let added_ohm = sizing::rppd_ohm(width_um, 2.0 * length_um) - sizing::rppd_ohm(width_um, length_um);
+    for &percent in percents {
+        let (design, long) = (draws.run_at("design", percent), draws.run_at(name, percent));
+        let lift_v = 2e-6 * percent as f64 / 100.0 * added_ohm;
+        for (figure, rise) in [
+            ("vramp_min_v", change(long, design, |f| f.vramp_min_v)),
+            ("vramp_max_v", change(long, design, |f| f.vramp_max_v)),
+            ("ota_cm_v least", change(long, design, |f| f.ota_cm_min_v)),
+            ("t0_v", long.probe("t0_v") - design.probe("t0_v")),
+        ] {
+            assert!((rise / lift_v - 1.0).abs() < 1.0 / 3.0, "{name} at {percent} % {figure}: rise {rise:.5} V against Is times the added rppd {lift_v:.5} V");
+        }
+    }
+    assert!(change(draws.run(name), draws.run("design"), |f| f.offset_pct).abs() < 0.005, "{name}: offset moved");
+    let (broken_rows, not_run) = broken(&ramp_rows(), draws, name);
+    assert_eq!(broken_rows, Vec::<String>::new());
+    assert!(percents.len() == 1 || not_run.is_empty(), "{name}: rows not run: {not_run:?}");
+}
+
+/// XR12, the last fine segment (F11 to F12), at twice its length. The trim at tt picks code 2 (tap
+/// F10), so XR12 lies below the tap and lifts T0 and the tap together by 0.5 mV with the offset
+/// unchanged; only code 4 (tap F12) spans it, and there the offset would rise from 1.2 to 1.265
+/// Delta0 by the sizing's rppd sum (not run).
+#[test]
+fn seed_20261225_xr12_long() {
+    let draws = draws();
+    for name in ["design", "xr12_long"] {
+        let code = draws.run(name).probe("trim_code");
+        assert!(code <= 3.0, "{name}: trim code {code} puts the tap below XR12");
+    }
+    assert_segment_long("xr12_long", draws.design.params.string.fine_l_um, &[NOMINAL]);
+}
+
+/// The DIR inverter's PMOS at twice its length lowers DIR's switching threshold, since the NMOS now
+/// wins at a lower input; DIR is driven rail to rail, so the ramps do not move.
+#[test]
+fn seed_20261225_xmidirp_long() {
+    let draws = draws();
+    let (design, long) = (draws.run("design"), draws.run("xmidirp_long"));
+    within("xmidirp_long", "dir_trip_v", long.probe("dir_trip_v") - design.probe("dir_trip_v"), -0.40, -0.13);
+    for (figure, value, tolerance) in [
+        ("offset_pct", change(long, design, |f| f.offset_pct), 0.002),
+        ("slope_mismatch_pct", change(long, design, |f| f.slope_mismatch_pct), 0.002),
+        ("swing_v", change(long, design, |f| f.swing_v), 1e-3),
+        ("idd_ua", change(long, design, |f| f.idd_ua), 0.05),
+        ("vramp_min_v", change(long, design, |f| f.vramp_min_v), 1e-3),
+        ("vramp_max_v", change(long, design, |f| f.vramp_max_v), 1e-3),
+    ] {
+        within("xmidirp_long", figure, value, -tolerance, tolerance);
+    }
+    assert_eq!(broken(&ramp_rows(), draws, "xmidirp_long").0, Vec::<String>::new());
+}
+
+/// XR58, a coarse segment far below the tap, at twice its length (string_segment_long).
+#[test]
+fn seed_20261225_xr58_long() {
+    assert_segment_long("xr58_long", draws().design.params.string.coarse_l_um, &[NOMINAL, ENDS[0], ENDS[1]]);
+}
+
+/// XR45 at twice its length, the same fault as XR58 thirteen segments higher, so it runs at nominal
+/// IBIAS alone.
+#[test]
+fn seed_20261225_xr45_long() {
+    assert_segment_long("xr45_long", draws().design.params.string.coarse_l_um, &[NOMINAL]);
+}
+
+/// The P0 cascode at half its width needs 38 mV more |Vgs|, so P0 rises and the reference's lower
+/// device XMP0 keeps 0.30 V instead of 0.34 V while the output mirrors keep theirs. PREF falls a
+/// little to hold the reference current, so Is and T0 rise by some 0.05 %, and the swing by half
+/// that, since I2 comes from the NMOS side.
+#[test]
+fn seed_20261225_p0_cascode_narrow() {
+    let draws = draws();
+    for percent in [NOMINAL, ENDS[0], ENDS[1]] {
+        let (design, narrow) = (draws.run_at("design", percent), draws.run_at("p0_cascode_narrow", percent));
+        let case = format!("p0_cascode_narrow at {percent} %");
+        within(&case, "p0_v", narrow.probe("p0_v") - design.probe("p0_v"), 0.022, 0.07);
+        within(&case, "t0_v, %", 100.0 * (narrow.probe("t0_v") / design.probe("t0_v") - 1.0), 0.03, 0.09);
+    }
+    assert_eq!(broken(&ramp_rows(), draws, "p0_cascode_narrow"), (vec![], vec![]));
+}
+
+/// The VL source at half its width feeds the VL diode XMNL half its current, so VL falls by some
+/// 95 mV and the supply current by the 0.5 uA saved. VOM resets lower and its sources work at other
+/// voltages over each edge, so the slopes part a little at every IBIAS.
+#[test]
+fn seed_20261225_vl_source_narrow() {
+    let draws = draws();
+    for percent in [NOMINAL, ENDS[0], ENDS[1]] {
+        let (design, narrow) = (draws.run_at("design", percent), draws.run_at("vl_source_narrow", percent));
+        let case = format!("vl_source_narrow at {percent} %");
+        within(&case, "vl_v", narrow.probe("vl_v") - design.probe("vl_v"), -0.17, -0.06);
+        within(&case, "idd_ua", change(narrow, design, |f| f.idd_ua), -0.85, -0.3);
+        within(&case, "slope_mismatch_pct", change(narrow, design, |f| f.slope_mismatch_pct), 0.009, 0.028);
+    }
+    assert_eq!(broken(&ramp_rows(), draws, "vl_source_narrow"), (vec![], vec![]));
+}
