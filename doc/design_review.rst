@@ -8,9 +8,10 @@ trim (C1 to C3, T1 to T4), the review of main at 6eb083d (M1 to M9, in the issue
 review of the OTA and the ramp generator's schematic") and the review of main at 233aad6 (E1 to
 E18, in the issue "Repair after the review of the extracted ramp generator"). S1 was found by the
 seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was
-found while it was written. Two random fault draws on the schematic at tt were made: seed 20261223
-(C3) and seed 20261224 (E16, with D1 to D6 for its six escapes). Severity is high where a row of
-the specification would be missed, medium where a check could pass a fault, and low otherwise.
+found while it was written. Three random fault draws on the schematic at tt were made: seed
+20261223 (C3), seed 20261224 (E16, with D1 to D6 for its six escapes) and seed 20261225 (D7 to D11
+for its six escapes, XR58 and XR45 both in D9). Severity is high where a row of the specification
+would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
 "schematic" are from its run at ead33d6; those marked "extracted" are from the run that
 docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone CI at be081c6 (signoff 1.6c, verdict PASS).
@@ -344,3 +345,28 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
      - medium
      - a supply current row with a lower limit at nominal IBIAS, or a VH row, would catch it
      - ``draw_cases``; listed (azuslope:draw:otab_vh_short)
+   * - D7
+     - draw of seed 20261225: XR12, the last fine trim segment, at twice its length; at tt's trim code 2 it lies below the tap, so T0 and VRAMP rise by 0.5 mV and the offset stays 0.4965 % FS
+     - low
+     - none: only code 4 spans XR12, and there the offset would be 1.265 instead of 1.2 Delta0 (the sizing's rppd sum, not run), inside the offset row
+     - ``draw_cases``; listed (azuslope:draw:trim_segment_long)
+   * - D8
+     - XMIDIRP at twice its length: DIR's trip point 1.484 to 1.264 V, the ramp figures move by 0.0003 % and 0.1 mV at most
+     - low
+     - none: DIR still swings rail to rail; no row of the block's purpose should fail
+     - ``draw_cases``; listed (azuslope:draw:dir_inverter_long)
+   * - D9
+     - XR58 and XR45 (drawn twice), each at twice its length: T0 and VRAMP 7.5 to 7.9 mV higher (Is times the added 3.86 kOhm), offset unchanged
+     - low
+     - none: as for D2, only a reset-level row tighter than one segment would see it
+     - ``draw_cases``; listed (azuslope:draw:string_segment_long)
+   * - D10
+     - XMPC0 at half its width: P0 2.965 to 3.003 V, Is and T0 up 0.05 %
+     - low
+     - none: 0.05 % lies far inside IBIAS's 10 % tolerance; only a check of XMP0's drain-source voltage (0.335 to 0.297 V) against the 0.3 V at which the mirrors are sized would see it
+     - ``draw_cases``; listed (azuslope:draw:p0_cascode_narrow)
+   * - D11
+     - XMPL at half its width: VL 0.889 to 0.795 V, supply current 64.50 to 64.00 uA, slope_mismatch 0.070 to 0.086 %
+     - medium
+     - a VL row would catch it, as a VH row would catch D6; the supply current moves 0.8 % only
+     - ``draw_cases``; listed (azuslope:draw:vl_source_narrow)
