@@ -6,7 +6,8 @@ none, and the test or run that covers it. The reviews are "Design review of the 
 (R1 to R7), its second review of the plan (P1), its review of the built schematic and of the offset
 trim (C1 to C3, T1 to T4), the review of main at 6eb083d (M1 to M9, in the issue "Repair after the
 review of the OTA and the ramp generator's schematic") and the review of main at 233aad6 (E1 to
-E18, in the issue "Repair after the review of the extracted ramp generator"). S1 was found by the
+E18, in the issue "Repair after the review of the extracted ramp generator") and the review of main
+at a681afd (G1 to G4, in the issue "Repair after the review of main at a681afd"). S1 was found by the
 seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was
 found while it was written. Three random fault draws on the schematic at tt were made: seed
 20261223 (C3), seed 20261224 (E16, with D1 to D6 for its six escapes) and seed 20261225 (D7 to D11
@@ -315,6 +316,26 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
      - medium
      - make test runs beside rules, tables, paper and signoff once the test binaries are built; the summary prints each bench's slowest run; the seir bench solves with KLU, since SPARSE 1.3's pivot order at fs_bcs_lo_rwcs filled the matrix 2.4 times and made that run 580 s (SEIR's error moves by up to 1.4 LSB with the solver, docs/seir.md, Solver); the ramp bench keeps SPARSE, since KLU misread a draw case with a 1 mOhm short
      - clean-clone CI at be081c6 with an empty HOME: 1454 s on this 8-core machine, signoff 1354 s (spec 662 s, faults 690 s), make test 470 s beside it, slowest seir run 108 s; fixed on this machine, not tried under other jobs' load
+   * - G1
+     - docs/crossings.md's first line named the absolute run folder of the machine that made it
+     - low
+     - ``azuslope crossings`` names CONFIG and DIR from the project root, or as the placeholders CONFIG and DIR where they lie outside it; the committed line edited to DIR by hand, the study not rerun
+     - ``a_folder_given_absolute_is_named_from_the_project_root``, ``a_folder_outside_the_project_is_named_by_a_placeholder``; fixed
+   * - G2
+     - the random fault draw of seed 20261225 caught 4 of 10 faults; five locked pending rows for the six escapes
+     - low to medium
+     - each a case at tt beside the design (D7 to D11 below), listed as a miss and as an azuslope:draw row narrowed to its figures
+     - ``draw_cases``; open (signoff/pending)
+   * - G3
+     - docs/seir.md told the history of its tables, with a table whose run was inferred
+     - low
+     - the document begins with the ramp pair and tables one run, the clean-clone CI at be081c6 that docs/rampgen.md tables; the solver's change is one paragraph
+     - read against that run's recorded figures; fixed
+   * - G4
+     - src/crossings.rs and src/datasheet/mod.rs shared 17 runs of six or more lines (the table writer and the margin cells)
+     - low
+     - one table writer (datasheet::table::write_table, number_cell) for both documents; the tests share one copy-and-edit helper; ``duplicates`` still finds 17 runs between the two files, all in test bodies alike in shape only
+     - both documents byte-identical before and after for the test cases; fixed for the writer
    * - D1
      - draw of seed 20261224: XMISELN at twice its length; SEL's trip point 1.484 to 1.680 V, no ramp figure moves
      - low
