@@ -4,9 +4,11 @@ use crate::spec::Spec;
 /// The name of the file the deck writes in its run folder.
 pub const WAVEFORMS: &str = "seir.txt";
 /// SEL rises half an edge after ramp 1's edge ends. Ramp 1 is the falling-Vd edge of the twelfth
-/// period, [22 tedge, 23 tedge], and ramp 2 that of the thirteenth, because the reset levels keep a
-/// memory of the previous period that decays by about 0.7 a period, and SEIR magnifies a change of
-/// the offset over the window by about span / (8 Delta), some 24 at 0.5 % FS.
+/// period, [22 tedge, 23 tedge], and ramp 2 that of the thirteenth. The reset keeps less than 1e-6
+/// of a period's level, and on the schematic the SEL-low edges differ by under 0.001 LSB from the
+/// fourth period on; the eleven periods before ramp 1 leave the bias nodes' start-up, which the
+/// reset does not cover, room at every corner, since SEIR magnifies a change of the offset over
+/// the window by about span / (8 Delta), some 24 at 0.5 % FS, and the settling row checks it.
 pub const SEL_TEDGE: f64 = 23.5;
 
 /// The deck. A 16-bit model's LSB is about 25 uV of VRAMP, so the time step is held at 10 ns, the
