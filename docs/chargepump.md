@@ -38,7 +38,8 @@ Vtap, since the falling Vd edge integrates t_rst less than the rising one.
 | Vtap | 0.46 V (12 fine segments of 0.5 x 0.505 um, 56 of 0.5 x 7.51 um) | bottom of VRAMP above 0.25 V at IBIAS -10 %, ff_bcs_hi with rppd at res_bcs |
 | t_rst | 0.5 us | ends before the window opens |
 | mirrors | L = 4 um, gm/ID 10, cascodes at one current density | offset_mc |
-| resets | PMOS to VH, NMOS to VL | the other half of a transmission gate stays off there |
+| resets | PMOS (10 um) to VH, NMOS (5 um) to VL | the other half of a transmission gate stays off there |
+| VH, VL | diodes at 24 uA, gm/ID 15, L = 1 um (PMOS 179.37 um, NMOS 50.19 um wide) | the reset keeps at most 1e-6 of the last period's level (Reset levels below) |
 
 Vtap lies above the plan's 0.2 to 0.3 V. The plan's range leaves no room for the end-of-period dip
 once IBIAS moves by -10 %, and the tap moves by 10 % with the resistor corner. g = 0.667 leaves the
@@ -81,6 +82,60 @@ specs/rampgen.toml holds rampgen.ibias_ua, the chip's reference into the block, 
 the OTA's own bias current drawn from its IBIAS pin by the mirror MNO. The OTA is sized and benched
 as a cell of its own, so it needs its own figure. Both are 5 uA, and MNO mirrors 1:1.
 
+## Reset levels
+
+At the end of each rising Vd edge VOP and VOM lie above VH and VL: the edge integrates t_rst more
+than the falling one, and I1 and I2 differ by a few per cent. RST shorts each node, with C + CIN on
+it, onto its diode. Where the excess turns the diode off, only its feed removes the charge, at the
+reset current; the diode then restores the level with tau = C (1/gm + R_on). What the reset leaves
+of the excess is carried into the next ramp, and a change of the reset level between a SEL-low and
+a SEL-high period is read by SEIR as a change of the offset (design review, finding K2). The first
+design fed each diode from a 1 uA mirror: VOP still fell by 0.2 V/us at the end of the 0.5 us
+reset, and each period kept about 0.77 of the last.
+
+The sizing now puts each diode at rampgen.reset_ua = 24 uA and gm/ID = 15 (L = 1 um) and feeds it
+from a 1 um device on its mirror reference's gate. It predicts, at every corner and IBIAS x 0.9,
+1.0 and 1.1:
+
+- the excess, (I1 t_rst + 0.1 I1 tedge) / C, the share covering the I1/I2 difference;
+- the slew, C times the excess over the reset current;
+- tau = C (1/gm + R_on), with gm from the diode's table at the reset current and R_on from the
+  square law fitted at the switch's strongest tabled inversion (gm/ID = 4);
+- the memory exp(-(t_rst - slew) / tau), the slower of VOP and VOM,
+
+and fails where the memory exceeds rampgen.reset_memory_max = 1e-6 (naming rampgen.reset_ua). The
+ramp bench prints reset_tau_ns and reset_memory_ppm for ramp 1's reset: each node's excess is read
+against its level where RST starts to fall, tau from the time between 30 % and 3 % of it, and the
+memory as that exponential carried on to the reset's end, since 1e-6 of the excess lies below the
+simulator's tolerance. Below about 3 % each diode's level follows the charge pump's current into
+it, which settles after DIR switches with about 200 ns; that repeats each period and is not a
+memory of the last. The project row reset_memory holds the bench's figure to 1 ppm at every corner,
+and the seir bench's settling row checks that nothing carries over from period to period.
+
+Predicted against the ramp bench on the schematic at IBIAS nominal (`cargo test --release --locked
+--test ramp_predicted -- --nocapture` at commit 4d93dea, ngspice-45), each cell predicted /
+simulated; the predicted slew is 41.7 ns at every corner:
+
+| corner | tau (ns) | memory |
+|---|---|---|
+| tt | 21.6 / 24.1 | 6.0e-10 / 7.7e-10 |
+| ss_wcs_lo | 26.1 / 28.4 | 2.3e-8 / 1.9e-8 |
+| ff_bcs_hi | 18.1 / 20.3 | 1.1e-11 / 1.6e-11 |
+| sf_wcs_hi | 22.6 / 24.3 | 1.5e-9 / 9.1e-10 |
+| fs_bcs_lo | 20.8 / 23.8 | 2.7e-10 / 6.1e-10 |
+| ss_wcs_lo_rwcs | 26.1 / 28.4 | 2.3e-8 / 2.0e-8 |
+| sf_wcs_hi_rwcs | 22.6 / 24.2 | 1.5e-9 / 8.9e-10 |
+| ff_bcs_hi_rbcs | 18.1 / 20.3 | 1.1e-11 / 1.6e-11 |
+| fs_bcs_lo_rbcs | 20.8 / 23.7 | 2.7e-10 / 6.0e-10 |
+| fs_bcs_lo_rwcs | 20.8 / 23.8 | 2.7e-10 / 6.2e-10 |
+
+The test holds the predicted tau within x1.5 of the bench's at every corner. The largest predicted
+memory, at ss_wcs_lo with IBIAS x 0.9, is 5.6e-8 (`azuslope build`). The two diodes and their feeds
+add 48 uA to the supply current at IBIAS nominal. With reset switches of 20 and 10 um the switches'
+charge at RST's fall moved VRAMP's ends down by about 10 mV, outside the prediction's 30 mV band at
+the fs corners, so they are 10 and 5 um. VL fell from 0.889 to about 0.69 V at tt, which leaves I2's
+cascode its headroom at the bottom of VOM's excursion (the ramp rows hold at every corner).
+
 ## Predicted and simulated
 
 `azuslope build` judges the predicted swing, VRAMP's ends and the OTA's input common mode at every
@@ -97,20 +152,22 @@ ota.range_margin_v = 0.05 V.
 | OTA input cm, greatest | 1.197 V | 1.55 - 0.05 V | fs_bcs_lo_rwcs, IBIAS x 1.1 |
 
 Predicted against the ramp bench on the schematic at IBIAS nominal, each cell predicted / simulated
-(`cargo test --release --test ramp_predicted -- --nocapture`, commit 5bfbad2, ngspice-45):
+(`cargo test --release --locked --test ramp_predicted -- --nocapture` at commit 4d93dea, ngspice-45).
+The offset is predicted at the trim code that the bench's search chose; at sf_wcs_hi_rwcs the search
+chose code 0 where the prediction chose code 1, the corner's offset lying near the middle of the two.
 
 | corner | swing_v | offset_pct | vramp_min_v | vramp_max_v | ota_cm_v least | ota_cm_v greatest |
 |---|---|---|---|---|---|---|
-| tt | 2.667 / 2.631 | 0.499 / 0.497 | 0.413 / 0.399 | 2.191 / 2.175 | 0.464 / 0.464 | 0.986 / 0.996 |
-| ss_wcs_lo | 2.425 / 2.391 | 0.494 / 0.486 | 0.417 / 0.401 | 2.034 / 2.015 | 0.463 / 0.463 | 0.938 / 0.945 |
-| ff_bcs_hi | 2.962 / 2.928 | 0.495 / 0.494 | 0.408 / 0.397 | 2.383 / 2.371 | 0.465 / 0.466 | 1.045 / 1.060 |
-| sf_wcs_hi | 2.425 / 2.396 | 0.494 / 0.489 | 0.417 / 0.407 | 2.034 / 2.026 | 0.463 / 0.464 | 0.938 / 0.951 |
-| fs_bcs_lo | 2.962 / 2.920 | 0.495 / 0.493 | 0.408 / 0.390 | 2.383 / 2.359 | 0.465 / 0.464 | 1.045 / 1.053 |
-| ss_wcs_lo_rwcs | 2.425 / 2.391 | 0.526 / 0.522 | 0.461 / 0.443 | 2.077 / 2.060 | 0.507 / 0.506 | 0.982 / 0.989 |
-| sf_wcs_hi_rwcs | 2.425 / 2.396 | 0.526 / 0.522 | 0.461 / 0.449 | 2.077 / 2.071 | 0.507 / 0.508 | 0.982 / 0.995 |
-| ff_bcs_hi_rbcs | 2.962 / 2.928 | 0.504 / 0.505 | 0.364 / 0.354 | 2.339 / 2.326 | 0.421 / 0.421 | 1.001 / 1.015 |
-| fs_bcs_lo_rbcs | 2.962 / 2.920 | 0.504 / 0.503 | 0.364 / 0.347 | 2.339 / 2.314 | 0.421 / 0.420 | 1.001 / 1.009 |
-| fs_bcs_lo_rwcs | 2.962 / 2.920 | 0.479 / 0.476 | 0.452 / 0.433 | 2.426 / 2.404 | 0.509 / 0.508 | 1.088 / 1.097 |
+| tt | 2.667 / 2.628 | 0.499 / 0.504 | 0.413 / 0.397 | 2.191 / 2.171 | 0.464 / 0.465 | 0.986 / 0.996 |
+| ss_wcs_lo | 2.425 / 2.387 | 0.494 / 0.493 | 0.417 / 0.400 | 2.034 / 2.012 | 0.463 / 0.464 | 0.938 / 0.944 |
+| ff_bcs_hi | 2.962 / 2.923 | 0.495 / 0.504 | 0.408 / 0.394 | 2.383 / 2.366 | 0.465 / 0.468 | 1.045 / 1.060 |
+| sf_wcs_hi | 2.425 / 2.393 | 0.494 / 0.498 | 0.417 / 0.404 | 2.034 / 2.022 | 0.463 / 0.466 | 0.938 / 0.950 |
+| fs_bcs_lo | 2.962 / 2.916 | 0.495 / 0.500 | 0.408 / 0.389 | 2.383 / 2.355 | 0.465 / 0.466 | 1.045 / 1.053 |
+| ss_wcs_lo_rwcs | 2.425 / 2.387 | 0.526 / 0.526 | 0.461 / 0.442 | 2.077 / 2.057 | 0.507 / 0.507 | 0.982 / 0.988 |
+| sf_wcs_hi_rwcs | 2.425 / 2.393 | 0.468 / 0.470 | 0.461 / 0.448 | 2.077 / 2.067 | 0.507 / 0.510 | 0.982 / 0.994 |
+| ff_bcs_hi_rbcs | 2.962 / 2.923 | 0.504 / 0.515 | 0.364 / 0.350 | 2.339 / 2.321 | 0.421 / 0.423 | 1.001 / 1.015 |
+| fs_bcs_lo_rbcs | 2.962 / 2.916 | 0.504 / 0.511 | 0.364 / 0.346 | 2.339 / 2.310 | 0.421 / 0.422 | 1.001 / 1.009 |
+| fs_bcs_lo_rwcs | 2.962 / 2.916 | 0.479 / 0.483 | 0.452 / 0.432 | 2.426 / 2.400 | 0.509 / 0.510 | 1.088 / 1.097 |
 
 ## Layout
 
