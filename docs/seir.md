@@ -30,59 +30,84 @@ Both ramps go through the model with 1 LSB of noise and 32 samples a code, and S
 with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
 full scale with the same noise.
 
-`signoff run signoff/rampgen.toml` in the clean-clone CI run at be081c6 (signoff 1.6c, verdict PASS),
-the run that docs/rampgen.md tables, on the extracted netlists, in LSB:
+`signoff run signoff/rampgen.toml` at commit 4d93dea (signoff 1.6c), on the extracted netlists,
+in LSB; the offset trend is read from each run's post.log, since no row holds it:
 
-| corner | inl_err_lsb | second estimate gap | levels against the test |
-|---|---|---|---|
-| tt | 3.83 | 0.31 | 4.06 |
-| ss_wcs_lo | 2.56 | 0.37 | 2.85 |
-| ff_bcs_hi | 5.62 | 0.33 | 5.86 |
-| sf_wcs_hi | 4.89 | 0.32 | 5.15 |
-| fs_bcs_lo | 2.18 | 0.44 | 2.55 |
-| ss_wcs_lo_rwcs | 2.45 | 0.33 | 2.75 |
-| sf_wcs_hi_rwcs | 4.82 | 0.47 | 5.20 |
-| ff_bcs_hi_rbcs | 5.86 | 0.33 | 6.04 |
-| fs_bcs_lo_rbcs | 3.76 | 0.35 | 4.01 |
-| fs_bcs_lo_rwcs | 1.22 | 0.45 | 1.58 |
+| corner | inl_err_lsb | settling trend | offset trend | second estimate gap | levels against the test |
+|---|---|---|---|---|---|
+| tt | 2.89 | 0.0005 | +0.116 | 0.36 | 3.17 |
+| ss_wcs_lo | 2.66 | 0.0001 | +0.103 | 0.36 | 2.96 |
+| ff_bcs_hi | 2.87 | 0.0072 | +0.117 | 0.37 | 3.17 |
+| sf_wcs_hi | 3.11 | 0.0000 | +0.119 | 0.31 | 3.28 |
+| fs_bcs_lo | 2.79 | 0.0001 | +0.107 | 0.33 | 3.04 |
+| ss_wcs_lo_rwcs | 2.47 | 0.0000 | +0.102 | 0.39 | 2.81 |
+| sf_wcs_hi_rwcs | 2.91 | 0.0000 | +0.119 | 0.31 | 3.13 |
+| ff_bcs_hi_rbcs | 3.46 | 0.0076 | +0.137 | 0.36 | 3.65 |
+| fs_bcs_lo_rbcs | 3.07 | 0.0000 | +0.118 | 0.34 | 3.22 |
+| fs_bcs_lo_rwcs | 2.65 | 0.0011 | +0.106 | 0.38 | 2.95 |
 
-The stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed at every corner,
-by 1.2 to 5.9 LSB; it stays open in signoff/pending as azuslope:seir:extracted. The two
-cross-checks hold: the second estimate agrees with inl_err_lsb within the histogram test's own error
-(row seir_second_estimate, at most 1 LSB), and SEIR's levels stay within 40 LSB of the test's (row
-seir_levels), where a doubled offset would move them by about 170 LSB and a reversed one by about
-340 LSB (`cargo test --release --test seir_ramps`, on the schematic at tt). On the schematic at tt
-the bench gives 2.40 LSB (`cargo test --release --locked --test seir_ramps -- --nocapture` at
-commit 7ff4a27).
+The ramps have settled: the settling trend is at most 0.0076 LSB against the row's 0.02 LSB. The
+stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed at every corner, by
+2.5 to 3.5 LSB; it stays open in signoff/pending as azuslope:seir:extracted. What remains is the
+offset trend, 0.10 to 0.14 LSB at every corner, some four times the 0.03 LSB that SEIR can take
+(Offset constancy below). The two cross-checks hold: the second estimate agrees with inl_err_lsb
+within the histogram test's own error (row seir_second_estimate, at most 1 LSB), and SEIR's levels
+stay within 40 LSB of the test's (row seir_levels), where a doubled offset would move them by about
+170 LSB and a reversed one by about 340 LSB (`cargo test --release --test seir_ramps`, on the
+schematic at tt).
 
-These ramps are not settled, and the figure is not known to better than about 1 LSB. Before
-be081c6 the bench solved with ngspice's default SPARSE 1.3, whose first pivot order at
+The bench solves with KLU. With ngspice's default SPARSE 1.3, the first pivot order at
 fs_bcs_lo_rwcs filled the matrix to 19090 non-zeroes against 8052 at the neighbouring trim code and
-made that run 580 s. `signoff run` at a2b34c4 with SPARSE, on the same extracted netlists, gave the
-same inl_err_lsb within 0.3 LSB at eight corners, but 2.37 LSB at fs_bcs_lo_rbcs and 2.02 LSB at
-fs_bcs_lo_rwcs. The ramp bench keeps SPARSE: with KLU, a draw case with a 1 mOhm short across
-string segment XR20 measured an offset of 0.429 % FS instead of 0.497 %.
+made that run 580 s. On the unsettled ramps of the first reset design the two solvers gave
+inl_err_lsb up to 1.4 LSB apart (the CI run at be081c6 against `signoff run` at a2b34c4). The ramp
+bench keeps SPARSE: with KLU, a draw case with a 1 mOhm short across string segment XR20 measured
+an offset of 0.429 % FS instead of 0.497 %.
 
-## Why the offset is not constant
+## Offset constancy
 
 The findings K1 to K3 of the design review (Design review of the ramp generator plan, section
 "Review of the extracted block's offset constancy and of the next release's plan") traced the error
-with study decks of their own on the schematic at tt:
+of the first design with study decks of their own on the schematic at tt:
 
 - The simulator is not the limit: an ideal ramp pair through the same bench and post step gives
   0.47 LSB, at reltol 1e-5 to 1e-7, against the block's 2.45 LSB.
 - The OTA's error voltage moves with VRAMP's level, and SEL shifts that level by Delta, so the
   offset drifts across the window. With an ideal gain of 1e6 in place of the OTA the error falls to
   0.54 LSB.
-- The reset does not finish. VOP is reset to VH, a diode node fed by a few uA, and still falls by
-  0.2 V/us at the end of the 0.5 us reset; each period keeps 0.77 of the last, and SEL's step moves
-  the next reset level by 1 mV. With t_rst = 2 us and the ideal OTA the error is 0.59 LSB.
-- The bench's ramps are therefore not settled: SEL-low periods 11 and 12 differ by a trend of
-  0.19 LSB, and settled ramps (periods 36 and 37) give 5.6 LSB at tt. The committed figures are a
-  partial cancellation of the two trends.
+- The reset did not finish. VOP was reset to VH, a diode node fed by 1 uA, and still fell by
+  0.2 V/us at the end of the 0.5 us reset; each period kept 0.77 of the last.
+- The bench's ramps were therefore not settled: SEL-low periods 11 and 12 differed by a trend of
+  0.19 LSB, and settled ramps (periods 36 and 37) gave 5.6 LSB at tt. The figures of the first
+  design were a partial cancellation of the two trends.
 
-The tap settles for about a microsecond after the reset through the string's 200 kOhm. Taking the
-ramps from 15 % of the edge, rather than from its start, leaves that settling outside the window.
+One line for each attempt, each from a named signoff run on the extracted netlists (SEIR error,
+area and supply current as the rows seir_inl_error, area and supply_current give them; the supply
+current's range over the ten corners):
+
+| attempt | what changed | seir_inl_error (LSB), tt / ss_wcs_lo / ff_bcs_hi / sf_wcs_hi / fs_bcs_lo / ss_wcs_lo_rwcs / sf_wcs_hi_rwcs / ff_bcs_hi_rbcs / fs_bcs_lo_rbcs / fs_bcs_lo_rwcs | settling trend (LSB) | offset trend (LSB) | area (um2) | supply current (uA) | run |
+|---|---|---|---|---|---|---|---|
+| before | reset levels from 1 uA diodes | 3.83 / 2.56 / 5.62 / 4.89 / 2.18 / 2.45 / 4.82 / 5.86 / 3.76 / 1.22 | not measured (0.19 at tt on the schematic, K3) | not measured | 27109 | 63.9 to 65.3 | clean-clone CI at be081c6 |
+| 1, the reset | VH and VL diodes at 24 uA, gm/ID 15; reset switches 10 and 5 um; memory at most 1e-6 predicted, 0.001 to 0.075 ppm measured (row reset_memory) | 2.89 / 2.66 / 2.87 / 3.11 / 2.79 / 2.47 / 2.91 / 3.46 / 3.07 / 2.65 | 0.0000 to 0.0076 | +0.102 to +0.137 | 27908 | 113.8 to 118.8 | signoff run at 4d93dea |
+
+Attempt 1 settled the bench and took the spread of the figure over the corners from 1.2 to 5.9 LSB
+to 2.5 to 3.5 LSB, but it did not lower the error: with the reset finished, the offset's trend is
+left alone. The offset of the tt run splits as VRAMP = TAP - g Vd + (1 + g)(INM - INP) + a
+constant, each term taken as ramp 1 minus ramp 2 at equal time from each edge's start over the
+window, with g = 0.667. A study deck outside the project (the seir bench at tt with TAP, INP, INM,
+VOP and VOM written beside VRAMP, on the extracted netlist of the signoff run at 4d93dea) gave an
+offset trend of +0.116 LSB, of which:
+
+| term | trend (LSB) |
+|---|---|
+| TAP | +0.0025 |
+| -g Vd | -0.0003 |
+| (1 + g)(INM - INP), the OTA's error | +0.1075 |
+| rest (g of the extracted caps against 0.667) | +0.0062 |
+
+The OTA's error term carries 93 % of what remains, the next cause (design review, K1): an OTA whose
+gain, and so whose error voltage, stays flat while SEL shifts VRAMP's level by Delta. The tap settles
+for about a microsecond after the reset through the string's 200 kOhm; taking the ramps from 15 %
+of the edge leaves that settling outside the window, and the TAP term's trend is 0.0025 LSB.
 
 ## Method
 
