@@ -7,7 +7,8 @@ none, and the test or run that covers it. The reviews are "Design review of the 
 trim (C1 to C3, T1 to T4), the review of main at 6eb083d (M1 to M9, in the issue "Repair after the
 review of the OTA and the ramp generator's schematic") and the review of main at 233aad6 (E1 to
 E18, in the issue "Repair after the review of the extracted ramp generator") and the review of main
-at a681afd (G1 to G4, in the issue "Repair after the review of main at a681afd"). S1 was found by the
+at a681afd (G1 to G4, in the issue "Repair after the review of main at a681afd"); K1 to K3 are the
+findings of the plan's review on the extracted block's offset constancy. S1 was found by the
 seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was
 found while it was written. Three random fault draws on the schematic at tt were made: seed
 20261223 (C3), seed 20261224 (E16, with D1 to D6 for its six escapes) and seed 20261225 (D7 to D11
@@ -336,6 +337,21 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
      - low
      - one table writer (datasheet::table::write_table, number_cell) for both documents; the tests share one copy-and-edit helper; ``duplicates`` still finds 17 runs between the two files, all in test bodies alike in shape only
      - both documents byte-identical before and after for the test cases; fixed for the writer
+   * - K1
+     - the offset between ramp 1 and ramp 2 drifts across the window; an ideal OTA takes the error from 2.45 to 0.54 LSB (schematic, tt)
+     - high (stretch row)
+     - none yet: the OTA's error term carries 93 % of the remaining offset trend at tt (+0.1075 of +0.116 LSB, docs/seir.md, Offset constancy); the OTA whose error is flat over the window is the next attempt
+     - seir bench's offset_trend_lsb at every corner (signoff run at 4d93dea: +0.102 to +0.137 LSB); open (azuslope:seir:extracted)
+   * - K2
+     - the reset of VOP does not finish: 0.2 V/us at the end of t_rst, each period keeps 0.77 of the last
+     - high
+     - VH and VL diodes at 24 uA and gm/ID 15 with 1 um feeds, reset switches 10 and 5 um; the sizing predicts tau, slew and memory and holds the memory to 1e-6 at every corner
+     - row reset_memory (signoff run at 4d93dea: 0.001 to 0.075 ppm); ``ramp_predicted_against_ngspice`` (tau within x1.5), ``reset_memory_either_side_of_one_ppm``; fixed
+   * - K3
+     - the seir bench's figure is not settled: SEL-low periods 11 and 12 differ by 0.19 LSB of trend
+     - high
+     - the post step prints the settling trend (ramp 1 against the SEL-low edge before it) and the offset trend; row seir_settling holds the first to 0.02 LSB at every corner
+     - row seir_settling (signoff run at 4d93dea: at most 0.0076 LSB); tests of ``trend_lsb`` and the synthetic seir.txt cases; fixed
    * - D1
      - draw of seed 20261224: XMISELN at twice its length; SEL's trip point 1.484 to 1.680 V, no ramp figure moves
      - low
