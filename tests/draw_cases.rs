@@ -186,6 +186,9 @@ fn run(spec: &Spec, design: &RampgenDesign, cells: &str, folder_name: &str, perc
 fn draws() -> &'static Draws {
     static DRAWS: OnceLock<Draws> = OnceLock::new();
     DRAWS.get_or_init(|| {
+        // Read the rows before any run: a panic here leaves DRAWS empty, and every test would
+        // start all the runs again.
+        ramp_rows();
         let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
         assert_eq!(spec.corners[0].name, "tt");
         let tables = ota_sizing::tables_for(&spec).unwrap();
@@ -248,6 +251,7 @@ fn ramp_rows() -> Vec<Row> {
                     .collect(),
             };
             assert!(row.at.iter().all(|(key, _)| key == "ibias_scale" || key == "search"), "{}: at = {:?}", row.name, row.at);
+            assert!(FIGURES.iter().any(|(name, _)| *name == row.figure), "{}: {} is not a figure of the ramp bench", row.name, row.figure);
             Row { name: row.name, figure: row.figure, min: row.min, max: row.max, samples: row.samples > 0, percents }
         })
         .collect();
@@ -255,18 +259,22 @@ fn ramp_rows() -> Vec<Row> {
     rows
 }
 
+/// Each figure of the ramp bench that a row can name, with its values in one run.
+const FIGURES: [(&str, fn(&RampFigures) -> Vec<f64>); 9] = [
+    ("ramp.slope_mismatch_pct", |f| vec![f.slope_mismatch_pct]),
+    ("ramp.deviation_pct", |f| vec![f.deviation_pct]),
+    ("ramp.offset_pct", |f| vec![f.offset_pct]),
+    ("ramp.swing_v", |f| vec![f.swing_v]),
+    ("ramp.idd_ua", |f| vec![f.idd_ua]),
+    ("ramp.vramp_headroom_v", |f| vec![f.vramp_headroom_v]),
+    ("ramp.vramp_min_v", |f| vec![f.vramp_min_v]),
+    ("ramp.ota_cm_v", |f| vec![f.ota_cm_min_v, f.ota_cm_max_v]),
+    ("ramp.reset_memory_ppm", |f| vec![1e6 * f.reset_memory]),
+];
+
 fn values(figures: &RampFigures, figure: &str) -> Vec<f64> {
-    match figure {
-        "ramp.slope_mismatch_pct" => vec![figures.slope_mismatch_pct],
-        "ramp.deviation_pct" => vec![figures.deviation_pct],
-        "ramp.offset_pct" => vec![figures.offset_pct],
-        "ramp.swing_v" => vec![figures.swing_v],
-        "ramp.idd_ua" => vec![figures.idd_ua],
-        "ramp.vramp_headroom_v" => vec![figures.vramp_headroom_v],
-        "ramp.vramp_min_v" => vec![figures.vramp_min_v],
-        "ramp.ota_cm_v" => vec![figures.ota_cm_min_v, figures.ota_cm_max_v],
-        other => panic!("{other}: not a figure of the ramp bench"),
-    }
+    let (_, value) = FIGURES.iter().find(|(name, _)| *name == figure).unwrap_or_else(|| panic!("{figure}: not a figure of the ramp bench"));
+    value(figures)
 }
 
 /// Whether one run keeps a row; NaN keeps none.
@@ -291,7 +299,7 @@ fn broken(rows: &[Row], draws: &Draws, name: &str) -> (Vec<String>, Vec<String>)
 }
 
 fn print_tables(draws: &Draws) {
-    let figure_lines: [(&str, fn(&RampFigures) -> f64); 11] = [
+    let figure_lines: [(&str, fn(&RampFigures) -> f64); 13] = [
         ("offset_pct", |f| f.offset_pct),
         ("slope_mismatch_pct", |f| f.slope_mismatch_pct),
         ("deviation_pct", |f| f.deviation_pct),
@@ -303,6 +311,8 @@ fn print_tables(draws: &Draws) {
         ("vramp_headroom_v", |f| f.vramp_headroom_v),
         ("ota_cm_v least", |f| f.ota_cm_min_v),
         ("ota_cm_v greatest", |f| f.ota_cm_max_v),
+        ("reset_tau_ns", |f| 1e9 * f.reset_tau_s),
+        ("reset_memory_ppm", |f| 1e6 * f.reset_memory),
     ];
     for percent in [NOMINAL, ENDS[0], ENDS[1]] {
         let names: Vec<&str> = draws.names.iter().copied().filter(|name| draws.runs.contains_key(&(name.to_string(), percent))).collect();
