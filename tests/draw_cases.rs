@@ -416,20 +416,19 @@ fn seed_20261223_segment_short() {
     assert_segment_short("segment_short");
 }
 
-/// Each reset is one device (PMOS to VH, NMOS to VL); the transmission gates that they replaced
-/// give the same figures.
+/// Each reset is one device (PMOS to VH, NMOS to VL). The transmission gates that they replaced
+/// (1 um NMOS, 2 um PMOS) are a fifth as wide as the present switches and inject less charge as the
+/// reset ends, so VRAMP's ends sit some 4.5 mV higher; the swing, the OTA's input range and the
+/// offset stay as they were.
 #[test]
 fn seed_20261223_reset_gates() {
     let draws = draws();
     let (design, gates) = (draws.run("design"), draws.run("reset_gates"));
-    for (figure, value) in [
-        ("swing_v", change(gates, design, |f| f.swing_v)),
-        ("vramp_min_v", change(gates, design, |f| f.vramp_min_v)),
-        ("vramp_max_v", change(gates, design, |f| f.vramp_max_v)),
-        ("ota_cm_v greatest", change(gates, design, |f| f.ota_cm_max_v)),
-    ] {
+    for (figure, value) in [("swing_v", change(gates, design, |f| f.swing_v)), ("ota_cm_v greatest", change(gates, design, |f| f.ota_cm_max_v))] {
         assert!(value.abs() < 2e-3, "{figure}: transmission gates move it by {value:.4} V");
     }
+    within("reset_gates", "vramp_min_v", change(gates, design, |f| f.vramp_min_v), 0.003, 0.007);
+    within("reset_gates", "vramp_max_v", change(gates, design, |f| f.vramp_max_v), 0.003, 0.007);
     assert!(change(gates, design, |f| f.offset_pct).abs() < 0.005);
 }
 
@@ -472,8 +471,8 @@ fn seed_20261224_vcp_diode_open() {
     let draws = draws();
     let (design, open) = (draws.run("design"), draws.run("vcp_diode_open"));
     assert!(design.probe("vcp_v") > 1.5 && open.probe("vcp_v") < 0.05, "VCP {} V, open {} V", design.probe("vcp_v"), open.probe("vcp_v"));
-    within("vcp_diode_open", "slope_mismatch_pct", change(open, design, |f| f.slope_mismatch_pct), 0.04, 0.085);
-    within("vcp_diode_open", "deviation_pct", change(open, design, |f| f.deviation_pct), 0.02, 0.045);
+    within("vcp_diode_open", "slope_mismatch_pct", change(open, design, |f| f.slope_mismatch_pct), 0.09, 0.2);
+    within("vcp_diode_open", "deviation_pct", change(open, design, |f| f.deviation_pct), 0.014, 0.032);
     within("vcp_diode_open", "idd_ua", change(open, design, |f| f.idd_ua), -1.6, -0.7);
     assert_eq!(broken(&ramp_rows(), draws, "vcp_diode_open"), (vec![], vec![]));
 }
@@ -501,17 +500,18 @@ fn seed_20261224_s1p_long() {
     assert_eq!(broken(&ramp_rows(), draws, "s1p_long"), (vec![], vec![]));
 }
 
-/// 1 kOhm from OTAB to VH: part of XMNO's current comes from VH through the short instead of the
-/// OTA's diode, so the OTA's mirrors (eight times the diode) lose about 5 uA, VH sags under the extra
-/// load, and the OTA's lower bias moves VRAMP down.
+/// 1 kOhm from OTAB to VH: VH is a 24 uA diode and sags by 8 mV only, so OTAB is pulled up towards
+/// it and the short carries some 3.4 uA of XMNO's 5 uA that the OTA's diode no longer takes. The
+/// OTA's mirrors (eight times the diode) lose about 27 uA, and its lower bias moves VRAMP down. The
+/// reset still finishes, so the common-mode drift stays as it was.
 #[test]
 fn seed_20261224_otab_vh_short() {
     let draws = draws();
     let (design, short) = (draws.run("design"), draws.run("otab_vh_short"));
-    within("otab_vh_short", "idd_ua", change(short, design, |f| f.idd_ua), -8.0, -3.5);
-    within("otab_vh_short", "vh_v", short.probe("vh_v") - design.probe("vh_v"), -0.064, -0.028);
-    within("otab_vh_short", "vramp_min_v", change(short, design, |f| f.vramp_min_v), -0.045, -0.020);
-    within("otab_vh_short", "cm_drift_v", change(short, design, |f| f.cm_drift_v), -0.046, -0.021);
+    within("otab_vh_short", "idd_ua", change(short, design, |f| f.idd_ua), -40.0, -19.0);
+    within("otab_vh_short", "vh_v", short.probe("vh_v") - design.probe("vh_v"), -0.012, -0.0055);
+    within("otab_vh_short", "vramp_min_v", change(short, design, |f| f.vramp_min_v), -0.026, -0.012);
+    within("otab_vh_short", "cm_drift_v", change(short, design, |f| f.cm_drift_v), -1e-3, 1e-3);
     assert_eq!(broken(&ramp_rows(), draws, "otab_vh_short"), (vec![], vec![]));
 }
 
@@ -603,18 +603,19 @@ fn seed_20261225_p0_cascode_narrow() {
     assert_eq!(broken(&ramp_rows(), draws, "p0_cascode_narrow"), (vec![], vec![]));
 }
 
-/// The VL source at half its width feeds the VL diode XMNL half its current, so VL falls by some
-/// 95 mV and the supply current by the 0.5 uA saved. VOM resets lower and its sources work at other
-/// voltages over each edge, so the slopes part a little at every IBIAS.
+/// The VL source at half its width feeds the VL diode XMNL 12 of its 24 uA, so VL falls by some
+/// 41 mV (near ln 2 over XMNL's gm/ID of 15) and the supply current by the 12 uA saved. VOM resets
+/// lower and its sources work at other voltages over each edge, so the slopes part a little at every
+/// IBIAS.
 #[test]
 fn seed_20261225_vl_source_narrow() {
     let draws = draws();
     for percent in [NOMINAL, ENDS[0], ENDS[1]] {
         let (design, narrow) = (draws.run_at("design", percent), draws.run_at("vl_source_narrow", percent));
         let case = format!("vl_source_narrow at {percent} %");
-        within(&case, "vl_v", narrow.probe("vl_v") - design.probe("vl_v"), -0.17, -0.06);
-        within(&case, "idd_ua", change(narrow, design, |f| f.idd_ua), -0.85, -0.3);
-        within(&case, "slope_mismatch_pct", change(narrow, design, |f| f.slope_mismatch_pct), 0.009, 0.028);
+        within(&case, "vl_v", narrow.probe("vl_v") - design.probe("vl_v"), -0.062, -0.027);
+        within(&case, "idd_ua", change(narrow, design, |f| f.idd_ua), -18.0, -7.5);
+        within(&case, "slope_mismatch_pct", change(narrow, design, |f| f.slope_mismatch_pct), 0.006, 0.015);
     }
     assert_eq!(broken(&ramp_rows(), draws, "vl_source_narrow"), (vec![], vec![]));
 }
