@@ -29,29 +29,35 @@ p0_cascode_narrow and vl_source_narrow also run at 90 % and 110 % of it (predict
 the project's rows at the ends of IBIAS are judged as signoff judges them. The others run at
 nominal IBIAS alone, since xr12_long and xmidirp_long move VRAMP by 0.6 mV at most, xr45_long is
 xr58_long's fault thirteen segments higher and segment_short is xr67_short's. No case breaks a ramp
-row. offset_mc is judged on the nominal sample alone, and the seir and ota_ac rows are not run by
-these cases. The figures below are from `cargo test --release --locked --test draw_cases --
---nocapture` at the commit of this file, on the schematic, ngspice-45, nominal IBIAS unless a
-column says otherwise. In the design run, the offset is 0.4965 % FS, slope_mismatch 0.0704 %,
-idd 64.50 uA, VH 2.5535 V, VL 0.8892 V, T0 0.4673 V and VRAMP 0.3989 to 2.1748 V, at trim code 2.
+row, reset_memory included. offset_mc is judged on the nominal sample alone, and the seir and
+ota_ac rows are not run by these cases. The figures below are from `cargo test --release --locked
+--test draw_cases -- --nocapture` at 08a1e2d, on the schematic, ngspice-45, nominal IBIAS unless a
+column says otherwise. That commit has the reset levels VH and VL as 24 uA diodes. In the design
+run, the offset is 0.5042 % FS, slope_mismatch 0.1369 %, idd 116.12 uA, VH 2.5918 V, VL 0.6882 V,
+T0 0.4673 V and VRAMP 0.3968 to 2.1706 V, at trim code 2. The reset's time constant is 24.1 ns and
+its memory 0.0008 ppm.
 
 | case | seed | fault | what it moves, design to fault | band in the test | row of the purpose that should catch it |
 |---|---|---|---|---|---|
-| segment_short, xr67_short | 20261223 (XR20), 20261224 (XR67) | one lower segment of the offset string shorted (1 mOhm) | T0 0.4673 to 0.4592 V, VRAMP top 2.1748 to 2.1667 V, one segment (2 uA R_u) lower, offset 0.4965 to 0.4966 % FS | drop within a third of one segment | VRAMP's reset level against its prediction, but only with a tolerance under one segment (8 mV), far inside its spread over corners (the offset that SEIR uses does not move) |
+| segment_short, xr67_short | 20261223 (XR20), 20261224 (XR67) | one lower segment of the offset string shorted (1 mOhm) | T0 0.4673 to 0.4592 V, VRAMP top 2.1706 to 2.1624 V, one segment (2 uA R_u) lower, offset 0.5042 to 0.5042 % FS | drop within a third of one segment | VRAMP's reset level against its prediction, but only with a tolerance under one segment (8 mV), far inside its spread over corners (the offset that SEIR uses does not move) |
 | seln_long | 20261224 | SEL inverter NMOS XMISELN at twice its length | SEL's trip point 1.484 to 1.680 V (DC sweep), no ramp figure moves because SEL is driven rail to rail | trip point up 0.13 to 0.30 V, ramp figures unchanged | none of the purpose, since the trip point stays inside any logic-threshold window that a sequencer would need |
-| vcp_diode_open | 20261224 | drain of the VCP diode XMPV open | VCP 2.102 to 0.000 V, PMOS cascodes in triode, slope_mismatch 0.070 to 0.128 % (0.111 to 0.198 % at 90 % IBIAS), deviation 0.082 to 0.111 % FS, idd 64.50 to 63.45 uA | slope_mismatch up 0.04 to 0.085 %, deviation up 0.02 to 0.045 % FS, idd down 0.7 to 1.6 uA | a bias-level row on VCP |
-| string_cascode_gate | 20261224 | gate of the string cascode XMPCS held low | string current and T0 up 0.62 % (0.4673 to 0.4702 V), VRAMP floor up 2.9 mV, offset 0.4965 to 0.4997 % FS | T0 up 0.4 to 0.95 %, VRAMP floor up 1.9 to 4.3 mV | the tap's supply sensitivity, which the cascode is there for (not run) |
-| s1p_long | 20261224 | PMOS half XMS1P of VOP's PS switch at twice its length | slope_mismatch 0.070 to 0.116 % (0.111 to 0.157 % at 90 %, 0.036 to 0.080 % at 110 %) | slope_mismatch up 0.03 to 0.068 % at each IBIAS | a rise and fall symmetry row tighter than the 1 % limit (SEIR itself uses only falling-Vd edges) |
-| otab_vh_short | 20261224 | 1 kOhm from OTAB to VH | idd 64.50 to 59.17 uA, VH 2.5535 to 2.5110 V, VRAMP floor 0.3989 to 0.3686 V, cm_drift 0.051 to 0.020 V | idd down 3.5 to 8 uA, VH down 28 to 64 mV, VRAMP floor down 20 to 45 mV, cm_drift down 21 to 46 mV | the supply current at nominal IBIAS with a lower limit, or the reset level VH |
-| xr12_long | 20261225 | the last fine segment XR12 (F11 to F12) at twice its length | trim code 2 at tt (tap F10), so XR12 lies below the tap; T0 0.46732 to 0.46785 V, VRAMP 0.39886 to 0.39936 V (bottom) and 2.17484 to 2.17537 V (top), offset 0.49653 to 0.49652 % FS | trim code at most 3, rise within a third of Is times the added 259 Ohm (0.52 mV) | none, since only code 4 spans XR12, and there the offset would be 1.265 instead of 1.2 Delta0 (the sizing's rppd sum, not run), inside the offset row |
-| xmidirp_long | 20261225 | DIR inverter PMOS XMIDIRP at twice its length | DIR's trip point 1.484 to 1.264 V (DC sweep), the ramp figures move by 0.0003 % and 0.1 mV at most because DIR is driven rail to rail | trip point down 0.13 to 0.40 V, ramp figures unchanged | none of the purpose, as for seln_long |
-| xr58_long, xr45_long | 20261225 (both) | one coarse segment of the offset string (XR58, XR45) at twice its length | T0 0.4673 to 0.4752 V, VRAMP 0.3989 to 0.4064 V (bottom) and 2.1748 to 2.1827 V (top), offset 0.4965 % FS, the two cases alike; XR58 lifts the VRAMP floor by 6.8 mV at 90 % and 8.3 mV at 110 % | rise within a third of Is times the added 3.86 kOhm (7.7 mV at nominal IBIAS), XR58 at each IBIAS | VRAMP's reset level against its prediction, with a tolerance under one segment, as for segment_short |
-| p0_cascode_narrow | 20261225 | P0 cascode XMPC0 at half its width | P0 2.9654 to 3.0031 V (XMP0's \|Vds\| 0.335 to 0.297 V), T0 up 0.049 % (0.048 % at 90 %, 0.049 % at 110 %), swing 2.6314 to 2.6320 V | P0 up 22 to 70 mV and T0 up 0.03 to 0.09 % at each IBIAS | none of the purpose, since Is moves by 0.05 % against the 10 % tolerance of IBIAS that the rows at its ends cover; a check of XMP0's \|Vds\| against the 0.3 V at which the mirrors are sized would see it |
-| vl_source_narrow | 20261225 | VL source XMPL at half its width | VL 0.8892 to 0.7945 V, VOM's reset level 0.9730 to 0.9046 V, idd 64.50 to 64.00 uA, slope_mismatch 0.070 to 0.086 % (0.111 to 0.128 % at 90 %, 0.036 to 0.051 % at 110 %), cm_drift 0.051 to 0.055 V | VL down 60 to 170 mV, idd down 0.3 to 0.85 uA, slope_mismatch up 0.009 to 0.028 % at each IBIAS | a reset-level row on VL, as on VH for otab_vh_short |
+| vcp_diode_open | 20261224 | drain of the VCP diode XMPV open | VCP 2.102 to 0.000 V, PMOS cascodes in triode, slope_mismatch 0.137 to 0.272 % (0.182 to 0.345 % at 90 % IBIAS), deviation 0.073 to 0.094 % FS, idd 116.12 to 115.02 uA | slope_mismatch up 0.09 to 0.2 %, deviation up 0.014 to 0.032 % FS, idd down 0.7 to 1.6 uA | a bias-level row on VCP |
+| string_cascode_gate | 20261224 | gate of the string cascode XMPCS held low | string current and T0 up 0.62 % (0.4673 to 0.4702 V), VRAMP floor up 2.9 mV, offset 0.5042 to 0.5074 % FS | T0 up 0.4 to 0.95 %, VRAMP floor up 1.9 to 4.3 mV | the tap's supply sensitivity, which the cascode is there for (not run) |
+| s1p_long | 20261224 | PMOS half XMS1P of VOP's PS switch at twice its length | slope_mismatch 0.137 to 0.183 % (0.182 to 0.228 % at 90 %, 0.100 to 0.145 % at 110 %) | slope_mismatch up 0.03 to 0.068 % at each IBIAS | a rise and fall symmetry row tighter than the 1 % limit (SEIR itself uses only falling-Vd edges) |
+| otab_vh_short | 20261224 | 1 kOhm from OTAB to VH | VH 2.5918 to 2.5839 V, OTAB 2.498 to 2.580 V, so the short takes 3.4 uA of XMNO's 5 uA from the OTA's diode; idd 116.12 to 88.58 uA, VRAMP floor 0.3968 to 0.3793 V, cm_drift 0.5 to 0.6 mV | idd down 19 to 40 uA, VH down 5.5 to 12 mV, VRAMP floor down 12 to 26 mV, cm_drift within 1 mV | the supply current at nominal IBIAS with a lower limit (it falls 24 %); VH now moves too little for a reset-level row |
+| xr12_long | 20261225 | the last fine segment XR12 (F11 to F12) at twice its length | trim code 2 at tt (tap F10), so XR12 lies below the tap; T0 0.46732 to 0.46785 V, VRAMP 0.39681 to 0.39731 V (bottom) and 2.17062 to 2.17115 V (top), offset 0.50415 to 0.50415 % FS | trim code at most 3, rise within a third of Is times the added 259 Ohm (0.52 mV) | none, since only code 4 spans XR12, and there the offset would be 1.265 instead of 1.2 Delta0 (the sizing's rppd sum, not run), inside the offset row |
+| xmidirp_long | 20261225 | DIR inverter PMOS XMIDIRP at twice its length | DIR's trip point 1.484 to 1.264 V (DC sweep), the ramp figures move by 0.00002 % and 0.07 mV at most because DIR is driven rail to rail | trip point down 0.13 to 0.40 V, ramp figures unchanged | none of the purpose, as for seln_long |
+| xr58_long, xr45_long | 20261225 (both) | one coarse segment of the offset string (XR58, XR45) at twice its length | T0 0.4673 to 0.4752 V, VRAMP 0.3968 to 0.4044 V (bottom) and 2.1706 to 2.1785 V (top), offset 0.5042 to 0.5041 % FS, the two cases alike; XR58 lifts the VRAMP floor by 6.8 mV at 90 % and 8.3 mV at 110 % | rise within a third of Is times the added 3.86 kOhm (7.7 mV at nominal IBIAS), XR58 at each IBIAS | VRAMP's reset level against its prediction, with a tolerance under one segment, as for segment_short |
+| p0_cascode_narrow | 20261225 | P0 cascode XMPC0 at half its width | P0 2.9654 to 3.0031 V (XMP0's \|Vds\| 0.335 to 0.297 V), T0 up 0.05 % at each IBIAS, swing 2.6276 to 2.6282 V | P0 up 22 to 70 mV and T0 up 0.03 to 0.09 % at each IBIAS | none of the purpose, since Is moves by 0.05 % against the 10 % tolerance of IBIAS that the rows at its ends cover; a check of XMP0's \|Vds\| against the 0.3 V at which the mirrors are sized would see it |
+| vl_source_narrow | 20261225 | VL source XMPL at half its width | XMNL at 12 instead of 24 uA, so VL 0.6882 to 0.6473 V, VOM's reset level 0.6895 to 0.6493 V, idd 116.12 to 104.03 uA, slope_mismatch 0.137 to 0.147 % (0.182 to 0.192 % at 90 %, 0.100 to 0.109 % at 110 %), the reset's time constant 24.1 to 28.3 ns | VL down 27 to 62 mV, idd down 7.5 to 18 uA, slope_mismatch up 0.006 to 0.015 % at each IBIAS | a reset-level row on VL, or the supply current at nominal IBIAS with a lower limit (it falls 10 %) |
 
-Two things in these runs bear on how the figures are read. At 110 % IBIAS the offsets of
-seln_long, xr67_short, xr58_long and p0_cascode_narrow lie 0.002 to 0.007 % FS below the design's
-(0.4911, 0.4941, 0.4896 and 0.4942 against 0.4962 % FS), while at 100 % and 90 % each agrees with
-the design's to 0.0001 % FS. We have not found the cause, so the cases judge offset changes at
-nominal IBIAS only. The reset pulse also leaves VOP 14 mV above VH at its end (2.5674 against
-2.5535 V), so the level that VOP reaches in the reset is not VH itself.
+Three things in these runs bear on how the figures are read. At 110 % IBIAS the design's offset
+is 0.4889 % FS, against 0.5042 at nominal IBIAS and 0.5043 at 90 %. seln_long, xr67_short,
+s1p_long and xr58_long lie within 0.0012 % FS of it there (0.4890, 0.4884, 0.4877 and 0.4894),
+while vcp_diode_open, string_cascode_gate, p0_cascode_narrow, otab_vh_short and vl_source_narrow
+lie 0.015 to 0.022 % FS above it (0.5051, 0.5045, 0.5063, 0.5109 and 0.5038). At 90 % the first four
+agree with the design's offset to 0.0001 % FS. We have not found the cause, so the cases
+judge offset changes at nominal IBIAS only. The reset now ends with VOP 1.2 mV below VH (2.5907
+against 2.5918 V) and VOM 1.3 mV above VL (0.6895 against 0.6882 V). The largest reset memory of
+any case is 0.18 ppm, which otab_vh_short reaches at 90 % IBIAS (time constant 33.5 ns) and
+reset_gates at nominal IBIAS (31.7 ns), against the row's 1 ppm.
