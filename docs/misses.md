@@ -57,7 +57,7 @@ s1p_long and xr58_long lie within 0.0012 % FS of it there (0.4890, 0.4884, 0.487
 while vcp_diode_open, string_cascode_gate, p0_cascode_narrow, otab_vh_short and vl_source_narrow
 lie 0.015 to 0.022 % FS above it (0.5051, 0.5045, 0.5063, 0.5109 and 0.5038). At 90 % the first four
 agree with the design's offset to 0.0001 % FS. We have not found the cause, so the cases
-judge offset changes at nominal IBIAS only. The reset now ends with VOP 1.2 mV below VH (2.5907
+judge offset changes at nominal IBIAS only. The reset ends with VOP 1.2 mV below VH (2.5907
 against 2.5918 V) and VOM 1.3 mV above VL (0.6895 against 0.6882 V). The largest reset memory of
 any case is 0.18 ppm, which otab_vh_short reaches at 90 % IBIAS (time constant 33.5 ns) and
 reset_gates at nominal IBIAS (31.7 ns), against the row's 1 ppm.
