@@ -11,7 +11,8 @@ at a681afd (G1 to G4, in the issue "Repair after the review of main at a681afd")
 seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was
 found while it was written. Three random fault draws on the schematic at tt were made: seed
 20261223 (C3), seed 20261224 (E16, with D1 to D6 for its six escapes) and seed 20261225 (D7 to D11
-for its six escapes, XR58 and XR45 both in D9). Severity is high where a row of the specification
+for its six escapes, XR58 and XR45 both in D9). The figures of D1 to D11 are from ``draw_cases`` at
+08a1e2d. Severity is high where a row of the specification
 would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
 "schematic" are from its run at ead33d6; those marked "extracted" are from the run that
@@ -347,9 +348,9 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
      - none: only a reset-level row tighter than one segment would see it, and the corner spread is wider
      - ``draw_cases``; listed (azuslope:draw:string_segment_short)
    * - D3
-     - XMPV's drain open: VCP 2.10 to 0 V, the PMOS cascodes in triode, slope_mismatch 0.070 to 0.128 %
+     - XMPV's drain open: VCP 2.10 to 0 V, the PMOS cascodes in triode, slope_mismatch 0.137 to 0.272 %
      - medium
-     - a bias-level row on VCP would catch it; the supply current moves 1.6 % only
+     - a bias-level row on VCP would catch it; the supply current moves 0.9 % only
      - ``draw_cases``; listed (azuslope:draw:vcp_diode_open)
    * - D4
      - XMPCS's gate held at VSS: Is and T0 up 0.62 %
@@ -357,22 +358,22 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
      - a row on the tap's supply sensitivity, which the cascode exists for, would catch it (not run)
      - ``draw_cases``; listed (azuslope:draw:string_cascode_gate)
    * - D5
-     - XMS1P at twice its length: slope_mismatch 0.070 to 0.116 %
+     - XMS1P at twice its length: slope_mismatch 0.137 to 0.183 %
      - low
      - none within the 1 % row; SEIR uses falling edges only
      - ``draw_cases``; listed (azuslope:draw:s1p_long)
    * - D6
-     - 1 kOhm from OTAB to VH: VH 2.554 to 2.511 V, supply current 64.50 to 59.17 uA
+     - 1 kOhm from OTAB to VH: VH 2.592 to 2.584 V, supply current 116.12 to 88.58 uA
      - medium
-     - a supply current row with a lower limit at nominal IBIAS, or a VH row, would catch it
+     - a supply current row with a lower limit at nominal IBIAS would catch it; VH, a 24 uA diode, moves too little for a VH row
      - ``draw_cases``; listed (azuslope:draw:otab_vh_short)
    * - D7
-     - draw of seed 20261225: XR12, the last fine trim segment, at twice its length; at tt's trim code 2 it lies below the tap, so T0 and VRAMP rise by 0.5 mV and the offset stays 0.4965 % FS
+     - draw of seed 20261225: XR12, the last fine trim segment, at twice its length; at tt's trim code 2 it lies below the tap, so T0 and VRAMP rise by 0.5 mV and the offset stays 0.5042 % FS
      - low
      - none: only code 4 spans XR12, and there the offset would be 1.265 instead of 1.2 Delta0 (the sizing's rppd sum, not run), inside the offset row
      - ``draw_cases``; listed (azuslope:draw:trim_segment_long)
    * - D8
-     - XMIDIRP at twice its length: DIR's trip point 1.484 to 1.264 V, the ramp figures move by 0.0003 % and 0.1 mV at most
+     - XMIDIRP at twice its length: DIR's trip point 1.484 to 1.264 V, the ramp figures move by 0.00002 % and 0.07 mV at most
      - low
      - none: DIR still swings rail to rail; no row of the block's purpose should fail
      - ``draw_cases``; listed (azuslope:draw:dir_inverter_long)
@@ -387,7 +388,7 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
      - none: 0.05 % lies far inside IBIAS's 10 % tolerance; only a check of XMP0's drain-source voltage (0.335 to 0.297 V) against the 0.3 V at which the mirrors are sized would see it
      - ``draw_cases``; listed (azuslope:draw:p0_cascode_narrow)
    * - D11
-     - XMPL at half its width: VL 0.889 to 0.795 V, supply current 64.50 to 64.00 uA, slope_mismatch 0.070 to 0.086 %
+     - XMPL at half its width: VL 0.688 to 0.647 V, supply current 116.12 to 104.03 uA, slope_mismatch 0.137 to 0.147 %
      - medium
-     - a VL row would catch it, as a VH row would catch D6; the supply current moves 0.8 % only
+     - a VL row would catch it, or a supply current row with a lower limit at nominal IBIAS (10 % down)
      - ``draw_cases``; listed (azuslope:draw:vl_source_narrow)
