@@ -16,8 +16,9 @@ for its six escapes, XR58 and XR45 both in D9). The figures of D1 to D11 are fro
 08a1e2d. Severity is high where a row of the specification
 would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
-"schematic" are from its run at ead33d6; those marked "extracted" are from the run that
-docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone CI at be081c6 (signoff 1.6c, verdict PASS).
+"schematic" are from its run at ead33d6; those marked "extracted" are from ``signoff run
+signoff/rampgen.toml`` in the clean-clone CI at be081c6 (signoff 1.6c, verdict PASS), before the
+reset levels were redesigned; K1 to K3 name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +332,7 @@ docs/rampgen.md tables: ``signoff run signoff/rampgen.toml`` in the clean-clone 
    * - G3
      - docs/seir.md told the history of its tables, with a table whose run was inferred
      - low
-     - the document begins with the ramp pair and tables one run, the clean-clone CI at be081c6 that docs/rampgen.md tables; the solver's change is one paragraph
+     - the document begins with the ramp pair and tables one run (the clean-clone CI at be081c6; since the reset's redesign, the signoff run at 4d93dea that docs/rampgen.md tables); the solver's change is one paragraph
      - read against that run's recorded figures; fixed
    * - G4
      - src/crossings.rs and src/datasheet/mod.rs shared 17 runs of six or more lines (the table writer and the margin cells)
