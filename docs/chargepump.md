@@ -133,8 +133,11 @@ The test holds the predicted tau within x1.5 of the bench's at every corner. The
 memory, at ss_wcs_lo with IBIAS x 0.9, is 5.6e-8 (`azuslope build`). The two diodes and their feeds
 add 48 uA to the supply current at IBIAS nominal. With reset switches of 20 and 10 um the switches'
 charge at RST's fall moved VRAMP's ends down by about 10 mV, outside the prediction's 30 mV band at
-the fs corners, so they are 10 and 5 um. VL fell from 0.889 to about 0.69 V at tt, which leaves I2's
-cascode its headroom at the bottom of VOM's excursion (the ramp rows hold at every corner).
+the fs corners, so they are 10 and 5 um. VL fell from 0.889 to 0.688 V at tt; every ramp row holds at every corner
+(`signoff run signoff/rampgen.toml` at 4d93dea, verdict PASS), but slope_mismatch at tt on the
+schematic rose from 0.070 to 0.137 % (the design run of `draw_cases`, before and after), against
+its 1 % limit. That rise has not been traced; a lower VL leaves I2's cascode less headroom at the
+bottom of VOM's excursion and is the first suspect.
 
 ## Predicted and simulated
 

@@ -30,7 +30,7 @@ Both ramps go through the model with 1 LSB of noise and 32 samples a code, and S
 with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
 full scale with the same noise.
 
-`signoff run signoff/rampgen.toml` at commit 4d93dea (signoff 1.6c), on the extracted netlists,
+`signoff run signoff/rampgen.toml` at commit 4d93dea (signoff 1.6c, verdict PASS), on the extracted netlists,
 in LSB; the offset trend is read from each run's post.log, since no row holds it:
 
 | corner | inl_err_lsb | settling trend | offset trend | second estimate gap | levels against the test |
