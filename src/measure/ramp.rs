@@ -278,7 +278,7 @@ pub fn measure(dir: &Path, vdd_v: f64) -> Result<RampFigures, MeasureError> {
     let cm_drift_v = value_at(time, &vcm, cm_instants_s.1) - value_at(time, &vcm, cm_instants_s.0);
 
     // ramp 1's reset: RST high from about the edge's start to its fall
-    let Some(reset_s) = crossings(time, rst, threshold).windows(2).find(|w| w[0].rising && !w[1].rising && w[1].time_s > ramp1.start_s && w[1].time_s < ramp1.end_s).map(|w| (w[0].time_s, w[1].time_s)) else {
+    let Some(reset_s) = rst_crossings.windows(2).find(|w| w[0].rising && !w[1].rising && w[1].time_s > ramp1.start_s && w[1].time_s < ramp1.end_s).map(|w| (w[0].time_s, w[1].time_s)) else {
         return Err(fail(format!("no RST pulse ends in ramp 1 ({})", ramp1.describe())));
     };
     // the level is read where RST starts to fall, before the switches' charge lands on the nodes

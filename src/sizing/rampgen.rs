@@ -21,8 +21,8 @@ const VDS_MIRROR_V: f64 = 0.3;
 /// Cascodes: length and inversion level (weak inversion: a small |Vgs| leaves the lower device its |Vds|).
 pub const CASCODE_L_UM: f64 = 1.0;
 pub const CASCODE_GM_ID: f64 = 14.0;
-/// Reset diodes, their current feeds and the reset switches: length. The feeds are short, since
-/// no row holds the reset current's ratio to IBIAS; each is sized on its reference's |Vgs|.
+/// Reset diodes and their current feeds: length. The feeds are short, since no row holds the reset
+/// current's ratio to IBIAS; each is sized on its reference's |Vgs|. The reset switches are shorter.
 pub const RESET_L_UM: f64 = 1.0;
 const RESET_SWITCH_L_UM: f64 = 0.5;
 /// Width of the reset switches: their on-resistance stays a small part of the reset's time constant.
@@ -30,7 +30,7 @@ const RESET_SWITCH_P_W_UM: f64 = 10.0;
 const RESET_SWITCH_N_W_UM: f64 = 5.0;
 /// |Vds| at which the diodes' widths are read: near their own |Vgs|.
 const DIODE_VDS_V: f64 = 0.8;
-/// |Vds| at which the switch's bound is read: in saturation at the tables' strongest inversion.
+/// |Vds| at which the switch's on-resistance is fitted: in saturation at the tables' strongest inversion.
 const VDS_V_SWITCH: f64 = 1.2;
 /// |Vds| at which the feeds' widths are read: their drains sit far from their rails.
 const FEED_VDS_V: f64 = 1.2;
