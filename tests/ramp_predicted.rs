@@ -136,3 +136,41 @@ fn probe(spec: &Spec) -> bench::ramp::TrimProbe {
     let tables = azuslope::sizing::ota::tables_for(spec).unwrap();
     azuslope::sizing::rampgen::size(spec, &tables).unwrap_or_else(|e| panic!("{e}")).trim_probe(spec)
 }
+
+/// The sizing refuses a reset whose predicted memory passes rampgen.reset_memory_max, naming
+/// rampgen.reset_ua: a limit just under the design's largest memory fails, one just over it passes.
+#[test]
+fn reset_memory_either_side_of_its_limit() {
+    let mut spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+    let tables = ota_sizing::tables_for(&spec).unwrap();
+    let design = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
+    let most = sizing::worst_reset(&design).unwrap().reset_memory;
+    assert!(most > 0.0 && most < spec.rampgen.reset_memory_max, "{most}");
+    spec.rampgen.reset_memory_max = most * 0.999;
+    let refused = sizing::judge(&design, &spec).unwrap_err();
+    assert_eq!(refused.key, "rampgen.reset_ua", "{refused}");
+    spec.rampgen.reset_memory_max = most * 1.001;
+    sizing::judge(&design, &spec).unwrap_or_else(|e| panic!("{e}"));
+}
+
+/// worst_reset picks the greatest memory in either order of two unequal ones, and a memory that is
+/// not a number before any other.
+#[test]
+fn worst_reset_in_both_orders() {
+    let spec = Spec::load(Path::new("specs/rampgen.toml")).unwrap();
+    let tables = ota_sizing::tables_for(&spec).unwrap();
+    let base = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
+    let with = |first: f64, second: f64| {
+        let mut design = base.clone();
+        for prediction in design.corners.iter_mut().chain(design.corners_low.iter_mut()).chain(design.corners_high.iter_mut()) {
+            prediction.reset_memory = 1e-12;
+        }
+        design.corners[0].reset_memory = first;
+        design.corners[1].reset_memory = second;
+        design
+    };
+    for (first, second, picked) in [(2e-7, 3e-7, 1), (3e-7, 2e-7, 0), (f64::NAN, 3e-7, 0), (3e-7, f64::NAN, 1)] {
+        let design = with(first, second);
+        assert_eq!(sizing::worst_reset(&design).unwrap().corner, design.corners[picked].corner, "{first} {second}");
+    }
+}
