@@ -48,6 +48,17 @@ pub struct OtaSpec {
     pub range_margin_v: f64,
     /// Slew rate at the output with cload and the feedback network (the reset step at each period start).
     pub slew_v_per_us_min: f64,
+    /// VRAMP's measurement windows lie from window_min_v up to window_headroom_v below VDD at
+    /// nominal IBIAS at every corner, and the OTA keeps gain_db_min + gain_margin_db at both ends.
+    pub window_min_v: f64,
+    pub window_headroom_v: f64,
+    /// Most that the OTA's error term may move the offset between ramp 1 and ramp 2 across the
+    /// window, in LSB of the seir bench's 16-bit model.
+    pub offset_trend_lsb_max: f64,
+    /// Most open-loop gain with the output sink at the kit's shortest length, at every corner.
+    pub sink_short_gain_db_max: f64,
+    /// Least phase margin with the stage's own feedback factor CF/(CF + CIN) around the OTA.
+    pub pm_stage_deg_min: f64,
 }
 
 impl OtaSpec {
@@ -88,6 +99,9 @@ pub struct RampgenSpec {
     pub reset_memory_max: f64,
     /// Width of the rppd segments.
     pub rppd_w_um: f64,
+    /// The string's foot: an NMOS diode that carries Is, its length and inversion level.
+    pub string_diode_l_um: f64,
+    pub string_diode_gm_id: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -163,6 +177,11 @@ const OTA_KEYS: &[(&str, Kind)] = &[
     ("output_gain_db_min", Kind::Number),
     ("range_margin_v", Kind::Number),
     ("slew_v_per_us_min", Kind::Number),
+    ("window_min_v", Kind::Number),
+    ("window_headroom_v", Kind::Number),
+    ("offset_trend_lsb_max", Kind::Number),
+    ("sink_short_gain_db_max", Kind::Number),
+    ("pm_stage_deg_min", Kind::Number),
 ];
 const RAMPGEN_KEYS: &[(&str, Kind)] = &[
     ("ibias_ua", Kind::Number),
@@ -179,6 +198,8 @@ const RAMPGEN_KEYS: &[(&str, Kind)] = &[
     ("reset_gm_id", Kind::Number),
     ("reset_memory_max", Kind::Number),
     ("rppd_w_um", Kind::Number),
+    ("string_diode_l_um", Kind::Number),
+    ("string_diode_gm_id", Kind::Number),
 ];
 const TOP_KEYS: &[(&str, Kind)] = &[
     ("kit", Kind::Text),
@@ -279,12 +300,23 @@ impl Spec {
             return Err(("ota.range_margin_v".into(), number(ota.range_margin_v), "must be >= 0".into()));
         }
         positive("ota.slew_v_per_us_min", ota.slew_v_per_us_min)?;
+        positive("ota.window_min_v", ota.window_min_v)?;
+        positive("ota.window_headroom_v", ota.window_headroom_v)?;
+        positive("ota.offset_trend_lsb_max", ota.offset_trend_lsb_max)?;
+        if ota.sink_short_gain_db_max >= ota.gain_db_min {
+            let reason = format!("must be below ota.gain_db_min = {}: the output sink at the shortest length must fail the gain row", number(ota.gain_db_min));
+            return Err(("ota.sink_short_gain_db_max".into(), number(ota.sink_short_gain_db_max), reason));
+        }
+        if !(0.0..90.0).contains(&ota.pm_stage_deg_min) {
+            return Err(("ota.pm_stage_deg_min".into(), number(ota.pm_stage_deg_min), "must be >= 0 and < 90".into()));
+        }
         let r = &self.rampgen;
         for (key, value) in [("rampgen.ibias_ua", r.ibias_ua), ("rampgen.c_int_pf", r.c_int_pf), ("rampgen.icp_ua", r.icp_ua), ("rampgen.is_ua", r.is_ua),
             ("rampgen.vtap_v", r.vtap_v), ("rampgen.offset_pct", r.offset_pct), ("rampgen.t_rst_us", r.t_rst_us), ("rampgen.swing_v_min", r.swing_v_min),
             ("rampgen.mirror_l_um", r.mirror_l_um),
             ("rampgen.mirror_gm_id", r.mirror_gm_id), ("rampgen.reset_ua", r.reset_ua), ("rampgen.reset_gm_id", r.reset_gm_id),
-            ("rampgen.reset_memory_max", r.reset_memory_max), ("rampgen.rppd_w_um", r.rppd_w_um)] {
+            ("rampgen.reset_memory_max", r.reset_memory_max), ("rampgen.rppd_w_um", r.rppd_w_um),
+            ("rampgen.string_diode_l_um", r.string_diode_l_um), ("rampgen.string_diode_gm_id", r.string_diode_gm_id)] {
             positive(key, value)?;
         }
         if r.reset_memory_max >= 1.0 {

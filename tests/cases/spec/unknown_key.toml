@@ -55,6 +55,11 @@ output_headroom_v = 0.15
 output_gain_db_min = 45.5
 range_margin_v = 0.04
 slew_v_per_us_min = 4.5
+window_min_v = 0.75
+window_headroom_v = 0.55
+offset_trend_lsb_max = 0.025
+sink_short_gain_db_max = 63.5
+pm_stage_deg_min = 44.0
 
 [rampgen]
 ibias_ua = 5.5
@@ -71,3 +76,5 @@ reset_ua = 16.0
 reset_gm_id = 15.0
 reset_memory_max = 1e-6
 rppd_w_um = 0.55
+string_diode_l_um = 1.5
+string_diode_gm_id = 9.5
