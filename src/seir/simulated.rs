@@ -15,6 +15,9 @@ pub const COLUMNS: [&str; 4] = ["time", "v(vramp)", "v(dir)", "v(sel)"];
 /// The file with each code's true, SEIR and histogram INL that the post step leaves in the run folder.
 pub const INL_FILE: &str = "seir_inl.csv";
 
+/// The window's start and end as shares of the shorter edge, from each edge's start.
+pub const WINDOW_SHARE: (f64, f64) = (0.15, 0.95);
+
 /// Evenly spaced points of a trend's least-squares line.
 const TREND_POINTS: usize = 10001;
 
@@ -57,10 +60,10 @@ impl SimulatedRamps {
         let ramps = SimulatedRamps {
             time_s: time.to_vec(),
             vramp_v: vramp.to_vec(),
-            previous_from_s: previous.start_s + 0.15 * length_s,
-            ramp1_from_s: ramp1.start_s + 0.15 * length_s,
-            ramp2_from_s: ramp2.start_s + 0.15 * length_s,
-            window_s: 0.8 * length_s,
+            previous_from_s: previous.start_s + WINDOW_SHARE.0 * length_s,
+            ramp1_from_s: ramp1.start_s + WINDOW_SHARE.0 * length_s,
+            ramp2_from_s: ramp2.start_s + WINDOW_SHARE.0 * length_s,
+            window_s: (WINDOW_SHARE.1 - WINDOW_SHARE.0) * length_s,
         };
         if ramps.previous_from_s + ramps.window_s > previous.end_s {
             return Err(MeasureError::file(&path, None, format!(

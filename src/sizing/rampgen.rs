@@ -544,6 +544,25 @@ impl RampgenDesign {
     }
 }
 
+/// Each corner's seir window (seir::simulated::WINDOW_SHARE of the edge) at nominal IBIAS: ramp 1's VRAMP at the window's ends, vtap + FS/0.9 x
+/// (share - t_rst/tedge) as VRAMP rises from the tap once the reset ends, and the offset in LSB of
+/// the model over the range that both ramps share (ramp 2 lies the offset lower).
+pub fn trend_windows(design: &RampgenDesign, spec: &Spec) -> Vec<crate::sizing::ota::TrendWindow> {
+    use crate::seir::simulated::WINDOW_SHARE;
+    let t_rst_share = spec.rampgen.t_rst_us / spec.tedge_us;
+    design
+        .corners
+        .iter()
+        .map(|pred| {
+            let at = |share: f64| pred.vtap_v + pred.fs_v / 0.9 * (share - t_rst_share);
+            let (v_start_v, v_end_v) = (at(WINDOW_SHARE.0), at(WINDOW_SHARE.1));
+            let delta = pred.offset_pct / 100.0 * pred.fs_v;
+            let shared = v_end_v - v_start_v - delta;
+            crate::sizing::ota::TrendWindow { corner: pred.corner.clone(), v_start_v, v_end_v, delta_lsb: delta / shared * crate::sizing::ota::SEIR_SPAN_LSB, g: design.g }
+        })
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

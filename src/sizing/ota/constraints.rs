@@ -24,6 +24,11 @@ pub fn constraints(pred: &CornerPrediction, spec: &Spec, corner: &Corner) -> Vec
         at_most("out_min", pred.out_min_v, ota.output_min_v),
         at_least("out_max", pred.out_max_v, corner.vdd_v - ota.output_headroom_v),
         at_least("slew", pred.slew_v_per_us, ota.slew_v_per_us_min),
+        at_least("pm_stage", pred.pm_stage_deg, ota.pm_stage_deg_min),
+        at_least("gain_window_lo", pred.gain_window_lo_db, ota.gain_db_min + ota.gain_margin_db),
+        at_least("gain_window_hi", pred.gain_window_hi_db, ota.gain_db_min + ota.gain_margin_db),
+        at_most("sink_short", pred.sink_short_gain_db, ota.sink_short_gain_db_max),
+        at_most("offset_trend", pred.offset_trend_lsb.abs(), ota.offset_trend_lsb_max),
     ]
 }
 
@@ -50,6 +55,11 @@ pub(super) fn describe(name: &'static str) -> (&'static str, &'static str) {
         "out_min" => ("out_min <= output_min_v", "V"),
         "out_max" => ("out_max >= vdd - output_headroom_v", "V"),
         "slew" => ("slew >= slew_v_per_us_min", "V/us"),
+        "pm_stage" => ("pm_stage >= pm_stage_deg_min (at the feedback factor CF/(CF + CIN))", "deg"),
+        "gain_window_lo" => ("gain_window_lo >= gain_db_min + gain_margin_db (OUT at window_min_v)", "dB"),
+        "gain_window_hi" => ("gain_window_hi >= gain_db_min + gain_margin_db (OUT at vdd - window_headroom_v)", "dB"),
+        "sink_short" => ("sink_short <= sink_short_gain_db_max (the gain with the output sink at its shortest)", "dB"),
+        "offset_trend" => ("offset_trend <= offset_trend_lsb_max (its size)", "LSB"),
         _ => (name, ""),
     }
 }
@@ -64,6 +74,11 @@ pub(super) fn spec_key(name: &str, spec: &Spec) -> (&'static str, f64) {
         "out_min" => ("ota.output_min_v", ota.output_min_v),
         "out_max" => ("ota.output_headroom_v", ota.output_headroom_v),
         "slew" => ("ota.slew_v_per_us_min", ota.slew_v_per_us_min),
+        "pm_stage" => ("ota.pm_stage_deg_min", ota.pm_stage_deg_min),
+        "gain_window_lo" => ("ota.window_min_v", ota.window_min_v),
+        "gain_window_hi" => ("ota.window_headroom_v", ota.window_headroom_v),
+        "sink_short" => ("ota.sink_short_gain_db_max", ota.sink_short_gain_db_max),
+        "offset_trend" => ("ota.offset_trend_lsb_max", ota.offset_trend_lsb_max),
         _ => ("ota.gain_db_min", ota.gain_db_min),
     }
 }
@@ -96,6 +111,11 @@ pub fn finite_figures(pred: &CornerPrediction) -> Result<(), String> {
             ("slew_rise_v_per_us", pred.slew_rise_v_per_us),
             ("slew_fall_v_per_us", pred.slew_fall_v_per_us),
             ("slew_v_per_us", pred.slew_v_per_us),
+            ("pm_stage_deg", pred.pm_stage_deg),
+            ("gain_window_lo_db", pred.gain_window_lo_db),
+            ("gain_window_hi_db", pred.gain_window_hi_db),
+            ("sink_short_gain_db", pred.sink_short_gain_db),
+            ("offset_trend_lsb", pred.offset_trend_lsb),
         ],
     )
 }
@@ -184,7 +204,7 @@ pub fn binding(corners: &[CornerPrediction], spec: &Spec) -> (String, String, St
 #[cfg(test)]
 mod tests {
     use super::super::committed_design;
-    use super::super::equations::{predict, tables_for};
+    use super::super::equations::{predict, tables_for, trend_windows};
     use super::*;
 
     fn spec() -> Spec {
@@ -204,6 +224,11 @@ mod tests {
             out_min_v: ota.output_min_v - d,
             out_max_v: corner.vdd_v - ota.output_headroom_v + d,
             slew_v_per_us: ota.slew_v_per_us_min + d,
+            pm_stage_deg: ota.pm_stage_deg_min + d,
+            gain_window_lo_db: ota.gain_db_min + ota.gain_margin_db + d,
+            gain_window_hi_db: ota.gain_db_min + ota.gain_margin_db + d,
+            sink_short_gain_db: ota.sink_short_gain_db_max - d,
+            offset_trend_lsb: ota.offset_trend_lsb_max - d,
             ..Default::default()
         }
     }
@@ -213,9 +238,10 @@ mod tests {
         let spec = spec();
         // the 2.97 V corner: out_max's limit is 2.97 V - output_headroom_v
         let corner = spec.corners.iter().find(|c| c.name == "ss_wcs_lo").unwrap();
-        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew", "pm_stage", "gain_window_lo", "gain_window_hi", "sink_short", "offset_trend"];
         let o = &spec.ota;
-        let limits = [o.gain_db_min + o.gain_margin_db, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, 2.97 - o.output_headroom_v, o.slew_v_per_us_min];
+        let gain = o.gain_db_min + o.gain_margin_db;
+        let limits = [gain, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, 2.97 - o.output_headroom_v, o.slew_v_per_us_min, o.pm_stage_deg_min, gain, gain, o.sink_short_gain_db_max, o.offset_trend_lsb_max];
         for past in [false, true] {
             let list = constraints(&edge_prediction(&spec, corner, past), &spec, corner);
             assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), names);
@@ -224,6 +250,18 @@ mod tests {
                 let expected = if past { -0.01 } else { 0.01 };
                 assert!((c.margin - expected).abs() < 1e-9, "{c:?} past={past}");
             }
+        }
+    }
+
+    #[test]
+    fn offset_trend_is_judged_by_its_size_in_both_signs() {
+        let spec = spec();
+        let corner = &spec.corners[0];
+        let limit = spec.ota.offset_trend_lsb_max;
+        for (trend, met) in [(limit - 1e-4, true), (-(limit - 1e-4), true), (limit + 1e-4, false), (-(limit + 1e-4), false)] {
+            let pred = CornerPrediction { offset_trend_lsb: trend, ..edge_prediction(&spec, corner, false) };
+            let c = constraints(&pred, &spec, corner).into_iter().find(|c| c.name == "offset_trend").unwrap();
+            assert_eq!(c.margin >= 0.0, met, "{trend}: {c:?}");
         }
     }
 
@@ -240,6 +278,11 @@ mod tests {
             out_min_v: 0.1,
             out_max_v: 3.2,
             slew_v_per_us: 10.0,
+            pm_stage_deg: 60.0,
+            gain_window_lo_db: 78.0,
+            gain_window_hi_db: 77.0,
+            sink_short_gain_db: 60.0,
+            offset_trend_lsb: -0.001,
             ..Default::default()
         };
         let margins: Vec<f64> = constraints(&good, &spec, corner).iter().map(|c| c.margin).collect();
@@ -253,20 +296,41 @@ mod tests {
             o.output_min_v - 0.1,
             3.2 - (corner.vdd_v - o.output_headroom_v),
             10.0 - o.slew_v_per_us_min,
+            60.0 - o.pm_stage_deg_min,
+            78.0 - (o.gain_db_min + o.gain_margin_db),
+            77.0 - (o.gain_db_min + o.gain_margin_db),
+            o.sink_short_gain_db_max - 60.0,
+            o.offset_trend_lsb_max - 0.001,
         ];
+        assert_eq!(margins.len(), expected.len());
         for (m, e) in margins.iter().zip(expected) {
             assert!((m - e).abs() < 1e-9, "{margins:?}");
         }
         // each figure moved to the bad side turns its margin negative
-        let bad = CornerPrediction { gain_db: 60.0, pm_deg: 20.0, icmr_min_v: 0.5, icmr_max_v: 1.0, out_min_v: 0.4, out_max_v: 3.0, slew_v_per_us: 1.0, ..good };
+        let bad = CornerPrediction {
+            gain_db: 60.0,
+            pm_deg: 20.0,
+            icmr_min_v: 0.5,
+            icmr_max_v: 1.0,
+            out_min_v: 0.4,
+            out_max_v: 3.0,
+            slew_v_per_us: 1.0,
+            pm_stage_deg: 30.0,
+            gain_window_lo_db: 65.0,
+            gain_window_hi_db: 65.0,
+            sink_short_gain_db: 66.0,
+            offset_trend_lsb: -0.05,
+            ..good
+        };
         assert!(constraints(&bad, &spec, corner).iter().all(|c| c.margin < 0.0));
     }
 
     /// Limits of constraints() in their order, and a prediction whose margin over each is
     /// `relative` x |limit| (negative: past the limit).
-    fn at_relative(spec: &Spec, corner: &Corner, relative: [f64; 7]) -> CornerPrediction {
+    fn at_relative(spec: &Spec, corner: &Corner, relative: [f64; 12]) -> CornerPrediction {
         let o = &spec.ota;
-        let l = [o.gain_db_min + o.gain_margin_db, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, corner.vdd_v - o.output_headroom_v, o.slew_v_per_us_min];
+        let gain = o.gain_db_min + o.gain_margin_db;
+        let l = [gain, o.pm_deg_min, o.input_cm_min_v, o.input_cm_max_v, o.output_min_v, corner.vdd_v - o.output_headroom_v, o.slew_v_per_us_min, o.pm_stage_deg_min, gain, gain, o.sink_short_gain_db_max, o.offset_trend_lsb_max];
         let up = |k: usize| l[k] + relative[k] * l[k].abs();
         let down = |k: usize| l[k] - relative[k] * l[k].abs();
         CornerPrediction {
@@ -278,6 +342,11 @@ mod tests {
             out_min_v: down(4),
             out_max_v: up(5),
             slew_v_per_us: up(6),
+            pm_stage_deg: up(7),
+            gain_window_lo_db: up(8),
+            gain_window_hi_db: up(9),
+            sink_short_gain_db: down(10),
+            offset_trend_lsb: down(11),
             ..Default::default()
         }
     }
@@ -286,10 +355,10 @@ mod tests {
     fn binding_is_each_constraint_when_it_is_the_least() {
         let spec = spec();
         let corner = &spec.corners[1];
-        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew", "pm_stage", "gain_window_lo", "gain_window_hi", "sink_short", "offset_trend"];
         for (k, name) in names.iter().enumerate() {
             for (relative, percent) in [(0.1, "(10.0%)"), (-0.001, "(-0.1%)")] {
-                let mut r = [0.5; 7];
+                let mut r = [0.5; 12];
                 r[k] = relative;
                 let (binds, at, margin) = binding(&[at_relative(&spec, corner, r)], &spec);
                 assert!(binds.starts_with(&format!("{name} ")), "{k}: {binds}");
@@ -304,9 +373,9 @@ mod tests {
         let spec = spec();
         let (a, b) = (&spec.corners[0], &spec.corners[1]);
         // gain 2% over its limit at a, out_min 3% under its limit at b: gain binds, though its margin in dB is the larger number
-        let mut ra = [0.5; 7];
+        let mut ra = [0.5; 12];
         ra[0] = 0.02;
-        let mut rb = [0.5; 7];
+        let mut rb = [0.5; 12];
         rb[4] = 0.03;
         let (pa, pb) = (at_relative(&spec, a, ra), at_relative(&spec, b, rb));
         for list in [[pa.clone(), pb.clone()], [pb.clone(), pa.clone()]] {
@@ -328,18 +397,18 @@ mod tests {
         let spec = spec();
         let corner = &spec.corners[0];
         assert_eq!(binding(&[], &spec).0, "none: no predicted corner");
-        let mut stray = at_relative(&spec, corner, [0.5; 7]);
+        let mut stray = at_relative(&spec, corner, [0.5; 12]);
         stray.corner = "unlisted".into();
-        let (name, at, margin) = binding(&[at_relative(&spec, corner, [0.5; 7]), stray], &spec);
+        let (name, at, margin) = binding(&[at_relative(&spec, corner, [0.5; 12]), stray], &spec);
         assert!(name.contains("unlisted is not in the specification") && at == "unlisted" && margin == "unknown", "{name}");
         // a figure that is not a number binds, ahead of one past its limit
-        let mut garbled = at_relative(&spec, corner, [-0.2; 7]);
+        let mut garbled = at_relative(&spec, corner, [-0.2; 12]);
         garbled.slew_v_per_us = f64::NAN;
         let (name, _, margin) = binding(&[garbled], &spec);
         assert!(name.starts_with("slew ") && margin.starts_with("not a number"), "{name} {margin}");
     }
 
-    fn every_corner(spec: &Spec, relative: [f64; 7]) -> Vec<CornerPrediction> {
+    fn every_corner(spec: &Spec, relative: [f64; 12]) -> Vec<CornerPrediction> {
         spec.corners.iter().map(|c| at_relative(spec, c, relative)).collect()
     }
 
@@ -347,15 +416,15 @@ mod tests {
     fn least_margin_just_inside_and_just_past_each_limit() {
         let spec = spec();
         let last = spec.corners.last().unwrap();
-        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew"];
+        let names = ["gain", "pm", "icmr_min", "icmr_max", "out_min", "out_max", "slew", "pm_stage", "gain_window_lo", "gain_window_hi", "sink_short", "offset_trend"];
         for (k, name) in names.iter().enumerate() {
-            let limit = constraints(&at_relative(&spec, last, [0.5; 7]), &spec, last)[k].limit;
+            let limit = constraints(&at_relative(&spec, last, [0.5; 12]), &spec, last)[k].limit;
             // the search keeps range_margin_v beyond the limit on the range ends
             let kept = if (2..=5).contains(&k) { spec.ota.range_margin_v } else { 0.0 };
             for expected in [0.001, -0.001] {
-                let mut r = [0.5; 7];
+                let mut r = [0.5; 12];
                 r[k] = (kept + expected) / limit.abs();
-                let mut list = every_corner(&spec, [0.5; 7]);
+                let mut list = every_corner(&spec, [0.5; 12]);
                 *list.last_mut().unwrap() = at_relative(&spec, last, r);
                 let (c, corner) = least_margin(&list, &spec).unwrap();
                 assert_eq!((c.name, corner.as_str()), (*name, last.name.as_str()));
@@ -370,8 +439,8 @@ mod tests {
         let (first, last) = (0, spec.corners.len() - 1);
         // slew 1% over its limit at one corner and 2% at the other, either way round and in either list order
         for (small, large) in [(first, last), (last, first)] {
-            let mut list = every_corner(&spec, [0.5; 7]);
-            let mut r = [0.5; 7];
+            let mut list = every_corner(&spec, [0.5; 12]);
+            let mut r = [0.5; 12];
             r[6] = 0.01;
             list[small] = at_relative(&spec, &spec.corners[small], r);
             r[6] = 0.02;
@@ -396,7 +465,7 @@ mod tests {
         ];
         for at in [0, spec.corners.len() - 1] {
             for spoil in spoils {
-                let mut list = every_corner(&spec, [0.5; 7]);
+                let mut list = every_corner(&spec, [0.5; 12]);
                 spoil(&mut list[at]);
                 let e = least_margin(&list, &spec).unwrap_err();
                 assert!(e.starts_with(&format!("corner {}: predicted", spec.corners[at].name)), "{e}");
@@ -407,7 +476,7 @@ mod tests {
     #[test]
     fn least_margin_refuses_missing_stray_and_doubled_corners() {
         let spec = spec();
-        let list = every_corner(&spec, [0.5; 7]);
+        let list = every_corner(&spec, [0.5; 12]);
         assert!(least_margin(&list, &spec).is_ok());
         let e = least_margin(&list[1..], &spec).unwrap_err();
         assert!(e.contains(&spec.corners[0].name) && e.contains("no prediction"), "{e}");
@@ -428,7 +497,7 @@ mod tests {
     fn judge_design_refuses_a_pm_limit_just_past_the_committed_design() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
-        let corners = predict(&committed_design(&spec), &spec, &tables).unwrap();
+        let corners = predict(&committed_design(&spec), &spec, &tables, &trend_windows(&spec, &tables).unwrap()).unwrap();
         assert_eq!(judge_design(&corners, &spec), Ok(()));
         let worst = corners.iter().min_by(|a, b| a.pm_deg.total_cmp(&b.pm_deg)).unwrap();
         let mut tight = spec.clone();
@@ -445,12 +514,25 @@ mod tests {
     fn judge_design_names_the_key_of_each_constraint_just_past_its_limit() {
         let spec = spec();
         let last = spec.corners.last().unwrap();
-        let keys = ["ota.gain_db_min", "ota.pm_deg_min", "ota.input_cm_min_v", "ota.input_cm_max_v", "ota.output_min_v", "ota.output_headroom_v", "ota.slew_v_per_us_min"];
+        let keys = [
+            "ota.gain_db_min",
+            "ota.pm_deg_min",
+            "ota.input_cm_min_v",
+            "ota.input_cm_max_v",
+            "ota.output_min_v",
+            "ota.output_headroom_v",
+            "ota.slew_v_per_us_min",
+            "ota.pm_stage_deg_min",
+            "ota.window_min_v",
+            "ota.window_headroom_v",
+            "ota.sink_short_gain_db_max",
+            "ota.offset_trend_lsb_max",
+        ];
         for (k, key) in keys.iter().enumerate() {
-            let limit = constraints(&at_relative(&spec, last, [0.5; 7]), &spec, last)[k].limit;
+            let limit = constraints(&at_relative(&spec, last, [0.5; 12]), &spec, last)[k].limit;
             let kept = if (2..=5).contains(&k) { spec.ota.range_margin_v } else { 0.0 };
-            let mut list = every_corner(&spec, [0.5; 7]);
-            let mut r = [0.5; 7];
+            let mut list = every_corner(&spec, [0.5; 12]);
+            let mut r = [0.5; 12];
             r[k] = (kept + 0.001) / limit.abs();
             *list.last_mut().unwrap() = at_relative(&spec, last, r);
             assert_eq!(judge_design(&list, &spec), Ok(()), "{key}");
@@ -466,7 +548,7 @@ mod tests {
     fn judge_design_refuses_a_nan_and_a_missing_corner() {
         let spec = spec();
         let tables = tables_for(&spec).unwrap();
-        let corners = predict(&committed_design(&spec), &spec, &tables).unwrap();
+        let corners = predict(&committed_design(&spec), &spec, &tables, &trend_windows(&spec, &tables).unwrap()).unwrap();
         for at in [0, corners.len() - 1] {
             let mut garbled = corners.clone();
             garbled[at].pm_deg = f64::NAN;

@@ -78,6 +78,26 @@ pub struct Operating {
     pub gm_id7: f64,
 }
 
+/// Where the seir bench reads the ramps at one corner, as the ramp generator's sizing predicts them:
+/// ramp 1's VRAMP from `v_start_v` to `v_end_v` over the window, ramp 2 below it by the offset.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct TrendWindow {
+    pub corner: String,
+    pub v_start_v: f64,
+    pub v_end_v: f64,
+    /// The offset between the ramps in LSB of the seir bench's model (SEIR_SPAN_LSB over the range
+    /// that both ramps share).
+    pub delta_lsb: f64,
+    /// CIN/CF of the built plates
+    pub g: f64,
+}
+
+/// The seir bench's 16-bit model spreads its 2^16 - 2 transition levels and 8 LSB of margin at
+/// each end over the range that both ramps share.
+pub const SEIR_SPAN_LSB: f64 = 65550.0;
+/// Points over the window at which the trend's least-squares line is fitted.
+const TREND_POINTS: usize = 21;
+
 /// Predicted figures of one corner.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct CornerPrediction {
@@ -85,6 +105,16 @@ pub struct CornerPrediction {
     pub gain_db: f64,
     pub ugf_hz: f64,
     pub pm_deg: f64,
+    /// Phase margin with the stage's own feedback factor CF/(CF + CIN)
+    pub pm_stage_deg: f64,
+    /// Gain with OUT at the ends of the window: window_min_v and vdd - window_headroom_v
+    pub gain_window_lo_db: f64,
+    pub gain_window_hi_db: f64,
+    /// Gain with the output sink at SINK_L_MIN_UM (the planted fault ota_output_short)
+    pub sink_short_gain_db: f64,
+    /// The tilt of the offset between ramp 1 and ramp 2 across the seir bench's window that the
+    /// gain's change with VRAMP's level gives (offset_trend_lsb), LSB of the model
+    pub offset_trend_lsb: f64,
     /// Input common-mode range: where M1/M2 (low end) and the tail (high end) leave saturation.
     pub icmr_min_v: f64,
     pub icmr_max_v: f64,
@@ -102,10 +132,16 @@ pub struct CornerPrediction {
 /// UGF and phase margin with Miller capacitance `cc_f`; returns (ugf_hz, pm_deg).
 /// p2 = gm6 Cc/(Cx Cout + Cc (Cx + Cout)): gm6/(Cout + Cx) once Cc is much larger than Cx, but a
 /// plate of a few hundred fF is not, and the short form then puts p2 up to 50% high.
-/// The UGF is where |A| = 1 with p2 and z in: gm2/(2 pi Cc f) x sqrt(1 + (f/z)^2)/sqrt(1 + (f/p2)^2) = 1;
+/// The UGF is where |beta A| = 1 (beta = 1 here) with p2 and z in: beta gm2/(2 pi Cc f) x sqrt(1 + (f/z)^2)/sqrt(1 + (f/p2)^2) = 1;
 /// gm2/(2 pi Cc), its low-frequency asymptote, reads up to 40% high when p2 sits near the crossing.
 pub fn ugf_pm(op: &Operating, cc_f: f64) -> (f64, f64) {
-    let f0 = op.gm2_s / (2.0 * PI * cc_f);
+    ugf_pm_at(op, cc_f, 1.0)
+}
+
+/// As ugf_pm, for the loop gain beta A: the OTA inside a feedback network that returns `beta` of OUT
+/// to its inverting input (1 for a follower, CF/(CF + CIN) in the switched-capacitor stage).
+pub fn ugf_pm_at(op: &Operating, cc_f: f64, beta: f64) -> (f64, f64) {
+    let f0 = beta * op.gm2_s / (2.0 * PI * cc_f);
     let p2 = op.gm6_s * cc_f / (2.0 * PI * (op.cx_f * op.c_out_f + cc_f * (op.cx_f + op.c_out_f)));
     let z = op.gm6_s / (2.0 * PI * cc_f);
     // |A| falls monotonically with f: bisection on ln f around f0
@@ -335,13 +371,47 @@ pub fn slew(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, cc_
     Ok(Slew { rise_v_per_us: rise * 1e-6, fall_v_per_us: fall * 1e-6, v_per_us: v_per_us * 1e-6, limit })
 }
 
+/// The tilt of the offset between ramp 1 and ramp 2 across `w`, in LSB of the model. VRAMP =
+/// ideal - (1 + g) E(VRAMP) with dE/dV = 1/A(V), the gain at VRAMP's level, so ramp 2, Delta lower,
+/// carries (1 + g) Delta/A(V) less error than ramp 1: the offset ramp 1 - ramp 2 is Delta (1 - (1 + g)/A(V))
+/// and its trend is -(1 + g) Delta times the slope of 1/A over the window (A from out_gain_db, the
+/// window's time mapped to VRAMP linearly). Positive when the offset grows across the window, as the
+/// seir bench prints offset_trend_lsb.
+pub fn offset_trend_lsb(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Operating, w: &TrendWindow) -> Result<f64, String> {
+    if !(w.v_start_v.is_finite() && w.v_end_v.is_finite() && w.delta_lsb.is_finite() && w.g.is_finite()) {
+        return Err(format!("window of corner {} is not a number: {w:?}", w.corner));
+    }
+    let n = TREND_POINTS;
+    let (mut sx, mut sy, mut sxx, mut sxy) = (0.0, 0.0, 0.0, 0.0);
+    for k in 0..n {
+        let x = k as f64 / (n - 1) as f64;
+        let gain_db = out_gain_db(p, corner, tables, op, w.v_start_v + x * (w.v_end_v - w.v_start_v))?;
+        let y = 10f64.powf(-gain_db / 20.0);
+        sx += x;
+        sy += y;
+        sxx += x * x;
+        sxy += x * y;
+    }
+    let slope = (n as f64 * sxy - sx * sy) / (n as f64 * sxx - sx * sx);
+    let trend = -(1.0 + w.g) * w.delta_lsb * slope;
+    if trend.is_finite() { Ok(trend) } else { Err(format!("predicted offset trend at corner {} is {trend}", w.corner)) }
+}
+
 /// Predicted figures of `p` at one corner. The equations leave out the drain junction and overlap
 /// capacitances, Cc's bottom-plate parasitic, the mirror pole at N1 and the gmb of every device.
-pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<CornerPrediction, String> {
+pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables, window: &TrendWindow) -> Result<CornerPrediction, String> {
     let at = |e: String| format!("corner {}: {e}", corner.name);
+    if window.corner != corner.name {
+        return Err(at(format!("the trend window is corner {}'s", window.corner)));
+    }
     let op = operating(p, spec, corner, tables).map_err(at)?;
     let cc = cmim_f(p.cc_w_um, p.cc_l_um, &corner.cap).ok_or_else(|| at(format!("cap corner '{}'", corner.cap)))?;
     let (ugf_hz, pm_deg) = ugf_pm(&op, cc);
+    let (_, pm_stage_deg) = ugf_pm_at(&op, cc, stage_beta(spec));
+    let gain_window_lo_db = out_gain_db(p, corner, tables, &op, spec.ota.window_min_v).map_err(at)?;
+    let gain_window_hi_db = out_gain_db(p, corner, tables, &op, corner.vdd_v - spec.ota.window_headroom_v).map_err(at)?;
+    let sink_short_gain_db = sink_min_gain_db(p, spec, corner, tables)?;
+    let offset_trend_lsb = offset_trend_lsb(p, corner, tables, &op, window).map_err(at)?;
     let (icmr_min_v, icmr_max_v) = icmr(p, corner, tables, &op).map_err(at)?;
     let (out_min_v, out_max_v) = swing(p, corner, tables, &op, spec.ota.output_gain_db_min).map_err(at)?;
     let s = slew(p, corner, tables, &op, cc).map_err(at)?;
@@ -350,6 +420,11 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
         gain_db: op.gain_db,
         ugf_hz,
         pm_deg,
+        pm_stage_deg,
+        gain_window_lo_db,
+        gain_window_hi_db,
+        sink_short_gain_db,
+        offset_trend_lsb,
         icmr_min_v,
         icmr_max_v,
         out_min_v,
@@ -363,8 +438,9 @@ pub fn predict_corner(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tabl
 }
 
 /// The gain of `p` at one corner with its output sink at SINK_L_MIN_UM, the planted fault
-/// ota_output_short. It is a what-if for the reports and the tests, so the search neither computes
-/// nor judges it.
+/// ota_output_short. The search holds it to sink_short_gain_db_max, so that the output sink keeps
+/// enough of the gain for its shortening to fail the gain row; the design is sized for its own
+/// figures first and this only bounds how much gain may sit elsewhere.
 pub fn sink_min_gain_db(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Tables) -> Result<f64, String> {
     let at = |e: String| format!("corner {} (sink at {SINK_L_MIN_UM} um): {e}", corner.name);
     let mut fault = p.clone();
@@ -376,9 +452,20 @@ pub fn sink_min_gain_db(p: &OtaParams, spec: &Spec, corner: &Corner, tables: &Ta
     Ok(gain_db)
 }
 
-/// Predicted figures of `p` at every corner of the specification.
-pub fn predict(p: &OtaParams, spec: &Spec, tables: &Tables) -> Result<Vec<CornerPrediction>, String> {
-    spec.corners.iter().map(|corner| predict_corner(p, spec, corner, tables)).collect()
+/// Predicted figures of `p` at every corner of the specification, with each corner's trend window.
+pub fn predict(p: &OtaParams, spec: &Spec, tables: &Tables, windows: &[TrendWindow]) -> Result<Vec<CornerPrediction>, String> {
+    spec.corners
+        .iter()
+        .map(|corner| {
+            let window = windows.iter().find(|w| w.corner == corner.name).ok_or_else(|| format!("corner {}: no trend window", corner.name))?;
+            predict_corner(p, spec, corner, tables, window)
+        })
+        .collect()
+}
+
+/// The switched-capacitor stage's feedback factor CF/(CF + CIN).
+pub fn stage_beta(spec: &Spec) -> f64 {
+    spec.ota.cf_pf / (spec.ota.cf_pf + spec.ota.cin_pf)
 }
 
 /// The corner with the least value of `figure` (the first of equal ones).
@@ -420,6 +507,12 @@ pub fn params_for(choice: &Choice, spec: &Spec, table_n: &Table, table_p: &Table
 pub fn area_um2(p: &OtaParams) -> f64 {
     let gate = |m: &Mos| m.w_um * m.l_um;
     gate(&p.bias) + gate(&p.tail) + 2.0 * gate(&p.input) + 2.0 * gate(&p.load) + gate(&p.sink) + gate(&p.driver) + p.cc_w_um * p.cc_l_um
+}
+
+/// The trend windows of every corner, from the ramp generator's sizing at nominal IBIAS.
+pub fn trend_windows(spec: &Spec, tables: &Tables) -> Result<Vec<TrendWindow>, SpecError> {
+    let ramp = crate::sizing::rampgen::size(spec, tables)?;
+    Ok(crate::sizing::rampgen::trend_windows(&ramp, spec))
 }
 
 /// Loads the committed tables for the specification's kit and processes.

@@ -1,6 +1,7 @@
 use super::constraints::{binding, constraints, describe, finite_gains, judge_design, least_margin, relative, spec_key, Constraint};
 use super::equations::{
-    area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, sink_min_gain_db, stage_gain_term_ppm, tables_for, ugf_pm, CornerPrediction, Operating, DELTA_FS, SINK_L_MIN_UM,
+    area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, sink_min_gain_db, stage_beta, stage_gain_term_ppm, tables_for, trend_windows, ugf_pm_at, offset_trend_lsb, out_gain_db, CornerPrediction, Operating, TrendWindow,
+    DELTA_FS, SINK_L_MIN_UM,
 };
 use crate::blocks::ota::{Mos, OtaParams};
 use crate::device::{Mos as Kind, Table, Tables};
@@ -9,12 +10,14 @@ use crate::sizing::grid::{CC_SIDE_MAX_UM, CC_SIDE_MIN_UM, GRID_UM};
 use crate::spec::{Corner, Spec, SpecError};
 use std::fmt::Write as _;
 
-/// The sets the search picks from: lengths and inversion levels (gm/ID, 1/V). The first stage stays
-/// short and the gain sits in the long output sink, the split that area minimisation favours; a
-/// longer sink or mirror is taken only when the shorter one misses the gain.
-pub const L_INPUT_UM: [f64; 1] = [0.5];
-pub const L_LOAD_UM: [f64; 1] = [0.5];
-pub const L_SINK_UM: [f64; 2] = [2.0, 4.0];
+/// The sets the search picks from: lengths and inversion levels (gm/ID, 1/V). The gain sits in the
+/// long output sink: its output resistance changes least with VRAMP's level when it is long, which
+/// keeps the offset between the ramps flat, and the first stage may add only so much gain that the
+/// sink at its shortest still fails the gain row (sink_short_gain_db_max). A longer device is taken
+/// only where a shorter one misses a constraint, since area minimisation favours short ones.
+pub const L_INPUT_UM: [f64; 2] = [0.5, 0.75];
+pub const L_LOAD_UM: [f64; 2] = [0.5, 0.75];
+pub const L_SINK_UM: [f64; 4] = [2.0, 4.0, 6.0, 8.0];
 pub const L_MIRROR_UM: [f64; 2] = [1.0, 2.0];
 pub const GM_ID_INPUT: [f64; 4] = [8.0, 10.0, 12.0, 14.0];
 pub const GM_ID_LOAD: [f64; 3] = [6.0, 8.0, 10.0];
@@ -37,10 +40,15 @@ pub struct OtaDesign {
 /// `side_um`. A cap corner the kit does not have or a PM that is not a finite number is an error
 /// naming the corner.
 fn worst_pm(ops: &[(Operating, &Corner)], side_um: f64) -> Result<f64, String> {
+    worst_pm_at(ops, side_um, 1.0)
+}
+
+/// As worst_pm, with the feedback factor `beta` around the OTA.
+fn worst_pm_at(ops: &[(Operating, &Corner)], side_um: f64, beta: f64) -> Result<f64, String> {
     let mut worst = f64::INFINITY;
     for (op, corner) in ops {
         let cc = cmim_f(side_um, side_um, &corner.cap).ok_or_else(|| format!("corner {}: cap corner '{}'", corner.name, corner.cap))?;
-        let pm = ugf_pm(op, cc).1;
+        let pm = ugf_pm_at(op, cc, beta).1;
         if !pm.is_finite() {
             return Err(format!("corner {}: predicted pm_deg is {pm} with a {side_um} um plate", corner.name));
         }
@@ -65,10 +73,15 @@ fn worst_gain(ops: &[(Operating, &Corner)]) -> Result<(f64, String), String> {
 /// The smallest square plate on the grid whose worst corner meets `pm_min`, if any up to 75 um. A
 /// corner where worst_pm fails, or a `pm_min` that is not a finite number, is an error.
 pub fn smallest_cc(ops: &[(Operating, &Corner)], pm_min: f64) -> Result<Option<f64>, String> {
+    smallest_cc_at(ops, pm_min, 1.0)
+}
+
+/// As smallest_cc, with the feedback factor `beta` around the OTA.
+pub fn smallest_cc_at(ops: &[(Operating, &Corner)], pm_min: f64, beta: f64) -> Result<Option<f64>, String> {
     if !pm_min.is_finite() {
         return Err(format!("phase margin limit {pm_min} deg"));
     }
-    let meets = |step: i64| -> Result<bool, String> { Ok(worst_pm(ops, step as f64 * GRID_UM)? >= pm_min) };
+    let meets = |step: i64| -> Result<bool, String> { Ok(worst_pm_at(ops, step as f64 * GRID_UM, beta)? >= pm_min) };
     let (mut lo, mut hi) = ((CC_SIDE_MIN_UM / GRID_UM).round() as i64, (CC_SIDE_MAX_UM / GRID_UM).round() as i64);
     if !meets(hi)? {
         return Ok(None);
@@ -124,8 +137,33 @@ enum Judged {
     Feasible(f64, String, OtaParams),
 }
 
+/// The first of the constraints that do not depend on Cc (the gain at the window's ends, the sink at
+/// its shortest, the offset trend) that `params` misses, with its corner, corner by corner.
+fn plate_free_miss(params: &OtaParams, ops: &[(Operating, &Corner)], spec: &Spec, tables: &Tables, windows: &[TrendWindow]) -> Result<Option<(Constraint, String)>, String> {
+    let ota = &spec.ota;
+    let target = ota.gain_db_min + ota.gain_margin_db;
+    for (op, corner) in ops {
+        let at = |e: String| format!("corner {}: {e}", corner.name);
+        let window = windows.iter().find(|w| w.corner == corner.name).ok_or_else(|| at("no trend window".into()))?;
+        let lo = out_gain_db(params, corner, tables, op, ota.window_min_v).map_err(at)?;
+        let hi = out_gain_db(params, corner, tables, op, corner.vdd_v - ota.window_headroom_v).map_err(at)?;
+        let short = sink_min_gain_db(params, spec, corner, tables)?;
+        let trend = offset_trend_lsb(params, corner, tables, op, window).map_err(at)?;
+        let misses = [
+            Constraint { name: "gain_window_lo", value: lo, limit: target, margin: lo - target },
+            Constraint { name: "gain_window_hi", value: hi, limit: target, margin: hi - target },
+            Constraint { name: "sink_short", value: short, limit: ota.sink_short_gain_db_max, margin: ota.sink_short_gain_db_max - short },
+            Constraint { name: "offset_trend", value: trend.abs(), limit: ota.offset_trend_lsb_max, margin: ota.offset_trend_lsb_max - trend.abs() },
+        ];
+        if let Some(c) = misses.into_iter().find(|c| !(c.margin >= 0.0)) {
+            return Ok(Some((c, corner.name.clone())));
+        }
+    }
+    Ok(None)
+}
+
 /// Sizes one choice, finds its smallest Miller plate and checks every constraint at every corner.
-fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, table_p: &Table, gain_target: f64) -> Judged {
+fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, table_p: &Table, gain_target: f64, windows: &[TrendWindow]) -> Judged {
     let params = match params_for(choice, spec, table_n, table_p) {
         Ok(p) => p,
         Err(e) => return Judged::Failed(e),
@@ -144,8 +182,16 @@ fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, 
     if gain < gain_target {
         return Judged::Gain(gain, gain_corner);
     }
-    let side = match smallest_cc(&ops, spec.ota.pm_deg_min) {
-        Ok(Some(side)) => side,
+    // the constraints that need no plate, before the plate's search and the range scans
+    match plate_free_miss(&params, &ops, spec, tables, windows) {
+        Ok(Some((c, corner))) => return Judged::Other(gain, gain_corner, c, corner),
+        Ok(None) => {}
+        Err(e) => return Judged::Failed(e),
+    }
+    // the plate that meets both margins: each rises with Cc
+    let both = smallest_cc(&ops, spec.ota.pm_deg_min).and_then(|follower| Ok(follower.zip(smallest_cc_at(&ops, spec.ota.pm_stage_deg_min, stage_beta(spec))?)));
+    let side = match both {
+        Ok(Some((follower, stage))) => follower.max(stage),
         Ok(None) => {
             return match worst_pm(&ops, CC_SIDE_MAX_UM) {
                 Ok(pm) => Judged::PhaseMargin(gain, gain_corner, pm),
@@ -156,7 +202,7 @@ fn judge_choice(choice: &Choice, spec: &Spec, tables: &Tables, table_n: &Table, 
     };
     let params = OtaParams { cc_w_um: side, cc_l_um: side, ..params };
     // every other constraint of the specification at every corner (input and output range, slew)
-    let predicted = match predict(&params, spec, tables) {
+    let predicted = match predict(&params, spec, tables, windows) {
         Ok(p) => p,
         Err(e) => return Judged::Failed(e),
     };
@@ -205,7 +251,8 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
     // search set's order, so the outcome does not depend on the thread count.
     let all = choices();
     let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).min(all.len().max(1));
-    let judge = |choice: &Choice| judge_choice(choice, spec, &tables, table_n, table_p, gain_target);
+    let windows = trend_windows(spec, &tables)?;
+    let judge = |choice: &Choice| judge_choice(choice, spec, &tables, table_n, table_p, gain_target, &windows);
     // thread k takes choices k, k + threads, ...: the costly (feasible) choices bunch together in the set
     let judged: Vec<Judged> = std::thread::scope(|scope| {
         let all = &all;
@@ -280,7 +327,7 @@ pub fn size_with_progress(spec: &Spec, progress: bool) -> Result<OtaDesign, Spec
         });
     };
     let (params, choice) = (search.best.params.clone(), search.best.choice);
-    let corners = predict(&params, spec, &tables).map_err(|e| error("ota.ibias_ua", ota.ibias_ua, e))?;
+    let corners = predict(&params, spec, &tables, &windows).map_err(|e| error("ota.ibias_ua", ota.ibias_ua, e))?;
     // the minimiser changed the sink's fingers and the plate's aspect after the search judged the design
     judge_design(&corners, spec)?;
     Ok(OtaDesign { area_um2: area_um2(&params), params, choice, corners, search })
@@ -334,8 +381,21 @@ impl OtaDesign {
             let margins: String = list.iter().map(|k| format!(" {:>13.*}", digits(k.name), k.margin)).collect();
             writeln!(r, "ota:   {:<10}{margins}", c.corner).unwrap();
         }
-        writeln!(r, "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS)").unwrap();
-        writeln!(r, "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20}", "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm").unwrap();
+        writeln!(
+            r,
+            "ota: predicted figures (sink_0.45 = gain with the output sink at {SINK_L_MIN_UM} um; ppm from the predicted gain, Delta = 0.5% FS; \
+             pm_stage at the feedback factor CF/(CF + CIN) = {:.3}; gain_lo and gain_hi with OUT at {} V and vdd - {} V; trend = the offset's tilt across the seir window, LSB of the 16-bit model)",
+            stage_beta(spec),
+            spec.ota.window_min_v,
+            spec.ota.window_headroom_v
+        )
+        .unwrap();
+        writeln!(
+            r,
+            "ota:   {:<10} {:>8} {:>8} {:>7} {:>14} {:>16} {:>20} {:>12} {:>11} {:>11} {:>10}",
+            "corner", "gain_db", "ugf_mhz", "pm_deg", "sink_0.45_db", "finite_gain_ppm", "stage_gain_term_ppm", "pm_stage_deg", "gain_lo_db", "gain_hi_db", "trend_lsb"
+        )
+        .unwrap();
         let what_if = self.sink_min_gains(spec);
         for (c, sink_min) in self.corners.iter().zip(&what_if) {
             let sink_min = match sink_min {
@@ -344,14 +404,18 @@ impl OtaDesign {
             };
             writeln!(
                 r,
-                "ota:   {:<10} {:>8.1} {:>8.2} {:>7.1} {:>14} {:>16.2} {:>20.2}",
+                "ota:   {:<10} {:>8.1} {:>8.2} {:>7.1} {:>14} {:>16.2} {:>20.2} {:>12.1} {:>11.1} {:>11.1} {:>10.4}",
                 c.corner,
                 c.gain_db,
                 c.ugf_hz / 1e6,
                 c.pm_deg,
                 sink_min,
                 finite_gain_spec_ppm(c.gain_db, DELTA_FS),
-                stage_gain_term_ppm(c.gain_db, g, DELTA_FS)
+                stage_gain_term_ppm(c.gain_db, g, DELTA_FS),
+                c.pm_stage_deg,
+                c.gain_window_lo_db,
+                c.gain_window_hi_db,
+                c.offset_trend_lsb
             )
             .unwrap();
         }
@@ -380,6 +444,7 @@ impl OtaDesign {
 #[cfg(test)]
 mod tests {
     use super::super::committed_design;
+    use super::super::equations::ugf_pm;
     use super::*;
     use crate::sizing::area::{Candidate, Search};
 
@@ -451,7 +516,7 @@ mod tests {
         let spec = Spec::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap();
         let tables = tables_for(&spec).unwrap();
         let params = committed_design(&spec);
-        let corners = predict(&params, &spec, &tables).unwrap();
+        let corners = predict(&params, &spec, &tables, &trend_windows(&spec, &tables).unwrap()).unwrap();
         // placeholders for the search's own figures: the margin table reads only the predictions
         let choice = Choice { l_input_um: 0.5, gm_id_input: 8.0, l_load_um: 0.5, gm_id_load: 6.0, l_sink_um: 2.0, gm_id_sink: 10.0, l_mirror_um: 1.0, gm_id_mirror: 10.0 };
         let candidate = Candidate { params: params.clone(), choice, drawn_um2: 1155.0, width_um: 62.2, height_um: 18.57 };
