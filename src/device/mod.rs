@@ -43,11 +43,11 @@ impl Mos {
         }
     }
 
-    /// Gate lengths of the sweep: the kit's minimum hv length, then 0.5, 1, 2, 4 um.
-    pub fn lengths_um(self) -> [f64; 5] {
+    /// Gate lengths of the sweep: the kit's minimum hv length, then 0.5, 1, 2, 4 and 8 um.
+    pub fn lengths_um(self) -> [f64; 6] {
         match self {
-            Mos::Nmos => [0.45, 0.5, 1.0, 2.0, 4.0],
-            Mos::Pmos => [0.4, 0.5, 1.0, 2.0, 4.0],
+            Mos::Nmos => [0.45, 0.5, 1.0, 2.0, 4.0, 8.0],
+            Mos::Pmos => [0.4, 0.5, 1.0, 2.0, 4.0, 8.0],
         }
     }
 }
