@@ -124,6 +124,9 @@ pub struct RampPrediction {
     /// falling Vd edge integrates t_rst less than the rising one.
     pub vramp_min_v: f64,
     pub vramp_max_v: f64,
+    /// VRAMP over the measurement windows: ramp 2's start and ramp 1's end.
+    pub window_lo_v: f64,
+    pub window_hi_v: f64,
     /// The OTA's input common mode over the windows of ramp 1 and ramp 2: least (ramp 2's window
     /// start, TAP at T1) and greatest (ramp 1's window end).
     pub ota_cm_min_v: f64,
@@ -330,6 +333,8 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
         vtap_v: vtap,
         vramp_min_v: vtap - g * 2.0 * icp * t_rst / cn,
         vramp_max_v: vtap + g * 2.0 * icp * (tedge - t_rst) / cn,
+        window_lo_v: vtap - delta + g * 2.0 * icp * (WINDOW_START * tedge - t_rst) / cn,
+        window_hi_v: vtap + g * 2.0 * icp * (WINDOW_END * tedge - t_rst) / cn,
         ota_cm_min_v: vtap - delta + divider * icp * (WINDOW_START * tedge - t_rst) / c_vom,
         ota_cm_max_v: vtap + divider * icp * (WINDOW_END * tedge - t_rst) / c_vom,
         vh_v: vh,
@@ -386,13 +391,20 @@ pub fn constraints(pred: &RampPrediction, spec: &Spec, corner: &Corner) -> Vec<R
         limit,
         margin: if at_least { value - limit } else { limit - value },
     };
-    vec![
+    let mut list = vec![
         make("swing", "rampgen.swing_v_min", pred.swing_v, spec.rampgen.swing_v_min, true),
         make("vramp_headroom", "ota.output_headroom_v", corner.vdd_v - pred.vramp_max_v, ota.output_headroom_v + margin, true),
         make("vramp_floor", "ota.output_min_v", pred.vramp_min_v, ota.output_min_v + margin, true),
         make("ota_cm_min", "ota.input_cm_min_v", pred.ota_cm_min_v, ota.input_cm_min_v + margin, true),
         make("ota_cm_max", "ota.input_cm_max_v", pred.ota_cm_max_v, ota.input_cm_max_v - margin, false),
-    ]
+    ];
+    // the window where the OTA keeps its gain flat, at nominal IBIAS: IBIAS's tolerance moves the
+    // window, and the ranges above hold it inside the OTA's output range there
+    if pred.ibias_scale == 1.0 {
+        list.push(make("window_floor", "ota.window_min_v", pred.window_lo_v, ota.window_min_v, true));
+        list.push(make("window_top", "ota.window_headroom_v", corner.vdd_v - pred.window_hi_v, ota.window_headroom_v, true));
+    }
+    list
 }
 
 /// Every constraint at every corner and at both IBIAS ends and nominal; the least margin of each name.
@@ -666,6 +678,8 @@ mod tests {
             swing_v: spec.rampgen.swing_v_min + margin,
             vramp_max_v: corner.vdd_v - (o.output_headroom_v + m) - margin,
             vramp_min_v: o.output_min_v + m + margin,
+            window_lo_v: o.window_min_v + margin,
+            window_hi_v: corner.vdd_v - o.window_headroom_v - margin,
             ota_cm_min_v: o.input_cm_min_v + m + margin,
             ota_cm_max_v: o.input_cm_max_v - m - margin,
             ..Default::default()
@@ -678,10 +692,13 @@ mod tests {
         let corner = &spec.corners[1];
         for margin in [0.001, -0.001] {
             let list = constraints(&at_margin(&spec, corner, margin), &spec, corner);
-            assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), ["swing", "vramp_headroom", "vramp_floor", "ota_cm_min", "ota_cm_max"]);
+            assert_eq!(list.iter().map(|c| c.name).collect::<Vec<_>>(), ["swing", "vramp_headroom", "vramp_floor", "ota_cm_min", "ota_cm_max", "window_floor", "window_top"]);
             for c in &list {
                 assert!((c.margin - margin).abs() < 1e-9, "{c:?}");
             }
+            // the window is held at nominal IBIAS only
+            let low = RampPrediction { ibias_scale: 0.9, ..at_margin(&spec, corner, margin) };
+            assert_eq!(constraints(&low, &spec, corner).len(), 5);
         }
     }
 
@@ -740,7 +757,7 @@ mod tests {
         let spec = spec();
         let d = design(&spec);
         let worst = worst_constraints(&d, &spec).unwrap();
-        assert_eq!(worst.len(), 5);
+        assert_eq!(worst.len(), 7);
         assert!(worst.iter().all(|c| c.margin >= 0.0), "{worst:?}");
         // the headroom binds at IBIAS +10 % in fs_bcs_lo with res wcs (2.97 V, cap bcs, the tap 10 % high),
         // the floor at IBIAS -10 % in ff_bcs_hi with res bcs
