@@ -1,22 +1,26 @@
 use crate::spec::Spec;
 
 /// The open-loop set-up shared by ota_ac, ota_icmr and ota_swing: the OTA with its input common mode
-/// at the middle of the buffer's range, the servo that holds OUT at vdd/2, and the output's load.
+/// at the middle of the buffer's range, the servo that holds OUT at the level vout_dc, and the
+/// output's load. vout_dc is vdd/2 unless vout_at is changed: 1 puts OUT at the bottom of VRAMP's
+/// window, 2 at its top.
 pub fn open_loop_circuit(spec: &Spec) -> String {
     let ota = &spec.ota;
     format!(
         "\
 .param vcm={vcm} cf_load={cf}p cin_load={cin}p ibias_a={ibias}u
+.param vout_at=0
+.param vout_dc={{vout_at == 1 ? {window_min} : (vout_at == 2 ? vdd - {window_headroom} : vdd/2)}}
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 IBIAS ibias vss {{ibias_a}}
 XDUT vdd vss ibias inp inm out ota
 VCM inp vss {{vcm}}
-VSHIFT out fb {{vdd/2-vcm}}
+VSHIFT out fb {{vout_dc-vcm}}
 LSERVO fb inm 1e9
 CAC inm vin 1
 VIN vin vss dc 0 ac 1
-.nodeset v(out)={{vdd/2}} v(inm)={{vcm}}
+.nodeset v(out)={{vout_dc}} v(inm)={{vcm}}
 CLOAD out vss {{cload}}
 CF out xf {{cf_load}}
 CIN xf vss {{cin_load}}
@@ -26,13 +30,16 @@ RXF xf vss 1e12
         cf = ota.cf_pf,
         cin = ota.cin_pf,
         ibias = ota.ibias_ua,
+        window_min = ota.window_min_v,
+        window_headroom = ota.window_headroom_v,
     )
 }
 
 /// The ota_ac deck. Input common mode at the middle of the buffer's input range, which the OTA's
 /// inputs span in the block, rather than at mid-supply; a DC servo (a 1 GH inductor in series with a
-/// level shift of vdd/2 - vcm) holds OUT at vdd/2, and the AC input enters the inverting input
-/// through 1 F, so above a few uHz the loop is open.
+/// level shift of vout_dc - vcm) holds OUT at vout_dc, and the AC input enters the inverting input
+/// through 1 F, so above a few uHz the loop is open. The main run and the IBIAS runs have OUT at
+/// vdd/2; the last two runs move it to the ends of VRAMP's window at nominal IBIAS.
 pub fn deck(spec: &Spec) -> String {
     let ota = &spec.ota;
     format!(
@@ -49,12 +56,18 @@ meas ac gain_db find a_db at=1
 meas ac ugf_hz when a_db=0
 meas ac a_ph_ugf find a_ph at=ugf_hz
 let pm_deg = 180 + a_ph_ugf
+* phase margin with the stage's own feedback factor CF/(CF + CIN)
+let beta = {beta}
+let loop_db = db(beta*a)
+meas ac ugf_stage_hz when loop_db=0
+meas ac a_ph_stage find a_ph at=ugf_stage_hz
+let pm_stage_deg = 180 + a_ph_stage
 * the specification's expression 4/(A+2) x 0.5% FS, in ppm, with A the measured gain
 let finite_gain_ppm = 4/(10^(gain_db/20)+2)*0.005*1e6
 * the built stage's term, (1+g)/(A+1+g) x 0.5% FS with g = CIN/CF
 let g = {g}
 let stage_gain_term_ppm = (1+g)/(10^(gain_db/20)+1+g)*0.005*1e6
-print pm_deg finite_gain_ppm stage_gain_term_ppm
+print pm_deg finite_gain_ppm stage_gain_term_ppm pm_stage_deg
 * the open-loop response for the datasheet's Bode plot
 set wr_singlescale
 set wr_vecnames
@@ -72,14 +85,110 @@ ac dec 20 0.1 1e9
 let a_hi = -v(out)/v(inm)
 let a_hi_db = db(a_hi)
 meas ac gain_ibias_hi_db find a_hi_db at=1
+* the gain at both ends of VRAMP's window, OUT at {window_min} V and at vdd - {window_headroom} V, nominal IBIAS
+alterparam ibias_a = {ibias}u
+alterparam vout_at = 1
+reset
+ac dec 20 0.1 1e9
+let a_wlo = -v(out)/v(inm)
+let a_wlo_db = db(a_wlo)
+meas ac gain_window_lo_db find a_wlo_db at=1
+alterparam vout_at = 2
+reset
+ac dec 20 0.1 1e9
+let a_whi = -v(out)/v(inm)
+let a_whi_db = db(a_whi)
+meas ac gain_window_hi_db find a_whi_db at=1
 .endc
 .end
 ",
         spec = spec.path.display(),
         circuit = open_loop_circuit(spec),
         g = ota.cin_pf / ota.cf_pf,
+        beta = ota.cf_pf / (ota.cf_pf + ota.cin_pf),
+        ibias = ota.ibias_ua,
+        window_min = ota.window_min_v,
+        window_headroom = ota.window_headroom_v,
         tol = spec.ibias_tolerance_pct,
         ibias_lo = ota.ibias_ua * (1.0 - spec.ibias_tolerance_pct / 100.0),
         ibias_hi = ota.ibias_ua * (1.0 + spec.ibias_tolerance_pct / 100.0),
     )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::ota_range;
+    use crate::ngspice;
+    use std::f64::consts::PI;
+    use std::path::PathBuf;
+
+    fn spec() -> Spec {
+        Spec::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rampgen.toml")).unwrap()
+    }
+
+    #[test]
+    fn deck_names_the_window_and_stage_figures() {
+        let mut spec = spec();
+        spec.ota.window_min_v = 0.63;
+        spec.ota.window_headroom_v = 0.42;
+        let deck = deck(&spec);
+        for name in ["meas ac gain_window_lo_db ", "meas ac gain_window_hi_db ", " pm_stage_deg\n"] {
+            assert_eq!(deck.matches(name).count(), 1, "{name}\n{deck}");
+        }
+        assert!(deck.contains(".param vout_dc={vout_at == 1 ? 0.63 : (vout_at == 2 ? vdd - 0.42 : vdd/2)}\n"), "{deck}");
+        assert!(deck.contains("VSHIFT out fb {vout_dc-vcm}\n") && deck.contains(".nodeset v(out)={vout_dc} "), "{deck}");
+
+        // OUT leaves vdd/2 only after the IBIAS runs, and IBIAS is nominal again before it does
+        let ibias_hi = deck.find("meas ac gain_ibias_hi_db").unwrap();
+        let restore = deck.find(&format!("alterparam ibias_a = {}u\n", spec.ota.ibias_ua)).unwrap();
+        let window_lo = deck.find("alterparam vout_at = 1\n").unwrap();
+        assert!(ibias_hi < restore && restore < window_lo, "{deck}");
+        assert_eq!(deck.matches("alterparam vout_at").count(), 2, "{deck}");
+    }
+
+    #[test]
+    fn range_decks_keep_out_at_half_the_supply() {
+        for deck in [ota_range::icmr_deck(&spec()), ota_range::swing_deck(&spec())] {
+            assert!(deck.contains(".param vout_at=0\n") && !deck.contains("alterparam vout_at"), "{deck}");
+        }
+    }
+
+    /// A behavioural OTA: GM = 1 mS through a pole at 20 MHz into OUT, with an output conductance
+    /// G0 cosh(K (V(OUT) - 1.85 V)), G0 = 0.1 uS, so the DC gain at OUT = v is
+    /// 80 dB - 20 log10(cosh(K (v - 1.85))).
+    #[test]
+    fn window_gains_and_stage_margin_of_a_behavioural_ota() {
+        let (gm, g0, k, centre, pole_hz): (f64, f64, f64, f64, f64) = (1e-3, 1e-7, 3.839, 1.85, 20e6);
+        let spec = spec();
+        let ota = format!(
+            ".param vdd=3.3 cload={cload}p\n.subckt ota vdd vss ibias inp inm out\nRB ibias vss 1k\nE1 dif vss inp inm 1\nR1 dif d 1k\nC1 d vss {c1}\nG1 vss out d vss {gm}\nB1 out vss I = {g0}/{k}*sinh({k}*(V(out)-{centre}))\n.ends\n",
+            cload = spec.cload_pf,
+            c1 = 1.0 / (2.0 * PI * 1e3 * pole_hz),
+        );
+        let folder = std::env::temp_dir().join(format!("azuslope-ota-ac-test-{}", std::process::id()));
+        let f = ngspice::run(&folder, &ngspice::after_title(&deck(&spec), &ota)).unwrap();
+
+        let gain_db = |v: f64| 20.0 * (gm / g0).log10() - 20.0 * (k * (v - centre)).cosh().log10();
+        for (name, v) in [("gain_db", 1.65), ("gain_window_lo_db", spec.ota.window_min_v), ("gain_window_hi_db", 3.3 - spec.ota.window_headroom_v)] {
+            let got = f.get(name).unwrap();
+            assert!((got - gain_db(v)).abs() < 0.1, "{name}: {got}, expected {}", gain_db(v));
+        }
+
+        // beta |A| = 1 by bisection on the two-pole response, then the margin there
+        let c = spec.cload_pf * 1e-12 + spec.ota.cf_pf * spec.ota.cin_pf / (spec.ota.cf_pf + spec.ota.cin_pf) * 1e-12;
+        let beta = spec.ota.cf_pf / (spec.ota.cf_pf + spec.ota.cin_pf);
+        let g = g0 * (k * (1.65 - centre)).cosh();
+        let wp = 2.0 * PI * pole_hz;
+        let loop_gain = |w: f64| beta * gm / (g * g + (w * c).powi(2)).sqrt() / (1.0 + (w / wp).powi(2)).sqrt();
+        let (mut lo, mut hi): (f64, f64) = (1e3, 1e10);
+        for _ in 0..100 {
+            let mid = (lo * hi).sqrt();
+            if loop_gain(mid) > 1.0 { lo = mid } else { hi = mid }
+        }
+        let expected = 180.0 - (lo * c).atan2(g).to_degrees() - (lo / wp).atan().to_degrees();
+        let got = f.get("pm_stage_deg").unwrap();
+        assert!((got - expected).abs() < 0.3, "pm_stage_deg {got}, expected {expected}");
+        assert!(f.get("pm_deg").unwrap() < got);
+    }
 }
