@@ -364,9 +364,12 @@ fn project_rows_carry_the_specification_limits() {
     };
     let (low, high) = (1.0 - spec.ibias_tolerance_pct / 100.0, 1.0 + spec.ibias_tolerance_pct / 100.0);
     let o = &spec.ota;
-    let expected: [(&str, Option<f64>, Option<f64>, Vec<f64>); 9] = [
+    let expected: [(&str, Option<f64>, Option<f64>, Vec<f64>); 12] = [
         ("ota_gain_ibias_lo", number(&row(&locked, "ota_gain"), "min"), None, vec![]),
         ("ota_gain_ibias_hi", number(&row(&locked, "ota_gain"), "min"), None, vec![]),
+        ("ota_gain_window_lo", number(&row(&locked, "ota_gain"), "min"), None, vec![]),
+        ("ota_gain_window_hi", number(&row(&locked, "ota_gain"), "min"), None, vec![]),
+        ("ota_pm_stage", Some(o.pm_stage_deg_min), None, vec![]),
         ("swing_ibias_lo", Some(spec.rampgen.swing_v_min), None, vec![low]),
         ("ramp_deviation_ibias_lo", None, number(&row(&locked, "ramp_deviation"), "max"), vec![low]),
         ("ramp_deviation_ibias_hi", None, number(&row(&locked, "ramp_deviation"), "max"), vec![high]),
