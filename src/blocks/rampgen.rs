@@ -75,17 +75,18 @@ mod tests {
         };
         RampgenParams {
             chargepump,
-            string: OffsetStringParams { segment_w_um: 0.5, fine_l_um: 0.6, coarse_l_um: 2.0, coarse },
+            string: OffsetStringParams { segment_w_um: 0.5, fine_l_um: 0.6, coarse_l_um: 2.0, coarse, diode: m },
             sc_switch: m, inverter_n: m, inverter_p: m, c_in: plate, c_f: plate,
         }
     }
 
     #[test]
-    fn string_runs_from_t0_through_the_fine_taps_to_vss() {
+    fn string_runs_from_t0_through_the_fine_taps_to_its_diode() {
         let text = circuit(&params(3)).spice();
         assert!(text.contains("XR1 T0 F1 VSS rppd"));
         assert!(text.contains("XR13 F12 S13 VSS rppd"));
-        assert!(text.contains("XR15 S14 VSS VSS rppd"));
+        assert!(text.contains("XR15 S14 SFOOT VSS rppd"));
+        assert!(text.contains("XMNF SFOOT SFOOT VSS VSS sg13_hv_nmos"));
         assert!(text.contains("XOTA VDD VSS OTAB INP INM VRAMP ota"));
     }
 

@@ -181,13 +181,14 @@ pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
 mod tests {
     use super::*;
     use crate::blocks::offset_string::FINE;
+    use crate::blocks::ota::Mos;
 
     fn equal(w: f64, l: f64, segments: u32) -> Serpentine {
         Serpentine { segment_w_um: w, lengths_um: vec![l; segments as usize], taps: Vec::new() }
     }
 
     fn trimmed(coarse: u32) -> Serpentine {
-        Serpentine::string(&OffsetStringParams { segment_w_um: 0.5, fine_l_um: 0.545, coarse_l_um: 7.89, coarse })
+        Serpentine::string(&OffsetStringParams { segment_w_um: 0.5, fine_l_um: 0.545, coarse_l_um: 7.89, coarse, diode: Mos { w_um: 1.0, l_um: 1.0, ng: 1 } })
     }
 
     fn on(d: &Drawn, layer: Layer) -> Vec<Rect> {

@@ -5,7 +5,7 @@ use crate::blocks::parts::Plate;
 use crate::blocks::rampgen::RampgenParams;
 use crate::circuit::um;
 use crate::device::{Mos as Kind, Tables};
-use crate::sizing::ota::{cap_corner_factor, fingers, on_grid, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
+use crate::sizing::ota::{cap_corner_factor, fingers, on_grid, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM, FINGER_W_SIZING_MIN_UM};
 use crate::spec::{Corner, Spec, SpecError};
 use std::fmt::Write as _;
 
@@ -119,6 +119,8 @@ pub struct RampPrediction {
     /// At each trim code
     pub offset_by_code_pct: [f64; 5],
     pub trim_code: u32,
+    /// The string diode's Vgs at Is, the string's foot.
+    pub foot_v: f64,
     pub vtap_v: f64,
     /// VRAMP's lowest point: the end of a period, below the tap by g (I1 + I2) t_rst / Cn, since the
     /// falling Vd edge integrates t_rst less than the rising one.
@@ -203,6 +205,17 @@ fn reset_diode(tables: &Tables, kind: Kind, i_a: f64, gm_id: f64) -> Result<Mos,
     Ok(fingers(i_a / id_w, RESET_L_UM))
 }
 
+/// The diode under the offset string, of string_diode_l_um, that carries `i_a` at string_diode_gm_id,
+/// from the tt table. It is kept at least FINGER_W_SIZING_MIN_UM wide, because the narrow-width
+/// effect lowers a narrower device's Vgs below the tables' and Vtap with it (1 uA, L 1 um, tt, one
+/// op run: 34 mV low at 1.085 um, 11 mV at 2 um). The wider diode sits at a higher gm/ID.
+fn string_diode(tables: &Tables, spec: &Spec, i_a: f64) -> Result<Mos, String> {
+    let r = &spec.rampgen;
+    let table = tables.get(Kind::Nmos, "tt").map_err(|e| e.to_string())?;
+    let id_w = table.at(r.string_diode_l_um, r.string_diode_gm_id, DIODE_VDS_V).map_err(|e| e.reason)?.id_w_a_um;
+    Ok(fingers((i_a / id_w).max(FINGER_W_SIZING_MIN_UM), r.string_diode_l_um))
+}
+
 /// A feed of RESET_L_UM on the mirror reference's gate: the reference's |Vgs| at the mirrors' length
 /// and inversion level, and the width that carries `i_a` at that |Vgs|.
 fn reset_feed(tables: &Tables, kind: Kind, spec: &Spec, i_a: f64) -> Result<Mos, String> {
@@ -270,11 +283,16 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<RampgenDesign, SpecError> {
     }
     let segment_ohm = rppd_ohm(r.rppd_w_um, coarse_l_um);
     let fine_ohm = rppd_ohm(r.rppd_w_um, fine_l_um);
-    let coarse = ((r.vtap_v - is * FINE as f64 * fine_ohm) / (is * segment_ohm)).round().max(1.0) as u32;
+
+    // the coarse segments take what the diode's Vgs and the fine ones leave of Vtap
+    let diode_error = |e: String| error(spec, "rampgen.string_diode_gm_id", r.string_diode_gm_id, format!("string diode: {e}"));
+    let diode = string_diode(tables, spec, is).map_err(diode_error)?;
+    let foot_v = diode_vgs(tables, Kind::Nmos, &tt.process, &diode, is).map_err(diode_error)?;
+    let coarse = ((r.vtap_v - foot_v - is * FINE as f64 * fine_ohm) / (is * segment_ohm)).round().max(1.0) as u32;
     let fixed = |w: f64, l: f64| Mos { w_um: w, l_um: l, ng: 1 };
     let params = RampgenParams {
         chargepump,
-        string: OffsetStringParams { segment_w_um: r.rppd_w_um, fine_l_um, coarse_l_um, coarse },
+        string: OffsetStringParams { segment_w_um: r.rppd_w_um, fine_l_um, coarse_l_um, coarse, diode },
         sc_switch: fixed(1.0, 0.5),
         inverter_n: fixed(1.0, 0.5),
         inverter_p: fixed(2.0, 0.5),
@@ -301,16 +319,17 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
     // CINB ends on the CIN/CF divider rather than on a virtual ground
     let c_vom = c_int + c_in / (1.0 + g);
     let fs = 0.9 * g * 2.0 * icp * tedge / cn;
+    let at = |e: String| error(spec, "rampgen", 0.0, format!("corner {}: {e}", corner.name));
     let lengths = p.string.lengths();
     let ohm: Vec<f64> = lengths.iter().map(|l| rppd_ohm_at(p.string.segment_w_um, *l, &corner.res)).collect();
-    let vtap = is * ohm.iter().sum::<f64>();
+    let foot = diode_vgs(tables, Kind::Nmos, &corner.process, &p.string.diode, is).map_err(at)?;
+    let vtap = foot + is * ohm.iter().sum::<f64>();
     let delta_of = |code: u32| is * ohm[..offset_string::tap_of_code(code) as usize].iter().sum::<f64>();
     let nominal = 100.0 * delta_of(offset_string::NOMINAL_CODE) / fs;
     let code = trim_code(nominal, offset_string::NOMINAL_CODE, spec.rampgen.offset_pct)
         .map_err(|e| error(spec, "rampgen.offset_pct", spec.rampgen.offset_pct, format!("corner {}, IBIAS x {scale}: trim: {e}", corner.name)))?;
     let delta = delta_of(code);
     let divider = g / (1.0 + g);
-    let at = |e: String| error(spec, "rampgen", 0.0, format!("corner {}: {e}", corner.name));
     let reset = scale * r.reset_ua * 1e-6;
     let vh = corner.vdd_v - diode_vgs(tables, Kind::Pmos, &corner.process, &p.chargepump.p_vh_diode, reset).map_err(at)?;
     let vl = diode_vgs(tables, Kind::Nmos, &corner.process, &p.chargepump.n_vl_diode, reset).map_err(at)?;
@@ -327,6 +346,7 @@ pub fn predict(p: &RampgenParams, spec: &Spec, tables: &Tables, corner: &Corner,
         offset_untrimmed_pct: nominal,
         offset_by_code_pct: [0, 1, 2, 3, 4].map(|c| 100.0 * delta_of(c) / fs),
         trim_code: code,
+        foot_v: foot,
         vtap_v: vtap,
         vramp_min_v: vtap - g * 2.0 * icp * t_rst / cn,
         vramp_max_v: vtap + g * 2.0 * icp * (tedge - t_rst) / cn,
@@ -498,26 +518,29 @@ impl RampgenDesign {
         writeln!(r, "rampgen: g = CIN/CF = {:.3}; CP = CM two plates of {} um each, CIN {} um, CF {} um", self.g, p.chargepump.c_half.w_um, p.c_in.w_um, p.c_f.w_um).unwrap();
         writeln!(
             r,
-            "rampgen: offset string {FINE} fine rppd segments of {} x {} um, then {} of {} x {} um ({:.1} Ohm, the nominal offset at Is); trim taps F8 to F12",
+            "rampgen: offset string {FINE} fine rppd segments of {} x {} um, then {} of {} x {} um ({:.1} Ohm, the nominal offset at Is), on the NMOS diode MNF of {} x {} um ({:.3} V at tt); trim taps F8 to F12",
             um(p.string.segment_w_um),
             um(p.string.fine_l_um),
             p.string.coarse,
             um(p.string.segment_w_um),
             um(p.string.coarse_l_um),
-            self.segment_ohm
+            self.segment_ohm,
+            um(p.string.diode.w_um),
+            um(p.string.diode.l_um),
+            self.typical().foot_v
         )
         .unwrap();
         writeln!(
             r,
-            "rampgen:   {:<15} {:>6} {:>7} {:>8} {:>7} {:>10} {:>4} {:>10} {:>7} {:>11} {:>11} {:>10} {:>10} {:>6} {:>6} {:>9} {:>9}",
-            "corner", "ibias", "Cn_pF", "swing_v", "fs_v", "untrimmed", "code", "offset_pct", "vtap_v", "vramp_min_v", "vramp_max_v", "ota_cm_min", "ota_cm_max", "vh_v", "vl_v", "vop_min_v", "vom_max_v"
+            "rampgen:   {:<15} {:>6} {:>7} {:>8} {:>7} {:>10} {:>4} {:>10} {:>6} {:>7} {:>11} {:>11} {:>10} {:>10} {:>6} {:>6} {:>9} {:>9}",
+            "corner", "ibias", "Cn_pF", "swing_v", "fs_v", "untrimmed", "code", "offset_pct", "foot_v", "vtap_v", "vramp_min_v", "vramp_max_v", "ota_cm_min", "ota_cm_max", "vh_v", "vl_v", "vop_min_v", "vom_max_v"
         )
         .unwrap();
         for c in self.corners.iter().chain(&self.corners_low).chain(&self.corners_high) {
             writeln!(
                 r,
-                "rampgen:   {:<15} {:>6.2} {:>7.3} {:>8.3} {:>7.3} {:>10.3} {:>4} {:>10.3} {:>7.3} {:>11.3} {:>11.3} {:>10.3} {:>10.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
-                c.corner, c.ibias_scale, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_untrimmed_pct, c.trim_code, c.offset_pct, c.vtap_v, c.vramp_min_v, c.vramp_max_v, c.ota_cm_min_v, c.ota_cm_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
+                "rampgen:   {:<15} {:>6.2} {:>7.3} {:>8.3} {:>7.3} {:>10.3} {:>4} {:>10.3} {:>6.3} {:>7.3} {:>11.3} {:>11.3} {:>10.3} {:>10.3} {:>6.3} {:>6.3} {:>9.3} {:>9.3}",
+                c.corner, c.ibias_scale, c.cn_f * 1e12, c.swing_v, c.fs_v, c.offset_untrimmed_pct, c.trim_code, c.offset_pct, c.foot_v, c.vtap_v, c.vramp_min_v, c.vramp_max_v, c.ota_cm_min_v, c.ota_cm_max_v, c.vh_v, c.vl_v, c.vop_min_v, c.vom_max_v
             )
             .unwrap();
         }
@@ -633,9 +656,34 @@ mod tests {
         let delta = 2e-6 * fine * crate::blocks::offset_string::tap_of_code(tt.trim_code) as f64;
         let least = tt.vtap_v - delta + d.g / (1.0 + d.g) * 0.4e-6 * 0.5e-6 / c_vom;
         assert!((tt.ota_cm_min_v - least).abs() < 1e-12, "{}", tt.ota_cm_min_v);
-        // every figure scales with IBIAS
+        // above the string's foot every figure scales with IBIAS; the foot is the diode's Vgs, which rises less
         let high = &d.corners_high[0];
-        assert!((high.ota_cm_max_v / tt.ota_cm_max_v - 1.1).abs() < 1e-9 && (high.vramp_max_v / tt.vramp_max_v - 1.1).abs() < 1e-9);
+        let above = |p: &RampPrediction, v: f64| v - p.foot_v;
+        assert!((above(high, high.ota_cm_max_v) / above(tt, tt.ota_cm_max_v) - 1.1).abs() < 1e-9);
+        assert!((above(high, high.vramp_max_v) / above(tt, tt.vramp_max_v) - 1.1).abs() < 1e-9);
+        assert!(high.foot_v > tt.foot_v && high.foot_v < 1.1 * tt.foot_v, "{} {}", high.foot_v, tt.foot_v);
+    }
+
+    #[test]
+    fn the_string_stands_on_its_diode_and_the_tap_sits_its_vgs_above() {
+        let spec = spec();
+        let tables = crate::sizing::ota::tables_for(&spec).unwrap();
+        let d = design(&spec);
+        let string = &d.params.string;
+        let text = crate::blocks::rampgen::circuit(&d.params).spice();
+        let total = string.lengths().len();
+        assert!(text.contains(&format!("XR{total} S{} SFOOT VSS rppd", total - 1)), "{text}");
+        assert!(text.contains("XMNF SFOOT SFOOT VSS VSS sg13_hv_nmos"), "{text}");
+        assert!(!text.lines().any(|l| l.starts_with("XR") && l.split_whitespace().nth(2) == Some("VSS")), "a segment ends on VSS");
+        assert!(string.diode.w_um >= FINGER_W_SIZING_MIN_UM && string.diode.l_um == spec.rampgen.string_diode_l_um, "{:?}", string.diode);
+
+        // Vtap at tt: the diode's Vgs at Is and Is R of every segment, within half a coarse segment of the target
+        let tt = d.typical();
+        let vgs = diode_vgs(&tables, Kind::Nmos, "tt", &string.diode, 1e-6).unwrap();
+        let ohm: f64 = string.lengths().iter().map(|l| rppd_ohm(string.segment_w_um, *l)).sum();
+        assert!((tt.vtap_v - (vgs + 1e-6 * ohm)).abs() < 0.002, "{} against {vgs} + {}", tt.vtap_v, 1e-6 * ohm);
+        assert!((tt.vtap_v - spec.rampgen.vtap_v).abs() <= 0.5e-6 * d.segment_ohm + 1e-9, "{}", tt.vtap_v);
+        assert!((0.5..0.9).contains(&tt.foot_v) && string.coarse < 30, "{} V, {} coarse segments", tt.foot_v, string.coarse);
     }
 
     /// A prediction whose every constraint has `margin` (negative: past its limit) at `corner`.
