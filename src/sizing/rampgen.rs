@@ -649,11 +649,11 @@ mod tests {
         let c_vom = c + cin / (1.0 + d.g);
         let rise = d.g / (1.0 + d.g) * 0.4e-6 * 18.5e-6 / c_vom;
         assert!((tt.ota_cm_max_v - (tt.vtap_v + rise)).abs() < 1e-12, "{}", tt.ota_cm_max_v);
-        // at g = 0.699 the rise is 0.41 of VOM's, (1 + g) times smaller than g S/2
+        // at g = 0.549 the rise is 0.35 of VOM's, (1 + g) times smaller than g S/2
         assert!(rise < 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 1.1 && rise > 0.5 * d.g * tt.swing_v / (1.0 + d.g) * 0.9, "{rise}");
         // least: ramp 2's window start, TAP on the code's fine tap, 0.5 us after the reset
         let fine = rppd_ohm(d.params.string.segment_w_um, d.params.string.fine_l_um);
-        let delta = 2e-6 * fine * crate::blocks::offset_string::tap_of_code(tt.trim_code) as f64;
+        let delta = spec.rampgen.is_ua * 1e-6 * fine * crate::blocks::offset_string::tap_of_code(tt.trim_code) as f64;
         let least = tt.vtap_v - delta + d.g / (1.0 + d.g) * 0.4e-6 * 0.5e-6 / c_vom;
         assert!((tt.ota_cm_min_v - least).abs() < 1e-12, "{}", tt.ota_cm_min_v);
         // above the string's foot every figure scales with IBIAS; the foot is the diode's Vgs, which rises less
