@@ -45,8 +45,8 @@ fn join(a: Rect, b: Rect) -> Vec<Rect> {
 }
 
 /// The offset string as a serpentine over a substrate tie. T0 is reached on the top edge, VSS on
-/// the bottom edge, and each tap at its own level below the short segments: a Metal1 stub down from
-/// a bottom junction, a Metal2 stub from a top one.
+/// the bottom edge, the foot on a bar just above the tie, and each tap at its own level below the
+/// short segments: a Metal1 stub down from a bottom junction, a Metal2 stub from a top one.
 pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
     let n = p.lengths_um.len() as i64;
     if n < 2 {
@@ -110,14 +110,28 @@ pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
         }
     }
 
-    // Substrate tie along the row, all of it EXTB.c below the lowest EXTBlock
-    // (pSD.b to the row's pSD follows, as both enclose the poly alike).
-    // With an even count the last free head is on top, and a wire down the right side joins it to the tie.
+    // The foot: a bar under the lowest heads, reaching left of the row like T0. With an even count
+    // the last free head is on top, and a wire down the right side joins it to the bar.
     let end_up = n % 2 == 0;
     let wire_x0 = last * pitch + w + M1_E;
-    let tie_x1 = (if end_up { wire_x0 + HEAD_M1 } else { last * pitch + w }).max(BAR_L);
+    let foot_x1 = if end_up { wire_x0 + HEAD_M1 } else { bottom(last).x1 };
+    let heads_y0 = (0..n).map(|i| bottom(i).y0).min().unwrap();
+    let foot_y0 = (heads_y0 - M1_E - M2_PAD).div_euclid(GRID) * GRID;
+    let foot = Rect::new(w - BAR_L, foot_y0, foot_x1, foot_y0 + M2_PAD);
+    d.add(METAL1, foot);
+    if end_up {
+        d.add(METAL1, Rect::new(top(last).x0, top(last).y0, wire_x0 + HEAD_M1, top(last).y1));
+        d.add(METAL1, Rect::new(wire_x0, foot.y0, wire_x0 + HEAD_M1, top(last).y1));
+    } else {
+        d.add(METAL1, Rect::new(bottom(last).x0, foot.y0, bottom(last).x1, bottom(last).y1));
+    }
+
+    // Substrate tie along the row, at least EXTB.c below the lowest EXTBlock (pSD.b to the row's
+    // pSD follows, as both enclose the poly alike) and a level below the foot's bar
+    let tie_x1 = foot_x1.max(BAR_L);
     let (tie, rail) = tap(MosKind::N, 0, tie_x1, 0);
-    let dy = row.y0 - EXTB_C - tie.bbox().y1;
+    let below_foot = foot.cy() - LEVEL_PITCH.max(M2_PAD + M1_E) - rail.cy();
+    let dy = (row.y0 - EXTB_C - tie.bbox().y1).min(below_foot);
     place(&mut d, &tie, 0, dy);
     let rail = rail.shift(0, dy);
     let band = (rail.cy() - t::half(M2_PAD), rail.cy() - t::half(M2_PAD) + M2_PAD);
@@ -127,15 +141,9 @@ pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
     let t0 = Rect::new(w - BAR_L, head.cy() - t::half(M2_PAD), head.x1, head.cy() - t::half(M2_PAD) + M2_PAD);
     d.add(METAL1, t0);
 
-    // VSS: the rail widened for the router's pad, and the last free head
+    // VSS: the rail widened for the router's pad
     let vss = Rect::new(rail.x0, band.0, rail.x1, band.1);
     d.add(METAL1, vss);
-    if end_up {
-        d.add(METAL1, Rect::new(top(last).x0, top(last).y0, wire_x0 + HEAD_M1, top(last).y1));
-        d.add(METAL1, Rect::new(wire_x0, band.0, wire_x0 + HEAD_M1, top(last).y1));
-    } else {
-        d.add(METAL1, Rect::new(bottom(last).x0, band.0, bottom(last).x1, bottom(last).y1));
-    }
 
     // Taps: one level each, from just below the short segments beside the taps down towards the tie
     let first_level = taps.iter().map(|j| bottom(*j as i64 - 1).y0.max(bottom(*j as i64).y0)).min().map_or(0, |y| y - M1_E - M2_PAD / 2) / GRID * GRID;
@@ -143,8 +151,8 @@ pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
     for (k, j) in taps.iter().enumerate() {
         let j = *j as i64;
         let level = first_level - k as i64 * LEVEL_PITCH;
-        if level - M2_PAD / 2 < band.1 + M1_E {
-            return Err(format!("no room for the level of tap {} above the substrate tie: {} taps below the short segments", junction(j as u32, n as u32), taps.len()));
+        if level - M2_PAD / 2 < foot.y1 + M1_E {
+            return Err(format!("no room for the level of tap {} above the foot: {} taps below the short segments", junction(j as u32, n as u32), taps.len()));
         }
         let x = middle(j - 1);
         let pad = Rect::centred(x, level, M2_PAD, M2_PAD);
@@ -160,6 +168,8 @@ pub fn draw(p: &Serpentine) -> Result<(Drawn, Vec<Access>), String> {
         };
         ports.push((junction(j as u32, n as u32), layer, pad));
     }
+    // the foot is taken at the bar's left end beside T0, since the block keeps every pad but VSS's below the tracks
+    ports.push((junction(n as u32, n as u32), METAL1, Rect::new(foot.x0, foot.y0, w, foot.y1)));
     ports.push(("VSS".into(), METAL1, vss));
 
     for (net, layer, bar) in &ports {
@@ -288,8 +298,8 @@ mod tests {
             let nets: Vec<&str> = accesses.iter().map(|a| a.net.as_str()).collect();
             let taps: Vec<String> = TAPS.iter().map(|t| format!("F{t}")).collect();
             assert_eq!(nets[0], "T0");
-            assert_eq!(nets[1..nets.len() - 1], taps);
-            assert_eq!(nets[nets.len() - 1], "VSS");
+            assert_eq!(nets[1..nets.len() - 2], taps);
+            assert_eq!(nets[nets.len() - 2..], ["SFOOT", "VSS"]);
         }
     }
 
@@ -305,8 +315,8 @@ mod tests {
             let mut nets: Vec<usize> = group.clone();
             nets.sort();
             nets.dedup();
-            // T0, every junction and VSS
-            assert_eq!(nets.len(), n + 1, "{n} segments");
+            // T0, every junction, the foot and VSS
+            assert_eq!(nets.len(), n + 2, "{n} segments");
             let metal2 = on(&d, METAL2);
             let group2 = groups(&metal2);
 
@@ -318,9 +328,15 @@ mod tests {
                 let c = contacts.iter().find(|c| inside(c, &poly[i]) && (c.cy() > poly[i].cy()) == up).unwrap();
                 group[metal.iter().position(|m| inside(c, m)).unwrap()]
             };
-            let group_of = |net: &str| match net {
+            let heads: Vec<usize> = (0..n).flat_map(|i| [head_group(i, true), head_group(i, false)]).collect();
+            let group_of = |net: &str, owner: usize| match net {
                 "T0" => head_group(0, true),
-                "VSS" => head_group(n - 1, n % 2 == 0),
+                "SFOOT" => head_group(n - 1, n % 2 == 0),
+                // the tie, on no segment's head
+                "VSS" => {
+                    assert!(!heads.contains(&owner), "VSS on a segment's head");
+                    owner
+                }
                 _ => {
                     let j: usize = net[1..].parse().unwrap();
                     head_group(j, j % 2 == 0)
@@ -343,8 +359,8 @@ mod tests {
                     }
                     other => panic!("{} on {}", access.net, other.name),
                 };
-                assert_eq!(owner, group_of(&access.net), "{} of {n} segments", access.net);
-                if access.net == "T0" || access.net == "VSS" {
+                assert_eq!(owner, group_of(&access.net, owner), "{} of {n} segments", access.net);
+                if ["T0", "SFOOT", "VSS"].contains(&access.net.as_str()) {
                     assert!(hi - lo >= 1000, "{} spans {} nm", access.net, hi - lo);
                 }
                 for x in [lo, (lo + hi) / 2, hi] {
