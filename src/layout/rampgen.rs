@@ -199,6 +199,16 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
     nets.extend(string_accesses.iter().map(|a| a.net.clone()));
     nets.sort();
     nets.dedup();
+    // Nets that the NMOS row alone reaches take the lowest tracks and those of the PMOS row alone
+    // the highest, so that risers of the two rows meet only on nets that both reach. In name order a
+    // PMOS riser down to a low track had to pass every NMOS riser beneath it up to a higher one,
+    // and the row's spare riser places ran out.
+    let reaches = |row: &super::rows::Row, rail: &str, net: &str| net == rail || row.accesses.iter().any(|a| a.net == net);
+    nets.sort_by_key(|net| match (reaches(&nrow, "VSS", net), reaches(&prow, "VDD", net)) {
+        (true, false) => 0,
+        (false, true) => 2,
+        _ => 1,
+    });
     let (tracks, channel_top) = channel(&nrow, &mut prow, &nets);
     let rows_bottom = nrow.drawn.bbox().y0;
     let rows_top = prow.drawn.bbox().y1;
