@@ -113,7 +113,7 @@ mod tests {
     #[test]
     fn decks_print_their_figures_once() {
         for (deck, names) in [(icmr_deck(&spec()), ["gain_cm_mid_db", "icmr_min_v", "icmr_max_v"]), (swing_deck(&spec()), ["gain_out_mid_db", "out_min_v", "out_max_v"])] {
-            assert!(deck.contains(".param vcm=0.9 "), "{deck}");
+            assert!(deck.contains(&format!(".param vcm={} ", spec().ota.input_cm_mid_v())), "{deck}");
             for name in names {
                 assert_eq!(deck.matches(&format!("print {name}\n")).count(), 1, "{name}");
             }

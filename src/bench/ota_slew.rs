@@ -74,7 +74,7 @@ mod tests {
         let vdd_min = spec.corners.iter().map(|c| c.vdd_v).fold(f64::INFINITY, f64::min);
         assert!(lo > spec.ota.output_min_v && hi < vdd_min - spec.ota.output_headroom_v, "{lo} {hi}");
         let deck = deck(&spec);
-        assert!(deck.contains(".param v_lo=0.4 v_hi=1.4 "), "{deck}");
+        assert!(deck.contains(&format!(".param v_lo={lo} v_hi={hi} ")), "{deck}");
         assert_eq!(deck.matches("print slew_rise_v_per_us slew_fall_v_per_us slew_v_per_us\n").count(), 1);
     }
 }

@@ -714,7 +714,8 @@ mod tests {
         let ohm: f64 = string.lengths().iter().map(|l| rppd_ohm(string.segment_w_um, *l)).sum();
         assert!((tt.vtap_v - (vgs + 1e-6 * ohm)).abs() < 0.002, "{} against {vgs} + {}", tt.vtap_v, 1e-6 * ohm);
         assert!((tt.vtap_v - spec.rampgen.vtap_v).abs() <= 0.5e-6 * d.segment_ohm + 1e-9, "{}", tt.vtap_v);
-        assert!((0.5..0.9).contains(&tt.foot_v) && string.coarse < 30, "{} V, {} coarse segments", tt.foot_v, string.coarse);
+        // the diode carries most of Vtap, so the resistance behind the tap is mostly its 1/gm
+        assert!((0.5..0.9).contains(&tt.foot_v) && tt.foot_v > 0.5 * tt.vtap_v, "{} V, {} coarse segments", tt.foot_v, string.coarse);
     }
 
     /// A prediction whose every constraint has `margin` (negative: past its limit) at `corner`.
