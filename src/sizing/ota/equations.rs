@@ -381,11 +381,22 @@ pub fn offset_trend_lsb(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Op
     if !(w.v_start_v.is_finite() && w.v_end_v.is_finite() && w.delta_lsb.is_finite() && w.g.is_finite()) {
         return Err(format!("window of corner {} is not a number: {w:?}", w.corner));
     }
-    let n = TREND_POINTS;
+    let gains_db = (0..TREND_POINTS)
+        .map(|k| out_gain_db(p, corner, tables, op, w.v_start_v + k as f64 / (TREND_POINTS - 1) as f64 * (w.v_end_v - w.v_start_v)))
+        .collect::<Result<Vec<f64>, String>>()?;
+    trend_of_gains(&gains_db, w.delta_lsb, w.g).map_err(|e| format!("corner {}: {e}", w.corner))
+}
+
+/// -(1 + g) Delta times the least-squares slope of 1/A over the window, from the gains (dB) at
+/// evenly spaced points from its start to its end: the offset's trend, in Delta's unit.
+pub fn trend_of_gains(gains_db: &[f64], delta: f64, g: f64) -> Result<f64, String> {
+    let n = gains_db.len();
+    if n < 2 {
+        return Err(format!("{n} gains: a trend needs at least two"));
+    }
     let (mut sx, mut sy, mut sxx, mut sxy) = (0.0, 0.0, 0.0, 0.0);
-    for k in 0..n {
+    for (k, gain_db) in gains_db.iter().enumerate() {
         let x = k as f64 / (n - 1) as f64;
-        let gain_db = out_gain_db(p, corner, tables, op, w.v_start_v + x * (w.v_end_v - w.v_start_v))?;
         let y = 10f64.powf(-gain_db / 20.0);
         sx += x;
         sy += y;
@@ -393,8 +404,8 @@ pub fn offset_trend_lsb(p: &OtaParams, corner: &Corner, tables: &Tables, op: &Op
         sxy += x * y;
     }
     let slope = (n as f64 * sxy - sx * sy) / (n as f64 * sxx - sx * sx);
-    let trend = -(1.0 + w.g) * w.delta_lsb * slope;
-    if trend.is_finite() { Ok(trend) } else { Err(format!("predicted offset trend at corner {} is {trend}", w.corner)) }
+    let trend = -(1.0 + g) * delta * slope;
+    if trend.is_finite() { Ok(trend) } else { Err(format!("predicted offset trend is {trend}")) }
 }
 
 /// Predicted figures of `p` at one corner. The equations leave out the drain junction and overlap
@@ -548,6 +559,34 @@ mod tests {
         assert!(finite_gain_spec_ppm(66.02, DELTA_FS) < 10.0);
         // the stage's term is half the specification's expression at g = 1
         assert!((2.0 * stage_gain_term_ppm(80.0, 1.0, DELTA_FS) - finite_gain_spec_ppm(80.0, DELTA_FS)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn phase_margin_at_a_feedback_factor_is_that_of_a_smaller_gm2() {
+        // beta scales the loop's gm2/(2 pi Cc); p2 and z stay, so beta = 0.5 is the follower with gm2 halved
+        let (ugf, pm) = ugf_pm_at(&op(50e-6, 300e-6, 5.5e-12), 2e-12, 0.5);
+        let (ugf_half, pm_half) = ugf_pm(&op(25e-6, 300e-6, 5.5e-12), 2e-12);
+        assert!((ugf - ugf_half).abs() < 1e-3 && (pm - pm_half).abs() < 1e-9, "{ugf} {pm}");
+        // less feedback, more margin
+        assert!(pm > ugf_pm(&op(50e-6, 300e-6, 5.5e-12), 2e-12).1);
+    }
+
+    #[test]
+    fn trend_of_gains_by_hand() {
+        // 1/A from 2e-4 to 1e-4 straight across the window (74.0 to 80.0 dB): slope -1e-4, so the
+        // offset grows by (1 + g) Delta 1e-4 = 1.5 x 372 x 1e-4 = 0.0558 LSB
+        let gains: Vec<f64> = (0..21).map(|k| -20.0 * (2e-4 - 1e-4 * k as f64 / 20.0).log10()).collect();
+        let trend = trend_of_gains(&gains, 372.0, 0.5).unwrap();
+        assert!((trend - 0.0558).abs() < 1e-9, "{trend}");
+        // the same gains in the other order: the offset shrinks as much
+        let reversed: Vec<f64> = gains.iter().rev().cloned().collect();
+        assert!((trend_of_gains(&reversed, 372.0, 0.5).unwrap() + 0.0558).abs() < 1e-9);
+        // a flat gain gives no trend, at any level
+        assert!(trend_of_gains(&[80.0; 11], 372.0, 0.5).unwrap().abs() < 1e-12);
+        // one gain, a NaN gain or a NaN offset fail
+        assert!(trend_of_gains(&[80.0], 372.0, 0.5).is_err());
+        assert!(trend_of_gains(&[80.0, f64::NAN, 79.0], 372.0, 0.5).is_err());
+        assert!(trend_of_gains(&[80.0, 79.0], f64::NAN, 0.5).is_err());
     }
 
     #[test]
