@@ -1,3 +1,4 @@
+use azuslope::blocks::offset_string::{FINE, junction};
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{RampFigures, measure};
 use azuslope::signoff::config::load_config;
@@ -58,6 +59,8 @@ const ENDS: [u32; 2] = [90, 110];
 
 struct Draws {
     design: RampgenDesign,
+    is_a: f64, // Is at nominal IBIAS
+    segments: u32,
     names: Vec<&'static str>,
     runs: BTreeMap<(String, u32), Result<Run, String>>,
 }
@@ -122,6 +125,41 @@ fn with_half_width(line: &str) -> String {
     with_scaled(line, "w", 0.5)
 }
 
+/// Segments of the offset string, XR1 under T0 down to the one on the foot.
+fn string_segments(netlist: &str) -> u32 {
+    let count = netlist.lines().filter(|l| l.strip_prefix("XR").and_then(|rest| rest.split_whitespace().next()).is_some_and(|n| n.parse::<u32>().is_ok())).count() as u32;
+    assert!(count > FINE, "{count} string segments");
+    count
+}
+
+/// The string segment at `place` counted from the foot (1 = the segment on the foot).
+fn from_foot(netlist: &str, place: u32) -> u32 {
+    let total = string_segments(netlist);
+    assert!(place >= 1 && place <= total, "place {place} of {total}");
+    total + 1 - place
+}
+
+/// The string's segment `index` shorted by 1 mOhm between its junctions.
+fn segment_short(netlist: &str, index: u32) -> String {
+    let total = string_segments(netlist);
+    with_line(netlist, &format!("XR{index} "), &format!("RSHORT {} {} 1m", junction(index - 1, total), junction(index, total)))
+}
+
+/// The string's segment `index` at twice its length.
+fn segment_long(netlist: &str, index: u32) -> String {
+    let starts = format!("XR{index} ");
+    with_line(netlist, &starts, &with_double_length(line_of(netlist, &starts)))
+}
+
+// The draws named string segments in a string of 68 (12 fine, 56 coarse, on VSS). Each case keeps
+// its segment's place counted from the foot, and the trim case its last fine segment; the cases keep
+// the drawn names (xr67_short is the 2nd from the foot, xr58_long the 11th, xr45_long the 24th,
+// segment_short the 49th, xr12_long the last fine one) because the notes on the draws use them.
+const XR20_PLACE: u32 = 49;
+const XR67_PLACE: u32 = 2;
+const XR58_PLACE: u32 = 11;
+const XR45_PLACE: u32 = 24;
+
 /// Each case of the draws: its name, its netlist and whether it also runs at the ends of IBIAS.
 fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
     let edit = |starts: &str, replacement: String| with_line(netlist, starts, &replacement);
@@ -129,7 +167,7 @@ fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
     vec![
         ("design", netlist.to_string(), true),
         // seed 20261223
-        ("segment_short", edit("XR20 ", "RSHORT S19 S20 1m".into()), false),
+        ("segment_short", segment_short(netlist, from_foot(netlist, XR20_PLACE)), false),
         (
             "reset_gates",
             with_line(&reset_gates, "XMR1 ", "XMR1N VOP RST VH VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR1P VOP RSTB VH VDD sg13_hv_pmos w=2u l=0.5u ng=1"),
@@ -137,16 +175,16 @@ fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
         ),
         // seed 20261224; an open drain goes to a node of its own, an open gate is tied to VSS
         ("seln_long", edit("XMISELN ", with_double_length(line_of(netlist, "XMISELN "))), true),
-        ("xr67_short", edit("XR67 ", "RSHORT S66 S67 1m".into()), true),
+        ("xr67_short", segment_short(netlist, from_foot(netlist, XR67_PLACE)), true),
         ("vcp_diode_open", edit("XMPV ", with_node(line_of(netlist, "XMPV "), 1, "VCP_OPEN")), true),
         ("string_cascode_gate", edit("XMPCS ", with_node(line_of(netlist, "XMPCS "), 2, "VSS")), true),
         ("s1p_long", edit("XMS1P ", with_double_length(line_of(netlist, "XMS1P "))), true),
         ("otab_vh_short", edit("XMNO ", format!("{}\nRSHORT OTAB VH 1k", line_of(netlist, "XMNO "))), true),
-        // seed 20261225; XR58 and XR45 are one fault drawn twice, and XR58 alone runs at the ends
-        ("xr12_long", edit("XR12 ", with_double_length(line_of(netlist, "XR12 "))), false),
+        // seed 20261225; xr58_long and xr45_long are one fault drawn twice, and xr58_long alone runs at the ends
+        ("xr12_long", segment_long(netlist, FINE), false),
         ("xmidirp_long", edit("XMIDIRP ", with_double_length(line_of(netlist, "XMIDIRP "))), false),
-        ("xr58_long", edit("XR58 ", with_double_length(line_of(netlist, "XR58 "))), true),
-        ("xr45_long", edit("XR45 ", with_double_length(line_of(netlist, "XR45 "))), false),
+        ("xr58_long", segment_long(netlist, from_foot(netlist, XR58_PLACE)), true),
+        ("xr45_long", segment_long(netlist, from_foot(netlist, XR45_PLACE)), false),
         ("p0_cascode_narrow", edit("XMPC0 ", with_half_width(line_of(netlist, "XMPC0 "))), true),
         ("vl_source_narrow", edit("XMPL ", with_half_width(line_of(netlist, "XMPL "))), true),
     ]
@@ -194,7 +232,8 @@ fn draws() -> &'static Draws {
         let tables = ota_sizing::tables_for(&spec).unwrap();
         let design = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
         let ota_cell = ota::circuit(&ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}")).params).spice();
-        let cases = cases(&rampgen::circuit(&design.params).spice());
+        let netlist = rampgen::circuit(&design.params).spice();
+        let cases = cases(&netlist);
         let jobs: Vec<(&'static str, u32, &String)> = cases
             .iter()
             .flat_map(|(name, cell, ends)| {
@@ -214,7 +253,7 @@ fn draws() -> &'static Draws {
                 });
             }
         });
-        let draws = Draws { design, names: cases.iter().map(|(name, _, _)| *name).collect(), runs: done.into_inner().unwrap() };
+        let draws = Draws { design, is_a: spec.rampgen.is_ua * 1e-6, segments: string_segments(&netlist), names: cases.iter().map(|(name, _, _)| *name).collect(), runs: done.into_inner().unwrap() };
         print_tables(&draws);
         draws
     })
@@ -398,7 +437,7 @@ fn rows_check_their_limits() {
 fn assert_segment_short(name: &str) {
     let draws = draws();
     let (design, short) = (draws.run("design"), draws.run(name));
-    let segment_v = 2e-6 * draws.design.segment_ohm;
+    let segment_v = draws.is_a * draws.design.segment_ohm;
     for (figure, drop) in [
         ("vramp_min_v", -change(short, design, |f| f.vramp_min_v)),
         ("vramp_max_v", -change(short, design, |f| f.vramp_max_v)),
@@ -524,7 +563,7 @@ fn assert_segment_long(name: &str, length_um: f64, percents: &[u32]) {
     let added_ohm = sizing::rppd_ohm(width_um, 2.0 * length_um) - sizing::rppd_ohm(width_um, length_um);
     for &percent in percents {
         let (design, long) = (draws.run_at("design", percent), draws.run_at(name, percent));
-        let lift_v = 2e-6 * percent as f64 / 100.0 * added_ohm;
+        let lift_v = draws.is_a * percent as f64 / 100.0 * added_ohm;
         for (figure, rise) in [
             ("vramp_min_v", change(long, design, |f| f.vramp_min_v)),
             ("vramp_max_v", change(long, design, |f| f.vramp_max_v)),
