@@ -1,4 +1,4 @@
-use azuslope::blocks::offset_string::{FINE, junction};
+use azuslope::blocks::offset_string::{FINE, junction, tap_of_code};
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{RampFigures, measure};
 use azuslope::signoff::config::load_config;
@@ -425,34 +425,44 @@ fn rows_check_their_limits() {
         let moved = RampFigures { offset_pct: offset, ..figures.clone() };
         assert_eq!(holds(row("offset"), &moved), kept, "offset {offset}");
     }
-    for (least, greatest, kept) in [(0.249, 1.0, false), (0.251, 1.0, true), (0.3, 1.549, true), (0.3, 1.551, false), (1.551, 0.249, false)] {
+    for (least, greatest, kept) in [(0.449, 1.0, false), (0.451, 1.0, true), (0.5, 1.699, true), (0.5, 1.701, false), (1.701, 0.449, false)] {
         let moved = RampFigures { ota_cm_min_v: least, ota_cm_max_v: greatest, ..figures.clone() };
         assert_eq!(holds(row("ota_input_cm"), &moved), kept, "ota_cm_v {least} {greatest}");
     }
     assert_eq!(row("vramp_floor").percents, ENDS);
 }
 
-/// A short across one lower segment of the offset string lowers the tap, and with it VRAMP and the
-/// OTA's inputs, by one coarse segment (Is R_u), and leaves the offset T0 - T1 as it was.
-fn assert_segment_short(name: &str) {
+/// A short across one segment of the offset string lowers T0 by that segment's drop (Is R). A
+/// segment below the tap takes the tap, VRAMP and the OTA's inputs down with T0 at the same trim
+/// code. A fine segment above the tap shortens T0 - T1 by a tenth of the offset instead, and the
+/// trim takes the next code, whose tap lies one fine segment lower, so VRAMP falls by the same drop.
+/// Either way the offset ends as it was.
+fn assert_segment_short(name: &str, place: u32) {
     let draws = draws();
     let (design, short) = (draws.run("design"), draws.run(name));
-    let segment_v = draws.is_a * draws.design.segment_ohm;
+    let index = draws.segments + 1 - place;
+    let string = &draws.design.params.string;
+    let length_um = if index <= FINE { string.fine_l_um } else { string.coarse_l_um };
+    let segment_v = draws.is_a * sizing::rppd_ohm(string.segment_w_um, length_um);
+    let code = design.probe("trim_code");
+    let above_tap = index <= tap_of_code(code as u32);
+    assert_eq!(short.probe("trim_code"), code + if above_tap { 1.0 } else { 0.0 }, "{name}: XR{index}'s short and the trim code");
     for (figure, drop) in [
         ("vramp_min_v", -change(short, design, |f| f.vramp_min_v)),
         ("vramp_max_v", -change(short, design, |f| f.vramp_max_v)),
         ("ota_cm_v least", -change(short, design, |f| f.ota_cm_min_v)),
         ("t0_v", design.probe("t0_v") - short.probe("t0_v")),
     ] {
-        assert!((drop / segment_v - 1.0).abs() < 1.0 / 3.0, "{name} {figure}: drop {drop:.4} V against one segment {segment_v:.4} V");
+        assert!((drop / segment_v - 1.0).abs() < 1.0 / 3.0, "{name} {figure}: drop {drop:.5} V against XR{index}'s {segment_v:.5} V");
     }
     assert!(change(short, design, |f| f.offset_pct).abs() < 0.005, "{name}: offset moved");
     assert_eq!(broken(&ramp_rows(), draws, name).0, Vec::<String>::new());
 }
 
+/// The 49th segment from the foot, XR20 in the string of the draw, is now a fine one above every trim tap.
 #[test]
 fn seed_20261223_segment_short() {
-    assert_segment_short("segment_short");
+    assert_segment_short("segment_short", XR20_PLACE);
 }
 
 /// Each reset is one device (PMOS to VH, NMOS to VL). The transmission gates that they replaced
@@ -499,7 +509,7 @@ fn seed_20261224_seln_long() {
 
 #[test]
 fn seed_20261224_xr67_short() {
-    assert_segment_short("xr67_short");
+    assert_segment_short("xr67_short", XR67_PLACE);
 }
 
 /// With the VCP diode's drain open nothing holds VCP up, so XMNQ pulls it to VSS and every PMOS
