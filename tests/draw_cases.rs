@@ -24,6 +24,7 @@ meas tran vl_v avg v(xdut.vl) from=$&probe_from to=$&probe_to
 meas tran vcp_v avg v(xdut.vcp) from=$&probe_from to=$&probe_to
 meas tran otab_v avg v(xdut.otab) from=$&probe_from to=$&probe_to
 meas tran t0_v avg v(xdut.t0) from=$&probe_from to=$&probe_to
+meas tran sfoot_v avg v(xdut.sfoot) from=$&probe_from to=$&probe_to
 meas tran p0_v avg v(xdut.p0) from=$&probe_from to=$&probe_to
 meas tran pref_v avg v(xdut.pref) from=$&probe_from to=$&probe_to
 let probe_reset = 2*tedge_s + trst_s
@@ -38,8 +39,8 @@ meas dc sel_trip_v when v(xdut.selb)=$&vdd_half
 dc vdir 0 $&vdd_full 0.005
 meas dc dir_trip_v when v(xdut.dirb)=$&vdd_half
 ";
-const PROBE_NAMES: [&str; 13] =
-    ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "p0_v", "pref_v", "sel_trip_v", "dir_trip_v"];
+const PROBE_NAMES: [&str; 14] =
+    ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "sfoot_v", "p0_v", "pref_v", "sel_trip_v", "dir_trip_v"];
 
 struct Run {
     figures: RampFigures,
@@ -467,7 +468,7 @@ fn seed_20261223_segment_short() {
 
 /// Each reset is one device (PMOS to VH, NMOS to VL). The transmission gates that they replaced
 /// (1 um NMOS, 2 um PMOS) are a fifth as wide as the present switches and inject less charge as the
-/// reset ends, so VRAMP's ends sit some 4.5 mV higher; the swing, the OTA's input range and the
+/// reset ends, so VRAMP's ends sit some 3 to 4 mV higher; the swing, the OTA's input range and the
 /// offset stay as they were.
 #[test]
 fn seed_20261223_reset_gates() {
@@ -476,8 +477,8 @@ fn seed_20261223_reset_gates() {
     for (figure, value) in [("swing_v", change(gates, design, |f| f.swing_v)), ("ota_cm_v greatest", change(gates, design, |f| f.ota_cm_max_v))] {
         assert!(value.abs() < 2e-3, "{figure}: transmission gates move it by {value:.4} V");
     }
-    within("reset_gates", "vramp_min_v", change(gates, design, |f| f.vramp_min_v), 0.003, 0.007);
-    within("reset_gates", "vramp_max_v", change(gates, design, |f| f.vramp_max_v), 0.003, 0.007);
+    within("reset_gates", "vramp_min_v", change(gates, design, |f| f.vramp_min_v), 0.0025, 0.0055);
+    within("reset_gates", "vramp_max_v", change(gates, design, |f| f.vramp_max_v), 0.0025, 0.0055);
     assert!(change(gates, design, |f| f.offset_pct).abs() < 0.005);
 }
 
@@ -526,15 +527,21 @@ fn seed_20261224_vcp_diode_open() {
     assert_eq!(broken(&ramp_rows(), draws, "vcp_diode_open"), (vec![], vec![]));
 }
 
+/// The string's own drop T0 - SFOOT, which goes as Is.
+fn string_drop(run: &Run) -> f64 {
+    run.probe("t0_v") - run.probe("sfoot_v")
+}
+
 /// The string cascode's gate held at VSS: XMPCS is a closed switch and XMPS alone sets the string
-/// current, which rises a little with XMPS's larger source-drain voltage; the tap and VRAMP rise
-/// with it.
+/// current, which rises a little with XMPS's larger source-drain voltage. The string's drop rises
+/// with it, and T0, the tap and VRAMP by less of their level, since most of it is the diode's Vgs.
 #[test]
 fn seed_20261224_string_cascode_gate() {
     let draws = draws();
     let (design, low) = (draws.run("design"), draws.run("string_cascode_gate"));
-    within("string_cascode_gate", "t0_v, %", 100.0 * (low.probe("t0_v") / design.probe("t0_v") - 1.0), 0.4, 0.95);
-    within("string_cascode_gate", "vramp_min_v", change(low, design, |f| f.vramp_min_v), 1.9e-3, 4.3e-3);
+    within("string_cascode_gate", "T0 - SFOOT, %", 100.0 * (string_drop(low) / string_drop(design) - 1.0), 0.4, 0.95);
+    within("string_cascode_gate", "t0_v, %", 100.0 * (low.probe("t0_v") / design.probe("t0_v") - 1.0), 0.12, 0.3);
+    within("string_cascode_gate", "vramp_min_v", change(low, design, |f| f.vramp_min_v), 1.1e-3, 2.8e-3);
     assert_eq!(broken(&ramp_rows(), draws, "string_cascode_gate"), (vec![], vec![]));
 }
 
@@ -590,15 +597,15 @@ fn assert_segment_long(name: &str, length_um: f64, percents: &[u32]) {
 }
 
 /// XR12, the last fine segment (F11 to F12), at twice its length. The trim at tt picks code 2 (tap
-/// F10), so XR12 lies below the tap and lifts T0 and the tap together by 0.5 mV with the offset
-/// unchanged; only code 4 (tap F12) spans it, and there the offset would rise from 1.2 to 1.265
+/// F10), so XR12 lies below the tap and lifts T0 and the tap together by 0.36 mV with the offset
+/// unchanged; only code 4 (tap F12) spans it, and there the offset would rise from 1.2 to 1.27
 /// Delta0 by the sizing's rppd sum (not run).
 #[test]
 fn seed_20261225_xr12_long() {
     let draws = draws();
     for name in ["design", "xr12_long"] {
         let code = draws.run(name).probe("trim_code");
-        assert!(code <= 3.0, "{name}: trim code {code} puts the tap below XR12");
+        assert!(tap_of_code(code as u32) < FINE, "{name}: trim code {code} puts the tap below XR{FINE}");
     }
     assert_segment_long("xr12_long", draws.design.params.string.fine_l_um, &[NOMINAL]);
 }
@@ -623,14 +630,15 @@ fn seed_20261225_xmidirp_long() {
     assert_eq!(broken(&ramp_rows(), draws, "xmidirp_long").0, Vec::<String>::new());
 }
 
-/// XR58, a coarse segment far below the tap, at twice its length (string_segment_long).
+/// The 11th segment from the foot (XR58 in the string of the draw), a coarse segment far below the
+/// tap, at twice its length (string_segment_long).
 #[test]
 fn seed_20261225_xr58_long() {
     assert_segment_long("xr58_long", draws().design.params.string.coarse_l_um, &[NOMINAL, ENDS[0], ENDS[1]]);
 }
 
-/// XR45 at twice its length, the same fault as XR58 thirteen segments higher, so it runs at nominal
-/// IBIAS alone.
+/// The 24th segment from the foot (XR45 in the string of the draw) at twice its length, the same
+/// fault as xr58_long's thirteen segments higher, so it runs at nominal IBIAS alone.
 #[test]
 fn seed_20261225_xr45_long() {
     assert_segment_long("xr45_long", draws().design.params.string.coarse_l_um, &[NOMINAL]);
@@ -638,8 +646,8 @@ fn seed_20261225_xr45_long() {
 
 /// The P0 cascode at half its width needs 38 mV more |Vgs|, so P0 rises and the reference's lower
 /// device XMP0 keeps 0.30 V instead of 0.34 V while the output mirrors keep theirs. PREF falls a
-/// little to hold the reference current, so Is and T0 rise by some 0.05 %, and the swing by half
-/// that, since I2 comes from the NMOS side.
+/// little to hold the reference current, so Is and the string's drop rise by some 0.05 %, T0 by a
+/// third of that over the diode's Vgs, and the swing by half that, since I2 comes from the NMOS side.
 #[test]
 fn seed_20261225_p0_cascode_narrow() {
     let draws = draws();
@@ -647,7 +655,8 @@ fn seed_20261225_p0_cascode_narrow() {
         let (design, narrow) = (draws.run_at("design", percent), draws.run_at("p0_cascode_narrow", percent));
         let case = format!("p0_cascode_narrow at {percent} %");
         within(&case, "p0_v", narrow.probe("p0_v") - design.probe("p0_v"), 0.022, 0.07);
-        within(&case, "t0_v, %", 100.0 * (narrow.probe("t0_v") / design.probe("t0_v") - 1.0), 0.03, 0.09);
+        within(&case, "T0 - SFOOT, %", 100.0 * (string_drop(narrow) / string_drop(design) - 1.0), 0.03, 0.09);
+        within(&case, "t0_v, %", 100.0 * (narrow.probe("t0_v") / design.probe("t0_v") - 1.0), 0.009, 0.025);
     }
     assert_eq!(broken(&ramp_rows(), draws, "p0_cascode_narrow"), (vec![], vec![]));
 }
