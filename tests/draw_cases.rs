@@ -1,3 +1,4 @@
+use azuslope::blocks::offset_string::{FINE, junction, tap_of_code};
 use azuslope::blocks::{ota, rampgen};
 use azuslope::measure::ramp::{RampFigures, measure};
 use azuslope::signoff::config::load_config;
@@ -23,6 +24,7 @@ meas tran vl_v avg v(xdut.vl) from=$&probe_from to=$&probe_to
 meas tran vcp_v avg v(xdut.vcp) from=$&probe_from to=$&probe_to
 meas tran otab_v avg v(xdut.otab) from=$&probe_from to=$&probe_to
 meas tran t0_v avg v(xdut.t0) from=$&probe_from to=$&probe_to
+meas tran sfoot_v avg v(xdut.sfoot) from=$&probe_from to=$&probe_to
 meas tran p0_v avg v(xdut.p0) from=$&probe_from to=$&probe_to
 meas tran pref_v avg v(xdut.pref) from=$&probe_from to=$&probe_to
 let probe_reset = 2*tedge_s + trst_s
@@ -37,8 +39,8 @@ meas dc sel_trip_v when v(xdut.selb)=$&vdd_half
 dc vdir 0 $&vdd_full 0.005
 meas dc dir_trip_v when v(xdut.dirb)=$&vdd_half
 ";
-const PROBE_NAMES: [&str; 13] =
-    ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "p0_v", "pref_v", "sel_trip_v", "dir_trip_v"];
+const PROBE_NAMES: [&str; 14] =
+    ["trim_code", "trim_offset_pct", "vh_v", "vop_reset_v", "vl_v", "vom_reset_v", "vcp_v", "otab_v", "t0_v", "sfoot_v", "p0_v", "pref_v", "sel_trip_v", "dir_trip_v"];
 
 struct Run {
     figures: RampFigures,
@@ -58,6 +60,8 @@ const ENDS: [u32; 2] = [90, 110];
 
 struct Draws {
     design: RampgenDesign,
+    is_a: f64, // Is at nominal IBIAS
+    segments: u32,
     names: Vec<&'static str>,
     runs: BTreeMap<(String, u32), Result<Run, String>>,
 }
@@ -122,6 +126,41 @@ fn with_half_width(line: &str) -> String {
     with_scaled(line, "w", 0.5)
 }
 
+/// Segments of the offset string, XR1 under T0 down to the one on the foot.
+fn string_segments(netlist: &str) -> u32 {
+    let count = netlist.lines().filter(|l| l.strip_prefix("XR").and_then(|rest| rest.split_whitespace().next()).is_some_and(|n| n.parse::<u32>().is_ok())).count() as u32;
+    assert!(count > FINE, "{count} string segments");
+    count
+}
+
+/// The string segment at `place` counted from the foot (1 = the segment on the foot).
+fn from_foot(netlist: &str, place: u32) -> u32 {
+    let total = string_segments(netlist);
+    assert!(place >= 1 && place <= total, "place {place} of {total}");
+    total + 1 - place
+}
+
+/// The string's segment `index` shorted by 1 mOhm between its junctions.
+fn segment_short(netlist: &str, index: u32) -> String {
+    let total = string_segments(netlist);
+    with_line(netlist, &format!("XR{index} "), &format!("RSHORT {} {} 1m", junction(index - 1, total), junction(index, total)))
+}
+
+/// The string's segment `index` at twice its length.
+fn segment_long(netlist: &str, index: u32) -> String {
+    let starts = format!("XR{index} ");
+    with_line(netlist, &starts, &with_double_length(line_of(netlist, &starts)))
+}
+
+// The draws named string segments in a string of 68 (12 fine, 56 coarse, on VSS). Each case keeps
+// its segment's place counted from the foot, and the trim case its last fine segment; the cases keep
+// the drawn names (xr67_short is the 2nd from the foot, xr58_long the 11th, xr45_long the 24th,
+// segment_short the 49th, xr12_long the last fine one) because the notes on the draws use them.
+const XR20_PLACE: u32 = 49;
+const XR67_PLACE: u32 = 2;
+const XR58_PLACE: u32 = 11;
+const XR45_PLACE: u32 = 24;
+
 /// Each case of the draws: its name, its netlist and whether it also runs at the ends of IBIAS.
 fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
     let edit = |starts: &str, replacement: String| with_line(netlist, starts, &replacement);
@@ -129,7 +168,7 @@ fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
     vec![
         ("design", netlist.to_string(), true),
         // seed 20261223
-        ("segment_short", edit("XR20 ", "RSHORT S19 S20 1m".into()), false),
+        ("segment_short", segment_short(netlist, from_foot(netlist, XR20_PLACE)), false),
         (
             "reset_gates",
             with_line(&reset_gates, "XMR1 ", "XMR1N VOP RST VH VSS sg13_hv_nmos w=1u l=0.5u ng=1\nXMR1P VOP RSTB VH VDD sg13_hv_pmos w=2u l=0.5u ng=1"),
@@ -137,16 +176,16 @@ fn cases(netlist: &str) -> Vec<(&'static str, String, bool)> {
         ),
         // seed 20261224; an open drain goes to a node of its own, an open gate is tied to VSS
         ("seln_long", edit("XMISELN ", with_double_length(line_of(netlist, "XMISELN "))), true),
-        ("xr67_short", edit("XR67 ", "RSHORT S66 S67 1m".into()), true),
+        ("xr67_short", segment_short(netlist, from_foot(netlist, XR67_PLACE)), true),
         ("vcp_diode_open", edit("XMPV ", with_node(line_of(netlist, "XMPV "), 1, "VCP_OPEN")), true),
         ("string_cascode_gate", edit("XMPCS ", with_node(line_of(netlist, "XMPCS "), 2, "VSS")), true),
         ("s1p_long", edit("XMS1P ", with_double_length(line_of(netlist, "XMS1P "))), true),
         ("otab_vh_short", edit("XMNO ", format!("{}\nRSHORT OTAB VH 1k", line_of(netlist, "XMNO "))), true),
-        // seed 20261225; XR58 and XR45 are one fault drawn twice, and XR58 alone runs at the ends
-        ("xr12_long", edit("XR12 ", with_double_length(line_of(netlist, "XR12 "))), false),
+        // seed 20261225; xr58_long and xr45_long are one fault drawn twice, and xr58_long alone runs at the ends
+        ("xr12_long", segment_long(netlist, FINE), false),
         ("xmidirp_long", edit("XMIDIRP ", with_double_length(line_of(netlist, "XMIDIRP "))), false),
-        ("xr58_long", edit("XR58 ", with_double_length(line_of(netlist, "XR58 "))), true),
-        ("xr45_long", edit("XR45 ", with_double_length(line_of(netlist, "XR45 "))), false),
+        ("xr58_long", segment_long(netlist, from_foot(netlist, XR58_PLACE)), true),
+        ("xr45_long", segment_long(netlist, from_foot(netlist, XR45_PLACE)), false),
         ("p0_cascode_narrow", edit("XMPC0 ", with_half_width(line_of(netlist, "XMPC0 "))), true),
         ("vl_source_narrow", edit("XMPL ", with_half_width(line_of(netlist, "XMPL "))), true),
     ]
@@ -194,7 +233,8 @@ fn draws() -> &'static Draws {
         let tables = ota_sizing::tables_for(&spec).unwrap();
         let design = sizing::size(&spec, &tables).unwrap_or_else(|e| panic!("{e}"));
         let ota_cell = ota::circuit(&ota_sizing::size(&spec).unwrap_or_else(|e| panic!("{e}")).params).spice();
-        let cases = cases(&rampgen::circuit(&design.params).spice());
+        let netlist = rampgen::circuit(&design.params).spice();
+        let cases = cases(&netlist);
         let jobs: Vec<(&'static str, u32, &String)> = cases
             .iter()
             .flat_map(|(name, cell, ends)| {
@@ -214,7 +254,7 @@ fn draws() -> &'static Draws {
                 });
             }
         });
-        let draws = Draws { design, names: cases.iter().map(|(name, _, _)| *name).collect(), runs: done.into_inner().unwrap() };
+        let draws = Draws { design, is_a: spec.rampgen.is_ua * 1e-6, segments: string_segments(&netlist), names: cases.iter().map(|(name, _, _)| *name).collect(), runs: done.into_inner().unwrap() };
         print_tables(&draws);
         draws
     })
@@ -386,39 +426,49 @@ fn rows_check_their_limits() {
         let moved = RampFigures { offset_pct: offset, ..figures.clone() };
         assert_eq!(holds(row("offset"), &moved), kept, "offset {offset}");
     }
-    for (least, greatest, kept) in [(0.249, 1.0, false), (0.251, 1.0, true), (0.3, 1.549, true), (0.3, 1.551, false), (1.551, 0.249, false)] {
+    for (least, greatest, kept) in [(0.449, 1.0, false), (0.451, 1.0, true), (0.5, 1.699, true), (0.5, 1.701, false), (1.701, 0.449, false)] {
         let moved = RampFigures { ota_cm_min_v: least, ota_cm_max_v: greatest, ..figures.clone() };
         assert_eq!(holds(row("ota_input_cm"), &moved), kept, "ota_cm_v {least} {greatest}");
     }
     assert_eq!(row("vramp_floor").percents, ENDS);
 }
 
-/// A short across one lower segment of the offset string lowers the tap, and with it VRAMP and the
-/// OTA's inputs, by one coarse segment (Is R_u), and leaves the offset T0 - T1 as it was.
-fn assert_segment_short(name: &str) {
+/// A short across one segment of the offset string lowers T0 by that segment's drop (Is R). A
+/// segment below the tap takes the tap, VRAMP and the OTA's inputs down with T0 at the same trim
+/// code. A fine segment above the tap shortens T0 - T1 by a tenth of the offset instead, and the
+/// trim takes the next code, whose tap lies one fine segment lower, so VRAMP falls by the same drop.
+/// Either way the offset ends as it was.
+fn assert_segment_short(name: &str, place: u32) {
     let draws = draws();
     let (design, short) = (draws.run("design"), draws.run(name));
-    let segment_v = 2e-6 * draws.design.segment_ohm;
+    let index = draws.segments + 1 - place;
+    let string = &draws.design.params.string;
+    let length_um = if index <= FINE { string.fine_l_um } else { string.coarse_l_um };
+    let segment_v = draws.is_a * sizing::rppd_ohm(string.segment_w_um, length_um);
+    let code = design.probe("trim_code");
+    let above_tap = index <= tap_of_code(code as u32);
+    assert_eq!(short.probe("trim_code"), code + if above_tap { 1.0 } else { 0.0 }, "{name}: XR{index}'s short and the trim code");
     for (figure, drop) in [
         ("vramp_min_v", -change(short, design, |f| f.vramp_min_v)),
         ("vramp_max_v", -change(short, design, |f| f.vramp_max_v)),
         ("ota_cm_v least", -change(short, design, |f| f.ota_cm_min_v)),
         ("t0_v", design.probe("t0_v") - short.probe("t0_v")),
     ] {
-        assert!((drop / segment_v - 1.0).abs() < 1.0 / 3.0, "{name} {figure}: drop {drop:.4} V against one segment {segment_v:.4} V");
+        assert!((drop / segment_v - 1.0).abs() < 1.0 / 3.0, "{name} {figure}: drop {drop:.5} V against XR{index}'s {segment_v:.5} V");
     }
     assert!(change(short, design, |f| f.offset_pct).abs() < 0.005, "{name}: offset moved");
     assert_eq!(broken(&ramp_rows(), draws, name).0, Vec::<String>::new());
 }
 
+/// The 49th segment from the foot, XR20 in the string of the draw, is now a fine one above every trim tap.
 #[test]
 fn seed_20261223_segment_short() {
-    assert_segment_short("segment_short");
+    assert_segment_short("segment_short", XR20_PLACE);
 }
 
 /// Each reset is one device (PMOS to VH, NMOS to VL). The transmission gates that they replaced
 /// (1 um NMOS, 2 um PMOS) are a fifth as wide as the present switches and inject less charge as the
-/// reset ends, so VRAMP's ends sit some 4.5 mV higher; the swing, the OTA's input range and the
+/// reset ends, so VRAMP's ends sit some 3 to 4 mV higher; the swing, the OTA's input range and the
 /// offset stay as they were.
 #[test]
 fn seed_20261223_reset_gates() {
@@ -427,8 +477,8 @@ fn seed_20261223_reset_gates() {
     for (figure, value) in [("swing_v", change(gates, design, |f| f.swing_v)), ("ota_cm_v greatest", change(gates, design, |f| f.ota_cm_max_v))] {
         assert!(value.abs() < 2e-3, "{figure}: transmission gates move it by {value:.4} V");
     }
-    within("reset_gates", "vramp_min_v", change(gates, design, |f| f.vramp_min_v), 0.003, 0.007);
-    within("reset_gates", "vramp_max_v", change(gates, design, |f| f.vramp_max_v), 0.003, 0.007);
+    within("reset_gates", "vramp_min_v", change(gates, design, |f| f.vramp_min_v), 0.0025, 0.0055);
+    within("reset_gates", "vramp_max_v", change(gates, design, |f| f.vramp_max_v), 0.0025, 0.0055);
     assert!(change(gates, design, |f| f.offset_pct).abs() < 0.005);
 }
 
@@ -460,7 +510,7 @@ fn seed_20261224_seln_long() {
 
 #[test]
 fn seed_20261224_xr67_short() {
-    assert_segment_short("xr67_short");
+    assert_segment_short("xr67_short", XR67_PLACE);
 }
 
 /// With the VCP diode's drain open nothing holds VCP up, so XMNQ pulls it to VSS and every PMOS
@@ -477,15 +527,21 @@ fn seed_20261224_vcp_diode_open() {
     assert_eq!(broken(&ramp_rows(), draws, "vcp_diode_open"), (vec![], vec![]));
 }
 
+/// The string's own drop T0 - SFOOT, which goes as Is.
+fn string_drop(run: &Run) -> f64 {
+    run.probe("t0_v") - run.probe("sfoot_v")
+}
+
 /// The string cascode's gate held at VSS: XMPCS is a closed switch and XMPS alone sets the string
-/// current, which rises a little with XMPS's larger source-drain voltage; the tap and VRAMP rise
-/// with it.
+/// current, which rises a little with XMPS's larger source-drain voltage. The string's drop rises
+/// with it, and T0, the tap and VRAMP by less of their level, since most of it is the diode's Vgs.
 #[test]
 fn seed_20261224_string_cascode_gate() {
     let draws = draws();
     let (design, low) = (draws.run("design"), draws.run("string_cascode_gate"));
-    within("string_cascode_gate", "t0_v, %", 100.0 * (low.probe("t0_v") / design.probe("t0_v") - 1.0), 0.4, 0.95);
-    within("string_cascode_gate", "vramp_min_v", change(low, design, |f| f.vramp_min_v), 1.9e-3, 4.3e-3);
+    within("string_cascode_gate", "T0 - SFOOT, %", 100.0 * (string_drop(low) / string_drop(design) - 1.0), 0.4, 0.95);
+    within("string_cascode_gate", "t0_v, %", 100.0 * (low.probe("t0_v") / design.probe("t0_v") - 1.0), 0.12, 0.3);
+    within("string_cascode_gate", "vramp_min_v", change(low, design, |f| f.vramp_min_v), 1.1e-3, 2.8e-3);
     assert_eq!(broken(&ramp_rows(), draws, "string_cascode_gate"), (vec![], vec![]));
 }
 
@@ -524,7 +580,7 @@ fn assert_segment_long(name: &str, length_um: f64, percents: &[u32]) {
     let added_ohm = sizing::rppd_ohm(width_um, 2.0 * length_um) - sizing::rppd_ohm(width_um, length_um);
     for &percent in percents {
         let (design, long) = (draws.run_at("design", percent), draws.run_at(name, percent));
-        let lift_v = 2e-6 * percent as f64 / 100.0 * added_ohm;
+        let lift_v = draws.is_a * percent as f64 / 100.0 * added_ohm;
         for (figure, rise) in [
             ("vramp_min_v", change(long, design, |f| f.vramp_min_v)),
             ("vramp_max_v", change(long, design, |f| f.vramp_max_v)),
@@ -541,15 +597,15 @@ fn assert_segment_long(name: &str, length_um: f64, percents: &[u32]) {
 }
 
 /// XR12, the last fine segment (F11 to F12), at twice its length. The trim at tt picks code 2 (tap
-/// F10), so XR12 lies below the tap and lifts T0 and the tap together by 0.5 mV with the offset
-/// unchanged; only code 4 (tap F12) spans it, and there the offset would rise from 1.2 to 1.265
+/// F10), so XR12 lies below the tap and lifts T0 and the tap together by 0.36 mV with the offset
+/// unchanged; only code 4 (tap F12) spans it, and there the offset would rise from 1.2 to 1.27
 /// Delta0 by the sizing's rppd sum (not run).
 #[test]
 fn seed_20261225_xr12_long() {
     let draws = draws();
     for name in ["design", "xr12_long"] {
         let code = draws.run(name).probe("trim_code");
-        assert!(code <= 3.0, "{name}: trim code {code} puts the tap below XR12");
+        assert!(tap_of_code(code as u32) < FINE, "{name}: trim code {code} puts the tap below XR{FINE}");
     }
     assert_segment_long("xr12_long", draws.design.params.string.fine_l_um, &[NOMINAL]);
 }
@@ -574,14 +630,15 @@ fn seed_20261225_xmidirp_long() {
     assert_eq!(broken(&ramp_rows(), draws, "xmidirp_long").0, Vec::<String>::new());
 }
 
-/// XR58, a coarse segment far below the tap, at twice its length (string_segment_long).
+/// The 11th segment from the foot (XR58 in the string of the draw), a coarse segment far below the
+/// tap, at twice its length (string_segment_long).
 #[test]
 fn seed_20261225_xr58_long() {
     assert_segment_long("xr58_long", draws().design.params.string.coarse_l_um, &[NOMINAL, ENDS[0], ENDS[1]]);
 }
 
-/// XR45 at twice its length, the same fault as XR58 thirteen segments higher, so it runs at nominal
-/// IBIAS alone.
+/// The 24th segment from the foot (XR45 in the string of the draw) at twice its length, the same
+/// fault as xr58_long's thirteen segments higher, so it runs at nominal IBIAS alone.
 #[test]
 fn seed_20261225_xr45_long() {
     assert_segment_long("xr45_long", draws().design.params.string.coarse_l_um, &[NOMINAL]);
@@ -589,8 +646,8 @@ fn seed_20261225_xr45_long() {
 
 /// The P0 cascode at half its width needs 38 mV more |Vgs|, so P0 rises and the reference's lower
 /// device XMP0 keeps 0.30 V instead of 0.34 V while the output mirrors keep theirs. PREF falls a
-/// little to hold the reference current, so Is and T0 rise by some 0.05 %, and the swing by half
-/// that, since I2 comes from the NMOS side.
+/// little to hold the reference current, so Is and the string's drop rise by some 0.05 %, T0 by a
+/// third of that over the diode's Vgs, and the swing by half that, since I2 comes from the NMOS side.
 #[test]
 fn seed_20261225_p0_cascode_narrow() {
     let draws = draws();
@@ -598,7 +655,8 @@ fn seed_20261225_p0_cascode_narrow() {
         let (design, narrow) = (draws.run_at("design", percent), draws.run_at("p0_cascode_narrow", percent));
         let case = format!("p0_cascode_narrow at {percent} %");
         within(&case, "p0_v", narrow.probe("p0_v") - design.probe("p0_v"), 0.022, 0.07);
-        within(&case, "t0_v, %", 100.0 * (narrow.probe("t0_v") / design.probe("t0_v") - 1.0), 0.03, 0.09);
+        within(&case, "T0 - SFOOT, %", 100.0 * (string_drop(narrow) / string_drop(design) - 1.0), 0.03, 0.09);
+        within(&case, "t0_v, %", 100.0 * (narrow.probe("t0_v") / design.probe("t0_v") - 1.0), 0.009, 0.025);
     }
     assert_eq!(broken(&ramp_rows(), draws, "p0_cascode_narrow"), (vec![], vec![]));
 }
