@@ -232,6 +232,11 @@ fn reset_feed(tables: &Tables, kind: Kind, spec: &Spec, i_a: f64) -> Result<Mos,
 fn chargepump_params(spec: &Spec, tables: &Tables) -> Result<ChargepumpParams, SpecError> {
     let r = &spec.rampgen;
     let (icp, is) = (r.icp_ua * 1e-6, r.is_ua * 1e-6);
+    // The PMOS reference carries IBIAS, as the NMOS one does, not Is: PREF drives the gates of every
+    // PMOS mirror, the 24 uA VL feed's among them, and the reset's step at RST kicks it. With PREF's
+    // branch at Is = 1 uA the extracted block's reset took 63 ns where the schematic's took 25 ns, and
+    // a period kept up to 1123 ppm of the last (row reset_memory, at most 1 ppm).
+    let pref = 2e-6;
     let dev = |kind, i, what: &str| mirror(tables, kind, spec, i).map_err(|e| error(spec, "rampgen.mirror_gm_id", r.mirror_gm_id, format!("{what}: {e}")));
     let casc = |kind, i, what: &str| cascode(tables, kind, i).map_err(|e| error(spec, "rampgen.icp_ua", r.icp_ua, format!("{what}: {e}")));
     let fixed = |w: f64, l: f64| Mos { w_um: w, l_um: l, ng: 1 };
@@ -241,21 +246,21 @@ fn chargepump_params(spec: &Spec, tables: &Tables) -> Result<ChargepumpParams, S
     Ok(ChargepumpParams {
         n_ref: dev(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference")?,
         n_i2: dev(Kind::Nmos, icp, "I2")?,
-        n_pref: dev(Kind::Nmos, is, "PMOS reference feed")?,
+        n_pref: dev(Kind::Nmos, pref, "PMOS reference feed")?,
         n_ota: dev(Kind::Nmos, spec.ota.ibias_ua * 1e-6, "OTA bias")?,
         n_vcp: dev(Kind::Nmos, AUX_A, "VCP feed")?,
         n_vh: reset_feed(tables, Kind::Nmos, spec, reset).map_err(|e| feed_error("VH feed", e))?,
         n_cascode_ref: casc(Kind::Nmos, r.ibias_ua * 1e-6, "NMOS reference cascode")?,
         n_cascode_i2: casc(Kind::Nmos, icp, "I2 cascode")?,
-        n_cascode_pref: casc(Kind::Nmos, is, "PMOS reference feed cascode")?,
+        n_cascode_pref: casc(Kind::Nmos, pref, "PMOS reference feed cascode")?,
         n_vcn_diode: fixed(1.0, 4.0),
         n_vl_diode: reset_diode(tables, Kind::Nmos, reset, r.reset_gm_id).map_err(|e| reset_error("VL diode", e))?,
-        p_ref: dev(Kind::Pmos, is, "PMOS reference")?,
+        p_ref: dev(Kind::Pmos, pref, "PMOS reference")?,
         p_i1: dev(Kind::Pmos, icp, "I1")?,
         p_is: dev(Kind::Pmos, is, "Is")?,
         p_vcn: dev(Kind::Pmos, AUX_A, "VCN feed")?,
         p_vl: reset_feed(tables, Kind::Pmos, spec, reset).map_err(|e| feed_error("VL feed", e))?,
-        p_cascode_ref: casc(Kind::Pmos, is, "PMOS reference cascode")?,
+        p_cascode_ref: casc(Kind::Pmos, pref, "PMOS reference cascode")?,
         p_cascode_i1: casc(Kind::Pmos, icp, "I1 cascode")?,
         p_cascode_is: casc(Kind::Pmos, is, "Is cascode")?,
         p_vcp_diode: fixed(1.0, 4.0),
