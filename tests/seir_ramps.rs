@@ -33,8 +33,9 @@ fn seir_on_the_schematic_ramps_against_a_histogram_test_at_tt() {
     // the figure and its second estimate
     assert!((outcome.inl_error - outcome.against_histogram).abs() <= AGREE_LSB, "{} against {}", outcome.inl_error, outcome.against_histogram);
     assert!(outcome.histogram_error < AGREE_LSB, "the histogram test alone is {} LSB off", outcome.histogram_error);
-    // a figure twice too large would leave the band: the figure itself is well above it
-    assert!(outcome.inl_error > 2.0 * AGREE_LSB, "{}", outcome.inl_error);
+    // a figure twice too large would leave the band: it lies the figure itself away from the
+    // histogram's, so the figure must be larger than the band
+    assert!(outcome.inl_error > AGREE_LSB, "{}", outcome.inl_error);
 
     // levels code by code, then with a doubled and with a reversed offset
     assert!(outcome.levels_against_histogram <= LEVELS_LSB, "{}", outcome.levels_against_histogram);

@@ -44,6 +44,16 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
                 METAL5 => Some((METAL4, Rect::centred(x, a.y, M2_PAD, M2_PAD))),
                 _ => None,
             };
+            // A riser of the same net may share another's x, and so its Via3 on the track; a little
+            // beside it the two vias would merge into one that is not square (V3.a) or stand
+            // closer than the via space (V3.b).
+            let via_apart = |p: &Placed| {
+                let dx = (p.riser.cx() - x).abs();
+                dx == 0 || dx >= VIA_A + VIA_B
+            };
+            if placed.iter().any(|p| p.net == a.net && !via_apart(p)) {
+                return None;
+            }
             for p in placed.iter().filter(|p| p.net != a.net) {
                 if p.riser.near(&riser, MN_B) {
                     return None;
@@ -89,4 +99,41 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
         drawn_tracks.insert(net.clone(), track);
     }
     Ok((drawn_tracks, taken))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn access(net: &str, y: i64, span: (i64, i64)) -> Access {
+        Access { net: net.into(), layer: METAL2, y, span }
+    }
+
+    /// The Via3s' x on the track at `ty`.
+    fn track_vias(d: &Drawn, ty: i64) -> Vec<i64> {
+        d.shapes.iter().filter(|(l, r)| *l == VIA3 && r.cy() == ty).map(|(_, r)| r.cx()).collect()
+    }
+
+    #[test]
+    fn same_net_risers_share_a_via_or_keep_the_via_space() {
+        let tracks = BTreeMap::from([("A".to_string(), 5000)]);
+        // the second access's first fit lies 30 nm beside the first's
+        for (first, second) in [((0, 2000), (30, 2000)), ((30, 2000), (0, 2000))] {
+            let mut d = Drawn::new("t");
+            let (_, xs) = route(&mut d, &[access("A", 0, first), access("A", 9000, second)], &tracks, &BTreeMap::new()).unwrap();
+            let dx = (xs[0] - xs[1]).abs();
+            assert!(dx == 0 || dx >= VIA_A + VIA_B, "{xs:?}");
+            let vias = track_vias(&d, 5000);
+            assert_eq!(vias.len(), 2);
+            assert!(vias[0] == vias[1] || (vias[0] - vias[1]).abs() >= VIA_A + VIA_B, "{vias:?}");
+        }
+        // a span that leaves only the 30 nm place fails rather than drawing merged vias
+        let mut d = Drawn::new("t");
+        let e = route(&mut d, &[access("A", 0, (0, 0)), access("A", 9000, (30, 30))], &tracks, &BTreeMap::new()).unwrap_err();
+        assert!(e.contains("no room for a riser of net A"), "{e}");
+        // the same place is taken again: one via shape on the track
+        let mut d = Drawn::new("t");
+        let (_, xs) = route(&mut d, &[access("A", 0, (0, 0)), access("A", 9000, (0, 0))], &tracks, &BTreeMap::new()).unwrap();
+        assert_eq!(xs, [0, 0]);
+    }
 }
