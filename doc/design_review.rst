@@ -8,7 +8,8 @@ trim (C1 to C3, T1 to T4), the review of main at 6eb083d (M1 to M9, in the issue
 review of the OTA and the ramp generator's schematic") and the review of main at 233aad6 (E1 to
 E18, in the issue "Repair after the review of the extracted ramp generator") and the review of main
 at a681afd (G1 to G4, in the issue "Repair after the review of main at a681afd"); K1 to K3 are the
-findings of the plan's review on the extracted block's offset constancy. S1 was found by the
+findings of the plan's review on the extracted block's offset constancy, and N3 its finding on the
+OTA's gain near the rails; O1 to O6 were found while answering them. S1 was found by the
 seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 89f6acb, and L1 was
 found while it was written. Three random fault draws on the schematic at tt were made: seed
 20261223 (C3), seed 20261224 (E16, with D1 to D6 for its six escapes) and seed 20261225 (D7 to D11
@@ -342,8 +343,8 @@ reset levels were redesigned; K1 to K3 name their own run.
    * - K1
      - the offset between ramp 1 and ramp 2 drifts across the window; an ideal OTA takes the error from 2.45 to 0.54 LSB (schematic, tt)
      - high (stretch row)
-     - none yet: the OTA's error term carries 93 % of the remaining offset trend at tt (+0.1075 of +0.116 LSB, docs/seir.md, Offset constancy); the OTA whose error is flat over the window is the next attempt
-     - seir bench's offset_trend_lsb at every corner (signoff run at 4d93dea: +0.102 to +0.137 LSB); open (azuslope:seir:extracted)
+     - three attempts (docs/seir.md, Offset constancy): the reset (K2); the window away from both rails with the OTA sized for the offset's tilt (N3); a narrower window (g = 0.4). The offset trend fell from +0.10 to +0.14 to about +0.03 LSB and seir_inl_error from 2.5 to 3.5 to about 1.1 to 1.4 LSB, still above 0.7; the OTA's term remains, half of it from the input common mode's path, which the sizing does not model (O5)
+     - seir bench's offset_trend_lsb at every corner (signoff run at 76fdc91); open, out of reach after three attempts (azuslope:seir:extracted)
    * - K2
      - the reset of VOP does not finish: 0.2 V/us at the end of t_rst, each period keeps 0.77 of the last
      - high
@@ -354,6 +355,41 @@ reset levels were redesigned; K1 to K3 name their own run.
      - high
      - the post step prints the settling trend (ramp 1 against the SEL-low edge before it) and the offset trend; row seir_settling holds the first to 0.02 LSB at every corner
      - row seir_settling (signoff run at 4d93dea: at most 0.0076 LSB); tests of ``trend_lsb`` and the synthetic seir.txt cases; fixed
+   * - N3
+     - a 90 dB two-stage OTA sags to 78.5 and 69.5 dB within 0.43 and 0.33 V of the rail, an offset error of 1.5 to 8.5 ppm FS across the window against 0.3
+     - high (stretch row)
+     - VRAMP's windows held from ota.window_min_v = 0.7 V to ota.window_headroom_v = 0.5 V below VDD (0.86 V and 0.94 V below VDD at their closest, `azuslope build`); the OTA sized for gain_db_min + 6 dB at both ends and for a predicted tilt of at most 0.02 LSB: first stage at 0.75 um, sink 51.87 x 4 um; the gain stays in the sink, so at 0.45 um it falls to 62.0 to 62.5 dB (predicted) and the fault ota_output_short stays caught; no cascoded first stage, since its gain would lift the shortened sink's gain one for one past 66 dB
+     - rows ota_gain_window_lo, ota_gain_window_hi (at least 66 dB), ota_pm_stage (at least 45 deg), fault ota_output_short (signoff run at 76fdc91); fixed for the gain, the tilt as K1
+   * - O1
+     - with the tap raised to 0.8 V the string on VSS put some 800 kOhm behind it: CF's current at each edge's start settled into the window, a TAP term of +0.131 LSB at tt
+     - high (stretch row)
+     - the string stands on the NMOS diode MNF (2 x 1 um); the TAP term fell to -0.0001 LSB in the same study. A TAP term of up to +0.017 LSB at ss_wcs_lo remains, a rise in the window's middle that more current into the diode makes larger; not traced
+     - study decks outside the project (schematic, tt and ss_wcs_lo); ``the_string_stands_on_its_diode_and_the_tap_sits_its_vgs_above``; fixed for the settling, the rest open under K1
+   * - O2
+     - with the PMOS reference at Is = 1 uA the reset's kick on PREF settled slowly on the extracted block: tau 63 ns, 61 to 1123 ppm kept a period (row reset_memory, at most 1 ppm)
+     - high
+     - PREF's branch carries 2 uA, independent of Is
+     - row reset_memory (signoff run at 76fdc91); fixed
+   * - O3
+     - KLU stopped 7 of the 10 extracted seir runs at a DIR edge (timestep too small)
+     - high
+     - the seir bench solves with SPARSE
+     - rows seir_settling, seir_second_estimate, seir_levels (signoff run at 76fdc91); fixed
+   * - O4
+     - two risers of one net 30 nm apart on its track drew merged Via3s (DRC V3.a in rampgen)
+     - medium
+     - a riser shares another's x on its own net's track or keeps the via space from it
+     - ``same_net_risers_share_a_via_or_keep_the_via_space``; drc (signoff run at 76fdc91); fixed
+   * - O5
+     - the sizing's predicted tilt, from the gain's change with VRAMP's level at a fixed input common mode, reads about half of the bench's OTA term (tt: +0.0135 against +0.0272 LSB, schematic, attempt 2) and less at the fs corners
+     - medium
+     - none yet: a map of the OTA's static error along the transient's VOUT and common mode gives +0.032 LSB, so the rest is the common mode's path; the gain tables hold no offset against the common mode. The comparison misses its factor of 2 at most corners and is listed. The gain at the window's top is also read 5 dB high at 3.63 V (76.0 predicted, 71.1 dB extracted): the tables end at \|Vds\| 2.0 V, and the sink sits at 3.13 V there
+     - docs/seir.md, Offset constancy; listed (azuslope:ota:trend_prediction)
+   * - O6
+     - the crossing study puts the reset's memory at 2.48 ppm at x_tt_hot and 2.36 ppm at x_ff_hot_lo (125 C), against row reset_memory's 1 ppm
+     - medium
+     - none yet: the specification's corners are at 27 C (at most 0.26 ppm there); a stiffer reset (more current into VH and VL, or wider switches) costs supply current and area that this issue did not spend
+     - docs/crossings.md (signoff sim at ec305d0); listed (azuslope:crossing:reset_memory_hot)
    * - D1
      - draw of seed 20261224: XMISELN at twice its length; SEL's trip point 1.484 to 1.680 V, no ramp figure moves
      - low

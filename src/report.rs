@@ -100,12 +100,41 @@ pub fn ota_markdown(spec: &Spec, design: &OtaDesign, simulated: &[SimulatedFigur
         }
         writeln!(r, "{}", row(c, sink_min?, sim))?;
     }
+    writeln!(r, "\n## The window and the offset's tilt, predicted\n")?;
+    writeln!(
+        r,
+        "The gain with OUT at the window's ends ({} V and vdd - {} V), the phase margin at the stage's feedback factor \
+         CF/(CF + CIN), and the tilt of the offset between ramp 1 and ramp 2 across the seir bench's window that the \
+         gain's change with VRAMP's level gives, in LSB of its 16-bit model (at most {} LSB); the extracted figures of the \
+         first three are in the next table, the tilt against the bench in docs/seir.md.\n",
+        spec.ota.window_min_v, spec.ota.window_headroom_v, spec.ota.offset_trend_lsb_max
+    )?;
+    writeln!(r, "| corner | gain, window bottom (dB) | gain, window top (dB) | PM at CF/(CF + CIN) (deg) | offset tilt (LSB) |\n|---|---|---|---|---|")?;
+    for c in &design.corners {
+        writeln!(r, "| {} | {:.1} | {:.1} | {:.1} | {:+.4} |", c.corner, c.gain_window_lo_db, c.gain_window_hi_db, c.pm_stage_deg, c.offset_trend_lsb)?;
+    }
     writeln!(r, "\n## Extracted (signoff)\n")?;
-    writeln!(r, "| corner | ota_gain (dB, at least 66) | margin (dB) | ota_gain_ibias_lo (dB) | ota_gain_ibias_hi (dB) | finite_gain_term (ppm FS) |\n|---|---|---|---|---|---|")?;
+    writeln!(
+        r,
+        "| corner | ota_gain (dB, at least 66) | margin (dB) | ota_gain_ibias_lo (dB) | ota_gain_ibias_hi (dB) | finite_gain_term (ppm FS) | ota_gain_window_lo (dB, OUT at {} V) | ota_gain_window_hi (dB, OUT at vdd - {} V) | ota_pm_stage (deg) |\n|---|---|---|---|---|---|---|---|---|",
+        spec.ota.window_min_v, spec.ota.window_headroom_v
+    )?;
     for c in &spec.corners {
         let get = |row: &str| run.values.get(&(row.to_string(), c.name.clone())).copied().ok_or_else(|| format!("the signoff run has no {row} at {}", c.name));
         let gain = get("ota_gain")?;
-        writeln!(r, "| {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |", c.name, gain, gain - spec.ota.gain_db_min, get("ota_gain_ibias_lo")?, get("ota_gain_ibias_hi")?, get("finite_gain_term")?)?;
+        writeln!(
+            r,
+            "| {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.1} |",
+            c.name,
+            gain,
+            gain - spec.ota.gain_db_min,
+            get("ota_gain_ibias_lo")?,
+            get("ota_gain_ibias_hi")?,
+            get("finite_gain_term")?,
+            get("ota_gain_window_lo")?,
+            get("ota_gain_window_hi")?,
+            get("ota_pm_stage")?
+        )?;
     }
     writeln!(r, "\n## Planted fault (signoff)\n")?;
     writeln!(r, "The fault {OTA_FAULT} (tests/faults/{OTA_FAULT}.patch) puts the output sink at 0.45 um in both views, and the same")?;

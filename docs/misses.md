@@ -8,12 +8,13 @@ in tests/predicted.rs); each has a line here with its figures. Figures from
 | test | figure | band | tt | ss_wcs_lo | ff_bcs_hi | sf_wcs_hi | fs_bcs_lo | cause |
 |---|---|---|---|---|---|---|---|---|
 | icmr_max_against_ngspice | icmr_max_v, V, predicted / simulated | 0.15 V | 2.197 / 2.976 | 1.794 / 2.582 | 2.599 / 3.370 | 2.563 / 3.332 | 1.831 / 2.621 | The prediction is where the tail leaves saturation. The 6 dB gain measure of ota_icmr does not see that edge: the first stage's gain in weak inversion does not depend on the tail current, so the gain holds until the tail current has nearly stopped (at tt the tail's \|Vds\| is 52 mV at vcm = 2.5 V with the gain still 1.4 dB above its middle value). |
+| slew_band_with_the_prediction_catches_a_factor_of_2 | slew_v_per_us, V/us, predicted / simulated (the band must not hold half the simulated) | x1.5 | 4.52 / 6.06 | 4.43 / 5.94 | held | 4.45 / 6.01 | held | The OTA of a1cce0a on (first stage at 0.75 um, sink 51.87 x 4 um) slews faster than the prediction by about a third at the slow and typical corners, so half the simulated slew lies just inside the band there (the resistor crossings ss_wcs_lo_rwcs and sf_wcs_hi_rwcs alike); the prediction itself stays inside its band at every corner (slew_against_ngspice). `cargo test --release --locked --test predicted -- --nocapture` at ec305d0. |
 
 ## No longer misses
 
-- slew_band_with_the_prediction_catches_a_factor_of_2: with the area-minimised OTA (mirrors at gm/ID 10,
-  a 30 uA driver into Cout + Cc) half the simulated slew falls outside the 1.5 band at every corner;
-  the test runs again.
+- slew_band_with_the_prediction_catches_a_factor_of_2 was no longer a miss with the area-minimised OTA
+  of the first reset design (mirrors at gm/ID 10, a 30 uA driver into Cout + Cc); with the OTA sized for
+  the offset's tilt it misses again (table above).
 - swing_against_ngspice: the gm/ID tables now reach |Vds| = 0.1 V, so both output-range ends are
   crossings of the 46 dB threshold rather than the tables' edge; predicted and simulated ends agree
   within 10 mV at every corner (same command).
@@ -61,3 +62,23 @@ judge offset changes at nominal IBIAS only. The reset ends with VOP 1.2 mV below
 against 2.5918 V) and VOM 1.3 mV above VL (0.6895 against 0.6882 V). The largest reset memory of
 any case is 0.18 ppm, which otab_vh_short reaches at 90 % IBIAS (time constant 33.5 ns) and
 reset_gates at nominal IBIAS (31.7 ns), against the row's 1 ppm.
+
+### On the string's diode
+
+From a1cce0a the design differs: the string stands on the diode MNF and has 53 segments, Vtap is
+0.9 V, g = 0.4, Is 1 uA and the PMOS reference carries 2 uA. The cases that name a string segment
+find it by its place from the string's foot (the 2nd, 11th, 24th and 49th from it for XR67, XR58,
+XR45 and XR20 of the drawn string, now XR52, XR43, XR30 and XR5), and signoff/pending quotes the
+figures of each. `cargo test --release --locked --test draw_cases -- --include-ignored --nocapture`
+at ec305d0 (schematic, ngspice-45): in the design run the offset is 0.5032 % FS, slope_mismatch
+0.1286 %, idd 115.04 uA, T0 0.9010 V, SFOOT 0.6822 V and VRAMP 0.848 to 1.961 V at trim code 2,
+the reset's time constant 22.7 ns and its memory 0.0002 ppm. Three cases miss and are ignored in
+the test command, each with its reason:
+
+| test | what misses | figures |
+|---|---|---|
+| seed_20261225_xr58_long, seed_20261225_xr45_long | the offset must stay within 0.005 % FS of the design's | 0.5032 to 0.4967 and 0.4966 % FS at nominal IBIAS; T0, VRAMP's ends and the OTA's least input common mode still rise by Is times the added rppd within a third. On this design the offset moves by 0.015 % FS between a 10 ns and a 1 ns maximum step (two decks run by hand at 9426366), so a band of 0.005 % FS lies inside the simulator's step noise |
+| seed_20261224_otab_vh_short | the case's run at IBIAS -10 % | its own DC sweep of SEL's trip point does not converge at vsel = 0 (ngspice: singular matrix near XR4/F5, trouble at node IBIAS); the transient and its figures finish, and at nominal and +10 % IBIAS the case holds every row |
+
+seed_20261225_xmidirp_long, whose offset band is 0.002 % FS, passed in this run (0.5032 to 0.5021 %
+FS); at 9426366 it missed by 0.014 % FS, inside the same step noise.

@@ -12,26 +12,26 @@ on the layout of the netlist committed in cells/ota.spice.
 |---|---|---|---|
 | MB bias diode | 11.35 | 2 x 5.675 | 1 |
 | MT tail | 22.7 | 4 x 5.675 | 1 |
-| M1, M2 input pair | 3.085 | 1 x 3.085 | 0.5 |
+| M1, M2 input pair | 4.775 | 1 x 4.775 | 0.75 |
 | M3, M4 load | 2 | 1 x 2 | 0.5 |
-| M6 output sink | 44.11 | 11 x 4.01 | 2 |
+| M6 output sink | 51.87 | 6 x 8.645 | 4 |
 | M7 output driver | 68.1 | 12 x 5.675 | 1 |
-| CC Miller cap_cmim | plate 24.99 x 17 | | |
+| CC Miller cap_cmim | plate 34.205 x 22 | | |
 
 Bias current 5.00 uA; tail 10.00 uA, second stage 30.00 uA (finger ratios of the PMOS mirror).
 
 ## Area
 
-The minimiser draws every floorplan (output sink fingers, Miller plate aspect) of the 72 designs
-that meet every constraint at every predicted corner, 34188 drawings in all.
+The minimiser draws every floorplan (output sink fingers, Miller plate aspect) of the 228 designs
+that meet every constraint at every predicted corner, 98637 drawings in all.
 
 | | drawn area (um2) | outline (um) |
 |---|---|---|
-| first cut: least gate + plate area, square plate | 1347.8 | 57.97 x 23.25 |
-| minimum (this design) | 1157.8 | 62.35 x 18.57 |
-| runner-up (another design) | 1157.8 | 62.35 x 18.57 |
+| first cut: least gate + plate area, square plate | 1854.9 | 64.79 x 28.63 |
+| minimum (this design) | 1673.9 | 71.56 x 23.39 |
+| runner-up (another design) | 1673.9 | 71.56 x 23.39 |
 
-Binding constraint: pm >= pm_deg_min at ff_bcs_hi, margin 0.01 deg (0.0%).
+Binding constraint: pm_stage >= pm_stage_deg_min (at the feedback factor CF/(CF + CIN)) at ff_bcs_hi, margin 0.01 deg (0.0%).
 
 ## Predicted and simulated, per corner (schematic)
 
@@ -41,33 +41,50 @@ misses are listed in docs/misses.md.
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | ICMR min (V) | ICMR max (V) | out min (V) | out max (V) | slew (V/us) | gain, sink 0.45 um (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 74.5 / 73.2 | 6.69 / 6.45 | 37.2 / 38.6 | -0.60 / -0.54 | 2.20 / 2.98 | 0.16 / 0.16 | 3.16 / 3.16 | 4.86 / 6.18 | 61.1 / 60.1 |
-| ss_wcs_lo | 74.3 / 73.0 | 6.21 / 5.99 | 39.3 / 40.6 | -0.50 / -0.46 | 1.79 / 2.58 | 0.16 / 0.16 | 2.83 / 2.83 | 4.79 / 6.23 | 61.5 / 60.4 |
-| ff_bcs_hi | 74.5 / 73.3 | 7.22 / 6.95 | 35.0 / 36.5 | -0.68 / -0.60 | 2.60 / 3.37 | 0.16 / 0.16 | 3.49 / 3.49 | 4.92 / 6.11 | 60.8 / 59.8 |
-| sf_wcs_hi | 74.7 / 73.5 | 6.37 / 6.14 | 38.8 / 40.2 | -0.60 / -0.55 | 2.56 / 3.33 | 0.16 / 0.17 | 3.49 / 3.49 | 4.82 / 6.26 | 61.2 / 60.2 |
-| fs_bcs_lo | 74.1 / 72.9 | 7.04 / 6.78 | 35.4 / 36.8 | -0.59 / -0.52 | 1.83 / 2.62 | 0.16 / 0.16 | 2.83 / 2.83 | 4.90 / 6.08 | 61.1 / 60.1 |
-| ss_wcs_lo_rwcs | 74.3 / 73.0 | 6.21 / 5.99 | 39.3 / 40.6 | -0.50 / -0.46 | 1.79 / 2.58 | 0.16 / 0.16 | 2.83 / 2.83 | 4.79 / 6.23 | 61.5 / 60.4 |
-| sf_wcs_hi_rwcs | 74.7 / 73.5 | 6.37 / 6.14 | 38.8 / 40.2 | -0.60 / -0.55 | 2.56 / 3.33 | 0.16 / 0.17 | 3.49 / 3.49 | 4.82 / 6.26 | 61.2 / 60.2 |
-| ff_bcs_hi_rbcs | 74.5 / 73.3 | 7.22 / 6.95 | 35.0 / 36.5 | -0.68 / -0.60 | 2.60 / 3.37 | 0.16 / 0.16 | 3.49 / 3.49 | 4.92 / 6.11 | 60.8 / 59.8 |
-| fs_bcs_lo_rbcs | 74.1 / 72.9 | 7.04 / 6.78 | 35.4 / 36.8 | -0.59 / -0.52 | 1.83 / 2.62 | 0.16 / 0.16 | 2.83 / 2.83 | 4.90 / 6.08 | 61.1 / 60.1 |
-| fs_bcs_lo_rwcs | 74.1 / 72.9 | 7.04 / 6.78 | 35.4 / 36.8 | -0.59 / -0.52 | 1.83 / 2.62 | 0.16 / 0.16 | 2.83 / 2.83 | 4.90 / 6.08 | 61.1 / 60.1 |
+| tt | 79.3 / 78.1 | 4.06 / 3.97 | 39.5 / 39.9 | -0.59 / -0.57 | 2.18 / 2.91 | 0.18 / 0.19 | 3.16 / 3.16 | 4.52 / 6.06 | 62.2 / 61.3 |
+| ss_wcs_lo | 78.8 / 77.7 | 3.77 / 3.68 | 41.7 / 42.1 | -0.50 / -0.48 | 1.78 / 2.52 | 0.19 / 0.19 | 2.83 / 2.82 | 4.43 / 5.94 | 62.5 / 61.5 |
+| ff_bcs_hi | 79.5 / 78.4 | 4.38 / 4.28 | 37.1 / 37.4 | -0.67 / -0.64 | 2.57 / 3.29 | 0.18 / 0.18 | 3.49 / 3.49 | 4.61 / 6.07 | 62.0 / 61.0 |
+| sf_wcs_hi | 79.6 / 78.5 | 3.86 / 3.77 | 41.2 / 41.6 | -0.61 / -0.58 | 2.54 / 3.26 | 0.18 / 0.19 | 3.49 / 3.48 | 4.45 / 6.01 | 62.4 / 61.4 |
+| fs_bcs_lo | 78.7 / 77.6 | 4.29 / 4.19 | 37.5 / 37.9 | -0.57 / -0.55 | 1.81 / 2.56 | 0.18 / 0.19 | 2.83 / 2.83 | 4.59 / 6.04 | 62.0 / 61.1 |
+| ss_wcs_lo_rwcs | 78.8 / 77.7 | 3.77 / 3.68 | 41.7 / 42.1 | -0.50 / -0.48 | 1.78 / 2.52 | 0.19 / 0.19 | 2.83 / 2.82 | 4.43 / 5.94 | 62.5 / 61.5 |
+| sf_wcs_hi_rwcs | 79.6 / 78.5 | 3.86 / 3.77 | 41.2 / 41.6 | -0.61 / -0.58 | 2.54 / 3.26 | 0.18 / 0.19 | 3.49 / 3.48 | 4.45 / 6.01 | 62.4 / 61.4 |
+| ff_bcs_hi_rbcs | 79.5 / 78.4 | 4.38 / 4.28 | 37.1 / 37.4 | -0.67 / -0.64 | 2.57 / 3.29 | 0.18 / 0.18 | 3.49 / 3.49 | 4.61 / 6.07 | 62.0 / 61.0 |
+| fs_bcs_lo_rbcs | 78.7 / 77.6 | 4.29 / 4.19 | 37.5 / 37.9 | -0.57 / -0.55 | 1.81 / 2.56 | 0.18 / 0.19 | 2.83 / 2.83 | 4.59 / 6.04 | 62.0 / 61.1 |
+| fs_bcs_lo_rwcs | 78.7 / 77.6 | 4.29 / 4.19 | 37.5 / 37.9 | -0.57 / -0.55 | 1.81 / 2.56 | 0.18 / 0.19 | 2.83 / 2.83 | 4.59 / 6.04 | 62.0 / 61.1 |
+
+## The window and the offset's tilt, predicted
+
+The gain with OUT at the window's ends (0.7 V and vdd - 0.5 V), the phase margin at the stage's feedback factor CF/(CF + CIN), and the tilt of the offset between ramp 1 and ramp 2 across the seir bench's window that the gain's change with VRAMP's level gives, in LSB of its 16-bit model (at most 0.02 LSB); the extracted figures of the first three are in the next table, the tilt against the bench in docs/seir.md.
+
+| corner | gain, window bottom (dB) | gain, window top (dB) | PM at CF/(CF + CIN) (deg) | offset tilt (LSB) |
+|---|---|---|---|---|
+| tt | 75.4 | 76.2 | 47.7 | +0.0117 |
+| ss_wcs_lo | 75.4 | 76.1 | 50.1 | +0.0078 |
+| ff_bcs_hi | 75.3 | 76.0 | 45.0 | +0.0156 |
+| sf_wcs_hi | 75.4 | 76.1 | 49.6 | +0.0136 |
+| fs_bcs_lo | 75.4 | 76.1 | 45.4 | +0.0080 |
+| ss_wcs_lo_rwcs | 75.4 | 76.1 | 50.1 | +0.0067 |
+| sf_wcs_hi_rwcs | 75.4 | 76.1 | 49.6 | +0.0124 |
+| ff_bcs_hi_rbcs | 75.3 | 76.0 | 45.0 | +0.0166 |
+| fs_bcs_lo_rbcs | 75.4 | 76.1 | 45.4 | +0.0090 |
+| fs_bcs_lo_rwcs | 75.4 | 76.1 | 45.4 | +0.0068 |
 
 ## Extracted (signoff)
 
-| corner | ota_gain (dB, at least 66) | margin (dB) | ota_gain_ibias_lo (dB) | ota_gain_ibias_hi (dB) | finite_gain_term (ppm FS) |
-|---|---|---|---|---|---|
-| tt | 73.20 | 7.20 | 73.39 | 73.04 | 4.37 |
-| ss_wcs_lo | 72.98 | 6.98 | 73.16 | 72.81 | 4.49 |
-| ff_bcs_hi | 73.32 | 7.32 | 73.50 | 73.17 | 4.31 |
-| sf_wcs_hi | 73.45 | 7.45 | 73.62 | 73.30 | 4.25 |
-| fs_bcs_lo | 72.86 | 6.86 | 73.06 | 72.69 | 4.55 |
-| ss_wcs_lo_rwcs | 72.98 | 6.98 | 73.16 | 72.81 | 4.49 |
-| sf_wcs_hi_rwcs | 73.45 | 7.45 | 73.62 | 73.30 | 4.25 |
-| ff_bcs_hi_rbcs | 73.32 | 7.32 | 73.50 | 73.17 | 4.31 |
-| fs_bcs_lo_rbcs | 72.86 | 6.86 | 73.06 | 72.69 | 4.55 |
-| fs_bcs_lo_rwcs | 72.86 | 6.86 | 73.06 | 72.69 | 4.55 |
+| corner | ota_gain (dB, at least 66) | margin (dB) | ota_gain_ibias_lo (dB) | ota_gain_ibias_hi (dB) | finite_gain_term (ppm FS) | ota_gain_window_lo (dB, OUT at 0.7 V) | ota_gain_window_hi (dB, OUT at vdd - 0.5 V) | ota_pm_stage (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 78.11 | 12.11 | 78.31 | 77.94 | 2.48 | 74.61 | 73.28 | 48.1 |
+| ss_wcs_lo | 77.68 | 11.68 | 77.88 | 77.49 | 2.61 | 74.61 | 74.57 | 50.5 |
+| ff_bcs_hi | 78.40 | 12.40 | 78.60 | 78.23 | 2.40 | 74.43 | 71.05 | 45.4 |
+| sf_wcs_hi | 78.50 | 12.50 | 78.69 | 78.34 | 2.38 | 74.50 | 71.09 | 50.0 |
+| fs_bcs_lo | 77.60 | 11.60 | 77.82 | 77.41 | 2.64 | 74.55 | 74.56 | 45.9 |
+| ss_wcs_lo_rwcs | 77.68 | 11.68 | 77.88 | 77.49 | 2.61 | 74.61 | 74.57 | 50.5 |
+| sf_wcs_hi_rwcs | 78.50 | 12.50 | 78.69 | 78.34 | 2.38 | 74.50 | 71.09 | 50.0 |
+| ff_bcs_hi_rbcs | 78.40 | 12.40 | 78.60 | 78.23 | 2.40 | 74.43 | 71.05 | 45.4 |
+| fs_bcs_lo_rbcs | 77.60 | 11.60 | 77.82 | 77.41 | 2.64 | 74.55 | 74.56 | 45.9 |
+| fs_bcs_lo_rwcs | 77.60 | 11.60 | 77.82 | 77.41 | 2.64 | 74.55 | 74.56 | 45.9 |
 
 ## Planted fault (signoff)
 
 The fault ota_output_short (tests/faults/ota_output_short.patch) puts the output sink at 0.45 um in both views, and the same
-signoff run rebuilds and judges it on the extracted netlist: caught by spec:ota_gain: 59.76359 dB (at least 66) at ff_bcs_hi; 10 values from 59.764 to 60.426, 10 outside.
+signoff run rebuilds and judges it on the extracted netlist: caught by spec:ota_gain: 60.97019 dB (at least 66) at ff_bcs_hi; 10 values from 60.97 to 61.473, 10 outside.

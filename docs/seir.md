@@ -16,7 +16,7 @@ LSB of the 16-bit model (0.7 uV).
 ## Figures on the extracted block
 
 The seir bench simulates the extracted block for twelve and a half periods at reltol 1e-5 with a
-10 ns step, solved with KLU. Ramp 1 is the falling-Vd edge of the twelfth period and ramp 2 that
+10 ns step, solved with ngspice's SPARSE 1.3. Ramp 1 is the falling-Vd edge of the twelfth period and ramp 2 that
 of the thirteenth, each taken from 15 % to 95 % of the edge, after the tap has settled from the
 reset. `azuslope seir tests/cases/seir/random_dnl_16bit_10lsb.toml --ramps DIR` interpolates VRAMP
 linearly between the simulator's points and gives the 16-bit model a full scale that both ramps
@@ -30,38 +30,39 @@ Both ramps go through the model with 1 LSB of noise and 32 samples a code, and S
 with 30 basis functions. Beside it, a plain histogram test samples an ideal linear ramp of the same
 full scale with the same noise.
 
-`signoff run signoff/rampgen.toml` at commit 4d93dea (signoff 1.6c, verdict PASS), on the extracted netlists,
-in LSB; the offset trend is read from each run's post.log, since no row holds it:
+`signoff run signoff/rampgen.toml` at commit 76fdc91 (signoff 1.6c, verdict PASS), on the extracted
+netlists, in LSB; the offset trend is read from each run's post.log, since no row holds it:
 
 | corner | inl_err_lsb | settling trend | offset trend | second estimate gap | levels against the test |
 |---|---|---|---|---|---|
-| tt | 2.89 | 0.0005 | +0.116 | 0.36 | 3.17 |
-| ss_wcs_lo | 2.66 | 0.0001 | +0.103 | 0.36 | 2.96 |
-| ff_bcs_hi | 2.87 | 0.0072 | +0.117 | 0.37 | 3.17 |
-| sf_wcs_hi | 3.11 | 0.0000 | +0.119 | 0.31 | 3.28 |
-| fs_bcs_lo | 2.79 | 0.0001 | +0.107 | 0.33 | 3.04 |
-| ss_wcs_lo_rwcs | 2.47 | 0.0000 | +0.102 | 0.39 | 2.81 |
-| sf_wcs_hi_rwcs | 2.91 | 0.0000 | +0.119 | 0.31 | 3.13 |
-| ff_bcs_hi_rbcs | 3.46 | 0.0076 | +0.137 | 0.36 | 3.65 |
-| fs_bcs_lo_rbcs | 3.07 | 0.0000 | +0.118 | 0.34 | 3.22 |
-| fs_bcs_lo_rwcs | 2.65 | 0.0011 | +0.106 | 0.38 | 2.95 |
+| tt | 1.16 | 0.0000 | +0.032 | 0.31 | 1.34 |
+| ss_wcs_lo | 1.38 | 0.0000 | +0.034 | 0.31 | 1.55 |
+| ff_bcs_hi | 1.22 | 0.0000 | +0.033 | 0.40 | 1.44 |
+| sf_wcs_hi | 1.18 | 0.0000 | +0.031 | 0.35 | 1.40 |
+| fs_bcs_lo | 1.11 | 0.0001 | +0.033 | 0.40 | 1.42 |
+| ss_wcs_lo_rwcs | 1.17 | 0.0000 | +0.034 | 0.37 | 1.47 |
+| sf_wcs_hi_rwcs | 1.07 | 0.0000 | +0.032 | 0.40 | 1.34 |
+| ff_bcs_hi_rbcs | 1.20 | 0.0000 | +0.034 | 0.44 | 1.45 |
+| fs_bcs_lo_rbcs | 1.22 | 0.0000 | +0.034 | 0.37 | 1.39 |
+| fs_bcs_lo_rwcs | 1.21 | 0.0000 | +0.032 | 0.38 | 1.47 |
 
-The ramps have settled: the settling trend is at most 0.0076 LSB against the row's 0.02 LSB. The
-stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed at every corner, by
-2.5 to 3.5 LSB; it stays open in signoff/pending as azuslope:seir:extracted. What remains is the
-offset trend, 0.10 to 0.14 LSB at every corner, some four times the 0.03 LSB that SEIR can take
-(Offset constancy below). The two cross-checks hold: the second estimate agrees with inl_err_lsb
-within the histogram test's own error (row seir_second_estimate, at most 1 LSB), and SEIR's levels
-stay within 40 LSB of the test's (row seir_levels), where a doubled offset would move them by about
-170 LSB and a reversed one by about 340 LSB (`cargo test --release --test seir_ramps`, on the
-schematic at tt).
+The ramps have settled: the settling trend is at most 0.0001 LSB against the row's 0.02 LSB. The
+stretch row seir_inl_error (at most 0.7 LSB, the paper's 0.65 LSB) is missed at every corner, with
+1.07 to 1.38 LSB; after three attempts it stays open in signoff/pending as azuslope:seir:extracted,
+out of reach (Offset constancy below). What remains is the offset trend, +0.031 to +0.034 LSB at
+every corner, about three times the 0.01 LSB at which the figure would meet 0.7 LSB (ideal ramps
+give 0.47 LSB, and the error grew by about 23 LSB per LSB of trend over the attempts). The two
+cross-checks hold: the second estimate agrees with inl_err_lsb within the histogram test's own error
+(row seir_second_estimate, at most 1 LSB), and SEIR's levels stay within 40 LSB of the test's (row
+seir_levels), where a doubled offset would move them by about 170 LSB and a reversed one by about
+340 LSB (`cargo test --release --test seir_ramps`, on the schematic at tt).
 
-The bench solves with KLU. With ngspice's default SPARSE 1.3, the first pivot order at
-fs_bcs_lo_rwcs filled the matrix to 19090 non-zeroes against 8052 at the neighbouring trim code and
-made that run 580 s. On the unsettled ramps of the first reset design the two solvers gave
-inl_err_lsb up to 1.4 LSB apart (the CI run at be081c6 against `signoff run` at a2b34c4). The ramp
-bench keeps SPARSE: with KLU, a draw case with a 1 mOhm short across string segment XR20 measured
-an offset of 0.429 % FS instead of 0.497 %.
+The bench solves with SPARSE, as the ramp bench does. It solved with KLU from be081c6 on, since
+SPARSE's first pivot order at fs_bcs_lo_rwcs once filled the matrix to 19090 non-zeroes and made
+that run 580 s; on the extracted block with the string on its diode KLU stopped 7 of the 10 corners
+at a DIR edge (timestep too small, signoff run at 4325fcb), where SPARSE runs through (one run at tt
+took 358 s to the end, a study copy of that run's deck). With KLU, a draw case with a 1 mOhm short
+across a string segment once measured an offset of 0.429 % FS instead of 0.497 %.
 
 ## Offset constancy
 
@@ -80,14 +81,17 @@ of the first design with study decks of their own on the schematic at tt:
   0.19 LSB, and settled ramps (periods 36 and 37) gave 5.6 LSB at tt. The figures of the first
   design were a partial cancellation of the two trends.
 
-One line for each attempt, each from a named signoff run on the extracted netlists (SEIR error,
-area and supply current as the rows seir_inl_error, area and supply_current give them; the supply
-current's range over the ten corners):
+One line for each attempt, each from a named run (SEIR error, area and supply current as the rows
+seir_inl_error, area and supply_current give them; the supply current's range over the ten
+corners). Attempts 1 and 3 are signoff runs on the extracted netlists; attempt 2 was recorded on
+the schematic with study decks outside the project, since its string was cut by hand:
 
 | attempt | what changed | seir_inl_error (LSB), tt / ss_wcs_lo / ff_bcs_hi / sf_wcs_hi / fs_bcs_lo / ss_wcs_lo_rwcs / sf_wcs_hi_rwcs / ff_bcs_hi_rbcs / fs_bcs_lo_rbcs / fs_bcs_lo_rwcs | settling trend (LSB) | offset trend (LSB) | area (um2) | supply current (uA) | run |
 |---|---|---|---|---|---|---|---|
 | before | reset levels from 1 uA diodes | 3.83 / 2.56 / 5.62 / 4.89 / 2.18 / 2.45 / 4.82 / 5.86 / 3.76 / 1.22 | not measured (0.19 at tt on the schematic, K3) | not measured | 27109 | 63.9 to 65.3 | clean-clone CI at be081c6 |
 | 1, the reset | VH and VL diodes at 24 uA, gm/ID 15; reset switches 10 and 5 um; memory at most 1e-6 predicted, 0.001 to 0.075 ppm measured (row reset_memory) | 2.89 / 2.66 / 2.87 / 3.11 / 2.79 / 2.47 / 2.91 / 3.46 / 3.07 / 2.65 | 0.0000 to 0.0076 | +0.102 to +0.137 | 27908 | 113.8 to 118.8 | signoff run at 4d93dea |
+| 2, the window and the OTA | Vtap 0.8 V, g = 0.55, Is 1 uA, the string on a diode; OTA sized for a predicted tilt of at most 0.02 LSB (first stage 0.75 um, sink 51.87 x 4 um) | 1.02 / 1.21 / 1.02 / 1.17 / 1.02 / 1.14 / 1.06 / 0.98 / 0.97 / 1.15 | 0.0000 to 0.0007 | +0.022 to +0.031 | 29813 (`azuslope build`, not drawn for a run) | not measured | study decks outside the project, on the schematic, with the string cut by hand onto a 0.5 x 1 um diode |
+| 3, a narrower window | g = 0.8/2.0 pF = 0.4, Vtap 0.9 V; PMOS reference at 2 uA; seir bench on SPARSE | 1.16 / 1.38 / 1.22 / 1.18 / 1.11 / 1.17 / 1.07 / 1.20 / 1.22 / 1.21 | 0.0000 to 0.0001 | +0.031 to +0.034 | 29727 | 112.7 to 117.7 | signoff run at 76fdc91 |
 
 Attempt 1 settled the bench and took the spread of the figure over the corners from 1.2 to 5.9 LSB
 to 2.5 to 3.5 LSB, but it did not lower the error: with the reset finished, the offset's trend is
@@ -108,6 +112,81 @@ The OTA's error term carries 93 % of what remains, the next cause (design review
 gain, and so whose error voltage, stays flat while SEL shifts VRAMP's level by Delta. The tap settles
 for about a microsecond after the reset through the string's 200 kOhm; taking the ramps from 15 %
 of the edge leaves that settling outside the window, and the TAP term's trend is 0.0025 LSB.
+
+Attempt 2 answers that cause, and the design review's finding N3 (a gain that sags near either rail
+cannot stay flat). VRAMP's window moves up and away from both rails: Vtap to 0.8 V and g to 0.55,
+so that the window runs from about 0.85 V to 0.6 V below VDD at fs_bcs_lo. The sizing holds the
+measurement windows between ota.window_min_v = 0.7 V and ota.window_headroom_v = 0.5 V below VDD at
+nominal IBIAS at every corner, and it sizes the OTA for the offset's tilt: VRAMP = ideal - (1 + g)
+E(VRAMP) with dE/dV = 1/A(V), so ramp 2, Delta lower, carries (1 + g) Delta/A(V) less error than
+ramp 1, and the offset's trend across the window is -(1 + g) Delta times the slope of 1/A there
+(`sizing::ota::offset_trend_lsb`, with A from the gain tables at VRAMP's level and the window from
+the ramp generator's own prediction). The search holds that tilt to ota.offset_trend_lsb_max at every
+corner. A first stage at 0.75 um and an output sink of 51.87 x 4 um meet 0.02 LSB; the sink at the
+kit's shortest length still drops the gain to 62.0 to 62.5 dB (predicted), below the 66 dB of the
+planted fault ota_output_short, so the fault stays caught, while more first-stage gain would lift
+that figure one for one. Held to 0.01 LSB the search takes an 8 um sink and an OTA of 3857 um2,
+and to 0.015 LSB a wider 4 um sink that puts the block at 32368 um2; both break the area row, so the
+tilt is held to 0.02 LSB.
+
+Raising the tap to 0.8 V on a string that stands on VSS put Vtap/Is, some 800 kOhm at Is = 1 uA,
+behind the tap. CF's current at each edge's start then settles through it for microseconds into the
+window, one segment differently for the two ramps: with the string to VSS the split gave a TAP term
+of +0.131 LSB at tt (study deck on the schematic). The string now stands on an NMOS diode, MNF, that
+carries Is (docs/chargepump.md), and the same study gave a TAP term of -0.0001 LSB.
+
+Attempt 2 was recorded with study decks outside the project, on the schematic: the sized OTA, and
+the ramp generator built at Vtap 0.8 V with its string cut by hand onto a 0.5 x 1 um diode. The
+split at tt left the OTA's term at +0.0272 of +0.0278 LSB. The sizing had predicted +0.0135 LSB for
+that term at tt. A map of the OTA's static error INM - INP, solved by ngspice operating points along
+the VOUT and input common mode that the transient takes for each ramp (a study deck, reltol 1e-9),
+gives +0.032 LSB. The rest of the term therefore comes from the input common mode: SEL moves INP by
+Delta CF/(CF + CIN) as well, and the offset's change with the common mode, which the gain tables do
+not hold, tilts across the window as the gain's change with the output level does. The tilt of the
+output level's part grows with how far VRAMP travels over the gain's slope, so the next step narrows
+the window.
+
+Attempt 3: g = CIN/CF = 0.8/2.0 pF = 0.4 and Vtap 0.9 V. On the schematic at tt and ss_wcs_lo, with
+the same OTA and the sized string, the OTA's term fell from +0.0294 to +0.0236 LSB and from +0.0233
+to +0.0199 LSB against attempt 2's values, but the TAP term rose at ss_wcs_lo from +0.0077 to +0.0173
+LSB, and seir_inl_error did not fall (tt 1.11 to 1.20 LSB, ss_wcs_lo 1.31 to 1.37 LSB, study decks
+outside the project). The TAP term at the slow corners is a rise of about 0.15 uV of ramp 1 - ramp
+2 in the middle of the window, not the settling at its start: 5 uA more into the diode, which cuts
+the resistance behind the tap by about five, raised it to +0.0228 LSB. It is not traced.
+
+Two changes came with attempt 3's layout. The PMOS reference had carried Is; at 1 uA the reset's
+kick on PREF, which drives the gate of the 24 uA VL feed, settled so slowly on the extracted block
+that the reset took 63 ns where the schematic's took 25 ns, and a period kept up to 1123 ppm of the
+last (row reset_memory, at most 1 ppm). PREF's branch carries 2 uA again. And the bench solves with
+SPARSE again: KLU stopped 7 of the 10 extracted corners at a DIR edge (timestep too small).
+
+Attempt 3 leaves seir_inl_error at 1.07 to 1.38 LSB on the extracted block, against 2.47 to 3.46
+LSB after attempt 1 and 0.97 to 1.21 LSB for attempt 2 on the schematic: the narrower window gained
+nothing. Holding the tilt to 0.01 LSB, where the figure would meet its row, takes an OTA that the
+area row does not leave room for (above). The next cause is named: the OTA's error term, through the
+input common mode's path as much as through the output level's, and a TAP term at the slow corners
+that is not traced.
+
+The sizing's predicted tilt against the bench (the offset trend of the signoff run at 76fdc91, which
+holds every term; the OTA's term alone from the study decks on the schematic), in LSB:
+
+| corner | predicted (`azuslope build`) | bench, extracted, all terms | bench, schematic, the OTA's term |
+|---|---|---|---|
+| tt | +0.0117 | +0.032 | +0.0236 |
+| ss_wcs_lo | +0.0078 | +0.034 | +0.0199 |
+| ff_bcs_hi | +0.0156 | +0.033 | |
+| sf_wcs_hi | +0.0136 | +0.031 | |
+| fs_bcs_lo | +0.0080 | +0.033 | |
+| ss_wcs_lo_rwcs | +0.0067 | +0.034 | |
+| sf_wcs_hi_rwcs | +0.0124 | +0.032 | |
+| ff_bcs_hi_rbcs | +0.0166 | +0.034 | |
+| fs_bcs_lo_rbcs | +0.0090 | +0.034 | |
+| fs_bcs_lo_rwcs | +0.0068 | +0.032 | |
+
+The prediction has the sign, and the OTA's term within a factor of 2.0 at tt, but it misses the
+factor of 2 that it is held to at ss_wcs_lo (2.6) and, against all terms, at every corner (2.0 to
+5.1). It reads only the gain's change with VRAMP's level; the common mode's path (attempt 2 above)
+is not in the gain tables. The miss stays listed as azuslope:ota:trend_prediction.
 
 ## Method
 
