@@ -384,12 +384,12 @@ reset levels were redesigned; K1 to K3 name their own run.
      - the sizing's predicted tilt, from the gain's change with VRAMP's level at a fixed input common mode, reads about half of the bench's OTA term (tt: +0.0135 against +0.0272 LSB, schematic, attempt 2) and less at the fs corners
      - medium
      - none yet: a map of the OTA's static error along the transient's VOUT and common mode gives +0.032 LSB, so the rest is the common mode's path; the gain tables hold no offset against the common mode. The comparison misses its factor of 2 at most corners and is listed. The gain at the window's top is also read 5 dB high at 3.63 V (76.0 predicted, 71.1 dB extracted): the tables end at \|Vds\| 2.0 V, and the sink sits at 3.13 V there
-     - docs/seir.md, Offset constancy; listed (azuslope:ota:trend_prediction)
+     - docs/seir.md, Offset constancy; listed in docs/misses.md
    * - O6
      - the crossing study puts the reset's memory at 2.48 ppm at x_tt_hot and 2.36 ppm at x_ff_hot_lo (125 C), against row reset_memory's 1 ppm
      - medium
      - none yet: the specification's corners are at 27 C (at most 0.26 ppm there); a stiffer reset (more current into VH and VL, or wider switches) costs supply current and area that this issue did not spend
-     - docs/crossings.md (signoff sim at ec305d0); listed (azuslope:crossing:reset_memory_hot)
+     - docs/crossings.md (signoff sim at ec305d0); listed in docs/misses.md
    * - D1
      - draw of seed 20261224: XMISELN at twice its length; SEL's trip point 1.484 to 1.680 V, no ramp figure moves
      - low

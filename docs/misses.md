@@ -10,6 +10,21 @@ in tests/predicted.rs); each has a line here with its figures. Figures from
 | icmr_max_against_ngspice | icmr_max_v, V, predicted / simulated | 0.15 V | 2.197 / 2.976 | 1.794 / 2.582 | 2.599 / 3.370 | 2.563 / 3.332 | 1.831 / 2.621 | The prediction is where the tail leaves saturation. The 6 dB gain measure of ota_icmr does not see that edge: the first stage's gain in weak inversion does not depend on the tail current, so the gain holds until the tail current has nearly stopped (at tt the tail's \|Vds\| is 52 mV at vcm = 2.5 V with the gain still 1.4 dB above its middle value). |
 | slew_band_with_the_prediction_catches_a_factor_of_2 | slew_v_per_us, V/us, predicted / simulated (the band must not hold half the simulated) | x1.5 | 4.52 / 6.06 | 4.43 / 5.94 | held | 4.45 / 6.01 | held | The OTA of a1cce0a on (first stage at 0.75 um, sink 51.87 x 4 um) slews faster than the prediction by about a third at the slow and typical corners, so half the simulated slew lies just inside the band there (the resistor crossings ss_wcs_lo_rwcs and sf_wcs_hi_rwcs alike); the prediction itself stays inside its band at every corner (slew_against_ngspice). `cargo test --release --locked --test predicted -- --nocapture` at ec305d0. |
 
+
+## Other misses
+
+These are open, but signoff/pending may hold only the specification's own rows and those of signoff
+itself, so they are listed here.
+
+- The sizing's predicted offset tilt (the gain's change with VRAMP's level at a fixed input common
+  mode) reads about half of the bench's OTA term or less, outside the factor of 2 it is held to at
+  most corners; the input common mode's path is not modelled (docs/seir.md, Offset constancy; review
+  row O5).
+- The crossing study outside CI puts the reset's memory at 2.48 ppm at x_tt_hot and 2.36 ppm at
+  x_ff_hot_lo (125 C; 7.1 and 6.6 ppm at IBIAS -10 %) against the project row reset_memory's 1 ppm;
+  every other row holds at all 36 crossings (`signoff sim` of signoff/crossings.toml at ec305d0,
+  docs/crossings.md; review row O6). The specification's corners are all at 27 C, where the largest
+  is 0.26 ppm.
 ## No longer misses
 
 - slew_band_with_the_prediction_catches_a_factor_of_2 was no longer a miss with the area-minimised OTA

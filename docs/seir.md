@@ -186,7 +186,7 @@ holds every term; the OTA's term alone from the study decks on the schematic), i
 The prediction has the sign, and the OTA's term within a factor of 2.0 at tt, but it misses the
 factor of 2 that it is held to at ss_wcs_lo (2.6) and, against all terms, at every corner (2.0 to
 5.1). It reads only the gain's change with VRAMP's level; the common mode's path (attempt 2 above)
-is not in the gain tables. The miss stays listed as azuslope:ota:trend_prediction.
+is not in the gain tables. The miss is listed in docs/misses.md.
 
 ## Method
 
