@@ -73,45 +73,38 @@ set wr_singlescale
 set wr_vecnames
 wrdata ota_ac.txt a_db a_ph
 * the gain at both ends of IBIAS's tolerance, +-{tol}% (an interface figure of the chip's bias block)
-alterparam ibias_a = {ibias_lo}u
-reset
-ac dec 20 0.1 1e9
-let a_lo = -v(out)/v(inm)
-let a_lo_db = db(a_lo)
-meas ac gain_ibias_lo_db find a_lo_db at=1
-alterparam ibias_a = {ibias_hi}u
-reset
-ac dec 20 0.1 1e9
-let a_hi = -v(out)/v(inm)
-let a_hi_db = db(a_hi)
-meas ac gain_ibias_hi_db find a_hi_db at=1
-* the gain at both ends of VRAMP's window, OUT at {window_min} V and at vdd - {window_headroom} V, nominal IBIAS
+{ibias_lo_run}{ibias_hi_run}* the gain at both ends of VRAMP's window, OUT at {window_min} V and at vdd - {window_headroom} V, nominal IBIAS
 alterparam ibias_a = {ibias}u
-alterparam vout_at = 1
-reset
-ac dec 20 0.1 1e9
-let a_wlo = -v(out)/v(inm)
-let a_wlo_db = db(a_wlo)
-meas ac gain_window_lo_db find a_wlo_db at=1
-alterparam vout_at = 2
-reset
-ac dec 20 0.1 1e9
-let a_whi = -v(out)/v(inm)
-let a_whi_db = db(a_whi)
-meas ac gain_window_hi_db find a_whi_db at=1
-.endc
+{window_lo_run}{window_hi_run}.endc
 .end
 ",
         spec = spec.path.display(),
         circuit = open_loop_circuit(spec),
         g = ota.cin_pf / ota.cf_pf,
-        beta = ota.cf_pf / (ota.cf_pf + ota.cin_pf),
+        beta = crate::sizing::ota::stage_beta(spec),
+        ibias_lo_run = gain_run(&format!("ibias_a = {}u", ota.ibias_ua * (1.0 - spec.ibias_tolerance_pct / 100.0)), "a_lo", "gain_ibias_lo_db"),
+        ibias_hi_run = gain_run(&format!("ibias_a = {}u", ota.ibias_ua * (1.0 + spec.ibias_tolerance_pct / 100.0)), "a_hi", "gain_ibias_hi_db"),
+        window_lo_run = gain_run("vout_at = 1", "a_wlo", "gain_window_lo_db"),
+        window_hi_run = gain_run("vout_at = 2", "a_whi", "gain_window_hi_db"),
         ibias = ota.ibias_ua,
         window_min = ota.window_min_v,
         window_headroom = ota.window_headroom_v,
         tol = spec.ibias_tolerance_pct,
-        ibias_lo = ota.ibias_ua * (1.0 - spec.ibias_tolerance_pct / 100.0),
-        ibias_hi = ota.ibias_ua * (1.0 + spec.ibias_tolerance_pct / 100.0),
+    )
+}
+
+/// One more AC run of the deck after `alterparam change`: the open-loop gain `vector`, and its value at
+/// 1 Hz as the figure `figure`.
+fn gain_run(change: &str, vector: &str, figure: &str) -> String {
+    format!(
+        "\
+alterparam {change}
+reset
+ac dec 20 0.1 1e9
+let {vector} = -v(out)/v(inm)
+let {vector}_db = db({vector})
+meas ac {figure} find {vector}_db at=1
+"
     )
 }
 

@@ -14,9 +14,7 @@ pub struct Constraint {
 pub fn constraints(pred: &CornerPrediction, spec: &Spec, corner: &Corner) -> Vec<Constraint> {
     debug_assert_eq!(pred.corner, corner.name);
     let ota = &spec.ota;
-    let at_least = |name, value: f64, limit: f64| Constraint { name, value, limit, margin: value - limit };
-    let at_most = |name, value: f64, limit: f64| Constraint { name, value, limit, margin: limit - value };
-    vec![
+    let mut list = vec![
         at_least("gain", pred.gain_db, ota.gain_db_min + ota.gain_margin_db),
         at_least("pm", pred.pm_deg, ota.pm_deg_min),
         at_most("icmr_min", pred.icmr_min_v, ota.input_cm_min_v),
@@ -25,10 +23,29 @@ pub fn constraints(pred: &CornerPrediction, spec: &Spec, corner: &Corner) -> Vec
         at_least("out_max", pred.out_max_v, corner.vdd_v - ota.output_headroom_v),
         at_least("slew", pred.slew_v_per_us, ota.slew_v_per_us_min),
         at_least("pm_stage", pred.pm_stage_deg, ota.pm_stage_deg_min),
-        at_least("gain_window_lo", pred.gain_window_lo_db, ota.gain_db_min + ota.gain_margin_db),
-        at_least("gain_window_hi", pred.gain_window_hi_db, ota.gain_db_min + ota.gain_margin_db),
-        at_most("sink_short", pred.sink_short_gain_db, ota.sink_short_gain_db_max),
-        at_most("offset_trend", pred.offset_trend_lsb.abs(), ota.offset_trend_lsb_max),
+    ];
+    list.extend(plate_free(pred.gain_window_lo_db, pred.gain_window_hi_db, pred.sink_short_gain_db, pred.offset_trend_lsb, spec));
+    list
+}
+
+fn at_least(name: &'static str, value: f64, limit: f64) -> Constraint {
+    Constraint { name, value, limit, margin: value - limit }
+}
+
+fn at_most(name: &'static str, value: f64, limit: f64) -> Constraint {
+    Constraint { name, value, limit, margin: limit - value }
+}
+
+/// The constraints that do not depend on the Miller plate, in constraints()'s order: the gain with
+/// OUT at both ends of the window, the gain with the output sink at its shortest and the size of
+/// the offset's trend. The search judges them before it looks for a plate.
+pub(super) fn plate_free(gain_window_lo_db: f64, gain_window_hi_db: f64, sink_short_gain_db: f64, offset_trend_lsb: f64, spec: &Spec) -> [Constraint; 4] {
+    let ota = &spec.ota;
+    [
+        at_least("gain_window_lo", gain_window_lo_db, ota.gain_db_min + ota.gain_margin_db),
+        at_least("gain_window_hi", gain_window_hi_db, ota.gain_db_min + ota.gain_margin_db),
+        at_most("sink_short", sink_short_gain_db, ota.sink_short_gain_db_max),
+        at_most("offset_trend", offset_trend_lsb.abs(), ota.offset_trend_lsb_max),
     ]
 }
 

@@ -1,4 +1,4 @@
-use super::constraints::{binding, constraints, describe, finite_gains, judge_design, least_margin, relative, spec_key, Constraint};
+use super::constraints::{binding, constraints, describe, finite_gains, judge_design, least_margin, plate_free, relative, spec_key, Constraint};
 use super::equations::{
     area_um2, cap_corner_factor, cmim_f, finite_gain_spec_ppm, operating, params_for, predict, sink_min_gain_db, stage_beta, stage_gain_term_ppm, tables_for, trend_windows, ugf_pm_at, offset_trend_lsb, out_gain_db, CornerPrediction, Operating, TrendWindow,
     DELTA_FS, SINK_L_MIN_UM,
@@ -141,7 +141,6 @@ enum Judged {
 /// its shortest, the offset trend) that `params` misses, with its corner, corner by corner.
 fn plate_free_miss(params: &OtaParams, ops: &[(Operating, &Corner)], spec: &Spec, tables: &Tables, windows: &[TrendWindow]) -> Result<Option<(Constraint, String)>, String> {
     let ota = &spec.ota;
-    let target = ota.gain_db_min + ota.gain_margin_db;
     for (op, corner) in ops {
         let at = |e: String| format!("corner {}: {e}", corner.name);
         let window = windows.iter().find(|w| w.corner == corner.name).ok_or_else(|| at("no trend window".into()))?;
@@ -149,13 +148,7 @@ fn plate_free_miss(params: &OtaParams, ops: &[(Operating, &Corner)], spec: &Spec
         let hi = out_gain_db(params, corner, tables, op, corner.vdd_v - ota.window_headroom_v).map_err(at)?;
         let short = sink_min_gain_db(params, spec, corner, tables)?;
         let trend = offset_trend_lsb(params, corner, tables, op, window).map_err(at)?;
-        let misses = [
-            Constraint { name: "gain_window_lo", value: lo, limit: target, margin: lo - target },
-            Constraint { name: "gain_window_hi", value: hi, limit: target, margin: hi - target },
-            Constraint { name: "sink_short", value: short, limit: ota.sink_short_gain_db_max, margin: ota.sink_short_gain_db_max - short },
-            Constraint { name: "offset_trend", value: trend.abs(), limit: ota.offset_trend_lsb_max, margin: ota.offset_trend_lsb_max - trend.abs() },
-        ];
-        if let Some(c) = misses.into_iter().find(|c| !(c.margin >= 0.0)) {
+        if let Some(c) = plate_free(lo, hi, short, trend, spec).into_iter().find(|c| !(c.margin >= 0.0)) {
             return Ok(Some((c, corner.name.clone())));
         }
     }

@@ -92,7 +92,7 @@ the test command, each with its reason:
 
 | test | what misses | figures |
 |---|---|---|
-| seed_20261225_xr58_long, seed_20261225_xr45_long | the offset must stay within 0.005 % FS of the design's | 0.5032 to 0.4967 and 0.4966 % FS at nominal IBIAS; T0, VRAMP's ends and the OTA's least input common mode still rise by Is times the added rppd within a third. On this design the offset moves by 0.015 % FS between a 10 ns and a 1 ns maximum step (two decks run by hand at 9426366), so a band of 0.005 % FS lies inside the simulator's step noise |
+| seed_20261225_xr58_long, seed_20261225_xr45_long | the offset must stay within 0.005 % FS of the design's | 0.5032 to 0.4967 and 0.4966 % FS at nominal IBIAS; T0, VRAMP's ends and the OTA's least input common mode still rise by Is times the added rppd within a third. On this design the offset moves by 0.015 % FS between a 10 ns and a 1 ns maximum step (two copies of the test's decks run outside it at 9426366), so a band of 0.005 % FS lies inside the simulator's step noise |
 | seed_20261224_otab_vh_short | the case's run at IBIAS -10 % | its own DC sweep of SEL's trip point does not converge at vsel = 0 (ngspice: singular matrix near XR4/F5, trouble at node IBIAS); the transient and its figures finish, and at nominal and +10 % IBIAS the case holds every row |
 
 seed_20261225_xmidirp_long, whose offset band is 0.002 % FS, passed in this run (0.5032 to 0.5021 %

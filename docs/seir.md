@@ -84,13 +84,13 @@ of the first design with study decks of their own on the schematic at tt:
 One line for each attempt, each from a named run (SEIR error, area and supply current as the rows
 seir_inl_error, area and supply_current give them; the supply current's range over the ten
 corners). Attempts 1 and 3 are signoff runs on the extracted netlists; attempt 2 was recorded on
-the schematic with study decks outside the project, since its string was cut by hand:
+the schematic with study decks outside the project, since its string was edited in the study's netlist:
 
 | attempt | what changed | seir_inl_error (LSB), tt / ss_wcs_lo / ff_bcs_hi / sf_wcs_hi / fs_bcs_lo / ss_wcs_lo_rwcs / sf_wcs_hi_rwcs / ff_bcs_hi_rbcs / fs_bcs_lo_rbcs / fs_bcs_lo_rwcs | settling trend (LSB) | offset trend (LSB) | area (um2) | supply current (uA) | run |
 |---|---|---|---|---|---|---|---|
 | before | reset levels from 1 uA diodes | 3.83 / 2.56 / 5.62 / 4.89 / 2.18 / 2.45 / 4.82 / 5.86 / 3.76 / 1.22 | not measured (0.19 at tt on the schematic, K3) | not measured | 27109 | 63.9 to 65.3 | clean-clone CI at be081c6 |
 | 1, the reset | VH and VL diodes at 24 uA, gm/ID 15; reset switches 10 and 5 um; memory at most 1e-6 predicted, 0.001 to 0.075 ppm measured (row reset_memory) | 2.89 / 2.66 / 2.87 / 3.11 / 2.79 / 2.47 / 2.91 / 3.46 / 3.07 / 2.65 | 0.0000 to 0.0076 | +0.102 to +0.137 | 27908 | 113.8 to 118.8 | signoff run at 4d93dea |
-| 2, the window and the OTA | Vtap 0.8 V, g = 0.55, Is 1 uA, the string on a diode; OTA sized for a predicted tilt of at most 0.02 LSB (first stage 0.75 um, sink 51.87 x 4 um) | 1.02 / 1.21 / 1.02 / 1.17 / 1.02 / 1.14 / 1.06 / 0.98 / 0.97 / 1.15 | 0.0000 to 0.0007 | +0.022 to +0.031 | 29813 (`azuslope build`, not drawn for a run) | not measured | study decks outside the project, on the schematic, with the string cut by hand onto a 0.5 x 1 um diode |
+| 2, the window and the OTA | Vtap 0.8 V, g = 0.55, Is 1 uA, the string on a diode; OTA sized for a predicted tilt of at most 0.02 LSB (first stage 0.75 um, sink 51.87 x 4 um) | 1.02 / 1.21 / 1.02 / 1.17 / 1.02 / 1.14 / 1.06 / 0.98 / 0.97 / 1.15 | 0.0000 to 0.0007 | +0.022 to +0.031 | 29813 (`azuslope build`, not drawn for a run) | not measured | study decks outside the project, on the schematic, with the built netlist's string cut after 17 segments onto a 0.5 x 1 um diode by a study script |
 | 3, a narrower window | g = 0.8/2.0 pF = 0.4, Vtap 0.9 V; PMOS reference at 2 uA; seir bench on SPARSE | 1.16 / 1.38 / 1.22 / 1.18 / 1.11 / 1.17 / 1.07 / 1.20 / 1.22 / 1.21 | 0.0000 to 0.0001 | +0.031 to +0.034 | 29727 | 112.7 to 117.7 | signoff run at 76fdc91 |
 
 Attempt 1 settled the bench and took the spread of the figure over the corners from 1.2 to 5.9 LSB
@@ -136,7 +136,8 @@ of +0.131 LSB at tt (study deck on the schematic). The string now stands on an N
 carries Is (docs/chargepump.md), and the same study gave a TAP term of -0.0001 LSB.
 
 Attempt 2 was recorded with study decks outside the project, on the schematic: the sized OTA, and
-the ramp generator built at Vtap 0.8 V with its string cut by hand onto a 0.5 x 1 um diode. The
+the ramp generator built at Vtap 0.8 V with its string cut after 17 segments onto a 0.5 x 1 um diode
+by a study script. The
 split at tt left the OTA's term at +0.0272 of +0.0278 LSB. The sizing had predicted +0.0135 LSB for
 that term at tt. A map of the OTA's static error INM - INP, solved by ngspice operating points along
 the VOUT and input common mode that the transient takes for each ramp (a study deck, reltol 1e-9),
@@ -152,7 +153,7 @@ to +0.0199 LSB against attempt 2's values, but the TAP term rose at ss_wcs_lo fr
 LSB, and seir_inl_error did not fall (tt 1.11 to 1.20 LSB, ss_wcs_lo 1.31 to 1.37 LSB, study decks
 outside the project). The TAP term at the slow corners is a rise of about 0.15 uV of ramp 1 - ramp
 2 in the middle of the window, not the settling at its start: 5 uA more into the diode, which cuts
-the resistance behind the tap by about five, raised it to +0.0228 LSB. It is not traced.
+the diode's 1/gm by about five (the 210 kOhm of segments above it stay), raised it to +0.0228 LSB. It is not traced.
 
 Two changes came with attempt 3's layout. The PMOS reference had carried Is; at 1 uA the reset's
 kick on PREF, which drives the gate of the 24 uA VL feed, settled so slowly on the extracted block
