@@ -1,3 +1,4 @@
+use crate::spec::comparator::ComparatorSpec;
 use crate::{bench, blocks, layout, sizing, spec::Spec};
 use std::error::Error;
 use std::fs;
@@ -5,6 +6,9 @@ use std::path::Path;
 
 /// Writes build/cells, build/benches, build/lef and build/gds under `out`; returns the report text.
 pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
+    if crate::spec::comparator::is_comparator(spec_path) {
+        return build_comparator(spec_path, out);
+    }
     let spec = Spec::load(spec_path)?;
     let design = sizing::ota::size(&spec)?;
     let params = design.params.clone();
@@ -28,6 +32,23 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
     write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec, &probe))?;
     write(&out.join("benches/seir.sp"), &bench::seir::deck(&spec, &probe))?;
     Ok(format!("{}{report}{}", design.report(&spec), ramp.report(&spec)))
+}
+
+/// The comparator's views: its netlist, cmp_tran and cmp_offset, its GDS and LEF.
+pub fn build_comparator(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
+    let spec = ComparatorSpec::load(spec_path)?;
+    let tables = sizing::comparator::tables_for(&spec)?;
+    let design = sizing::comparator::size(&spec, &tables)?;
+    let note = generated_note(spec_path);
+    write(&out.join("cells/comparator.spice"), &format!("{note}{}", blocks::comparator::circuit(&design.params).spice()))?;
+    write(&out.join("benches/cmp_tran.sp"), &bench::cmp_tran::deck(&spec, &design.params))?;
+    write(&out.join("benches/cmp_offset.sp"), &bench::cmp_offset::deck(&spec, &design.params))?;
+    let drawn = layout::comparator::draw(&design.params)?;
+    fs::create_dir_all(out.join("gds"))?;
+    drawn.write_gds(&out.join("gds/comparator.gds"))?;
+    write(&out.join("lef/comparator.lef"), &drawn.lef()?)?;
+    let area = format!("comparator: area {:.1} um2 ({:.2} x {:.2} um)\n", drawn.area_um2(), drawn.width_um(), drawn.height_um());
+    Ok(format!("{}{area}", design.report(&spec)))
 }
 
 /// The first line of every netlist `azuslope build` writes.

@@ -1,3 +1,5 @@
+pub mod comparator;
+
 use serde::Deserialize;
 use std::fmt;
 use std::path::{Path, PathBuf};
@@ -147,6 +149,8 @@ enum Kind {
     /// Text that may be left out
     OptionalText,
     Number,
+    /// An array of finite numbers, at least one
+    Numbers,
     Table(&'static [(&'static str, Kind)]),
     Tables(&'static [(&'static str, Kind)]),
 }
@@ -388,6 +392,9 @@ fn check_keys(table: &toml::Table, path: &str, schema: &[(&str, Kind)]) -> Resul
             (Kind::Text | Kind::OptionalText, toml::Value::String(_)) | (Kind::Number, toml::Value::Integer(_)) => {}
             (Kind::Number, toml::Value::Float(x)) if x.is_finite() => {}
             (Kind::Number, _) => return wrong("a finite number"),
+            (Kind::Numbers, toml::Value::Array(items))
+                if !items.is_empty() && items.iter().all(|x| x.as_integer().is_some() || x.as_float().is_some_and(f64::is_finite)) => {}
+            (Kind::Numbers, _) => return wrong("a non-empty array of finite numbers"),
             (Kind::Table(keys), toml::Value::Table(inner)) => check_keys(inner, &dotted(key), keys)?,
             (Kind::Tables(keys), toml::Value::Array(items)) => {
                 for (index, item) in items.iter().enumerate() {

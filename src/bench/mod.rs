@@ -1,3 +1,5 @@
+pub mod cmp_offset;
+pub mod cmp_tran;
 pub mod ota_ac;
 pub mod ramp;
 pub mod seir;

@@ -1,4 +1,5 @@
 pub mod chargepump;
+pub mod comparator;
 pub mod offset_string;
 pub mod ota;
 pub mod parts;

@@ -1,3 +1,4 @@
+pub mod comparator;
 pub mod offset_string;
 pub mod ota;
 pub mod primitives;

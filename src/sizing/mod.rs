@@ -1,4 +1,5 @@
 pub mod area;
+pub mod comparator;
 pub mod choice;
 pub mod grid;
 pub mod ota;
