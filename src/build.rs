@@ -43,12 +43,14 @@ pub fn build_comparator(spec_path: &Path, out: &Path) -> Result<String, Box<dyn 
     write(&out.join("cells/comparator.spice"), &format!("{note}{}", blocks::comparator::circuit(&design.params).spice()))?;
     write(&out.join("benches/cmp_tran.sp"), &bench::cmp_tran::deck(&spec, &design.params))?;
     write(&out.join("benches/cmp_offset.sp"), &bench::cmp_offset::deck(&spec, &design.params))?;
+    let report = design.report(&spec);
+    write(&out.join("reports/comparator-sizing.md"), &report)?;
     let drawn = layout::comparator::draw(&design.params)?;
     fs::create_dir_all(out.join("gds"))?;
     drawn.write_gds(&out.join("gds/comparator.gds"))?;
     write(&out.join("lef/comparator.lef"), &drawn.lef()?)?;
     let area = format!("comparator: area {:.1} um2 ({:.2} x {:.2} um)\n", drawn.area_um2(), drawn.width_um(), drawn.height_um());
-    Ok(format!("{}{area}", design.report(&spec)))
+    Ok(format!("{report}{area}"))
 }
 
 /// The first line of every netlist `azuslope build` writes.

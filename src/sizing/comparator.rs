@@ -1,6 +1,7 @@
 use crate::blocks::comparator::ComparatorParams;
 use crate::blocks::ota::Mos;
 use crate::blocks::parts::Plate;
+use crate::circuit::um;
 use crate::device::{self, Mos as Kind, Tables};
 use crate::sizing::grid::{on_grid, GRID_UM};
 use crate::sizing::ota::{cap_corner_factor, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
@@ -86,10 +87,13 @@ pub fn cc_area_um2(mismatch_3sigma: f64, ratio: f64) -> f64 {
     (CMIM_SIGMA_UM / sigma).powi(2) * (1.0 + 1.0 / ratio)
 }
 
-/// The charge per um of width that an NMOS switch leaves on each side as its gate falls from
-/// `vgate_v` with both ends at `vnode_v`: half its channel charge and its overlap's share of the edge.
+/// The charge per um of width that a switch leaves on its hold node as its gate swings by
+/// `vgate_v` and turns it off with the node at `vnode_v` from the gate's off level: its whole channel
+/// charge and its overlap's share of the edge. The whole channel goes to the hold node because the
+/// other end is a diode or a stage's output, some 100 kOhm with about 10 fF, slower than the 5 ns
+/// edge.
 pub fn switch_charge_c_um(l_um: f64, vgate_v: f64, vnode_v: f64, vt_v: f64) -> f64 {
-    0.5 * COX_F_UM2 * l_um * (vgate_v - vnode_v - vt_v).max(0.0) + COV_F_UM * vgate_v
+    COX_F_UM2 * l_um * (vgate_v - vnode_v - vt_v).max(0.0) + COV_F_UM * vgate_v
 }
 
 fn spec_error(spec: &ComparatorSpec, key: &str, value: String, reason: String) -> SpecError {
@@ -289,8 +293,8 @@ impl CmpDesign {
         let cr = plate_f(&p.c_ramp, "typ");
         writeln!(out, "Cr/Cc = {:.4} (plates {:.4} at tt): the column's signal range of {} V onto VRAMP's least window span of {} V, so that the largest signal is decided inside the window at every corner of the ramp generator and both ends of IBIAS's tolerance; at tt the range takes {:.0} % of the window.", self.ratio, cr / cc, spec.column.signal_max_v, spec.ramp.window_span_min_v, 100.0 * spec.ramp.window_span_min_v / spec.ramp.window_span_tt_v).unwrap();
         writeln!(out).unwrap();
-        let plate = |pl: &Plate| format!("{} x {} um, {:.1} fF", pl.w_um, pl.l_um, plate_f(pl, "typ") * 1e15);
-        let dev = |m: &Mos| format!("{} / {} um", m.w_um, m.l_um);
+        let plate = |pl: &Plate| format!("{} x {} um, {:.1} fF", um(pl.w_um), um(pl.l_um), plate_f(pl, "typ") * 1e15);
+        let dev = |m: &Mos| format!("{} / {} um", um(m.w_um), um(m.l_um));
         writeln!(out, "| device | size | why |").unwrap();
         writeln!(out, "|---|---|---|").unwrap();
         writeln!(out, "| CC (COL to X) | {} | Cr/Cc within {} % (3 sigma) from column to column: at least {:.1} um2 |", plate(&p.c_col), spec.design.gain_mismatch_3sigma_pct, cc_area_um2(spec.design.gain_mismatch_3sigma_pct / 100.0, self.ratio)).unwrap();
@@ -298,7 +302,7 @@ impl CmpDesign {
         writeln!(out, "| CH (Y to VSS) | {} | as large as CC + CR, so that equal switches move X and Y alike |", plate(&p.c_hold)).unwrap();
         writeln!(out, "| C6 (G6 to VDD) | {} | S6's charge moves M6's current by at most {} % |", plate(&p.c_stage2), 100.0 * spec.design.stage2_hold_step_max).unwrap();
         writeln!(out, "| SX, SY | {}, {} | SX wider by the width whose charge, {:.2} fC/um at tt, leaves {} mV on the column side |", dev(&p.switch_x), dev(&p.switch_y), self.q_w_c_um * 1e15, spec.design.offset_target_mv).unwrap();
-        writeln!(out, "| MT | {} | {} uA at gm/ID 10 |", dev(&p.tail), spec.design.tail_ua).unwrap();
+        writeln!(out, "| MT | {} | {} uA at gm/ID {} |", dev(&p.tail), spec.design.tail_ua, spec.design.tail_gm_id).unwrap();
         writeln!(out, "| M1, M2 | {} | gm/ID {} at half the tail |", dev(&p.input), spec.design.input_gm_id).unwrap();
         writeln!(out, "| M3, M4 | {} | narrowest: D1 and D2 see their widths |", dev(&p.load)).unwrap();
         writeln!(out, "| M5 | {} | {} x M3's W/L: the second stage carries {} x half the tail at D2's AZ level |", dev(&p.stage2_n), spec.design.stage2_ratio, spec.design.stage2_ratio).unwrap();
