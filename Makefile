@@ -1,4 +1,5 @@
 SPEC := specs/rampgen.toml
+CMP_SPEC := specs/comparator.toml
 # Always target/: signoff's post steps run target/release/azuslope, so a CARGO_TARGET_DIR set
 # elsewhere would leave them a stale binary.
 export CARGO_TARGET_DIR := target
@@ -6,7 +7,7 @@ AZUSLOPE := target/release/azuslope
 # a Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all bin build views test rules signoff characterise check-tables report datasheet paper clean
+.PHONY: all bin build views test rules signoff characterise check-tables report datasheet datasheet-comparator paper clean
 
 all: build
 
@@ -15,6 +16,7 @@ bin:
 
 build: bin
 	$(AZUSLOPE) build $(SPEC)
+	$(AZUSLOPE) build $(CMP_SPEC)
 
 # the committed views are generated: signoff's [[rebuilt]] holds them equal to the ones under build/
 views: build
@@ -33,6 +35,7 @@ rules:
 
 signoff:
 	signoff run signoff/rampgen.toml
+	signoff run signoff/comparator.toml
 
 characterise: bin
 	$(AZUSLOPE) characterise
@@ -50,6 +53,10 @@ paper: bin
 
 datasheet: bin
 	$(AZUSLOPE) datasheet signoff/rampgen.toml
+
+# needs a signoff run of the committed views (signoff run signoff/comparator.toml)
+datasheet-comparator: bin
+	$(AZUSLOPE) datasheet signoff/comparator.toml --out docs/comparator.md --signoff build/signoff/comparator --spec $(CMP_SPEC)
 
 clean:
 	rm -rf build

@@ -25,8 +25,10 @@ pub fn common(spec: &ComparatorSpec, p: &ComparatorParams) -> String {
         "\
 * ngspice's default gmin, 1 pS from each junction to ground, discharges the hold nodes X, Y and G6
 * by several uV/us, three orders of magnitude faster than the models' own leakage, which would read
-* as a delay that grows with the signal
-.option gmin=1e-15
+* as a delay that grows with the signal. Without it those nodes, which only AZ ties, leave the
+* operating point nearly singular (a mismatch sample's failed): rshunt gives every node 1 fS to
+* ground, 3 nV/us on X.
+.option gmin=1e-15 rshunt=1e15
 .param vreset=1 sig=0
 .param t_az0={t_az0}u t_az1={t_az1}u az_edge={edge}n
 .param vstart={start} top={top}
