@@ -83,7 +83,8 @@ enum Command {
         #[arg(long, default_value = "rules/sg13g2.py")]
         out: PathBuf,
     },
-    /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp)
+    /// Read a bench run's wrdata files in DIR and print its figures as `name = value` (bench: ramp,
+    /// cmp_tran, cmp_offset)
     Measure {
         bench: String,
         dir: PathBuf,

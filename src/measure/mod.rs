@@ -1,3 +1,4 @@
+pub mod cmp;
 pub mod ramp;
 pub mod trace;
 pub mod wrdata;
@@ -32,7 +33,7 @@ impl fmt::Display for MeasureError {
             }
             MeasureError::File { file, line: None, reason } => write!(f, "{}: {reason}", file.display()),
             MeasureError::Supply(reason) => write!(f, "supply voltage: {reason}"),
-            MeasureError::Bench(name) => write!(f, "measure: unknown bench `{name}` (known: ramp)"),
+            MeasureError::Bench(name) => write!(f, "measure: unknown bench `{name}` (known: ramp, cmp_tran, cmp_offset)"),
         }
     }
 }
@@ -63,11 +64,11 @@ pub fn supply_v(flag_v: Option<f64>, env_value: Option<String>) -> Result<f64, M
 
 /// `azuslope measure BENCH DIR`: the figures of one bench run as `name = value` lines.
 pub fn measure(bench: &str, dir: &Path, flag_vdd_v: Option<f64>) -> Result<String, MeasureError> {
+    let vdd_v = || supply_v(flag_vdd_v, std::env::var(SUPPLY_ENV).ok());
     match bench {
-        "ramp" => {
-            let vdd_v = supply_v(flag_vdd_v, std::env::var(SUPPLY_ENV).ok())?;
-            Ok(ramp::measure(dir, vdd_v)?.to_string())
-        }
+        "ramp" => Ok(ramp::measure(dir, vdd_v()?)?.to_string()),
+        "cmp_tran" => Ok(cmp::measure_tran(dir, vdd_v()?)?.to_string()),
+        "cmp_offset" => Ok(cmp::measure_offset(dir, vdd_v()?)?.to_string()),
         other => Err(MeasureError::Bench(other.to_string())),
     }
 }
