@@ -461,3 +461,85 @@ fn an_unfinished_reset_keeps_everything() {
 fn a_reset_too_small_to_read_fails() {
     assert_fails("reset_excess_small", None, "its decay is read from 5 mV");
 }
+
+// COMPARATOR BENCHES
+
+#[test]
+fn cli_measures_the_comparator_benches() {
+    let output = azuslope(&["measure", "cmp_tran", "tests/cases/measure/cmp/tran_early"], Some("3.3"));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(
+        stdout,
+        "delay_ns = 1.500000e+02\ndelay_spread_ns = 2.500000e+02\ndelay_s0_ns = 1.500000e+02\n\
+         delay_s1_ns = -1.000000e+02\nkickback_uv = 3.000000e+01\nidd_ua = 2.990000e+00\n"
+    );
+    let output = azuslope(&["measure", "cmp_offset", "tests/cases/measure/cmp/offset_minus"], Some("3.3"));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(String::from_utf8_lossy(&output.stdout), "offset_mv = -2.010000e+00\nlag_mv = 3.000000e-01\n");
+
+    // a tran folder has no cmp_offset.txt
+    let output = azuslope(&["measure", "cmp_offset", "tests/cases/measure/cmp/tran_early"], Some("3.3"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("tran_early/cmp_meta.txt: no `coarse` line"), "{stderr}");
+    assert!(output.stdout.is_empty(), "no figure may be printed: {}", String::from_utf8_lossy(&output.stdout));
+    let output = azuslope(&["measure", "cmp_tran", "tests/cases/measure/cmp/tran_early"], None);
+    assert!(!output.status.success(), "a run without a supply must fail");
+    let output = azuslope(&["measure", "cmp", "tests/cases/measure/cmp/tran_early"], Some("3.3"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("known: ramp, cmp_tran, cmp_offset"), "{stderr}");
+}
+
+/// The figures that `measure` reads from files that ngspice-45 writes with the comparator decks'
+/// own print and wrdata lines, on a behavioural comparator in place of the cell. OUT follows the
+/// ideal ramp 1 mV past the balance (10 ns at 0.1 V/us) and the column at 1.502 V, 2 mV above its
+/// level at t_sweep, with no lag; the supply draws 3 uA through 1.1 MOhm.
+#[test]
+fn ngspice_comparator_files_measure_as_designed() {
+    // The brace expression is put in parentheses because a B source takes it in without them, so
+    // `x - {a + b}` would read as `x - a + b` (seen with ngspice-45).
+    let tran = "* cmp_tran's files from ngspice on a behavioural comparator\n\
+        .param sig=0\nVDD vdd 0 3.3\nRLOAD vdd 0 1.1meg\n\
+        VRAMPSRC rideal 0 pwl(0 1 4u 1 20.5u 2.65)\nRBUS rideal vramp 1k\nCBUS vramp 0 5p\n\
+        BOUT out 0 v = 1.65*(1 + tanh(min(max((v(rideal) - ({1.001 + sig/0.5}))/1e-4, -20), 20)))\n\
+        .control\nset num_threads=1\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n\
+        op\nlet vres = v(vdd)/2.2\nprint vres > cmp_meta.txt\nlet ratio = 0.5\nprint ratio >> cmp_meta.txt\n\
+        let t_az_start = 0.5e-6\nlet t_az_end = 2.5e-6 + 5e-9\nlet t_ramp = 4e-6\n\
+        print t_az_start >> cmp_meta.txt\nprint t_az_end >> cmp_meta.txt\nprint t_ramp >> cmp_meta.txt\n\
+        alterparam sig = 0\nreset\ntran 1n 20.5u 0 1n\nlet kick = v(vramp) - v(rideal)\nlet idd = -i(vdd)\n\
+        wrdata cmp_tran_0.txt v(out) v(vramp) v(rideal) kick idd\nlet signal_0 = 0\nprint signal_0 >> cmp_meta.txt\n\
+        alterparam sig = 0.5\nreset\ntran 1n 20.5u 0 1n\nlet kick = v(vramp) - v(rideal)\nlet idd = -i(vdd)\n\
+        wrdata cmp_tran_1.txt v(out) v(vramp) v(rideal) kick idd\nlet signal_1 = 0.5\nprint signal_1 >> cmp_meta.txt\n\
+        .endc\n.end\n";
+    let offset = "* cmp_offset's files from ngspice on a behavioural comparator\n\
+        VCOL col 0 pwl(0 1.5 3u 1.5 8u 1.492 18u 1.512 28u 1.492)\n\
+        BOUT out 0 v = 1.65*(1 + tanh(min(max((v(col) - 1.502)/1e-4, -20), 20)))\n\
+        .control\nset num_threads=1\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n\
+        op\nlet vres = v(col)\nprint vres > cmp_meta.txt\nlet coarse = 2e-3\nprint coarse >> cmp_meta.txt\n\
+        tran 2n 28u 0 5n\nlet t_sweep = 3e-6\nlet t_up = 8e-6\nlet t_down = 18e-6\n\
+        print t_sweep >> cmp_meta.txt\nprint t_up >> cmp_meta.txt\nprint t_down >> cmp_meta.txt\n\
+        wrdata cmp_offset.txt v(col) v(out)\n.endc\n.end\n";
+    let mut printed = Vec::new();
+    for (bench, deck) in [("cmp_tran", tran), ("cmp_offset", offset)] {
+        let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("measure-{bench}"));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let output = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
+        assert!(output.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&output.stderr));
+        let output = azuslope(&["measure", bench, folder.to_str().unwrap()], Some("3.3"));
+        let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+        println!("{bench}:\n{stdout}");
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        printed.extend(stdout.lines().map(|line| {
+            let (name, value) = line.split_once(" = ").unwrap_or_else(|| panic!("not `name = value`: {line}"));
+            (name.to_string(), value.parse::<f64>().unwrap_or_else(|_| panic!("not a number: {line}")))
+        }));
+    }
+    let names: Vec<&str> = printed.iter().map(|(name, _)| name.as_str()).collect();
+    assert_eq!(names, ["delay_ns", "delay_spread_ns", "delay_s0_ns", "delay_s1_ns", "kickback_uv", "idd_ua", "offset_mv", "lag_mv"]);
+    // the crossings are interpolated over 1 ns steps of a 1 ns wide edge (5 ns for the column)
+    for ((name, value), (hand, band)) in printed.iter().zip([(10.0, 0.1), (0.0, 0.1), (10.0, 0.1), (10.0, 0.1), (0.0, 0.1), (3.0, 1e-6), (2.0, 0.01), (0.0, 0.01)]) {
+        assert!((value - hand).abs() <= band, "{name} = {value}, hand figure {hand} (band {band})");
+    }
+}
