@@ -24,6 +24,10 @@ pub struct ComparatorParams {
     /// the wider: the extra charge it leaves on X as it opens sets the offset's sign (see the sizing).
     pub switch_x: Mos,
     pub switch_y: Mos,
+    /// An NMOS held off (gate VSS) from X to D2, SY's size: before a decision D2 sits near VSS and
+    /// SY's off leakage drains Y towards it; this one drains X alike, so that the droop is common to
+    /// both gates (at 125 C SY alone moved the decision of a 0.6 V signal by 119 ns at ff).
+    pub leak_match: Mos,
     /// PMOS tail source (gate VBP), PMOS input pair, NMOS mirror load.
     pub tail: Mos,
     pub input: Mos,
@@ -48,6 +52,7 @@ pub fn circuit(p: &ComparatorParams) -> Cell {
     c.device("C6", cap(&p.c_stage2), &["G6", "VDD"]);
     c.device("SX", nmos(&p.switch_x), &["X", "AZ", "D1", "VSS"]);
     c.device("SY", nmos(&p.switch_y), &["Y", "AZ", "D2", "VSS"]);
+    c.device("SD", nmos(&p.leak_match), &["X", "VSS", "D2", "VSS"]);
     c.device("MT", pmos(&p.tail), &["TAIL", "VBP", "VDD", "VDD"]);
     c.device("M1", pmos(&p.input), &["D1", "X", "TAIL", "VDD"]);
     c.device("M2", pmos(&p.input), &["D2", "Y", "TAIL", "VDD"]);
@@ -76,7 +81,7 @@ mod tests {
         let p = ComparatorParams {
             bias_a: 1e-6,
             c_col: plate, c_ramp: plate, c_hold: plate, c_stage2: plate,
-            switch_x: m, switch_y: m, tail: m, input: m, load: m, stage2_n: m, stage2_p: m, switch_stage2: m, logic_n: m, logic_p: m,
+            switch_x: m, switch_y: m, leak_match: m, tail: m, input: m, load: m, stage2_n: m, stage2_p: m, switch_stage2: m, logic_n: m, logic_p: m,
         };
         let text = circuit(&p).spice();
         for port in PORTS {

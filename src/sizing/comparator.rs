@@ -54,8 +54,8 @@ pub struct CmpPrediction {
     /// of the switches' charge mismatch.
     pub offset_mv: f64,
     pub offset_sigma_mv: f64,
-    /// N2's swing through M5's gate-drain overlap onto D2, D2's through M2 onto the tail and the
-    /// tail's through M1's gate onto X, then X onto the ramp node through Cr.
+    /// N2's swing through M5's gate-drain overlap onto D2, D2's through SD's overlap onto X, then X
+    /// onto the ramp node through Cr.
     pub kickback_uv: f64,
     pub idd_ua: f64,
 }
@@ -94,6 +94,12 @@ pub fn cc_area_um2(mismatch_3sigma: f64, ratio: f64) -> f64 {
 /// edge.
 pub fn switch_charge_c_um(l_um: f64, vgate_v: f64, vnode_v: f64, vt_v: f64) -> f64 {
     COX_F_UM2 * l_um * (vgate_v - vnode_v - vt_v).max(0.0) + COV_F_UM * vgate_v
+}
+
+/// The charge that S6 leaves on G6 as AZB rises: half its channel, since until it opens it ties G6
+/// to N2, whose few fF then take the other half, and its overlap's share of the edge.
+pub fn stage2_switch_charge_c(s6: &Mos, vdd_v: f64, vsg6_v: f64, vt_v: f64) -> f64 {
+    s6.w_um * (0.5 * COX_F_UM2 * s6.l_um * (vdd_v - vsg6_v - vt_v).max(0.0) + COV_F_UM * vdd_v)
 }
 
 fn spec_error(spec: &ComparatorSpec, key: &str, value: String, reason: String) -> SpecError {
@@ -155,11 +161,11 @@ pub fn size(spec: &ComparatorSpec, tables: &Tables) -> Result<CmpDesign, SpecErr
     let i2 = d.stage2_ratio * 0.5 * i1;
     let p6 = tp.at_id_w(stage2_p.l_um, i2 / stage2_p.w_um, 1.0).map_err(|e| table_error(spec, e))?;
     let vt_p = tp.at(MIN_L_P_UM, VT_GM_ID, 0.1).map_err(|e| table_error(spec, e))?.vgs_v;
-    let q6 = switch_charge_c_um(MIN_L_P_UM, typ.vdd_v, p6.vgs_v, vt_p) * switch_stage2.w_um;
+    let q6 = stage2_switch_charge_c(&switch_stage2, typ.vdd_v, p6.vgs_v, vt_p);
     let c6_f = q6 * p6.gm_id_v / d.stage2_hold_step_max;
     let c_stage2 = plate_of(c6_f, PLATE_W_UM);
     let draft = ComparatorParams {
-        bias_a: i1, c_col, c_ramp, c_hold, c_stage2, switch_x: switch_y, switch_y, tail, input, load, stage2_n, stage2_p, switch_stage2, logic_n, logic_p,
+        bias_a: i1, c_col, c_ramp, c_hold, c_stage2, switch_x: switch_y, switch_y, leak_match: switch_y, tail, input, load, stage2_n, stage2_p, switch_stage2, logic_n, logic_p,
     };
     // with equal switches only S6's charge is left, which moves the trip against the ramp; the X
     // switch's extra width makes up the rest of offset_target with its extra charge on X
@@ -179,9 +185,9 @@ fn a1_of(gm1: f64, gds2: f64, gds4: f64) -> f64 {
     gm1 / (gds2 + gds4)
 }
 
-/// X's total capacitance: both plates, the pair's gate, the X switch's overlap and junction.
+/// X's total capacitance: both plates, the pair's gate, the overlaps and junctions of SX and SD.
 fn ctot_of(p: &ComparatorParams, cc: f64, cr: f64, cgg_w_input: f64) -> f64 {
-    cc + cr + cgg_w_input * p.input.w_um + (COV_F_UM + CJ_F_UM) * p.switch_x.w_um
+    cc + cr + cgg_w_input * p.input.w_um + (COV_F_UM + CJ_F_UM) * (p.switch_x.w_um + p.leak_match.w_um)
 }
 
 /// |Vgs| of a diode-connected device carrying ID/W = `id_w` (Vds = Vgs, by iteration).
@@ -240,7 +246,7 @@ pub fn predict(p: &ComparatorParams, spec: &ComparatorSpec, corner: &CmpCorner, 
     // S6's charge as AZB rises lifts G6 and so cuts M6's current: the second stage trips at a lower
     // D2, which the first stage reaches before the balance (a negative offset at X)
     let vt_p = tp.at(MIN_L_P_UM, VT_GM_ID, 0.1).map_err(te)?.vgs_v;
-    let q6 = switch_charge_c_um(p.switch_stage2.l_um, vdd, p6.vgs_v, vt_p) * p.switch_stage2.w_um;
+    let q6 = stage2_switch_charge_c(&p.switch_stage2, vdd, p6.vgs_v, vt_p);
     let c6 = plate_f(&p.c_stage2, &corner.cap) + p6.cgg_w_f_um * p.stage2_p.w_um;
     let di6 = q6 / c6 * p6.gm_id_v;
     let s6_x = di6 * i2 / gm5 / a1_of(gm1, gds2, gds4);
@@ -257,12 +263,11 @@ pub fn predict(p: &ComparatorParams, spec: &ComparatorSpec, corner: &CmpCorner, 
     // the no-signal run starts at rest: the part of each lag not yet built up when OUT crosses
     let t_cross = t_offset + t_lag;
     let spread = tau1 * (-t_cross / tau1).exp() + tau2 * (-t_cross / tau2).exp();
-    // kickback: N2 swings by VDD onto D2 through M5's overlap; D2 moves the tail through M2's
-    // overlap; the tail moves X through the pair's gate; X moves the ramp node through Cr
+    // kickback: the fast edge is N2's, a swing of VDD that reaches D2 through M5's gate-drain
+    // overlap and X through SD's drain overlap; X moves the ramp node through Cr. D2's own swing
+    // follows the ramp slowly (A1 x the ramp's slope at X), too slowly to move the bus.
     let d2_step = vdd * COV_F_UM * p.stage2_n.w_um / c_d2;
-    let tail_c = pin.cgg_w_f_um * p.input.w_um * 2.0 + (COV_F_UM + CJ_F_UM) * (p.tail.w_um + 2.0 * p.input.w_um);
-    let tail_step = d2_step * COV_F_UM * p.input.w_um / tail_c;
-    let x_step = tail_step * 0.5 * pin.cgg_w_f_um * p.input.w_um / ctot;
+    let x_step = d2_step * COV_F_UM * p.leak_match.w_um / ctot;
     let kick = x_step * cr / (spec.ramp.cbus_pf * 1e-12 + cr);
     Ok(CmpPrediction {
         corner: corner.name.clone(),
@@ -304,6 +309,7 @@ impl CmpDesign {
         writeln!(out, "| SX, SY | {}, {} | SX wider by the width whose charge, {:.2} fC/um at tt, leaves {} mV on the column side |", dev(&p.switch_x), dev(&p.switch_y), self.q_w_c_um * 1e15, spec.design.offset_target_mv).unwrap();
         writeln!(out, "| MT | {} | {} uA at gm/ID {} |", dev(&p.tail), spec.design.tail_ua, spec.design.tail_gm_id).unwrap();
         writeln!(out, "| M1, M2 | {} | gm/ID {} at half the tail |", dev(&p.input), spec.design.input_gm_id).unwrap();
+        writeln!(out, "| SD (X to D2, gate VSS) | {} | SY's size: it drains X towards D2 as SY's leakage drains Y |", dev(&p.leak_match)).unwrap();
         writeln!(out, "| M3, M4 | {} | narrowest: D1 and D2 see their widths |", dev(&p.load)).unwrap();
         writeln!(out, "| M5 | {} | {} x M3's W/L: the second stage carries {} x half the tail at D2's AZ level |", dev(&p.stage2_n), spec.design.stage2_ratio, spec.design.stage2_ratio).unwrap();
         writeln!(out, "| M6, S6 | {}, {} | narrowest; AZ sets M6's gate |", dev(&p.stage2_p), dev(&p.switch_stage2)).unwrap();
