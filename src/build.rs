@@ -4,11 +4,14 @@ use std::error::Error;
 use std::fs;
 use std::path::Path;
 
+/// The views of the block that the specification at `spec_path` describes: the comparator's where
+/// its `block` says so, else the ramp generator's.
+pub fn build_any(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
+    if crate::spec::comparator::is_comparator(spec_path) { build_comparator(spec_path, out) } else { build(spec_path, out) }
+}
+
 /// Writes build/cells, build/benches, build/lef and build/gds under `out`; returns the report text.
 pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
-    if crate::spec::comparator::is_comparator(spec_path) {
-        return build_comparator(spec_path, out);
-    }
     let spec = Spec::load(spec_path)?;
     let design = sizing::ota::size(&spec)?;
     let params = design.params.clone();

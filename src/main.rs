@@ -97,7 +97,7 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
-        Command::Build { spec, out } => azuslope::build::build(&spec, &out).map(|report| print!("{report}")),
+        Command::Build { spec, out } => azuslope::build::build_any(&spec, &out).map(|report| print!("{report}")),
         Command::Characterise { out, jobs, check } => {
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
             if check {

@@ -1,4 +1,4 @@
-use azuslope::build::build;
+use azuslope::build::{build, build_comparator};
 use azuslope::layout::gds_dates;
 use gds21::GdsLibrary;
 use std::collections::BTreeMap;
@@ -27,7 +27,8 @@ fn build_into(folder: &Path) -> (String, BTreeMap<String, Vec<u8>>) {
     if folder.exists() {
         fs::remove_dir_all(folder).unwrap();
     }
-    let report = build(Path::new("specs/rampgen.toml"), folder).unwrap_or_else(|e| panic!("{}: {e}", folder.display()));
+    let mut report = build(Path::new("specs/rampgen.toml"), folder).unwrap_or_else(|e| panic!("{}: {e}", folder.display()));
+    report.push_str(&build_comparator(Path::new("specs/comparator.toml"), folder).unwrap_or_else(|e| panic!("{}: {e}", folder.display())));
     (report, files(folder))
 }
 
@@ -41,8 +42,8 @@ fn two_builds_give_the_same_bytes() {
     assert_eq!(first_report, second_report);
     assert_eq!(first.keys().collect::<Vec<_>>(), second.keys().collect::<Vec<_>>());
 
-    // GDS and LEF of both cells
-    for view in ["gds/ota.gds", "gds/rampgen.gds", "lef/ota.lef", "lef/rampgen.lef"] {
+    // GDS and LEF of every cell
+    for view in ["gds/ota.gds", "gds/rampgen.gds", "gds/comparator.gds", "lef/ota.lef", "lef/rampgen.lef", "lef/comparator.lef"] {
         assert!(first.contains_key(view), "{view} not built");
     }
     let differ: Vec<&String> = first.iter().filter(|(name, bytes)| second[*name] != **bytes).map(|(name, _)| name).collect();
