@@ -205,10 +205,12 @@ fn read_run(path: &Path, signal_v: f64, setup: &Setup) -> Result<Run, MeasureErr
     })
 }
 
-/// The greatest kick of `run` against `reference` within KICK_WINDOW_S of the run's decision.
-fn kick_excursion(run: &Run, reference: &Run) -> Result<f64, MeasureError> {
+/// The greatest kick of `run` against `reference` within KICK_WINDOW_S of the run's decision, from
+/// the ramp's start on: before it the runs differ by their column steps, whose own kick through Cc,
+/// X and Cr (some 20 ns long behind the line's RC) is not a decision's.
+fn kick_excursion(run: &Run, reference: &Run, t_ramp: f64) -> Result<f64, MeasureError> {
     let window: Vec<usize> =
-        (0..run.time.len()).filter(|&i| (run.time[i] - run.decision_s).abs() <= KICK_WINDOW_S).collect();
+        (0..run.time.len()).filter(|&i| (run.time[i] - run.decision_s).abs() <= KICK_WINDOW_S && run.time[i] >= t_ramp).collect();
     if window.is_empty() {
         return Err(MeasureError::file(
             &run.path,
@@ -283,7 +285,7 @@ pub fn measure_tran(dir: &Path, vdd_v: f64) -> Result<TranFigures, MeasureError>
                 ),
             ));
         }
-        kickback_v = kickback_v.max(kick_excursion(run, &runs[j])?);
+        kickback_v = kickback_v.max(kick_excursion(run, &runs[j], setup.t_ramp)?);
         kick_reference.push(j);
     }
 
@@ -489,6 +491,15 @@ mod tests {
         for figures in [first, last] {
             assert!((figures.kickback_v * 1e6 - 100.01).abs() < 1e-6, "kickback {} uV", figures.kickback_v * 1e6);
         }
+    }
+
+    /// The reference carries 900 uV at 3.5 us, within 1 us of run 0's decision at 4.2 us but before
+    /// the ramp's start at 4 us: a column step's kick, which the figure leaves out.
+    #[test]
+    fn the_kick_is_read_from_the_ramps_start() {
+        let figures = tran("tran_step_before_ramp");
+        assert_eq!(figures.kick_reference, [2, 2, 0]);
+        assert!((figures.kickback_v * 1e6 - 100.01).abs() < 1e-6, "kickback {} uV", figures.kickback_v * 1e6);
     }
 
     #[test]
