@@ -94,8 +94,15 @@ pub fn mos(wf: i64, l: i64, ng: i64, ya: i64, source_y: (i64, i64), reach: i64) 
         for y in &contacts_y {
             d.add(CONT, Rect::centred(x, *y, CNT_A, CNT_A));
         }
-        let top = (c_hi + M1_C1).max(drain_y + VIA_A / 2 + VIA_C1);
-        let bottom = (c_lo - M1_C1).min(drain_y - VIA_A / 2 - VIA_C1);
+        let mut top = (c_hi + M1_C1).max(drain_y + VIA_A / 2 + VIA_C1);
+        let mut bottom = (c_lo - M1_C1).min(drain_y - VIA_A / 2 - VIA_C1);
+        // the drain strip of a finger with one contact row falls short of M1.d
+        let short = (M1_D_NM2 + STRIP_W - 1) / STRIP_W - (top - bottom);
+        if j % 2 == 1 && short > 0 {
+            let grow = t::snap_up((short + 1) / 2);
+            top += grow;
+            bottom -= grow;
+        }
         if j % 2 == 0 {
             d.add(METAL1, Rect::new(x - STRIP_W / 2, source.y0, x + STRIP_W / 2, top));
         } else {
@@ -168,6 +175,13 @@ pub fn cmim(x0: i64, y0: i64, w: i64, h: i64) -> (Drawn, Rect, Rect) {
         }
     }
     let top = Rect::new(xs[0] - TV1_A / 2 - TV1_D, ys[0] - TV1_A / 2 - TV1_D, xs[xs.len() - 1] + TV1_A / 2 + TV1_D, ys[ys.len() - 1] + TV1_A / 2 + TV1_D);
+    // one row of Vmim, on a plate under about 2.2 um, leaves the TopMetal1 plate under TM1.a
+    let widen = |lo: i64, hi: i64| {
+        let grow = t::snap_up(((TM1_A - (hi - lo)).max(0) + 1) / 2);
+        (lo - grow, hi + grow)
+    };
+    let ((x0, x1), (y0, y1)) = (widen(top.x0, top.x1), widen(top.y0, top.y1));
+    let top = Rect::new(x0, y0, x1, y1);
     d.add(TOPMETAL1, top);
     (d, bottom, top)
 }
@@ -189,6 +203,24 @@ mod tests {
         let m = mos(1000, 500, 2, 900, (460, 720), 0);
         assert_eq!(m.width, 2 * END_SD + 2 * 500 + INNER_SD);
         assert_eq!(m.drawn.shapes.iter().filter(|(l, _)| *l == VIA1).count(), 1);
+    }
+
+    #[test]
+    fn a_finger_with_one_contact_row_keeps_m1_d() {
+        let m = mos(500, 450, 1, 995, (475, 765), 1430);
+        for (_, r) in m.drawn.shapes.iter().filter(|(l, _)| *l == METAL1) {
+            assert!(r.width() * r.height() >= M1_D_NM2, "{r:?}");
+        }
+    }
+
+    #[test]
+    fn a_short_plate_keeps_tm1_a_inside_its_mim() {
+        for h in [1800, 2060, 2285, 5000] {
+            let (d, _, top) = cmim(0, 0, 7500, h);
+            let mim = d.shapes.iter().find(|(l, _)| *l == MIM).map(|(_, r)| *r).unwrap();
+            assert!(top.width() >= TM1_A && top.height() >= TM1_A, "{h}: {top:?}");
+            assert!(top.x0 >= mim.x0 && top.y0 >= mim.y0 && top.x1 <= mim.x1 && top.y1 <= mim.y1, "{h}: {top:?}");
+        }
     }
 
     #[test]

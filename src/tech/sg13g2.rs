@@ -93,6 +93,7 @@ pub const CNT_G2: i64 = 90; // Cnt.g2 pSD overlap of Cont on pSD-Activ
 pub const M1_A: i64 = 160; // M1.a min width
 pub const M1_B: i64 = 180; // M1.b min space
 pub const M1_C1: i64 = 50; // M1.c1 endcap enclosure of Cont
+pub const M1_D_NM2: i64 = 90_000; // M1.d min area, 0.09 um2 in nm2
 pub const M1_E: i64 = 220; // M1.e space when a line is wider than 0.3 um over a run of 1 um
 pub const M1_E_WIDTH: i64 = 300;
 pub const M1_E_RUN: i64 = 1000;
