@@ -20,6 +20,12 @@ struct Placed {
     pad: Option<(Layer, Rect)>,
 }
 
+/// The net that a track stands for: a track named NET@k is a further track of NET, so its risers
+/// may share x with those of NET.
+fn net_of(track: &str) -> &str {
+    track.split('@').next().unwrap_or(track)
+}
+
 /// Draws the risers, the via stacks and the tracks. `tracks` gives each net's track height;
 /// `reach` gives x positions that a net's track must also cover (a connection drawn by the caller).
 /// Returns each net's track and the x at which each access was taken, in the order given. Each
@@ -46,20 +52,14 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
             };
             // A riser of the same net may share another's x, and so its Via3 on the track; a little
             // beside it the two vias would merge into one that is not square (V3.a) or stand
-            // closer than the via space (V3.b).
-            let via_apart = |p: &Placed| {
-                let dx = (p.riser.cx() - x).abs();
-                dx == 0 || dx >= VIA_A + VIA_B
-            };
-            if placed.iter().any(|p| p.net == a.net && !via_apart(p)) {
-                return None;
-            }
-            for p in placed.iter().filter(|p| p.net != a.net) {
-                if p.riser.near(&riser, MN_B) {
+            // closer than the via space (V3.b), and the two risers closer than Mn.b.
+            for p in &placed {
+                let same = net_of(&p.net) == net_of(&a.net);
+                if p.riser.near(&riser, MN_B) && !(same && p.riser.cx() == x) {
                     return None;
                 }
                 if let (Some((lq, q)), Some((lr, r))) = (&p.pad, &pad) {
-                    if lq == lr && q.near(r, MN_B) {
+                    if lq == lr && q.near(r, MN_B) && !(same && q == r) {
                         return None;
                     }
                 }
@@ -122,7 +122,7 @@ mod tests {
             let mut d = Drawn::new("t");
             let (_, xs) = route(&mut d, &[access("A", 0, first), access("A", 9000, second)], &tracks, &BTreeMap::new()).unwrap();
             let dx = (xs[0] - xs[1]).abs();
-            assert!(dx == 0 || dx >= VIA_A + VIA_B, "{xs:?}");
+            assert!(dx == 0 || dx >= WIRE_W + MN_B, "{xs:?}");
             let vias = track_vias(&d, 5000);
             assert_eq!(vias.len(), 2);
             assert!(vias[0] == vias[1] || (vias[0] - vias[1]).abs() >= VIA_A + VIA_B, "{vias:?}");
@@ -135,5 +135,18 @@ mod tests {
         let mut d = Drawn::new("t");
         let (_, xs) = route(&mut d, &[access("A", 0, (0, 0)), access("A", 9000, (0, 0))], &tracks, &BTreeMap::new()).unwrap();
         assert_eq!(xs, [0, 0]);
+    }
+
+    #[test]
+    fn a_further_track_of_a_net_may_share_its_risers() {
+        let tracks = BTreeMap::from([("A".to_string(), 5000), ("A@2".to_string(), -5000)]);
+        let mut d = Drawn::new("t");
+        let (_, xs) = route(&mut d, &[access("A", 0, (0, 2000)), access("A@2", 0, (0, 2000))], &tracks, &BTreeMap::new()).unwrap();
+        assert_eq!(xs, [0, 0]);
+        // another net's riser keeps Mn.b
+        let tracks = BTreeMap::from([("A".to_string(), 5000), ("B".to_string(), -5000)]);
+        let mut d = Drawn::new("t");
+        let (_, xs) = route(&mut d, &[access("A", 0, (0, 2000)), access("B", 0, (0, 2000))], &tracks, &BTreeMap::new()).unwrap();
+        assert!(xs[1] - xs[0] >= WIRE_W + MN_B, "{xs:?}");
     }
 }
