@@ -118,16 +118,18 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-{reset}* Cr/Cc as X sees them: X's response to COL and to VRAMP at 1 kHz with AZ open (at 1 MHz the ratio of the two reads 6e-4 high, which the spread would show as 7 ns)
+{reset}* Cr/Cc as the pair sees them: X - Y's response to COL and to VRAMP at 1 kHz with AZ open, so that
+* the wiring's coupling of COL or VRAMP onto Y counts (at 1 MHz the ratio of the two reads 6e-4 high,
+* which the spread would show as 7 ns)
 alter vcol acmag=1
 alter vrampsrc acmag=0
 ac lin 1 1k 1k
-let hc = mag(v(xdut.x)/v(col))
+let hc = mag((v(xdut.x) - v(xdut.y))/v(col))
 set hc_plot = $curplot
 alter vcol acmag=0
 alter vrampsrc acmag=1
 ac lin 1 1k 1k
-let ratio = mag(v(xdut.x)/v(vramp)) / {{$hc_plot}}.hc
+let ratio = mag((v(xdut.x) - v(xdut.y))/v(vramp)) / {{$hc_plot}}.hc
 print ratio >> cmp_meta.txt
 let t_az_start = {t_az0}e-6
 let t_az_end = {t_az1}e-6 + {edge}e-9

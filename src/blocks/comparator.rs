@@ -24,7 +24,7 @@ pub struct ComparatorParams {
     /// the wider: the extra charge it leaves on X as it opens sets the offset's sign (see the sizing).
     pub switch_x: Mos,
     pub switch_y: Mos,
-    /// An NMOS held off (gate VSS) from X to D2, SY's size: before a decision D2 sits near VSS and
+    /// An NMOS held off (gate VSS) between D2 and X, SY's size: before a decision D2 sits near VSS and
     /// SY's off leakage drains Y towards it; this one drains X alike, so that the droop is common to
     /// both gates (at 125 C SY alone moved the decision of a 0.6 V signal by 119 ns at ff).
     pub leak_match: Mos,
@@ -52,7 +52,7 @@ pub fn circuit(p: &ComparatorParams) -> Cell {
     c.device("C6", cap(&p.c_stage2), &["G6", "VDD"]);
     c.device("SX", nmos(&p.switch_x), &["X", "AZ", "D1", "VSS"]);
     c.device("SY", nmos(&p.switch_y), &["Y", "AZ", "D2", "VSS"]);
-    c.device("SD", nmos(&p.leak_match), &["X", "VSS", "D2", "VSS"]);
+    c.device("SD", nmos(&p.leak_match), &["D2", "VSS", "X", "VSS"]);
     c.device("MT", pmos(&p.tail), &["TAIL", "VBP", "VDD", "VDD"]);
     c.device("M1", pmos(&p.input), &["D1", "X", "TAIL", "VDD"]);
     c.device("M2", pmos(&p.input), &["D2", "Y", "TAIL", "VDD"]);

@@ -1,6 +1,6 @@
 use super::primitives::{cmim, MosKind, M2_PAD, STRIP_W, WIRE_W};
 use super::route::{route, Access};
-use super::rows::{flip_row, row, Placed, Row};
+use super::rows::{flip_row, row, Placed, Row, RISER_PITCH};
 use super::{Drawn, Pin, Rect};
 use crate::blocks::comparator::ComparatorParams;
 use crate::blocks::ota::Mos;
@@ -24,12 +24,16 @@ const PLATE_GAP: i64 = 1000;
 const CELL_W: i64 = 10_000;
 /// x of the VDD riser at the left edge, left of every row's risers.
 const LINK_X: i64 = 300;
+/// Left edge of SD's row: clear of the VDD riser at LINK_X.
+const LEFT_EDGE: i64 = 810;
 
 /// One level of the device stack, from the bottom: a row facing up, a row turned over (its gate
 /// straps down), or a channel of Metal4 tracks, lowest first. Nets joined by '|' share a track's
 /// height, the first on the left half of the cell and the second on the right.
 enum Level {
     Up(Row),
+    /// A row facing up at the left edge of the cell rather than centred.
+    UpLeft(Row),
     Down(Row),
     Channel(Vec<&'static str>),
 }
@@ -46,6 +50,11 @@ fn shift(r: &mut Row, dx: i64, dy: i64) {
         a.y += dy;
         a.span = (a.span.0 + dx, a.span.1 + dx);
     }
+}
+
+/// An access to a row's rail along most of its length.
+fn rail_access_of(net: &str, r: Rect) -> Access {
+    Access { net: net.into(), layer: METAL1, y: r.cy(), span: (r.x0 + 300, r.x1 - 300) }
 }
 
 /// The rail of a placed row.
@@ -127,9 +136,10 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
         placed("M4", N, p.load, "D2", "D1", "VSS"),
         placed("SY", N, p.switch_y, "Y", "AZ", "D2"),
     ];
+    let leak = [placed("SD", N, p.leak_match, "D2", "VSS", "X")];
     let pair = [placed("M1", P, p.input, "D1", "X", "TAIL"), placed("M2", P, p.input, "D2", "Y", "TAIL")];
     let tail = [placed("MT", P, p.tail, "TAIL", "VBP", "VDD")];
-    for dev in second.iter().chain(&logic_n).chain(&logic_p).chain(&first_n).chain(&pair).chain(&tail) {
+    for dev in second.iter().chain(&logic_n).chain(&logic_p).chain(&first_n).chain(&leak).chain(&pair).chain(&tail) {
         let wf = dev.size.finger_w_um();
         if t::nm(wf) * dev.size.ng as i64 != t::nm(dev.size.w_um) || t::nm(wf) < 500 {
             return Err(format!("{}: finger width {wf} um is off the 5 nm grid or under 0.5 um", dev.name).into());
@@ -157,6 +167,11 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
     fix(&mut first, "AZ@Z", METAL1, 1, At::Left)?;
     fix(&mut first, "D2", METAL1, 0, At::Middle)?;
     fix(&mut first, "Y", METAL2, 0, At::Right)?;
+    // SD, from X to D2 with its gate on VSS, in a row of its own above the first stage's channel, on
+    // the left where X's half of the X|Y track lies: every terminal and its tap reach down into that
+    // channel, and the pair's risers pass over it
+    let mut leak = row(N, "VSS", &leak, 1);
+    retrack(&mut leak, "VSS", "VSS@A");
     let mut pair = row(P, "VDD", &pair, 1);
     fix(&mut pair, "X", METAL1, 0, At::Left)?;
     fix(&mut pair, "TAIL", METAL1, 0, At::Right)?;
@@ -179,9 +194,13 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
         Level::Down(nor_n),
         Level::Channel(vec!["VSS", "OUT", "N2@1", "AZ@1", "P7"]),
         Level::Down(nor_p),
-        Level::Channel(vec!["AZ@Z", "D2@Z"]),
+        // a VSS track between AZ and D2: AZ's edge on D2 goes through SY into Y as AZ ends, and
+        // 1.2 fF from AZ to D2, against 0.2 fF to D1, put the offset at -11 mV where the
+        // schematic gave +1.4 mV
+        Level::Channel(vec!["AZ@Z", "VSS@Z", "D2@Z"]),
         Level::Down(first),
-        Level::Channel(vec!["VSS@A", "D2", "D1", "X|Y", "VDD@A"]),
+        Level::Channel(vec!["D1", "VSS@A", "D2", "X|Y", "VDD@A"]),
+        Level::UpLeft(leak),
         Level::Down(pair),
         Level::Up(row(P, "VDD", &tail, 0)),
         Level::Channel(vec!["TAIL", "VBP"]),
@@ -196,7 +215,15 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
             Level::Up(mut r) => {
                 let b = r.drawn.bbox();
                 let gap = if after_row { ROW_GAP } else { 0 };
-                shift(&mut r, CELL_W / 2 - b.cx(), y + gap - b.y0);
+                shift(&mut r, (CELL_W / 2 - b.cx()) / GRID * GRID, y + gap - b.y0);
+                y = r.drawn.bbox().y1;
+                rows.push(r);
+                after_row = true;
+            }
+            Level::UpLeft(mut r) => {
+                let b = r.drawn.bbox();
+                let gap = if after_row { ROW_GAP } else { 0 };
+                shift(&mut r, LEFT_EDGE - b.x0, y + gap - b.y0);
                 y = r.drawn.bbox().y1;
                 rows.push(r);
                 after_row = true;
@@ -205,7 +232,7 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
                 let b = r.drawn.bbox();
                 let gap = if after_row { ROW_GAP } else { 0 };
                 flip_row(&mut r, y + gap + b.y1);
-                shift(&mut r, CELL_W / 2 - b.cx(), 0);
+                shift(&mut r, (CELL_W / 2 - b.cx()) / GRID * GRID, 0);
                 y = r.drawn.bbox().y1;
                 rows.push(r);
                 after_row = true;
@@ -222,8 +249,8 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
             }
         }
     }
-    let [second, nor_n, nor_p, first, pair, tail] = &rows[..] else {
-        return Err("the stack has six rows".into());
+    let [second, nor_n, nor_p, first, leak, pair, tail] = &rows[..] else {
+        return Err("the stack has seven rows".into());
     };
     for r in &rows {
         d.shapes.extend(r.drawn.shapes.iter().cloned());
@@ -286,9 +313,39 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
         d.add(METAL1, run);
         accesses.push(Access { net: "VDD@A".into(), layer: METAL1, y: run.cy(), span: (LINK_X, LINK_X) });
     }
-    for r in [second, nor_n, nor_p, first, pair, tail] {
+    for r in [second, nor_n, nor_p, first, leak, pair, tail] {
         accesses.extend(r.accesses.iter().cloned());
     }
+    accesses.push(rail_access_of("VSS@A", rail(leak)?));
+    // SD's X riser (its source, the drain bus being D2's) shares SX's: two risers of one net closer than a via and its space would leave
+    // their vias on the track merged
+    let sx_x = first.accesses.iter().find(|a| a.net == "X" && a.layer == METAL2).map(|a| a.span.0).ok_or("SX without its drain")?;
+    let sd_x = leak.accesses.iter().find(|a| a.net == "X" && a.layer == METAL1).ok_or("SD without its source")?;
+    let slot = accesses.iter_mut().find(|a| a.net == "X" && a.layer == METAL1 && a.y == sd_x.y).ok_or("SD's source access lost")?;
+    if !(slot.span.0..=slot.span.1).contains(&sx_x) {
+        return Err(format!("SD's source at x {}..{} nm can't reach SX's X riser at {sx_x} nm", slot.span.0, slot.span.1).into());
+    }
+    slot.span = (sx_x, sx_x);
+    // SD's gate and D2 risers come down beside the pair's X riser, which passes over SD's row to the
+    // X track: one riser pitch left of it and two; D1's track lies below theirs, so the first
+    // stage's D1 risers end under them
+    let pair_x = pair.accesses.iter().find(|a| a.net == "X" && a.layer == METAL1).map(|a| a.span.0).ok_or("M1 without its gate")?;
+    for (net, layer, steps) in [("VSS@A", METAL1, 1), ("D2", METAL2, 2)] {
+        let from = leak.accesses.iter().find(|a| a.net == net && a.layer == layer).ok_or(format!("SD without its {net}"))?;
+        let x = pair_x - steps * RISER_PITCH;
+        let slot = accesses.iter_mut().find(|a| a.net == net && a.layer == layer && a.y == from.y).ok_or(format!("SD's {net} access lost"))?;
+        if !(slot.span.0..=slot.span.1).contains(&x) {
+            return Err(format!("SD's {net} at x {}..{} nm can't take its riser at {x} nm", slot.span.0, slot.span.1).into());
+        }
+        slot.span = (x, x);
+    }
+    // the tap's rail shares the gate's riser
+    let rail_slot = accesses.iter_mut().find(|a| a.net == "VSS@A" && a.y == rail(leak).map(|r| r.cy()).unwrap_or(i64::MIN)).ok_or("SD's rail access lost")?;
+    let gate_x = pair_x - RISER_PITCH;
+    if !(rail_slot.span.0..=rail_slot.span.1).contains(&gate_x) {
+        return Err(format!("SD's rail at x {}..{} nm can't take the gate's riser at {gate_x} nm", rail_slot.span.0, rail_slot.span.1).into());
+    }
+    rail_slot.span = (gate_x, gate_x);
     let rail_access = |net: &str, r: Rect| Access { net: net.into(), layer: METAL1, y: r.cy(), span: (r.x0 + 500, r.x1 - 500) };
     accesses.push(rail_access("VDD", rail(second)?));
     accesses.push(rail_access("VSS", rail(nor_n)?));
@@ -304,7 +361,7 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
     // CH's bottom plate joins the two VSS tracks from above
     let mut reach: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     let via_x = ch_bottom.x0 + 1000;
-    for net in ["VSS", "VSS@A"] {
+    for net in ["VSS", "VSS@Z", "VSS@A"] {
         let ty = tracks[net];
         if ty - VIA_A / 2 - MN_C1 < ch_bottom.y0 {
             return Err(format!("the {net} track at {ty} nm lies below CH's plate").into());

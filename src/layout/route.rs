@@ -67,7 +67,10 @@ pub fn route(d: &mut Drawn, accesses: &[Access], tracks: &BTreeMap<String, i64>,
             Some(Placed { net: a.net.clone(), riser, pad })
         };
         let found = candidates.iter().find_map(|x| fits(*x).map(|p| (*x, p)));
-        let (x, p) = found.ok_or_else(|| format!("no room for a riser of net {} at y = {} nm in x {}..{} nm", a.net, a.y, lo, hi))?;
+        let (x, p) = found.ok_or_else(|| {
+            let near: Vec<String> = placed.iter().filter(|q| q.riser.x0 <= hi + 1000 && q.riser.x1 >= lo - 1000).map(|q| format!("{} at x {}..{} y {}..{}", q.net, q.riser.x0, q.riser.x1, q.riser.y0, q.riser.y1)).collect();
+            format!("no room for a riser of net {} at y = {} nm in x {}..{} nm (near: {})", a.net, a.y, lo, hi, near.join("; "))
+        })?;
         match a.layer {
             METAL1 => stack_m1_m3(d, x, a.y),
             METAL2 => d.add(VIA2, Rect::centred(x, a.y, VIA_A, VIA_A)),

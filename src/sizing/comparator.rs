@@ -146,7 +146,13 @@ pub fn size(spec: &ComparatorSpec, tables: &Tables) -> Result<CmpDesign, SpecErr
     let tail_point = tp.at(d.tail_l_um, d.tail_gm_id, 0.5).map_err(|e| table_error(spec, e))?;
     let tail = mos(i1 / tail_point.id_w_a_um, d.tail_l_um);
     let load = mos(MIN_W_UM, d.load_l_um);
-    let stage2_n = mos(d.stage2_ratio * load.w_um, d.load_l_um);
+    // the second stage's NMOS at stage2_ratio x the load's W/L: wider where that reaches the
+    // narrowest finger, else longer
+    let stage2_n = if d.stage2_ratio * load.w_um >= MIN_W_UM {
+        mos(d.stage2_ratio * load.w_um, d.load_l_um)
+    } else {
+        Mos { w_um: MIN_W_UM, l_um: on_grid(d.load_l_um * MIN_W_UM / (d.stage2_ratio * load.w_um)), ng: 1 }
+    };
     let stage2_p = mos(MIN_W_UM, d.stage2_p_l_um);
     let switch_y = mos(MIN_W_UM, MIN_L_N_UM);
     let logic_n = mos(MIN_W_UM, MIN_L_N_UM);
@@ -171,7 +177,7 @@ pub fn size(spec: &ComparatorSpec, tables: &Tables) -> Result<CmpDesign, SpecErr
     // switch's extra width makes up the rest of offset_target with its extra charge on X
     let s6_mv = predict(&draft, spec, typ, tables)?.offset_mv;
     let extra_w = (d.offset_target_mv - s6_mv).max(0.0) * 1e-3 * plate_f(&c_col, &typ.cap) / q_w;
-    let switch_x = Mos { w_um: on_grid(switch_y.w_um + extra_w), l_um: MIN_L_N_UM, ng: 1 };
+    let switch_x = Mos { w_um: on_grid(switch_y.w_um + extra_w + d.switch_x_layout_um), l_um: MIN_L_N_UM, ng: 1 };
 
     let params = ComparatorParams { switch_x, ..draft };
     let mut corners = Vec::new();

@@ -74,6 +74,10 @@ pub struct CmpDesignSpec {
     /// The offset after AZ that the X switch's extra charge sets, referred to the column: it puts
     /// the first stage firmly on its pre-decision side when the ramp starts with no signal.
     pub offset_target_mv: f64,
+    /// Width added to the X switch for the layout's own asymmetry: the drawn cell couples AZ more to
+    /// D2 than to D1, which moves the offset against the ramp; found by runs of cmp_offset on the
+    /// extracted cell, since the charge equation does not know the wiring.
+    pub switch_x_layout_um: f64,
     /// Gate lengths and inversion levels.
     pub tail_l_um: f64,
     pub tail_gm_id: f64,
@@ -149,6 +153,7 @@ const DESIGN_KEYS: &[(&str, Kind)] = &[
     ("stage2_ratio", Kind::Number),
     ("gain_mismatch_3sigma_pct", Kind::Number),
     ("offset_target_mv", Kind::Number),
+    ("switch_x_layout_um", Kind::Number),
     ("tail_l_um", Kind::Number),
     ("tail_gm_id", Kind::Number),
     ("input_l_um", Kind::Number),
@@ -274,6 +279,9 @@ impl ComparatorSpec {
         for (key, value) in [("limits.delay_spread_ns_max", l.delay_spread_ns_max), ("limits.delay_ns_max", l.delay_ns_max), ("limits.offset_mv_max", l.offset_mv_max),
             ("limits.kickback_uv_max", l.kickback_uv_max), ("limits.current_ua_max", l.current_ua_max), ("limits.width_um_max", l.width_um_max), ("limits.area_um2_max", l.area_um2_max)] {
             positive(key, value)?;
+        }
+        if !(0.0..=1.0).contains(&d.switch_x_layout_um) {
+            return Err(("design.switch_x_layout_um".into(), number(d.switch_x_layout_um), "must be from 0 to 1 um".into()));
         }
         if d.offset_target_mv >= l.offset_mv_max {
             return Err(("design.offset_target_mv".into(), number(d.offset_target_mv), format!("must be below limits.offset_mv_max = {}", number(l.offset_mv_max))));
