@@ -122,20 +122,20 @@ fn offset_predicted_against_cmp_offset() {
     assert!(offset.offset_v > 0.0);
 }
 
-/// A miss listed in docs/misses.md: the predicted spread is the no-signal run's residue of two lags
-/// whose time constants the tables put some 2.5 times too long.
+/// A miss listed in docs/misses.md: the predicted spread, the no-signal run's residue of the two
+/// stages' lags, holds at tt, sf and fs but is 2.6 times the simulated one at ss and a third of it at ff.
 #[test]
-#[ignore = "a listed miss: the spread's prediction is 3 to 6 times the simulated one"]
+#[ignore = "a listed miss: the spread's prediction misses by 2.6 and 3.4 times at ss_wcs_lo and ff_bcs_hi"]
 fn spread_predicted_against_cmp_tran() {
     let (_, d) = design();
     let misses = compare("delay_spread_ns", |k, run| (d.corners[k].spread_ns, run.delay_spread_s() * 1e9));
     assert!(misses.is_empty(), "{misses:#?}");
 }
 
-/// A miss listed in docs/misses.md: the bench's kickback is the ramp's start under the two runs'
-/// different loads, not the decision that the prediction models.
+/// A miss listed in docs/misses.md: the prediction carries N2's edge through M5's and SD's overlaps
+/// onto X; the bench's figure on the schematic lies some 70 times below it.
 #[test]
-#[ignore = "a listed miss: the kickback's prediction models the decision's edge, the bench's figure is the ramp's start"]
+#[ignore = "a listed miss: the kickback's prediction is some 70 times the schematic's figure"]
 fn kickback_predicted_against_cmp_tran() {
     let (_, d) = design();
     let misses = compare("kickback_uv", |k, run| (d.corners[k].kickback_uv, run.kickback_v * 1e6));

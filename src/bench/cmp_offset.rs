@@ -2,8 +2,9 @@ use crate::blocks::comparator::ComparatorParams;
 use crate::bench::cmp_tran::{common, reset_level};
 use crate::spec::comparator::ComparatorSpec;
 
-/// The waveform of cmp_offset's fine sweep.
+/// The waveform of cmp_offset's fine sweep, and of its coarse one.
 pub const WAVE_FILE: &str = "cmp_offset.txt";
+pub const COARSE_WAVE_FILE: &str = "cmp_offset_coarse.txt";
 /// The coarse sweep: the column within this of its reset level, at this rate.
 pub const COARSE_AMP_V: f64 = 0.5;
 pub const COARSE_RATE_V_PER_US: f64 = 0.05;
@@ -39,6 +40,17 @@ set wr_vecnames
 {reset}reset
 tran 2n {coarse_stop}u 0 5n
 let vhalf = vdd_cs/2
+wrdata {coarse_wave} v(col) v(out)
+let coarse_up = {coarse_up}e-6
+let coarse_down = {coarse_down}e-6
+let coarse_amp = {coarse_amp}
+print coarse_up >> cmp_meta.txt
+print coarse_down >> cmp_meta.txt
+print coarse_amp >> cmp_meta.txt
+* a sweep without one of its decisions still gives a fine sweep's centre, so that the run ends and
+* the post step reads both sweeps
+let t_rise = {coarse_up}e-6
+let t_fall = {coarse_down}e-6
 meas tran t_rise when v(out)=$&vhalf rise=1 from={coarse_up}u
 meas tran t_fall when v(out)=$&vhalf fall=1 from={coarse_down}u
 meas tran col_rise find v(col) at=t_rise
@@ -76,5 +88,6 @@ wrdata {wave} v(col) v(out)
         fine_stop = t_sweep + 5.0 * fine_tq,
         reset = reset_level(),
         wave = WAVE_FILE,
+        coarse_wave = COARSE_WAVE_FILE,
     )
 }

@@ -1,7 +1,7 @@
 use super::trace::{Piece, crossings, value_at};
 use super::wrdata::Wrdata;
 use super::{MeasureError, figure_text};
-use crate::bench::cmp_offset::WAVE_FILE as OFFSET_WAVE_FILE;
+use crate::bench::cmp_offset::{COARSE_WAVE_FILE, WAVE_FILE as OFFSET_WAVE_FILE};
 use crate::bench::cmp_tran::{META_FILE, wave_file};
 use std::fmt;
 use std::fs;
@@ -309,55 +309,103 @@ pub struct OffsetFigures {
     pub col_rise_v: f64,
     pub col_fall_v: f64,
     pub col_az_v: f64,
+    /// How the figure was found where the fine sweep alone did not give it.
+    pub note: Option<String>,
+}
+
+impl OffsetFigures {
+    fn of(col_rise_v: f64, col_fall_v: f64, col_az_v: f64, note: Option<String>) -> OffsetFigures {
+        OffsetFigures { offset_v: (col_rise_v + col_fall_v) / 2.0 - col_az_v, lag_v: (col_rise_v - col_fall_v) / 2.0, col_rise_v, col_fall_v, col_az_v, note }
+    }
 }
 
 impl fmt::Display for OffsetFigures {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        if let Some(note) = &self.note {
+            writeln!(f, "note: {note}")?;
+        }
         writeln!(f, "offset_mv = {}", figure_text(self.offset_v * 1e3))?;
-        writeln!(f, "lag_mv = {}", figure_text(self.lag_v * 1e3))
+        if self.lag_v.is_finite() {
+            writeln!(f, "lag_mv = {}", figure_text(self.lag_v * 1e3))?;
+        }
+        Ok(())
     }
 }
 
-/// Measure DIR/cmp_meta.txt and DIR/cmp_offset.txt at supply `vdd_v`.
+/// The column's levels at OUT's first rise at or after `t_up` and first fall at or after `t_down`,
+/// and at `t_sweep`, in one sweep's file; none where OUT did not cross.
+struct Sweep {
+    path: PathBuf,
+    rise_v: Option<f64>,
+    fall_v: Option<f64>,
+    az_v: f64,
+    /// The column's least and greatest level after t_sweep, and whether OUT stayed high throughout.
+    low_v: f64,
+    high_v: f64,
+    out_high: bool,
+}
+
+fn read_sweep(path: &Path, threshold_v: f64, t_sweep: f64, t_up: f64, t_down: f64) -> Result<Sweep, MeasureError> {
+    let data = Wrdata::read(path)?;
+    let [time, col, out] = ["time", "v(col)", "v(out)"].map(|name| data.column(name));
+    let (time, col, out) = (time?, col?, out?);
+    inside(&data, time, "t_sweep", t_sweep)?;
+    let found = crossings(time, out, threshold_v);
+    let first = |rising: bool, from_s: f64| found.iter().find(|c| c.rising == rising && c.time_s >= from_s).map(|c| value_at(time, col, c.time_s));
+    let after: Vec<usize> = (0..time.len()).filter(|&i| time[i] >= t_sweep).collect();
+    Ok(Sweep {
+        path: path.to_path_buf(),
+        rise_v: first(true, t_up),
+        fall_v: first(false, t_down),
+        az_v: value_at(time, col, t_sweep),
+        low_v: after.iter().map(|&i| col[i]).fold(f64::INFINITY, f64::min),
+        high_v: after.iter().map(|&i| col[i]).fold(f64::NEG_INFINITY, f64::max),
+        out_high: after.iter().all(|&i| out[i] >= threshold_v),
+    })
+}
+
+/// Measure DIR/cmp_meta.txt and DIR/cmp_offset.txt at supply `vdd_v`. Where the fine sweep lacks a
+/// decision, the coarse sweep's (cmp_offset_coarse.txt) give the figure; where that one lacks a
+/// decision too, the comparator did not decide within the coarse sweep's amplitude, and the figure is
+/// that amplitude with the missing decision's sign (a failing value, with a note), not a crash.
 pub fn measure_offset(dir: &Path, vdd_v: f64) -> Result<OffsetFigures, MeasureError> {
     let meta = Meta::read(&dir.join(META_FILE))?;
     // not used by a figure, but a deck whose operating point or coarse sweep failed prints none
     meta.get("vres")?;
     meta.get("coarse")?;
     let (t_sweep, t_up, t_down) = (meta.get("t_sweep")?, meta.get("t_up")?, meta.get("t_down")?);
-
-    let path = dir.join(OFFSET_WAVE_FILE);
-    let data = Wrdata::read(&path)?;
-    let [time, col, out] = ["time", "v(col)", "v(out)"].map(|name| data.column(name));
-    let (time, col, out) = (time?, col?, out?);
-    inside(&data, time, "t_sweep", t_sweep)?;
-
     let threshold_v = vdd_v / 2.0;
-    let found = crossings(time, out, threshold_v);
-    let first = |rising: bool, from_s: f64, name: &str| {
-        found.iter().find(|c| c.rising == rising && c.time_s >= from_s).map(|c| value_at(time, col, c.time_s)).ok_or_else(|| {
-            MeasureError::file(
-                &path,
-                None,
-                format!(
-                    "v(out) never {} through {threshold_v} V at or after {name} = {:.4} us",
-                    if rising { "rises" } else { "falls" },
-                    from_s * 1e6
-                ),
-            )
-        })
+    let fine = read_sweep(&dir.join(OFFSET_WAVE_FILE), threshold_v, t_sweep, t_up, t_down)?;
+    if let (Some(rise_v), Some(fall_v)) = (fine.rise_v, fine.fall_v) {
+        return Ok(OffsetFigures::of(rise_v, fall_v, fine.az_v, None));
+    }
+    let missed = |s: &Sweep| match (s.rise_v, s.fall_v) {
+        (None, None) => "rises or falls",
+        (None, _) => "rises",
+        _ => "falls",
     };
-    let col_rise_v = first(true, t_up, "t_up")?;
-    let col_fall_v = first(false, t_down, "t_down")?;
-    let col_az_v = value_at(time, col, t_sweep);
-
-    Ok(OffsetFigures {
-        offset_v: (col_rise_v + col_fall_v) / 2.0 - col_az_v,
-        lag_v: (col_rise_v - col_fall_v) / 2.0,
-        col_rise_v,
-        col_fall_v,
-        col_az_v,
-    })
+    let (coarse_up, coarse_down, amp_v) = (meta.get("coarse_up")?, meta.get("coarse_down")?, meta.get("coarse_amp")?);
+    let coarse = read_sweep(&dir.join(COARSE_WAVE_FILE), threshold_v, t_sweep, coarse_up, coarse_down)?;
+    let fine_note = format!("v(out) never {} through {threshold_v} V in the fine sweep ({})", missed(&fine), fine.path.display());
+    if let (Some(rise_v), Some(fall_v)) = (coarse.rise_v, coarse.fall_v) {
+        return Ok(OffsetFigures::of(rise_v, fall_v, coarse.az_v, Some(format!("{fine_note}; the coarse sweep's decisions give the figure"))));
+    }
+    // the missing decision lies beyond the sweep: a rise above its top, a fall below its bottom
+    let sign = match (coarse.rise_v, coarse.fall_v) {
+        (None, Some(_)) => 1.0,
+        (Some(_), None) => -1.0,
+        _ if coarse.out_high => -1.0,
+        _ => 1.0,
+    };
+    let note = format!(
+        "{fine_note}; v(out) never {} through it in the coarse sweep either ({}), whose column ran from {:.4} to {:.4} V: no decision within {amp_v} V, so the offset is given as {:+} V",
+        missed(&coarse),
+        coarse.path.display(),
+        coarse.low_v,
+        coarse.high_v,
+        sign * amp_v
+    );
+    Ok(OffsetFigures { offset_v: sign * amp_v, lag_v: f64::NAN, col_rise_v: coarse.rise_v.unwrap_or(f64::NAN), col_fall_v: coarse.fall_v.unwrap_or(f64::NAN), col_az_v: coarse.az_v, note: Some(note) })
 }
 
 #[cfg(test)]
@@ -599,12 +647,57 @@ mod tests {
         let dir = variant("tran_early", "no_decision");
         edit(&dir, "cmp_tran_1.txt", set_column(1, |time, out| if time > 2e-6 { 0.0 } else { out }));
         assert_fails(measure_tran(&dir, VDD_V), &dir.join("cmp_tran_1.txt"), None, "never rises through 1.65 V after t_az_end");
+        // the fine sweep without a decision reads the coarse sweep's set-up, which this case lacks
         let dir = variant("offset_plus", "no_rise");
         edit(&dir, OFFSET_WAVE_FILE, set_column(2, |time, out| if time > 7e-6 { 0.0 } else { out }));
-        assert_fails(measure_offset(&dir, VDD_V), &dir.join(OFFSET_WAVE_FILE), None, "never rises through 1.65 V at or after t_up");
-        let dir = variant("offset_plus", "no_fall");
+        assert_fails(measure_offset(&dir, VDD_V), &dir.join(META_FILE), None, "coarse_up");
+    }
+
+    /// offset_plus with its own sweep also written as the coarse one (amplitude 0.5 V).
+    fn with_coarse(name: &str) -> PathBuf {
+        let dir = variant("offset_plus", name);
+        fs::copy(dir.join(OFFSET_WAVE_FILE), dir.join(COARSE_WAVE_FILE)).unwrap();
+        edit(&dir, META_FILE, |text| format!("{text}coarse_up = 8.000000000000e-06\ncoarse_down = 1.800000000000e-05\ncoarse_amp = 5.000000000000e-01\n"));
+        dir
+    }
+
+    #[test]
+    fn a_fine_sweep_without_a_decision_falls_back_on_the_coarse_one() {
+        // the fine sweep never falls: the coarse one gives offset_plus's 2.01 mV, with a note
+        let dir = with_coarse("coarse_fallback");
         edit(&dir, OFFSET_WAVE_FILE, set_column(2, |time, out| if time > 20e-6 { 3.3 } else { out }));
-        assert_fails(measure_offset(&dir, VDD_V), &dir.join(OFFSET_WAVE_FILE), None, "never falls through 1.65 V at or after t_down");
+        let text = measure_offset(&dir, VDD_V).unwrap().to_string();
+        assert!((printed(&text, "offset_mv") - 2.01).abs() < 1e-6, "{text}");
+        assert!(text.contains("note: v(out) never falls through 1.65 V in the fine sweep"), "{text}");
+    }
+
+    #[test]
+    fn no_decision_in_either_sweep_gives_the_amplitude_with_the_missing_decisions_sign() {
+        // no fall in either sweep: the fall lies below the sweep, -500 mV
+        let dir = with_coarse("no_fall_anywhere");
+        for file in [OFFSET_WAVE_FILE, COARSE_WAVE_FILE] {
+            edit(&dir, file, set_column(2, |time, out| if time > 20e-6 { 3.3 } else { out }));
+        }
+        let text = measure_offset(&dir, VDD_V).unwrap().to_string();
+        assert_eq!(printed(&text, "offset_mv"), -500.0, "{text}");
+        assert!(!text.contains("lag_mv"), "{text}");
+        // no rise in either: the rise lies above the sweep, +500 mV
+        let dir = with_coarse("no_rise_anywhere");
+        for file in [OFFSET_WAVE_FILE, COARSE_WAVE_FILE] {
+            edit(&dir, file, set_column(2, |time, out| if time > 7e-6 { 0.0 } else { out }));
+        }
+        assert_eq!(printed(&measure_offset(&dir, VDD_V).unwrap().to_string(), "offset_mv"), 500.0);
+        // OUT high throughout the sweeps: every decision lies below them, -500 mV
+        let dir = with_coarse("out_high_throughout");
+        for file in [OFFSET_WAVE_FILE, COARSE_WAVE_FILE] {
+            edit(&dir, file, set_column(2, |time, out| if time > 2.9e-6 { 3.3 } else { out }));
+        }
+        assert_eq!(printed(&measure_offset(&dir, VDD_V).unwrap().to_string(), "offset_mv"), -500.0);
+        // the coarse file missing fails, naming it
+        let dir = with_coarse("coarse_missing");
+        edit(&dir, OFFSET_WAVE_FILE, set_column(2, |time, out| if time > 7e-6 { 0.0 } else { out }));
+        fs::remove_file(dir.join(COARSE_WAVE_FILE)).unwrap();
+        assert_fails(measure_offset(&dir, VDD_V), &dir.join(COARSE_WAVE_FILE), None, "can't be read");
     }
 
     #[test]
