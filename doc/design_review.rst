@@ -14,7 +14,9 @@ seir bench, S2 by the trim test. L2 to L9 are the review of rules/measure.py at 
 found while it was written. Three random fault draws on the schematic at tt were made: seed
 20261223 (C3), seed 20261224 (E16, with D1 to D6 for its six escapes) and seed 20261225 (D7 to D11
 for its six escapes, XR58 and XR45 both in D9). The figures of D1 to D11 are from ``draw_cases`` at
-08a1e2d. Severity is high where a row of the specification
+08a1e2d. N1 and N2 are the plan review's findings on the column converter; Q1 to Q7 were found while
+the comparator was built (docs/comparator-design.md), "comparator signoff" being ``signoff run
+signoff/comparator.toml`` at de1fef8. Severity is high where a row of the specification
 would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
 "schematic" are from its run at ead33d6; those marked "extracted" are from ``signoff run
@@ -445,3 +447,48 @@ reset levels were redesigned; K1 to K3 name their own run.
      - medium
      - a VL row would catch it, or a supply current row with a lower limit at nominal IBIAS (10 % down)
      - ``draw_cases``; listed (azuslope:draw:vl_source_narrow)
+   * - N1
+     - the pixel cannot give a 1.2 V signal range: about 0.6 V at 2.97 V
+     - high
+     - Cr/Cc = 0.770 maps the column's 0.6 V (column.signal_max_v) onto VRAMP's least window span, 0.779 V (ss_wcs_lo, IBIAS -10 %); both benches take the column's reset level from a pixel replica (RST, SF, RS) at the corner, and step it down by 0 to 0.6 V
+     - ``the_committed_specification_loads_and_is_a_comparators``; row delay (comparator signoff: 179 to 195 ns); fixed
+   * - N2
+     - an auto-zeroed comparator cannot see a slow input on the column: it decides on changes since AZ
+     - high
+     - the benches AZ once with the column at reset and VRAMP at its start, then step the column and run the ramp; the decision instant is where Cr x (the ramp's change) = Cc x signal
+     - rows delay and delay_spread at every corner (comparator signoff); fixed for the benches, delay_spread open (Q6)
+   * - Q1
+     - ngspice's default gmin (1 pS per junction) drains the AZ hold nodes X, Y and G6 by some 3.5 uV/us, a delay growing with the signal
+     - medium
+     - both decks set gmin to 1 fS and give every node 1 fS to ground (rshunt), which the operating point of a mismatch sample needed
+     - cmp_tran and cmp_offset (comparator signoff); fixed
+   * - Q2
+     - Cr/Cc read by AC at 1 MHz reads 6e-4 high (7 ns of spread), and read on X alone misses COL's 0.17 fF to Y (4.7 ns per 0.15 V on the extracted cell)
+     - high
+     - Cr/Cc read at 1 kHz on X - Y
+     - cmp_tran: signals 0.15 to 0.6 V within 0.4 ns of each other (comparator signoff); fixed
+   * - Q3
+     - the balance read on VRAMP itself adds the bus's R x cbus (5 ns) to the no-signal delay alone
+     - high
+     - the balance is read on the ideal ramp's change
+     - ``tran_balance_is_read_on_the_ideal_ramp``; fixed
+   * - Q4
+     - with equal AZ switches the offset is -0.2 mV and the no-signal run can decide before the ramp starts; on the extracted cell AZ's 1.18 fF to D2 (0.19 fF to D1) put it at -11 mV
+     - high
+     - SX wider than SY by the charge equation's 0.04 um plus 0.11 um for the layout (switch_x_layout_um, found on the extracted cell); a VSS track between AZ and D2
+     - row offset_mc: +0.66 to +1.53 mV over 40 samples (comparator signoff); ``offset_predicted_against_cmp_offset`` (sense positive); fixed, the width steep (docs/comparator-design.md)
+   * - Q5
+     - at 125 C SY's leakage into D2, held near VSS before a decision, drains Y: a 0.6 V signal decided 119 ns early at ff
+     - medium
+     - SD, an off NMOS from D2 to X, drains X alike (26 ns left at ff and 125 C on the schematic)
+     - study decks at 125 C; the crossing study (docs/crossings-comparator.md); the rest listed in docs/misses.md
+   * - Q6
+     - on the extracted cell the no-signal run decides 19 to 31 ns before the others: its second stage starts in its linear range, the others' at VDD, and D2's and G6's wiring to N2 carries the difference
+     - high
+     - tail 1.7 uA, C6 for a 5 % step (37 to 23 ns at tt); a compact D2 not tried
+     - row delay_spread, open in signoff/pending (comparator signoff: 19.5 to 31.2 ns)
+   * - Q7
+     - the fault cmp_az_open left 2 of 40 samples without a decision in the coarse sweep, so the row erred instead of failing
+     - medium
+     - the coarse sweep's measures may fail; the post step falls back on the coarse sweep, and gives the sweep's amplitude with the missing decision's sign where neither sweep decides
+     - ``no_decision_in_either_sweep_gives_the_amplitude_with_the_missing_decisions_sign``; fault cmp_az_open caught (comparator signoff); fixed

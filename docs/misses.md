@@ -11,6 +11,17 @@ in tests/predicted.rs); each has a line here with its figures. Figures from
 | slew_band_with_the_prediction_catches_a_factor_of_2 | slew_v_per_us, V/us, predicted / simulated (the band must not hold half the simulated) | x1.5 | 4.52 / 6.06 | 4.43 / 5.94 | held | 4.45 / 6.01 | held | The OTA of a1cce0a on (first stage at 0.75 um, sink 51.87 x 4 um) slews faster than the prediction by about a third at the slow and typical corners, so half the simulated slew lies just inside the band there (the resistor crossings ss_wcs_lo_rwcs and sf_wcs_hi_rwcs alike); the prediction itself stays inside its band at every corner (slew_against_ngspice). `cargo test --release --locked --test predicted -- --nocapture` at ec305d0. |
 
 
+## The comparator's predictions
+
+Two predictions of the comparator's sizing miss their band (a factor of 1.6 either way) and stay
+in tests/cmp_predicted.rs as ignored cases. Figures from `cargo test --release --test cmp_predicted
+-- --include-ignored --nocapture` at ae6be65, on the schematic, ngspice-45; predicted / simulated.
+
+| test | figure | tt | ss_wcs_lo | ff_bcs_hi | sf_wcs_hi | fs_bcs_lo | cause |
+|---|---|---|---|---|---|---|---|
+| spread_predicted_against_cmp_tran | delay_spread_ns | 0.67 / 0.68 | 1.44 / 0.55 | 0.26 / 0.88 | 0.66 / 0.67 | 0.67 / 0.72 | The prediction is the no-signal run's residue of the two stages' lags, tau x exp(-t/tau), which is steep in the lags that the tables give for narrow fingers (0.5 um, below the 2 um down to which the tables hold). |
+| kickback_predicted_against_cmp_tran | kickback_uv | 1.21 / 0.017 | 1.10 / 0.016 | 1.32 / 0.018 | 1.34 / 0.018 | 1.08 / 0.016 | The prediction carries N2's whole edge through M5's and SD's overlaps onto X. The bench reads under 0.02 uV on the schematic, some 70 times less. Why the edge does not get through was not traced. The extracted cell reads 0.48 to 0.55 uV (signoff run at de1fef8). |
+
 ## Other misses
 
 These are open, but signoff/pending may hold only the specification's own rows and those of signoff
