@@ -83,5 +83,11 @@ cuts D2's wiring and its coupling to N2.
 
 `signoff sim signoff/crossings-comparator.toml cmp_tran` over 26 crossings: every process against
 both cap corners at both supplies at 27 C, and the temperature ends (slow and cold, fast and hot at
-the low supply, typical at -40 and 125 C). docs/crossings-comparator.md gives every value; the
-misses are listed in docs/misses.md.
+the low supply, typical at -40 and 125 C), at 8878b99. docs/crossings-comparator.md gives every
+value:
+
+- delay misses at 125 C (209.0 ns at x_tt_hot, 202.7 ns at x_ss_hot_lo);
+- current comes to 2.997 uA at x_ff_cold_hi;
+- delay_spread misses everywhere, as at the corners.
+
+docs/misses.md lists them.

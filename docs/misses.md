@@ -36,6 +36,14 @@ itself, so they are listed here.
   every other row holds at all 36 crossings (`signoff sim` of signoff/crossings.toml at ec305d0,
   docs/crossings.md; review row O6). The specification's corners are all at 27 C, where the largest
   is 0.26 ppm.
+- The comparator's crossing study outside CI (`signoff sim` of signoff/crossings-comparator.toml
+  at 8878b99, docs/crossings-comparator.md):
+  - delay misses its 200 ns at 125 C: 209.0 ns at x_tt_hot and 202.7 ns at x_ss_hot_lo;
+  - current comes within 0.003 uA of its 3 uA at x_ff_cold_hi (-40 C, 3.63 V);
+  - delay_spread misses at all 26 crossings (18.5 to 33.7 ns), as at the specification's corners,
+    where it stays open in signoff/pending.
+
+  The specification's corners are all at 27 C, where delay reaches 194.6 ns and current 2.922 uA.
 ## No longer misses
 
 - slew_band_with_the_prediction_catches_a_factor_of_2 was no longer a miss with the area-minimised OTA
