@@ -45,7 +45,9 @@ fn value_at(run: &Run, row: &str, corner: &str) -> Option<f64> {
 /// Predicted and simulated side by side, corner by corner; the offset against the mismatch samples.
 pub fn predicted_against(corners: &[CmpPrediction], run: &Run) -> Result<String, Failure> {
     let mut d = String::new();
-    writeln!(d, "Simulated: the run's value of the row at the corner, on the netlist it was judged on.\n")?;
+    writeln!(d, "Predicted: the sizing's figures for the schematic, whose equations know no wiring. Simulated: the")?;
+    writeln!(d, "run's value of the row at the corner, on the netlist it was judged on (docs/comparator-design.md")?;
+    writeln!(d, "gives what the wiring changed).\n")?;
     writeln!(d, "| corner | delay predicted (ns) | delay (ns) | spread predicted (ns) | spread (ns) | kickback predicted (uV) | kickback (uV) | current predicted (uA) | current (uA) |")?;
     writeln!(d, "|---|---|---|---|---|---|---|---|---|")?;
     let cell = |v: Option<f64>| v.map_or("not measured".to_string(), |x| significant(x, 4));
@@ -75,6 +77,13 @@ pub fn predicted_against(corners: &[CmpPrediction], run: &Run) -> Result<String,
         let sigma = (samples.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (samples.len() as f64 - 1.0).max(1.0)).sqrt();
         format!("{} samples from {} to {} mV, mean {} mV, sigma {} mV", samples.len(), significant(least, 4), significant(greatest, 4), significant(mean, 4), significant(sigma, 3))
     };
-    writeln!(d, "\nOffset after AZ at tt: predicted {} mV, sigma {} mV (the switches' charge only); simulated: {offset}.", significant(typical.offset_mv, 3), significant(typical.offset_sigma_mv, 3))?;
+    writeln!(
+        d,
+        "\nOffset after AZ at tt: predicted {} mV on the schematic, sigma {} mV (the switches' charge only); {} mV of it comes from the X switch's width for the layout, which the drawn cell's wiring takes back, so {} mV is predicted for the extracted cell; simulated: {offset}.",
+        significant(typical.offset_mv, 3),
+        significant(typical.offset_sigma_mv, 3),
+        significant(typical.offset_layout_mv, 3),
+        significant(typical.offset_mv - typical.offset_layout_mv, 3)
+    )?;
     Ok(d)
 }

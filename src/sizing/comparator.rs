@@ -54,6 +54,9 @@ pub struct CmpPrediction {
     /// of the switches' charge mismatch.
     pub offset_mv: f64,
     pub offset_sigma_mv: f64,
+    /// The part of offset_mv that the X switch's width for the layout (switch_x_layout_um) gives by
+    /// the same equation, which the drawn cell's wiring takes back.
+    pub offset_layout_mv: f64,
     /// N2's swing through M5's gate-drain overlap onto D2, D2's through SD's overlap onto X, then X
     /// onto the ramp node through Cr.
     pub kickback_uv: f64,
@@ -290,6 +293,7 @@ pub fn predict(p: &ComparatorParams, spec: &ComparatorSpec, corner: &CmpCorner, 
         spread_ns: spread * 1e9,
         offset_mv: offset_v * 1e3,
         offset_sigma_mv: offset_sigma_v * 1e3,
+        offset_layout_mv: spec.design.switch_x_layout_um * q_w / cc * 1e3,
         kickback_uv: kick * 1e6,
         idd_ua: (i1 + i2) * 1e6,
     })

@@ -84,7 +84,9 @@ Cr/Cc = 0.7702 (plates 0.7705 at tt): the column's signal range of 0.6 V onto VR
 
 ## Predicted against the signoff run
 
-Simulated: the run's value of the row at the corner, on the netlist it was judged on.
+Predicted: the sizing's figures for the schematic, whose equations know no wiring. Simulated: the
+run's value of the row at the corner, on the netlist it was judged on (docs/comparator-design.md
+gives what the wiring changed).
 
 | corner | delay predicted (ns) | delay (ns) | spread predicted (ns) | spread (ns) | kickback predicted (uV) | kickback (uV) | current predicted (uA) | current (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -94,7 +96,7 @@ Simulated: the run's value of the row at the corner, on the netlist it was judge
 | sf_wcs_hi | 192 | 189.5 | 0.659 | 28.22 | 1.34 | 0.547 | 2.55 | 2.899 |
 | fs_bcs_lo | 179.1 | 183.5 | 0.666 | 20.96 | 1.08 | 0.4824 | 2.55 | 2.729 |
 
-Offset after AZ at tt: predicted 4.12 mV, sigma 0.0514 mV (the switches' charge only); simulated: 40 samples from 0.6578 to 1.531 mV, mean 1.044 mV, sigma 0.217 mV.
+Offset after AZ at tt: predicted 4.12 mV on the schematic, sigma 0.0514 mV (the switches' charge only); 3.21 mV of it comes from the X switch's width for the layout, which the drawn cell's wiring takes back, so 0.905 mV is predicted for the extracted cell; simulated: 40 samples from 0.6578 to 1.531 mV, mean 1.044 mV, sigma 0.217 mV.
 
 ## Layout rules
 
