@@ -211,19 +211,13 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
     let mut y = 0;
     let mut after_row = false;
     for level in levels {
+        let left = matches!(level, Level::UpLeft(_));
         match level {
-            Level::Up(mut r) => {
+            Level::Up(mut r) | Level::UpLeft(mut r) => {
                 let b = r.drawn.bbox();
                 let gap = if after_row { ROW_GAP } else { 0 };
-                shift(&mut r, (CELL_W / 2 - b.cx()) / GRID * GRID, y + gap - b.y0);
-                y = r.drawn.bbox().y1;
-                rows.push(r);
-                after_row = true;
-            }
-            Level::UpLeft(mut r) => {
-                let b = r.drawn.bbox();
-                let gap = if after_row { ROW_GAP } else { 0 };
-                shift(&mut r, LEFT_EDGE - b.x0, y + gap - b.y0);
+                let dx = if left { LEFT_EDGE - b.x0 } else { (CELL_W / 2 - b.cx()) / GRID * GRID };
+                shift(&mut r, dx, y + gap - b.y0);
                 y = r.drawn.bbox().y1;
                 rows.push(r);
                 after_row = true;
