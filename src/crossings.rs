@@ -93,7 +93,7 @@ pub fn markdown(config: &Config, study: &Study, command: &str, commit: &str, ver
     }
     let simulated: Vec<String> = study.netlists.iter().map(|(netlist, hash)| format!("{netlist} (sha256 {hash})")).collect();
     let mut d = String::new();
-    let (block, benches) = if config.benches.iter().any(|b| b == crate::datasheet::comparator::TRAN_BENCH) {
+    let (block, benches) = if crate::datasheet::comparator::is_comparator(config) {
         ("the column comparator", "The comparator's shortest bench, cmp_tran,")
     } else {
         ("the ramp generator", "The ramp bench and ota_ac")

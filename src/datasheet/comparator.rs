@@ -9,6 +9,11 @@ use std::path::Path;
 /// The bench by which a configuration is the comparator's.
 pub const TRAN_BENCH: &str = "cmp_tran";
 
+/// True for the comparator's configuration (one that runs cmp_tran).
+pub fn is_comparator(config: &Config) -> bool {
+    config.benches.iter().any(|bench| bench == TRAN_BENCH)
+}
+
 const DESIGN: &str = "The column comparator of a 10-bit single-slope converter compares the column line
 with the shared ramp VRAMP through two input capacitors, Cc from the column and Cr from VRAMP, on
 one node X, the gate of one side of a PMOS pair; the other side's gate Y holds its level on a plate

@@ -127,7 +127,7 @@ pub fn write(config: &Path, out: &Path, run: &Path, spec: &Path, rules: &Path) -
     let loaded = load_config(root, &config_path)?;
     let read = read_run(run, root, &loaded)?;
     let command = format!("azuslope datasheet {config_path}");
-    if loaded.benches.iter().any(|bench| bench == comparator::TRAN_BENCH) {
+    if comparator::is_comparator(&loaded) {
         let text = comparator::markdown(&loaded, &read, &command, spec, rules)?;
         return std::fs::write(out, text).map_err(|e| format!("{}: {e}", out.display()).into());
     }

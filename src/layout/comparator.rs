@@ -52,9 +52,9 @@ fn shift(r: &mut Row, dx: i64, dy: i64) {
     }
 }
 
-/// An access to a row's rail along most of its length.
-fn rail_access_of(net: &str, r: Rect) -> Access {
-    Access { net: net.into(), layer: METAL1, y: r.cy(), span: (r.x0 + 300, r.x1 - 300) }
+/// An access to a row's rail, `inset` in from both ends.
+fn rail_access(net: &str, r: Rect, inset: i64) -> Access {
+    Access { net: net.into(), layer: METAL1, y: r.cy(), span: (r.x0 + inset, r.x1 - inset) }
 }
 
 /// The rail of a placed row.
@@ -310,7 +310,7 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
     for r in [second, nor_n, nor_p, first, leak, pair, tail] {
         accesses.extend(r.accesses.iter().cloned());
     }
-    accesses.push(rail_access_of("VSS@A", rail(leak)?));
+    accesses.push(rail_access("VSS@A", rail(leak)?, 300));
     // SD's X riser (its source, the drain bus being D2's) shares SX's: two risers of one net closer than a via and its space would leave
     // their vias on the track merged
     let sx_x = first.accesses.iter().find(|a| a.net == "X" && a.layer == METAL2).map(|a| a.span.0).ok_or("SX without its drain")?;
@@ -340,10 +340,9 @@ pub fn draw(p: &ComparatorParams) -> Result<Drawn, Box<dyn Error>> {
         return Err(format!("SD's rail at x {}..{} nm can't take the gate's riser at {gate_x} nm", rail_slot.span.0, rail_slot.span.1).into());
     }
     rail_slot.span = (gate_x, gate_x);
-    let rail_access = |net: &str, r: Rect| Access { net: net.into(), layer: METAL1, y: r.cy(), span: (r.x0 + 500, r.x1 - 500) };
-    accesses.push(rail_access("VDD", rail(second)?));
-    accesses.push(rail_access("VSS", rail(nor_n)?));
-    accesses.push(rail_access("VSS@A", rail(first)?));
+    accesses.push(rail_access("VDD", rail(second)?, 500));
+    accesses.push(rail_access("VSS", rail(nor_n)?, 500));
+    accesses.push(rail_access("VSS@A", rail(first)?, 500));
     // the tail's rail runs on past the pair in Metal1, where its riser meets no riser of the pair
     let rail_end = Rect::new(rail_pair.x1, rail_pair.y0, CELL_W - 500, rail_pair.y1);
     d.add(METAL1, rail_end);

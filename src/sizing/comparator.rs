@@ -3,15 +3,16 @@ use crate::blocks::ota::Mos;
 use crate::blocks::parts::Plate;
 use crate::circuit::um;
 use crate::device::{self, Mos as Kind, Tables};
-use crate::sizing::grid::{on_grid, GRID_UM};
-use crate::sizing::ota::{cap_corner_factor, CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
+use crate::sizing::grid::{fingers, on_grid, FINGER_W_MIN_UM, GRID_UM};
+use crate::sizing::ota::{CMIM_AREA_F_UM2, CMIM_PERIMETER_F_UM};
+pub use crate::sizing::rampgen::plate_f;
 use crate::spec::comparator::{CmpCorner, ComparatorSpec};
 use crate::spec::SpecError;
 use std::fmt::Write as _;
 
-/// The narrowest finger that the row generator draws, um: every device that no current or
-/// inversion level asks to be wider is drawn at it, since width at D2 and N2 is delay.
-pub const MIN_W_UM: f64 = 0.5;
+/// Every device that no current or inversion level asks to be wider is drawn at the narrowest
+/// finger, since width at D2 and N2 is delay.
+pub const MIN_W_UM: f64 = FINGER_W_MIN_UM;
 /// The kit's shortest hv lengths, um.
 pub const MIN_L_N_UM: f64 = 0.45;
 pub const MIN_L_P_UM: f64 = 0.4;
@@ -72,15 +73,15 @@ pub struct CmpDesign {
     pub q_w_c_um: f64,
 }
 
-/// cap_cmim of a plate at a cap corner, F.
-pub fn plate_f(p: &Plate, cap: &str) -> f64 {
-    cap_corner_factor(cap).unwrap_or(f64::NAN) * CMIM_AREA_F_UM2 * p.w_um * p.l_um + CMIM_PERIMETER_F_UM * 2.0 * (p.w_um + p.l_um)
-}
-
 /// The plate of width `w_um` whose typical capacitance is at least `c_f`.
 pub fn plate_of(c_f: f64, w_um: f64) -> Plate {
     let l = (c_f - 2.0 * CMIM_PERIMETER_F_UM * w_um) / (CMIM_AREA_F_UM2 * w_um + 2.0 * CMIM_PERIMETER_F_UM);
-    Plate { w_um, l_um: (l / GRID_UM - 1e-6).ceil() * GRID_UM }
+    Plate { w_um, l_um: up_to_grid(l) }
+}
+
+/// A length rounded up to the 5 nm grid.
+fn up_to_grid(um: f64) -> f64 {
+    (um / GRID_UM - 1e-6).ceil() * GRID_UM
 }
 
 /// The least Cc area for the column gain Cr/Cc to hold `mismatch_3sigma` (a share): sigma(Cr/Cc)
@@ -122,11 +123,6 @@ pub fn tables_for(spec: &ComparatorSpec) -> Result<Tables, SpecError> {
     Tables::load_dir(&device::data_dir(), &spec.kit, &processes).map_err(|e| table_error(spec, e))
 }
 
-/// A device of `w` um (on the grid, at least MIN_W_UM) in one finger.
-fn mos(w_um: f64, l_um: f64) -> Mos {
-    Mos { w_um: on_grid(w_um.max(MIN_W_UM)), l_um, ng: 1 }
-}
-
 /// Sizes the comparator for the specification.
 pub fn size(spec: &ComparatorSpec, tables: &Tables) -> Result<CmpDesign, SpecError> {
     let d = &spec.design;
@@ -135,7 +131,7 @@ pub fn size(spec: &ComparatorSpec, tables: &Tables) -> Result<CmpDesign, SpecErr
     let i1 = d.tail_ua * 1e-6;
     // the plates: Cc from the gain's matching, Cr at ratio x Cc, the hold plate as large as both
     let cc_area = cc_area_um2(d.gain_mismatch_3sigma_pct / 100.0, ratio);
-    let c_col = plate_of(CMIM_AREA_F_UM2 * cc_area + 2.0 * CMIM_PERIMETER_F_UM * (PLATE_W_UM + cc_area / PLATE_W_UM), PLATE_W_UM);
+    let c_col = Plate { w_um: PLATE_W_UM, l_um: up_to_grid(cc_area / PLATE_W_UM) };
     let c_ramp = plate_of(ratio * plate_f(&c_col, "typ"), PLATE_W_UM);
     let c_hold = plate_of(plate_f(&c_col, "typ") + plate_f(&c_ramp, "typ"), PLATE_W_UM);
 
@@ -145,22 +141,22 @@ pub fn size(spec: &ComparatorSpec, tables: &Tables) -> Result<CmpDesign, SpecErr
     // stays a current source down to a few hundred mV
     let vds_pair = 1.0;
     let input_point = tp.at(d.input_l_um, d.input_gm_id, vds_pair).map_err(|e| table_error(spec, e))?;
-    let input = mos(0.5 * i1 / input_point.id_w_a_um, d.input_l_um);
+    let input = fingers(0.5 * i1 / input_point.id_w_a_um, d.input_l_um);
     let tail_point = tp.at(d.tail_l_um, d.tail_gm_id, 0.5).map_err(|e| table_error(spec, e))?;
-    let tail = mos(i1 / tail_point.id_w_a_um, d.tail_l_um);
-    let load = mos(MIN_W_UM, d.load_l_um);
+    let tail = fingers(i1 / tail_point.id_w_a_um, d.tail_l_um);
+    let load = fingers(MIN_W_UM, d.load_l_um);
     // the second stage's NMOS at stage2_ratio x the load's W/L: wider where that reaches the
     // narrowest finger, else longer
     let stage2_n = if d.stage2_ratio * load.w_um >= MIN_W_UM {
-        mos(d.stage2_ratio * load.w_um, d.load_l_um)
+        fingers(d.stage2_ratio * load.w_um, d.load_l_um)
     } else {
         Mos { w_um: MIN_W_UM, l_um: on_grid(d.load_l_um * MIN_W_UM / (d.stage2_ratio * load.w_um)), ng: 1 }
     };
-    let stage2_p = mos(MIN_W_UM, d.stage2_p_l_um);
-    let switch_y = mos(MIN_W_UM, MIN_L_N_UM);
-    let logic_n = mos(MIN_W_UM, MIN_L_N_UM);
-    let logic_p = mos(MIN_W_UM, MIN_L_P_UM);
-    let switch_stage2 = mos(MIN_W_UM, MIN_L_P_UM);
+    let stage2_p = fingers(MIN_W_UM, d.stage2_p_l_um);
+    let switch_y = fingers(MIN_W_UM, MIN_L_N_UM);
+    let logic_n = fingers(MIN_W_UM, MIN_L_N_UM);
+    let logic_p = fingers(MIN_W_UM, MIN_L_P_UM);
+    let switch_stage2 = fingers(MIN_W_UM, MIN_L_P_UM);
 
     // X's AZ level: D1, the load's diode at half the tail
     let vx = diode_vgs(tn, load.l_um, 0.5 * i1 / load.w_um).map_err(|e| table_error(spec, e))?;
