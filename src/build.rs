@@ -34,6 +34,7 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Box<dyn Error>> {
     let probe = ramp.trim_probe(&spec);
     write(&out.join("benches/ramp.sp"), &bench::ramp::deck(&spec, &probe))?;
     write(&out.join("benches/seir.sp"), &bench::seir::deck(&spec, &probe))?;
+    write(&out.join("benches/startup.sp"), &bench::startup::deck(&spec))?;
     Ok(format!("{}{report}{}", design.report(&spec), ramp.report(&spec)))
 }
 

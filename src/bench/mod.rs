@@ -3,6 +3,7 @@ pub mod cmp_tran;
 pub mod ota_ac;
 pub mod ramp;
 pub mod seir;
+pub mod startup;
 pub mod ota;
 pub mod ota_range;
 pub mod ota_slew;
