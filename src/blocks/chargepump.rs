@@ -33,6 +33,8 @@ pub struct ChargepumpParams {
     /// Diode that makes VCP, and the PMOS diode that makes VH.
     pub p_vcp_diode: Mos,
     pub p_vh_diode: Mos,
+    /// Start-up diode from IBIAS onto VCN.
+    pub p_startup: Mos,
     /// Steering transmission gates.
     pub switch_n: Mos,
     pub switch_p: Mos,
@@ -73,6 +75,10 @@ pub fn add(c: &mut Cell, p: &ChargepumpParams) {
     c.device("MPH", pmos(&p.p_vh_diode), &["VH", "VH", "VDD", "VDD"]);
     c.device("MPC1", pmos(&p.p_cascode_i1), &["PS", "VCP", "P1", "VDD"]);
     c.device("MPCS", pmos(&p.p_cascode_is), &["T0", "VCP", "P2", "VDD"]);
+    // Start-up: VCN comes only from PREF's mirror, and PREF's branch and IBIAS's own path both pass
+    // cascodes gated by VCN, so with VCN low no current flows and IBIAS rises towards the supply.
+    // This diode then lifts VCN from IBIAS. In operation VCN sits above IBIAS and it is off.
+    c.device("MPSU", pmos(&p.p_startup), &["VCN", "VCN", "IBIAS", "VDD"]);
     // PMOS mirror on PREF between two dummies, the reference in the middle
     c.device("MPD1", pmos(&dummy(&p.p_vcn)), &["VDD", "VDD", "VDD", "VDD"]);
     c.device("MPN", pmos(&p.p_vcn), &["VCN", "PREF", "VDD", "VDD"]);

@@ -70,7 +70,7 @@ mod tests {
         let plate = Plate { w_um: 10.0, l_um: 10.0 };
         let chargepump = ChargepumpParams {
             n_ref: m, n_i2: m, n_pref: m, n_ota: m, n_vcp: m, n_vh: m, n_cascode_ref: m, n_cascode_i2: m, n_cascode_pref: m, n_vcn_diode: m, n_vl_diode: m,
-            p_ref: m, p_i1: m, p_is: m, p_vcn: m, p_vl: m, p_cascode_ref: m, p_cascode_i1: m, p_cascode_is: m, p_vcp_diode: m, p_vh_diode: m,
+            p_ref: m, p_i1: m, p_is: m, p_vcn: m, p_vl: m, p_cascode_ref: m, p_cascode_i1: m, p_cascode_is: m, p_vcp_diode: m, p_vh_diode: m, p_startup: m,
             switch_n: m, switch_p: m, reset_p: m, reset_n: m, c_half: plate,
         };
         RampgenParams {

@@ -265,6 +265,7 @@ fn chargepump_params(spec: &Spec, tables: &Tables) -> Result<ChargepumpParams, S
         p_cascode_is: casc(Kind::Pmos, is, "Is cascode")?,
         p_vcp_diode: fixed(1.0, 4.0),
         p_vh_diode: reset_diode(tables, Kind::Pmos, reset, r.reset_gm_id).map_err(|e| reset_error("VH diode", e))?,
+        p_startup: fixed(1.0, 1.0),
         switch_n: fixed(1.0, 0.5),
         switch_p: fixed(2.0, 0.5),
         reset_p: fingers(RESET_SWITCH_P_W_UM, RESET_SWITCH_L_UM),
