@@ -143,15 +143,11 @@ pub fn stimulus(spec: &Spec, sel_tedge: f64, probe: &TrimProbe) -> String {
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 IREF vdd ibias {{ibias_a*ibias_scale}}
-XDUT vdd vss ibias dir sel rst vop vom vramp trim0 trim1 trim2 rampgen
-CLOAD vramp vss {{cload}}
-VDIR dir vss pulse(0 {{vdd}} {{tedge}} 1n 1n {{tedge-2n}} {{2*tedge}})
-VRST rst vss pulse({{vdd}} 0 {{trst}} 1n 1n {{2*tedge-trst-2n}} {{2*tedge}})
-VSEL sel vss pwl(0 0 {{{sel_tedge}*tedge}} 0 {{{sel_tedge}*tedge+1n}} {{vdd}})
-VTRIM0 trim0 vss {{vdd*trim_bit0}}
-VTRIM1 trim1 vss {{vdd*trim_bit1}}
-VTRIM2 trim2 vss {{vdd*trim_bit2}}
-* probes of the corner's rppd and cap_cmim, outside the block
+* Newton's first guess for the bias loop, from the schematic's operating point at tt. The start-up
+* diode leaves the loop a single state, but from ngspice's own start the extracted block found none
+* in some mismatch samples.
+.nodeset v(ibias)=0.74 v(xdut.vcn)=0.89 v(xdut.pref)={{vdd-0.8}} v(xdut.vcp)={{vdd-1.2}}
+{inputs}* probes of the corner's rppd and cap_cmim, outside the block
 IPROBER 0 probe_r 1u
 XPROBER probe_r 0 0 rppd w={w}u l={fine_l}u b=0
 IPROBEC 0 probe_c dc 0 ac 1
@@ -163,9 +159,27 @@ RPROBEC probe_c 0 1e12
         bit0 = NOMINAL_CODE & 1,
         bit1 = (NOMINAL_CODE >> 1) & 1,
         bit2 = (NOMINAL_CODE >> 2) & 1,
+        inputs = block_and_inputs(sel_tedge),
         w = crate::circuit::um(probe.segment_w_um),
         fine_l = crate::circuit::um(probe.fine_l_um),
         plate_w = crate::circuit::um(probe.plate_w_um),
         plate_l = crate::circuit::um(probe.plate_l_um),
+    )
+}
+
+/// The block on its load, DIR, RST, SEL rising at `sel_tedge` x tedge, and the TRIM bits, for the
+/// benches that run the whole block.
+pub fn block_and_inputs(sel_tedge: f64) -> String {
+    format!(
+        "\
+XDUT vdd vss ibias dir sel rst vop vom vramp trim0 trim1 trim2 rampgen
+CLOAD vramp vss {{cload}}
+VDIR dir vss pulse(0 {{vdd}} {{tedge}} 1n 1n {{tedge-2n}} {{2*tedge}})
+VRST rst vss pulse({{vdd}} 0 {{trst}} 1n 1n {{2*tedge-trst-2n}} {{2*tedge}})
+VSEL sel vss pwl(0 0 {{{sel_tedge}*tedge}} 0 {{{sel_tedge}*tedge+1n}} {{vdd}})
+VTRIM0 trim0 vss {{vdd*trim_bit0}}
+VTRIM1 trim1 vss {{vdd*trim_bit1}}
+VTRIM2 trim2 vss {{vdd*trim_bit2}}
+"
     )
 }

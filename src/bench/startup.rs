@@ -34,15 +34,7 @@ VBIAS vbias 0 {{vdd}}
 IREF bref vss pwl(0 0 {{{on}*tedge}} 0 {{{full}*tedge}} {{ibias_a}})
 XMB1 bref bref vbias vbias sg13_hv_pmos w={w}u l={l}u ng=1
 XMB2 ibias bref vdd vdd sg13_hv_pmos w={w}u l={l}u ng=1
-XDUT vdd vss ibias dir sel rst vop vom vramp trim0 trim1 trim2 rampgen
-CLOAD vramp vss {{cload}}
-VDIR dir vss pulse(0 {{vdd}} {{tedge}} 1n 1n {{tedge-2n}} {{2*tedge}})
-VRST rst vss pulse({{vdd}} 0 {{trst}} 1n 1n {{2*tedge-trst-2n}} {{2*tedge}})
-VSEL sel vss pwl(0 0 {{{sel}*tedge}} 0 {{{sel}*tedge+1n}} {{vdd}})
-VTRIM0 trim0 vss {{vdd*trim_bit0}}
-VTRIM1 trim1 vss {{vdd*trim_bit1}}
-VTRIM2 trim2 vss {{vdd*trim_bit2}}
-.csparam tedge_s={{tedge}}
+{inputs}.csparam tedge_s={{tedge}}
 .control
 set num_threads=1
 let tstart_s = {save}*tedge_s
@@ -69,7 +61,7 @@ wrdata {file} v(vop) v(vom) v(vramp) i(vdd) v(xdut.inp) v(xdut.inm) v(dir) v(sel
         full = ENABLE_TEDGE.1,
         w = MIRROR_W_UM,
         l = MIRROR_L_UM,
-        sel = SEL_TEDGE,
+        inputs = super::ramp::block_and_inputs(SEL_TEDGE),
         save = SAVE_TEDGE,
         end = END_TEDGE,
         file = super::ramp::WAVEFORMS,
