@@ -16,7 +16,8 @@ found while it was written. Three random fault draws on the schematic at tt were
 for its six escapes, XR58 and XR45 both in D9). The figures of D1 to D11 are from ``draw_cases`` at
 08a1e2d. N1 and N2 are the plan review's findings on the column converter; Q1 to Q7 were found while
 the comparator was built (docs/comparator-design.md), "comparator signoff" being ``signoff run
-signoff/comparator.toml`` at de1fef8. Severity is high where a row of the specification
+signoff/comparator.toml`` at de1fef8. B1 is the issue "Repair: the ramp generator's bias has no
+start-up". Severity is high where a row of the specification
 would be missed, medium where a check could pass a fault, and low otherwise.
 Tests are cargo tests; "signoff" is ``signoff run signoff/rampgen.toml``. Figures marked
 "schematic" are from its run at ead33d6; those marked "extracted" are from ``signoff run
@@ -492,3 +493,8 @@ reset levels were redesigned; K1 to K3 name their own run.
      - medium
      - the coarse sweep's measures may fail; the post step falls back on the coarse sweep, and gives the sweep's amplitude with the missing decision's sign where neither sweep decides
      - ``no_decision_in_either_sweep_gives_the_amplitude_with_the_missing_decisions_sign``; fault cmp_az_open caught (comparator signoff); fixed
+   * - B1
+     - IBIAS enabled after VDD: the extracted bias rests with VCN below threshold and IBIAS at the supply, with no ramp at tt, ss_wcs_lo and fs_bcs_lo (``signoff sim`` of the startup bench at eda0c37)
+     - high
+     - MPSU, a PMOS diode from IBIAS onto VCN
+     - rows startup_swing and startup_offset (signoff)

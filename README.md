@@ -24,7 +24,7 @@ first line. signoff's [[rebuilt]] check holds each committed view equal to the o
 | view | built | committed | what it is |
 |---|---|---|---|
 | netlist | build/cells/*.spice | cells/*.spice | plain SPICE subcircuit of each cell (ota; rampgen, which instantiates ota) |
-| bench | build/benches/*.sp | benches/*.sp | ngspice deck with a `.control` block that prints `name = value` (ota_ac; ramp, measured by `azuslope measure ramp` and run by signoff also at IBIAS -10 % and +10 %; seir, ramps 1 and 2 of the settled block run through SEIR by `azuslope seir CASE --ramps DIR`, which also prints the settling trend of ramp 1 against the SEL-low edge before it and the offset trend of ramp 1 - ramp 2, in LSB of the 16-bit model) |
+| bench | build/benches/*.sp | benches/*.sp | ngspice deck with a `.control` block that prints `name = value` (ota_ac; ramp, measured by `azuslope measure ramp` and run by signoff also at IBIAS -10 % and +10 %; seir, ramps 1 and 2 of the settled block run through SEIR by `azuslope seir CASE --ramps DIR`, which also prints the settling trend of ramp 1 against the SEL-low edge before it and the offset trend of ramp 1 - ramp 2, in LSB of the 16-bit model; startup, the ramp bench's block with IBIAS from a PMOS mirror enabled after the supply, measured by `azuslope measure ramp` some 500 us later) |
 | LEF | build/lef/*.lef | lef/*.lef | abstract of each cell for placement (outline and pins), written with lef21 |
 | GDS | build/gds/*.gds | never | layout of each cell, drawn with gds21 (ota; rampgen, one flat cell with the OTA inside; comparator, one flat cell at the column pitch) |
 
@@ -91,7 +91,7 @@ then keeps its crates in .cargo-home/ in the clone.
                          route.rs (Metal3 risers to Metal4 tracks), rppd.rs and offset_string.rs (the
                          string), ota.rs (the OTA cell), rampgen.rs (the whole block as one cell),
                          comparator.rs (the comparator at the column pitch)
-    src/bench/           deck writers (ota_ac, ota_icmr, ota_swing, ota_slew, ramp, seir, cmp_tran, cmp_offset) and the OTA's simulate()
+    src/bench/           deck writers (ota_ac, ota_icmr, ota_swing, ota_slew, ramp, seir, startup, cmp_tran, cmp_offset) and the OTA's simulate()
     src/measure/         `azuslope measure ramp|cmp_tran|cmp_offset DIR`: a bench's figures from its wrdata files
     src/report.rs        `azuslope report`: docs/ota.md, the OTA's sizing report
     src/seir/            SEIR: column-ADC models, ramp pairs, histogram transition times, least squares, the

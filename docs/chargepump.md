@@ -9,7 +9,14 @@ the extracted netlist; docs/rampgen.md tables the last run at every corner.
 
 - Bias. IBIAS, the reference current from the chip's bias block, flows into a cascoded hv NMOS
   diode. Cascoded hv mirrors copy it to I1 (PMOS source), I2 (NMOS sink), Is (the offset string)
-  and the OTA's bias. The benches feed IBIAS from an ideal source outside the block.
+  and the OTA's bias. The cascodes' gate VCN is made from the PMOS mirror, whose reference branch
+  passes one of those cascodes, so the loop starts through MPSU, a small PMOS diode from IBIAS onto
+  VCN: while VCN is low IBIAS cannot reach its diode and rises until MPSU lifts VCN, and in operation
+  VCN lies 0.149 to 0.154 V above IBIAS and MPSU is off (the start-up bench's vcn_v and
+  ibias_pin_v in the signoff run at 94fddb0). The block therefore starts whatever the order in which
+  VDD and IBIAS come up, and again after IBIAS is removed and restored. The benches feed
+  IBIAS from an ideal source outside the block, except the start-up bench, which enables a PMOS
+  mirror after the supply.
 - Generator (`chargepump`). Two grounded cap_cmim capacitors CP = CM = C, each two plates of C/2. DIR steers I1 into one
   node and I2 out of the other through transmission gates, then swaps them, so both sources always
   conduct and dVd/dt = +-(I1 + I2)/Cn with Cn = C + CIN + Cpar. RST returns VOP to VH through a
@@ -36,6 +43,7 @@ Vtap, since the falling Vd edge integrates t_rst less than the rising one.
 | Is | 1 uA | the fine segment, R_u/10, at least 0.5 um of rppd at g = 0.4 |
 | CIN, CF | 0.8 pF, 2.0 pF (g = 0.4) | a narrow window far from both rails, where the OTA's gain is flat (docs/seir.md, Offset constancy) |
 | Vtap | 0.9 V: the diode MNF (2 x 1 um, 0.690 V at tt), 41 coarse segments of 0.5 x 9.39 um and 12 fine of 0.5 x 0.695 um | the window starts above ota.window_min_v = 0.7 V at every corner |
+| MPSU | PMOS diode, 1 x 1 um | any size lifts VCN with the few uA of IBIAS, and it sits in the PMOS row, which is shorter than the NMOS row |
 | PMOS reference | 2 uA | PREF, which drives the 24 uA VL feed's gate, settles from the reset's kick (Reset levels below) |
 | t_rst | 0.5 us | ends before the window opens |
 | mirrors | L = 4 um, gm/ID 10, cascodes at one current density | offset_mc |
