@@ -144,8 +144,8 @@ VDD vdd 0 {{vdd}}
 VSS vss 0 0
 IREF vdd ibias {{ibias_a*ibias_scale}}
 * Newton's first guess for the bias loop, from the schematic's operating point at tt. The start-up
-* diode leaves the loop a single state, but from ngspice's own start the extracted block found none
-* in some mismatch samples.
+* diode leaves the loop a single state, but from ngspice's own start the extracted block does not
+* always reach it under mismatch.
 .nodeset v(ibias)=0.74 v(xdut.vcn)=0.89 v(xdut.pref)={{vdd-0.8}} v(xdut.vcp)={{vdd-1.2}}
 {inputs}* probes of the corner's rppd and cap_cmim, outside the block
 IPROBER 0 probe_r 1u

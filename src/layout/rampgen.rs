@@ -204,10 +204,10 @@ fn draw_cell(ota_params: &OtaParams, top: &Cell, string: &OffsetStringParams) ->
     // PMOS riser down to a low track had to pass every NMOS riser beneath it up to a higher one,
     // and the row's spare riser places ran out.
     let reaches = |row: &super::rows::Row, rail: &str, net: &str| net == rail || row.accesses.iter().any(|a| a.net == net);
-    // IBIAS, the gate of every NMOS mirror, keeps a track among the NMOS row's static nets although
-    // the start-up diode in the PMOS row reaches it: in name order among the shared nets it lay
-    // between DIRB and INM, took 14 fF from DIRB and 13 fF from INM, and the reset's step through
-    // it left 1.4 to 5.2 ppm of each period in the next (row reset_memory, at most 1 ppm).
+    // IBIAS, the gate of every NMOS mirror, takes a track among the NMOS row's static nets although
+    // the start-up diode in the PMOS row reaches it. Among the shared nets it would lie beside DIRB
+    // and INM, some 14 fF from each, and their steps at every DIR edge and reset would move every
+    // mirror enough to break reset_memory.
     nets.sort_by_key(|net| match (reaches(&nrow, "VSS", net), reaches(&prow, "VDD", net)) {
         _ if net == "IBIAS" => 0,
         (true, false) => 0,
