@@ -47,10 +47,7 @@ if search > 0
 end
 let trim_code = $code
 print trim_code
-set wr_singlescale
-set wr_vecnames
-wrdata {file} v(vop) v(vom) v(vramp) i(vdd) v(xdut.inp) v(xdut.inm) v(dir) v(sel) v(rst)
-.endc
+{waveforms}.endc
 .end
 ",
         spec = spec.path.display(),
@@ -58,7 +55,7 @@ wrdata {file} v(vop) v(vom) v(vramp) i(vdd) v(xdut.inp) v(xdut.inm) v(dir) v(sel
         start = start_code(probe, 5.05),
         choice = choice(probe.target_pct),
         bits = set_bits("    "),
-        file = WAVEFORMS,
+        waveforms = write_waveforms(),
     )
 }
 
@@ -182,4 +179,10 @@ VTRIM1 trim1 vss {{vdd*trim_bit1}}
 VTRIM2 trim2 vss {{vdd*trim_bit2}}
 "
     )
+}
+
+/// Control lines that write WAVEFORMS with the columns that `azuslope measure ramp` reads.
+pub fn write_waveforms() -> String {
+    let vectors: Vec<&str> = crate::measure::ramp::COLUMNS.iter().copied().filter(|name| *name != "time").collect();
+    format!("set wr_singlescale\nset wr_vecnames\nwrdata {WAVEFORMS} {}\n", vectors.join(" "))
 }

@@ -45,10 +45,7 @@ tran 10n $tstop $tstart
 * the bias loop's state over the saved span
 meas tran vcn_v avg v(xdut.vcn) from=$&tstart_s to=$&tstop_s
 meas tran ibias_pin_v avg v(ibias) from=$&tstart_s to=$&tstop_s
-set wr_singlescale
-set wr_vecnames
-wrdata {file} v(vop) v(vom) v(vramp) i(vdd) v(xdut.inp) v(xdut.inm) v(dir) v(sel) v(rst)
-.endc
+{waveforms}.endc
 .end
 ",
         spec = spec.path.display(),
@@ -64,7 +61,7 @@ wrdata {file} v(vop) v(vom) v(vramp) i(vdd) v(xdut.inp) v(xdut.inm) v(dir) v(sel
         inputs = super::ramp::block_and_inputs(SEL_TEDGE),
         save = SAVE_TEDGE,
         end = END_TEDGE,
-        file = super::ramp::WAVEFORMS,
+        waveforms = super::ramp::write_waveforms(),
     )
 }
 
